@@ -15,6 +15,10 @@ set aggressor_oma 4.0e-4
 set latency_range {0 40}
 set clock_edge 40e-12
 set pattern_edge 20e-12
+set timing_cycles 12
+set step_first 0.0
+set step_spacing 4e-12
+set step_edge 10e-12
 set channel_resistance 1000.0
 set channel_capacitance [expr {1.0 / (2 * acos(-1) * 680e6 * 1000.0)}]
 
@@ -283,15 +287,20 @@ proc pulse_deck {settings} {
     return [list $text $launch]
 }
 
-# Clock deck: both clock buffers with the lane's load behind them
-proc clock_deck {settings} {
+# Timing deck: both clock buffers with the lane's load, each slicer fed steps
+# Each cycle a slicer's input steps from -amplitude to +amplitude at its own
+# delay after its clock crossing, so the delays at which it still sees the step
+# place its sampling instant. The amplitude is half the pulse's cursor, because
+# the slicer resolves more slowly, and so integrates later, on a smaller input.
+proc timing_deck {settings common_mode amplitude} {
     set ui [dict get $settings ui]
-    set stop [expr {12 * $ui}]
+    set period [expr {2 * $ui}]
+    set stop [expr {(3 + $::timing_cycles) * $period + $ui}]
 
-    set text "pewter-eye clock buffer delay\n"
+    set text "pewter-eye clock buffer delay and slicer aperture\n"
     append text [includes $settings]
     append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvlow low 0 0\n"
-    append text "vslice_p slice_p 0 {vdd / 2 + 0.01}\nvslice_n slice_n 0 {vdd / 2}\n"
+    append text "vslice_n slice_n_source 0 [spice_number $common_mode]\nrslice_n slice_n_source slice_n 100\n"
     append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
     append text "cw_nbias nbias 0 30f\n"
     append text "\n* clocks and reset\n"
@@ -299,21 +308,48 @@ proc clock_deck {settings} {
     append text [clock_source clk180 clk180 [expr {3 * $ui}] $ui]
     append text "vrst rst_source 0 pwl(0 {vdd} [spice_number $ui] {vdd} "
     append text "[spice_number [expr {$ui + $::clock_edge}]] 0)\nrrst rst_source rst 50\n"
+
+    # Step each slicer's input at its own delays
+    set low [expr {$common_mode - $amplitude}]
+    set high [expr {$common_mode + $amplitude}]
+    set steps [dict create]
+    for {set slicer 0} {$slicer < 6} {incr slicer} {
+        set phase [expr {$slicer / 3}]
+        set points [list 0 [spice_number $low]]
+        set delays {}
+        for {set cycle 0} {$cycle < $::timing_cycles} {incr cycle} {
+            set index [expr {$cycle * 6 + $slicer}]
+            set delay [expr {$::step_first + $index * $::step_spacing}]
+            set source_edge [expr {(2 + $phase) * $ui + $::clock_edge / 2 + ($cycle + 1) * $period}]
+            set up [expr {$source_edge + $delay}]
+            set down [expr {$source_edge + 0.6 * $period}]
+            lappend points [spice_number [expr {$up - $::step_edge / 2}]] [spice_number $low] \
+                [spice_number [expr {$up + $::step_edge / 2}]] [spice_number $high] \
+                [spice_number [expr {$down - $::step_edge / 2}]] [spice_number $high] \
+                [spice_number [expr {$down + $::step_edge / 2}]] [spice_number $low]
+            lappend delays [list $cycle $up]
+        }
+        dict set steps $slicer $delays
+        append text "vstep$slicer step${slicer}_source 0 pwl([join $points])\n"
+        append text "rstep$slicer step${slicer}_source step$slicer 100\n"
+    }
+
     append text "\n* buffers, slicers, decoders and demux as in the lane\n"
     append text "xck0 clk0 ck0 vddd 0 clock_buffer\nxck180 clk180 ck180 vddd 0 clock_buffer\n"
     append text "cw_ck0 ck0 0 20f\ncw_ck180 ck180 0 20f\n"
     for {set slicer 0} {$slicer < 6} {incr slicer} {
         set clock [expr {$slicer < 3 ? "ck0" : "ck180"}]
-        append text "xs$slicer slice_p slice_n $clock [lrepeat 7 low] nbias t$slicer vddd 0 slicer\n"
+        append text "xs$slicer step$slicer slice_n $clock [lrepeat 7 low] nbias t$slicer vddd 0 slicer\n"
     }
     append text "xg0 t0 t1 t2 e1 e0 vddd 0 gray_decoder\nxg1 t3 t4 t5 o1 o0 vddd 0 gray_decoder\n"
     append text "xdmx e1 e0 o1 o0 ck0 ck180 rst [data_ports] clk250 vddd 0 demux\n"
 
-    set tmax [spice_number [expr {$ui / 100}]]
-    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave v(ck0)\n"
+    set vectors {v(ck0) v(ck180) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)}
+    set tmax [spice_number [expr {$ui / 50}]]
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
-    append text "wrdata clock.txt v(ck0)\n.endc\n.end\n"
-    return $text
+    append text "wrdata timing.txt $vectors\n.endc\n.end\n"
+    return [list $text $steps]
 }
 
 # Lane deck: victim, two aggressor TIAs, clocks and the whole lane
@@ -355,7 +391,7 @@ proc lane_deck {settings code sample_delay victim_currents} {
 
     set delay [expr {$sample_delay - $::clock_edge / 2}]
     set delay [expr {$delay - $period * floor($delay / $period)}]
-    append text "\n* clocks placed on the pulse peak, clk0 on even symbols\n"
+    append text "\n* clocks placed so that the slicers sample at the chosen phase, clk0 on even symbols\n"
     append text [clock_source clk0 clk0 $delay $ui]
     append text [clock_source clk180 clk180 [expr {$delay + $ui}] $ui]
     append text "vrst rst_source 0 pwl(0 {vdd} [spice_number $ui] {vdd} "
@@ -413,35 +449,82 @@ proc place_sampling {settings} {
 
     set eyes {}
     set delays {}
+    set peaks {}
+    set cursors {}
     for {set code 0} {$code < 4} {incr code} {
         set difference [slicer_input $table [dict get $settings wiring] 2 {} _$code]
         set pulse [measure::pulse_eye $times $difference $launch $ui]
         lappend eyes [dict get $pulse eye]
         lappend delays [dict get $pulse delay]
-        progress [format "CTLE code %d: cursor %.2f mV, peak-distortion eye %.2f mV, peak %.1f ps" \
+        lappend peaks [dict get $pulse peak_delay]
+        lappend cursors [dict get $pulse cursor]
+        progress [format "CTLE code %d: cursor %.2f mV, peak-distortion eye %.2f mV at %.1f ps, peak %.1f ps" \
             $code [expr {1e3 * [dict get $pulse cursor]}] [expr {1e3 * [dict get $pulse eye]}] \
-            [expr {1e12 * [dict get $pulse delay]}]]
+            [expr {1e12 * [dict get $pulse delay]}] [expr {1e12 * [dict get $pulse peak_delay]}]]
     }
     set code [measure::best_index $eyes]
+    set common_mode [lindex [measure::column $table v(ref_$code)] 0]
 
-    write_file [file join $dir clock.sp] [clock_deck $settings]
-    run_deck $dir clock clock.txt
-    set table [measure::read_table [file join $dir clock.txt]]
-    set edges [measure::crossings [measure::column $table time] [measure::column $table v(ck0)] \
-        [expr {$vdd / 2}] rise]
-    if {[llength $edges] < 3} {
-        fail "the clock buffer made [llength $edges] rising edges in the clock deck"
+    # Time the clock buffers and the slicers' aperture
+    lassign [timing_deck $settings $common_mode [expr {[lindex $cursors $code] / 2}]] text steps
+    write_file [file join $dir timing.sp] $text
+    run_deck $dir timing timing.txt
+    set table [measure::read_table [file join $dir timing.txt]]
+    set times [measure::column $table time]
+    set edges [dict create]
+    foreach phase {0 1} clock {v(ck0) v(ck180)} {
+        dict set edges $phase [measure::crossings $times [measure::column $table $clock] \
+            [expr {$vdd / 2}] rise]
     }
-    set source_edge [expr {2 * $ui + $::clock_edge / 2 + 2 * 2 * $ui}]
-    set buffer_delay [expr {[lindex $edges 2] - $source_edge}]
-    if {$buffer_delay <= 0 || $buffer_delay >= 2 * $ui} {
-        fail "clock buffer delay out of range: $buffer_delay s"
+    set pairs {}
+    set buffer_delays {}
+    dict for {slicer cycles} $steps {
+        set phase [expr {$slicer / 3}]
+        set decisions [measure::column $table v(t$slicer)]
+        foreach cycle $cycles {
+            lassign $cycle index up
+            set source_edge [expr {(2 + $phase) * $ui + $::clock_edge / 2 + ($index + 1) * 2 * $ui}]
+            set crossing {}
+            foreach edge [dict get $edges $phase] {
+                if {$edge > $source_edge} {
+                    set crossing $edge
+                    break
+                }
+            }
+            if {$crossing eq {} || $crossing - $source_edge >= 2 * $ui} {
+                fail "no clock crossing follows the source edge at $source_edge s on phase $phase"
+            }
+            lappend buffer_delays [expr {$crossing - $source_edge}]
+            set read [expr {$crossing + 2 * $ui - $::clock_edge}]
+            if {$read > [lindex $times end]} {
+                fail "the timing deck ends before slicer $slicer decides in cycle $index"
+            }
+            set q [measure::value_at $times $decisions $read]
+            if {$q > 0.75 * $vdd} {
+                set seen 1
+            } elseif {$q < 0.25 * $vdd} {
+                set seen 0
+            } else {
+                fail [format "slicer %d left undecided (%.3f V) in cycle %d" $slicer $q $index]
+            }
+            lappend pairs [list [expr {$up - $crossing}] $seen]
+        }
     }
-    set peak [lindex $delays $code]
-    progress [format "CTLE code %d, pulse peak %.1f ps, clock buffer %.1f ps" \
-        $code [expr {1e12 * $peak}] [expr {1e12 * $buffer_delay}]]
-    return [dict create code $code peak $peak buffer_delay $buffer_delay \
-        sample_delay [expr {$peak - $buffer_delay}] eye [lindex $eyes $code]]
+    set aperture [measure::aperture $pairs]
+    set buffer_delay [expr {[tcl::mathop::+ {*}$buffer_delays] / [llength $buffer_delays]}]
+    if {$buffer_delay <= 0} {
+        fail "clock buffer delay is not positive: $buffer_delay s"
+    }
+    set instant [dict get $aperture instant]
+    set phase_delay [lindex $delays $code]
+    progress [format "CTLE code %d, sampling phase %.1f ps after launch (pulse peak %.1f ps),\
+        clock buffer %.1f ps, aperture %.1f ps after the crossing with %d contradicting decisions of %d" \
+        $code [expr {1e12 * $phase_delay}] [expr {1e12 * [lindex $peaks $code]}] \
+        [expr {1e12 * $buffer_delay}] [expr {1e12 * $instant}] \
+        [dict get $aperture contradictions] [llength $pairs]]
+    return [dict create code $code peak $phase_delay buffer_delay $buffer_delay \
+        aperture $instant contradictions [dict get $aperture contradictions] \
+        sample_delay [expr {$phase_delay - $instant - $buffer_delay}] eye [lindex $eyes $code]]
 }
 
 # Run the lane and measure bits, eyes and energy
@@ -491,6 +574,7 @@ proc run_lane {settings placement} {
         set instants {}
         set symbol_levels {}
         foreach edge [measure::crossings $times [measure::column $table $clock] [expr {$vdd / 2}] rise] {
+            set edge [expr {$edge + [dict get $placement aperture]}]
             set n [expr {round(($edge - [dict get $placement peak]) / $ui)}]
             if {$n >= $first && $n <= $last} {
                 if {($n - $phase) % 2} {
@@ -540,6 +624,7 @@ proc report {placement result} {
         energy_pj_per_bit [expr {1e12 * [dict get $result energy]}] \
         ctle_code [dict get $placement code] \
         sample_delay_ps [expr {1e12 * [dict get $placement sample_delay]}] \
+        aperture_ps [expr {1e12 * [dict get $placement aperture]}] \
         latency_symbols [dict get $comparison latency]
     set slicer 0
     foreach height $heights width $widths {

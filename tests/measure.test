@@ -326,6 +326,16 @@ test pulse-eye {cursor, delay and peak-distortion eye of a known pulse} -body {
         [format %.4f [expr {1e3 * [dict get $pulse eye]}]]
 } -result {30.0000 0.3000 7.5000}
 
+test pulse-tail {a bump a UI after the peak moves the widest eye 100 ps earlier} -body {
+    set table [measure::read_table [case pulse_tail.txt]]
+    set pulse [measure::pulse_eye [measure::column $table time] \
+        [measure::column $table v(diff)] 1.0e-9 0.5e-9]
+    list [format %.4f [expr {1e3 * [dict get $pulse cursor]}]] \
+        [format %.4f [expr {1e9 * [dict get $pulse delay]}]] \
+        [format %.4f [expr {1e3 * [dict get $pulse eye]}]] \
+        [format %.4f [expr {1e9 * [dict get $pulse peak_delay]}]]
+} -result {29.5000 0.4000 29.5000 0.5000}
+
 test pulse-negative {a pulse with no positive peak fails} -body {
     set table [measure::read_table [case pulse.txt]]
     set values [lmap v [measure::column $table v(diff)] {expr {1.0 - $v}}]
@@ -337,6 +347,35 @@ test pulse-short {a pulse cut off after its peak fails} -body {
     measure::pulse_eye [lrange [measure::column $table time] 0 5] \
         [lrange [measure::column $table v(diff)] 0 5] 1.0e-9 0.5e-9
 } -returnCodes error -match glob -result {*post-cursors*}
+
+# Aperture from decisions on input steps
+
+test aperture-known {a step seen up to 40 ps and missed from 50 ps places the instant at 45 ps} -body {
+    set pairs {}
+    for {set d -50} {$d <= 150} {incr d 10} {
+        lappend pairs [list [expr {$d * 1e-12}] [expr {$d <= 40}]]
+    }
+    set result [measure::aperture $pairs]
+    list [format %.1f [expr {1e12 * [dict get $result instant]}]] [dict get $result contradictions]
+} -result {45.0 0}
+
+test aperture-unordered {pairs in any order and one contradiction} -body {
+    set pairs {{60e-12 0} {-20e-12 1} {20e-12 0} {0 1} {40e-12 1} {80e-12 0} {10e-12 1}}
+    set result [measure::aperture $pairs]
+    list [format %.1f [expr {1e12 * [dict get $result instant]}]] [dict get $result contradictions]
+} -result {15.0 1}
+
+test aperture-reversed {decisions of the wrong sense fail} -body {
+    measure::aperture {{-20e-12 0} {0 0} {20e-12 1} {40e-12 1}}
+} -returnCodes error -match glob -result {*do not bracket*}
+
+test aperture-short {too few decisions fail} -body {
+    measure::aperture {{-20e-12 1} {40e-12 0}}
+} -returnCodes error -match glob -result {*at least four*}
+
+test aperture-garbled {a decision that is not a bit fails} -body {
+    measure::aperture {{-20e-12 1} {0 x} {20e-12 0} {40e-12 0}}
+} -returnCodes error -match glob -result {*not 0 or 1*}
 
 test best-orders {the widest eye wherever it stands} -body {
     list [measure::best_index {1 3 2}] [measure::best_index {3 1 2}] \

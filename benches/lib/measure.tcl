@@ -323,8 +323,26 @@ proc measure::inner_eye {times values instants levels boundary ui steps} {
     return [dict create height $height width [expr {($right - $left) / double($steps)}]]
 }
 
+# Sum a pulse's cursors a whole number of UI from t
+proc measure::intersymbol {times values baseline t ui} {
+    set start [lindex $times 0]
+    set stop [lindex $times end]
+    set isi 0.0
+    for {set i 1} {$t - $i * $ui >= $start} {incr i} {
+        set isi [expr {$isi + abs([value_at $times $values [expr {$t - $i * $ui}]] - $baseline)}]
+    }
+    set posts 0
+    for {set i 1} {$t + $i * $ui <= $stop} {incr i} {
+        set isi [expr {$isi + abs([value_at $times $values [expr {$t + $i * $ui}]] - $baseline)}]
+        incr posts
+    }
+    return [list $isi $posts]
+}
+
 # Analyse a pulse response by peak distortion, from its settled start
-proc measure::pulse_eye {times values launch ui} {
+# The phase is scanned over a UI around the peak, because a tail that rises
+# a UI after the peak can make an earlier or later phase the wider eye.
+proc measure::pulse_eye {times values launch ui {steps 50}} {
     set baseline [lindex $values 0]
     set peak_time {}
     set peak -Inf
@@ -340,30 +358,78 @@ proc measure::pulse_eye {times values launch ui} {
         error [format "pulse response has no positive peak (rise %.3g mV, fall %.3g mV), so its polarity is wrong" \
             [expr {1e3 * $peak}] [expr {1e3 * $undershoot}]]
     }
-    set start [lindex $times 0]
-    set stop [lindex $times end]
-    set isi 0.0
-    for {set i 1} {1} {incr i} {
-        set t [expr {$peak_time - $i * $ui}]
-        if {$t < $start} {
-            break
-        }
-        set isi [expr {$isi + abs([value_at $times $values $t] - $baseline)}]
-    }
-    set posts 0
-    for {set i 1} {1} {incr i} {
-        set t [expr {$peak_time + $i * $ui}]
-        if {$t > $stop} {
-            break
-        }
-        set isi [expr {$isi + abs([value_at $times $values $t] - $baseline)}]
-        incr posts
-    }
+    lassign [intersymbol $times $values $baseline $peak_time $ui] isi posts
     if {$posts < 4} {
         error "pulse response holds only $posts post-cursors"
     }
-    return [dict create delay [expr {$peak_time - $launch}] \
-        cursor $peak eye [expr {$peak - 3 * $isi}]]
+
+    # Scan the phase, keeping the peak where no other phase is wider
+    set best_time $peak_time
+    set best_cursor $peak
+    set best_eye [expr {$peak - 3 * $isi}]
+    set half [expr {$steps / 2}]
+    for {set j -$half} {$j <= $half} {incr j} {
+        set t [expr {$peak_time + $j * $ui / $steps}]
+        if {$t < $launch || $t + 4 * $ui > [lindex $times end]} {
+            continue
+        }
+        set cursor [expr {[value_at $times $values $t] - $baseline}]
+        set isi [lindex [intersymbol $times $values $baseline $t $ui] 0]
+        set eye [expr {$cursor - 3 * $isi}]
+        if {$eye > $best_eye} {
+            set best_time $t
+            set best_cursor $cursor
+            set best_eye $eye
+        }
+    }
+    return [dict create delay [expr {$best_time - $launch}] cursor $best_cursor eye $best_eye \
+        peak_delay [expr {$peak_time - $launch}]]
+}
+
+# Place a slicer's sampling instant from decisions on steps of its input
+# Each pair is the step's delay after the clock crossing and whether the
+# slicer saw the step. The instant is the boundary that the fewest pairs
+# contradict, and the count of those pairs is returned with it.
+proc measure::aperture {pairs} {
+    if {[llength $pairs] < 4} {
+        error "aperture needs at least four decisions, not [llength $pairs]"
+    }
+    set sorted {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "aperture decision is not a delay and a bit: '$pair'"
+        }
+        lassign $pair delay seen
+        number delay $delay
+        if {$seen ni {0 1}} {
+            error "aperture decision is not 0 or 1: '$seen'"
+        }
+        lappend sorted [list $delay $seen]
+    }
+    set sorted [lsort -real -index 0 $sorted]
+    if {[lindex $sorted 0 1] != 1 || [lindex $sorted end 1] != 0} {
+        error "the steps do not bracket the sampling instant: the earliest was [expr {[lindex $sorted 0 1] ? {} : {not }}]seen and the latest was [expr {[lindex $sorted end 1] ? {} : {not }}]missed"
+    }
+
+    # Count the contradictions of a boundary after each pair
+    set best {}
+    set count [llength $sorted]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set wrong 0
+        set i 0
+        foreach pair $sorted {
+            set expected [expr {$i <= $k ? 1 : 0}]
+            if {[lindex $pair 1] != $expected} {
+                incr wrong
+            }
+            incr i
+        }
+        if {$best eq {} || $wrong < [lindex $best 1]} {
+            set boundary [expr {([lindex $sorted $k 0] + [lindex $sorted $k+1 0]) / 2.0}]
+            set best [list $boundary $wrong]
+        }
+    }
+    return [dict create instant [lindex $best 0] contradictions [lindex $best 1]]
 }
 
 # Pick the index of the widest eye
