@@ -603,3 +603,33 @@ spiceprefix=X
 C {lab_pin.sym} 1650 3030 2 0 {name=l153 lab=ref}
 C {lab_pin.sym} 1650 3090 2 0 {name=l154 lab=vss}
 T {2 pF, filters dummy noise and slicer kickback} 1760 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -250 440 0 0 {name=A4B
+model=cap_cmim
+w=25.8u
+l=25.8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} -250 410 2 0 {name=lbA1 lab=s4n_06}
+C {lab_pin.sym} -250 470 2 0 {name=lbA2 lab=vss}
+T {1 pF boost across the 400 ohm, zero near 0.4 GHz; main side only, the dummy carries the mean} -700 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -250 1440 0 0 {name=B4B
+model=cap_cmim
+w=25.8u
+l=25.8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} -250 1410 2 0 {name=lbB1 lab=s4n_10}
+C {lab_pin.sym} -250 1470 2 0 {name=lbB2 lab=vss}
+T {1 pF boost across the 400 ohm, zero near 0.4 GHz; main side only, the dummy carries the mean} -700 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -250 2440 0 0 {name=C4B
+model=cap_cmim
+w=25.8u
+l=25.8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} -250 2410 2 0 {name=lbC1 lab=s4n_14}
+C {lab_pin.sym} -250 2470 2 0 {name=lbC2 lab=vss}
+T {1 pF boost across the 400 ohm, zero near 0.4 GHz; main side only, the dummy carries the mean} -700 2500 0 0 0.2 0.2 {}
