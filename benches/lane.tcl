@@ -391,6 +391,11 @@ proc lane_deck {settings code sample_delay victim_currents} {
 
     set delay [expr {$sample_delay - $::clock_edge / 2}]
     set delay [expr {$delay - $period * floor($delay / $period)}]
+
+    # Snap the edges to 0.1 ps so that both phases print exactly half a period apart
+    # Rounded apart, clk0's and clk180's edges fell 0.2 fs from each other and forced
+    # femtosecond steps at every edge.
+    set delay [expr {round($delay * 1e13) / 1e13}]
     append text "\n* clocks placed so that the slicers sample at the chosen phase, clk0 on even symbols\n"
     append text [clock_source clk0 clk0 $delay $ui]
     append text [clock_source clk180 clk180 [expr {$delay + $ui}] $ui]
