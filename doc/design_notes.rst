@@ -221,7 +221,7 @@ Demux captured the decoders half a period after the decision
    to drive 16 flops, and the bit-order test expects each word one clock
    period later.
 
-Top slicers read level 3 as level 2 (open)
+Top slicers read level 3 as level 2
    With the faster slicer and the later demux capture, the lane still made
    6 errors in 254 bits at tt and 100 uA, 16 at 400 uA, 30 at ss and 12 at
    ff (``signoff sim signoff/lane.toml lane``, schematic). At 400 uA every
@@ -239,6 +239,86 @@ Top slicers read level 3 as level 2 (open)
    top slicers' offset (kickback from the other phase's reset into the
    shared tap outputs is the first suspect).
 
+Clock crossing placed on the pulse peak
+   A StrongARM decides on its input some time after its clock crosses, so
+   placing the crossing on the pulse peak made every slicer sample late.
+   The clock deck became a timing deck. It steps each slicer's input from
+   minus to plus half the pulse's cursor at 72 delays, 4 ps apart, after its
+   clock crossing, and the delay past which the slicer no longer sees the
+   step is its aperture. The lane bench places the crossing plus that
+   aperture at the sampling phase, and measures the lane's eyes at the same
+   instant. The aperture is 80 ps at tt and 100 uA, 60 ps at 400 uA (a
+   larger step resolves sooner), 113 ps at ss and 52 ps at ff (timing deck,
+   schematic). With nothing else changed the tt lane at 100 uA went from 6
+   errors to 1 in 254 bits (``signoff sim signoff/lane.toml lane --corner
+   tt``, schematic). The one error was an isolated level 3 between two
+   level 0 symbols on a top slicer, whose input at its instant was -1.8 mV,
+   so the eye itself was closed by intersymbol interference there.
+
+CTLE out of boost at the typical corner
+   At tt the pulse deck's peak-distortion eye at the top slicer rose with
+   every CTLE code (6.8, 11.7, 16.7 and 19.8 mV) and code 3 still left a
+   first post-cursor of 2.2 mV. Capacitance across the NMOS degeneration
+   resistor of each main stage 4 adds a zero there. In a pulse deck at
+   code 3 with ideal capacitors of 0, 250, 500 and 1000 fF the eye was
+   19.8, 23.2, 29.1 and 29.3 mV, and with 1000 fF code 2 gave 30.4 mV while
+   code 3 over-boosted. Each main stage 4 now carries a 1 pF cap_cmim, so
+   the typical corner picks a middle code (eyes of 23.2, 28.3, 30.4 and
+   29.3 mV for codes 0 to 3 in the lane bench's pulse deck, schematic). The
+   dummy chain carries only the mean and gets none. The DC levels do not
+   move, and the ``frontend`` bench gives the same level-mismatch ratio and
+   threshold errors as before (0.978 at 400 uA, worst 4.7 % at tt). At ss
+   the best code is still the last one (eye 12.2 mV at code 3).
+
+Lane at every corner after both fixes
+   With the sampling instant placed by the aperture and the stage 4 boost,
+   the lane bench gave 0 errors in 254 bits at tt with the victim at 100 uA
+   (inner eye 20.5 mV and 0.56 UI, 4.68 pJ/bit, code 2), 0 at tt with the
+   victim at 400 uA (62.4 mV, code 0), 0 at tt at 2.5 GBd (15.5 mV and
+   0.44 UI) and 0 at ff (25.2 mV and 0.68 UI, code 2), each from ``signoff
+   sim signoff/lane.toml lane`` on the schematic. The slow corner still made
+   2 errors (8.8 mV and 0.40 UI, code 3, aperture 113 ps). Both were a
+   slicer reading +7.5 mV at its instant as low, a middle slicer on a
+   level 2 and a top slicer on a level 3, so the slow slicer and the
+   kickback below are the suspects there, not the eye alone.
+
+Slicer kickback on the taps (open)
+   A scratch deck of the lane with a constant photocurrent, no aggressors
+   and no demux shows what the slicers do to the taps on their own. After
+   each clk0 crossing the taps move against ``ref`` by -10 to -16 mV at
+   20 ps, +10 to +16 mV at 60 ps and -4 to -8 mV at 140 to 160 ps at
+   83 uA, and by up to +21 and -20 mV at 333 uA (tt, schematic). The first
+   lane at 400 uA with the aperture fix (before the boost) had a 38 mV top
+   eye whose centre sat 27 mV off the threshold at the slicer's instant,
+   and made 12 errors. The kick is common to a slicer's two inputs, but
+   ``ref`` is decoupled and the taps are not, so it becomes a differential
+   offset during the slicer's own aperture. Two attempts did not remove it.
+   Giving each phase its own taps made the first dip larger (-18 to -29 mV),
+   so the other phase's reset is not the main source. Driving the NMOS tail
+   from a delayed clock, so that both tails switch together, removed the
+   first dip but left the +16 to +19 mV step at 60 ps and the -14 mV dip
+   after it, which come from the drains of the input pairs swinging through
+   their overlap capacitance. 50 fF more on each tap only cut the peak from
+   16 to 11 mV. The lane now passes at tt with this kick present, but the
+   2 mV budget for systematic offset is not met and is on the pending list.
+
+Clock edges a fraction of a femtosecond apart
+   The lane deck printed clk0's delay and clk180's delay (clk0's plus half a
+   period) each rounded to seven digits, so their edges fell 0.2 fs apart
+   and ngspice took about ten femtosecond steps at every clock edge. With a
+   faster demux on trial this stopped a lane deck on a time step too small
+   at a flop's internal node. The bench now snaps the clock delay to 0.1 ps
+   before it writes both sources.
+
+Dynamic demux flops (not kept)
+   A trial demux whose flops shared their phase's clock inverters and held
+   their state dynamically halved the demux deck's cost (73 against 155 CPU
+   s a release at tt) and passed the bit-order test at tt, ss and ff. In the
+   lane deck it stopped on a time step too small at the clock edges above,
+   and with 1 fF on each internal node the stop moved to another node. At
+   the operating point, with both clocks low, the slave nodes also had no
+   DC path. The static demux was kept.
+
 Lane deck too slow
    With a 2.5 ps cap on the time step the whole-lane deck was heading for
    about 28 CPU minutes. A 10 ps cap brings the lane deck to 13 to 22
@@ -246,6 +326,12 @@ Lane deck too slow
    (66 s either way), because the time goes into evaluating about 1,600
    PSP devices. The demux bit-order deck likewise went from 7 to 9 minutes
    a release at a 2 ps cap to under 3 minutes at 10 ps, with the same words.
+   On a 15 ns cut of the lane deck at tt, a larger tolerance (reltol of
+   2e-3), Gear integration and no cap on the time step each cost within 7 %
+   of the same 218 CPU s, while the same cut without the demux took 110 CPU
+   s. The demux is half of the lane deck's cost, and a lane point (pulse,
+   timing and lane decks) costs about 1,500 CPU s for 340 simulated bits,
+   against the plan's 1 CPU s per bit.
 
 Duplicate device names in the demux
    Two devices of the demux shared the name ``XMPq0b``, which ngspice

@@ -6,6 +6,8 @@ requirements and the plan, and it was fixed where they found a fault. A
 second reading of the plan and the specification added cases S1 to S6; these
 were found by reading alone, and each is checked here by the shortest run
 that shows it, or is carried on the pending list until its part exists.
+Cases L1 to L11 came from reading the first transistor lane's netlists,
+notes and logs against the plan.
 
 Severity is blocker (the lane cannot meet a binding row), major (a row fails
 at some corner or mode) or minor.
@@ -140,3 +142,83 @@ at some corner or mode) or minor.
      - ``tests/demux_order.tcl`` reads every word at the rising edge of
        ``clk250`` at tt, ss and ff. The input constraint belongs to the flow,
        which is not built yet and is on the pending list.
+   * - L1
+     - The bench put the clock crossing, not the slicer's sampling instant, on
+       the pulse peak, so the top slicers sampled 40 to 70 ps late and read
+       level 3 as level 2.
+     - blocker
+     - A timing deck measures the aperture at each corner (80 ps at tt and
+       100 uA), and the lane bench places the crossing plus the aperture at
+       the phase of the widest peak-distortion eye.
+     - ``prbs_typical`` and ``prbs_400ua`` (0 errors in 254 bits each at tt,
+       schematic), with ``aperture_ps`` printed by the ``lane`` bench.
+   * - L2
+     - One phase's reset kicks a shared tap while the other phase decides,
+       leaving -8 to +1 mV of offset on the top slicers.
+     - major
+     - Still open. A deck with a constant input shows that each slicer's own
+       evaluation kicks its tap by up to about 20 mV, and that separate taps
+       per phase do not help (design notes).
+     - The ``systematic_offset`` row is not built yet. The budget is on the
+       pending list.
+   * - L3
+     - The typical corner picked the last CTLE code with its eye still
+       rising, and the slow corner's eye was 3.6 mV.
+     - blocker
+     - 1 pF across each main stage 4 degeneration resistor adds boost, and
+       typical now picks code 2. The slow corner still picks code 3.
+     - ``eye_height`` (8.8 mV at ss, on the pending list), ``eye_width``
+       (met at every corner) and ``prbs_corners``, with ``ctle_code``
+       printed.
+   * - L4
+     - The main chain alone has 1.27 mV rms at ``out14`` against 0.85 mV per
+       slicer.
+     - blocker
+     - Noise is to be cut in the chain and integrated through the slicer's
+       measured bandwidth. Not done yet.
+     - The ``margin`` row needs the model. On the pending list.
+   * - L5
+     - The TIA alone gives a chain-to-chain sigma of 11.5 to 15.5 mV, beyond
+       any trim range of the plan.
+     - blocker
+     - Chain matching within 4 uA sigma and a coarse DAC per level. Not done
+       yet.
+     - ``chain_mismatch`` row and the ``training`` row. On the pending list.
+   * - L6
+     - At 400 uA the photodiode sits 64 mV forward-biased.
+     - major
+     - ``pd_bias`` at or above ``pd_in`` at the peak current at every
+       corner (see L10). Not done yet.
+     - ``pd_reverse_bias`` row. On the pending list.
+   * - L7
+     - One lane point costs 13 to 22 CPU minutes, so CI would outgrow a
+       2-core machine.
+     - major
+     - Not met yet. A lane point costs about 1,500 CPU s for 340 simulated
+       bits, and the demux is half of the lane deck (design notes).
+     - CPU times recorded in the README. On the pending list.
+   * - L8
+     - Stages 4 and 5 alone take the whole chain's noise share.
+     - blocker
+     - Stages 4 and 5 get at most 0.45 mV. Not done yet, and the stage 4
+       boost adds to their noise.
+     - ``margin`` row with the noise of each stage. On the pending list.
+   * - L9
+     - A correction made after stage 5 does not hold when the power changes.
+     - major
+     - A coarse DAC per level at stage 4's main output. Not built yet.
+     - Model run trained at 400 uA and received at 100 uA. On the pending
+       list.
+   * - L10
+     - 0.2 V of photodiode reverse bias would put the mirror 1 to 2 % high.
+     - blocker
+     - No forward bias at the peak current, with the sense drain near the
+       mirror's. Not done yet.
+     - ``pd_reverse_bias`` and ``threshold_error`` rows. On the pending list.
+   * - L11
+     - An 8-bit slicer DAC would slow the slicer further.
+     - major
+     - The slicer DAC stays at 7 bits and the coarse DAC of each level takes
+       the range. Not built yet.
+     - Slicer bench resolve time at full scale, and the ``training`` row. On
+       the pending list.

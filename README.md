@@ -34,18 +34,18 @@ The figures below come from the transistor schematics (no layout is drawn
 yet) in the runs named beside them. The lane figures are from one PRBS7 run
 of 127 symbols (254 bits) per point, which shows the lane decoding but proves
 no low error rate. `signoff run signoff/lane.toml` judges every row at every
-corner it names; rows not met yet are listed in `signoff/pending`.
+corner it names, and rows not met yet are listed in `signoff/pending`.
 
 | row | limit | result | run |
 |---|---|---|---|
-| `prbs_typical`, 100 uA, both aggressors at 400 uA | 0 errors | 6 errors in 254 bits at tt (not met) | `signoff sim signoff/lane.toml lane`, schematic |
+| `prbs_typical`, 100 uA, both aggressors at 400 uA | 0 errors | 0 errors in 254 bits at tt | `signoff sim signoff/lane.toml lane`, schematic |
 | `bits_compared` | at least 254 | 254 at tt, ss and ff | same run |
-| `prbs_400ua` | 0 errors | 16 errors in 254 bits at tt (not met) | same run |
-| `prbs_corners` | 0 errors | 6 tt, 30 ss, 12 ff (not met; the TIA is not drawn yet) | same run |
-| `eye_height`, worst of six slicers | at least 12 mV | 18.1 mV tt, 3.6 mV ss (not met), 25.4 mV ff | same run |
-| `eye_width`, worst of six slicers | at least 0.30 UI | 0.51 UI tt, 0.18 UI ss (not met), 0.61 UI ff | same run |
+| `prbs_400ua` | 0 errors | 0 errors in 254 bits at tt | same run |
+| `prbs_corners` | 0 errors | 0 at tt and ff, 2 at ss (not met, and the TIA is not drawn yet) | same run |
+| `eye_height`, worst of six slicers | at least 12 mV | 20.5 mV tt, 8.8 mV ss (not met), 25.2 mV ff | same run |
+| `eye_width`, worst of six slicers | at least 0.30 UI | 0.56 UI tt, 0.40 UI ss, 0.68 UI ff | same run |
 | `energy` | at most 10 pJ/bit | 4.68 pJ/bit at tt | same run |
-| `prbs_2g5` (stretch) | 0 errors | 22 errors in 254 bits at tt | same run |
+| `prbs_2g5` (stretch) | 0 errors | 0 errors in 254 bits at tt | same run |
 | `rlm` at 400 uA | at least 0.90 | 0.978 tt, 0.947 ss, 0.923 ff | `signoff sim signoff/lane.toml frontend`, schematic |
 | `threshold_error` at 100, 200, 400 uA | at most 15 % | worst 4.7 % tt, 7.6 % ss, 14.8 % ff | same run |
 | `slicer_offset` after trim, 12 mismatch samples | at most 10 mV | worst 2.6 mV tt, 6.0 mV ss, 2.3 mV ff | `signoff sim signoff/lane.toml slicer --corner CORNER`, schematic |
@@ -54,11 +54,26 @@ corner it names; rows not met yet are listed in `signoff/pending`.
 
 The lane bench picks the CTLE code from the corner's own pulse response and
 runs with every trim code at 0, because the logic that trains them does not
-exist yet. Every remaining error at tt is a top slicer reading level 3 as
-level 2. The slicers resolve their input about 50 to 70 ps after the clock
-crossing, while the bench places that crossing on the pulse peak, so the
-slicers sample where the eye has drifted, and the top slicers carry 4 to 8 mV
-of offset with their trims at 0. The design notes give the analysis.
+exist yet. It places each slicer's own sampling instant, the clock crossing
+plus the aperture that its timing deck measures (80 ps at tt), at the phase
+where the pulse response has its widest peak-distortion eye. At the slow
+corner the last CTLE code is still the best one, and two slicers read
++7.5 mV as low. The design notes give the analysis, including the kickback
+that each slicer puts on its own tap.
+
+## Simulation cost
+
+Each figure is the CPU time of one run on one thread, from the runs above at
+tt with other runs sharing the machine.
+
+| bench or deck | CPU time |
+|---|---|
+| `lane` pulse deck (four front ends, one per CTLE code) | 170 s |
+| `lane` timing deck (clock buffers, slicers, decoders and demux) | 180 s |
+| `lane` whole-lane deck, 170 symbols | 1,140 s |
+| `lane` bench, one point in all | about 1,500 s, against 1 CPU s per bit (on the pending list) |
+| `frontend` bench, one corner and OMA | about 3 s |
+| demux bit-order test, one corner | about 5 minutes |
 
 ## Ports
 
