@@ -247,10 +247,11 @@ Clock crossing placed on the pulse peak
    clock crossing, and the delay past which the slicer no longer sees the
    step is its aperture. The lane bench places the crossing plus that
    aperture at the sampling phase, and measures the lane's eyes at the same
-   instant. The aperture is 80 ps at tt and 100 uA, 60 ps at 400 uA (a
+   instant. The aperture is 76 ps at tt and 100 uA, 60 ps at 400 uA (a
    larger step resolves sooner), 113 ps at ss and 52 ps at ff (timing deck,
-   schematic). With nothing else changed the tt lane at 100 uA went from 6
-   errors to 1 in 254 bits (``signoff sim signoff/lane.toml lane --corner
+   schematic). A first version stepped by plus and minus 10 mV and gave
+   80 ps at tt. With that and nothing else changed the tt lane at 100 uA
+   went from 6 errors to 1 in 254 bits (``signoff sim signoff/lane.toml lane --corner
    tt``, schematic). The one error was an isolated level 3 between two
    level 0 symbols on a top slicer, whose input at its instant was -1.8 mV,
    so the eye itself was closed by intersymbol interference there.
@@ -276,7 +277,8 @@ Lane at every corner after both fixes
    (inner eye 20.5 mV and 0.56 UI, 4.68 pJ/bit, code 2), 0 at tt with the
    victim at 400 uA (62.4 mV, code 0), 0 at tt at 2.5 GBd (15.5 mV and
    0.44 UI) and 0 at ff (25.2 mV and 0.68 UI, code 2), each from ``signoff
-   sim signoff/lane.toml lane`` on the schematic. The slow corner still made
+   sim signoff/lane.toml lane`` on the schematic, and the same again in
+   ``.ci/run``. The slow corner still made
    2 errors (8.8 mV and 0.40 UI, code 3, aperture 113 ps). Both were a
    slicer reading +7.5 mV at its instant as low, a middle slicer on a
    level 2 and a top slicer on a level 3, so the slow slicer and the
@@ -330,7 +332,7 @@ Lane deck too slow
    2e-3), Gear integration and no cap on the time step each cost within 7 %
    of the same 218 CPU s, while the same cut without the demux took 110 CPU
    s. The demux is half of the lane deck's cost, and a lane point (pulse,
-   timing and lane decks) costs about 1,500 CPU s for 340 simulated bits,
+   timing and lane decks) costs about 1,400 CPU s for 340 simulated bits,
    against the plan's 1 CPU s per bit.
 
 Duplicate device names in the demux

@@ -147,7 +147,7 @@ at some corner or mode) or minor.
        the pulse peak, so the top slicers sampled 40 to 70 ps late and read
        level 3 as level 2.
      - blocker
-     - A timing deck measures the aperture at each corner (80 ps at tt and
+     - A timing deck measures the aperture at each corner (76 ps at tt and
        100 uA), and the lane bench places the crossing plus the aperture at
        the phase of the widest peak-distortion eye.
      - ``prbs_typical`` and ``prbs_400ua`` (0 errors in 254 bits each at tt,
@@ -194,7 +194,7 @@ at some corner or mode) or minor.
      - One lane point costs 13 to 22 CPU minutes, so CI would outgrow a
        2-core machine.
      - major
-     - Not met yet. A lane point costs about 1,500 CPU s for 340 simulated
+     - Not met yet. A lane point costs about 1,400 CPU s for 340 simulated
        bits, and the demux is half of the lane deck (design notes).
      - CPU times recorded in the README. On the pending list.
    * - L8

@@ -55,7 +55,7 @@ corner it names, and rows not met yet are listed in `signoff/pending`.
 The lane bench picks the CTLE code from the corner's own pulse response and
 runs with every trim code at 0, because the logic that trains them does not
 exist yet. It places each slicer's own sampling instant, the clock crossing
-plus the aperture that its timing deck measures (80 ps at tt), at the phase
+plus the aperture that its timing deck measures (76 ps at tt), at the phase
 where the pulse response has its widest peak-distortion eye. At the slow
 corner the last CTLE code is still the best one, and two slicers read
 +7.5 mV as low. The design notes give the analysis, including the kickback
@@ -63,17 +63,18 @@ that each slicer puts on its own tap.
 
 ## Simulation cost
 
-Each figure is the CPU time of one run on one thread, from the runs above at
-tt with other runs sharing the machine.
+Each figure is the CPU time of one run on one thread, from one `.ci/run` on
+an 8-core machine, with other runs sharing it.
 
 | bench or deck | CPU time |
 |---|---|
-| `lane` pulse deck (four front ends, one per CTLE code) | 170 s |
-| `lane` timing deck (clock buffers, slicers, decoders and demux) | 180 s |
-| `lane` whole-lane deck, 170 symbols | 1,140 s |
-| `lane` bench, one point in all | about 1,500 s, against 1 CPU s per bit (on the pending list) |
+| `lane` pulse deck (four front ends, one per CTLE code) | 136 to 155 s |
+| `lane` timing deck (clock buffers, slicers, decoders and demux) | 193 to 197 s |
+| `lane` whole-lane deck, 170 symbols | 1,036 to 1,102 s |
+| `lane` bench, one point in all | about 1,400 s for 340 simulated bits, against 1 CPU s per bit (on the pending list) |
 | `frontend` bench, one corner and OMA | about 3 s |
 | demux bit-order test, one corner | about 5 minutes |
+| `.ci/run`, whole | 1,737 s on 8 cores, 8,300 CPU s (138 CPU minutes) |
 
 ## Ports
 
