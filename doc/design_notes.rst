@@ -282,7 +282,9 @@ Lane at every corner after both fixes
    2 errors (8.8 mV and 0.40 UI, code 3, aperture 113 ps). Both were a
    slicer reading +7.5 mV at its instant as low, a middle slicer on a
    level 2 and a top slicer on a level 3, so the slow slicer and the
-   kickback below are the suspects there, not the eye alone.
+   kickback below are the suspects there, not the eye alone. Two attempts
+   on the slow corner's ``eye_height`` and ``prbs_corners`` are recorded so
+   far: the first lane (3.6 mV, 30 errors) and this one (8.8 mV, 2 errors).
 
 Slicer kickback on the taps (open)
    A scratch deck of the lane with a constant photocurrent, no aggressors

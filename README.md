@@ -76,6 +76,9 @@ an 8-core machine, with other runs sharing it.
 | demux bit-order test, one corner | about 5 minutes |
 | `.ci/run`, whole | 1,737 s on 8 cores, 8,300 CPU s (138 CPU minutes) |
 
+At 138 CPU minutes the whole of CI needs at least 69 minutes on a 2-core
+machine. It has not been run on one.
+
 ## Ports
 
 | port | direction | function |
