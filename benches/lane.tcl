@@ -327,7 +327,7 @@ proc timing_deck {settings common_mode amplitude} {
                 [spice_number [expr {$up + $::step_edge / 2}]] [spice_number $high] \
                 [spice_number [expr {$down - $::step_edge / 2}]] [spice_number $high] \
                 [spice_number [expr {$down + $::step_edge / 2}]] [spice_number $low]
-            lappend delays [list $cycle $up]
+            lappend delays [list $cycle $source_edge $up]
         }
         dict set steps $slicer $delays
         append text "vstep$slicer step${slicer}_source 0 pwl([join $points])\n"
@@ -487,8 +487,7 @@ proc place_sampling {settings} {
         set phase [expr {$slicer / 3}]
         set decisions [measure::column $table v(t$slicer)]
         foreach cycle $cycles {
-            lassign $cycle index up
-            set source_edge [expr {(2 + $phase) * $ui + $::clock_edge / 2 + ($index + 1) * 2 * $ui}]
+            lassign $cycle index source_edge up
             set crossing {}
             foreach edge [dict get $edges $phase] {
                 if {$edge > $source_edge} {
