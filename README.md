@@ -63,17 +63,20 @@ that each slicer puts on its own tap.
 
 ## Simulation cost
 
-Each figure is the CPU time of one run on one thread, from one `.ci/run` on
-an 8-core machine, with other runs sharing it.
+The figures come from one `.ci/run` on an 8-core machine, with other runs
+sharing it. The lane decks' times are the CPU times that the lane bench
+prints. The others are the elapsed times of one-thread runs, read from the
+times of the files in their run folders.
 
-| bench or deck | CPU time |
+| bench or deck | time |
 |---|---|
 | `lane` pulse deck (four front ends, one per CTLE code) | 136 to 155 s |
 | `lane` timing deck (clock buffers, slicers, decoders and demux) | 193 to 197 s |
 | `lane` whole-lane deck, 170 symbols | 1,036 to 1,102 s |
 | `lane` bench, one point in all | about 1,400 s for 340 simulated bits, against 1 CPU s per bit (on the pending list) |
-| `frontend` bench, one corner and OMA | about 3 s |
-| demux bit-order test, one corner | about 5 minutes |
+| `frontend` bench, one corner and OMA | 1 to 2 s |
+| `slicer` bench, one mismatch sample (12 at each corner) | 18 to 33 s |
+| demux bit-order test, one corner (two releases) | about 5 minutes |
 | `.ci/run`, whole | 1,737 s on 8 cores, 8,300 CPU s (138 CPU minutes) |
 
 At 138 CPU minutes the whole of CI needs at least 69 minutes on a 2-core
