@@ -15,10 +15,22 @@ set aggressor_oma 4.0e-4
 set latency_range {0 40}
 set clock_edge 40e-12
 set pattern_edge 20e-12
-set timing_cycles 12
+set timing_cycles 8
 set step_first 0.0
 set step_spacing 4e-12
 set step_edge 10e-12
+set victim_pulse_symbol 6
+set aggressor_pulse_symbol 20
+set pulse_symbols 32
+set offset_steps 8
+set coarse_step 8
+set training_seed 7
+set power_step_trained 4.0e-4
+set power_step_received 1.0e-4
+set mismatch_seed 11
+set mismatch_count 8
+set slicer_noise_mv 0.45
+set jitter_rms 3e-12
 set channel_resistance 1000.0
 set channel_capacitance [expr {1.0 / (2 * acos(-1) * 680e6 * 1000.0)}]
 
@@ -231,6 +243,18 @@ proc trim_ports {slicer} {
     return $ports
 }
 
+proc tap_ports {level} {
+    set ports {}
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend ports tap${level}_$bit
+    }
+    return $ports
+}
+
+proc all_tap_ports {} {
+    return [concat [tap_ports 0] [tap_ports 1] [tap_ports 2]]
+}
+
 proc data_ports {} {
     set ports {}
     for {set bit 15} {$bit >= 0} {incr bit -1} {
@@ -239,52 +263,284 @@ proc data_ports {} {
     return $ports
 }
 
-# Pulse deck: four front ends, one per CTLE code, each loaded by six idle slicers
-proc pulse_deck {settings} {
+# Pulse deck: four front ends, one per CTLE code, each loaded as by six slicers
+# The idle slicers are replaced by their input capacitance, measured at ref's
+# level in the small-signal deck, because they were nine tenths of this deck's
+# CPU time and carry no signal of their own. Each front end also has its own aggressor, a real TIA coupled through 15 fF,
+# whose single symbol comes once the victim's pulse has settled, so that one
+# deck gives both responses.
+proc pulse_deck {settings positive_load negative_load} {
     set ui [dict get $settings ui]
     set oma [dict get $settings oma]
     set mean [expr {5 * $oma / 6}]
-    set launch [expr {6 * $ui}]
-    set stop [expr {20 * $ui}]
-    set currents [lrepeat 20 $mean]
-    lset currents 6 [expr {$mean + $oma / 3}]
+    set launch [expr {$::victim_pulse_symbol * $ui}]
+    set aggressor_launch [expr {$::aggressor_pulse_symbol * $ui}]
+    set stop [expr {$::pulse_symbols * $ui}]
+    set currents [lrepeat $::pulse_symbols $mean]
+    lset currents $::victim_pulse_symbol [expr {$mean + $oma / 3}]
+    set aggressor_mean [expr {5 * $::aggressor_oma / 6}]
+    set aggressor_currents [lrepeat $::pulse_symbols $aggressor_mean]
+    lset aggressor_currents $::aggressor_pulse_symbol [expr {$aggressor_mean + $::aggressor_oma / 3}]
 
     set text "pewter-eye pulse response\n"
     append text [includes $settings]
     append text [bench_subckts]
-    append text "\n* supplies\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\n"
-    append text "\n* one symbol over the mean, through the channel\n"
+    append text "\n* supplies\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvaggressor aggressor_supply 0 {vdd}\n"
+    append text "\n* one victim symbol over the mean, through the channel\n"
     append text [pattern_source vpattern pattern $currents $ui $::pattern_edge 0]
     append text "xchannel pattern drive 0 channel\n"
-    append text "\n* bench levels and the idle slicers' bias\nvlow low 0 0\nvhigh high 0 {vdd}\n"
-    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text "\n* one aggressor symbol over its mean, later\n"
+    append text [pattern_source vaggressor_pattern aggressor_pattern $aggressor_currents $ui $::pattern_edge 0]
+    append text "xaggressor_channel aggressor_pattern aggressor_drive 0 channel\n"
+    append text "\n* bench levels\nvlow low 0 0\nvhigh high 0 {vdd}\n"
 
     for {set code 0} {$code < 4} {incr code} {
         set ctle1 [expr {$code & 2 ? "high" : "low"}]
         set ctle0 [expr {$code & 1 ? "high" : "low"}]
         append text "\n* front end at CTLE code $code\n"
         append text "xpd$code drive pd_in$code pd_bias$code 0 photodiode\n"
-        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 "
+        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 18 low] "
         append text "out06_$code out10_$code out14_$code ref_$code vdda 0 frontend\n"
         foreach net {out06 out10 out14 ref} {
             append text "cw_${net}_$code ${net}_$code 0 15f\n"
         }
         dict for {slicer pair} [dict get $settings wiring] {
             lassign $pair positive negative
-            append text "xidle${code}_$slicer ${positive}_$code ${negative}_$code low "
-            append text "[lrepeat 7 low] nbias idle_q${code}_$slicer vddd 0 slicer\n"
+            append text "cslicer${code}_${slicer}p ${positive}_$code 0 [spice_number $positive_load]\n"
+            append text "cslicer${code}_${slicer}n ${negative}_$code 0 [spice_number $negative_load]\n"
         }
+        append text "xaggressor_pd$code aggressor_drive aggressor_in$code aggressor_bias$code 0 photodiode\n"
+        append text "xaggressor$code aggressor_in$code aggressor_bias$code aggressor_main$code "
+        append text "aggressor_dummy$code aggressor_supply 0 tia\n"
+        append text "caggressor_main$code aggressor_main$code 0 20f\n"
+        append text "caggressor_dummy$code aggressor_dummy$code 0 20f\n"
+        append text "caggressor_coupling$code aggressor_in$code pd_in$code 15f\n"
     }
 
     set vectors {}
     for {set code 0} {$code < 4} {incr code} {
-        lappend vectors v(out14_$code) v(ref_$code)
+        lappend vectors v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)
     }
     set tmax [spice_number [expr {$ui / 100}]]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
-    append text "wrdata pulse.txt $vectors\n.endc\n.end\n"
+    append text "wrdata pulse_raw.txt $vectors\n.endc\n.end\n"
+    return [list $text $launch $aggressor_launch]
+}
+
+# Write a window of a table, renaming its columns
+proc write_window {table names headers start stop path} {
+    set times [measure::column $table time]
+    set columns [lmap name $names {measure::column $table $name}]
+    set text [format %-16s time]
+    foreach header $headers {
+        append text [format " %-16s" $header]
+    }
+    append text \n
+    set rows 0
+    set i 0
+    foreach t $times {
+        if {$t >= $start && $t < $stop} {
+            set line [format %.9e $t]
+            foreach column $columns {
+                append line [format " %.9e" [lindex $column $i]]
+            }
+            append text $line\n
+            incr rows
+        }
+        incr i
+    }
+    if {$rows < 10} {
+        fail "the window from $start to $stop s of the table holds only $rows rows"
+    }
+    write_file $path $text
+}
+
+# Small-signal deck: the front end at its mean current with six idle slicers
+# As "loads" it gives the mean's gain to ref, the mirror filter's corner and
+# the slicers' input capacitance at ref's level, which then loads the pulse
+# deck. As "noise" it gives the .noise at each slicer input.
+proc small_signal_deck {settings code purpose} {
+    set oma [dict get $settings oma]
+    set mean [expr {5 * $oma / 6}]
+    set ctle1 [expr {$code & 2 ? "high" : "low"}]
+    set ctle0 [expr {$code & 1 ? "high" : "low"}]
+
+    set text "pewter-eye front-end small-signal $purpose\n"
+    append text [includes $settings]
+    append text [bench_subckts]
+    append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text "\n* victim at its mean, 1 V per mA, through the channel\n"
+    append text "vpattern pattern 0 dc [spice_number [expr {$mean * 1000}]] ac 1\n"
+    append text "xchannel pattern drive 0 channel\nxpd drive pd_in pd_bias 0 photodiode\n"
+    append text "\n* front end at CTLE code $code with six idle slicers\n"
+    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
+    foreach net {out06 out10 out14 ref} {
+        append text "cw_$net $net 0 15f\n"
+    }
+    dict for {slicer pair} [dict get $settings wiring] {
+        lassign $pair positive negative
+        append text "xidle$slicer $positive $negative low [lrepeat 7 low] nbias idle_q$slicer vddd 0 slicer\n"
+    }
+
+    if {$purpose eq "loads"} {
+        append text "\n* a probe slicer at ref's level\n"
+        append text "vprobe_p probe_p 0 dc 0 ac 0\nvprobe_n probe_n 0 dc 0 ac 0\n"
+        append text "xprobe probe_p probe_n low [lrepeat 7 low] nbias probe_q vddd 0 slicer\n"
+    }
+
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    if {$purpose eq "noise"} {
+        foreach net {out06 out10 out14 ref} {
+            append text "noise v($net) vpattern dec 20 1meg 20g\n"
+            append text "setplot previous\nwrdata noise_$net.txt onoise_spectrum\nsetplot const\n"
+        }
+    } else {
+        append text "op\nlet level = v(ref)\nalter vprobe_p dc = \$&level\nalter vprobe_n dc = \$&level\n"
+        append text "ac dec 20 1k 1g\nwrdata mean_ac.txt vm(ref) vm(out14)\n"
+        append text "alter vpattern ac = 0\nalter vprobe_p ac = 1\nac lin 1 1g 1g\n"
+        append text "let c = -imag(i(vprobe_p))/(2*pi*1e9)\necho \"figure input_capacitance_p = \$&c\"\n"
+        append text "alter vprobe_p ac = 0\nalter vprobe_n ac = 1\nac lin 1 1g 1g\n"
+        append text "let c = -imag(i(vprobe_n))/(2*pi*1e9)\necho \"figure input_capacitance_n = \$&c\"\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Channel deck: the channel's AC transfer and its pulse, for the model's FFT check
+proc channel_deck {settings} {
+    set ui [dict get $settings ui]
+    set launch [expr {$::victim_pulse_symbol * $ui}]
+    set currents [lrepeat $::pulse_symbols 0.0]
+    lset currents $::victim_pulse_symbol 1e-3
+    set text "pewter-eye channel\n"
+    append text [bench_subckts]
+    append text "\n* one symbol of 1 V, then 1 V AC\n"
+    append text [pattern_source vpattern pattern $currents $ui $::pattern_edge 0]
+    append text "xchannel pattern drive 0 channel\n"
+    set tmax [spice_number [expr {$ui / 100}]]
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran $tmax [spice_number [expr {$::pulse_symbols * $ui}]] 0 $tmax\n"
+    append text "wrdata channel_pulse.txt v(pattern) v(drive)\n"
+    append text "alter vpattern ac = 1\nac dec 50 1meg 50g\nwrdata channel_ac.txt vr(drive) vi(drive)\n"
+    append text ".endc\n.end\n"
     return [list $text $launch]
+}
+
+# Turn the corner's header into its mismatch form with a fixed seed
+proc mismatch_header {dir path seed} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set switched 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.option\s+seed} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^(\s*\.lib\s+\S+\s+)((mos|res|cap|hbt)_[a-z]+)\s*$} $line -> head section]} {
+            set line "$head${section}_mismatch"
+            incr switched
+        }
+        lappend lines $line
+    }
+    if {$switched < 3} {
+        fail "the corner header holds $switched MOS, resistor or capacitor libraries to switch to mismatch"
+    }
+    lappend lines ".option seed=$seed"
+    set path [file join $dir header_seed$seed.spice]
+    write_file $path [join $lines \n]\n
+    return $path
+}
+
+# Chain deck: front ends dark at the operating point, each a mismatch sample
+# The nominal deck also steps every coarse code by the same amount, for the
+# coarse LSB at each slicer input.
+proc chain_deck {settings header count nominal} {
+    set root [dict get $settings root]
+    set text "pewter-eye chain offsets at zero current\n"
+    append text ".include $header\n.include [dict get $settings netlist]\n"
+    append text ".include [file join $root spice frontend.spice]\n"
+    append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvlow low 0 0\n"
+    foreach port [all_tap_ports] {
+        append text "v$port $port 0 0\n"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        append text "\n* front end $k dark, photodiode capacitance at its input\n"
+        append text "cpd$k pd_in$k 0 300f\ncbias$k pd_bias$k 0 1p\n"
+        append text "xfe$k pd_in$k pd_bias$k low low [all_tap_ports]\n"
+        append text "+ out06_$k out10_$k out14_$k ref_$k vdda 0 frontend\n"
+    }
+
+    append text "\n.control\nop\n"
+    for {set k 0} {$k < $count} {incr k} {
+        foreach net {out06 out10 out14} {
+            append text "let zero = v(ref_$k) - v(${net}_$k)\necho \"figure zero_${net}_$k = \$&zero\"\n"
+        }
+    }
+    if {$nominal} {
+        foreach port [all_tap_ports] bit [concat {*}[lrepeat 3 [measure::code_bits $::coarse_step 6]]] {
+            append text "alter v$port dc = [expr {$bit ? [dict get $settings vdd] : 0}]\n"
+        }
+        append text "op\n"
+        for {set k 0} {$k < $count} {incr k} {
+            foreach net {out06 out10 out14} {
+                append text "let stepped = v(ref_$k) - v(${net}_$k)\n"
+                append text "echo \"figure stepped_${net}_$k = \$&stepped\"\n"
+            }
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Slicer deck: slicers on their own inputs, each flip point found by bisection
+# at trim codes 0 and +16, so the same run gives offsets and the LSB.
+proc slicer_deck {settings header count common_mode} {
+    set text "pewter-eye slicer offsets and trim step\n"
+    append text ".include $header\n.include [dict get $settings netlist]\n"
+    append text "\n* supplies, bias and clock through 50 ohm\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\n"
+    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text "vclk clk_source 0 pulse(0 {vdd} 50p 35p 35p 465p 1n)\nrclk clk_source clk 50\n"
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        append text "vtrim$bit trim$bit 0 0\n"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        append text "\n* slicer $k\n"
+        append text "vinp$k inp$k 0 [spice_number $common_mode]\nvinn$k inn$k 0 [spice_number $common_mode]\n"
+        append text "xs$k inp$k inn$k clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 nbias q$k vddd 0 slicer\n"
+    }
+
+    append text "\n.control\n"
+    foreach code {0 16} {
+        set word [expr {$code & 0x7f}]
+        for {set bit 0} {$bit < 7} {incr bit} {
+            append text "alter vtrim$bit dc = [expr {($word >> $bit) & 1 ? [dict get $settings vdd] : 0}]\n"
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            append text "set lo$k = -0.1\nset hi$k = 0.1\n"
+        }
+        append text "repeat $::offset_steps\n"
+        for {set k 0} {$k < $count} {incr k} {
+            append text "  let mid = (\$lo$k + \$hi$k)/2\n"
+            append text "  let vp = [spice_number $common_mode] + mid/2\n"
+            append text "  let vn = [spice_number $common_mode] - mid/2\n"
+            append text "  alter vinp$k dc = \$&vp\n  alter vinn$k dc = \$&vn\n"
+        }
+        append text "  tran 10p 600p\n"
+        for {set k 0} {$k < $count} {incr k} {
+            append text "  let mid = (\$lo$k + \$hi$k)/2\n"
+            append text "  let q = v(q$k)\[length(v(q$k)) - 1\] - v(xs$k.qb)\[length(v(q$k)) - 1\]\n"
+            append text "  if q > 0\n    set hi$k = \"\$&mid\"\n  else\n    set lo$k = \"\$&mid\"\n  end\n"
+        }
+        append text "  destroy all\nend\n"
+        for {set k 0} {$k < $count} {incr k} {
+            append text "let flip = (\$lo$k + \$hi$k)/2\necho \"figure flip${k}_code$code = \$&flip\"\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
 }
 
 # Timing deck: both clock buffers with the lane's load, each slicer fed steps
@@ -353,7 +609,8 @@ proc timing_deck {settings common_mode amplitude} {
 }
 
 # Lane deck: victim, two aggressor TIAs, clocks and the whole lane
-proc lane_deck {settings code sample_delay victim_currents} {
+proc lane_deck {settings codes sample_delay victim_currents} {
+    set code [dict get $codes ctle]
     set ui [dict get $settings ui]
     set stop [expr {$::total_symbols * $ui}]
     set period [expr {2 * $ui}]
@@ -402,12 +659,17 @@ proc lane_deck {settings code sample_delay victim_currents} {
     append text "vrst rst_source 0 pwl(0 {vdd} [spice_number $ui] {vdd} "
     append text "[spice_number [expr {$ui + $::clock_edge}]] 0)\nrrst rst_source rst 50\n"
 
-    append text "\n* trims low, CTLE code $code, bias reference\nvlow low 0 0\n"
+    append text "\n* trained codes, CTLE code $code, bias reference\nvlow low 0 0\nvhigh high 0 {vdd}\n"
     set trims {}
     for {set slicer 0} {$slicer < 6} {incr slicer} {
-        foreach port [trim_ports $slicer] {
-            append text "r$port low $port 1k\n"
+        foreach port [trim_ports $slicer] bit [measure::code_bits [dict get $codes trim$slicer] 7] {
+            append text "r$port [expr {$bit ? "high" : "low"}] $port 1k\n"
             lappend trims $port
+        }
+    }
+    for {set level 0} {$level < 3} {incr level} {
+        foreach port [tap_ports $level] bit [measure::code_bits [dict get $codes tap$level] 6] {
+            append text "r$port [expr {$bit ? "high" : "low"}] $port 1k\n"
         }
     }
     append text "vctle1 ctle1_source 0 [expr {$code & 2 ? "{vdd}" : 0}]\nrctle1 ctle1_source ctle1 1k\n"
@@ -418,6 +680,9 @@ proc lane_deck {settings code sample_delay victim_currents} {
     append text "xlane pd_in pd_bias clk0 clk180 rst\n"
     foreach {a b c d e f g} $trims {
         append text "+ $a $b $c $d $e $f $g\n"
+    }
+    foreach level {0 1 2} {
+        append text "+ [tap_ports $level]\n"
     }
     append text "+ ctle1 ctle0 iref\n+ [data_ports] clk250\n+ vdda vddd 0 lane\n"
     append text "\n* logic input loads\n"
@@ -441,37 +706,34 @@ proc lane_deck {settings code sample_delay victim_currents} {
     return $text
 }
 
-# Place the sampling edge and pick the CTLE code
-proc place_sampling {settings} {
+# Read the figures that a deck echoes as "figure NAME = VALUE"
+proc deck_figures {dir name expected} {
+    set channel [open [file join $dir $name.log] r]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^figure\s+(\S+)\s*=\s*(\S+)\s*$} [string trim $line] -> key value]} {
+            if {![string is double -strict $value] || $value != $value} {
+                fail "$name.sp printed $key as '$value', not a number"
+            }
+            dict set figures $key $value
+        }
+    }
+    foreach key $expected {
+        if {![dict exists $figures $key]} {
+            fail "$name.sp printed no $key (see [file join $dir $name.log])"
+        }
+    }
+    return $figures
+}
+
+# Time the clock buffers and the slicers' aperture
+proc measure_timing {settings common_mode amplitude} {
     set dir [dict get $settings dir]
     set ui [dict get $settings ui]
     set vdd [dict get $settings vdd]
-    lassign [pulse_deck $settings] text launch
-    write_file [file join $dir pulse.sp] $text
-    run_deck $dir pulse pulse.txt
-    set table [measure::read_table [file join $dir pulse.txt]]
-    set times [measure::column $table time]
-
-    set eyes {}
-    set delays {}
-    set peaks {}
-    set cursors {}
-    for {set code 0} {$code < 4} {incr code} {
-        set difference [slicer_input $table [dict get $settings wiring] 2 {} _$code]
-        set pulse [measure::pulse_eye $times $difference $launch $ui]
-        lappend eyes [dict get $pulse eye]
-        lappend delays [dict get $pulse delay]
-        lappend peaks [dict get $pulse peak_delay]
-        lappend cursors [dict get $pulse cursor]
-        progress [format "CTLE code %d: cursor %.2f mV, peak-distortion eye %.2f mV at %.1f ps, peak %.1f ps" \
-            $code [expr {1e3 * [dict get $pulse cursor]}] [expr {1e3 * [dict get $pulse eye]}] \
-            [expr {1e12 * [dict get $pulse delay]}] [expr {1e12 * [dict get $pulse peak_delay]}]]
-    }
-    set code [measure::best_index $eyes]
-    set common_mode [lindex [measure::column $table v(ref_$code)] 0]
-
-    # Time the clock buffers and the slicers' aperture
-    lassign [timing_deck $settings $common_mode [expr {[lindex $cursors $code] / 2}]] text steps
+    lassign [timing_deck $settings $common_mode $amplitude] text steps
     write_file [file join $dir timing.sp] $text
     run_deck $dir timing timing.txt
     set table [measure::read_table [file join $dir timing.txt]]
@@ -519,16 +781,344 @@ proc place_sampling {settings} {
     if {$buffer_delay <= 0} {
         fail "clock buffer delay is not positive: $buffer_delay s"
     }
-    set instant [dict get $aperture instant]
-    set phase_delay [lindex $delays $code]
-    progress [format "CTLE code %d, sampling phase %.1f ps after launch (pulse peak %.1f ps),\
-        clock buffer %.1f ps, aperture %.1f ps after the crossing with %d contradicting decisions of %d" \
-        $code [expr {1e12 * $phase_delay}] [expr {1e12 * [lindex $peaks $code]}] \
-        [expr {1e12 * $buffer_delay}] [expr {1e12 * $instant}] \
-        [dict get $aperture contradictions] [llength $pairs]]
-    return [dict create code $code peak $phase_delay buffer_delay $buffer_delay \
-        aperture $instant contradictions [dict get $aperture contradictions] \
-        sample_delay [expr {$phase_delay - $instant - $buffer_delay}] eye [lindex $eyes $code]]
+
+    # Take the buffered clock's 10 to 90 % rise as the sampling window
+    set clock [measure::column $table v(ck0)]
+    set lows [measure::crossings $times $clock [expr {0.1 * $vdd}] rise]
+    set highs [measure::crossings $times $clock [expr {0.9 * $vdd}] rise]
+    set rise {}
+    foreach low [lrange $lows 2 end] {
+        foreach high $highs {
+            if {$high > $low} {
+                lappend rise [expr {$high - $low}]
+                break
+            }
+        }
+    }
+    if {![llength $rise]} {
+        fail "the buffered clock shows no whole rising edge"
+    }
+    set window [expr {[tcl::mathop::+ {*}$rise] / [llength $rise]}]
+    return [dict create aperture [dict get $aperture instant] \
+        contradictions [dict get $aperture contradictions] decisions [llength $pairs] \
+        buffer_delay $buffer_delay window $window]
+}
+
+# Measure the blocks at the corner and write them for the model
+proc measure_blocks {settings {timing {}}} {
+    set dir [dict get $settings dir]
+    set ui [dict get $settings ui]
+    set vdd [dict get $settings vdd]
+    set oma [dict get $settings oma]
+    set wiring [dict get $settings wiring]
+
+    # Mean path and slicer input capacitance
+    write_file [file join $dir loads.sp] [small_signal_deck $settings 0 loads]
+    run_deck $dir loads mean_ac.txt
+    set loads [deck_figures $dir loads {input_capacitance_p input_capacitance_n}]
+    foreach side {p n} {
+        set load [dict get $loads input_capacitance_$side]
+        if {$load <= 1e-15 || $load > 1e-12} {
+            fail [format "slicer input capacitance %s of %.3g F is not credible" $side $load]
+        }
+    }
+    progress [format "slicer input capacitance %.1f fF on ref's side, %.1f fF on the tap's" \
+        [expr {1e15 * [dict get $loads input_capacitance_p]}] [expr {1e15 * [dict get $loads input_capacitance_n]}]]
+
+    # Pulse responses of victim and aggressor
+    lassign [pulse_deck $settings [dict get $loads input_capacitance_p] \
+        [dict get $loads input_capacitance_n]] text launch aggressor_launch
+    write_file [file join $dir pulse.sp] $text
+    run_deck $dir pulse pulse_raw.txt
+    set raw [measure::read_table [file join $dir pulse_raw.txt]]
+    set names {}
+    for {set code 0} {$code < 4} {incr code} {
+        lappend names v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)
+    }
+    set split [expr {($::aggressor_pulse_symbol - 1) * $ui}]
+    write_window $raw $names $names 0 $split [file join $dir pulse.txt]
+    set table [measure::read_table [file join $dir pulse.txt]]
+    set times [measure::column $table time]
+    set eyes {}
+    set delays {}
+    set cursors {}
+    for {set code 0} {$code < 4} {incr code} {
+        set difference [slicer_input $table $wiring 2 {} _$code]
+        set pulse [measure::pulse_eye $times $difference $launch $ui]
+        lappend eyes [dict get $pulse eye]
+        lappend delays [dict get $pulse delay]
+        lappend cursors [dict get $pulse cursor]
+        progress [format "CTLE code %d: cursor %.2f mV, peak-distortion eye %.2f mV at %.1f ps, peak %.1f ps" \
+            $code [expr {1e3 * [dict get $pulse cursor]}] [expr {1e3 * [dict get $pulse eye]}] \
+            [expr {1e12 * [dict get $pulse delay]}] [expr {1e12 * [dict get $pulse peak_delay]}]]
+    }
+    set code [measure::best_index $eyes]
+    set common_mode [lindex [measure::column $table v(ref_$code)] 0]
+    write_window $raw [list v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)] \
+        {v(out06) v(out10) v(out14) v(ref)} $split Inf [file join $dir aggressor.txt]
+
+    # Noise of each chain at the same code
+    write_file [file join $dir noise.sp] [small_signal_deck $settings $code noise]
+    run_deck $dir noise {noise_out06.txt noise_out10.txt noise_out14.txt noise_ref.txt}
+    set columns {}
+    set frequencies {}
+    foreach net {out06 out10 out14 ref} {
+        set noise [measure::read_table [file join $dir noise_$net.txt]]
+        set scale [measure::column $noise frequency]
+        if {$frequencies ne {} && $scale ne $frequencies} {
+            fail "the .noise runs of code $code have different frequencies"
+        }
+        set frequencies $scale
+        lappend columns [measure::column $noise onoise_spectrum]
+    }
+    set text [format "%-16s %-16s %-16s %-16s %-16s\n" frequency main06 main10 main14 dummy]
+    set i 0
+    foreach f $frequencies {
+        append text [format %.9e $f]
+        foreach column $columns {
+            append text [format " %.9e" [lindex $column $i]]
+        }
+        append text \n
+        incr i
+    }
+    write_file [file join $dir noise.txt] $text
+
+    # Mean path: the gain to ref and the mirror filter's corner
+    set mean_ac [measure::read_table [file join $dir mean_ac.txt]]
+    set frequencies [measure::column $mean_ac frequency]
+    set magnitudes [measure::column $mean_ac vm(ref)]
+    set gain_ref [lindex $magnitudes 0]
+    set corner {}
+    foreach f $frequencies m $magnitudes {
+        if {$m < $gain_ref / sqrt(2)} {
+            set corner $f
+            break
+        }
+    }
+    if {$corner eq {} || $gain_ref <= 0} {
+        fail "the mean path to ref shows no corner up to [lindex $frequencies end] Hz"
+    }
+    set tau [expr {1.0 / (2 * acos(-1) * $corner)}]
+    progress [format "mean to ref %.3f mV per uA, filter corner %.3f MHz" $gain_ref [expr {$corner / 1e6}]]
+
+    # Clock buffers and aperture, unless another power's run gives them
+    if {$timing eq {}} {
+        set timing [measure_timing $settings $common_mode [expr {[lindex $cursors $code] / 2}]]
+    }
+    progress [format "clock buffer %.1f ps, aperture %.1f ps after the crossing with %d contradicting\
+        decisions of %d, clock rise %.1f ps" [expr {1e12 * [dict get $timing buffer_delay]}] \
+        [expr {1e12 * [dict get $timing aperture]}] [dict get $timing contradictions] \
+        [dict get $timing decisions] [expr {1e12 * [dict get $timing window]}]]
+
+    # Channel
+    lassign [channel_deck $settings] text channel_launch
+    write_file [file join $dir channel.sp] $text
+    run_deck $dir channel {channel_pulse.txt channel_ac.txt}
+
+    # Chain offsets and coarse LSB, nominal and with mismatch
+    write_file [file join $dir chain_nominal.sp] [chain_deck $settings [dict get $settings header] 1 1]
+    run_deck $dir chain_nominal {}
+    set nominal [deck_figures $dir chain_nominal {zero_out06_0 zero_out10_0 zero_out14_0
+        stepped_out06_0 stepped_out10_0 stepped_out14_0}]
+
+    # Take the coarse LSB at each level's slicer input, where a positive code
+    # must raise the threshold, so lower ref minus the tap
+    set coarse_lsb {}
+    foreach net {out06 out10 out14} {
+        set lsb [expr {1e3 * ([dict get $nominal zero_${net}_0] - [dict get $nominal stepped_${net}_0]) \
+            / $::coarse_step}]
+        if {$lsb <= 0} {
+            fail [format "a positive coarse code does not raise the %s threshold (LSB %.3f mV)" $net $lsb]
+        }
+        lappend coarse_lsb $lsb
+    }
+    set header [mismatch_header $dir [dict get $settings header] $::mismatch_seed]
+    write_file [file join $dir chain_mismatch.sp] [chain_deck $settings $header $::mismatch_count 0]
+    run_deck $dir chain_mismatch {}
+    set names {}
+    for {set k 0} {$k < $::mismatch_count} {incr k} {
+        lappend names zero_out06_$k zero_out10_$k zero_out14_$k
+    }
+    set chains [deck_figures $dir chain_mismatch $names]
+    set chain_sigma {}
+    foreach net {out06 out10 out14} {
+        set deviations {}
+        for {set k 0} {$k < $::mismatch_count} {incr k} {
+            lappend deviations [expr {1e3 * [dict get $chains zero_${net}_$k]}]
+        }
+        lappend chain_sigma [measure::rms_deviation $deviations [expr {1e3 * [dict get $nominal zero_${net}_0]}]]
+    }
+
+    # Slicer offsets and LSB with mismatch, at ref's level
+    write_file [file join $dir slicer_mismatch.sp] [slicer_deck $settings $header $::mismatch_count $common_mode]
+    run_deck $dir slicer_mismatch {}
+    set names {}
+    for {set k 0} {$k < $::mismatch_count} {incr k} {
+        lappend names flip${k}_code0 flip${k}_code16
+    }
+    set slicers [deck_figures $dir slicer_mismatch $names]
+    set flips {}
+    set steps {}
+    for {set k 0} {$k < $::mismatch_count} {incr k} {
+        lappend flips [expr {1e3 * [dict get $slicers flip${k}_code0]}]
+        lappend steps [expr {1e3 * ([dict get $slicers flip${k}_code16] - [dict get $slicers flip${k}_code0]) / 16.0}]
+    }
+    set slicer_lsb [expr {[tcl::mathop::+ {*}$steps] / $::mismatch_count}]
+    if {$slicer_lsb <= 0} {
+        fail [format "a positive trim code does not raise the slicer's threshold (LSB %.3f mV)" $slicer_lsb]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$flips] / $::mismatch_count}]
+    set slicer_sigma [measure::rms_deviation $flips $mean]
+    progress [format "over %d mismatch samples: chain offset sigma %.2f, %.2f, %.2f mV at the slicer inputs,\
+        slicer offset sigma %.2f mV, slicer LSB %.3f mV, coarse LSB %.2f, %.2f, %.2f mV" \
+        $::mismatch_count {*}$chain_sigma $slicer_sigma $slicer_lsb {*}$coarse_lsb]
+
+    # Write the block results for the model
+    set blocks [list corner [setting SIGNOFF_CORNER tt] oma $oma ui $ui launch $launch \
+        aggressor_launch $aggressor_launch aggressor_oma $::aggressor_oma aggressor_code $code \
+        noise_code $code aperture [dict get $timing aperture] aperture_width [dict get $timing window] \
+        slicer_noise_mv $::slicer_noise_mv slicer_sigma_mv $slicer_sigma slicer_lsb_mv $slicer_lsb \
+        chain_sigma_mv_0 [lindex $chain_sigma 0] chain_sigma_mv_1 [lindex $chain_sigma 1] \
+        chain_sigma_mv_2 [lindex $chain_sigma 2] coarse_lsb_mv_0 [lindex $coarse_lsb 0] \
+        coarse_lsb_mv_1 [lindex $coarse_lsb 1] coarse_lsb_mv_2 [lindex $coarse_lsb 2] mean_tau $tau gain_ref_mv_per_ua $gain_ref \
+        jitter_rms $::jitter_rms]
+    set text ""
+    foreach {name value} $blocks {
+        append text "$name = $value\n"
+    }
+    write_file [file join $dir blocks.txt] $text
+    return [dict create code $code eyes $eyes delays $delays common_mode $common_mode timing $timing \
+        aperture [dict get $timing aperture] buffer_delay [dict get $timing buffer_delay] \
+        contradictions [dict get $timing contradictions] slicer_lsb $slicer_lsb launch $launch]
+}
+
+# Read "name = number" lines, refusing anything else
+proc read_figures {text source} {
+    if {[catch {measure::read_figures $text} figures]} {
+        fail "$source: $figures"
+    }
+    return $figures
+}
+
+proc require_figures {figures names source} {
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            fail "$source printed no $name"
+        }
+    }
+}
+
+# Run the statistical model on the block results
+proc run_model {settings {trained_at {}}} {
+    set root [dict get $settings root]
+    set dir [dict get $settings dir]
+    set arguments {}
+    if {$trained_at ne {}} {
+        set arguments [list --trained-at $trained_at]
+    }
+    set python [file join $root .venv bin python3]
+    if {![file executable $python]} {
+        fail "missing $python, which .ci/run installs with the model's packages"
+    }
+    set ::env(PYTHONPATH) [file join $root model]
+    progress "running the statistical model"
+    if {[catch {exec $python -m eyemodel $dir {*}$arguments 2>@stderr} output]} {
+        fail "the statistical model failed: $output"
+    }
+    set figures [read_figures $output "the model"]
+    require_figures $figures {margin_mv model_inner_eye_mv ctle_code_model} "the model"
+    if {![file isfile [file join $dir frontend.params]]} {
+        fail "the model wrote no frontend.params"
+    }
+    return $figures
+}
+
+# Train the logic around the sampled front-end model
+proc train_logic {settings name arguments} {
+    set root [dict get $settings root]
+    set dir [dict get $settings dir]
+    set binary [file join $root build logic logic_bench]
+    if {![file executable $binary]} {
+        fail "missing $binary, which make logic builds"
+    }
+    set out [file join $dir trained_$name.txt]
+    file delete -force $out
+    progress "training the logic on the model ($name)"
+    if {[catch {exec $binary +params=[file join $dir frontend.params] +out=$out {*}$arguments \
+            2>@stderr} output]} {
+        fail "the training run ($name) failed: $output"
+    }
+    if {![file isfile $out]} {
+        fail "the training run ($name) wrote no $out"
+    }
+    set channel [open $out r]
+    set text [read $channel]
+    close $channel
+    set codes [read_figures $text "the training run ($name)"]
+    require_figures $codes {train_word_clocks done timed_out no_signal range_flags tap_range_flags
+        sweep_end_flags ctle tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4 trim5} "the training run ($name)"
+    set flags 0
+    foreach name {timed_out no_signal range_flags tap_range_flags sweep_end_flags} {
+        if {[dict get $codes $name] != 0} {
+            incr flags
+        }
+    }
+    dict set codes flags $flags
+    return $codes
+}
+
+# Place the sampling edge at the model's phase for the trained CTLE code
+proc place_sampling {blocks model codes} {
+    set code [dict get $codes ctle]
+    if {$code ni {0 1 2 3}} {
+        fail "the trained CTLE code is '$code'"
+    }
+    set name sample_phase_ps_code$code
+    if {![dict exists $model $name]} {
+        fail "the model printed no $name"
+    }
+    set phase [expr {1e-12 * [dict get $model $name]}]
+    set aperture [dict get $blocks aperture]
+    set buffer_delay [dict get $blocks buffer_delay]
+    progress [format "CTLE code %d, sampling phase %.1f ps after launch, clock buffer %.1f ps,\
+        aperture %.1f ps after the crossing" $code [expr {1e12 * $phase}] \
+        [expr {1e12 * $buffer_delay}] [expr {1e12 * $aperture}]]
+    return [dict create code $code codes $codes peak $phase aperture $aperture \
+        buffer_delay $buffer_delay sample_delay [expr {$phase - $aperture - $buffer_delay}]]
+}
+
+proc print_figures {figures} {
+    foreach {name value} $figures {
+        measure::number $name $value
+    }
+    foreach {name value} $figures {
+        if {[string is integer -strict $value]} {
+            puts "$name = $value"
+        } else {
+            puts [format "%s = %.4g" $name $value]
+        }
+    }
+}
+
+# Model figures of both roles
+proc model_figures {model nominal mismatched} {
+    set figures [list margin_mv [dict get $model margin_mv] \
+        model_inner_eye_mv [dict get $model model_inner_eye_mv] \
+        ctle_code_model [dict get $model ctle_code_model] \
+        train_word_clocks [tcl::mathfunc::max [dict get $nominal train_word_clocks] \
+            [dict get $mismatched train_word_clocks]] \
+        train_done [expr {[dict get $nominal done] && [dict get $mismatched done]}] \
+        train_flags [expr {[dict get $nominal flags] + [dict get $mismatched flags]}] \
+        ctle_code [dict get $nominal ctle]]
+    foreach name {tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4 trim5} {
+        lappend figures code_$name [dict get $nominal $name]
+    }
+    foreach {name value} $model {
+        if {$name ni {margin_mv model_inner_eye_mv ctle_code_model}} {
+            lappend figures $name $value
+        }
+    }
+    return $figures
 }
 
 # Run the lane and measure bits, eyes and energy
@@ -551,7 +1141,7 @@ proc run_lane {settings placement} {
         incr n
     }
 
-    write_file [file join $dir lane.sp] [lane_deck $settings [dict get $placement code] \
+    write_file [file join $dir lane.sp] [lane_deck $settings [dict get $placement codes] \
         [dict get $placement sample_delay] $currents]
     run_deck $dir lane lane.txt
     progress "reading lane.txt"
@@ -612,7 +1202,7 @@ proc run_lane {settings placement} {
     return [dict create comparison $comparison eyes $eyes energy $energy]
 }
 
-proc report {placement result} {
+proc report {placement result model_figures model} {
     set comparison [dict get $result comparison]
     set figures [list \
         bit_errors [dict get $comparison bit_errors] \
@@ -623,10 +1213,21 @@ proc report {placement result} {
         lappend heights [expr {1e3 * [dict get $eye height]}]
         lappend widths [dict get $eye width]
     }
-    lappend figures inner_eye_mv [tcl::mathfunc::min {*}$heights] \
+    set worst [tcl::mathfunc::min {*}$heights]
+    set code [dict get $placement code]
+    set name model_inner_eye_mv_code$code
+    if {![dict exists $model $name]} {
+        fail "the model printed no $name"
+    }
+    if {$worst <= 0} {
+        set error 100.0
+    } else {
+        set error [expr {100.0 * abs([dict get $model $name] - $worst) / $worst}]
+    }
+    lappend figures inner_eye_mv $worst \
         inner_eye_ui [tcl::mathfunc::min {*}$widths] \
+        model_eye_error_pct $error \
         energy_pj_per_bit [expr {1e12 * [dict get $result energy]}] \
-        ctle_code [dict get $placement code] \
         sample_delay_ps [expr {1e12 * [dict get $placement sample_delay]}] \
         aperture_ps [expr {1e12 * [dict get $placement aperture]}] \
         latency_symbols [dict get $comparison latency]
@@ -635,16 +1236,7 @@ proc report {placement result} {
         lappend figures eye_slicer${slicer}_mv $height eye_slicer${slicer}_ui $width
         incr slicer
     }
-    foreach {name value} $figures {
-        measure::number $name $value
-    }
-    foreach {name value} $figures {
-        if {[string is integer -strict $value]} {
-            puts "$name = $value"
-        } else {
-            puts [format "%s = %.4g" $name $value]
-        }
-    }
+    print_figures [concat $figures $model_figures]
 }
 
 # Write the typical header for the bring-up
@@ -675,7 +1267,7 @@ proc bringup_netlist {dir root} {
 # Choose the role and its settings
 set role [lindex $argv 0]
 switch -- $role {
-    lane {
+    lane - model {
         set dir [file normalize [setting SIGNOFF_DIR]]
         set settings [dict create root $root dir $dir \
             header [file normalize [setting SIGNOFF_HEADER]] \
@@ -698,9 +1290,6 @@ switch -- $role {
             netlist [file join $dir cells.spice] vdd 1.2 oma $oma baud 2e9]
         progress "bring-up with bench models at typical, OMA $oma A"
     }
-    model {
-        fail "the model role is not written yet"
-    }
     default {
         fail "usage: tclsh benches/lane.tcl lane|model|bringup ?oma?"
     }
@@ -710,9 +1299,29 @@ dict set settings wiring [slicer_wiring $root]
 prepare_folder $dir
 
 if {[catch {
-    set placement [place_sampling $settings]
-    set result [run_lane $settings $placement]
-    report $placement $result
+    set blocks [measure_blocks $settings]
+
+    # Measure the blocks again at the top of the range, where the power step starts
+    set trained_at {}
+    if {$role eq "model" && [dict get $settings oma] == $::power_step_received} {
+        set trained_at [file join $dir trained_at]
+        file mkdir $trained_at
+        prepare_folder $trained_at
+        set step_settings [dict merge $settings [dict create dir $trained_at oma $::power_step_trained]]
+        progress "measuring the blocks at [dict get $step_settings oma] A for the power step"
+        measure_blocks $step_settings [dict get $blocks timing]
+    }
+    set model [run_model $settings $trained_at]
+    set nominal [train_logic $settings nominal {+seed=0}]
+    set mismatched [train_logic $settings mismatch [list +seed=$::training_seed]]
+    set figures [model_figures $model $nominal $mismatched]
+    if {$role eq "model"} {
+        print_figures $figures
+    } else {
+        set placement [place_sampling $blocks $model $nominal]
+        set result [run_lane $settings $placement]
+        report $placement $result $figures $model
+    }
 } message]} {
     fail $message
 }

@@ -423,4 +423,56 @@ test energy-outside {a window past the waveform fails} -body {
     supply_case 2e-9 12e-9
 } -returnCodes error -match glob -result {*outside*}
 
+test code-bits-positive {a positive code, most significant bit first} -body {
+    measure::code_bits 5 7
+} -result {0 0 0 0 1 0 1}
+
+test code-bits-negative {a negative code in two's complement} -body {
+    measure::code_bits -2 6
+} -result {1 1 1 1 1 0}
+
+test code-bits-ends {both ends of a 6-bit range} -body {
+    list [measure::code_bits -32 6] [measure::code_bits 31 6]
+} -result {{1 0 0 0 0 0} {0 1 1 1 1 1}}
+
+test code-bits-range {a code past the range fails} -body {
+    measure::code_bits 32 6
+} -returnCodes error -match glob -result {*does not fit*}
+
+test code-bits-garbled {a garbled code fails} -body {
+    measure::code_bits 3.5 6
+} -returnCodes error -match glob -result {*not a code*}
+
+test rms-known {deviations of 3 and -3 and 0 about 1} -body {
+    format %.6f [measure::rms_deviation {4 -2 1} 1]
+} -result [format %.6f [expr {sqrt(6.0)}]]
+
+test rms-reference {the reference is subtracted, not added} -body {
+    format %.6f [measure::rms_deviation {12 8} 10]
+} -result 2.000000
+
+test rms-empty {no values fails} -body {
+    measure::rms_deviation {} 0
+} -returnCodes error -match glob -result {*no values*}
+
+test rms-garbled {a value that is not a number fails} -body {
+    measure::rms_deviation {1 x} 0
+} -returnCodes error -match glob -result {*not a number*}
+
+test figures-read {figures in order with spaces} -body {
+    measure::read_figures "margin_mv = 5.5\n\ntrain_word_clocks=13901\n"
+} -result {margin_mv 5.5 train_word_clocks 13901}
+
+test figures-garbled {a line that is no figure fails} -body {
+    measure::read_figures "margin_mv = 5.5\neyemodel: done\n"
+} -returnCodes error -match glob -result {*not a figure*}
+
+test figures-nan {a NaN figure fails} -body {
+    measure::read_figures "margin_mv = nan\n"
+} -returnCodes error -match glob -result {*not a figure*}
+
+test figures-twice {a figure given twice fails} -body {
+    measure::read_figures "a = 1\na = 2\n"
+} -returnCodes error -match glob -result {*twice*}
+
 cleanupTests

@@ -472,3 +472,55 @@ proc measure::energy_per_bit {times power start stop bitrate} {
     set energy [expr {$energy + 0.5 * ($last + $previous) * ($stop - $previous_time)}]
     return [expr {$energy / (($stop - $start) * $bitrate)}]
 }
+
+# Give a two's complement code's bits, most significant first
+proc measure::code_bits {code width} {
+    if {![string is integer -strict $code] || ![string is integer -strict $width] || $width < 2} {
+        error "not a code and a width: '$code' '$width'"
+    }
+    set low [expr {-(1 << ($width - 1))}]
+    set high [expr {(1 << ($width - 1)) - 1}]
+    if {$code < $low || $code > $high} {
+        error "code $code does not fit $width bits of two's complement"
+    }
+    set word [expr {$code & ((1 << $width) - 1)}]
+    set bits {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend bits [expr {($word >> $bit) & 1}]
+    }
+    return $bits
+}
+
+# Take the root mean square of deviations from a reference
+proc measure::rms_deviation {values reference} {
+    if {![llength $values]} {
+        error "no values for a root mean square"
+    }
+    number reference $reference
+    set sum 0.0
+    foreach value $values {
+        number value $value
+        set sum [expr {$sum + ($value - $reference) ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+# Read "name = number" lines, refusing any other line
+proc measure::read_figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq {}} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]
+                || ![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "not a figure: '$line'"
+        }
+        if {[dict exists $figures $name]} {
+            error "figure $name given twice"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
