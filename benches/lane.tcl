@@ -264,7 +264,7 @@ proc pulse_deck {settings} {
         set ctle0 [expr {$code & 1 ? "high" : "low"}]
         append text "\n* front end at CTLE code $code\n"
         append text "xpd$code drive pd_in$code pd_bias$code 0 photodiode\n"
-        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 "
+        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 18 low] "
         append text "out06_$code out10_$code out14_$code ref_$code vdda 0 frontend\n"
         foreach net {out06 out10 out14 ref} {
             append text "cw_${net}_$code ${net}_$code 0 15f\n"
@@ -419,7 +419,7 @@ proc lane_deck {settings code sample_delay victim_currents} {
     foreach {a b c d e f g} $trims {
         append text "+ $a $b $c $d $e $f $g\n"
     }
-    append text "+ ctle1 ctle0 iref\n+ [data_ports] clk250\n+ vdda vddd 0 lane\n"
+    append text "+ [lrepeat 18 low]\n+ ctle1 ctle0 iref\n+ [data_ports] clk250\n+ vdda vddd 0 lane\n"
     append text "\n* logic input loads\n"
     foreach port [data_ports] {
         append text "c$port $port 0 5f\n"

@@ -6,6 +6,24 @@ S {}
 E {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=main}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=dummy}
+C {ipin.sym} -800 -400 0 0 {name=p9 lab=tap0_5}
+C {ipin.sym} -800 -360 0 0 {name=p10 lab=tap0_4}
+C {ipin.sym} -800 -320 0 0 {name=p11 lab=tap0_3}
+C {ipin.sym} -800 -280 0 0 {name=p12 lab=tap0_2}
+C {ipin.sym} -800 -240 0 0 {name=p13 lab=tap0_1}
+C {ipin.sym} -800 -200 0 0 {name=p14 lab=tap0_0}
+C {ipin.sym} -800 -160 0 0 {name=p15 lab=tap1_5}
+C {ipin.sym} -800 -120 0 0 {name=p16 lab=tap1_4}
+C {ipin.sym} -800 -80 0 0 {name=p17 lab=tap1_3}
+C {ipin.sym} -800 -40 0 0 {name=p18 lab=tap1_2}
+C {ipin.sym} -800 0 0 0 {name=p19 lab=tap1_1}
+C {ipin.sym} -800 40 0 0 {name=p20 lab=tap1_0}
+C {ipin.sym} -800 80 0 0 {name=p21 lab=tap2_5}
+C {ipin.sym} -800 120 0 0 {name=p22 lab=tap2_4}
+C {ipin.sym} -800 160 0 0 {name=p23 lab=tap2_3}
+C {ipin.sym} -800 200 0 0 {name=p24 lab=tap2_2}
+C {ipin.sym} -800 240 0 0 {name=p25 lab=tap2_1}
+C {ipin.sym} -800 280 0 0 {name=p26 lab=tap2_0}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=out06}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=out10}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=out14}

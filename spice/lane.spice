@@ -7,12 +7,19 @@
 + trim3_6 trim3_5 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
 + trim4_6 trim4_5 trim4_4 trim4_3 trim4_2 trim4_1 trim4_0
 + trim5_6 trim5_5 trim5_4 trim5_3 trim5_2 trim5_1 trim5_0
++ tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
++ tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
 + ctle1 ctle0 iref
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk250
 + vdda vddd vss
 
 * front end and bias
-xfe pd_in pd_bias ctle1 ctle0 out06 out10 out14 ref vdda vss frontend
+xfe pd_in pd_bias ctle1 ctle0
++ tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
++ tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ out06 out10 out14 ref vdda vss frontend
 xbias iref nbias vdda vss bias
 
 * clock buffers
