@@ -152,5 +152,94 @@ echo "spacing06_mv = $&spacing06_mv"
 echo "spacing10_mv = $&spacing10_mv"
 echo "spacing14_mv = $&spacing14_mv"
 echo "ctle_transimpedance_ohm = $&ctle_transimpedance_ohm"
+
+* Keep what the coarse codes need as variables, since each sweep opens a plot of its own
+let vdd = v(vdda)[0]
+let istop = 6*s
+set vddv = $&vdd
+set hv = $&h
+set istopv = $&istop
+set zero = ( $&t06 $&t10 $&t14 )
+set lsbv = 0
+set lsbuv = 0
+set rangev = 1
+set rangeuv = 1
+
+* Sweep again with every level at coarse codes +1, -1, +31 and -32
+foreach code 1 -1 31 -32
+  let u = $code
+  if u < 0
+    let u = u + 64
+  end
+  let vdd = $vddv
+  foreach bit 0 1 2 3 4 5
+    let vb = vdd*(floor(u/2^$bit) - 2*floor(u/2^($bit + 1)))
+    alter vtap0_$bit dc = $&vb
+    alter vtap1_$bit dc = $&vb
+    alter vtap2_$bit dc = $&vb
+  end
+  dc ilevel 0 $istopv $hv
+
+  * Move each threshold, and the slicer input at the code-0 threshold, by the code
+  set index = 1
+  foreach tag 06 10 14
+    let h = $hv
+    let istop = $istopv
+    let t0 = $zero[$index]
+    let d = v(out$tag) - v(ref)
+    let n = length(d)
+    let side = (d*d[0]) gt 0
+    let k = mean(side)*length(side) - 1
+    let t = -1
+    if k >= 0 & k < n - 1
+      if side[k] = 1 & side[k+1] = 0
+        let t = h*(k + d[k]/(d[k] - d[k+1]))
+      end
+    end
+    if k = n - 1
+      * The threshold left the sweep, so its move is at least the distance to the sweep's end
+      echo "note: at code $code the threshold of out$tag lies beyond the sweep"
+      let t = (0 gt $code)*0 + ($code gt 0)*istop
+    end
+    if t < 0
+      echo "error: the threshold of out$tag at coarse code $code was not found once in the sweep"
+      quit 1
+    end
+    let j = floor(t0/h)
+    let f = t0/h - j
+    let dv = d[j] + f*(d[j+1] - d[j])
+    let dt = t - t0
+    if dt*$code <= 0 | dv*$code <= 0
+      echo "error: coarse code $code moves the threshold of out$tag the wrong way ($&dt A, $&dv V)"
+      quit 1
+    end
+    let mv = 1000*abs(dv)
+    let ua = 1e6*abs(dt)
+    if abs($code) = 1
+      if mv > $lsbv
+        set lsbv = $&mv
+      end
+      if ua > $lsbuv
+        set lsbuv = $&ua
+      end
+    else
+      if mv < $rangev | $rangev = 1
+        set rangev = $&mv
+      end
+      if ua < $rangeuv | $rangeuv = 1
+        set rangeuv = $&ua
+      end
+    end
+    echo "coarse code $code at out$tag: threshold moved $&ua uA, slicer input $&mv mV"
+    let index1 = $index + 1
+    set index = $&index1
+  end
+end
+
+* Print the coarse DAC's worst step and smallest range at the slicer inputs
+echo "coarse_lsb_mv = $lsbv"
+echo "coarse_lsb_ua = $lsbuv"
+echo "coarse_range_mv = $rangev"
+echo "coarse_range_ua = $rangeuv"
 .endc
 .end
