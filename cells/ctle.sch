@@ -71,68 +71,68 @@ T {400 ohm, equal to the PMOS side} 110 420 0 0 0.2 0.2 {}
 T {zero select} 550 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 60 0 0 {name=CM0P
 model=cap_cmim
-w=15.2u
-l=15.2u
+w=12.4u
+l=12.4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 30 2 0 {name=l13 lab=sp_m}
 C {lab_pin.sym} 550 90 2 0 {name=l14 lab=vdda}
-T {350 fF, zero near 0.9 GHz} 660 40 0 0 0.2 0.2 {}
+T {230 fF, zero near 1.7 GHz at code 0} 660 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 180 0 0 {name=CM0N
 model=cap_cmim
-w=15.2u
-l=15.2u
+w=12.4u
+l=12.4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 150 2 0 {name=l15 lab=sn_m}
 C {lab_pin.sym} 550 210 2 0 {name=l16 lab=vss}
-T {350 fF, zero near 0.9 GHz} 660 160 0 0 0.2 0.2 {}
+T {230 fF, zero near 1.7 GHz at code 0} 660 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 300 0 0 {name=CM1P
 model=cap_cmim
-w=8.9u
-l=8.9u
+w=13u
+l=13u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 270 2 0 {name=l17 lab=sp_m}
 C {lab_pin.sym} 550 330 2 0 {name=l18 lab=x1p_m}
-T {120 fF step} 660 280 0 0 0.2 0.2 {}
+T {250 fF step, the slow corner needs the most} 660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 420 0 0 {name=CM1N
 model=cap_cmim
-w=8.9u
-l=8.9u
+w=13u
+l=13u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 390 2 0 {name=l19 lab=sn_m}
 C {lab_pin.sym} 550 450 2 0 {name=l20 lab=x1n_m}
-T {120 fF step} 660 400 0 0 0.2 0.2 {}
+T {250 fF step, the slow corner needs the most} 660 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 540 0 0 {name=CM2P
 model=cap_cmim
-w=12.6u
-l=12.6u
+w=18.4u
+l=18.4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 510 2 0 {name=l21 lab=sp_m}
 C {lab_pin.sym} 550 570 2 0 {name=l22 lab=x2p_m}
-T {240 fF, twice the step} 660 520 0 0 0.2 0.2 {}
+T {500 fF, twice the step} 660 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 660 0 0 {name=CM2N
 model=cap_cmim
-w=12.6u
-l=12.6u
+w=18.4u
+l=18.4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 630 2 0 {name=l23 lab=sn_m}
 C {lab_pin.sym} 550 690 2 0 {name=l24 lab=x2n_m}
-T {240 fF, twice the step} 660 640 0 0 0.2 0.2 {}
+T {500 fF, twice the step} 660 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 330 0 0 {name=MS1P
 l=0.13u
-w=10u
-ng=4
+w=21u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -141,11 +141,11 @@ C {lab_pin.sym} 1120 300 2 0 {name=l25 lab=x1p_m}
 C {lab_pin.sym} 1120 360 2 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1080 330 0 0 {name=l27 lab=ctle0}
 C {lab_pin.sym} 1120 330 2 0 {name=l28 lab=vss}
-T {Ron about 65 ohm, a twentieth of 1/wC at 0.9 GHz} 1210 310 0 0 0.2 0.2 {}
+T {Ron about 31 ohm, a twentieth of 1/wC at 0.9 GHz} 1210 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 450 0 0 {name=MS1N
 l=0.13u
-w=10u
-ng=4
+w=21u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -157,8 +157,8 @@ C {lab_pin.sym} 1120 450 2 0 {name=l32 lab=vss}
 T {same as the PMOS side switch} 1210 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 570 0 0 {name=MS2P
 l=0.13u
-w=20u
-ng=8
+w=42u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -170,8 +170,8 @@ C {lab_pin.sym} 1120 570 2 0 {name=l36 lab=vss}
 T {twice the width for twice the step} 1210 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 690 0 0 {name=MS2N
 l=0.13u
-w=20u
-ng=8
+w=42u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -287,68 +287,68 @@ T {400 ohm, equal to the PMOS side} 110 1520 0 0 0.2 0.2 {}
 T {zero select} 550 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 1160 0 0 {name=CD0P
 model=cap_cmim
-w=15.2u
-l=15.2u
+w=12.4u
+l=12.4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 1130 2 0 {name=l65 lab=sp_d}
 C {lab_pin.sym} 550 1190 2 0 {name=l66 lab=vdda}
-T {350 fF, zero near 0.9 GHz} 660 1140 0 0 0.2 0.2 {}
+T {230 fF, zero near 1.7 GHz at code 0} 660 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 1280 0 0 {name=CD0N
 model=cap_cmim
-w=15.2u
-l=15.2u
+w=12.4u
+l=12.4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 1250 2 0 {name=l67 lab=sn_d}
 C {lab_pin.sym} 550 1310 2 0 {name=l68 lab=vss}
-T {350 fF, zero near 0.9 GHz} 660 1260 0 0 0.2 0.2 {}
+T {230 fF, zero near 1.7 GHz at code 0} 660 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 1400 0 0 {name=CD1P
 model=cap_cmim
-w=8.9u
-l=8.9u
+w=13u
+l=13u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 1370 2 0 {name=l69 lab=sp_d}
 C {lab_pin.sym} 550 1430 2 0 {name=l70 lab=x1p_d}
-T {120 fF step} 660 1380 0 0 0.2 0.2 {}
+T {250 fF step, the slow corner needs the most} 660 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 1520 0 0 {name=CD1N
 model=cap_cmim
-w=8.9u
-l=8.9u
+w=13u
+l=13u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 1490 2 0 {name=l71 lab=sn_d}
 C {lab_pin.sym} 550 1550 2 0 {name=l72 lab=x1n_d}
-T {120 fF step} 660 1500 0 0 0.2 0.2 {}
+T {250 fF step, the slow corner needs the most} 660 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 1640 0 0 {name=CD2P
 model=cap_cmim
-w=12.6u
-l=12.6u
+w=18.4u
+l=18.4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 1610 2 0 {name=l73 lab=sp_d}
 C {lab_pin.sym} 550 1670 2 0 {name=l74 lab=x2p_d}
-T {240 fF, twice the step} 660 1620 0 0 0.2 0.2 {}
+T {500 fF, twice the step} 660 1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 1760 0 0 {name=CD2N
 model=cap_cmim
-w=12.6u
-l=12.6u
+w=18.4u
+l=18.4u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 1730 2 0 {name=l75 lab=sn_d}
 C {lab_pin.sym} 550 1790 2 0 {name=l76 lab=x2n_d}
-T {240 fF, twice the step} 660 1740 0 0 0.2 0.2 {}
+T {500 fF, twice the step} 660 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1430 0 0 {name=DS1P
 l=0.13u
-w=10u
-ng=4
+w=21u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -357,11 +357,11 @@ C {lab_pin.sym} 1120 1400 2 0 {name=l77 lab=x1p_d}
 C {lab_pin.sym} 1120 1460 2 0 {name=l78 lab=vss}
 C {lab_pin.sym} 1080 1430 0 0 {name=l79 lab=ctle0}
 C {lab_pin.sym} 1120 1430 2 0 {name=l80 lab=vss}
-T {Ron about 65 ohm, a twentieth of 1/wC at 0.9 GHz} 1210 1410 0 0 0.2 0.2 {}
+T {Ron about 31 ohm, a twentieth of 1/wC at 0.9 GHz} 1210 1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1550 0 0 {name=DS1N
 l=0.13u
-w=10u
-ng=4
+w=21u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -373,8 +373,8 @@ C {lab_pin.sym} 1120 1550 2 0 {name=l84 lab=vss}
 T {same as the PMOS side switch} 1210 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1670 0 0 {name=DS2P
 l=0.13u
-w=20u
-ng=8
+w=42u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -386,8 +386,8 @@ C {lab_pin.sym} 1120 1670 2 0 {name=l88 lab=vss}
 T {twice the width for twice the step} 1210 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1790 0 0 {name=DS2N
 l=0.13u
-w=20u
-ng=8
+w=42u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
