@@ -130,5 +130,56 @@ echo "spacing06_mv = $&spacing06_mv"
 echo "spacing10_mv = $&spacing10_mv"
 echo "spacing14_mv = $&spacing14_mv"
 echo "ctle_transimpedance_ohm = $&ctle_transimpedance_ohm"
+* Take the photodiode's reverse bias with the sense at the mean and the anode at the peak
+let pd_reverse_bias_mv = 1000*(v(pd_bias)[800] - v(pd_in)[800])
+echo "pd_reverse_bias_mv = $&pd_reverse_bias_mv"
+
+* Sweep the main chain alone over the whole mean range as the reference curve
+dc ilevel 0 360e-6 0.5e-6
+set reference = $curplot
+let mstep = 0.5e-6
+let vm = v(xfe.main)
+let nm = length(vm)
+let im = mstep*vector(nm)
+if nm < 700
+  echo "error: the reference sweep stopped early"
+  quit 1
+end
+if vm[nm-1] >= vm[0]
+  echo "error: the main chain output does not fall with current"
+  quit 1
+end
+
+* Sweep the sensed mean and read the dummy output it gives through the mirror
+dc ibias 83.333e-6 333.333e-6 10e-6
+let vd = v(xfe.dummy)
+let nd = length(vd)
+let isense = 83.333e-6 + 10e-6*vector(nd)
+if nd < 26
+  echo "error: the mirror sweep stopped early"
+  quit 1
+end
+
+* Refer each dummy level to the main current that gives it, and keep the worst error
+let vm = {$reference}.vm
+let im = {$reference}.im
+let nm = length(vm)
+let mirror_error_pct = -1
+let j = 0
+while j < nd
+  let y = vd[j]
+  if y gt vm[0] | y lt vm[nm-1]
+    echo "error: a dummy level lies outside the main chain's range"
+    quit 1
+  end
+  let k = mean(vm gt y)*nm - 1
+  let ieq = im[k] + (im[k+1] - im[k])*(vm[k] - y)/(vm[k] - vm[k+1])
+  let e = 100*abs(ieq/isense[j] - 1)
+  if e gt mirror_error_pct
+    let mirror_error_pct = e
+  end
+  let j = j + 1
+end
+echo "mirror_error_pct = $&mirror_error_pct"
 .endc
 .end

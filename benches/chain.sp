@@ -1,0 +1,60 @@
+pewter-eye chain offset at zero current
+
+* Include the front end, TIA pair, CTLE and threshold taps
+.include spice/frontend.spice
+
+* Supply the front end at CTLE code 00
+vdd vdda 0 {vdd}
+vctle1 ctle1 0 0
+vctle0 ctle0 0 0
+xfe pd_in pd_bias ctle1 ctle0 out06 out10 out14 ref vdda 0 frontend
+
+* Keep the photodiode dark, so the dummy is fed no mean
+ibias pd_bias 0 dc 0
+ilevel vdda pd_in dc 0
+
+.control
+* Step the main input by 2 uA twice to read each level's transimpedance at zero
+let step = 2e-6
+dc ilevel 0 4e-6 $&step
+let step = 2e-6
+let n = length(v(ref))
+if n < 3
+  echo "error: the zero-current sweep stopped early"
+  quit 1
+end
+
+* Refer each slicer input's offset to the photocurrent through its own level
+let z06 = (v(out06)[0] - v(out06)[2])/(2*step)
+let z10 = (v(out10)[0] - v(out10)[2])/(2*step)
+let z14 = (v(out14)[0] - v(out14)[2])/(2*step)
+if z06 le 0 | z10 le 0 | z14 le 0
+  echo "error: a level output does not fall with photocurrent"
+  quit 1
+end
+let offset06_ua = 1e6*(v(ref)[0] - v(out06)[0])/z06
+let offset10_ua = 1e6*(v(ref)[0] - v(out10)[0])/z10
+let offset14_ua = 1e6*(v(ref)[0] - v(out14)[0])/z14
+
+* Keep the level with the largest offset, with its sign
+let offset_ua = offset06_ua
+if abs(offset10_ua) gt abs(offset_ua)
+  let offset_ua = offset10_ua
+end
+if abs(offset14_ua) gt abs(offset_ua)
+  let offset_ua = offset14_ua
+end
+
+* Print the figures
+let z06_ohm = z06
+let z10_ohm = z10
+let z14_ohm = z14
+echo "offset06_ua = $&offset06_ua"
+echo "offset10_ua = $&offset10_ua"
+echo "offset14_ua = $&offset14_ua"
+echo "offset_ua = $&offset_ua"
+echo "z06_ohm = $&z06_ohm"
+echo "z10_ohm = $&z10_ohm"
+echo "z14_ohm = $&z14_ohm"
+.endc
+.end
