@@ -309,18 +309,18 @@ T {Stage 2 scales current down by 4/18 and stage 3 up by 16/4. The driver curve 
 T {The product 0.89 sits a little under one, which balances linearity between the slow and fast corners. Stage 1 carries the transimpedance, which keeps Rf large for noise.} 0 1505 0 0 0.2 0.2 {}
 T {mean current sense and mirror} 1600 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 60 0 0 {name=MS
-l=2u
-w=160u
-ng=16
+l=1u
+w=640u
+ng=64
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 90 2 0 {name=l85 lab=pd_bias}
+C {lab_pin.sym} 1620 90 2 0 {name=l85 lab=sa}
 C {lab_pin.sym} 1620 30 2 0 {name=l86 lab=vdda}
 C {lab_pin.sym} 1580 60 0 0 {name=l87 lab=pd_bias}
 C {lab_pin.sym} 1620 60 2 0 {name=l88 lab=vdda}
-T {L 2u holds the ratio to 0.6 %} 1710 40 0 0 0.2 0.2 {}
+T {wide for a low Vsg, pd_bias above pd_in} 1710 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=CDEC
 model=cap_cmim
 w=25.8u
@@ -333,7 +333,7 @@ C {lab_pin.sym} 1600 230 2 0 {name=l90 lab=vdda}
 T {4 pF, holds the cathode quiet} 1710 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 340 0 0 {name=RMF
 w=0.5u
-l=155.4u
+l=112u
 model=rppd
 body=vss
 spiceprefix=X
@@ -342,7 +342,7 @@ m=1
 }
 C {lab_pin.sym} 1600 310 2 0 {name=l91 lab=pd_bias}
 C {lab_pin.sym} 1600 370 2 0 {name=l92 lab=mg}
-T {80 kohm of the mean filter} 1710 320 0 0 0.2 0.2 {}
+T {58 kohm of the mean filter} 1710 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 480 0 0 {name=CMF
 model=cap_cmim
 w=25.8u
@@ -352,16 +352,16 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1600 450 2 0 {name=l93 lab=mg}
 C {lab_pin.sym} 1600 510 2 0 {name=l94 lab=vdda}
-T {2 pF, with MM gate 0.42 MHz} 1710 460 0 0 0.2 0.2 {}
+T {2 pF, with MM gate 0.39 MHz} 1710 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 620 0 0 {name=MM
-l=2u
-w=160u
-ng=16
+l=1u
+w=640u
+ng=64
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 650 2 0 {name=l95 lab=din}
+C {lab_pin.sym} 1620 650 2 0 {name=l95 lab=mx}
 C {lab_pin.sym} 1620 590 2 0 {name=l96 lab=vdda}
 C {lab_pin.sym} 1580 620 0 0 {name=l97 lab=mg}
 C {lab_pin.sym} 1620 620 2 0 {name=l98 lab=vdda}
@@ -380,14 +380,14 @@ C {lab_pin.sym} 1600 1090 2 0 {name=l100 lab=vss}
 T {150 fF, as the pad} 1710 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CMD
 model=cap_cmim
-w=7u
-l=7u
+w=3.8u
+l=3.8u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1600 1170 2 0 {name=l101 lab=din}
 C {lab_pin.sym} 1600 1230 2 0 {name=l102 lab=vdda}
-T {75 fF, as the photodiode path to vdda} 1710 1180 0 0 0.2 0.2 {}
+T {22 fF, brings din to vdda up to the former 151 fF} 1710 1180 0 0 0.2 0.2 {}
 C {capa.sym} 1600 1340 0 0 {name=CWD
 m=1
 value=5f
@@ -395,4 +395,55 @@ value=5f
 C {lab_pin.sym} 1600 1310 2 0 {name=l103 lab=din}
 C {lab_pin.sym} 1600 1370 2 0 {name=l104 lab=vss}
 T {wire-load estimate, mirror to dummy input} 1710 1320 0 0 0.2 0.2 {}
-T {CMP and CMD were sized by a supply-disturbance run, so that main and dummy see a supply step alike.} 1600 1420 0 0 0.2 0.2 {}
+T {CMP and CMD were sized by a supply-disturbance run, so that main and dummy see a supply step alike. MMC replaced the drain of MM at din, and CMD was cut so that din keeps its 151 fF to vdda at 1 GHz.} 1600 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 60 0 0 {name=MSC
+l=0.5u
+w=240u
+ng=24
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 90 2 0 {name=l105 lab=pd_bias}
+C {lab_pin.sym} 2020 30 2 0 {name=l106 lab=sa}
+C {lab_pin.sym} 1980 60 0 0 {name=l107 lab=vc}
+C {lab_pin.sym} 2020 60 2 0 {name=l108 lab=vdda}
+T {sense cascode, MS gate stays at pd_bias} 2110 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 620 0 0 {name=MMC
+l=0.5u
+w=240u
+ng=24
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 650 2 0 {name=l109 lab=din}
+C {lab_pin.sym} 2020 590 2 0 {name=l110 lab=mx}
+C {lab_pin.sym} 1980 620 0 0 {name=l111 lab=vc}
+C {lab_pin.sym} 2020 620 2 0 {name=l112 lab=vdda}
+T {matches MSC, so MM's drain follows MS's} 2110 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 340 0 0 {name=RVT
+w=0.5u
+l=85.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2000 310 2 0 {name=l113 lab=vdda}
+C {lab_pin.sym} 2000 370 2 0 {name=l114 lab=vc}
+T {cascode gate at 0.43 vdda} 2110 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 480 0 0 {name=RVB
+w=0.5u
+l=64.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2000 450 2 0 {name=l115 lab=vc}
+C {lab_pin.sym} 2000 510 2 0 {name=l116 lab=vss}
+T {15 uA through the divider} 2110 460 0 0 0.2 0.2 {}
+T {The cascodes hold both mirror drains at one voltage, so the mirror no longer depends on where din sits against pd_bias. vc must stay between pd_bias less one threshold and vdda less MS's overdrive and MSC's Vsg.} 1600 760 0 0 0.2 0.2 {}
