@@ -174,9 +174,9 @@ while j < nd
   end
   let k = mean(vm gt y)*nm - 1
   let ieq = im[k] + (im[k+1] - im[k])*(vm[k] - y)/(vm[k] - vm[k+1])
-  let e = 100*abs(ieq/isense[j] - 1)
-  if e gt mirror_error_pct
-    let mirror_error_pct = e
+  let error = 100*abs(ieq/isense[j] - 1)
+  if error gt mirror_error_pct
+    let mirror_error_pct = error
   end
   let j = j + 1
 end
