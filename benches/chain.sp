@@ -36,6 +36,16 @@ let offset06_ua = 1e6*(v(ref)[0] - v(out06)[0])/z06
 let offset10_ua = 1e6*(v(ref)[0] - v(out10)[0])/z10
 let offset14_ua = 1e6*(v(ref)[0] - v(out14)[0])/z14
 
+* Refer the offsets at the TIA and CTLE outputs the same way, to show where they arise
+let ztia = (v(xfe.main)[0] - v(xfe.main)[2])/(2*step)
+let zctle = (v(xfe.ctle_main)[2] - v(xfe.ctle_main)[0])/(2*step)
+if ztia le 0 | zctle le 0
+  echo "error: the TIA output does not fall or the CTLE output does not rise with photocurrent"
+  quit 1
+end
+let tia_offset_ua = 1e6*(v(xfe.dummy)[0] - v(xfe.main)[0])/ztia
+let ctle_offset_ua = 1e6*(v(xfe.ctle_main)[0] - v(xfe.ctle_dummy)[0])/zctle
+
 * Keep the level with the largest offset, with its sign
 let offset_ua = offset06_ua
 if abs(offset10_ua) gt abs(offset_ua)
@@ -53,6 +63,8 @@ echo "offset06_ua = $&offset06_ua"
 echo "offset10_ua = $&offset10_ua"
 echo "offset14_ua = $&offset14_ua"
 echo "offset_ua = $&offset_ua"
+echo "tia_offset_ua = $&tia_offset_ua"
+echo "ctle_offset_ua = $&ctle_offset_ua"
 echo "z06_ohm = $&z06_ohm"
 echo "z10_ohm = $&z10_ohm"
 echo "z14_ohm = $&z14_ohm"
