@@ -1,0 +1,23 @@
+// PRBS7 generator, 32 bits a step
+
+module rx_prbs7_generator (
+    input  logic [6:0]  state,
+    output logic [31:0] bits,
+    output logic [6:0]  next_state
+);
+
+    // Step x^7 + x^6 + 1 once a bit, oldest bit in bit 31
+    always_comb begin
+        logic [6:0] running;
+        logic       fresh;
+        running = state;
+        bits    = '0;
+        for (int i = 0; i < 32; i++) begin
+            fresh        = running[6] ^ running[5];
+            running      = {running[5:0], fresh};
+            bits[31 - i] = fresh;
+        end
+        next_state = running;
+    end
+
+endmodule

@@ -1,0 +1,129 @@
+// Register block
+
+module rx_registers (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [4:0]       address,
+    input  logic [31:0]      write_data,
+    input  logic             write,
+    output logic [31:0]      read_data,
+    output logic             train_start,
+    output logic             prbs_enable,
+    output logic             counter_clear,
+    output logic [7:0]       window,
+    output logic [15:0]      settle,
+    output logic [7:0]       timeout_dark,
+    output logic [7:0]       timeout_ctle,
+    output logic [7:0]       timeout_light,
+    output logic             manual_write,
+    output logic [3:0]       manual_select,
+    output logic [6:0]       manual_value,
+    input  logic             busy,
+    input  logic             done,
+    input  logic             timed_out,
+    input  logic [1:0]       timeout_loop,
+    input  logic             no_signal,
+    input  logic [5:0]       slicer_range,
+    input  logic [2:0]       tap_range,
+    input  logic [5:0]       sweep_end,
+    input  logic             prbs_locked,
+    input  logic [1:0]       ctle,
+    input  logic [2:0][5:0]  tap,
+    input  logic [5:0][6:0]  trim,
+    input  logic [31:0]      errors,
+    input  logic [31:0]      bits
+);
+
+    localparam logic [4:0] AddressCtrl = 5'd0;
+    localparam logic [4:0] AddressCtle = 5'd1;
+    localparam logic [4:0] AddressStatus = 5'd2;
+    localparam logic [4:0] AddressTimeout = 5'd3;
+    localparam logic [4:0] AddressWindow = 5'd4;
+    localparam logic [4:0] AddressSettle = 5'd5;
+    localparam logic [4:0] AddressTap0 = 5'd6;
+    localparam logic [4:0] AddressTrim0 = 5'd9;
+    localparam logic [4:0] AddressErrors = 5'd15;
+    localparam logic [4:0] AddressBits = 5'd16;
+
+    logic        manual;
+    logic        start_after_reset;
+    logic [7:0]  window_field;
+    logic [23:0] timeout_field;
+
+    // Control and settings
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_after_reset <= 1'b1;
+            prbs_enable       <= 1'b1;
+            manual            <= 1'b0;
+            window_field      <= 8'd16;
+            settle            <= 16'd512;
+            timeout_field     <= {8'd79, 8'd47, 8'd16};
+        end else begin
+            start_after_reset <= 1'b0;
+            if (write) begin
+                case (address)
+                    AddressCtrl: begin
+                        prbs_enable <= write_data[2];
+                        manual      <= write_data[3];
+                    end
+                    AddressTimeout: timeout_field <= write_data[23:0];
+                    AddressWindow: window_field <= write_data[7:0];
+                    AddressSettle: settle <= write_data[15:0];
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // Train once after reset, and on request
+    assign train_start   = start_after_reset || (write && address == AddressCtrl && write_data[0]);
+    assign counter_clear = write && (address == AddressErrors || address == AddressBits);
+
+    // Windows shorter than four words would leave no tolerance
+    assign window        = (window_field < 8'd4) ? 8'd4 : window_field;
+    assign timeout_dark  = timeout_field[7:0];
+    assign timeout_ctle  = timeout_field[15:8];
+    assign timeout_light = timeout_field[23:16];
+
+    // Code writes in manual mode
+    always_comb begin
+        manual_write  = 1'b0;
+        manual_select = 4'd0;
+        manual_value  = write_data[6:0];
+        if (write && manual) begin
+            if (address == AddressCtle) begin
+                manual_write  = 1'b1;
+                manual_select = 4'd9;
+            end else if (address >= AddressTap0 && address < AddressTrim0) begin
+                manual_write  = 1'b1;
+                manual_select = 4'(address - AddressTap0) + 4'd6;
+            end else if (address >= AddressTrim0 && address < AddressErrors) begin
+                manual_write  = 1'b1;
+                manual_select = 4'(address - AddressTrim0);
+            end
+        end
+    end
+
+    // Read back; MARGIN0 to MARGIN5 read zero until the scan exists
+    always_comb begin
+        read_data = '0;
+        case (address)
+            AddressCtrl: read_data = {28'd0, manual, prbs_enable, 2'b00};
+            AddressCtle: read_data = {30'd0, ctle};
+            AddressStatus: read_data = {5'd0, tap_range, 2'd0, sweep_end, 2'd0, slicer_range,
+                                        prbs_locked, 1'b0, no_signal,
+                                        timeout_loop, timed_out, busy, done};
+            AddressTimeout: read_data = {8'd0, timeout_field};
+            AddressWindow: read_data = {24'd0, window_field};
+            AddressSettle: read_data = {16'd0, settle};
+            5'd6, 5'd7, 5'd8: read_data = {{26{tap[address - AddressTap0][5]}}, tap[address - AddressTap0]};
+            5'd9, 5'd10, 5'd11, 5'd12, 5'd13, 5'd14:
+                read_data = {{25{trim[address - AddressTrim0][6]}}, trim[address - AddressTrim0]};
+            AddressErrors: read_data = errors;
+            AddressBits: read_data = bits;
+            default: read_data = '0;
+        endcase
+    end
+
+endmodule
