@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 CELLS := tia ctle taps slicer gray_decoder demux clock_buffer bias
 XSCHEM_FLAGS := -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells test unit demux signoff lane clean
+.PHONY: all cells test unit demux logic signoff lane clean
 all: cells
 
 cells: $(CELLS:%=build/%.spice)
@@ -18,7 +18,7 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
 
 # Run the project's own tests, then sign off every configuration
-test: cells unit demux signoff
+test: cells unit demux logic signoff
 
 unit:
 	tclsh tests/all.tcl
@@ -37,6 +37,35 @@ signoff: cells
 	    echo "signoff run $$config"; \
 	    signoff run $$config -j $(JOBS); \
 	done
+
+# Receive logic: testbench, reset test and synthesis check
+LOGIC_RTL := $(addprefix logic/,rx_reset_sync.sv rx_word_pack.sv rx_prbs7_generator.sv \
+    rx_prbs7_checker.sv rx_trainer.sv rx_registers.sv rx_logic.sv)
+LOGIC_BENCH := logic/bench/frontend_model.sv logic/bench/logic_bench.sv
+VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -O2 -CFLAGS -O2 -Wno-fatal -Wno-lint -Wno-style
+
+logic: build/logic/logic_bench build/logic/reset_test.vvp build/logic/synth.ok
+
+build/logic/lint.ok: $(LOGIC_RTL)
+	@mkdir -p build/logic
+	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL --top-module rx_logic $(LOGIC_RTL)
+	@touch $@
+
+build/logic/logic_bench: $(LOGIC_RTL) $(LOGIC_BENCH) build/logic/lint.ok
+	verilator $(VERILATOR_FLAGS) --top-module logic_bench -Mdir build/logic/verilator -o ../logic_bench \
+	    $(LOGIC_RTL) $(LOGIC_BENCH)
+
+build/logic/reset_test.vvp: $(LOGIC_RTL) logic/bench/reset_test.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s reset_test -o $@ $(LOGIC_RTL) logic/bench/reset_test.sv 2>&1 | { grep -v '^.*: sorry: constant selects' || true; }
+	@test -s $@ || { echo "Icarus compile of the reset test failed"; exit 1; }
+
+# Synthesise with yosys and refuse latches
+build/logic/synth.ok: $(LOGIC_RTL) logic/synth_check.ys
+	@mkdir -p build/logic
+	@rm -f $@
+	yosys -q -l build/logic/synth.log -s logic/synth_check.ys
+	@touch $@
 
 # Run the typical transistor lane alone
 lane: cells

@@ -117,9 +117,15 @@ module rx_registers (
             AddressTimeout: read_data = {8'd0, timeout_field};
             AddressWindow: read_data = {24'd0, window_field};
             AddressSettle: read_data = {16'd0, settle};
-            5'd6, 5'd7, 5'd8: read_data = {{26{tap[address - AddressTap0][5]}}, tap[address - AddressTap0]};
-            5'd9, 5'd10, 5'd11, 5'd12, 5'd13, 5'd14:
-                read_data = {{25{trim[address - AddressTrim0][6]}}, trim[address - AddressTrim0]};
+            5'd6: read_data = 32'($signed(tap[0]));
+            5'd7: read_data = 32'($signed(tap[1]));
+            5'd8: read_data = 32'($signed(tap[2]));
+            5'd9: read_data = 32'($signed(trim[0]));
+            5'd10: read_data = 32'($signed(trim[1]));
+            5'd11: read_data = 32'($signed(trim[2]));
+            5'd12: read_data = 32'($signed(trim[3]));
+            5'd13: read_data = 32'($signed(trim[4]));
+            5'd14: read_data = 32'($signed(trim[5]));
             AddressErrors: read_data = errors;
             AddressBits: read_data = bits;
             default: read_data = '0;

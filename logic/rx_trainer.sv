@@ -199,6 +199,16 @@ module rx_trainer (
         end
     end
 
+    // Settle one bit of a search and try the next one below it
+    function automatic logic [6:0] sar_step(input logic [6:0] code, input logic [2:0] position, input logic keep);
+        logic [6:0] mask;
+        mask     = 7'd1 << position;
+        sar_step = keep ? code : code & ~mask;
+        if (position != 3'd0) begin
+            sar_step = sar_step | (mask >> 1);
+        end
+    endfunction
+
     // Midpoint of the best run in offset binary
     function automatic logic [6:0] midpoint(input int n, input logic [6:0] first, input logic [7:0] length);
         logic [6:0] middle;
@@ -374,25 +384,14 @@ module rx_trainer (
                         for (int n = 0; n < 6; n++) begin
                             if (active[n]) begin
                                 if (stage == CoarseMiddleBottom || stage == CoarseTop) begin
-                                    if (!above_half[n]) begin
-                                        tap_u[n % 3][sar_bit] <= 1'b0;
-                                    end
-                                end else if (!above_half[n]) begin
-                                    trim_u[n][sar_bit] <= 1'b0;
+                                    tap_u[n % 3] <= 6'(sar_step({1'b0, tap_u[n % 3]}, sar_bit, above_half[n]));
+                                end else begin
+                                    trim_u[n] <= sar_step(trim_u[n], sar_bit, above_half[n]);
                                 end
                             end
                         end
 
                         if (sar_bit != 0) begin
-                            for (int n = 0; n < 6; n++) begin
-                                if (active[n]) begin
-                                    if (stage == CoarseMiddleBottom || stage == CoarseTop) begin
-                                        tap_u[n % 3][sar_bit - 3'd1] <= 1'b1;
-                                    end else begin
-                                        trim_u[n][sar_bit - 3'd1] <= 1'b1;
-                                    end
-                                end
-                            end
                             sar_bit <= sar_bit - 3'd1;
                             begin_measure();
                         end else begin

@@ -1,0 +1,117 @@
+# Logic bench
+
+package require Tcl 8.6
+set root [file dirname [file dirname [file normalize [info script]]]]
+set build [file join $root build logic]
+set bench [file join $build logic_bench]
+set reset_test [file join $build reset_test.vvp]
+set garbled [file join $root tests cases logic frontend_garbled.params]
+
+proc progress {text} {
+    puts stderr "logic: $text"
+    flush stderr
+}
+
+proc fail {text} {
+    puts stderr "logic: error: $text"
+    exit 1
+}
+
+# Check that make logic has built both simulations
+foreach file [list $bench $reset_test] {
+    if {![file exists $file]} {
+        fail "$file is missing; run make logic first"
+    }
+}
+cd $root
+
+# Run a simulation, echo its output and return it with the exit status
+proc simulate {command} {
+    progress "running [join $command]"
+    set status [catch {exec {*}$command 2>@1} output options]
+    foreach line [split $output \n] {
+        puts stderr "  $line"
+    }
+    set code 0
+    if {$status} {
+        set code 1
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
+            set code [lindex $error_code 2]
+        }
+    }
+    return [list $code $output]
+}
+
+# Self-checking cases around the front-end model
+lassign [simulate [list $bench]] code output
+if {$code != 0} {
+    fail "the logic bench exited with status $code"
+}
+set failures {}
+set cases 0
+set case_failures 0
+foreach line [split $output \n] {
+    set line [string trim $line]
+    if {$line eq {}} {
+        continue
+    }
+    if {[regexp {^case (\S+): (PASS|FAIL) } $line -> name verdict]} {
+        incr cases
+        if {$verdict eq "FAIL"} {
+            incr case_failures
+        }
+    } elseif {[regexp {^failures = (\d+)$} $line -> value]} {
+        if {$failures ne {}} {
+            fail "the logic bench printed its failures twice"
+        }
+        set failures $value
+    } elseif {[regexp {^cases = (\d+)$} $line]} {
+    } elseif {[regexp {^- } $line]} {
+    } else {
+        fail "cannot parse this line of the logic bench: $line"
+    }
+}
+if {$failures eq {}} {
+    fail "the logic bench printed no failures line"
+}
+if {$cases == 0 || $failures != $case_failures} {
+    fail "the logic bench counted $failures failures in $cases cases, its lines show $case_failures"
+}
+
+# A garbled parameter file must stop the model
+set scratch [file join $build garbled.out]
+file delete $scratch
+lassign [simulate [list $bench +params=$garbled +out=$scratch]] code output
+if {$code == 0 || [file exists $scratch]} {
+    progress "case garbled_params: FAIL the model accepted a garbled parameter file"
+    incr failures
+} else {
+    progress "case garbled_params: PASS the model refused the garbled parameter file"
+}
+
+# Reset test in Icarus
+lassign [simulate [list vvp -n $reset_test]] code output
+if {$code != 0} {
+    fail "the reset test exited with status $code"
+}
+set unknowns {}
+foreach line [split $output \n] {
+    set line [string trim $line]
+    if {$line eq {}} {
+        continue
+    }
+    if {[regexp {^reset_unknowns = (\d+)$} $line -> value]} {
+        set unknowns $value
+    } elseif {[regexp {^reset_test: \d+ unknown output bits } $line]} {
+    } elseif {[regexp {\$finish called at} $line]} {
+    } else {
+        fail "cannot parse this line of the reset test: $line"
+    }
+}
+if {$unknowns eq {}} {
+    fail "the reset test printed no reset_unknowns line"
+}
+
+puts "failures = $failures"
+puts "reset_unknowns = $unknowns"

@@ -1,0 +1,536 @@
+// Logic testbench around the sampled front end
+//
+// Without plusargs every case runs and prints PASS or FAIL with its figures,
+// then "failures = N". With +params=FILE it trains once and writes the codes:
+//   +params=FILE      parameter file of the front-end model (required)
+//   +out=FILE         where the trained codes and flags go (required)
+//   +oma=UA           victim OMA in uA, in place of the file's oma_ua
+//   +seed=N           mismatch seed of chain and slicer offsets, 0 for nominal devices (default 0)
+//   +noise_seed=N     seed of the decision noise (default 1)
+
+module logic_bench;
+
+    // Pass rules
+    localparam real DarkResidualMv = 2.0;
+    localparam real CentreErrorMv = 3.0;
+    localparam real CentreErrorOfEye = 0.10;
+    localparam real FlagBandMv = 3.0;
+    localparam int  LooseRank = 6;
+    localparam int  TrainLimit = 65536;
+    localparam int  DarkBudget = 4000;
+    localparam int  CtleBudget = 12000;
+    localparam int  LightBudget = 20000;
+    localparam int  PrbsWords = 2000;
+    localparam int  RunLimit = 131072;
+
+    // Named mismatch seeds
+    localparam longint unsigned SeedA = 11;
+    localparam longint unsigned SeedB = 23;
+    localparam longint unsigned SeedC = 37;
+    localparam longint unsigned SeedD = 59;
+    localparam longint unsigned SeedCommonMode = 7;
+
+    // Offset change between the common-mode ends, assumed
+    localparam real CommonModeShiftSigmaMv = 2.5;
+
+    // Trainer stages watched for the loop times
+    localparam int StageCoarse = 2;
+    localparam int StageLightMiddle = 9;
+
+    localparam string NominalFile = "tests/cases/logic/frontend_nominal.params";
+    localparam string CodeOneFile = "tests/cases/logic/frontend_code1.params";
+
+    logic        clk250 = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [15:0] data = '0;
+    logic [4:0]  address = '0;
+    logic [31:0] write_data = '0;
+    logic        write = 1'b0;
+    logic [31:0] read_data;
+    logic [31:0] word;
+    logic        word_clk;
+    logic        word_strobe;
+    logic        dark_req;
+    logic [6:0]  trim0, trim1, trim2, trim3, trim4, trim5;
+    logic [5:0]  tap0, tap1, tap2;
+    logic [1:0]  ctle;
+
+    rx_logic dut (.*);
+
+    always #2 clk250 = ~clk250;
+
+    frontend_model model;
+    bit            model_running = 1'b0;
+    logic [15:0]   inject = '0;
+
+    // Drive the demux word near the falling edge, as the lane does
+    always @(negedge clk250) begin
+        if (model_running) begin
+            data <= model.next_word(dark_req, {trim5, trim4, trim3, trim2, trim1, trim0},
+                                    {tap2, tap1, tap0}, ctle) ^ inject;
+        end
+    end
+
+    // Word clocks from reset release, and the ends of the loops
+    int  word_clocks = 0;
+    int  dark_end = 0;
+    int  ctle_end = 0;
+    int  last_stage = 0;
+    real mean_at_first_search_mv = 0.0;
+    bit  dark_seen = 1'b0;
+    logic [5:0][6:0] dark_trim;
+    logic [2:0][5:0] dark_tap;
+
+    always @(posedge word_clk) begin
+        if (rst_n) word_clocks++;
+    end
+
+    always @(posedge clk250) begin
+        int stage;
+        stage = int'(dut.trainer.stage);
+        if (rst_n && stage != last_stage) begin
+            if (stage == StageCoarse) mean_at_first_search_mv = model.gain_ref * model.mean_ua;
+            if (stage == StageLightMiddle) ctle_end = word_clocks;
+        end
+        last_stage = stage;
+    end
+
+    // Parked codes are released one clock after dark_req falls
+    always @(negedge dark_req) begin
+        if (rst_n) begin
+            dark_end  = word_clocks;
+            repeat (2) @(posedge clk250);
+            dark_seen = 1'b1;
+            dark_trim = {trim5, trim4, trim3, trim2, trim1, trim0};
+            dark_tap  = {tap2, tap1, tap0};
+        end
+    end
+
+    // Register bus, driven away from the sampling edge
+    task automatic register_write(input logic [4:0] where, input logic [31:0] value);
+        @(negedge clk250);
+        address    = where;
+        write_data = value;
+        write      = 1'b1;
+        @(negedge clk250);
+        write      = 1'b0;
+    endtask
+
+    task automatic register_read(input logic [4:0] where, output logic [31:0] value);
+        @(negedge clk250);
+        address = where;
+        #1;
+        value = read_data;
+    endtask
+
+    task automatic wait_words(input int count);
+        repeat (count) @(posedge word_clk);
+    endtask
+
+    // Reset the logic with the model already set up
+    task automatic reset_logic(input longint unsigned noise_seed);
+        model_running = 1'b0;
+        rst_n = 1'b0;
+        inject = '0;
+        repeat (4) @(negedge clk250);
+        model.start(noise_seed);
+        model_running = 1'b1;
+        word_clocks = 0;
+        dark_end = 0;
+        ctle_end = 0;
+        dark_seen = 1'b0;
+        mean_at_first_search_mv = 0.0;
+        repeat (2) @(negedge clk250);
+        rst_n = 1'b1;
+    endtask
+
+    // Run until training is done or the run limit
+    task automatic train(output int clocks, output logic [31:0] status);
+        status = '0;
+        while (word_clocks < RunLimit) begin
+            wait_words(64);
+            register_read(5'd2, status);
+            if (status[0]) break;
+        end
+        clocks = word_clocks;
+    endtask
+
+    function automatic logic signed [6:0] trim_of(int n);
+        logic [5:0][6:0] all;
+        all = {trim5, trim4, trim3, trim2, trim1, trim0};
+        return all[n];
+    endfunction
+
+    function automatic logic signed [5:0] tap_of(int level);
+        logic [2:0][5:0] all;
+        all = {tap2, tap1, tap0};
+        return all[level];
+    endfunction
+
+    // CTLE code with the widest top-slicer eye, as the bench reckons it
+    function automatic int preferred_code();
+        real low, high, crosstalk, best, low_loose, high_loose;
+        int  code;
+        best = -1.0e9;
+        code = 0;
+        for (int c = 0; c < 4; c++) begin
+            model.eye(c, 2, low, high, crosstalk, 1, low_loose, high_loose);
+            if (high - low - 2.0 * crosstalk > best) begin
+                best = high - low - 2.0 * crosstalk;
+                code = c;
+            end
+        end
+        return code;
+    endfunction
+
+    int failures = 0;
+    int cases = 0;
+
+    function automatic void verdict(string name, bit pass, string figures);
+        cases++;
+        if (!pass) failures++;
+        $display("case %s: %s %s", name, pass ? "PASS" : "FAIL", figures);
+        $fflush();
+    endfunction
+
+    // Judge a finished training at the model's present power
+    function automatic bit judge_training(logic [31:0] status, int clocks, output string figures);
+        bit  pass;
+        real worst_dark, worst_centre, worst_allowed_ratio;
+        int  preferred;
+        logic [5:0] expected_any, expected_none;
+        pass = 1'b1;
+        figures = "";
+
+        // Time and flags
+        if (!status[0] || status[2]) pass = 1'b0;
+        if (clocks > TrainLimit) pass = 1'b0;
+        if (dark_end > DarkBudget || ctle_end - dark_end > CtleBudget || clocks - ctle_end > LightBudget) pass = 1'b0;
+        if (status[5] || status[13:8] != 0 || status[26:24] != 0) pass = 1'b0;
+
+        // Dark residual of every slicer
+        worst_dark = 0.0;
+        for (int n = 0; n < 6; n++) begin
+            real residual;
+            residual = model.threshold_mv(n, dark_trim[n], dark_tap[n % 3]);
+            if ((residual < 0 ? -residual : residual) > worst_dark) worst_dark = residual < 0 ? -residual : residual;
+        end
+        if (!dark_seen || worst_dark > DarkResidualMv) pass = 1'b0;
+
+        // CTLE code against the bench's own choice
+        preferred = preferred_code();
+        if (int'(ctle) != preferred) pass = 1'b0;
+
+        // Trained thresholds against the eye centres, and the sweep-end flags
+        worst_centre = 0.0;
+        worst_allowed_ratio = 0.0;
+        expected_any = '0;
+        expected_none = '0;
+        for (int n = 0; n < 6; n++) begin
+            real low, high, crosstalk, centre, error, allowed, bottom, top, low_loose, high_loose;
+            int  level;
+            level = n % 3;
+            model.eye(int'(ctle), level, low, high, crosstalk, LooseRank, low_loose, high_loose);
+            centre  = (low + high) / 2.0;
+            error   = model.threshold_mv(n, trim_of(n), tap_of(level)) - centre;
+            allowed = CentreErrorOfEye * (high - low - 2.0 * crosstalk);
+            if (allowed < CentreErrorMv) allowed = CentreErrorMv;
+            if ((error < 0 ? -error : error) > allowed) pass = 1'b0;
+            if ((error < 0 ? -error : error) > worst_centre) worst_centre = error < 0 ? -error : error;
+            if ((error < 0 ? -error : error) / allowed > worst_allowed_ratio) worst_allowed_ratio = (error < 0 ? -error : error) / allowed;
+            bottom = model.threshold_mv(n, -7'sd64, tap_of(level));
+            top    = model.threshold_mv(n, 7'sd63, tap_of(level));
+            if (low + crosstalk + FlagBandMv < bottom || high - crosstalk - FlagBandMv > top) expected_any[n] = 1'b1;
+            if (low_loose - crosstalk - FlagBandMv > bottom && high_loose + crosstalk + FlagBandMv < top) expected_none[n] = 1'b1;
+            figures = {figures, $sformatf(" e%0d=%.2f", n, error)};
+        end
+        for (int n = 0; n < 6; n++) begin
+            if (expected_any[n] && !status[16 + n]) pass = 1'b0;
+            if (expected_none[n] && status[16 + n]) pass = 1'b0;
+        end
+
+        figures = $sformatf("word_clocks=%0d dark=%0d ctle_search=%0d light=%0d ctle=%0d bench_ctle=%0d dark_residual_mv=%.2f centre_error_mv=%.2f of_allowed=%.2f sweep_end=%06b expected=%06b/%06b status=%08h,%s",
+                            clocks, dark_end, ctle_end - dark_end, clocks - ctle_end, ctle, preferred,
+                            worst_dark, worst_centre, worst_allowed_ratio, status[21:16], expected_any,
+                            ~expected_none, status, figures);
+        return pass;
+    endfunction
+
+    // Count PRBS errors over a number of words after clearing
+    task automatic prbs_run(input int count, output logic [31:0] errors, output logic [31:0] bits, output bit locked);
+        logic [31:0] status;
+        register_write(5'd15, 32'd0);
+        wait_words(count);
+        register_read(5'd2, status);
+        register_read(5'd15, errors);
+        register_read(5'd16, bits);
+        locked = status[7];
+    endtask
+
+    // One training case with the full set of checks
+    task automatic training_case(string name, string file, real oma, longint unsigned seed, real decay = 0.0);
+        int clocks;
+        logic [31:0] status, errors, bits;
+        bit locked, pass;
+        string figures;
+        model.load(file);
+        if (oma > 0.0) model.oma_ua = oma;
+        if (decay > 0.0) model.mean_decay = decay;
+        model.draw_devices(seed);
+        reset_logic(seed + 1);
+        train(clocks, status);
+        pass = judge_training(status, clocks, figures);
+        prbs_run(PrbsWords, errors, bits, locked);
+        if (!locked || errors != 0 || bits < 32 * (PrbsWords - 2)) pass = 1'b0;
+        verdict(name, pass, $sformatf("model oma_ua=%.0f seed=%0d %s prbs_locked=%0d errors=%0d bits=%0d",
+                                      model.oma_ua, seed, figures, locked, errors, bits));
+    endtask
+
+    task automatic no_light_case();
+        int clocks;
+        logic [31:0] status;
+        model.load(NominalFile);
+        model.draw_devices(SeedA);
+        model.always_dark = 1'b1;
+        reset_logic(SeedA + 1);
+        train(clocks, status);
+        model.always_dark = 1'b0;
+        verdict("no_light", status[0] && status[2] && status[4:3] == 2'd2 && status[5] && clocks <= TrainLimit,
+                $sformatf("model word_clocks=%0d done=%0d timed_out=%0d loop=%0d no_signal=%0d status=%08h",
+                          clocks, status[0], status[2], status[4:3], status[5], status));
+    endtask
+
+    task automatic beyond_range_case();
+        int clocks;
+        logic [31:0] status;
+        model.load(NominalFile);
+        model.draw_devices(0);
+        model.slicer_mv[4] = 100.0;
+        reset_logic(3);
+        train(clocks, status);
+        verdict("beyond_trim_range", status[0] && status[13:8] == 6'b010000 && status[26:24] == 3'b000,
+                $sformatf("model slicer4_offset_mv=100 trim4=%0d slicer_range=%06b tap_range=%03b word_clocks=%0d status=%08h",
+                          $signed(trim4), status[13:8], status[26:24], clocks, status));
+    endtask
+
+    task automatic outer_offsets_case();
+        int clocks;
+        logic [31:0] status, errors, bits;
+        bit locked, pass;
+        string figures;
+        real residual[6];
+        model.load(NominalFile);
+        model.draw_devices(0);
+        model.slicer_mv[0] = 12.0;
+        model.slicer_mv[2] = -4.0;
+        model.slicer_mv[3] = 12.0;
+        model.slicer_mv[5] = -4.0;
+        reset_logic(5);
+        train(clocks, status);
+        pass = judge_training(status, clocks, figures);
+        foreach (residual[n]) residual[n] = model.threshold_mv(n, dark_trim[n], dark_tap[n % 3]);
+        prbs_run(PrbsWords, errors, bits, locked);
+        if (!locked || errors != 0) pass = 1'b0;
+        verdict("outer_offsets_unequal", pass,
+                $sformatf("model bottom=+12mV top=-4mV dark_residual_mv=%.2f,%.2f,%.2f,%.2f,%.2f,%.2f %s errors=%0d bits=%0d",
+                          residual[0], residual[1], residual[2], residual[3], residual[4], residual[5],
+                          figures, errors, bits));
+    endtask
+
+    // Dark loop at 400 uA with the filter at the slow end of its corner (0.3 MHz)
+    task automatic decay_case();
+        int clocks;
+        logic [31:0] status, errors, bits;
+        bit locked, pass;
+        real worst;
+        model.load(NominalFile);
+        model.oma_ua = 400.0;
+        model.mean_decay = $exp(-0.5e-9 * 2.0 * 3.14159265358979 * 0.3e6);
+        model.draw_devices(SeedA);
+        reset_logic(SeedA + 1);
+        train(clocks, status);
+        worst = 0.0;
+        for (int n = 0; n < 6; n++) begin
+            real residual;
+            residual = model.threshold_mv(n, dark_trim[n], dark_tap[n % 3]);
+            if ((residual < 0 ? -residual : residual) > worst) worst = residual < 0 ? -residual : residual;
+        end
+        pass = dark_seen && worst <= DarkResidualMv && mean_at_first_search_mv < model.slicer_lsb_mv / 2.0 &&
+               status[13:8] == 0 && status[26:24] == 0 && dark_end <= DarkBudget;
+        prbs_run(PrbsWords, errors, bits, locked);
+        if (!locked || errors != 0) pass = 1'b0;
+        verdict("start_400ua_decaying", pass,
+                $sformatf("model mean_decay=%.7f mean_at_first_search_mv=%.3f half_lsb_mv=%.2f dark=%0d dark_residual_mv=%.2f range=%06b errors=%0d bits=%0d",
+                          model.mean_decay, mean_at_first_search_mv, model.slicer_lsb_mv / 2.0, dark_end, worst,
+                          status[13:8], errors, bits));
+    endtask
+
+    task automatic power_step_case();
+        int clocks;
+        logic [31:0] status, errors, bits;
+        bit locked, pass;
+        string figures;
+        real worst, allowed_worst;
+        longint unsigned state;
+        model.load(NominalFile);
+        model.oma_ua = 400.0;
+        model.draw_devices(SeedA);
+        reset_logic(SeedA + 1);
+        train(clocks, status);
+        pass = status[0] && !status[2];
+
+        // Step to 100 uA and move each slicer offset to the other common-mode end
+        model.load(NominalFile);
+        state = frontend_model::seed_state(SeedCommonMode);
+        foreach (model.slicer_mv[n]) model.slicer_mv[n] += CommonModeShiftSigmaMv * frontend_model::gaussian(state);
+        wait_words(1024);
+        worst = 0.0;
+        allowed_worst = 0.0;
+        for (int n = 0; n < 6; n++) begin
+            real low, high, crosstalk, error, allowed, low_loose, high_loose;
+            model.eye(int'(ctle), n % 3, low, high, crosstalk, 1, low_loose, high_loose);
+            error = model.threshold_mv(n, trim_of(n), tap_of(n % 3)) - (low + high) / 2.0;
+            allowed = CentreErrorOfEye * (high - low - 2.0 * crosstalk);
+            if (allowed < CentreErrorMv) allowed = CentreErrorMv;
+            if ((error < 0 ? -error : error) > allowed) pass = 1'b0;
+            if ((error < 0 ? -error : error) > worst) worst = error < 0 ? -error : error;
+            figures = {figures, $sformatf(" e%0d=%.2f", n, error)};
+        end
+        prbs_run(PrbsWords, errors, bits, locked);
+        if (!locked || errors != 0 || bits < 32 * (PrbsWords - 2)) pass = 1'b0;
+        verdict("trained_400ua_received_100ua", pass,
+                $sformatf("model word_clocks=%0d ctle=%0d centre_error_mv=%.2f%s prbs_locked=%0d errors=%0d bits=%0d",
+                          clocks, ctle, worst, figures, locked, errors, bits));
+    endtask
+
+    task automatic checker_case();
+        int clocks;
+        logic [31:0] status, errors, bits;
+        bit locked;
+        model.load(NominalFile);
+        model.draw_devices(SeedB);
+        reset_logic(SeedB + 1);
+        train(clocks, status);
+        register_write(5'd15, 32'd0);
+        wait_words(100);
+
+        // Eight flipped bits: five single ones, then three in one demux word
+        for (int k = 0; k < 5; k++) begin
+            @(negedge clk250);
+            inject = 16'h0001 << (k * 3);
+            @(negedge clk250);
+            inject = '0;
+            wait_words(20);
+        end
+        @(negedge clk250);
+        inject = 16'h8101;
+        @(negedge clk250);
+        inject = '0;
+        wait_words(100);
+        register_read(5'd2, status);
+        register_read(5'd15, errors);
+        register_read(5'd16, bits);
+        verdict("checker_injected_errors", status[7] && errors == 8 && bits >= 32 * 300 && bits % 32 == 0,
+                $sformatf("model injected=8 counted=%0d bits=%0d prbs_locked=%0d", errors, bits, status[7]));
+    endtask
+
+    task automatic manual_case();
+        logic [31:0] value;
+        bit pass;
+        pass = 1'b1;
+        // Writes outside manual mode must not land
+        register_write(5'd12, 32'h0000_0011);
+        register_read(5'd12, value);
+        if (value == 32'h11) pass = 1'b0;
+        register_write(5'd0, 32'h0000_000c);
+        register_write(5'd12, 32'hffff_ffef);
+        register_write(5'd7, 32'h0000_0009);
+        register_write(5'd1, 32'h0000_0003);
+        @(negedge clk250);
+        @(negedge clk250);
+        register_read(5'd12, value);
+        if ($signed(value) != -17 || $signed(trim3) != -17) pass = 1'b0;
+        register_read(5'd7, value);
+        if (value != 9 || tap1 != 6'd9) pass = 1'b0;
+        if (ctle != 2'd3) pass = 1'b0;
+        verdict("manual_mode", pass, $sformatf("trim3=%0d tap1=%0d ctle=%0d", $signed(trim3), $signed(tap1), ctle));
+        register_write(5'd0, 32'h0000_0004);
+    endtask
+
+    // Train once around a given parameter file and write the codes
+    task automatic single_training(string file);
+        string out_file;
+        real oma;
+        longint unsigned seed, noise_seed;
+        int clocks, fd;
+        logic [31:0] status;
+        if (!$value$plusargs("out=%s", out_file)) begin
+            $display("logic_bench: error: +out=FILE is required with +params");
+            $fatal(1, "missing +out");
+        end
+        seed = 0;
+        noise_seed = 1;
+        void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("noise_seed=%d", noise_seed));
+        model.load(file);
+        if ($value$plusargs("oma=%f", oma)) begin
+            if (oma <= 0.0) $fatal(1, "+oma must be positive");
+            model.oma_ua = oma;
+        end
+        model.draw_devices(seed);
+        reset_logic(noise_seed);
+        $display("logic_bench: training around %s at %.1f uA, seed %0d", file, model.oma_ua, seed);
+        train(clocks, status);
+        fd = $fopen(out_file, "w");
+        if (fd == 0) $fatal(1, "cannot write the output file");
+        $fdisplay(fd, "ctle = %0d", ctle);
+        $fdisplay(fd, "tap0 = %0d", $signed(tap0));
+        $fdisplay(fd, "tap1 = %0d", $signed(tap1));
+        $fdisplay(fd, "tap2 = %0d", $signed(tap2));
+        $fdisplay(fd, "trim0 = %0d", $signed(trim0));
+        $fdisplay(fd, "trim1 = %0d", $signed(trim1));
+        $fdisplay(fd, "trim2 = %0d", $signed(trim2));
+        $fdisplay(fd, "trim3 = %0d", $signed(trim3));
+        $fdisplay(fd, "trim4 = %0d", $signed(trim4));
+        $fdisplay(fd, "trim5 = %0d", $signed(trim5));
+        $fdisplay(fd, "train_word_clocks = %0d", clocks);
+        $fdisplay(fd, "done = %0d", status[0]);
+        $fdisplay(fd, "timed_out = %0d", status[2]);
+        $fdisplay(fd, "timeout_loop = %0d", status[4:3]);
+        $fdisplay(fd, "no_signal = %0d", status[5]);
+        $fdisplay(fd, "range_flags = %0d", status[13:8]);
+        $fdisplay(fd, "tap_range_flags = %0d", status[26:24]);
+        $fdisplay(fd, "sweep_end_flags = %0d", status[21:16]);
+        $fclose(fd);
+        $display("logic_bench: wrote %s", out_file);
+    endtask
+
+    initial begin
+        string file;
+        model = new();
+        if ($value$plusargs("params=%s", file)) begin
+            single_training(file);
+            $finish;
+        end
+
+        training_case("train_100ua", NominalFile, 100.0, SeedA);
+        training_case("train_200ua", NominalFile, 200.0, SeedA);
+        training_case("train_400ua", NominalFile, 400.0, SeedA);
+        no_light_case();
+        beyond_range_case();
+        outer_offsets_case();
+        decay_case();
+        power_step_case();
+        training_case("ctle_code1_file", CodeOneFile, 100.0, SeedB);
+        training_case("seed_b_100ua", NominalFile, 100.0, SeedB);
+        training_case("seed_c_100ua", NominalFile, 100.0, SeedC);
+        training_case("seed_d_100ua", NominalFile, 100.0, SeedD);
+        checker_case();
+        manual_case();
+
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
