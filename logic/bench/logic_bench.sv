@@ -81,8 +81,14 @@ module logic_bench;
     logic [5:0][6:0] dark_trim;
     logic [2:0][5:0] dark_tap;
 
+    int done_clocks = 0;
+
     always @(posedge word_clk) begin
         if (rst_n) word_clocks++;
+    end
+
+    always @(posedge dut.trainer.done) begin
+        if (rst_n) done_clocks = word_clocks;
     end
 
     always @(posedge clk250) begin
@@ -138,13 +144,14 @@ module logic_bench;
         word_clocks = 0;
         dark_end = 0;
         ctle_end = 0;
+        done_clocks = 0;
         dark_seen = 1'b0;
         mean_at_first_search_mv = 0.0;
         repeat (2) @(negedge clk250);
         rst_n = 1'b1;
     endtask
 
-    // Run until training is done or the run limit
+    // Run until training is done or the run limit, and count to the done edge
     task automatic train(output int clocks, output logic [31:0] status);
         status = '0;
         while (word_clocks < RunLimit) begin
@@ -152,7 +159,7 @@ module logic_bench;
             register_read(5'd2, status);
             if (status[0]) break;
         end
-        clocks = word_clocks;
+        clocks = status[0] ? done_clocks : word_clocks;
     endtask
 
     function automatic logic signed [6:0] trim_of(int n);

@@ -1,0 +1,181 @@
+Receive logic
+=============
+
+The receive logic ``rx_logic`` runs on ``clk250`` from the demux. It pairs two
+16-bit demux words into one 32-bit word at 125 MHz, checks PRBS7, trains the
+slicer thresholds and the CTLE code, and holds the register block. Its reset
+is asserted at once and released after two ``clk250`` edges. The sources are
+in ``logic/``, one module a file, and ``make logic`` builds the testbench, the
+reset test and a yosys synthesis check that fails on any latch.
+
+Ports
+-----
+
+=========================== ========= =====================================================================================
+port                        direction function
+=========================== ========= =====================================================================================
+``clk250``                  in        demux clock, 250 MHz
+``rst_n``                   in        reset, active low, asserted asynchronously
+``data[15:0]``              in        demux word, ``data[15:14]`` the oldest symbol (MSB, LSB), captured on the rising edge
+``address[4:0]``            in        register word address
+``write_data[31:0]``        in        register write data
+``write``                   in        register write strobe, one ``clk250`` cycle
+``read_data[31:0]``         out       register read data, combinational from ``address``
+``word[31:0]``              out       received word, oldest bit in bit 31
+``word_clk``                out       125 MHz word clock; ``word`` changes where it falls
+``word_strobe``             out       high for the first ``clk250`` cycle of each word
+``dark_req``                out       asks the module to keep the photodiode dark
+``trim0`` to ``trim5[6:0]`` out       slicer trim codes, two's complement
+``tap0`` to ``tap2[5:0]``   out       coarse codes of the levels 0.6, 1.0 and 1.4, two's complement
+``ctle[1:0]``               out       CTLE zero select
+=========================== ========= =====================================================================================
+
+All codes leave the logic from flops. A positive trim or tap code raises that
+slicer's threshold, so the slicer decides 1 less often.
+
+Registers
+---------
+
+Registers are 32 bits wide at word addresses. Fields not listed read zero.
+
+======== =========== ============================================================
+address  register    fields
+======== =========== ============================================================
+0        CTRL        bit 0 train (write 1 to start, reads 0), bit 1 scan start
+                     (no effect until the margin scan exists), bit 2 PRBS check
+                     enable (reset 1), bit 3 manual mode (reset 0)
+1        CTLE        bits 1:0 zero select
+2        STATUS      bit 0 done, bit 1 busy, bit 2 time-out, bits 4:3 loop that
+                     timed out (1 dark, 2 CTLE search, 3 light), bit 5 no
+                     signal, bit 6 scan done (reads 0), bit 7 PRBS lock,
+                     bits 13:8 dark search of slicer n ended at a range end,
+                     bits 21:16 light sweep of slicer n reached the end of its
+                     range, bits 26:24 coarse search of level L ended at a
+                     range end
+3        TIMEOUT     bits 7:0 dark loop, 15:8 CTLE search, 23:16 light loop, in
+                     units of 256 word clocks (reset 16, 47 and 79)
+4        WINDOW      bits 7:0 word clocks counted at each code (reset 16, values
+                     below 4 act as 4)
+5        SETTLE      bits 15:0 wait for the mean filter, in word clocks (reset
+                     512)
+6 to 8   TAP0-TAP2   coarse code, sign-extended
+9 to 14  TRIM0-TRIM5 slicer code, sign-extended
+15       ERRORS      PRBS errors, saturating; a write clears ERRORS and BITS
+16       BITS        PRBS bits compared, saturating; a write clears both
+17 to 22 MARGIN0-5   scan result per slicer, reads 0 until the margin scan exists
+======== =========== ============================================================
+
+Training starts once after reset and again whenever you write 1 to CTRL bit
+0. The codes in CTLE, TAP0 to TAP2 and TRIM0 to TRIM5 can be written only in
+manual mode and only while training is not running. The PRBS counters count
+only while the checker is locked and training is not running.
+
+Training
+--------
+
+Training has a dark loop, a CTLE search and a light loop. Each loop has its
+own time-out in TIMEOUT, counted from its start including its settling wait.
+When a loop runs out of time, training stops with ``done`` and the time-out
+flag set, the loop's number in STATUS and ``dark_req`` low. After every code
+change the logic discards four words, then counts WINDOW words. The logic
+sees the slicers only through the Gray decoder, so the middle slicer is
+judged on the MSB and the outer slicers on the LSB or on Gray codes.
+
+The dark loop raises ``dark_req`` and waits SETTLE word clocks, so that every
+slicer sees only its offset. It then makes binary searches, each bit kept
+while the slicer still decides 1 on more than half of its symbols:
+
+1. The coarse codes of levels 1.0 and 0.6 are searched on the phase 0 middle
+   slicer (MSB) and bottom slicer (LSB) with their own trims at zero, while
+   the phase 0 top slicer is parked at the top of its trim and coarse range.
+2. The coarse code of level 1.4 is searched on the phase 0 top slicer, with
+   the bottom slicer parked.
+3. The middle and bottom slicers of both phases are searched with both top
+   slicers parked.
+4. The top slicers of both phases are searched with both bottom slicers
+   parked.
+
+A parked slicer always decides 0, so the LSB then carries one outer slicer
+alone. A search that ends at either end of its range sets its range flag.
+
+The CTLE search waits SETTLE word clocks with light and then sweeps both top
+slicers at each of the four codes, counting Gray code 10 (level 3) against a
+target of 1/4. It keeps the code whose worse top slicer has the widest run of
+in-tolerance codes. If no code gives a run of eight codes, the no-signal flag
+is set and the search starts again until its time-out.
+
+The light loop sweeps the middle slicers on the MSB to 1/2, then the top
+slicers on Gray code 10 to 1/4 together with the bottom slicers on any code
+but 00 to 3/4. Each sweep starts outside the eye (top slicers from +63
+downward, the others from -64 upward) and steps one code at a time. A code is
+in tolerance when its count lies within WINDOW/4 of the target, out of
+8 x WINDOW symbols a phase. A slicer takes the midpoint of its longest run of
+in-tolerance codes and is accepted only where that run holds at least eight
+codes. A sweep stops once every slicer in it has an accepted run that has
+ended. A slicer without an accepted run is swept again until the loop's
+time-out. A run that starts at the first code of the sweep or reaches its last
+code sets the slicer's sweep-end flag.
+
+With the reset values the dark loop takes 1,060 word clocks, the CTLE search
+about 8,000 to 10,000 and the light loop about 4,000 to 5,400 on the sampled
+front-end model, against time-outs of 4,096, 12,032 and 20,224.
+
+Testbench
+---------
+
+The testbench closes ``rx_logic`` around a sampled model of the front end in
+``logic/bench/frontend_model.sv``. The model reads a ``frontend.params`` file
+at run time, draws chain and slicer offsets from a named seed and the file's
+sigmas, adds Gaussian noise to every decision, filters the mean, keeps the
+photodiode dark while ``dark_req`` is high, adds both aggressors and drives
+``data`` through the Gray decoder in the demux's symbol order. The standalone
+cases use the hand-written files in ``tests/cases/logic/``.
+
+Run ``make logic``, then ``tclsh benches/logic.tcl``. It prints the progress
+and every case to stderr, and ``failures = N`` and ``reset_unknowns = N`` on
+stdout. The cases are:
+
+================================ ==============================================
+case                             passes when
+================================ ==============================================
+``train_100ua``, ``_200ua``,     done without time-out within 65,536 word
+``_400ua``, ``seed_b_100ua``,    clocks, each loop within 4,000, 12,000 and
+``seed_c_100ua``,                20,000 word clocks, no range or no-signal
+``seed_d_100ua``,                flag, every dark residual within 2 mV, the
+``ctle_code1_file``              CTLE code the bench reckons best, every
+                                 threshold within 3 mV or 10 % of its inner
+                                 eye (the larger) of the eye centre, sweep-end
+                                 flags where the eye exceeds the trim range and
+                                 none where it fits, PRBS lock and no error in
+                                 2,000 words
+``no_light``                     the CTLE search times out with the no-signal
+                                 flag
+``beyond_trim_range``            a 100 mV slicer offset sets that slicer's
+                                 range flag and no other
+``outer_offsets_unequal``        bottom +12 mV and top -4 mV on both phases
+                                 train as ``train_100ua``
+``start_400ua_decaying``         at 400 uA with a 0.3 MHz filter, the mean is
+                                 below half a slicer LSB at the first search
+                                 and every dark residual is within 2 mV
+``trained_400ua_received_100ua`` trained at 400 uA, then stepped to 100 uA with
+                                 the slicer offsets of the other common-mode
+                                 end, every threshold within 3 mV or 10 % of
+                                 its inner eye and no PRBS error
+``checker_injected_errors``      eight flipped bits are counted exactly
+``manual_mode``                  manual writes reach the ports, others do not
+``garbled_params``               the model refuses a garbled parameter file
+================================ ==============================================
+
+The eye centre of each slicer is the midpoint of the deterministic inner eye
+that the bench computes from the pulse taps over one PRBS7 period, mean ripple
+included. The reset test runs in Icarus and counts output bits that are X or
+Z with reset asserted and after its release.
+
+To train once around another parameter file, run the testbench binary with
+plusargs::
+
+   build/logic/logic_bench +params=FILE +out=CODES [+oma=UA] [+seed=N] [+noise_seed=N]
+
+Seed 0 (the default) gives nominal devices. ``CODES`` receives the CTLE code,
+the tap and trim codes as signed integers, ``train_word_clocks`` and the
+flags, one ``name = value`` a line.
