@@ -44,6 +44,7 @@ module rx_logic (
     logic [5:0]      slicer_range;
     logic [2:0]      tap_range;
     logic [5:0]      sweep_end;
+    logic [2:0]      coarse_centred;
     logic            prbs_locked;
     logic [31:0]     errors;
     logic [31:0]     bits;
@@ -100,6 +101,7 @@ module rx_logic (
         .slicer_range  (slicer_range),
         .tap_range     (tap_range),
         .sweep_end     (sweep_end),
+        .coarse_centred (coarse_centred),
         .dark_req      (dark_req),
         .ctle          (ctle),
         .tap           (tap),
@@ -132,6 +134,7 @@ module rx_logic (
         .slicer_range  (slicer_range),
         .tap_range     (tap_range),
         .sweep_end     (sweep_end),
+        .coarse_centred (coarse_centred),
         .prbs_locked   (prbs_locked),
         .ctle          (ctle),
         .tap           (tap),

@@ -26,6 +26,7 @@ module rx_registers (
     input  logic [5:0]       slicer_range,
     input  logic [2:0]       tap_range,
     input  logic [5:0]       sweep_end,
+    input  logic [2:0]       coarse_centred,
     input  logic             prbs_locked,
     input  logic [1:0]       ctle,
     input  logic [2:0][5:0]  tap,
@@ -111,7 +112,7 @@ module rx_registers (
         case (address)
             AddressCtrl: read_data = {28'd0, manual, prbs_enable, 2'b00};
             AddressCtle: read_data = {30'd0, ctle};
-            AddressStatus: read_data = {5'd0, tap_range, 2'd0, sweep_end, 2'd0, slicer_range,
+            AddressStatus: read_data = {1'b0, coarse_centred, 1'b0, tap_range, 2'd0, sweep_end, 2'd0, slicer_range,
                                         prbs_locked, 1'b0, no_signal,
                                         timeout_loop, timed_out, busy, done};
             AddressTimeout: read_data = {8'd0, timeout_field};

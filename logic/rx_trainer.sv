@@ -22,6 +22,7 @@ module rx_trainer (
     output logic [5:0]       slicer_range,
     output logic [2:0]       tap_range,
     output logic [5:0]       sweep_end,
+    output logic [2:0]       coarse_centred,
     output logic             dark_req,
     output logic [1:0]       ctle,
     output logic [2:0][5:0]  tap,
@@ -68,6 +69,10 @@ module rx_trainer (
     logic [5:0][11:0] count;
     logic [2:0]  sar_bit;
     logic [5:0]  active;
+
+    // Dark codes kept for a coarse sweep, and its levels
+    logic [5:0][6:0]  dark_trim_u;
+    logic             coarse;
 
     // Sweep runs per slicer
     logic [6:0]       sweep_index;
@@ -146,6 +151,10 @@ module rx_trainer (
         return (n % 3 == 2) ? 7'd127 - index : index;
     endfunction
 
+    function automatic logic [5:0] tap_sweep_code(input int n, input logic [6:0] index);
+        return (n % 3 == 2) ? 6'd63 - index[5:0] : index[5:0];
+    endfunction
+
     // Run bookkeeping at the end of one swept code
     logic             last_code;
     logic [5:0][7:0]  run_length_next;
@@ -156,7 +165,7 @@ module rx_trainer (
     logic [5:0]       slicer_settled;
     logic             sweep_finished;
 
-    assign last_code = sweep_index == 7'd127;
+    assign last_code = coarse ? sweep_index == 7'd63 : sweep_index == 7'd127;
 
     always_comb begin
         sweep_finished = 1'b1;
@@ -190,12 +199,24 @@ module rx_trainer (
     // Verdicts of a finished sweep
     logic [7:0] ctle_width;
     logic [5:0] sweep_failed;
+    logic [5:0] truncated;
+    logic [5:0] coarse_slicers;
+    logic [2:0][5:0] coarse_centre;
 
     assign ctle_width = (best_length_next[2] < best_length_next[5]) ? best_length_next[2] : best_length_next[5];
 
     always_comb begin
         for (int n = 0; n < 6; n++) begin
             sweep_failed[n] = active[n] && best_length_next[n] < 8'(MinRun);
+            truncated[n]    = active[n] && (best_start_next[n] == 7'd0 || best_at_end_next[n]);
+        end
+        for (int l = 0; l < 3; l++) begin
+            logic [6:0] both;
+            coarse_slicers[l]     = truncated[l] || truncated[l + 3];
+            coarse_slicers[l + 3] = truncated[l] || truncated[l + 3];
+            both = 7'(coarse_midpoint(l, best_start_next[l], best_length_next[l])) +
+                   7'(coarse_midpoint(l + 3, best_start_next[l + 3], best_length_next[l + 3]));
+            coarse_centre[l] = both[6:1];
         end
     end
 
@@ -214,6 +235,12 @@ module rx_trainer (
         logic [6:0] middle;
         middle = first + 7'((length - 8'd1) >> 1);
         return sweep_code(n, middle);
+    endfunction
+
+    function automatic logic [5:0] coarse_midpoint(input int n, input logic [6:0] first, input logic [7:0] length);
+        logic [6:0] middle;
+        middle = first + 7'((length - 8'd1) >> 1);
+        return tap_sweep_code(n, middle);
     endfunction
 
     // Time-out of the running loop
@@ -260,6 +287,7 @@ module rx_trainer (
     endtask
 
     task automatic begin_sweep(input logic [5:0] slicers);
+        coarse      <= 1'b0;
         active      <= slicers;
         sweep_index <= '0;
         run_length  <= '0;
@@ -275,6 +303,36 @@ module rx_trainer (
         begin_measure();
     endtask
 
+    // Sweep a level's coarse code with both its slicers at their dark trims
+    task automatic begin_coarse_sweep(input logic [5:0] slicers);
+        coarse      <= 1'b1;
+        active      <= slicers;
+        sweep_index <= '0;
+        run_length  <= '0;
+        run_start   <= '0;
+        best_length <= '0;
+        best_start  <= '0;
+        best_at_end <= '0;
+        for (int n = 0; n < 6; n++) begin
+            if (slicers[n]) begin
+                tap_u[n % 3] <= tap_sweep_code(n, 7'd0);
+                trim_u[n]    <= dark_trim_u[n];
+            end
+        end
+        begin_measure();
+    endtask
+
+    task automatic next_light_stage();
+        if (stage == LightMiddle) begin
+            stage <= LightOuter;
+            begin_sweep(6'b101101);
+        end else begin
+            stage <= Finished;
+            busy  <= 1'b0;
+            done  <= 1'b1;
+        end
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             stage           <= Idle;
@@ -286,6 +344,9 @@ module rx_trainer (
             slicer_range    <= '0;
             tap_range       <= '0;
             sweep_end       <= '0;
+            coarse_centred  <= '0;
+            dark_trim_u     <= '0;
+            coarse          <= 1'b0;
             dark_req        <= 1'b0;
             ctle            <= '0;
             tap_u           <= {3{6'h20}};
@@ -328,6 +389,7 @@ module rx_trainer (
                 slicer_range <= '0;
                 tap_range    <= '0;
                 sweep_end    <= '0;
+                coarse_centred <= '0;
                 dark_req     <= 1'b1;
                 tap_u        <= {3{6'h20}};
                 trim_u       <= {6{7'h40}};
@@ -441,6 +503,7 @@ module rx_trainer (
                         for (int n = 0; n < 6; n++) begin
                             slicer_range[n] <= trim_u[n] == 7'h00 || trim_u[n] == 7'h7f;
                         end
+                        dark_trim_u <= trim_u;
                         stage      <= CtleSettle;
                         park       <= '0;
                         dark_req   <= 1'b0;
@@ -471,7 +534,9 @@ module rx_trainer (
                             // Step every swept slicer one code inward
                             sweep_index <= sweep_index + 7'd1;
                             for (int n = 0; n < 6; n++) begin
-                                if (active[n]) begin
+                                if (active[n] && coarse) begin
+                                    tap_u[n % 3] <= tap_sweep_code(n, sweep_index + 7'd1);
+                                end else if (active[n]) begin
                                     trim_u[n] <= sweep_code(n, sweep_index + 7'd1);
                                 end
                             end
@@ -504,21 +569,38 @@ module rx_trainer (
                             end
                         end else begin
                             // Accept slicers with at least eight codes on target
-                            for (int n = 0; n < 6; n++) begin
-                                if (active[n] && !sweep_failed[n]) begin
-                                    trim_u[n]    <= midpoint(n, best_start_next[n], best_length_next[n]);
-                                    sweep_end[n] <= best_start_next[n] == 7'd0 || best_at_end_next[n];
-                                end
-                            end
                             if (sweep_failed != '0) begin
-                                begin_sweep(sweep_failed);
-                            end else if (stage == LightMiddle) begin
-                                stage <= LightOuter;
-                                begin_sweep(6'b101101);
+                                if (coarse) begin
+                                    begin_coarse_sweep(active);
+                                end else begin
+                                    begin_sweep(active);
+                                end
+                            end else if (coarse) begin
+                                // Centre the level on both phases' midpoints, trims stay dark
+                                for (int l = 0; l < 3; l++) begin
+                                    if (active[l]) begin
+                                        tap_u[l]          <= coarse_centre[l];
+                                        coarse_centred[l] <= 1'b1;
+                                        sweep_end[l]      <= truncated[l];
+                                        sweep_end[l + 3]  <= truncated[l + 3];
+                                    end
+                                end
+                                next_light_stage();
+                            end else if (truncated != '0) begin
+                                // The eye is wider than the trim range: sweep the coarse code
+                                for (int n = 0; n < 6; n++) begin
+                                    if (active[n] && !coarse_slicers[n]) begin
+                                        trim_u[n] <= midpoint(n, best_start_next[n], best_length_next[n]);
+                                    end
+                                end
+                                begin_coarse_sweep(coarse_slicers);
                             end else begin
-                                stage <= Finished;
-                                busy  <= 1'b0;
-                                done  <= 1'b1;
+                                for (int n = 0; n < 6; n++) begin
+                                    if (active[n]) begin
+                                        trim_u[n] <= midpoint(n, best_start_next[n], best_length_next[n]);
+                                    end
+                                end
+                                next_light_stage();
                             end
                         end
                     end

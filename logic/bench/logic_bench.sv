@@ -200,12 +200,24 @@ module logic_bench;
         $fflush();
     endfunction
 
+    // Whether an eye, moved inward by the inset, reaches past the two ends of a sweep
+    function automatic bit beyond(int n, real low, real high, real inset,
+                                  logic signed [6:0] trim_low, logic signed [6:0] trim_high,
+                                  logic signed [5:0] tap_low, logic signed [5:0] tap_high);
+        real bottom, top;
+        bottom = model.threshold_mv(n, trim_low, tap_low);
+        top    = model.threshold_mv(n, trim_high, tap_high);
+        return low + inset < bottom || high - inset > top;
+    endfunction
+
     // Judge a finished training at the model's present power
     function automatic bit judge_training(logic [31:0] status, int clocks, output string figures);
         bit  pass;
         real worst_dark, worst_centre, worst_allowed_ratio;
+        real low[6], high[6], crosstalk[6], low_loose[6], high_loose[6];
         int  preferred;
         logic [5:0] expected_any, expected_none;
+        logic [2:0] coarse_any, coarse_none;
         pass = 1'b1;
         figures = "";
 
@@ -228,38 +240,65 @@ module logic_bench;
         preferred = preferred_code();
         if (int'(ctle) != preferred) pass = 1'b0;
 
-        // Trained thresholds against the eye centres, and the sweep-end flags
+        // Trained thresholds against the eye centres
         worst_centre = 0.0;
         worst_allowed_ratio = 0.0;
+        coarse_any = '0;
+        coarse_none = '1;
         expected_any = '0;
         expected_none = '0;
         for (int n = 0; n < 6; n++) begin
-            real low, high, crosstalk, centre, error, allowed, bottom, top, low_loose, high_loose;
+            real error, allowed, size;
             int  level;
             level = n % 3;
-            model.eye(int'(ctle), level, low, high, crosstalk, LooseRank, low_loose, high_loose);
-            centre  = (low + high) / 2.0;
-            error   = model.threshold_mv(n, trim_of(n), tap_of(level)) - centre;
-            allowed = CentreErrorOfEye * (high - low - 2.0 * crosstalk);
+            model.eye(int'(ctle), level, low[n], high[n], crosstalk[n], LooseRank, low_loose[n], high_loose[n]);
+            error   = model.threshold_mv(n, trim_of(n), tap_of(level)) - (low[n] + high[n]) / 2.0;
+            size    = error < 0 ? -error : error;
+            allowed = CentreErrorOfEye * (high[n] - low[n] - 2.0 * crosstalk[n]);
             if (allowed < CentreErrorMv) allowed = CentreErrorMv;
-            if ((error < 0 ? -error : error) > allowed) pass = 1'b0;
-            if ((error < 0 ? -error : error) > worst_centre) worst_centre = error < 0 ? -error : error;
-            if ((error < 0 ? -error : error) / allowed > worst_allowed_ratio) worst_allowed_ratio = (error < 0 ? -error : error) / allowed;
-            bottom = model.threshold_mv(n, -7'sd64, tap_of(level));
-            top    = model.threshold_mv(n, 7'sd63, tap_of(level));
-            if (low + crosstalk + FlagBandMv < bottom || high - crosstalk - FlagBandMv > top) expected_any[n] = 1'b1;
-            if (low_loose - crosstalk - FlagBandMv > bottom && high_loose + crosstalk + FlagBandMv < top) expected_none[n] = 1'b1;
+            if (size > allowed) pass = 1'b0;
+            if (size > worst_centre) worst_centre = size;
+            if (size / allowed > worst_allowed_ratio) worst_allowed_ratio = size / allowed;
             figures = {figures, $sformatf(" e%0d=%.2f", n, error)};
+
+            // A trim sweep that cannot hold the eye hands the level to its coarse code
+            if (beyond(n, low[n], high[n], crosstalk[n] + FlagBandMv, -7'sd64, 7'sd63, dark_tap[level], dark_tap[level])) begin
+                coarse_any[level] = 1'b1;
+            end
+            if (beyond(n, low_loose[n], high_loose[n], -crosstalk[n] - FlagBandMv, -7'sd64, 7'sd63, dark_tap[level], dark_tap[level])) begin
+                coarse_none[level] = 1'b0;
+            end
         end
+
+        // Coarse centring and sweep-end flags where the eye needs them, none where it fits
         for (int n = 0; n < 6; n++) begin
+            int level;
+            logic signed [6:0] trim_low, trim_high;
+            logic signed [5:0] tap_low, tap_high;
+            level = n % 3;
+            if (coarse_any[level] && !status[28 + level]) pass = 1'b0;
+            if (coarse_none[level] && status[28 + level]) pass = 1'b0;
+            if (status[28 + level]) begin
+                trim_low = dark_trim[n];
+                trim_high = dark_trim[n];
+                tap_low = -6'sd32;
+                tap_high = 6'sd31;
+            end else begin
+                trim_low = -7'sd64;
+                trim_high = 7'sd63;
+                tap_low = dark_tap[level];
+                tap_high = dark_tap[level];
+            end
+            expected_any[n] = beyond(n, low[n], high[n], crosstalk[n] + FlagBandMv, trim_low, trim_high, tap_low, tap_high);
+            expected_none[n] = !beyond(n, low_loose[n], high_loose[n], -crosstalk[n] - FlagBandMv, trim_low, trim_high, tap_low, tap_high);
             if (expected_any[n] && !status[16 + n]) pass = 1'b0;
             if (expected_none[n] && status[16 + n]) pass = 1'b0;
         end
 
-        figures = $sformatf("word_clocks=%0d dark=%0d ctle_search=%0d light=%0d ctle=%0d bench_ctle=%0d dark_residual_mv=%.2f centre_error_mv=%.2f of_allowed=%.2f sweep_end=%06b expected=%06b/%06b status=%08h,%s",
+        figures = $sformatf("word_clocks=%0d dark=%0d ctle_search=%0d light=%0d ctle=%0d bench_ctle=%0d dark_residual_mv=%.2f centre_error_mv=%.2f of_allowed=%.2f sweep_end=%06b expected=%06b/%06b coarse=%03b expected=%03b/%03b status=%08h,%s",
                             clocks, dark_end, ctle_end - dark_end, clocks - ctle_end, ctle, preferred,
                             worst_dark, worst_centre, worst_allowed_ratio, status[21:16], expected_any,
-                            ~expected_none, status, figures);
+                            ~expected_none, status[30:28], coarse_any, ~coarse_none, status, figures);
         return pass;
     endfunction
 
