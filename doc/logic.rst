@@ -51,7 +51,7 @@ address  register    fields
                      bits 13:8 dark search of slicer n ended at a range end,
                      bits 21:16 light sweep of slicer n reached the end of its
                      range, bits 26:24 coarse search of level L ended at a
-                     range end
+                     range end, bits 30:28 level L centred on its coarse code
 3        TIMEOUT     bits 7:0 dark loop, 15:8 CTLE search, 23:16 light loop, in
                      units of 256 word clocks (reset 16, 47 and 79)
 4        WINDOW      bits 7:0 word clocks counted at each code (reset 16, values
@@ -113,11 +113,23 @@ in tolerance when its count lies within WINDOW/4 of the target, out of
 in-tolerance codes and is accepted only where that run holds at least eight
 codes. A sweep stops once every slicer in it has an accepted run that has
 ended. A slicer without an accepted run is swept again until the loop's
-time-out. A run that starts at the first code of the sweep or reaches its last
-code sets the slicer's sweep-end flag.
+time-out.
+
+A run that starts at the first code of the sweep or reaches its last code
+shows that the eye is wider than the trim range, which happens at high power.
+The logic then sweeps that level's coarse code over its whole range instead,
+with both slicers of the level at their dark trims, and sets the coarse code
+to the mean of the two phases' midpoints. STATUS then shows the level as
+centred on its coarse code. A coarse run that still reaches an end of its
+range sets the sweep-end flags of the level's slicers.
+
+The trims do not follow the received power. The midpoint that the light loop
+finds includes the shift of the outer eyes' centres by residual ISI, and that
+shift scales with the power, so thresholds trained at 400 uA are not centred
+at 100 uA (see the ``trained_400ua_received_100ua`` case).
 
 With the reset values the dark loop takes 1,060 word clocks, the CTLE search
-about 8,000 to 10,000 and the light loop about 4,000 to 5,400 on the sampled
+about 7,900 to 9,900 and the light loop about 3,700 to 6,700 on the sampled
 front-end model, against time-outs of 4,096, 12,032 and 20,224.
 
 Testbench
@@ -144,10 +156,10 @@ case                             passes when
 ``seed_d_100ua``,                flag, every dark residual within 2 mV, the
 ``ctle_code1_file``              CTLE code the bench reckons best, every
                                  threshold within 3 mV or 10 % of its inner
-                                 eye (the larger) of the eye centre, sweep-end
-                                 flags where the eye exceeds the trim range and
-                                 none where it fits, PRBS lock and no error in
-                                 2,000 words
+                                 eye (the larger) of the eye centre, coarse
+                                 centring and sweep-end flags where the eye
+                                 exceeds the range and none where it fits, PRBS
+                                 lock and no error in 2,000 words
 ``no_light``                     the CTLE search times out with the no-signal
                                  flag
 ``beyond_trim_range``            a 100 mV slicer offset sets that slicer's
