@@ -1,0 +1,1 @@
+"""Statistical eye model of the lane"""

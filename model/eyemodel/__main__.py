@@ -1,0 +1,98 @@
+"""Statistical eye model of the lane"""
+
+import argparse
+import sys
+import time
+
+from .analysis import SLICERS, analyse, crosstalk_closure_pct, slicer_level
+from .blocks import BlockError, read_blocks
+from .channel import ChannelError
+from .noise import aperture_window
+from .params import frontend_params, write_params
+from .powerstep import margin_after_power_step
+
+
+def progress(message):
+    print(f"eyemodel: {message}", file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def report(analysis):
+    blocks = analysis.blocks
+    chosen = analysis.chosen
+    figure("channel_pulse_error_pct", analysis.channel_error_pct)
+    for result in analysis.codes:
+        figure(f"sample_phase_ps_code{result.code}", 1e12 * result.cursor_time)
+        figure(f"pulse_eye_mv_code{result.code}", result.pulse_eye)
+        figure(f"model_inner_eye_mv_code{result.code}", result.inner_eye)
+        figure(f"margin_mv_code{result.code}", result.margin)
+    figure("ctle_code_model", chosen.code)
+    figure("sample_phase_ps", 1e12 * chosen.cursor_time)
+    figure("aggressor_phase_ps", 1e12 * chosen.aggressor_phase)
+    figure("jitter_rms_ps", 1e12 * blocks["jitter_rms"])
+    figure("aperture_window_ps", 1e12 * aperture_window(blocks["aperture_width"]))
+
+    rates = chosen.error_rates()
+    for slicer in range(SLICERS):
+        level = slicer_level(slicer)
+        noise = chosen.noise[level]
+        eye = chosen.eye(slicer)
+        figure(f"spacing_mv_slicer{slicer}", eye.cursor)
+        figure(f"crosstalk_pct_slicer{slicer}", crosstalk_closure_pct(chosen, level))
+        figure(f"inner_eye_mv_slicer{slicer}", eye.inner_eye)
+        figure(f"noise_main_mv_slicer{slicer}", noise.main)
+        figure(f"noise_dummy_mv_slicer{slicer}", noise.dummy)
+        figure(f"noise_slicer_mv_slicer{slicer}", noise.slicer)
+        figure(f"noise_jitter_mv_slicer{slicer}", noise.jitter)
+        figure(f"noise_mv_slicer{slicer}", noise.total)
+        figure(f"margin_mv_slicer{slicer}", eye.margin)
+        figure(f"ber_slicer{slicer}", rates[slicer])
+    figure("worst_slicer", chosen.worst_slicer)
+    figure("model_inner_eye_mv", chosen.inner_eye)
+    figure("margin_mv", chosen.margin)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m eyemodel",
+                                     description="statistical eye and margin from block results")
+    parser.add_argument("blockdir")
+    parser.add_argument("--trained-at", metavar="OTHER_BLOCKDIR",
+                        help="block results at the power where the thresholds were trained")
+    arguments = parser.parse_args(argv)
+    start = time.process_time()
+
+    try:
+        progress(f"reading {arguments.blockdir}")
+        blocks = read_blocks(arguments.blockdir)
+        progress("checking the channel against its S21")
+        analysis = analyse(blocks, progress)
+        report(analysis)
+
+        params_path = blocks.directory / "frontend.params"
+        write_params(params_path, frontend_params(analysis), comments=(
+            f"sampled front end, corner {blocks.corner}, from {blocks.directory}",
+            f"CTLE code {analysis.chosen.code} sets gain_ref, offset_mv, noise_mv and the aggressor taps",
+            "noise_mv holds the chains, the slicer and the sampling jitter",
+        ))
+        progress(f"wrote {params_path}")
+
+        if arguments.trained_at:
+            progress(f"reading {arguments.trained_at} for the training power")
+            trained = analyse(read_blocks(arguments.trained_at), progress)
+            step = margin_after_power_step(trained, analysis)
+            for slicer in range(SLICERS):
+                figure(f"margin_after_power_step_mv_slicer{slicer}", step.margins[slicer])
+            figure("margin_after_power_step_mv", step.margin)
+    except (BlockError, ChannelError, ValueError) as error:
+        print(f"eyemodel: error: {error}", file=sys.stderr)
+        return 1
+
+    progress(f"done in {time.process_time() - start:.1f} CPU seconds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,149 @@
+"""Eye and margin of every slicer"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .blocks import CODES, LEVELS
+from .channel import check_channel
+from .crosstalk import AGGRESSORS, aggressor_taps, eyes_with_crosstalk, phases, worst_phase
+from .eye import crosstalk_distribution, error_rate, isi_distribution
+from .noise import SlicerNoise, aperture_window, integrated_noise, jitter_noise
+from .sampling import SYMBOL_SPAN, pick_phase, pulse_slope, sample_taps
+
+SLICERS = 6
+GRID_BINS_PER_CURSOR = 2000
+
+
+def slicer_level(slicer):
+    return slicer % len(LEVELS)
+
+
+@dataclass
+class CodeResult:
+    code: int
+    cursor_time: float          # s after the launch
+    pulse_eye: float            # mV, worst level, no crosstalk or noise
+    aggressor_phase: float      # s, aggressor launch after the victim's
+    taps: list                  # per level, mV per symbol step
+    cursor: int
+    crosstalk: list             # per level, at the worst aggressor phase
+    dc_gain: np.ndarray         # per level, mV per uA
+    noise: list                 # per level
+    eyes: list                  # per level
+    isi: list                   # per level, crosstalk included
+
+    def eye(self, slicer):
+        return self.eyes[slicer_level(slicer)]
+
+    @property
+    def margins(self):
+        return [self.eye(slicer).margin for slicer in range(SLICERS)]
+
+    @property
+    def margin(self):
+        return min(self.margins)
+
+    @property
+    def worst_slicer(self):
+        return int(np.argmin(self.margins))
+
+    @property
+    def inner_eyes(self):
+        return [self.eye(slicer).inner_eye for slicer in range(SLICERS)]
+
+    @property
+    def inner_eye(self):
+        return min(self.inner_eyes)
+
+    def error_rates(self):
+        return [error_rate(self.eye(slicer), self.isi[slicer_level(slicer)], self.eye(slicer).centre)
+                for slicer in range(SLICERS)]
+
+
+@dataclass
+class Analysis:
+    blocks: object
+    channel_error_pct: float
+    codes: list
+
+    @property
+    def chosen(self):
+        """Code with the widest eye, the first of equals."""
+        return self.codes[int(np.argmax([result.margin for result in self.codes]))]
+
+
+# Noise of one level at one code
+def level_noise(blocks, code, level, instants):
+    window = aperture_window(blocks["aperture_width"])
+    slopes = np.interp(instants, blocks.pulse_time, pulse_slope(blocks.pulse_time, blocks.pulse[code, level]))
+    return SlicerNoise(
+        main=integrated_noise(blocks.noise_frequency, blocks.noise_main[level], window),
+        dummy=integrated_noise(blocks.noise_frequency, blocks.noise_dummy, window),
+        slicer=blocks["slicer_noise_mv"],
+        jitter=jitter_noise(slopes, blocks["jitter_rms"]),
+    )
+
+
+def analyse_code(blocks, code):
+    ui = blocks["ui"]
+    step_ua = 1e6 * blocks["oma"] / 3
+    cursor_time, pulse_eye = pick_phase(blocks.pulse_time, blocks.pulse[code], ui)
+
+    # Sample each level at the chosen instant
+    taps, noise, isi = [], [], []
+    for level in range(len(LEVELS)):
+        level_taps, cursor = sample_taps(blocks.pulse_time, blocks.pulse[code, level], cursor_time, ui)
+        instants = cursor_time + ui * (np.arange(len(level_taps)) - cursor)
+        taps.append(level_taps)
+        noise.append(level_noise(blocks, code, level, instants))
+        step = level_taps[cursor] / GRID_BINS_PER_CURSOR
+        if not step > 0:
+            raise ValueError(f"code {code}: level {LEVELS[level]} has no positive cursor")
+        isi.append(isi_distribution(level_taps, cursor, level, step))
+    cursors = [level_taps[cursor] for level_taps in taps]
+    sigmas = [level_noise_.total for level_noise_ in noise]
+
+    # Place the aggressors where the victim is worst
+    def crosstalk_at(phase):
+        return [aggressor_taps(blocks.aggressor_time, blocks.aggressor[level], cursor_time, phase, ui)
+                for level in range(len(LEVELS))]
+
+    def margin_at(phase):
+        return min(eye.margin for eye in eyes_with_crosstalk(cursors, isi, sigmas, crosstalk_at(phase)))
+
+    aggressor_phase, _ = worst_phase(margin_at, phases(ui))
+    crosstalk = crosstalk_at(aggressor_phase)
+    eyes = eyes_with_crosstalk(cursors, isi, sigmas, crosstalk)
+    isi_with_crosstalk = [crosstalk_distribution(neighbours, level_crosstalk, AGGRESSORS)
+                          for neighbours, level_crosstalk in zip(isi, crosstalk)]
+
+    return CodeResult(
+        code=code,
+        cursor_time=cursor_time,
+        pulse_eye=pulse_eye,
+        aggressor_phase=aggressor_phase,
+        taps=taps,
+        cursor=cursor,
+        crosstalk=crosstalk,
+        dc_gain=np.array([np.sum(level_taps) / step_ua for level_taps in taps]),
+        noise=noise,
+        eyes=eyes,
+        isi=isi_with_crosstalk,
+    )
+
+
+def analyse(blocks, progress=None):
+    channel_error = check_channel(blocks)
+    results = []
+    for code in range(CODES):
+        if progress:
+            progress(f"code {code}: sampling phase, aggressor phase and eyes")
+        results.append(analyse_code(blocks, code))
+    return Analysis(blocks=blocks, channel_error_pct=channel_error, codes=results)
+
+
+def crosstalk_closure_pct(result, level):
+    """Eye closure by both aggressors at their worst, in % of the spacing."""
+    closure = AGGRESSORS * SYMBOL_SPAN * np.sum(np.abs(result.crosstalk[level]))
+    return 100 * closure / result.taps[level][result.cursor]

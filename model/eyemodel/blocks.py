@@ -1,0 +1,214 @@
+"""Block results reader"""
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+LEVELS = (0.6, 1.0, 1.4)
+TAP_NODES = ("out06", "out10", "out14")
+CODES = 4
+MIN_ROWS = 8
+
+SCALAR_NAMES = (
+    "oma", "ui", "launch", "aggressor_launch", "aggressor_oma",
+    "aggressor_code", "noise_code", "aperture", "aperture_width",
+    "slicer_noise_mv", "slicer_sigma_mv", "slicer_lsb_mv",
+    "chain_sigma_mv_0", "chain_sigma_mv_1", "chain_sigma_mv_2",
+    "coarse_lsb_mv_0", "coarse_lsb_mv_1", "coarse_lsb_mv_2",
+    "mean_tau", "jitter_rms",
+)
+POSITIVE_NAMES = (
+    "oma", "ui", "aggressor_oma", "aperture_width", "slicer_lsb_mv",
+    "coarse_lsb_mv_0", "coarse_lsb_mv_1", "coarse_lsb_mv_2", "mean_tau",
+)
+CODE_NAMES = ("aggressor_code", "noise_code")
+
+
+class BlockError(Exception):
+    """A block result is missing or cannot be read."""
+
+
+@dataclass
+class Table:
+    path: Path
+    names: list
+    data: np.ndarray
+
+    def column(self, name):
+        return self.data[:, self.names.index(name.lower())]
+
+    @property
+    def scale(self):
+        return self.data[:, 0]
+
+
+@dataclass
+class BlockResults:
+    """Every figure the model takes from one corner and one OMA.
+
+    Pulse and crosstalk responses are the slicer input (tap minus ref) in mV,
+    with the value before the launch removed.
+    """
+    directory: Path
+    scalars: dict
+    corner: str
+    pulse_time: np.ndarray
+    pulse: np.ndarray          # [code, level, sample] mV
+    baseline: np.ndarray       # [code, level] mV before the launch
+    aggressor_time: np.ndarray
+    aggressor: np.ndarray      # [level, sample] mV
+    noise_frequency: np.ndarray
+    noise_main: np.ndarray     # [level, point] V/sqrt(Hz)
+    noise_dummy: np.ndarray    # [point] V/sqrt(Hz)
+    channel_frequency: np.ndarray
+    channel_s21: np.ndarray
+    channel_time: np.ndarray
+    channel_pattern: np.ndarray
+    channel_drive: np.ndarray
+    extra: dict = field(default_factory=dict)
+
+    def __getitem__(self, name):
+        return self.scalars[name]
+
+
+# Read one wrdata table
+def read_table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise BlockError(f"{path}: empty")
+
+    names = [name.lower() for name in lines[0]]
+    for name in columns:
+        if name.lower() not in names:
+            raise BlockError(f"{path}: no column {name} (header {' '.join(lines[0])})")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise BlockError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(text) for text in fields]
+        except ValueError:
+            raise BlockError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BlockError(f"{path}:{number}: value not finite in {' '.join(fields)}")
+        rows.append(values)
+    if len(rows) < MIN_ROWS:
+        raise BlockError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} needed")
+
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BlockError(f"{path}: scale column {names[0]} does not rise strictly")
+    return Table(path, names, data)
+
+
+# Read blocks.txt
+def read_scalars(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: missing")
+    scalars = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        if "=" not in line:
+            raise BlockError(f"{path}:{number}: not a name = value line: {line}")
+        name, text = (part.strip() for part in line.split("=", 1))
+        if name == "corner":
+            scalars[name] = text
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise BlockError(f"{path}:{number}: {name} is not a number: {text}") from None
+        if not math.isfinite(value):
+            raise BlockError(f"{path}:{number}: {name} is not finite")
+        scalars[name] = value
+
+    for name in ("corner",) + SCALAR_NAMES:
+        if name not in scalars:
+            raise BlockError(f"{path}: no {name}")
+    for name in POSITIVE_NAMES:
+        if scalars[name] <= 0:
+            raise BlockError(f"{path}: {name} must be positive, is {scalars[name]}")
+    for name in CODE_NAMES:
+        if scalars[name] not in range(CODES):
+            raise BlockError(f"{path}: {name} must be a code 0..{CODES - 1}, is {scalars[name]}")
+    for name in ("aperture", "slicer_noise_mv", "slicer_sigma_mv", "jitter_rms",
+                 "chain_sigma_mv_0", "chain_sigma_mv_1", "chain_sigma_mv_2"):
+        if scalars[name] < 0:
+            raise BlockError(f"{path}: {name} must not be negative, is {scalars[name]}")
+    for name in CODE_NAMES:
+        scalars[name] = int(scalars[name])
+    return scalars
+
+
+# Take a slicer input less its value before the launch
+def slicer_input(table, tap, ref, launch):
+    difference = 1e3 * (table.column(tap) - table.column(ref))
+    before = table.scale < launch
+    if np.count_nonzero(before) < 2:
+        raise BlockError(f"{table.path}: fewer than two samples before the launch at {launch:g} s")
+    baseline = float(np.mean(difference[before][-2:]))
+    return difference - baseline, baseline
+
+
+# Read a whole block results directory
+def read_blocks(directory):
+    directory = Path(directory)
+    if not directory.is_dir():
+        raise BlockError(f"{directory}: no such directory")
+    scalars = read_scalars(directory / "blocks.txt")
+
+    pulse_columns = [f"v({node}_{code})" for code in range(CODES)
+                     for node in TAP_NODES + ("ref",)]
+    pulse_table = read_table(directory / "pulse.txt", pulse_columns)
+    pulse = np.zeros((CODES, len(LEVELS), len(pulse_table.scale)))
+    baseline = np.zeros((CODES, len(LEVELS)))
+    for code in range(CODES):
+        for level, node in enumerate(TAP_NODES):
+            pulse[code, level], baseline[code, level] = slicer_input(
+                pulse_table, f"v({node}_{code})", f"v(ref_{code})", scalars["launch"])
+    if pulse_table.scale[-1] < scalars["launch"] + 4 * scalars["ui"]:
+        raise BlockError(f"{pulse_table.path}: ends before four symbols after the launch")
+
+    aggressor_table = read_table(directory / "aggressor.txt",
+                                 [f"v({node})" for node in TAP_NODES + ("ref",)])
+    aggressor = np.array([
+        slicer_input(aggressor_table, f"v({node})", "v(ref)", scalars["aggressor_launch"])[0]
+        for node in TAP_NODES])
+
+    noise_table = read_table(directory / "noise.txt", ["main06", "main10", "main14", "dummy"])
+    noise_main = np.array([noise_table.column(name) for name in ("main06", "main10", "main14")])
+    noise_dummy = noise_table.column("dummy")
+    if np.any(noise_main < 0) or np.any(noise_dummy < 0):
+        raise BlockError(f"{noise_table.path}: negative noise density")
+
+    channel_ac = read_table(directory / "channel_ac.txt", ["vr(drive)", "vi(drive)"])
+    channel_pulse = read_table(directory / "channel_pulse.txt", ["v(pattern)", "v(drive)"])
+    if np.any(channel_ac.scale <= 0):
+        raise BlockError(f"{channel_ac.path}: frequencies must be positive")
+
+    return BlockResults(
+        directory=directory,
+        scalars=scalars,
+        corner=scalars["corner"],
+        pulse_time=pulse_table.scale - scalars["launch"],
+        pulse=pulse,
+        baseline=baseline,
+        aggressor_time=aggressor_table.scale - scalars["aggressor_launch"],
+        aggressor=aggressor,
+        noise_frequency=noise_table.scale,
+        noise_main=noise_main,
+        noise_dummy=noise_dummy,
+        channel_frequency=channel_ac.scale,
+        channel_s21=channel_ac.column("vr(drive)") + 1j * channel_ac.column("vi(drive)"),
+        channel_time=channel_pulse.scale - scalars["launch"],
+        channel_pattern=channel_pulse.column("v(pattern)"),
+        channel_drive=channel_pulse.column("v(drive)"),
+    )

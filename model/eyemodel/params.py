@@ -1,0 +1,111 @@
+"""Sampled front-end parameters"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .blocks import CODES, LEVELS
+from .crosstalk import aggressor_taps
+from .sampling import tap_window
+
+TAPS = 6
+PRECURSORS = 1
+
+
+class ParamsError(Exception):
+    """A parameter file cannot be read."""
+
+
+def systematic_offset(taps, baseline, gain_ref, mean_ua):
+    """Threshold error at the slicer input, in the sampled model's terms.
+
+    The sampled model gives sum(pulse) * I - gain_ref * m at a steady mean
+    current, the block results give the baseline there, and the offset is
+    what the model must subtract to match.
+    """
+    return (np.sum(taps) - gain_ref) * mean_ua - baseline
+
+
+def frontend_params(analysis):
+    """Every parameter of the sampled model, in the file's order."""
+    blocks = analysis.blocks
+    chosen = analysis.chosen
+    ui = blocks["ui"]
+    oma_ua = 1e6 * blocks["oma"]
+    step_ua = oma_ua / 3
+    aggressor_step_ua = 1e6 * blocks["aggressor_oma"] / 3
+    mean_ua = 5 * oma_ua / 6
+
+    params = {
+        "oma_ua": [oma_ua],
+        "mean_decay": [math.exp(-ui / blocks["mean_tau"])],
+    }
+
+    # Taps of every code at its own sampling phase
+    pulses = {}
+    for result in analysis.codes:
+        for level in range(len(LEVELS)):
+            pulses[(result.code, level)] = tap_window(
+                blocks.pulse_time, blocks.pulse[result.code, level], result.cursor_time,
+                ui, TAPS, PRECURSORS) / step_ua
+
+    # Reference gain that puts the middle level on the mean
+    gain_ref = float(np.sum(pulses[(chosen.code, 1)]))
+    params["gain_ref"] = [gain_ref]
+    params["taps"] = [TAPS]
+    for code in range(CODES):
+        for level in range(len(LEVELS)):
+            params[f"pulse_{code}_{level}"] = list(pulses[(code, level)])
+
+    # Aggressors at the worst phase of the chosen code
+    for level in range(len(LEVELS)):
+        params[f"aggressor_{level}"] = list(tap_window(
+            blocks.aggressor_time, blocks.aggressor[level],
+            chosen.cursor_time - chosen.aggressor_phase, ui, TAPS, PRECURSORS) / aggressor_step_ua)
+    params["aggressor_oma_ua"] = [1e6 * blocks["aggressor_oma"]]
+
+    params["noise_mv"] = [chosen.noise[slicer % len(LEVELS)].total for slicer in range(2 * len(LEVELS))]
+    params["offset_mv"] = [
+        systematic_offset(pulses[(chosen.code, level)], blocks.baseline[chosen.code, level],
+                          gain_ref, mean_ua)
+        for level in range(len(LEVELS))]
+    params["chain_sigma_mv"] = [blocks[f"chain_sigma_mv_{level}"] for level in range(len(LEVELS))]
+    params["slicer_sigma_mv"] = [blocks["slicer_sigma_mv"]]
+    params["coarse_lsb_mv"] = [blocks[f"coarse_lsb_mv_{level}"] for level in range(len(LEVELS))]
+    params["slicer_lsb_mv"] = [blocks["slicer_lsb_mv"]]
+    return params
+
+
+def format_value(value):
+    if float(value).is_integer() and abs(value) < 1e6:
+        return str(int(value))
+    return f"{value:.9g}"
+
+
+def write_params(path, params, comments=()):
+    lines = [f"# {comment}" for comment in comments]
+    lines += [name + " " + " ".join(format_value(value) for value in values)
+              for name, values in params.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParamsError(f"{path}: missing")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, *fields = line.split()
+        if not fields:
+            raise ParamsError(f"{path}:{number}: {name} has no value")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ParamsError(f"{path}:{number}: not a number in {line}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ParamsError(f"{path}:{number}: value not finite in {line}")
+        params[name] = values
+    return params
