@@ -12,7 +12,7 @@ from .noise import SlicerNoise, aperture_window, integrated_noise, jitter_noise
 from .sampling import SYMBOL_SPAN, pick_phase, pulse_slope, sample_taps
 
 SLICERS = 6
-GRID_BINS_PER_CURSOR = 2000
+GRID_BINS_PER_CURSOR = 1000
 
 
 def slicer_level(slicer):

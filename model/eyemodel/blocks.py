@@ -48,8 +48,11 @@ class Table:
 class BlockResults:
     """Every figure the model takes from one corner and one OMA.
 
-    Pulse and crosstalk responses are the slicer input (tap minus ref) in mV,
-    with the value before the launch removed.
+    Pulse and crosstalk responses are the slicer input in mV, with the value
+    before the launch removed.  The slicer input is tap minus ref times each
+    level's polarity, the sign that makes a raised symbol's pulse positive,
+    because the chains invert and the slicers are wired to decide 1 above
+    the threshold.
     """
     directory: Path
     scalars: dict
@@ -57,6 +60,7 @@ class BlockResults:
     pulse_time: np.ndarray
     pulse: np.ndarray          # [code, level, sample] mV
     baseline: np.ndarray       # [code, level] mV before the launch
+    polarity: np.ndarray       # [level] +1 or -1
     aggressor_time: np.ndarray
     aggressor: np.ndarray      # [level, sample] mV
     noise_frequency: np.ndarray
@@ -149,13 +153,18 @@ def read_scalars(path):
 
 
 # Take a slicer input less its value before the launch
-def slicer_input(table, tap, ref, launch):
-    difference = 1e3 * (table.column(tap) - table.column(ref))
+def slicer_input(table, tap, ref, launch, sign=1.0):
+    difference = sign * 1e3 * (table.column(tap) - table.column(ref))
     before = table.scale < launch
     if np.count_nonzero(before) < 2:
         raise BlockError(f"{table.path}: fewer than two samples before the launch at {launch:g} s")
-    baseline = float(np.mean(difference[before][-2:]))
+    baseline = float(difference[before][-1])
     return difference - baseline, baseline
+
+
+def polarity(response):
+    """+1 if a raised symbol moves the tap above ref, -1 if below."""
+    return 1.0 if response[np.argmax(np.abs(response))] > 0 else -1.0
 
 
 # Read a whole block results directory
@@ -170,18 +179,25 @@ def read_blocks(directory):
     pulse_table = read_table(directory / "pulse.txt", pulse_columns)
     pulse = np.zeros((CODES, len(LEVELS), len(pulse_table.scale)))
     baseline = np.zeros((CODES, len(LEVELS)))
-    for code in range(CODES):
-        for level, node in enumerate(TAP_NODES):
+    signs = np.zeros(len(LEVELS))
+    for level, node in enumerate(TAP_NODES):
+        found = {polarity(slicer_input(pulse_table, f"v({node}_{code})", f"v(ref_{code})",
+                                       scalars["launch"])[0])
+                 for code in range(CODES)}
+        if len(found) != 1:
+            raise BlockError(f"{pulse_table.path}: {node} changes sign with the CTLE code")
+        signs[level] = found.pop()
+        for code in range(CODES):
             pulse[code, level], baseline[code, level] = slicer_input(
-                pulse_table, f"v({node}_{code})", f"v(ref_{code})", scalars["launch"])
+                pulse_table, f"v({node}_{code})", f"v(ref_{code})", scalars["launch"], signs[level])
     if pulse_table.scale[-1] < scalars["launch"] + 4 * scalars["ui"]:
         raise BlockError(f"{pulse_table.path}: ends before four symbols after the launch")
 
     aggressor_table = read_table(directory / "aggressor.txt",
                                  [f"v({node})" for node in TAP_NODES + ("ref",)])
     aggressor = np.array([
-        slicer_input(aggressor_table, f"v({node})", "v(ref)", scalars["aggressor_launch"])[0]
-        for node in TAP_NODES])
+        slicer_input(aggressor_table, f"v({node})", "v(ref)", scalars["aggressor_launch"], sign)[0]
+        for node, sign in zip(TAP_NODES, signs)])
 
     noise_table = read_table(directory / "noise.txt", ["main06", "main10", "main14", "dummy"])
     noise_main = np.array([noise_table.column(name) for name in ("main06", "main10", "main14")])
@@ -201,6 +217,7 @@ def read_blocks(directory):
         pulse_time=pulse_table.scale - scalars["launch"],
         pulse=pulse,
         baseline=baseline,
+        polarity=signs,
         aggressor_time=aggressor_table.scale - scalars["aggressor_launch"],
         aggressor=aggressor,
         noise_frequency=noise_table.scale,

@@ -3,10 +3,10 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
-from scipy.special import log_ndtr, logsumexp
+from scipy.special import log_ndtr, logsumexp, ndtr
 
 TARGET_BER = 1e-12
+GAUSSIAN_REACH = 10
 SYMBOLS = np.arange(4)
 
 
@@ -111,21 +111,70 @@ class Eye:
         return self.inner_upper - self.inner_lower
 
 
-def contour(mean, distribution, sigma, side, target=TARGET_BER):
-    """Threshold at which one symbol's cloud is crossed with probability target."""
-    low_value, high_value = distribution.support()
-    if sigma == 0:
-        return mean + (low_value if side == "upper" else high_value)
+def convolve_weights(first, second):
+    """Convolution of two weight arrays, with no rounding noise in the tails.
 
-    log_target = np.log(target)
-    reach = 40 * sigma
-    low = mean + low_value - reach
-    high = mean + high_value + reach
-    if side == "upper":
-        function = lambda threshold: log_error_below(threshold, mean, distribution, sigma) - log_target
+    Shifted copies are added in a loop because np.convolve took minutes for
+    some array lengths (13201 by 10951) with the NumPy wheel installed here.
+    """
+    if len(first) < len(second):
+        first, second = second, first
+    result = np.zeros(len(first) + len(second) - 1)
+    for index, value in enumerate(second):
+        if value:
+            result[index:index + len(first)] += value * first
+    return result
+
+
+def gaussian_kernel(step, sigma, reach=GAUSSIAN_REACH):
+    """Probability of each grid bin for Gaussian noise, by the CDF at its edges.
+
+    Only the negative half is computed and mirrored, so the tails keep their
+    precision down to the smallest probabilities.
+    """
+    if sigma == 0:
+        return np.ones(1)
+    half = int(np.ceil(reach * sigma / step))
+    edges = (np.arange(-half, 1) + 0.5) * step / sigma
+    lower = np.diff(np.concatenate(([0.0], ndtr(edges[:-1]))))
+    centre = 1 - 2 * ndtr(-0.5 * step / sigma)
+    return np.concatenate((lower, [centre], lower[::-1]))
+
+
+def log_crossing(edges, cumulative, target):
+    """Edge position where a rising cumulative probability reaches target."""
+    above = np.nonzero(cumulative >= target)[0]
+    if len(above) == 0:
+        raise ValueError("the error rate never reaches the target")
+    index = above[0]
+    if index == 0:
+        return edges[0]
+    low, high = np.log(cumulative[index - 1]), np.log(cumulative[index])
+    fraction = (np.log(target) - low) / (high - low) if high > low else 1.0
+    return edges[index - 1] + fraction * (edges[index] - edges[index - 1])
+
+
+def contours(cursor, distribution, sigma, target=TARGET_BER):
+    """Lower and upper contour of the eye at the target rate.
+
+    The upper symbol's cloud sits at cursor / 2 and the lower one's at
+    -cursor / 2.  Each is the distribution plus noise, and the contour is
+    where that cloud's tail holds the target probability.
+    """
+    kernel = gaussian_kernel(distribution.step, sigma)
+    half = (len(kernel) - 1) // 2
+    cloud = convolve_weights(distribution.weight, kernel)
+    values = distribution.start + distribution.step * (np.arange(len(cloud)) - half)
+    if sigma == 0:
+        upper_edges, lower_edges = values, values
     else:
-        function = lambda threshold: log_error_above(threshold, mean, distribution, sigma) - log_target
-    return brentq(function, low, high, xtol=1e-6 * max(sigma, 1e-3))
+        upper_edges = values + distribution.step / 2
+        lower_edges = values - distribution.step / 2
+
+    upper = cursor / 2 + log_crossing(upper_edges, np.cumsum(cloud), target)
+    from_top = np.cumsum(cloud[::-1])
+    lower = -cursor / 2 - log_crossing(-lower_edges[::-1], from_top, target)
+    return lower, upper
 
 
 def statistical_eye(cursor, neighbours, sigma, target=TARGET_BER):
@@ -138,10 +187,11 @@ def statistical_eye(cursor, neighbours, sigma, target=TARGET_BER):
     """
     upper_mean, lower_mean = cursor / 2, -cursor / 2
     low_value, high_value = neighbours.support()
+    lower, upper = contours(cursor, neighbours, sigma, target)
     return Eye(
         cursor=cursor,
-        lower=contour(lower_mean, neighbours, sigma, "lower", target),
-        upper=contour(upper_mean, neighbours, sigma, "upper", target),
+        lower=lower,
+        upper=upper,
         inner_lower=lower_mean + high_value,
         inner_upper=upper_mean + low_value,
         sigma=sigma,
