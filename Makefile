@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 CELLS := tia ctle taps slicer gray_decoder demux clock_buffer bias
 XSCHEM_FLAGS := -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells test unit demux signoff lane clean
+.PHONY: all cells test unit model demux signoff lane clean
 all: cells
 
 cells: $(CELLS:%=build/%.spice)
@@ -18,10 +18,14 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
 
 # Run the project's own tests, then sign off every configuration
-test: cells unit demux signoff
+test: cells unit model demux signoff
 
 unit:
 	tclsh tests/all.tcl
+
+# Test the statistical eye model in the project's own Python environment
+model:
+	.venv/bin/python -m pytest -q tests/model
 
 # Run the three corners side by side, one thread each
 demux: cells

@@ -46,4 +46,6 @@ def synthetic_400_analysis(synthetic_400_dir):
 @pytest.fixture
 def blocks_copy(synthetic_dir, tmp_path):
     """A copy of the synthetic block results that a test may garble."""
-    return Path(shutil.copytree(synthetic_dir, tmp_path / "blocks"))
+    copy = Path(shutil.copytree(synthetic_dir, tmp_path / "blocks"))
+    (copy / "frontend.params").unlink(missing_ok=True)
+    return copy

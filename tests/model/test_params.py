@@ -1,0 +1,90 @@
+"""Sampled front-end parameters"""
+
+import math
+
+import numpy as np
+import pytest
+
+from eyemodel.params import ParamsError, frontend_params, read_params, write_params
+
+import make_blocks
+
+CONTRACT = {"oma_ua": 1, "mean_decay": 1, "gain_ref": 1, "taps": 1, "aggressor_oma_ua": 1,
+            "noise_mv": 6, "offset_mv": 3, "chain_sigma_mv": 3, "slicer_sigma_mv": 1,
+            "coarse_lsb_mv": 3, "slicer_lsb_mv": 1}
+TAPS = 6
+
+
+@pytest.fixture(scope="module")
+def params(synthetic_analysis):
+    return frontend_params(synthetic_analysis)
+
+
+def test_every_name_of_the_format(params):
+    expected = dict(CONTRACT)
+    expected.update({f"pulse_{code}_{level}": TAPS for code in range(4) for level in range(3)})
+    expected.update({f"aggressor_{level}": TAPS for level in range(3)})
+    assert {name: len(values) for name, values in params.items()} == expected
+    assert params["taps"] == [TAPS]
+
+
+def test_round_trip(params, tmp_path):
+    path = tmp_path / "frontend.params"
+    write_params(path, params, comments=["test"])
+    assert path.read_text().startswith("# test\n")
+    back = read_params(path)
+    assert back.keys() == params.keys()
+    for name in params:
+        assert np.allclose(back[name], params[name], rtol=1e-8, atol=0), name
+
+
+def test_values_of_the_synthetic_front_end(params):
+    assert params["oma_ua"] == [pytest.approx(100)]
+    assert params["mean_decay"] == [pytest.approx(math.exp(-500e-12 / 400e-9))]
+    # mV per uA: 1.4 kohm on the mean and the middle level, 1.0 kohm at the top
+    assert params["gain_ref"][0] == pytest.approx(1.4, rel=0.02)
+    assert params["pulse_1_2"][1] == pytest.approx(1.0, rel=0.03)
+    assert params["pulse_1_0"][1] == pytest.approx(2.333, rel=0.03)
+    assert abs(params["pulse_1_2"][0]) < 0.05
+    assert params["aggressor_oma_ua"] == [pytest.approx(400)]
+    assert params["chain_sigma_mv"] == [6.0, 4.0, 3.0]
+    assert params["slicer_lsb_mv"] == [1.2]
+
+
+def test_offsets_keep_their_sign(params):
+    # The generator puts the thresholds 0.6, -0.4 and 1.1 mV off
+    assert params["offset_mv"] == pytest.approx(list(make_blocks.SYSTEMATIC_OFFSET_MV), abs=0.05)
+
+
+def test_sampled_model_at_the_mean_matches_the_block_results(params, synthetic_analysis):
+    # With every symbol at the mean, the sampled model must give the slicer
+    # input that the block results show there, less the offset
+    blocks = synthetic_analysis.blocks
+    code = synthetic_analysis.chosen.code
+    mean = 5 * params["oma_ua"][0] / 6
+    for level in range(3):
+        v = sum(params[f"pulse_{code}_{level}"]) * mean - params["gain_ref"][0] * mean
+        assert v - params["offset_mv"][level] == pytest.approx(blocks.baseline[code, level], abs=1e-6)
+
+
+def test_noise_holds_every_source(params, synthetic_analysis):
+    chosen = synthetic_analysis.chosen
+    for slicer in range(6):
+        noise = chosen.noise[slicer % 3]
+        expected = math.sqrt(noise.main ** 2 + noise.dummy ** 2 + noise.slicer ** 2 + noise.jitter ** 2)
+        assert params["noise_mv"][slicer] == pytest.approx(expected)
+        assert params["noise_mv"][slicer] > 0.45
+
+
+@pytest.mark.parametrize("text,message", [("gain_ref\n", "no value"), ("gain_ref 1.4x\n", "not a number"),
+                                          ("gain_ref nan\n", "not finite")])
+def test_garbled_params_fail(tmp_path, text, message):
+    path = tmp_path / "frontend.params"
+    path.write_text("oma_ua 100\n" + text)
+    with pytest.raises(ParamsError, match=message):
+        read_params(path)
+
+
+def test_missing_params_fail(tmp_path):
+    with pytest.raises(ParamsError, match="missing"):
+        read_params(tmp_path / "frontend.params")
