@@ -42,7 +42,7 @@ def frontend_params(analysis):
         "mean_decay": [math.exp(-ui / blocks["mean_tau"])],
     }
 
-    # Taps of every code at its own sampling phase
+    # Sample every code at its own phase
     pulses = {}
     for result in analysis.codes:
         for level in range(len(LEVELS)):
@@ -50,7 +50,7 @@ def frontend_params(analysis):
                 blocks.pulse_time, blocks.pulse[result.code, level], result.cursor_time,
                 ui, TAPS, PRECURSORS) / step_ua
 
-    # Reference gain that puts the middle level on the mean
+    # Put the middle level on the mean
     gain_ref = float(np.sum(pulses[(chosen.code, 1)]))
     params["gain_ref"] = [gain_ref]
     params["taps"] = [TAPS]
@@ -58,7 +58,7 @@ def frontend_params(analysis):
         for level in range(len(LEVELS)):
             params[f"pulse_{code}_{level}"] = list(pulses[(code, level)])
 
-    # Aggressors at the worst phase of the chosen code
+    # Place the aggressors at the chosen code's worst phase
     for level in range(len(LEVELS)):
         params[f"aggressor_{level}"] = list(tap_window(
             blocks.aggressor_time, blocks.aggressor[level],

@@ -104,7 +104,7 @@ def make(directory, oma=100e-6, compression=1.0):
     mean = 5 * oma / 6
     gains = {k: TAP_GAIN[k] * compression ** (k / 1.4) for k in LEVELS}
 
-    # Victim pulse at each code
+    # Write the victim pulse at each code
     photocurrent = rc_pulse(time, LAUNCH, step)
     names, columns = ["time"], [time]
     ref = 0.45 + REF_GAIN * mean * 0.2
@@ -119,7 +119,7 @@ def make(directory, oma=100e-6, compression=1.0):
         columns.append(np.full_like(time, ref))
     write_table(directory / "pulse.txt", names, columns)
 
-    # Aggressor through its input impedance and the coupling capacitor
+    # Couple the aggressor through its input impedance and 15 fF
     aggressor_code = 1
     aggressor_current = rc_pulse(time, LAUNCH, AGGRESSOR_OMA / 3)
     input_voltage = respond(pole(INPUT_POLE), time, INPUT_IMPEDANCE * aggressor_current)
@@ -134,7 +134,7 @@ def make(directory, oma=100e-6, compression=1.0):
     columns.append(np.full_like(time, ref))
     write_table(directory / "aggressor.txt", names, columns)
 
-    # Noise of both chains
+    # Shape the noise of both chains
     frequency = np.logspace(6, 11, 101)
     s = 2j * np.pi * frequency
     _, tia_response = signal.freqs(frontend(1).num, frontend(1).den, 2 * np.pi * frequency)
@@ -144,7 +144,7 @@ def make(directory, oma=100e-6, compression=1.0):
     write_table(directory / "noise.txt", ["frequency", "main06", "main10", "main14", "dummy"],
                 [frequency] + main + [dummy])
 
-    # Channel alone
+    # Write the channel alone
     s21 = 1 / (1 + s / (2 * np.pi * CHANNEL_POLE))
     write_table(directory / "channel_ac.txt", ["frequency", "vr(drive)", "vi(drive)"],
                 [frequency, s21.real, s21.imag])

@@ -1,0 +1,239 @@
+Statistical eye model
+=====================
+
+The model estimates the vertical margin of the lane at an error rate of
+1e-12 from block results that ngspice makes at one corner. It samples the
+pulse response of every slicer input, adds the two aggressors' crosstalk at
+their worst phase, convolves the intersymbol interference into a probability
+density, adds Gaussian noise and jitter, and finds where each slicer's error
+rate reaches 1e-12. It also writes the parameters of the sampled front-end
+model that the logic trains around. The package is ``model/eyemodel`` and is
+built on NumPy, SciPy and scikit-rf.
+
+Running it
+----------
+
+You run the model on a block results directory from the ``model`` directory,
+with the project's Python environment::
+
+    cd model
+    ../.venv/bin/python -m eyemodel BLOCKDIR [--trained-at OTHER_BLOCKDIR]
+
+Progress goes to standard error and figures to standard output, one
+``name = number`` a line. The model writes ``BLOCKDIR/frontend.params`` and
+exits non-zero on any missing or garbled input or on a failed channel check.
+With ``--trained-at`` it also prints the margin at BLOCKDIR's power with
+thresholds trained at the other directory's power.
+
+The tests run with ``make model``, which calls
+``.venv/bin/python -m pytest -q tests/model``. CI creates ``.venv`` and
+installs ``numpy``, ``scipy``, ``scikit-rf`` and ``pytest`` into it. The
+tests generate synthetic block results with
+``tests/cases/model/make_blocks.py``, a linear front end of known poles and
+zeros that you can also run by hand to try the model::
+
+    .venv/bin/python tests/cases/model/make_blocks.py /tmp/blocks
+    cd model && ../.venv/bin/python -m eyemodel /tmp/blocks
+
+Inputs
+------
+
+The block results directory holds ngspice ``wrdata`` tables, each with a
+header line of names and the scale (time or frequency) in the first column.
+
+=====================  ==============================================================
+file                   contents
+=====================  ==============================================================
+``blocks.txt``         ``name = value`` lines: corner, OMA, UI, launch times, codes,
+                       aperture and its width, slicer noise, mismatch sigmas, DAC
+                       steps, mean filter time constant and sampling jitter
+``pulse.txt``          every tap and ``ref`` at each CTLE code for one symbol raised
+                       by OMA/3 over the mean
+``aggressor.txt``      every tap and ``ref`` for one aggressor symbol coupled through
+                       15 fF
+``noise.txt``          output noise density of each main tap and of the dummy
+``channel_ac.txt``     real and imaginary S21 of the channel
+``channel_pulse.txt``  the channel's input and output for one 1 V symbol
+=====================  ==============================================================
+
+Every table must have every column, at least 8 rows, a strictly rising scale
+and finite numbers in every field. The pulse record must reach four UI past
+the launch, and the channel's AC analysis must start at or below
+1 / (2 T), where T is the length of the channel pulse record (50 MHz for
+10 ns).
+
+Outputs
+-------
+
+========================================  =========================================================
+figure                                    meaning
+========================================  =========================================================
+``channel_pulse_error_pct``               largest difference of the channel's pulse from its S21's,
+                                          in % of the pulse's peak
+``sample_phase_ps_codeC``                 cursor instant after the launch at CTLE code C
+``pulse_eye_mv_codeC``                    peak-distortion eye of the worst level, no crosstalk
+``model_inner_eye_mv_codeC``              the same with both aggressors at their worst phase
+``margin_mv_codeC``                       worst slicer's margin at 1e-12
+``ctle_code_model``                       code with the largest margin
+``sample_phase_ps``, ``aggressor_phase_ps``  cursor instant and aggressor launch after the victim's,
+                                          at that code
+``jitter_rms_ps``, ``aperture_window_ps``  jitter and aperture window assumed
+``spacing_mv_slicerN``                    cursor of slicer N, one symbol step
+``crosstalk_pct_slicerN``                 eye closure by both aggressors in % of the spacing
+``inner_eye_mv_slicerN``                  deterministic inner eye with crosstalk, no noise
+``noise_main_mv_slicerN`` and so on       rms of the main chain, dummy chain, slicer and jitter
+``noise_mv_slicerN``                      their root sum of squares
+``margin_mv_slicerN``, ``ber_slicerN``    margin at 1e-12 and error rate at the eye's centre
+``model_inner_eye_mv``, ``margin_mv``     worst slicer's inner eye and margin
+``margin_after_power_step_mv``            worst margin with thresholds trained at another power
+========================================  =========================================================
+
+Slicers 0 to 2 are phase 0 at levels 0.6, 1.0 and 1.4 times the mean, and 3
+to 5 are phase 1 in the same order. Both phases see the same pulse, so their
+figures are equal. ``frontend.params`` follows the sampled model's format:
+six taps a code and level (one precursor), the aggressor taps at the worst
+phase, the noise of each slicer with jitter included, the offset of each
+level and the sigmas and DAC steps passed through from ``blocks.txt``.
+
+Pulse and sampling phase
+------------------------
+
+The slicer input is the tap's voltage less ``ref``, less its value just
+before the launch, times the sign that makes the pulse positive (the chains
+invert). For a cursor instant t_c the taps are
+
+.. math::
+
+   p_m = p(t_c + m\,\mathrm{UI}),
+
+for every whole UI inside the record, so the precursors reach back to the
+record's start. The peak-distortion eye of a level is
+p_0 - 3 sum |p_m| over m other than 0, because a symbol spans three steps.
+The cursor instant is scanned in 1 ps steps over one UI centred on the peak
+of the smallest pulse, and the instant with the widest eye of the worst level
+is kept. All three levels of a phase sample at the same instant.
+
+Intersymbol interference
+------------------------
+
+Slicer L lies between symbols L and L + 1 (0 to 3, each with probability
+1/4), and its ideal threshold is the DC input at symbol L + 1/2. Against that
+threshold the sample of a cursor symbol a_0 is
+
+.. math::
+
+   y = p_0 \left(a_0 - L - \tfrac12\right)
+       + \sum_{m \ne 0} p_m \left(a_m - L - \tfrac12\right)
+       + \sum_{k=1}^{2} \sum_m x_m \left(b_{k,m} - \tfrac32\right) + n.
+
+The density of the second term is built on a voltage grid of p_0 / 1000 per
+bin by convolving, tap by tap, four equal weights at p_m (a - L - 1/2). Note
+that the neighbours enter against L + 1/2, not against zero, so at the top
+level a positive tail pulls the whole eye down. The aggressors' crosstalk taps
+x_m are added in the same way against their mean symbol, 3/2, once for each
+of the two aggressors, which run at the same phase.
+
+Crosstalk
+---------
+
+The crosstalk taps are the aggressor response sampled at t_c - theta + m UI,
+where theta is the aggressor's launch after the victim's. Theta is scanned
+over one UI in 10 ps steps, and the phase that gives the smallest worst-slicer
+margin is kept. The aggressor response is simulated at one CTLE code and
+used at every code.
+
+Noise and jitter
+----------------
+
+The slicer is taken to average its input over a rectangular window of
+length w / 0.8, where w is the 10 % to 90 % width of its step scan
+(``aperture_width``), because such a window rises from 10 % to 90 % in 0.8 of
+its length. Its power gain is sinc^2(f w / 0.8), so each chain contributes
+
+.. math::
+
+   \sigma_\mathrm{chain}^2 = \int S(f)\, \mathrm{sinc}^2\!\left(\frac{f w}{0.8}\right) df,
+
+with S the squared density of the main tap or the dummy from ``noise.txt``.
+The slicer's own noise adds in quadrature. Sampling jitter of sigma_t rms
+(3 ps) moves the sample by its slope, and with random symbols
+
+.. math::
+
+   \sigma_\mathrm{jitter} = \sigma_t \sqrt{\tfrac54 \sum_m p'(t_c + m\,\mathrm{UI})^2},
+
+where 5/4 is the variance of a symbol in steps. The noise is simulated at one
+CTLE code and used at every code.
+
+Error rate and margin
+---------------------
+
+With sigma the root sum of squares of all four sources, the upper contour u
+is where the upper symbol's cloud, p_0 / 2 plus the neighbours plus noise,
+falls below the threshold with probability 1e-12, and the lower contour l is
+where the lower symbol's cloud rises above it with the same probability. The
+noise is convolved with the neighbours' density by the Gaussian's integral
+over each bin, and the contour is interpolated on the logarithm of the tail.
+Training centres the threshold between u and l, so the margin of a slicer is
+(u - l) / 2. With no interference this is p_0 / 2 - 7.03 sigma. The margin is
+the smallest over the six slicers, and ``model_inner_eye_mv`` is the worst
+slicer's eye with no noise and every neighbour and aggressor at its worst.
+Each side's rate is conditional on the adjacent symbol being sent, and the
+symbols two steps away are left out.
+
+Channel check
+-------------
+
+The channel's S21 is made into a scikit-rf network, resampled onto a uniform
+grid from DC, with DC taken as the real part at the lowest analysed frequency
+and nothing passed above the highest. Its inverse FFT, on a 1 ps grid with a
+period of twice the pulse record, is the impulse response, which is convolved
+with the recorded channel input. The largest difference from the recorded
+output must stay within 2 % of the output's peak, or the model stops.
+
+Front-end parameters
+--------------------
+
+The taps are the pulse at the sampling phase of each code in mV per uA,
+``gain_ref`` is the sum of the middle level's six taps at the chosen code,
+which puts the middle threshold on the mean, and each level's offset is
+
+.. math::
+
+   \mathrm{offset}_L = \left(\sum_j h_{L,j} - g_\mathrm{ref}\right) I_\mathrm{mean} - b_L,
+
+where b_L is the slicer input at the mean current in the pulse record. The
+sampled model then gives exactly the block results' slicer input at the mean.
+``mean_decay`` is exp(-UI / ``mean_tau``).
+
+Margin after a power step
+-------------------------
+
+Chain offsets (one a level, sigma ``chain_sigma_mv_L``) and slicer offsets
+(sigma ``slicer_sigma_mv``) are drawn with seed 1. At the training power the
+coarse code of each level cancels its chain offset together with the
+offset of its phase 0 slicer, on which it is searched, and each slicer's code
+then puts its threshold at the centre of its eye. At the received power the
+chain offset and the coarse correction scale with the level's DC gain (the
+sum of its pulse taps) against the training power, since both lie ahead of
+stage 5, while the slicer's offset and its own DAC do not. The systematic
+threshold error is taken from each power's own pulse record. The margin is
+the distance from each threshold to the nearer contour of the received eye,
+worst over the six slicers. The CTLE code is the one chosen at the training
+power.
+
+Assumptions
+-----------
+
+* The front end is linear about the mean current, so the pulse of one
+  symbol over the mean stands for every level. Compression at the outer
+  levels is not in the eye.
+* ``ref`` is the settled mean, so the mean filter's ripple and the PRBS7
+  pattern's mean are not in the eye, and neither is slicer kickback.
+* The pulse is sampled at one instant, and only the noise sees the aperture
+  window.
+* The noise and the crosstalk are simulated at one CTLE code each and used
+  at every code. Jitter is Gaussian with the rms slope of random data, and
+  the crosstalk's own slope is left out.
+* The dark loop is modelled at the training power's gains, since the block
+  results hold no zero-current operating point.
