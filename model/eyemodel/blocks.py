@@ -1,7 +1,7 @@
 """Block results reader"""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -71,7 +71,6 @@ class BlockResults:
     channel_time: np.ndarray
     channel_pattern: np.ndarray
     channel_drive: np.ndarray
-    extra: dict = field(default_factory=dict)
 
     def __getitem__(self, name):
         return self.scalars[name]

@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 from .blocks import CODES, LEVELS
-from .crosstalk import aggressor_taps
 from .sampling import tap_window
 
 TAPS = 6

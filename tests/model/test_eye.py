@@ -7,7 +7,7 @@ import pytest
 from scipy.optimize import brentq
 from scipy.special import ndtr
 
-from eyemodel.eye import (Distribution, add_tap, delta, error_rate, isi_distribution,
+from eyemodel.eye import (add_tap, delta, error_rate, isi_distribution,
                           statistical_eye, crosstalk_distribution)
 from eyemodel.sampling import peak_distortion_eye
 

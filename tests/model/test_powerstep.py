@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from eyemodel.eye import Eye
-from eyemodel.powerstep import Mismatch, Training, margin_after_power_step, thresholds, train
+from eyemodel.powerstep import Mismatch, margin_after_power_step, thresholds, train
 
 
 class Blocks(SimpleNamespace):
