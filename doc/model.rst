@@ -58,9 +58,11 @@ file                   contents
 
 Every table must have every column, at least 8 rows, a strictly rising scale
 and finite numbers in every field. The pulse record must reach four UI past
-the launch, and the channel's AC analysis must start at or below
-1 / (2 T), where T is the length of the channel pulse record (50 MHz for
-10 ns).
+the launch. The channel's AC analysis must start at or below 1 / (2 T),
+where T is the length of the channel pulse record (50 MHz for 10 ns), and
+reach at least 50 GHz, because the S21 is cut off above its last frequency
+and a cut at 10 GHz alone leaves 3 % of error on the 680 MHz pole with
+20 ps edges.
 
 Outputs
 -------

@@ -7,6 +7,10 @@ from scipy.signal import fftconvolve
 PULSE_ERROR_LIMIT_PCT = 2.0
 TIME_STEP = 1e-12
 
+# Stopping at 10 GHz leaves 3 % of error on a perfect 680 MHz pole with
+# 20 ps edges, and 50 GHz leaves 0.4 %, so the AC analysis must reach 50 GHz.
+LOWEST_TOP_FREQUENCY = 50e9
+
 
 class ChannelError(Exception):
     """The channel's pulse does not follow from its S21."""
@@ -24,9 +28,12 @@ def uniform_s21(network, spacing, count):
     """S21 at k * spacing for k = 0..count, zero above the analysed band.
 
     The DC point is the real part at the lowest analysed frequency, which
-    must lie at or below the spacing.
+    must lie at or below the spacing.  Nothing is passed above the highest.
     """
     analysed = network.frequency.f
+    if analysed[-1] < LOWEST_TOP_FREQUENCY:
+        raise ChannelError(f"the AC analysis stops at {analysed[-1]:.3g} Hz, "
+                           f"below {LOWEST_TOP_FREQUENCY:.3g} Hz")
     if analysed[0] > spacing:
         raise ChannelError(f"the AC analysis starts at {analysed[0]:.3g} Hz, "
                            f"above the {spacing:.3g} Hz the record length needs")

@@ -71,3 +71,12 @@ def test_analysis_starting_too_high_fails(synthetic_dir):
     blocks.channel_s21 = blocks.channel_s21[keep]
     with pytest.raises(ChannelError, match="starts at"):
         check_channel(blocks)
+
+
+def test_analysis_stopping_too_low_fails(synthetic_dir):
+    blocks = read_blocks(synthetic_dir)
+    keep = blocks.channel_frequency < 20e9
+    blocks.channel_frequency = blocks.channel_frequency[keep]
+    blocks.channel_s21 = blocks.channel_s21[keep]
+    with pytest.raises(ChannelError, match="stops at"):
+        check_channel(blocks)
