@@ -67,9 +67,24 @@ def main(argv=None):
     try:
         progress(f"reading {arguments.blockdir}")
         blocks = read_blocks(arguments.blockdir)
+        trained_blocks = None
+        if arguments.trained_at:
+            progress(f"reading {arguments.trained_at} for the training power")
+            trained_blocks = read_blocks(arguments.trained_at)
+
         progress("checking the channel against its S21")
         analysis = analyse(blocks, progress)
+        trained = None
+        if trained_blocks is not None:
+            progress("analysing the training power")
+            trained = analyse(trained_blocks, progress)
+            step = margin_after_power_step(trained, analysis)
+
         report(analysis)
+        if trained is not None:
+            for slicer in range(SLICERS):
+                figure(f"margin_after_power_step_mv_slicer{slicer}", step.margins[slicer])
+            figure("margin_after_power_step_mv", step.margin)
 
         params_path = blocks.directory / "frontend.params"
         write_params(params_path, frontend_params(analysis), comments=(
@@ -78,15 +93,7 @@ def main(argv=None):
             "noise_mv holds the chains, the slicer and the sampling jitter",
         ))
         progress(f"wrote {params_path}")
-
-        if arguments.trained_at:
-            progress(f"reading {arguments.trained_at} for the training power")
-            trained = analyse(read_blocks(arguments.trained_at), progress)
-            step = margin_after_power_step(trained, analysis)
-            for slicer in range(SLICERS):
-                figure(f"margin_after_power_step_mv_slicer{slicer}", step.margins[slicer])
-            figure("margin_after_power_step_mv", step.margin)
-    except (BlockError, ChannelError, ValueError) as error:
+    except (BlockError, ChannelError, ValueError, OSError) as error:
         print(f"eyemodel: error: {error}", file=sys.stderr)
         return 1
 

@@ -100,6 +100,9 @@ def margin_after_power_step(trained_analysis, received_analysis, seed=MISMATCH_S
     code is the one chosen at the training power.
     """
     trained_blocks = trained_analysis.blocks
+    if trained_blocks.corner != received_analysis.blocks.corner:
+        raise ValueError(f"trained at corner {trained_blocks.corner}, "
+                         f"received at corner {received_analysis.blocks.corner}")
     trained = trained_analysis.chosen
     received = received_analysis.codes[trained.code]
     mismatch = draw_mismatch(trained_blocks, seed)

@@ -87,3 +87,11 @@ def test_garbled_results_exit_non_zero(blocks_copy):
     assert completed.returncode != 0
     assert "no column v(ref)" in completed.stderr
     assert completed.stdout == ""
+
+
+def test_garbled_training_results_exit_non_zero(synthetic_dir, blocks_copy):
+    (blocks_copy / "blocks.txt").write_text("corner = tt\n")
+    completed = run(synthetic_dir, "--trained-at", blocks_copy)
+    assert completed.returncode != 0
+    assert "no oma" in completed.stderr
+    assert completed.stdout == ""

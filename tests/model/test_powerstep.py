@@ -94,3 +94,9 @@ def test_step_from_400_to_100_ua(synthetic_400_analysis, synthetic_analysis):
           f"at 100 uA trained there {synthetic_analysis.chosen.margin:.2f} mV")
     assert step.margin < synthetic_analysis.chosen.margin
     assert len(step.margins) == 6
+
+
+def test_step_across_corners_fails(synthetic_analysis):
+    other = SimpleNamespace(blocks=SimpleNamespace(corner="ss"), codes=synthetic_analysis.codes)
+    with pytest.raises(ValueError, match="corner"):
+        margin_after_power_step(synthetic_analysis, other)
