@@ -7,7 +7,7 @@ import numpy as np
 from .blocks import CODES, LEVELS
 from .channel import check_channel
 from .crosstalk import AGGRESSORS, aggressor_taps, eyes_with_crosstalk, phases, worst_phase
-from .eye import crosstalk_distribution, error_rate, isi_distribution
+from .eye import crosstalk_distribution, error_rate, isi_distribution, statistical_eye
 from .noise import SlicerNoise, aperture_window, integrated_noise, jitter_noise
 from .sampling import SYMBOL_SPAN, pick_phase, pulse_slope, sample_taps
 
@@ -102,7 +102,7 @@ def analyse_code(blocks, code):
             raise ValueError(f"code {code}: level {LEVELS[level]} has no positive cursor")
         isi.append(isi_distribution(level_taps, cursor, level, step))
     cursors = [level_taps[cursor] for level_taps in taps]
-    sigmas = [level_noise_.total for level_noise_ in noise]
+    sigmas = [sources.total for sources in noise]
 
     # Place the aggressors where the victim is worst
     def crosstalk_at(phase):
@@ -114,9 +114,10 @@ def analyse_code(blocks, code):
 
     aggressor_phase, _ = worst_phase(margin_at, phases(ui))
     crosstalk = crosstalk_at(aggressor_phase)
-    eyes = eyes_with_crosstalk(cursors, isi, sigmas, crosstalk)
     isi_with_crosstalk = [crosstalk_distribution(neighbours, level_crosstalk, AGGRESSORS)
                           for neighbours, level_crosstalk in zip(isi, crosstalk)]
+    eyes = [statistical_eye(cursor_value, neighbours, sigma)
+            for cursor_value, neighbours, sigma in zip(cursors, isi_with_crosstalk, sigmas)]
 
     return CodeResult(
         code=code,
