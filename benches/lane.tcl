@@ -19,9 +19,11 @@ set timing_cycles 8
 set step_first 0.0
 set step_spacing 4e-12
 set step_edge 10e-12
-set victim_pulse_symbol 6
-set aggressor_pulse_symbol 20
-set pulse_symbols 32
+set victim_pulse_symbol 4
+set aggressor_pulse_symbol 16
+set pulse_symbols 26
+set coupling 15e-15
+set aggressor_share 4
 set offset_steps 8
 set coarse_step 8
 set training_seed 7
@@ -266,9 +268,12 @@ proc data_ports {} {
 # Pulse deck: four front ends, one per CTLE code, each loaded as by six slicers
 # The idle slicers are replaced by their input capacitance, measured at ref's
 # level in the small-signal deck, because they were nine tenths of this deck's
-# CPU time and carry no signal of their own. Each front end also has its own aggressor, a real TIA coupled through 15 fF,
-# whose single symbol comes once the victim's pulse has settled, so that one
-# deck gives both responses.
+# CPU time and carry no signal of their own. One real aggressor TIA, whose
+# single symbol comes once the victim's pulse has settled, drives all four
+# front ends through a quarter of the lane's 15 fF each, so that it carries
+# the lane's coupling load, and its responses are scaled by four. Each victim
+# input carries the rest of its two aggressors' 30 fF to ground, because an
+# aggressor's input is a low-impedance node.
 proc pulse_deck {settings positive_load negative_load} {
     set ui [dict get $settings ui]
     set oma [dict get $settings oma]
@@ -309,19 +314,19 @@ proc pulse_deck {settings positive_load negative_load} {
             append text "cslicer${code}_${slicer}p ${positive}_$code 0 [spice_number $positive_load]\n"
             append text "cslicer${code}_${slicer}n ${negative}_$code 0 [spice_number $negative_load]\n"
         }
-        append text "xaggressor_pd$code aggressor_drive aggressor_in$code aggressor_bias$code 0 photodiode\n"
-        append text "xaggressor$code aggressor_in$code aggressor_bias$code aggressor_main$code "
-        append text "aggressor_dummy$code aggressor_supply 0 tia\n"
-        append text "caggressor_main$code aggressor_main$code 0 20f\n"
-        append text "caggressor_dummy$code aggressor_dummy$code 0 20f\n"
-        append text "caggressor_coupling$code aggressor_in$code pd_in$code 15f\n"
+        append text "caggressor_coupling$code aggressor_in pd_in$code [spice_number [expr {$::coupling / $::aggressor_share}]]\n"
+        append text "ccoupling_rest$code pd_in$code 0 [spice_number [expr {2 * $::coupling - $::coupling / $::aggressor_share}]]\n"
     }
+    append text "\n* the aggressor, a real TIA\n"
+    append text "xaggressor_pd aggressor_drive aggressor_in aggressor_bias 0 photodiode\n"
+    append text "xaggressor aggressor_in aggressor_bias aggressor_main aggressor_dummy aggressor_supply 0 tia\n"
+    append text "caggressor_main aggressor_main 0 20f\ncaggressor_dummy aggressor_dummy 0 20f\n"
 
     set vectors {}
     for {set code 0} {$code < 4} {incr code} {
         lappend vectors v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)
     }
-    set tmax [spice_number [expr {$ui / 100}]]
+    set tmax [spice_number [expr {$ui / 50}]]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata pulse_raw.txt $vectors\n.endc\n.end\n"
@@ -329,7 +334,7 @@ proc pulse_deck {settings positive_load negative_load} {
 }
 
 # Write a window of a table, renaming its columns
-proc write_window {table names headers start stop path} {
+proc write_window {table names headers start stop path {scale 1.0}} {
     set times [measure::column $table time]
     set columns [lmap name $names {measure::column $table $name}]
     set text [format %-16s time]
@@ -339,11 +344,16 @@ proc write_window {table names headers start stop path} {
     append text \n
     set rows 0
     set i 0
+    set first {}
     foreach t $times {
         if {$t >= $start && $t < $stop} {
+            if {$first eq {}} {
+                set first $i
+            }
             set line [format %.9e $t]
             foreach column $columns {
-                append line [format " %.9e" [lindex $column $i]]
+                set base [lindex $column $first]
+                append line [format " %.9e" [expr {$base + $scale * ([lindex $column $i] - $base)}]]
             }
             append text $line\n
             incr rows
@@ -374,6 +384,7 @@ proc small_signal_deck {settings code purpose} {
     append text "\n* victim at its mean, 1 V per mA, through the channel\n"
     append text "vpattern pattern 0 dc [spice_number [expr {$mean * 1000}]] ac 1\n"
     append text "xchannel pattern drive 0 channel\nxpd drive pd_in pd_bias 0 photodiode\n"
+    append text "ccoupling pd_in 0 [spice_number [expr {2 * $::coupling}]]\n"
     append text "\n* front end at CTLE code $code with six idle slicers\n"
     append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
     foreach net {out06 out10 out14 ref} {
@@ -855,7 +866,7 @@ proc measure_blocks {settings {timing {}}} {
     set code [measure::best_index $eyes]
     set common_mode [lindex [measure::column $table v(ref_$code)] 0]
     write_window $raw [list v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)] \
-        {v(out06) v(out10) v(out14) v(ref)} $split Inf [file join $dir aggressor.txt]
+        {v(out06) v(out10) v(out14) v(ref)} $split Inf [file join $dir aggressor.txt] $::aggressor_share
 
     # Noise of each chain at the same code
     write_file [file join $dir noise.sp] [small_signal_deck $settings $code noise]
