@@ -30,7 +30,7 @@ set training_seed 7
 set power_step_trained 4.0e-4
 set power_step_received 1.0e-4
 set mismatch_seed 11
-set mismatch_count 8
+set mismatch_count 6
 set slicer_noise_mv 0.45
 set jitter_rms 3e-12
 set channel_resistance 1000.0

@@ -117,7 +117,7 @@ foreach side 0 1
     set r = ( $&qend $&qbend )
     destroy all
     let steps = steps + 1
-    if $r[1] < $r[2]
+    if $r[1] > $r[2]
       let u = u + b
     end
     let b = b/2
@@ -161,7 +161,7 @@ foreach side 0 1
 
   * Take the LSB from both flip points, or from a code 16 away when the trim was small.
   if abs(trimmed) > 7.5
-    let lsb = (flip0 - flipt)/trimmed
+    let lsb = (flipt - flip0)/trimmed
   else
     let other = trimmed + 16
     let word = other + 128
@@ -171,8 +171,8 @@ foreach side 0 1
       alter vt$&k dc = $&level
       let k = k + 1
     end
-    let lo = flipt - 150m
-    let hi = flipt
+    let lo = flipt
+    let hi = flipt + 150m
     let j = 0
     while j < 8
       let mid = (lo + hi)/2
@@ -193,7 +193,7 @@ foreach side 0 1
       end
       let j = j + 1
     end
-    let lsb = (flipt - (lo + hi)/2)/16
+    let lsb = ((lo + hi)/2 - flipt)/16
   end
 
   * Report this end and keep the worst.

@@ -549,7 +549,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 1770 0 0 {name=l179 lab=xn}
+C {lab_pin.sym} 2020 1770 0 0 {name=l179 lab=xp}
 C {lab_pin.sym} 1980 1800 0 0 {name=l180 lab=g0n}
 C {lab_pin.sym} 2020 1830 0 0 {name=l181 lab=dacs}
 C {lab_pin.sym} 2020 1800 0 0 {name=l182 lab=vss}
@@ -562,7 +562,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2070 0 0 {name=l183 lab=xp}
+C {lab_pin.sym} 20 2070 0 0 {name=l183 lab=xn}
 C {lab_pin.sym} -20 2100 0 0 {name=l184 lab=g0p}
 C {lab_pin.sym} 20 2130 0 0 {name=l185 lab=dacs}
 C {lab_pin.sym} 20 2100 0 0 {name=l186 lab=vss}
@@ -648,7 +648,7 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 2370 0 0 {name=l211 lab=xn}
+C {lab_pin.sym} 420 2370 0 0 {name=l211 lab=xp}
 C {lab_pin.sym} 380 2400 0 0 {name=l212 lab=g1n}
 C {lab_pin.sym} 420 2430 0 0 {name=l213 lab=dacs}
 C {lab_pin.sym} 420 2400 0 0 {name=l214 lab=vss}
@@ -660,7 +660,7 @@ m=2
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 2370 0 0 {name=l215 lab=xp}
+C {lab_pin.sym} 820 2370 0 0 {name=l215 lab=xn}
 C {lab_pin.sym} 780 2400 0 0 {name=l216 lab=g1p}
 C {lab_pin.sym} 820 2430 0 0 {name=l217 lab=dacs}
 C {lab_pin.sym} 820 2400 0 0 {name=l218 lab=vss}
@@ -744,7 +744,7 @@ m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2670 0 0 {name=l243 lab=xn}
+C {lab_pin.sym} 1220 2670 0 0 {name=l243 lab=xp}
 C {lab_pin.sym} 1180 2700 0 0 {name=l244 lab=g2n}
 C {lab_pin.sym} 1220 2730 0 0 {name=l245 lab=dacs}
 C {lab_pin.sym} 1220 2700 0 0 {name=l246 lab=vss}
@@ -756,7 +756,7 @@ m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 2670 0 0 {name=l247 lab=xp}
+C {lab_pin.sym} 1620 2670 0 0 {name=l247 lab=xn}
 C {lab_pin.sym} 1580 2700 0 0 {name=l248 lab=g2p}
 C {lab_pin.sym} 1620 2730 0 0 {name=l249 lab=dacs}
 C {lab_pin.sym} 1620 2700 0 0 {name=l250 lab=vss}
@@ -840,7 +840,7 @@ m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 2970 0 0 {name=l275 lab=xn}
+C {lab_pin.sym} 2020 2970 0 0 {name=l275 lab=xp}
 C {lab_pin.sym} 1980 3000 0 0 {name=l276 lab=g3n}
 C {lab_pin.sym} 2020 3030 0 0 {name=l277 lab=dacs}
 C {lab_pin.sym} 2020 3000 0 0 {name=l278 lab=vss}
@@ -852,7 +852,7 @@ m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 3270 0 0 {name=l279 lab=xp}
+C {lab_pin.sym} 20 3270 0 0 {name=l279 lab=xn}
 C {lab_pin.sym} -20 3300 0 0 {name=l280 lab=g3p}
 C {lab_pin.sym} 20 3330 0 0 {name=l281 lab=dacs}
 C {lab_pin.sym} 20 3300 0 0 {name=l282 lab=vss}
@@ -936,7 +936,7 @@ m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 3570 0 0 {name=l307 lab=xn}
+C {lab_pin.sym} 420 3570 0 0 {name=l307 lab=xp}
 C {lab_pin.sym} 380 3600 0 0 {name=l308 lab=g4n}
 C {lab_pin.sym} 420 3630 0 0 {name=l309 lab=dacs}
 C {lab_pin.sym} 420 3600 0 0 {name=l310 lab=vss}
@@ -948,7 +948,7 @@ m=16
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 3570 0 0 {name=l311 lab=xp}
+C {lab_pin.sym} 820 3570 0 0 {name=l311 lab=xn}
 C {lab_pin.sym} 780 3600 0 0 {name=l312 lab=g4p}
 C {lab_pin.sym} 820 3630 0 0 {name=l313 lab=dacs}
 C {lab_pin.sym} 820 3600 0 0 {name=l314 lab=vss}
@@ -1032,7 +1032,7 @@ m=32
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 3870 0 0 {name=l339 lab=xn}
+C {lab_pin.sym} 1220 3870 0 0 {name=l339 lab=xp}
 C {lab_pin.sym} 1180 3900 0 0 {name=l340 lab=g5n}
 C {lab_pin.sym} 1220 3930 0 0 {name=l341 lab=dacs}
 C {lab_pin.sym} 1220 3900 0 0 {name=l342 lab=vss}
@@ -1044,7 +1044,7 @@ m=32
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 3870 0 0 {name=l343 lab=xp}
+C {lab_pin.sym} 1620 3870 0 0 {name=l343 lab=xn}
 C {lab_pin.sym} 1580 3900 0 0 {name=l344 lab=g5p}
 C {lab_pin.sym} 1620 3930 0 0 {name=l345 lab=dacs}
 C {lab_pin.sym} 1620 3900 0 0 {name=l346 lab=vss}
@@ -1128,7 +1128,7 @@ m=64
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 4170 0 0 {name=l371 lab=xn}
+C {lab_pin.sym} 2020 4170 0 0 {name=l371 lab=xp}
 C {lab_pin.sym} 1980 4200 0 0 {name=l372 lab=g6n}
 C {lab_pin.sym} 2020 4230 0 0 {name=l373 lab=dacs}
 C {lab_pin.sym} 2020 4200 0 0 {name=l374 lab=vss}
@@ -1141,7 +1141,7 @@ m=64
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 4470 0 0 {name=l375 lab=xp}
+C {lab_pin.sym} 20 4470 0 0 {name=l375 lab=xn}
 C {lab_pin.sym} -20 4500 0 0 {name=l376 lab=g6p}
 C {lab_pin.sym} 20 4530 0 0 {name=l377 lab=dacs}
 C {lab_pin.sym} 20 4500 0 0 {name=l378 lab=vss}
@@ -1225,7 +1225,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 4770 0 0 {name=l403 lab=xp}
+C {lab_pin.sym} 420 4770 0 0 {name=l403 lab=xn}
 C {lab_pin.sym} 380 4800 0 0 {name=l404 lab=nbias}
 C {lab_pin.sym} 420 4830 0 0 {name=l405 lab=dacs}
 C {lab_pin.sym} 420 4800 0 0 {name=l406 lab=vss}
@@ -1238,7 +1238,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 4770 0 0 {name=l407 lab=xn}
+C {lab_pin.sym} 820 4770 0 0 {name=l407 lab=xp}
 C {lab_pin.sym} 780 4800 0 0 {name=l408 lab=vss}
 C {lab_pin.sym} 820 4830 0 0 {name=l409 lab=dacs}
 C {lab_pin.sym} 820 4800 0 0 {name=l410 lab=vss}
