@@ -1038,6 +1038,9 @@ proc run_model {settings {trained_at {}}} {
     }
     set figures [read_figures $output "the model"]
     require_figures $figures {margin_mv model_inner_eye_mv ctle_code_model} "the model"
+    if {$trained_at ne {}} {
+        require_figures $figures {margin_after_power_step_mv} "the model"
+    }
     if {![file isfile [file join $dir frontend.params]]} {
         fail "the model wrote no frontend.params"
     }
