@@ -19,8 +19,8 @@ set timing_cycles 8
 set step_first 0.0
 set step_spacing 4e-12
 set step_edge 10e-12
-set victim_pulse_symbol 4
-set aggressor_pulse_symbol 16
+set aggressor_pulse_symbol 3
+set victim_pulse_symbol 15
 set pulse_symbols 26
 set coupling 15e-15
 set aggressor_share 4
@@ -268,12 +268,12 @@ proc data_ports {} {
 # Pulse deck: four front ends, one per CTLE code, each loaded as by six slicers
 # The idle slicers are replaced by their input capacitance, measured at ref's
 # level in the small-signal deck, because they were nine tenths of this deck's
-# CPU time and carry no signal of their own. One real aggressor TIA, whose
-# single symbol comes once the victim's pulse has settled, drives all four
-# front ends through a quarter of the lane's 15 fF each, so that it carries
-# the lane's coupling load, and its responses are scaled by four. Each victim
-# input carries the rest of its two aggressors' 30 fF to ground, because an
-# aggressor's input is a low-impedance node.
+# CPU time and carry no signal of their own. One real aggressor TIA drives all
+# four front ends through a quarter of the lane's 15 fF each, so that it
+# carries the lane's coupling load, and its responses are scaled by four. Its
+# symbol comes first, so that the victim's slow tail cannot enter the scaled
+# response. Each victim input carries the rest of its two aggressors' 30 fF to
+# ground, because an aggressor's input is a low-impedance node.
 proc pulse_deck {settings positive_load negative_load} {
     set ui [dict get $settings ui]
     set oma [dict get $settings oma]
@@ -846,8 +846,8 @@ proc measure_blocks {settings {timing {}}} {
     for {set code 0} {$code < 4} {incr code} {
         lappend names v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)
     }
-    set split [expr {($::aggressor_pulse_symbol - 1) * $ui}]
-    write_window $raw $names $names 0 $split [file join $dir pulse.txt]
+    set split [expr {($::victim_pulse_symbol - 2) * $ui}]
+    write_window $raw $names $names $split Inf [file join $dir pulse.txt]
     set table [measure::read_table [file join $dir pulse.txt]]
     set times [measure::column $table time]
     set eyes {}
@@ -866,7 +866,7 @@ proc measure_blocks {settings {timing {}}} {
     set code [measure::best_index $eyes]
     set common_mode [lindex [measure::column $table v(ref_$code)] 0]
     write_window $raw [list v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)] \
-        {v(out06) v(out10) v(out14) v(ref)} $split Inf [file join $dir aggressor.txt] $::aggressor_share
+        {v(out06) v(out10) v(out14) v(ref)} 0 $split [file join $dir aggressor.txt] $::aggressor_share
 
     # Noise of each chain at the same code
     write_file [file join $dir noise.sp] [small_signal_deck $settings $code noise]
