@@ -15,9 +15,9 @@ set aggressor_oma 4.0e-4
 set latency_range {0 40}
 set clock_edge 40e-12
 set pattern_edge 20e-12
-set timing_cycles 8
+set timing_cycles 4
 set step_first 0.0
-set step_spacing 4e-12
+set step_spacing 8e-12
 set step_edge 10e-12
 set aggressor_pulse_symbol 3
 set victim_pulse_symbol 15
@@ -506,6 +506,35 @@ proc chain_deck {settings header count nominal} {
     return $text
 }
 
+# Gain deck: each slicer input's DC slope at its own decision point
+# The mean is drawn from the cathode and held while the anode current is
+# swept, so the slope is that of the stages at each threshold, where a large
+# OMA leaves them compressed.
+proc gain_deck {settings} {
+    set oma [dict get $settings oma]
+    set mean [expr {5 * $oma / 6}]
+    set root [dict get $settings root]
+    set text "pewter-eye slicer input slopes at the decision points\n"
+    append text ".include [dict get $settings header]\n.include [dict get $settings netlist]\n"
+    append text ".include [file join $root spice frontend.spice]\n"
+    append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvlow low 0 0\n"
+    append text "\n* mean from the cathode, anode current swept\n"
+    append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc 0\ncpd pd_in 0 300f\n"
+    append text "xfe pd_in pd_bias low low [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "dc ilevel 0 [spice_number [expr {1.6 * $mean}]] [spice_number [expr {$oma / 300}]]\n"
+    append text "let input06 = v(ref) - v(out06)\nlet input10 = v(ref) - v(out10)\nlet input14 = v(ref) - v(out14)\n"
+    append text "wrdata gain.txt input06 input10 input14\n.endc\n.end\n"
+    return $text
+}
+
+# Take a slope of a swept curve over a span centred on a point
+proc slope_at {scale values point span} {
+    set low [measure::value_at $scale $values [expr {$point - $span / 2}]]
+    set high [measure::value_at $scale $values [expr {$point + $span / 2}]]
+    return [expr {($high - $low) / $span}]
+}
+
 # Slicer deck: slicers on their own inputs, each flip point found by bisection
 # at trim codes 0 and +16, so the same run gives offsets and the LSB.
 proc slicer_deck {settings header count common_mode} {
@@ -943,6 +972,22 @@ proc measure_blocks {settings {timing {}}} {
         }
         lappend coarse_lsb $lsb
     }
+    # Slopes at the decision points
+    write_file [file join $dir gain.sp] [gain_deck $settings]
+    run_deck $dir gain gain.txt
+    set gain_table [measure::read_table [file join $dir gain.txt]]
+    set sweep [measure::column $gain_table i-sweep]
+    set decision_gain {}
+    foreach column {input06 input10 input14} k {0.6 1.0 1.4} {
+        set point [expr {$k * 5 * $oma / 6}]
+        set slope [expr {1e-3 * [slope_at $sweep [measure::column $gain_table $column] $point [expr {$oma / 15}]]}]
+        if {$slope <= 0} {
+            fail [format "the %s slicer input falls with photocurrent at its decision point (%.3f mV per uA)" $column $slope]
+        }
+        lappend decision_gain $slope
+    }
+    progress [format "slicer input slopes at the decision points %.3f, %.3f, %.3f mV per uA" {*}$decision_gain]
+
     set header [mismatch_header $dir [dict get $settings header] $::mismatch_seed]
     write_file [file join $dir chain_mismatch.sp] [chain_deck $settings $header $::mismatch_count 0]
     run_deck $dir chain_mismatch {}
@@ -991,7 +1036,9 @@ proc measure_blocks {settings {timing {}}} {
         slicer_noise_mv $::slicer_noise_mv slicer_sigma_mv $slicer_sigma slicer_lsb_mv $slicer_lsb \
         chain_sigma_mv_0 [lindex $chain_sigma 0] chain_sigma_mv_1 [lindex $chain_sigma 1] \
         chain_sigma_mv_2 [lindex $chain_sigma 2] coarse_lsb_mv_0 [lindex $coarse_lsb 0] \
-        coarse_lsb_mv_1 [lindex $coarse_lsb 1] coarse_lsb_mv_2 [lindex $coarse_lsb 2] mean_tau $tau gain_ref_mv_per_ua $gain_ref \
+        coarse_lsb_mv_1 [lindex $coarse_lsb 1] coarse_lsb_mv_2 [lindex $coarse_lsb 2] \
+        decision_gain_mv_per_ua_0 [lindex $decision_gain 0] decision_gain_mv_per_ua_1 [lindex $decision_gain 1] \
+        decision_gain_mv_per_ua_2 [lindex $decision_gain 2] mean_tau $tau gain_ref_mv_per_ua $gain_ref \
         jitter_rms $::jitter_rms]
     set text ""
     foreach {name value} $blocks {
