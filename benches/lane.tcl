@@ -978,6 +978,7 @@ proc measure_blocks {settings {timing {}}} {
     set gain_table [measure::read_table [file join $dir gain.txt]]
     set sweep [measure::column $gain_table i-sweep]
     set decision_gain {}
+    set threshold_input {}
     foreach column {input06 input10 input14} k {0.6 1.0 1.4} {
         set point [expr {$k * 5 * $oma / 6}]
         set slope [expr {1e-3 * [slope_at $sweep [measure::column $gain_table $column] $point [expr {$oma / 15}]]}]
@@ -985,8 +986,10 @@ proc measure_blocks {settings {timing {}}} {
             fail [format "the %s slicer input falls with photocurrent at its decision point (%.3f mV per uA)" $column $slope]
         }
         lappend decision_gain $slope
+        lappend threshold_input [expr {1e3 * [measure::value_at $sweep [measure::column $gain_table $column] $point]}]
     }
-    progress [format "slicer input slopes at the decision points %.3f, %.3f, %.3f mV per uA" {*}$decision_gain]
+    progress [format "slicer inputs at the decision points %.2f, %.2f, %.2f mV with slopes %.3f, %.3f, %.3f mV per uA" \
+        {*}$threshold_input {*}$decision_gain]
 
     set header [mismatch_header $dir [dict get $settings header] $::mismatch_seed]
     write_file [file join $dir chain_mismatch.sp] [chain_deck $settings $header $::mismatch_count 0]
@@ -1038,7 +1041,8 @@ proc measure_blocks {settings {timing {}}} {
         chain_sigma_mv_2 [lindex $chain_sigma 2] coarse_lsb_mv_0 [lindex $coarse_lsb 0] \
         coarse_lsb_mv_1 [lindex $coarse_lsb 1] coarse_lsb_mv_2 [lindex $coarse_lsb 2] \
         decision_gain_mv_per_ua_0 [lindex $decision_gain 0] decision_gain_mv_per_ua_1 [lindex $decision_gain 1] \
-        decision_gain_mv_per_ua_2 [lindex $decision_gain 2] mean_tau $tau gain_ref_mv_per_ua $gain_ref \
+        decision_gain_mv_per_ua_2 [lindex $decision_gain 2] threshold_input_mv_0 [lindex $threshold_input 0] \
+        threshold_input_mv_1 [lindex $threshold_input 1] threshold_input_mv_2 [lindex $threshold_input 2] mean_tau $tau gain_ref_mv_per_ua $gain_ref \
         jitter_rms $::jitter_rms]
     set text ""
     foreach {name value} $blocks {

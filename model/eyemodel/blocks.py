@@ -17,11 +17,14 @@ SCALAR_NAMES = (
     "slicer_noise_mv", "slicer_sigma_mv", "slicer_lsb_mv",
     "chain_sigma_mv_0", "chain_sigma_mv_1", "chain_sigma_mv_2",
     "coarse_lsb_mv_0", "coarse_lsb_mv_1", "coarse_lsb_mv_2",
+    "decision_gain_mv_per_ua_0", "decision_gain_mv_per_ua_1", "decision_gain_mv_per_ua_2",
+    "threshold_input_mv_0", "threshold_input_mv_1", "threshold_input_mv_2",
     "mean_tau", "jitter_rms",
 )
 POSITIVE_NAMES = (
     "oma", "ui", "aggressor_oma", "aperture_width", "slicer_lsb_mv",
     "coarse_lsb_mv_0", "coarse_lsb_mv_1", "coarse_lsb_mv_2", "mean_tau",
+    "decision_gain_mv_per_ua_0", "decision_gain_mv_per_ua_1", "decision_gain_mv_per_ua_2",
 )
 CODE_NAMES = ("aggressor_code", "noise_code")
 

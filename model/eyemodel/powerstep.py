@@ -15,10 +15,18 @@ TRIM_RANGE = (-64, 63)
 def threshold_error(blocks, result, level):
     """Where the untrimmed slicer decides, in mV against its ideal threshold.
 
-    The ideal threshold is the DC input at the middle of the two symbols,
-    so a slicer on the mean's side of level L sees sum(taps) * (1 - L) there.
+    The gain deck gives the slicer input with the photocurrent held at the
+    ideal threshold, k times the mean, and the threshold sits that far the
+    other way.  The pulse's linear picture at the mean cannot give it, since a
+    large OMA leaves the outer levels compressed at the mean but not at their
+    thresholds.
     """
-    return np.sum(result.taps[level]) * (1 - level) - blocks.baseline[result.code, level]
+    return -blocks[f"threshold_input_mv_{level}"]
+
+
+def decision_gain(blocks, level):
+    """Slope of the slicer input at its own threshold, mV per uA."""
+    return blocks[f"decision_gain_mv_per_ua_{level}"]
 
 
 @dataclass
@@ -72,7 +80,7 @@ def thresholds(trained_blocks, trained, blocks, result, mismatch, training):
     values = np.zeros(SLICERS)
     for slicer in range(SLICERS):
         level = slicer_level(slicer)
-        scale = result.dc_gain[level] / trained.dc_gain[level]
+        scale = decision_gain(blocks, level) / decision_gain(trained_blocks, level)
         coarse = training.taps[level] * trained_blocks[f"coarse_lsb_mv_{level}"]
         values[slicer] = (threshold_error(blocks, result, level)
                           + (mismatch.chain[level] + coarse) * scale

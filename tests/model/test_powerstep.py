@@ -14,10 +14,14 @@ class Blocks(SimpleNamespace):
         return self.values[name]
 
 
-def make_blocks(baseline, slicer_lsb=1.0):
-    return Blocks(baseline=np.array([baseline]),
-                  values={"coarse_lsb_mv_0": 3.0, "coarse_lsb_mv_1": 3.0, "coarse_lsb_mv_2": 3.0,
-                          "slicer_lsb_mv": slicer_lsb})
+def make_blocks(baseline, gain=1.0, slicer_lsb=1.0):
+    # The slicer input at each ideal threshold, from taps of 10 mV a step
+    values = {"coarse_lsb_mv_0": 3.0, "coarse_lsb_mv_1": 3.0, "coarse_lsb_mv_2": 3.0,
+              "slicer_lsb_mv": slicer_lsb}
+    for level, value in enumerate(baseline):
+        values[f"threshold_input_mv_{level}"] = value - 10.0 * (1 - level)
+        values[f"decision_gain_mv_per_ua_{level}"] = gain
+    return Blocks(baseline=np.array([baseline]), values=values)
 
 
 def make_result(gain, centre=0.0):
@@ -30,7 +34,7 @@ def make_result(gain, centre=0.0):
 def test_chain_residual_scales_with_the_gain():
     # Ideal baseline: 10 mV above ref at level 0, on it at level 1, 10 mV below at level 2
     baseline = [10.0, 0.0, -10.0]
-    trained_blocks, received_blocks = make_blocks(baseline), make_blocks(baseline)
+    trained_blocks, received_blocks = make_blocks(baseline), make_blocks(baseline, gain=2.0)
     trained, received = make_result(1.0), make_result(2.0)
     mismatch = Mismatch(chain=np.array([10.0, 0.0, 0.0]), slicer=np.zeros(6))
     training = train(trained_blocks, trained, mismatch)
@@ -50,7 +54,7 @@ def test_slicer_offset_does_not_scale():
     trained_blocks = make_blocks(baseline)
     training = train(trained_blocks, make_result(1.0), mismatch)
     assert list(training.trims) == [0, 0, 0, 0, 0, -4]
-    values = thresholds(trained_blocks, make_result(1.0), make_blocks(baseline), make_result(2.0),
+    values = thresholds(trained_blocks, make_result(1.0), make_blocks(baseline, gain=2.0), make_result(2.0),
                         mismatch, training)
     assert values == pytest.approx(np.zeros(6))
 
@@ -63,7 +67,7 @@ def test_phase_zero_offset_goes_into_the_coarse_code():
     trained_blocks = make_blocks(baseline)
     training = train(trained_blocks, make_result(1.0), mismatch)
     assert list(training.taps) == [0, 0, -2]
-    values = thresholds(trained_blocks, make_result(1.0), make_blocks(baseline), make_result(2.0),
+    values = thresholds(trained_blocks, make_result(1.0), make_blocks(baseline, gain=2.0), make_result(2.0),
                         mismatch, training)
     assert values[2] == pytest.approx(-6.0)
     assert values[5] == pytest.approx(-6.0)

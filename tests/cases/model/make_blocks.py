@@ -174,6 +174,9 @@ def make(directory, oma=100e-6, compression=1.0):
         "mean_tau": 400e-9,
         "jitter_rms": 3e-12,
     }
+    for level, k in enumerate(LEVELS):
+        scalars[f"decision_gain_mv_per_ua_{level}"] = gains[k] / 1000
+        scalars[f"threshold_input_mv_{level}"] = -SYSTEMATIC_OFFSET_MV[level] * oma / 100e-6
     with open(directory / "blocks.txt", "w") as handle:
         for name, value in scalars.items():
             handle.write(f"{name} = {value}\n")
