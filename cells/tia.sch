@@ -420,7 +420,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2020 650 2 0 {name=l109 lab=din}
 C {lab_pin.sym} 2020 590 2 0 {name=l110 lab=mx}
-C {lab_pin.sym} 1980 620 0 0 {name=l111 lab=vc}
+C {lab_pin.sym} 1980 620 0 0 {name=l111 lab=vcm}
 C {lab_pin.sym} 2020 620 2 0 {name=l112 lab=vdda}
 T {matches MSC, so MM's drain follows MS's} 2110 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 340 0 0 {name=RVT
@@ -448,3 +448,38 @@ C {lab_pin.sym} 2000 450 2 0 {name=l115 lab=vc}
 C {lab_pin.sym} 2000 510 2 0 {name=l116 lab=vss}
 T {15 uA through the divider} 2110 460 0 0 0.2 0.2 {}
 T {The cascodes hold both mirror drains at one voltage, so the mirror no longer depends on where din sits against pd_bias. vc must stay between pd_bias less one threshold and vdda less MS's overdrive and MSC's Vsg.} 1600 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 340 0 0 {name=RVTM
+w=0.5u
+l=85.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2400 310 2 0 {name=l117 lab=vdda}
+C {lab_pin.sym} 2400 370 2 0 {name=l118 lab=vcm}
+T {own divider for MMC} 2510 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 480 0 0 {name=RVBM
+w=0.5u
+l=64.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2400 450 2 0 {name=l119 lab=vcm}
+C {lab_pin.sym} 2400 510 2 0 {name=l120 lab=vss}
+T {same ratio as RVT and RVB} 2510 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 620 0 0 {name=CVCM
+model=cap_cmim
+w=25.8u
+l=25.8u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 590 2 0 {name=l121 lab=vcm}
+C {lab_pin.sym} 2400 650 2 0 {name=l122 lab=vdda}
+T {1 pF, MMC's gate follows vdda} 2510 600 0 0 0.2 0.2 {}
+T {MSC and MMC have their own gate dividers. On one shared node, MSC's gate capacitance carried the photocurrent's edges across to MMC, and 2.6 % of the main signal reached the dummy output. CVCM holds MMC's gate to vdda, so a supply step moves MMC as it moves MM.} 2400 700 0 0 0.2 0.2 {}
