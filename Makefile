@@ -42,9 +42,11 @@ signoff: cells
 LOGIC_RTL := $(addprefix logic/,rx_reset_sync.sv rx_word_pack.sv rx_prbs7_generator.sv \
     rx_prbs7_checker.sv rx_trainer.sv rx_registers.sv rx_logic.sv)
 LOGIC_BENCH := logic/bench/frontend_model.sv logic/bench/logic_bench.sv
-VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -O2 -CFLAGS -O2 -Wno-fatal -Wno-lint -Wno-style
+# Loops are left rolled: unrolling the model's loops doubles the C++ and its compile time
+VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -O2 --unroll-count 1 -CFLAGS -O2 \
+    -Wno-fatal -Wno-lint -Wno-style
 
-logic: build/logic/logic_bench build/logic/reset_test.vvp build/logic/synth.ok
+logic: build/logic/logic_bench build/logic/reset_test.vvp build/logic/model_agreement.vvp build/logic/synth.ok
 
 build/logic/lint.ok: $(LOGIC_RTL)
 	@mkdir -p build/logic
@@ -59,6 +61,10 @@ build/logic/reset_test.vvp: $(LOGIC_RTL) logic/bench/reset_test.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s reset_test -o $@ $(LOGIC_RTL) logic/bench/reset_test.sv 2>&1 | { grep -v '^.*: sorry: constant selects' || true; }
 	@test -s $@ || { echo "Icarus compile of the reset test failed"; exit 1; }
+
+build/logic/model_agreement.vvp: logic/bench/frontend_model.sv logic/bench/model_agreement.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s model_agreement -o $@ logic/bench/frontend_model.sv logic/bench/model_agreement.sv
 
 # Synthesise with yosys and refuse latches
 build/logic/synth.ok: $(LOGIC_RTL) logic/synth_check.ys

@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set build [file join $root build logic]
 set bench [file join $build logic_bench]
 set reset_test [file join $build reset_test.vvp]
+set agreement [file join $build model_agreement.vvp]
 set garbled [file join $root tests cases logic frontend_garbled.params]
 
 proc progress {text} {
@@ -18,7 +19,7 @@ proc fail {text} {
 }
 
 # Check that make logic has built both simulations
-foreach file [list $bench $reset_test] {
+foreach file [list $bench $reset_test $agreement] {
     if {![file exists $file]} {
         fail "$file is missing; run make logic first"
     }
@@ -88,6 +89,43 @@ if {$code == 0 || [file exists $scratch]} {
     incr failures
 } else {
     progress "case garbled_params: PASS the model refused the garbled parameter file"
+}
+
+# The same model run in both simulators must give the same decisions
+proc agreement_line {output who} {
+    set found {}
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        if {$line eq {}} {
+            continue
+        }
+        if {[regexp {^agreement: words=\d+ checksum=[0-9a-f]{8} ones=\d+ } $line]} {
+            set found $line
+        } elseif {[regexp {^- } $line] || [regexp {\$finish called at} $line]} {
+        } else {
+            fail "cannot parse this line of the $who model run: $line"
+        }
+    }
+    if {$found eq {}} {
+        fail "the $who model run printed no agreement line"
+    }
+    return $found
+}
+lassign [simulate [list $bench +agreement]] code output
+if {$code != 0} {
+    fail "the Verilator model run exited with status $code"
+}
+set verilator_line [agreement_line $output Verilator]
+lassign [simulate [list vvp -n $agreement]] code output
+if {$code != 0} {
+    fail "the Icarus model run exited with status $code"
+}
+set icarus_line [agreement_line $output Icarus]
+if {$verilator_line ne $icarus_line} {
+    progress "case model_agreement: FAIL Verilator and Icarus differ"
+    incr failures
+} else {
+    progress "case model_agreement: PASS Verilator and Icarus give the same words, mean and offsets"
 }
 
 # Reset test in Icarus

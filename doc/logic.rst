@@ -136,7 +136,10 @@ Testbench
 ---------
 
 The testbench closes ``rx_logic`` around a sampled model of the front end in
-``logic/bench/frontend_model.sv``. The model reads a ``frontend.params`` file
+``logic/bench/frontend_model.sv``. The model is a module written in the part
+of SystemVerilog that Verilator and Icarus share, and it draws its noise from
+its own xorshift generator with Box-Muller, so both simulators give the same
+decisions. The model reads a ``frontend.params`` file
 at run time, draws chain and slicer offsets from a named seed and the file's
 sigmas, adds Gaussian noise to every decision, filters the mean, keeps the
 photodiode dark while ``dark_req`` is high, adds both aggressors and drives
@@ -176,6 +179,10 @@ case                             passes when
 ``checker_injected_errors``      eight flipped bits are counted exactly
 ``manual_mode``                  manual writes reach the ports, others do not
 ``garbled_params``               the model refuses a garbled parameter file
+``model_agreement``              the model, run alone with the logic in
+                                 reset through a dark spell and a power step,
+                                 gives the same words, mean and offsets in
+                                 Verilator and Icarus
 ================================ ==============================================
 
 The eye centre of each slicer is the midpoint of the deterministic inner eye

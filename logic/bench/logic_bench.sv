@@ -1,7 +1,8 @@
 // Logic testbench around the sampled front end
 //
 // Without plusargs every case runs and prints PASS or FAIL with its figures,
-// then "failures = N". With +params=FILE it trains once and writes the codes:
+// then "failures = N". With +agreement it runs only the model comparison of
+// model_agreement.sv. With +params=FILE it trains once and writes the codes:
 //   +params=FILE      parameter file of the front-end model (required)
 //   +out=FILE         where the trained codes and flags go (required)
 //   +oma=UA           victim OMA in uA, in place of the file's oma_ua
@@ -42,7 +43,7 @@ module logic_bench;
 
     logic        clk250 = 1'b0;
     logic        rst_n = 1'b0;
-    logic [15:0] data = '0;
+    logic [15:0] data;
     logic [4:0]  address = '0;
     logic [31:0] write_data = '0;
     logic        write = 1'b0;
@@ -59,17 +60,75 @@ module logic_bench;
 
     always #2 clk250 = ~clk250;
 
-    frontend_model model;
-    bit            model_running = 1'b0;
+    logic          model_running = 1'b0;
+    logic [15:0]   model_data;
     logic [15:0]   inject = '0;
 
-    // Drive the demux word near the falling edge, as the lane does
-    always @(negedge clk250) begin
-        if (model_running) begin
-            data <= model.next_word(dark_req, {trim5, trim4, trim3, trim2, trim1, trim0},
-                                    {tap2, tap1, tap0}, ctle) ^ inject;
-        end
+    frontend_model model (
+        .clk250   (clk250),
+        .running  (model_running),
+        .dark_req (dark_req),
+        .trims    ({trim5, trim4, trim3, trim2, trim1, trim0}),
+        .taps_in  ({tap2, tap1, tap0}),
+        .ctle     (ctle),
+        .data     (model_data)
+    );
+
+    // Model calls run in one process, so that Verilator inlines each model function once
+    localparam int CallLoad = 0;
+    localparam int CallDraw = 1;
+    localparam int CallStart = 2;
+    localparam int CallEye = 3;
+
+    int              call_kind;
+    string           call_path;
+    longint unsigned call_seed;
+    int              call_code;
+    int              call_level;
+    int              call_rank;
+    bit              call_busy = 1'b0;
+
+    initial forever begin
+        wait (call_busy);
+        case (call_kind)
+            CallLoad: model.load(call_path);
+            CallDraw: model.draw_devices(call_seed);
+            CallStart: model.start(call_seed);
+            default: model.eye(call_code, call_level, call_rank);
+        endcase
+        call_busy = 1'b0;
     end
+
+    task automatic model_call(input int kind);
+        call_kind = kind;
+        call_busy = 1'b1;
+        wait (!call_busy);
+    endtask
+
+    task automatic model_load(input string path);
+        call_path = path;
+        model_call(CallLoad);
+    endtask
+
+    task automatic model_draw(input longint unsigned seed);
+        call_seed = seed;
+        model_call(CallDraw);
+    endtask
+
+    task automatic model_start(input longint unsigned seed);
+        call_seed = seed;
+        model_call(CallStart);
+    endtask
+
+    task automatic model_eye(input int code, input int level, input int rank);
+        call_code  = code;
+        call_level = level;
+        call_rank  = rank;
+        model_call(CallEye);
+    endtask
+
+    // Flip chosen bits of the demux word
+    assign data = model_data ^ inject;
 
     // Word clocks from reset release, and the ends of the loops
     int  word_clocks = 0;
@@ -139,7 +198,7 @@ module logic_bench;
         rst_n = 1'b0;
         inject = '0;
         repeat (4) @(negedge clk250);
-        model.start(noise_seed);
+        model_start(noise_seed);
         model_running = 1'b1;
         word_clocks = 0;
         dark_end = 0;
@@ -175,20 +234,18 @@ module logic_bench;
     endfunction
 
     // CTLE code with the widest top-slicer eye, as the bench reckons it
-    function automatic int preferred_code();
-        real low, high, crosstalk, best, low_loose, high_loose;
-        int  code;
+    task automatic preferred_code(output int code);
+        real best;
         best = -1.0e9;
         code = 0;
         for (int c = 0; c < 4; c++) begin
-            model.eye(c, 2, low, high, crosstalk, 1, low_loose, high_loose);
-            if (high - low - 2.0 * crosstalk > best) begin
-                best = high - low - 2.0 * crosstalk;
+            model_eye(c, 2, 1);
+            if (model.eye_high - model.eye_low - 2.0 * model.eye_crosstalk > best) begin
+                best = model.eye_high - model.eye_low - 2.0 * model.eye_crosstalk;
                 code = c;
             end
         end
-        return code;
-    endfunction
+    endtask
 
     int failures = 0;
     int cases = 0;
@@ -211,8 +268,7 @@ module logic_bench;
     endfunction
 
     // Judge a finished training at the model's present power
-    function automatic bit judge_training(logic [31:0] status, int clocks, output string figures);
-        bit  pass;
+    task automatic judge_training(input logic [31:0] status, input int clocks, output bit pass, output string figures);
         real worst_dark, worst_centre, worst_allowed_ratio;
         real low[6], high[6], crosstalk[6], low_loose[6], high_loose[6];
         int  preferred;
@@ -237,7 +293,7 @@ module logic_bench;
         if (!dark_seen || worst_dark > DarkResidualMv) pass = 1'b0;
 
         // CTLE code against the bench's own choice
-        preferred = preferred_code();
+        preferred_code(preferred);
         if (int'(ctle) != preferred) pass = 1'b0;
 
         // Trained thresholds against the eye centres
@@ -251,7 +307,12 @@ module logic_bench;
             real error, allowed, size;
             int  level;
             level = n % 3;
-            model.eye(int'(ctle), level, low[n], high[n], crosstalk[n], LooseRank, low_loose[n], high_loose[n]);
+            model_eye(int'(ctle), level, LooseRank);
+            low[n]        = model.eye_low;
+            high[n]       = model.eye_high;
+            crosstalk[n]  = model.eye_crosstalk;
+            low_loose[n]  = model.eye_low_loose;
+            high_loose[n] = model.eye_high_loose;
             error   = model.threshold_mv(n, trim_of(n), tap_of(level)) - (low[n] + high[n]) / 2.0;
             size    = error < 0 ? -error : error;
             allowed = CentreErrorOfEye * (high[n] - low[n] - 2.0 * crosstalk[n]);
@@ -299,8 +360,7 @@ module logic_bench;
                             clocks, dark_end, ctle_end - dark_end, clocks - ctle_end, ctle, preferred,
                             worst_dark, worst_centre, worst_allowed_ratio, status[21:16], expected_any,
                             ~expected_none, status[30:28], coarse_any, ~coarse_none, status, figures);
-        return pass;
-    endfunction
+    endtask
 
     // Count PRBS errors over a number of words after clearing
     task automatic prbs_run(input int count, output logic [31:0] errors, output logic [31:0] bits, output bit locked);
@@ -319,13 +379,13 @@ module logic_bench;
         logic [31:0] status, errors, bits;
         bit locked, pass;
         string figures;
-        model.load(file);
+        model_load(file);
         if (oma > 0.0) model.oma_ua = oma;
         if (decay > 0.0) model.mean_decay = decay;
-        model.draw_devices(seed);
+        model_draw(seed);
         reset_logic(seed + 1);
         train(clocks, status);
-        pass = judge_training(status, clocks, figures);
+        judge_training(status, clocks, pass, figures);
         prbs_run(PrbsWords, errors, bits, locked);
         if (!locked || errors != 0 || bits < 32 * (PrbsWords - 2)) pass = 1'b0;
         verdict(name, pass, $sformatf("model oma_ua=%.0f seed=%0d %s prbs_locked=%0d errors=%0d bits=%0d",
@@ -335,8 +395,8 @@ module logic_bench;
     task automatic no_light_case();
         int clocks;
         logic [31:0] status;
-        model.load(NominalFile);
-        model.draw_devices(SeedA);
+        model_load(NominalFile);
+        model_draw(SeedA);
         model.always_dark = 1'b1;
         reset_logic(SeedA + 1);
         train(clocks, status);
@@ -349,8 +409,8 @@ module logic_bench;
     task automatic beyond_range_case();
         int clocks;
         logic [31:0] status;
-        model.load(NominalFile);
-        model.draw_devices(0);
+        model_load(NominalFile);
+        model_draw(0);
         model.slicer_mv[4] = 100.0;
         reset_logic(3);
         train(clocks, status);
@@ -365,15 +425,15 @@ module logic_bench;
         bit locked, pass;
         string figures;
         real residual[6];
-        model.load(NominalFile);
-        model.draw_devices(0);
+        model_load(NominalFile);
+        model_draw(0);
         model.slicer_mv[0] = 12.0;
         model.slicer_mv[2] = -4.0;
         model.slicer_mv[3] = 12.0;
         model.slicer_mv[5] = -4.0;
         reset_logic(5);
         train(clocks, status);
-        pass = judge_training(status, clocks, figures);
+        judge_training(status, clocks, pass, figures);
         foreach (residual[n]) residual[n] = model.threshold_mv(n, dark_trim[n], dark_tap[n % 3]);
         prbs_run(PrbsWords, errors, bits, locked);
         if (!locked || errors != 0) pass = 1'b0;
@@ -389,10 +449,10 @@ module logic_bench;
         logic [31:0] status, errors, bits;
         bit locked, pass;
         real worst;
-        model.load(NominalFile);
+        model_load(NominalFile);
         model.oma_ua = 400.0;
         model.mean_decay = $exp(-0.5e-9 * 2.0 * 3.14159265358979 * 0.3e6);
-        model.draw_devices(SeedA);
+        model_draw(SeedA);
         reset_logic(SeedA + 1);
         train(clocks, status);
         worst = 0.0;
@@ -417,24 +477,26 @@ module logic_bench;
         bit locked, pass;
         string figures;
         real worst, allowed_worst;
-        longint unsigned state;
-        model.load(NominalFile);
+        model_load(NominalFile);
         model.oma_ua = 400.0;
-        model.draw_devices(SeedA);
+        model_draw(SeedA);
         reset_logic(SeedA + 1);
         train(clocks, status);
         pass = status[0] && !status[2];
 
         // Step to 100 uA and move each slicer offset to the other common-mode end
-        model.load(NominalFile);
-        state = frontend_model::seed_state(SeedCommonMode);
-        foreach (model.slicer_mv[n]) model.slicer_mv[n] += CommonModeShiftSigmaMv * frontend_model::gaussian(state);
+        model_load(NominalFile);
+        model.seed_stream(2, SeedCommonMode);
+        for (int n = 0; n < 6; n++) model.slicer_mv[n] += CommonModeShiftSigmaMv * model.gaussian(2);
         wait_words(1024);
         worst = 0.0;
         allowed_worst = 0.0;
         for (int n = 0; n < 6; n++) begin
             real low, high, crosstalk, error, allowed, low_loose, high_loose;
-            model.eye(int'(ctle), n % 3, low, high, crosstalk, 1, low_loose, high_loose);
+            model_eye(int'(ctle), n % 3, 1);
+            low = model.eye_low;
+            high = model.eye_high;
+            crosstalk = model.eye_crosstalk;
             error = model.threshold_mv(n, trim_of(n), tap_of(n % 3)) - (low + high) / 2.0;
             allowed = CentreErrorOfEye * (high - low - 2.0 * crosstalk);
             if (allowed < CentreErrorMv) allowed = CentreErrorMv;
@@ -453,8 +515,8 @@ module logic_bench;
         int clocks;
         logic [31:0] status, errors, bits;
         bit locked;
-        model.load(NominalFile);
-        model.draw_devices(SeedB);
+        model_load(NominalFile);
+        model_draw(SeedB);
         reset_logic(SeedB + 1);
         train(clocks, status);
         register_write(5'd15, 32'd0);
@@ -503,6 +565,34 @@ module logic_bench;
         register_write(5'd0, 32'h0000_0004);
     endtask
 
+    // The steps of model_agreement.sv, with the logic held in reset so that every code is zero
+    task automatic agreement_run();
+        localparam int Words = 3000;
+        string       file;
+        logic [31:0] checksum;
+        int          ones;
+        if (!$value$plusargs("params=%s", file)) file = NominalFile;
+        model_load(file);
+        model_draw(11);
+        model_start(12);
+        model_running = 1'b1;
+        checksum = 32'd0;
+        ones     = 0;
+        for (int word = 0; word < Words; word++) begin
+            @(posedge clk250);
+            if (word == 1000) model.always_dark = 1'b1;
+            if (word == 1400) model.always_dark = 1'b0;
+            if (word == 2000) begin
+                model_load(file);
+                model.oma_ua = 400.0;
+            end
+            checksum = {checksum[30:0], checksum[31]} ^ {16'd0, model_data};
+            ones += $countones(model_data);
+        end
+        $display("agreement: words=%0d checksum=%08h ones=%0d mean_ua=%.9f chain0=%.9f slicer5=%.9f",
+                 Words, checksum, ones, model.mean_ua, model.chain_mv[0], model.slicer_mv[5]);
+    endtask
+
     // Train once around a given parameter file and write the codes
     task automatic single_training(string file);
         string out_file;
@@ -518,12 +608,12 @@ module logic_bench;
         noise_seed = 1;
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("noise_seed=%d", noise_seed));
-        model.load(file);
+        model_load(file);
         if ($value$plusargs("oma=%f", oma)) begin
             if (oma <= 0.0) $fatal(1, "+oma must be positive");
             model.oma_ua = oma;
         end
-        model.draw_devices(seed);
+        model_draw(seed);
         reset_logic(noise_seed);
         $display("logic_bench: training around %s at %.1f uA, seed %0d", file, model.oma_ua, seed);
         train(clocks, status);
@@ -553,7 +643,10 @@ module logic_bench;
 
     initial begin
         string file;
-        model = new();
+        if ($test$plusargs("agreement")) begin
+            agreement_run();
+            $finish;
+        end
         if ($value$plusargs("params=%s", file)) begin
             single_training(file);
             $finish;
