@@ -1,13 +1,4 @@
 // Logic testbench around the sampled front end
-//
-// Without plusargs every case runs and prints PASS or FAIL with its figures,
-// then "failures = N". With +agreement it runs only the model comparison of
-// model_agreement.sv. With +params=FILE it trains once and writes the codes:
-//   +params=FILE      parameter file of the front-end model (required)
-//   +out=FILE         where the trained codes and flags go (required)
-//   +oma=UA           victim OMA in uA, in place of the file's oma_ua
-//   +seed=N           mismatch seed of chain and slicer offsets, 0 for nominal devices (default 0)
-//   +noise_seed=N     seed of the decision noise (default 1)
 
 module logic_bench;
 
@@ -641,6 +632,14 @@ module logic_bench;
         $display("logic_bench: wrote %s", out_file);
     endtask
 
+    // Without plusargs every case runs, then "failures = N" is printed.
+    // +agreement runs only the steps of model_agreement.sv.
+    // +params=FILE trains once and writes the codes and flags:
+    //   +params=FILE      parameter file of the front-end model (required)
+    //   +out=FILE         where the codes and flags go (required)
+    //   +oma=UA           victim OMA in uA, in place of the file's oma_ua
+    //   +seed=N           mismatch seed of chain and slicer offsets, 0 for nominal devices (default 0)
+    //   +noise_seed=N     seed of the decision noise (default 1)
     initial begin
         string file;
         if ($test$plusargs("agreement")) begin
