@@ -66,7 +66,7 @@ address  register    fields
 ======== =========== ============================================================
 
 Training starts once after reset and again whenever you write 1 to CTRL bit
-0. The codes in CTLE, TAP0 to TAP2 and TRIM0 to TRIM5 can be written only in
+0, except while it is already running. The codes in CTLE, TAP0 to TAP2 and TRIM0 to TRIM5 can be written only in
 manual mode and only while training is not running. The PRBS counters count
 only while the checker is locked and training is not running.
 
@@ -128,9 +128,13 @@ finds includes the shift of the outer eyes' centres by residual ISI, and that
 shift scales with the power, so thresholds trained at 400 uA are not centred
 at 100 uA (see the ``trained_400ua_received_100ua`` case).
 
-With the reset values the dark loop takes 1,060 word clocks, the CTLE search
-about 7,900 to 9,900 and the light loop about 3,700 to 6,700 on the sampled
-front-end model, against time-outs of 4,096, 12,032 and 20,224.
+Each code costs 21 word clocks with the reset values (four discarded, 16
+counted, one to decide), so a single pass of each loop is bounded by its
+sweeps: the dark loop takes 1,060 word clocks, the CTLE search at most 11,265
+and the light loop at most 8,064. None of them reaches its time-out unless a
+sweep has to be repeated. On the sampled front-end model the CTLE search takes
+about 7,900 to 9,900 and the light loop about 3,700 to 6,700, against
+time-outs of 4,096, 12,032 and 20,224.
 
 Testbench
 ---------
