@@ -66,7 +66,7 @@ address  register    fields
 ======== =========== ============================================================
 
 Training starts once after reset and again whenever you write 1 to CTRL bit
-0. The codes in CTLE, TAP0 to TAP2 and TRIM0 to TRIM5 can be written only in
+0, except while it is already running. The codes in CTLE, TAP0 to TAP2 and TRIM0 to TRIM5 can be written only in
 manual mode and only while training is not running. The PRBS counters count
 only while the checker is locked and training is not running.
 
@@ -128,15 +128,22 @@ finds includes the shift of the outer eyes' centres by residual ISI, and that
 shift scales with the power, so thresholds trained at 400 uA are not centred
 at 100 uA (see the ``trained_400ua_received_100ua`` case).
 
-With the reset values the dark loop takes 1,060 word clocks, the CTLE search
-about 7,900 to 9,900 and the light loop about 3,700 to 6,700 on the sampled
-front-end model, against time-outs of 4,096, 12,032 and 20,224.
+Each code costs 21 word clocks with the reset values (four discarded, 16
+counted, one to decide), so a single pass of each loop is bounded by its
+sweeps: the dark loop takes 1,060 word clocks, the CTLE search at most 11,265
+and the light loop at most 8,064. None of them reaches its time-out unless a
+sweep has to be repeated. On the sampled front-end model the CTLE search takes
+about 7,900 to 9,900 and the light loop about 3,700 to 6,700, against
+time-outs of 4,096, 12,032 and 20,224.
 
 Testbench
 ---------
 
 The testbench closes ``rx_logic`` around a sampled model of the front end in
-``logic/bench/frontend_model.sv``. The model reads a ``frontend.params`` file
+``logic/bench/frontend_model.sv``. The model is a module written in the part
+of SystemVerilog that Verilator and Icarus share, and it draws its noise from
+its own xorshift generator with Box-Muller, so both simulators give the same
+decisions. The model reads a ``frontend.params`` file
 at run time, draws chain and slicer offsets from a named seed and the file's
 sigmas, adds Gaussian noise to every decision, filters the mean, keeps the
 photodiode dark while ``dark_req`` is high, adds both aggressors and drives
@@ -176,6 +183,10 @@ case                             passes when
 ``checker_injected_errors``      eight flipped bits are counted exactly
 ``manual_mode``                  manual writes reach the ports, others do not
 ``garbled_params``               the model refuses a garbled parameter file
+``model_agreement``              the model, run alone with the logic in
+                                 reset through a dark spell and a power step,
+                                 gives the same words, mean and offsets in
+                                 Verilator and Icarus
 ================================ ==============================================
 
 The eye centre of each slicer is the midpoint of the deterministic inner eye
