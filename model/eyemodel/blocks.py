@@ -24,6 +24,7 @@ POSITIVE_NAMES = (
     "coarse_lsb_mv_0", "coarse_lsb_mv_1", "coarse_lsb_mv_2", "mean_tau",
 )
 CODE_NAMES = ("aggressor_code", "noise_code")
+TEXT_NAMES = ("corner", "slicer_noise_source")
 
 
 class BlockError(Exception):
@@ -122,7 +123,7 @@ def read_scalars(path):
         if "=" not in line:
             raise BlockError(f"{path}:{number}: not a name = value line: {line}")
         name, text = (part.strip() for part in line.split("=", 1))
-        if name == "corner":
+        if name in TEXT_NAMES:
             scalars[name] = text
             continue
         try:

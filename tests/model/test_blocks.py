@@ -33,6 +33,12 @@ def test_reads_synthetic_results(synthetic_dir):
     assert np.all(blocks.polarity == 1)
 
 
+def test_text_names_are_kept(blocks_copy):
+    with open(blocks_copy / "blocks.txt", "a") as handle:
+        handle.write("slicer_noise_source = slicer bench transient noise\n")
+    assert read_blocks(blocks_copy)["slicer_noise_source"] == "slicer bench transient noise"
+
+
 def test_inverting_chain_gives_the_same_pulse(synthetic_dir, blocks_copy):
     # Mirror every tap about its ref, as an odd number of inverters does
     for name in ("pulse.txt", "aggressor.txt"):
