@@ -23,7 +23,8 @@ Progress goes to standard error and figures to standard output, one
 ``name = number`` a line. The model writes ``BLOCKDIR/frontend.params`` and
 exits non-zero on any missing or garbled input or on a failed channel check.
 With ``--trained-at`` it also prints the margin at BLOCKDIR's power with
-thresholds trained at the other directory's power.
+thresholds trained at the other directory's power, and both directories must
+come from the same corner.
 
 The tests run with ``make model``, which calls
 ``.venv/bin/python -m pytest -q tests/model``. CI creates ``.venv`` and
@@ -67,28 +68,35 @@ and a cut at 10 GHz alone leaves 3 % of error on the 680 MHz pole with
 Outputs
 -------
 
-========================================  =========================================================
-figure                                    meaning
-========================================  =========================================================
-``channel_pulse_error_pct``               largest difference of the channel's pulse from its S21's,
-                                          in % of the pulse's peak
-``sample_phase_ps_codeC``                 cursor instant after the launch at CTLE code C
-``pulse_eye_mv_codeC``                    peak-distortion eye of the worst level, no crosstalk
-``model_inner_eye_mv_codeC``              the same with both aggressors at their worst phase
-``margin_mv_codeC``                       worst slicer's margin at 1e-12
-``ctle_code_model``                       code with the largest margin
-``sample_phase_ps``, ``aggressor_phase_ps``  cursor instant and aggressor launch after the victim's,
-                                          at that code
-``jitter_rms_ps``, ``aperture_window_ps``  jitter and aperture window assumed
-``spacing_mv_slicerN``                    cursor of slicer N, one symbol step
-``crosstalk_pct_slicerN``                 eye closure by both aggressors in % of the spacing
-``inner_eye_mv_slicerN``                  deterministic inner eye with crosstalk, no noise
-``noise_main_mv_slicerN`` and so on       rms of the main chain, dummy chain, slicer and jitter
-``noise_mv_slicerN``                      their root sum of squares
-``margin_mv_slicerN``, ``ber_slicerN``    margin at 1e-12 and error rate at the eye's centre
-``model_inner_eye_mv``, ``margin_mv``     worst slicer's inner eye and margin
-``margin_after_power_step_mv``            worst margin with thresholds trained at another power
-========================================  =========================================================
+======================================  ==================================================================================
+figure                                  meaning
+======================================  ==================================================================================
+``channel_pulse_error_pct``             largest difference of the channel's pulse from its S21's, in % of the pulse's peak
+``sample_phase_ps_codeC``               cursor instant after the launch at CTLE code C
+``pulse_eye_mv_codeC``                  peak-distortion eye of the worst level, no crosstalk
+``model_inner_eye_mv_codeC``            the same with both aggressors at their worst phase
+``margin_mv_codeC``                     worst slicer's margin at 1e-12
+``ctle_code_model``                     code with the largest margin
+``sample_phase_ps``                     cursor instant after the launch at that code
+``aggressor_phase_ps``                  aggressor launch after the victim's at that code
+``jitter_rms_ps``                       sampling jitter assumed
+``aperture_window_ps``                  aperture window assumed
+``spacing_mv_slicerN``                  cursor of slicer N, one symbol step
+``crosstalk_pct_slicerN``               eye closure by both aggressors in % of the spacing
+``inner_eye_mv_slicerN``                deterministic inner eye with crosstalk, no noise
+``noise_main_mv_slicerN``               rms noise of the main chain
+``noise_dummy_mv_slicerN``              rms noise of the dummy chain
+``noise_slicer_mv_slicerN``             rms noise of the slicer
+``noise_jitter_mv_slicerN``             rms error from sampling jitter
+``noise_mv_slicerN``                    root sum of squares of the four
+``margin_mv_slicerN``                   margin at 1e-12
+``ber_slicerN``                         error rate at the eye's centre
+``worst_slicer``                        slicer with the smallest margin
+``model_inner_eye_mv``                  worst slicer's inner eye
+``margin_mv``                           worst slicer's margin
+``margin_after_power_step_mv_slicerN``  margin with thresholds trained at another power
+``margin_after_power_step_mv``          the worst of these
+======================================  ==================================================================================
 
 Slicers 0 to 2 are phase 0 at levels 0.6, 1.0 and 1.4 times the mean, and 3
 to 5 are phase 1 in the same order. Both phases see the same pulse, so their
