@@ -164,7 +164,8 @@ its length. Its power gain is sinc^2(f w / 0.8), so each chain contributes
 
    \sigma_\mathrm{chain}^2 = \int S(f)\, \mathrm{sinc}^2\!\left(\frac{f w}{0.8}\right) df,
 
-with S the squared density of the main tap or the dummy from ``noise.txt``.
+with S the squared density of the main tap or the dummy from ``noise.txt``,
+integrated by the trapezoid rule over the frequencies of that table.
 The slicer's own noise adds in quadrature. Sampling jitter of sigma_t rms
 (3 ps) moves the sample by its slope, and with random symbols
 
