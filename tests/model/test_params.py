@@ -88,3 +88,14 @@ def test_garbled_params_fail(tmp_path, text, message):
 def test_missing_params_fail(tmp_path):
     with pytest.raises(ParamsError, match="missing"):
         read_params(tmp_path / "frontend.params")
+
+
+def test_aggressor_taps_per_microampere(params, synthetic_analysis):
+    # Taps times the 133 uA aggressor step must give the simulated crosstalk,
+    # near its peak at the worst phase
+    blocks = synthetic_analysis.blocks
+    step_ua = 400 / 3
+    for level in range(3):
+        peak = np.max(np.abs(blocks.aggressor[level]))
+        largest = np.max(np.abs(params[f"aggressor_{level}"])) * step_ua
+        assert 0.7 * peak <= largest <= peak * 1.0001
