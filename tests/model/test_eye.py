@@ -105,3 +105,11 @@ def test_crosstalk_widens_both_sides():
     assert high == pytest.approx(2 * 1.5 * 0.6, abs=0.005)
     assert low == pytest.approx(-high, abs=0.005)
     assert np.sum(with_crosstalk.weight) == pytest.approx(1.0)
+
+
+def test_closed_eye_gives_a_negative_margin():
+    taps = np.array([2.0, 10.0, 3.0])
+    eye = statistical_eye(10.0, isi_distribution(taps, 1, 2, 0.01), 1.0)
+    assert eye.inner_eye == pytest.approx(10 - 15, abs=0.02)
+    assert eye.margin < -5
+    assert eye.upper < eye.lower
