@@ -19,7 +19,8 @@ with the project's Python environment::
     cd model
     ../.venv/bin/python -m eyemodel BLOCKDIR [--trained-at OTHER_BLOCKDIR]
 
-Progress goes to standard error and figures to standard output, one
+From another directory, put ``model`` on ``PYTHONPATH`` instead. Progress
+goes to standard error and figures to standard output, one
 ``name = number`` a line. The model writes ``BLOCKDIR/frontend.params`` and
 exits non-zero on any missing or garbled input or on a failed channel check.
 With ``--trained-at`` it also prints the margin at BLOCKDIR's power with
@@ -186,7 +187,8 @@ where the lower symbol's cloud rises above it with the same probability. The
 noise is convolved with the neighbours' density by the Gaussian's integral
 over each bin, and the contour is interpolated on the logarithm of the tail.
 Training centres the threshold between u and l, so the margin of a slicer is
-(u - l) / 2. With no interference this is p_0 / 2 - 7.03 sigma. The margin is
+(u - l) / 2. With no interference this is p_0 / 2 - 7.03 sigma. The step of
+the trim DACs is left out here, and the power step below includes it. The margin is
 the smallest over the six slicers, and ``model_inner_eye_mv`` is the worst
 slicer's eye with no noise and every neighbour and aggressor at its worst.
 Each side's rate is conditional on the adjacent symbol being sent, and the
