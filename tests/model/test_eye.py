@@ -36,7 +36,7 @@ def test_gaussian_tail_at_1e12(sigma):
 
 
 def test_gaussian_only_margin_is_half_eye_less_q_sigma():
-    # First-round figure: 15.7 mV inner eye and 0.86 mV rms give 1.8 mV
+    # A 15.7 mV inner eye with 0.86 mV rms leaves 1.8 mV
     eye = statistical_eye(15.7, delta(0.005), 0.86)
     assert eye.margin == pytest.approx(15.7 / 2 - Q_1E12 * 0.86, abs=0.01)
     assert eye.margin == pytest.approx(1.80, abs=0.02)

@@ -9,7 +9,7 @@ from eyemodel.params import ParamsError, frontend_params, read_params, write_par
 
 import make_blocks
 
-CONTRACT = {"oma_ua": 1, "mean_decay": 1, "gain_ref": 1, "taps": 1, "aggressor_oma_ua": 1,
+FORMAT = {"oma_ua": 1, "mean_decay": 1, "gain_ref": 1, "taps": 1, "aggressor_oma_ua": 1,
             "noise_mv": 6, "offset_mv": 3, "chain_sigma_mv": 3, "slicer_sigma_mv": 1,
             "coarse_lsb_mv": 3, "slicer_lsb_mv": 1}
 TAPS = 6
@@ -21,7 +21,7 @@ def params(synthetic_analysis):
 
 
 def test_every_name_of_the_format(params):
-    expected = dict(CONTRACT)
+    expected = dict(FORMAT)
     expected.update({f"pulse_{code}_{level}": TAPS for code in range(4) for level in range(3)})
     expected.update({f"aggressor_{level}": TAPS for level in range(3)})
     assert {name: len(values) for name, values in params.items()} == expected
