@@ -27,6 +27,7 @@ POSITIVE_NAMES = (
     "decision_gain_mv_per_ua_0", "decision_gain_mv_per_ua_1", "decision_gain_mv_per_ua_2",
 )
 CODE_NAMES = ("aggressor_code", "noise_code")
+TEXT_NAMES = ("corner", "slicer_noise_source")
 
 
 class BlockError(Exception):
@@ -125,7 +126,7 @@ def read_scalars(path):
         if "=" not in line:
             raise BlockError(f"{path}:{number}: not a name = value line: {line}")
         name, text = (part.strip() for part in line.split("=", 1))
-        if name == "corner":
+        if name in TEXT_NAMES:
             scalars[name] = text
             continue
         try:
