@@ -5,26 +5,18 @@ V {}
 S {}
 E {}
 T {Demux flip-flop} -400 -420 0 0 0.5 0.5 {}
-C {ipin.sym} -400 -200 0 0 {name=p1 lab=d}
-C {ipin.sym} -400 -140 0 0 {name=p2 lab=clk}
-C {opin.sym} -400 -80 0 0 {name=p3 lab=q}
-C {iopin.sym} -400 -20 0 0 {name=p4 lab=vddd}
-C {iopin.sym} -400 40 0 0 {name=p5 lab=vss}
-T {local clock phases} -200 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=MPcn
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} -180 -170 0 1 {name=l6 lab=cn}
-C {lab_pin.sym} -220 -200 0 0 {name=l7 lab=clk}
-C {lab_pin.sym} -180 -230 0 1 {name=l8 lab=vddd}
-C {lab_pin.sym} -180 -200 0 1 {name=l9 lab=vddd}
-T {p twice n for equal edges} -130 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -80 0 0 {name=MNcn
+C {ipin.sym} -400 -240 0 0 {name=p1 lab=d}
+C {ipin.sym} -400 -200 0 0 {name=p2 lab=en}
+C {ipin.sym} -400 -160 0 0 {name=p3 lab=en_b}
+C {ipin.sym} -400 -120 0 0 {name=p4 lab=clk}
+C {ipin.sym} -400 -80 0 0 {name=p5 lab=clk_b}
+C {opin.sym} -400 -40 0 0 {name=p6 lab=q}
+C {iopin.sym} -400 0 0 0 {name=p7 lab=vddd}
+C {iopin.sym} -400 40 0 0 {name=p8 lab=vss}
+T {The clocks come from the demux's shared drivers. The master is open while en is high,
+the slave while clk is high, and each keeper is switched off while its latch is open.} -400 120 0 0 0.2 0.2 {}
+T {master latch} 0 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MNpm
 l=0.13u
 w=0.3u
 ng=1
@@ -32,52 +24,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -180 -110 0 1 {name=l10 lab=cn}
-C {lab_pin.sym} -220 -80 0 0 {name=l11 lab=clk}
-C {lab_pin.sym} -180 -50 0 1 {name=l12 lab=vss}
-C {lab_pin.sym} -180 -80 0 1 {name=l13 lab=vss}
-T {small clock load} -130 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 120 0 0 {name=MPc
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} -180 150 0 1 {name=l14 lab=c}
-C {lab_pin.sym} -220 120 0 0 {name=l15 lab=cn}
-C {lab_pin.sym} -180 90 0 1 {name=l16 lab=vddd}
-C {lab_pin.sym} -180 120 0 1 {name=l17 lab=vddd}
-T {larger than the cn stage} -130 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 240 0 0 {name=MNc
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} -180 210 0 1 {name=l18 lab=c}
-C {lab_pin.sym} -220 240 0 0 {name=l19 lab=cn}
-C {lab_pin.sym} -180 270 0 1 {name=l20 lab=vss}
-C {lab_pin.sym} -180 240 0 1 {name=l21 lab=vss}
-T {keeps the c/cn overlap short} -130 230 0 0 0.15 0.15 {}
-T {master latch, open while clk is low} 300 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MNpm
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 -230 0 1 {name=l22 lab=a}
-C {lab_pin.sym} 280 -200 0 0 {name=l23 lab=cn}
-C {lab_pin.sym} 320 -170 0 1 {name=l24 lab=d}
-C {lab_pin.sym} 320 -200 0 1 {name=l25 lab=vss}
-T {input pass gate} 370 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -80 0 0 {name=MPpm
+C {lab_pin.sym} 20 -230 0 1 {name=l1001 lab=a}
+C {lab_pin.sym} -20 -200 0 0 {name=l1002 lab=en}
+C {lab_pin.sym} 20 -170 0 1 {name=l1003 lab=d}
+C {lab_pin.sym} 20 -200 0 1 {name=l1004 lab=vss}
+T {input pass gate} 70 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=MPpm
 l=0.13u
 w=0.45u
 ng=1
@@ -85,11 +37,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -50 0 1 {name=l26 lab=a}
-C {lab_pin.sym} 280 -80 0 0 {name=l27 lab=c}
-C {lab_pin.sym} 320 -110 0 1 {name=l28 lab=d}
-C {lab_pin.sym} 320 -80 0 1 {name=l29 lab=vddd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 120 0 0 {name=MPab
+C {lab_pin.sym} 20 -50 0 1 {name=l1005 lab=a}
+C {lab_pin.sym} -20 -80 0 0 {name=l1006 lab=en_b}
+C {lab_pin.sym} 20 -110 0 1 {name=l1007 lab=d}
+C {lab_pin.sym} 20 -80 0 1 {name=l1008 lab=vddd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MPab
 l=0.13u
 w=0.6u
 ng=1
@@ -97,12 +49,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 150 0 1 {name=l30 lab=ab}
-C {lab_pin.sym} 280 120 0 0 {name=l31 lab=a}
-C {lab_pin.sym} 320 90 0 1 {name=l32 lab=vddd}
-C {lab_pin.sym} 320 120 0 1 {name=l33 lab=vddd}
-T {p/n 2} 370 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 240 0 0 {name=MNab
+C {lab_pin.sym} 20 150 0 1 {name=l1009 lab=ab}
+C {lab_pin.sym} -20 120 0 0 {name=l1010 lab=a}
+C {lab_pin.sym} 20 90 0 1 {name=l1011 lab=vddd}
+C {lab_pin.sym} 20 120 0 1 {name=l1012 lab=vddd}
+T {p/n 2} 70 110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNab
 l=0.13u
 w=0.3u
 ng=1
@@ -110,12 +62,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 210 0 1 {name=l34 lab=ab}
-C {lab_pin.sym} 280 240 0 0 {name=l35 lab=a}
-C {lab_pin.sym} 320 270 0 1 {name=l36 lab=vss}
-C {lab_pin.sym} 320 240 0 1 {name=l37 lab=vss}
-T {internal node, minimum} 370 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 440 0 0 {name=MPkma
+C {lab_pin.sym} 20 210 0 1 {name=l1013 lab=ab}
+C {lab_pin.sym} -20 240 0 0 {name=l1014 lab=a}
+C {lab_pin.sym} 20 270 0 1 {name=l1015 lab=vss}
+C {lab_pin.sym} 20 240 0 1 {name=l1016 lab=vss}
+T {drives the slave gate} 70 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MPkma
 l=0.13u
 w=0.15u
 ng=1
@@ -123,12 +75,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 470 0 1 {name=l38 lab=n_kmp}
-C {lab_pin.sym} 280 440 0 0 {name=l39 lab=ab}
-C {lab_pin.sym} 320 410 0 1 {name=l40 lab=vddd}
-C {lab_pin.sym} 320 440 0 1 {name=l41 lab=vddd}
-T {minimum keeper} 370 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 560 0 0 {name=MPkmb
+C {lab_pin.sym} 20 470 0 1 {name=l1017 lab=n_kmp}
+C {lab_pin.sym} -20 440 0 0 {name=l1018 lab=ab}
+C {lab_pin.sym} 20 410 0 1 {name=l1019 lab=vddd}
+C {lab_pin.sym} 20 440 0 1 {name=l1020 lab=vddd}
+T {minimum keeper} 70 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=MPkmb
 l=0.13u
 w=0.15u
 ng=1
@@ -136,11 +88,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 590 0 1 {name=l42 lab=a}
-C {lab_pin.sym} 280 560 0 0 {name=l43 lab=cn}
-C {lab_pin.sym} 320 530 0 1 {name=l44 lab=n_kmp}
-C {lab_pin.sym} 320 560 0 1 {name=l45 lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 680 0 0 {name=MNkmb
+C {lab_pin.sym} 20 590 0 1 {name=l1021 lab=a}
+C {lab_pin.sym} -20 560 0 0 {name=l1022 lab=en}
+C {lab_pin.sym} 20 530 0 1 {name=l1023 lab=n_kmp}
+C {lab_pin.sym} 20 560 0 1 {name=l1024 lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 680 0 0 {name=MNkmb
 l=0.13u
 w=0.15u
 ng=1
@@ -148,11 +100,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 650 0 1 {name=l46 lab=a}
-C {lab_pin.sym} 280 680 0 0 {name=l47 lab=c}
-C {lab_pin.sym} 320 710 0 1 {name=l48 lab=n_kmn}
-C {lab_pin.sym} 320 680 0 1 {name=l49 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNkma
+C {lab_pin.sym} 20 650 0 1 {name=l1025 lab=a}
+C {lab_pin.sym} -20 680 0 0 {name=l1026 lab=en_b}
+C {lab_pin.sym} 20 710 0 1 {name=l1027 lab=n_kmn}
+C {lab_pin.sym} 20 680 0 1 {name=l1028 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MNkma
 l=0.13u
 w=0.15u
 ng=1
@@ -160,12 +112,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 770 0 1 {name=l50 lab=n_kmn}
-C {lab_pin.sym} 280 800 0 0 {name=l51 lab=ab}
-C {lab_pin.sym} 320 830 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 320 800 0 1 {name=l53 lab=vss}
-T {slave latch, open while clk is high} 800 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MNps
+C {lab_pin.sym} 20 770 0 1 {name=l1029 lab=n_kmn}
+C {lab_pin.sym} -20 800 0 0 {name=l1030 lab=ab}
+C {lab_pin.sym} 20 830 0 1 {name=l1031 lab=vss}
+C {lab_pin.sym} 20 800 0 1 {name=l1032 lab=vss}
+T {slave latch} 500 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=MNps
 l=0.13u
 w=0.3u
 ng=1
@@ -173,12 +125,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -230 0 1 {name=l54 lab=b}
-C {lab_pin.sym} 780 -200 0 0 {name=l55 lab=c}
-C {lab_pin.sym} 820 -170 0 1 {name=l56 lab=ab}
-C {lab_pin.sym} 820 -200 0 1 {name=l57 lab=vss}
-T {matches the input gate} 870 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=MPps
+C {lab_pin.sym} 520 -230 0 1 {name=l1033 lab=b}
+C {lab_pin.sym} 480 -200 0 0 {name=l1034 lab=clk}
+C {lab_pin.sym} 520 -170 0 1 {name=l1035 lab=ab}
+C {lab_pin.sym} 520 -200 0 1 {name=l1036 lab=vss}
+T {matches the input gate} 570 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -80 0 0 {name=MPps
 l=0.13u
 w=0.45u
 ng=1
@@ -186,11 +138,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -50 0 1 {name=l58 lab=b}
-C {lab_pin.sym} 780 -80 0 0 {name=l59 lab=cn}
-C {lab_pin.sym} 820 -110 0 1 {name=l60 lab=ab}
-C {lab_pin.sym} 820 -80 0 1 {name=l61 lab=vddd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 120 0 0 {name=MPq
+C {lab_pin.sym} 520 -50 0 1 {name=l1037 lab=b}
+C {lab_pin.sym} 480 -80 0 0 {name=l1038 lab=clk_b}
+C {lab_pin.sym} 520 -110 0 1 {name=l1039 lab=ab}
+C {lab_pin.sym} 520 -80 0 1 {name=l1040 lab=vddd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 120 0 0 {name=MPq
 l=0.13u
 w=1u
 ng=1
@@ -198,12 +150,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 150 0 1 {name=l62 lab=q}
-C {lab_pin.sym} 780 120 0 0 {name=l63 lab=b}
-C {lab_pin.sym} 820 90 0 1 {name=l64 lab=vddd}
-C {lab_pin.sym} 820 120 0 1 {name=l65 lab=vddd}
-T {p/n 2} 870 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 240 0 0 {name=MNq
+C {lab_pin.sym} 520 150 0 1 {name=l1041 lab=q}
+C {lab_pin.sym} 480 120 0 0 {name=l1042 lab=b}
+C {lab_pin.sym} 520 90 0 1 {name=l1043 lab=vddd}
+C {lab_pin.sym} 520 120 0 1 {name=l1044 lab=vddd}
+T {p/n 2} 570 110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 240 0 0 {name=MNq
 l=0.13u
 w=0.5u
 ng=1
@@ -211,12 +163,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 210 0 1 {name=l66 lab=q}
-C {lab_pin.sym} 780 240 0 0 {name=l67 lab=b}
-C {lab_pin.sym} 820 270 0 1 {name=l68 lab=vss}
-C {lab_pin.sym} 820 240 0 1 {name=l69 lab=vss}
-T {drives 20 fF logic input} 870 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 440 0 0 {name=MPksa
+C {lab_pin.sym} 520 210 0 1 {name=l1045 lab=q}
+C {lab_pin.sym} 480 240 0 0 {name=l1046 lab=b}
+C {lab_pin.sym} 520 270 0 1 {name=l1047 lab=vss}
+C {lab_pin.sym} 520 240 0 1 {name=l1048 lab=vss}
+T {drives 20 fF logic input} 570 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 440 0 0 {name=MPksa
 l=0.13u
 w=0.15u
 ng=1
@@ -224,12 +176,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 470 0 1 {name=l70 lab=n_ksp}
-C {lab_pin.sym} 780 440 0 0 {name=l71 lab=q}
-C {lab_pin.sym} 820 410 0 1 {name=l72 lab=vddd}
-C {lab_pin.sym} 820 440 0 1 {name=l73 lab=vddd}
-T {minimum keeper} 870 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 560 0 0 {name=MPksb
+C {lab_pin.sym} 520 470 0 1 {name=l1049 lab=n_ksp}
+C {lab_pin.sym} 480 440 0 0 {name=l1050 lab=q}
+C {lab_pin.sym} 520 410 0 1 {name=l1051 lab=vddd}
+C {lab_pin.sym} 520 440 0 1 {name=l1052 lab=vddd}
+T {minimum keeper} 570 430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 560 0 0 {name=MPksb
 l=0.13u
 w=0.15u
 ng=1
@@ -237,11 +189,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 590 0 1 {name=l74 lab=b}
-C {lab_pin.sym} 780 560 0 0 {name=l75 lab=c}
-C {lab_pin.sym} 820 530 0 1 {name=l76 lab=n_ksp}
-C {lab_pin.sym} 820 560 0 1 {name=l77 lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 680 0 0 {name=MNksb
+C {lab_pin.sym} 520 590 0 1 {name=l1053 lab=b}
+C {lab_pin.sym} 480 560 0 0 {name=l1054 lab=clk}
+C {lab_pin.sym} 520 530 0 1 {name=l1055 lab=n_ksp}
+C {lab_pin.sym} 520 560 0 1 {name=l1056 lab=vddd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 680 0 0 {name=MNksb
 l=0.13u
 w=0.15u
 ng=1
@@ -249,11 +201,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 650 0 1 {name=l78 lab=b}
-C {lab_pin.sym} 780 680 0 0 {name=l79 lab=cn}
-C {lab_pin.sym} 820 710 0 1 {name=l80 lab=n_ksn}
-C {lab_pin.sym} 820 680 0 1 {name=l81 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MNksa
+C {lab_pin.sym} 520 650 0 1 {name=l1057 lab=b}
+C {lab_pin.sym} 480 680 0 0 {name=l1058 lab=clk_b}
+C {lab_pin.sym} 520 710 0 1 {name=l1059 lab=n_ksn}
+C {lab_pin.sym} 520 680 0 1 {name=l1060 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=MNksa
 l=0.13u
 w=0.15u
 ng=1
@@ -261,7 +213,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 770 0 1 {name=l82 lab=n_ksn}
-C {lab_pin.sym} 780 800 0 0 {name=l83 lab=q}
-C {lab_pin.sym} 820 830 0 1 {name=l84 lab=vss}
-C {lab_pin.sym} 820 800 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 520 770 0 1 {name=l1061 lab=n_ksn}
+C {lab_pin.sym} 480 800 0 0 {name=l1062 lab=q}
+C {lab_pin.sym} 520 830 0 1 {name=l1063 lab=vss}
+C {lab_pin.sym} 520 800 0 1 {name=l1064 lab=vss}
