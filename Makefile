@@ -42,8 +42,8 @@ signoff: cells
 lane: cells
 	signoff sim signoff/lane.toml lane --corner tt
 
-# The demux instantiates its flop
-build/demux.spice: cells/demux_flop.sch
+# The demux instantiates its flops
+build/demux.spice: cells/demux_flop.sch cells/demux_shift_flop.sch
 
 clean:
 	rm -rf build

@@ -770,7 +770,7 @@ C {lab_pin.sym} 4100 630 0 0 {name=l1264 lab=vss}
 T {wire-load estimate} 4130 590 0 0 0.15 0.15 {}
 T {even shift register and output register} -600 1400 0 0 0.3 0.3 {}
 T {odd shift register and output register} 1400 1400 0 0 0.3 0.3 {}
-C {cells/demux_flop.sym} -500 1600 0 0 {name=xe1_s0}
+C {cells/demux_shift_flop.sym} -500 1600 0 0 {name=xe1_s0}
 C {lab_pin.sym} -560 1560 0 0 {name=l1265 lab=e1}
 C {lab_pin.sym} -560 1580 0 0 {name=l1266 lab=shift_even_b}
 C {lab_pin.sym} -560 1600 0 0 {name=l1267 lab=shift_even}
@@ -788,7 +788,7 @@ C {lab_pin.sym} -260 1640 0 0 {name=l1277 lab=shift_even_b}
 C {lab_pin.sym} -140 1560 0 1 {name=l1278 lab=d3}
 C {lab_pin.sym} -200 1520 0 0 {name=l1279 lab=vddd}
 C {lab_pin.sym} -200 1680 0 0 {name=l1280 lab=vss}
-C {cells/demux_flop.sym} -500 1900 0 0 {name=xe1_s1}
+C {cells/demux_shift_flop.sym} -500 1900 0 0 {name=xe1_s1}
 C {lab_pin.sym} -560 1860 0 0 {name=l1281 lab=e1_s0}
 C {lab_pin.sym} -560 1880 0 0 {name=l1282 lab=shift_even_b}
 C {lab_pin.sym} -560 1900 0 0 {name=l1283 lab=shift_even}
@@ -806,7 +806,7 @@ C {lab_pin.sym} -260 1940 0 0 {name=l1293 lab=shift_even_b}
 C {lab_pin.sym} -140 1860 0 1 {name=l1294 lab=d7}
 C {lab_pin.sym} -200 1820 0 0 {name=l1295 lab=vddd}
 C {lab_pin.sym} -200 1980 0 0 {name=l1296 lab=vss}
-C {cells/demux_flop.sym} -500 2200 0 0 {name=xe1_s2}
+C {cells/demux_shift_flop.sym} -500 2200 0 0 {name=xe1_s2}
 C {lab_pin.sym} -560 2160 0 0 {name=l1297 lab=e1_s1}
 C {lab_pin.sym} -560 2180 0 0 {name=l1298 lab=shift_even_b}
 C {lab_pin.sym} -560 2200 0 0 {name=l1299 lab=shift_even}
@@ -824,7 +824,7 @@ C {lab_pin.sym} -260 2240 0 0 {name=l1309 lab=shift_even_b}
 C {lab_pin.sym} -140 2160 0 1 {name=l1310 lab=d11}
 C {lab_pin.sym} -200 2120 0 0 {name=l1311 lab=vddd}
 C {lab_pin.sym} -200 2280 0 0 {name=l1312 lab=vss}
-C {cells/demux_flop.sym} -500 2500 0 0 {name=xe1_s3}
+C {cells/demux_shift_flop.sym} -500 2500 0 0 {name=xe1_s3}
 C {lab_pin.sym} -560 2460 0 0 {name=l1313 lab=e1_s2}
 C {lab_pin.sym} -560 2480 0 0 {name=l1314 lab=shift_even_b}
 C {lab_pin.sym} -560 2500 0 0 {name=l1315 lab=shift_even}
@@ -842,7 +842,7 @@ C {lab_pin.sym} -260 2540 0 0 {name=l1325 lab=shift_even_b}
 C {lab_pin.sym} -140 2460 0 1 {name=l1326 lab=d15}
 C {lab_pin.sym} -200 2420 0 0 {name=l1327 lab=vddd}
 C {lab_pin.sym} -200 2580 0 0 {name=l1328 lab=vss}
-C {cells/demux_flop.sym} 200 1600 0 0 {name=xe0_s0}
+C {cells/demux_shift_flop.sym} 200 1600 0 0 {name=xe0_s0}
 C {lab_pin.sym} 140 1560 0 0 {name=l1329 lab=e0}
 C {lab_pin.sym} 140 1580 0 0 {name=l1330 lab=shift_even_b}
 C {lab_pin.sym} 140 1600 0 0 {name=l1331 lab=shift_even}
@@ -860,7 +860,7 @@ C {lab_pin.sym} 440 1640 0 0 {name=l1341 lab=shift_even_b}
 C {lab_pin.sym} 560 1560 0 1 {name=l1342 lab=d2}
 C {lab_pin.sym} 500 1520 0 0 {name=l1343 lab=vddd}
 C {lab_pin.sym} 500 1680 0 0 {name=l1344 lab=vss}
-C {cells/demux_flop.sym} 200 1900 0 0 {name=xe0_s1}
+C {cells/demux_shift_flop.sym} 200 1900 0 0 {name=xe0_s1}
 C {lab_pin.sym} 140 1860 0 0 {name=l1345 lab=e0_s0}
 C {lab_pin.sym} 140 1880 0 0 {name=l1346 lab=shift_even_b}
 C {lab_pin.sym} 140 1900 0 0 {name=l1347 lab=shift_even}
@@ -878,7 +878,7 @@ C {lab_pin.sym} 440 1940 0 0 {name=l1357 lab=shift_even_b}
 C {lab_pin.sym} 560 1860 0 1 {name=l1358 lab=d6}
 C {lab_pin.sym} 500 1820 0 0 {name=l1359 lab=vddd}
 C {lab_pin.sym} 500 1980 0 0 {name=l1360 lab=vss}
-C {cells/demux_flop.sym} 200 2200 0 0 {name=xe0_s2}
+C {cells/demux_shift_flop.sym} 200 2200 0 0 {name=xe0_s2}
 C {lab_pin.sym} 140 2160 0 0 {name=l1361 lab=e0_s1}
 C {lab_pin.sym} 140 2180 0 0 {name=l1362 lab=shift_even_b}
 C {lab_pin.sym} 140 2200 0 0 {name=l1363 lab=shift_even}
@@ -896,7 +896,7 @@ C {lab_pin.sym} 440 2240 0 0 {name=l1373 lab=shift_even_b}
 C {lab_pin.sym} 560 2160 0 1 {name=l1374 lab=d10}
 C {lab_pin.sym} 500 2120 0 0 {name=l1375 lab=vddd}
 C {lab_pin.sym} 500 2280 0 0 {name=l1376 lab=vss}
-C {cells/demux_flop.sym} 200 2500 0 0 {name=xe0_s3}
+C {cells/demux_shift_flop.sym} 200 2500 0 0 {name=xe0_s3}
 C {lab_pin.sym} 140 2460 0 0 {name=l1377 lab=e0_s2}
 C {lab_pin.sym} 140 2480 0 0 {name=l1378 lab=shift_even_b}
 C {lab_pin.sym} 140 2500 0 0 {name=l1379 lab=shift_even}
@@ -914,7 +914,7 @@ C {lab_pin.sym} 440 2540 0 0 {name=l1389 lab=shift_even_b}
 C {lab_pin.sym} 560 2460 0 1 {name=l1390 lab=d14}
 C {lab_pin.sym} 500 2420 0 0 {name=l1391 lab=vddd}
 C {lab_pin.sym} 500 2580 0 0 {name=l1392 lab=vss}
-C {cells/demux_flop.sym} 1500 1600 0 0 {name=xo1_s0}
+C {cells/demux_shift_flop.sym} 1500 1600 0 0 {name=xo1_s0}
 C {lab_pin.sym} 1440 1560 0 0 {name=l1393 lab=o1}
 C {lab_pin.sym} 1440 1580 0 0 {name=l1394 lab=shift_odd_b}
 C {lab_pin.sym} 1440 1600 0 0 {name=l1395 lab=shift_odd}
@@ -932,7 +932,7 @@ C {lab_pin.sym} 1740 1640 0 0 {name=l1405 lab=shift_odd_b}
 C {lab_pin.sym} 1860 1560 0 1 {name=l1406 lab=d1}
 C {lab_pin.sym} 1800 1520 0 0 {name=l1407 lab=vddd}
 C {lab_pin.sym} 1800 1680 0 0 {name=l1408 lab=vss}
-C {cells/demux_flop.sym} 1500 1900 0 0 {name=xo1_s1}
+C {cells/demux_shift_flop.sym} 1500 1900 0 0 {name=xo1_s1}
 C {lab_pin.sym} 1440 1860 0 0 {name=l1409 lab=o1_s0}
 C {lab_pin.sym} 1440 1880 0 0 {name=l1410 lab=shift_odd_b}
 C {lab_pin.sym} 1440 1900 0 0 {name=l1411 lab=shift_odd}
@@ -950,7 +950,7 @@ C {lab_pin.sym} 1740 1940 0 0 {name=l1421 lab=shift_odd_b}
 C {lab_pin.sym} 1860 1860 0 1 {name=l1422 lab=d5}
 C {lab_pin.sym} 1800 1820 0 0 {name=l1423 lab=vddd}
 C {lab_pin.sym} 1800 1980 0 0 {name=l1424 lab=vss}
-C {cells/demux_flop.sym} 1500 2200 0 0 {name=xo1_s2}
+C {cells/demux_shift_flop.sym} 1500 2200 0 0 {name=xo1_s2}
 C {lab_pin.sym} 1440 2160 0 0 {name=l1425 lab=o1_s1}
 C {lab_pin.sym} 1440 2180 0 0 {name=l1426 lab=shift_odd_b}
 C {lab_pin.sym} 1440 2200 0 0 {name=l1427 lab=shift_odd}
@@ -968,7 +968,7 @@ C {lab_pin.sym} 1740 2240 0 0 {name=l1437 lab=shift_odd_b}
 C {lab_pin.sym} 1860 2160 0 1 {name=l1438 lab=d9}
 C {lab_pin.sym} 1800 2120 0 0 {name=l1439 lab=vddd}
 C {lab_pin.sym} 1800 2280 0 0 {name=l1440 lab=vss}
-C {cells/demux_flop.sym} 1500 2500 0 0 {name=xo1_s3}
+C {cells/demux_shift_flop.sym} 1500 2500 0 0 {name=xo1_s3}
 C {lab_pin.sym} 1440 2460 0 0 {name=l1441 lab=o1_s2}
 C {lab_pin.sym} 1440 2480 0 0 {name=l1442 lab=shift_odd_b}
 C {lab_pin.sym} 1440 2500 0 0 {name=l1443 lab=shift_odd}
@@ -986,7 +986,7 @@ C {lab_pin.sym} 1740 2540 0 0 {name=l1453 lab=shift_odd_b}
 C {lab_pin.sym} 1860 2460 0 1 {name=l1454 lab=d13}
 C {lab_pin.sym} 1800 2420 0 0 {name=l1455 lab=vddd}
 C {lab_pin.sym} 1800 2580 0 0 {name=l1456 lab=vss}
-C {cells/demux_flop.sym} 2200 1600 0 0 {name=xo0_s0}
+C {cells/demux_shift_flop.sym} 2200 1600 0 0 {name=xo0_s0}
 C {lab_pin.sym} 2140 1560 0 0 {name=l1457 lab=o0}
 C {lab_pin.sym} 2140 1580 0 0 {name=l1458 lab=shift_odd_b}
 C {lab_pin.sym} 2140 1600 0 0 {name=l1459 lab=shift_odd}
@@ -1004,7 +1004,7 @@ C {lab_pin.sym} 2440 1640 0 0 {name=l1469 lab=shift_odd_b}
 C {lab_pin.sym} 2560 1560 0 1 {name=l1470 lab=d0}
 C {lab_pin.sym} 2500 1520 0 0 {name=l1471 lab=vddd}
 C {lab_pin.sym} 2500 1680 0 0 {name=l1472 lab=vss}
-C {cells/demux_flop.sym} 2200 1900 0 0 {name=xo0_s1}
+C {cells/demux_shift_flop.sym} 2200 1900 0 0 {name=xo0_s1}
 C {lab_pin.sym} 2140 1860 0 0 {name=l1473 lab=o0_s0}
 C {lab_pin.sym} 2140 1880 0 0 {name=l1474 lab=shift_odd_b}
 C {lab_pin.sym} 2140 1900 0 0 {name=l1475 lab=shift_odd}
@@ -1022,7 +1022,7 @@ C {lab_pin.sym} 2440 1940 0 0 {name=l1485 lab=shift_odd_b}
 C {lab_pin.sym} 2560 1860 0 1 {name=l1486 lab=d4}
 C {lab_pin.sym} 2500 1820 0 0 {name=l1487 lab=vddd}
 C {lab_pin.sym} 2500 1980 0 0 {name=l1488 lab=vss}
-C {cells/demux_flop.sym} 2200 2200 0 0 {name=xo0_s2}
+C {cells/demux_shift_flop.sym} 2200 2200 0 0 {name=xo0_s2}
 C {lab_pin.sym} 2140 2160 0 0 {name=l1489 lab=o0_s1}
 C {lab_pin.sym} 2140 2180 0 0 {name=l1490 lab=shift_odd_b}
 C {lab_pin.sym} 2140 2200 0 0 {name=l1491 lab=shift_odd}
@@ -1040,7 +1040,7 @@ C {lab_pin.sym} 2440 2240 0 0 {name=l1501 lab=shift_odd_b}
 C {lab_pin.sym} 2560 2160 0 1 {name=l1502 lab=d8}
 C {lab_pin.sym} 2500 2120 0 0 {name=l1503 lab=vddd}
 C {lab_pin.sym} 2500 2280 0 0 {name=l1504 lab=vss}
-C {cells/demux_flop.sym} 2200 2500 0 0 {name=xo0_s3}
+C {cells/demux_shift_flop.sym} 2200 2500 0 0 {name=xo0_s3}
 C {lab_pin.sym} 2140 2460 0 0 {name=l1505 lab=o0_s2}
 C {lab_pin.sym} 2140 2480 0 0 {name=l1506 lab=shift_odd_b}
 C {lab_pin.sym} 2140 2500 0 0 {name=l1507 lab=shift_odd}
