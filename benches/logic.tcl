@@ -7,6 +7,7 @@ set bench [file join $build logic_bench]
 set reset_test [file join $build reset_test.vvp]
 set agreement [file join $build model_agreement.vvp]
 set garbled [file join $root tests cases logic frontend_garbled.params]
+set listed [file join $root tests cases logic listed_misses.txt]
 
 proc progress {text} {
     puts stderr "logic: $text"
@@ -44,6 +45,24 @@ proc simulate {command} {
     return [list $code $output]
 }
 
+# Read the cases that are known to fail, each with its reason
+set misses [dict create]
+if {![file isfile $listed]} {
+    fail "$listed is missing"
+}
+set channel [open $listed r]
+foreach line [split [read $channel] \n] {
+    set line [string trim $line]
+    if {$line eq {} || [string index $line 0] eq "#"} {
+        continue
+    }
+    if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+        fail "a listed miss needs a case name and a reason: $line"
+    }
+    dict set misses $name $reason
+}
+close $channel
+
 # Self-checking cases around the front-end model
 lassign [simulate [list $bench]] code output
 if {$code != 0} {
@@ -52,6 +71,9 @@ if {$code != 0} {
 set failures {}
 set cases 0
 set case_failures 0
+set unlisted_failures 0
+set listed_failures 0
+set seen {}
 foreach line [split $output \n] {
     set line [string trim $line]
     if {$line eq {}} {
@@ -59,8 +81,18 @@ foreach line [split $output \n] {
     }
     if {[regexp {^case (\S+): (PASS|FAIL) } $line -> name verdict]} {
         incr cases
+        lappend seen $name
         if {$verdict eq "FAIL"} {
             incr case_failures
+            if {[dict exists $misses $name]} {
+                progress "case $name fails as listed: [dict get $misses $name]"
+                incr listed_failures
+            } else {
+                incr unlisted_failures
+            }
+        } elseif {[dict exists $misses $name]} {
+            progress "case $name is listed as a miss but passes, so the list is out of date"
+            incr unlisted_failures
         }
     } elseif {[regexp {^failures = (\d+)$} $line -> value]} {
         if {$failures ne {}} {
@@ -79,6 +111,12 @@ if {$failures eq {}} {
 if {$cases == 0 || $failures != $case_failures} {
     fail "the logic bench counted $failures failures in $cases cases, its lines show $case_failures"
 }
+foreach name [dict keys $misses] {
+    if {$name ni $seen} {
+        fail "listed miss $name is not a case of the logic bench"
+    }
+}
+set failures $unlisted_failures
 
 # A garbled parameter file must stop the model
 set scratch [file join $build garbled.out]
@@ -152,4 +190,5 @@ if {$unknowns eq {}} {
 }
 
 puts "failures = $failures"
+puts "listed_misses = $listed_failures"
 puts "reset_unknowns = $unknowns"
