@@ -588,10 +588,10 @@ proc slicer_deck {settings header count common_mode} {
 # delay after its clock crossing, so the delays at which it still sees the step
 # place its sampling instant. The amplitude is half the pulse's cursor, because
 # the slicer resolves more slowly, and so integrates later, on a smaller input.
-proc timing_deck {settings common_mode amplitude} {
+proc timing_deck {settings common_mode amplitude cycles} {
     set ui [dict get $settings ui]
     set period [expr {2 * $ui}]
-    set stop [expr {(3 + $::timing_cycles) * $period + $ui}]
+    set stop [expr {(3 + $cycles) * $period + $ui}]
 
     set text "pewter-eye clock buffer delay and slicer aperture\n"
     append text [includes $settings]
@@ -613,7 +613,7 @@ proc timing_deck {settings common_mode amplitude} {
         set phase [expr {$slicer / 3}]
         set points [list 0 [spice_number $low]]
         set delays {}
-        for {set cycle 0} {$cycle < $::timing_cycles} {incr cycle} {
+        for {set cycle 0} {$cycle < $cycles} {incr cycle} {
             set index [expr {$cycle * 6 + $slicer}]
             set delay [expr {$::step_first + $index * $::step_spacing}]
             set source_edge [expr {(2 + $phase) * $ui + $::clock_edge / 2 + ($cycle + 1) * $period}]
@@ -769,11 +769,11 @@ proc deck_figures {dir name expected} {
 }
 
 # Time the clock buffers and the slicers' aperture
-proc measure_timing {settings common_mode amplitude} {
+proc measure_timing {settings common_mode amplitude {scan 1}} {
     set dir [dict get $settings dir]
     set ui [dict get $settings ui]
     set vdd [dict get $settings vdd]
-    lassign [timing_deck $settings $common_mode $amplitude] text steps
+    lassign [timing_deck $settings $common_mode $amplitude [expr {$scan ? $::timing_cycles : 0}]] text steps
     write_file [file join $dir timing.sp] $text
     run_deck $dir timing timing.txt
     set table [measure::read_table [file join $dir timing.txt]]
@@ -816,10 +816,15 @@ proc measure_timing {settings common_mode amplitude} {
             lappend pairs [list [expr {$up - $crossing}] $seen]
         }
     }
-    set aperture [measure::aperture $pairs]
-    set buffer_delay [expr {[tcl::mathop::+ {*}$buffer_delays] / [llength $buffer_delays]}]
-    if {$buffer_delay <= 0} {
-        fail "clock buffer delay is not positive: $buffer_delay s"
+    if {$scan} {
+        set aperture [measure::aperture $pairs]
+        set buffer_delay [expr {[tcl::mathop::+ {*}$buffer_delays] / [llength $buffer_delays]}]
+        if {$buffer_delay <= 0} {
+            fail "clock buffer delay is not positive: $buffer_delay s"
+        }
+    } else {
+        set aperture [dict create instant {} contradictions 0]
+        set buffer_delay {}
     }
 
     # Take the buffered clock's 10 to 90 % rise as the sampling window
@@ -942,13 +947,20 @@ proc measure_blocks {settings {timing {}}} {
     progress [format "mean to ref %.3f mV per uA, filter corner %.3f MHz" $gain_ref [expr {$corner / 1e6}]]
 
     # Clock buffers and aperture, unless another power's run gives them
+    # The model itself takes only the clock's rise, so its own role skips the
+    # aperture scan, which the lane needs to place its clocks.
+    set scan [dict get $settings scan_aperture]
     if {$timing eq {}} {
-        set timing [measure_timing $settings $common_mode [expr {[lindex $cursors $code] / 2}]]
+        set timing [measure_timing $settings $common_mode [expr {[lindex $cursors $code] / 2}] $scan]
     }
-    progress [format "clock buffer %.1f ps, aperture %.1f ps after the crossing with %d contradicting\
-        decisions of %d, clock rise %.1f ps" [expr {1e12 * [dict get $timing buffer_delay]}] \
-        [expr {1e12 * [dict get $timing aperture]}] [dict get $timing contradictions] \
-        [dict get $timing decisions] [expr {1e12 * [dict get $timing window]}]]
+    if {$scan} {
+        progress [format "clock buffer %.1f ps, aperture %.1f ps after the crossing with %d contradicting\
+            decisions of %d, clock rise %.1f ps" [expr {1e12 * [dict get $timing buffer_delay]}] \
+            [expr {1e12 * [dict get $timing aperture]}] [dict get $timing contradictions] \
+            [dict get $timing decisions] [expr {1e12 * [dict get $timing window]}]]
+    } else {
+        progress [format "clock rise %.1f ps" [expr {1e12 * [dict get $timing window]}]]
+    }
 
     # Channel
     lassign [channel_deck $settings] text channel_launch
@@ -1035,7 +1047,7 @@ proc measure_blocks {settings {timing {}}} {
     # Write the block results for the model
     set blocks [list corner [setting SIGNOFF_CORNER tt] oma $oma ui $ui launch $launch \
         aggressor_launch $aggressor_launch aggressor_oma $::aggressor_oma aggressor_code $code \
-        noise_code $code aperture [dict get $timing aperture] aperture_width [dict get $timing window] \
+        noise_code $code aperture_width [dict get $timing window] \
         slicer_noise_mv $::slicer_noise_mv slicer_sigma_mv $slicer_sigma slicer_lsb_mv $slicer_lsb \
         chain_sigma_mv_0 [lindex $chain_sigma 0] chain_sigma_mv_1 [lindex $chain_sigma 1] \
         chain_sigma_mv_2 [lindex $chain_sigma 2] coarse_lsb_mv_0 [lindex $coarse_lsb 0] \
@@ -1044,6 +1056,9 @@ proc measure_blocks {settings {timing {}}} {
         decision_gain_mv_per_ua_2 [lindex $decision_gain 2] threshold_input_mv_0 [lindex $threshold_input 0] \
         threshold_input_mv_1 [lindex $threshold_input 1] threshold_input_mv_2 [lindex $threshold_input 2] mean_tau $tau gain_ref_mv_per_ua $gain_ref \
         jitter_rms $::jitter_rms]
+    if {$scan} {
+        lappend blocks aperture [dict get $timing aperture]
+    }
     set text ""
     foreach {name value} $blocks {
         append text "$name = $value\n"
@@ -1360,6 +1375,7 @@ switch -- $role {
     }
 }
 dict set settings ui [expr {1.0 / [dict get $settings baud]}]
+dict set settings scan_aperture [expr {$role ne "model"}]
 dict set settings wiring [slicer_wiring $root]
 prepare_folder $dir
 

@@ -137,6 +137,16 @@ module logic_bench;
         if (rst_n) word_clocks++;
     end
 
+    // Training trace, one line every 16 word clocks while +trace is open
+    int trace_fd = 0;
+    always @(posedge word_clk) begin
+        if (trace_fd != 0 && rst_n && word_clocks % 16 == 0)
+            $fdisplay(trace_fd, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                      word_clocks, int'(dut.trainer.stage), dark_req, ctle,
+                      $signed(tap0), $signed(tap1), $signed(tap2), $signed(trim0), $signed(trim1),
+                      $signed(trim2), $signed(trim3), $signed(trim4), $signed(trim5));
+    end
+
     always @(posedge dut.trainer.done) begin
         if (rst_n) done_clocks = word_clocks;
     end
@@ -586,7 +596,7 @@ module logic_bench;
 
     // Train once around a given parameter file and write the codes
     task automatic single_training(string file);
-        string out_file;
+        string out_file, trace_file;
         real oma;
         longint unsigned seed, noise_seed;
         int clocks, fd;
@@ -607,7 +617,16 @@ module logic_bench;
         model_draw(seed);
         reset_logic(noise_seed);
         $display("logic_bench: training around %s at %.1f uA, seed %0d", file, model.oma_ua, seed);
+        if ($value$plusargs("trace=%s", trace_file)) begin
+            trace_fd = $fopen(trace_file, "w");
+            if (trace_fd == 0) $fatal(1, "cannot write the trace file");
+            $fdisplay(trace_fd, "word_clocks stage dark_req ctle tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4 trim5");
+        end
         train(clocks, status);
+        if (trace_fd != 0) begin
+            $fclose(trace_fd);
+            trace_fd = 0;
+        end
         fd = $fopen(out_file, "w");
         if (fd == 0) $fatal(1, "cannot write the output file");
         $fdisplay(fd, "ctle = %0d", ctle);
@@ -640,6 +659,7 @@ module logic_bench;
     //   +oma=UA           victim OMA in uA, in place of the file's oma_ua
     //   +seed=N           mismatch seed of chain and slicer offsets, 0 for nominal devices (default 0)
     //   +noise_seed=N     seed of the decision noise (default 1)
+    //   +trace=FILE       codes every 16 word clocks while it trains, for the training plot
     initial begin
         string file;
         if ($test$plusargs("agreement")) begin

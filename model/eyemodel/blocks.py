@@ -13,7 +13,7 @@ MIN_ROWS = 8
 
 SCALAR_NAMES = (
     "oma", "ui", "launch", "aggressor_launch", "aggressor_oma",
-    "aggressor_code", "noise_code", "aperture", "aperture_width",
+    "aggressor_code", "noise_code", "aperture_width",
     "slicer_noise_mv", "slicer_sigma_mv", "slicer_lsb_mv",
     "chain_sigma_mv_0", "chain_sigma_mv_1", "chain_sigma_mv_2",
     "coarse_lsb_mv_0", "coarse_lsb_mv_1", "coarse_lsb_mv_2",
@@ -146,7 +146,7 @@ def read_scalars(path):
     for name in CODE_NAMES:
         if scalars[name] not in range(CODES):
             raise BlockError(f"{path}: {name} must be a code 0..{CODES - 1}, is {scalars[name]}")
-    for name in ("aperture", "slicer_noise_mv", "slicer_sigma_mv", "jitter_rms",
+    for name in ("slicer_noise_mv", "slicer_sigma_mv", "jitter_rms",
                  "chain_sigma_mv_0", "chain_sigma_mv_1", "chain_sigma_mv_2"):
         if scalars[name] < 0:
             raise BlockError(f"{path}: {name} must not be negative, is {scalars[name]}")
