@@ -8,7 +8,7 @@ package require measure
 # Symbols, seeds and windows of the run
 set lead_in 10
 set compared 127
-set total_symbols 170
+set total_symbols 160
 set victim_seed 0x7f
 set aggressor_seeds {0x55 0x1c}
 set aggressor_oma 4.0e-4

@@ -47,8 +47,10 @@ header line of names and the scale (time or frequency) in the first column.
 file                   contents
 =====================  ==============================================================
 ``blocks.txt``         ``name = value`` lines: corner, OMA, UI, launch times, codes,
-                       aperture and its width, slicer noise, mismatch sigmas, DAC
-                       steps, mean filter time constant and sampling jitter
+                       the sampling window, slicer noise, mismatch sigmas, DAC
+                       steps, each slicer input's slope and level at its own
+                       decision point, mean filter time constant and sampling
+                       jitter
 ``pulse.txt``          every tap and ``ref`` at each CTLE code for one symbol raised
                        by OMA/3 over the mean
 ``aggressor.txt``      every tap and ``ref`` for one aggressor symbol coupled through
@@ -157,9 +159,10 @@ Noise and jitter
 ----------------
 
 The slicer is taken to average its input over a rectangular window of
-length w / 0.8, where w is the 10 % to 90 % width of its step scan
+length w / 0.8, where w is the 10 % to 90 % rise of the buffered clock
 (``aperture_width``), because such a window rises from 10 % to 90 % in 0.8 of
-its length. Its power gain is sinc^2(f w / 0.8), so each chain contributes
+its length. The slicer's own sampling window is not measured, so the clock's
+rise stands for it. Its power gain is sinc^2(f w / 0.8), so each chain contributes
 
 .. math::
 
@@ -227,10 +230,14 @@ Chain offsets (one a level, sigma ``chain_sigma_mv_L``) and slicer offsets
 coarse code of each level cancels its chain offset together with the
 offset of its phase 0 slicer, on which it is searched, and each slicer's code
 then puts its threshold at the centre of its eye. At the received power the
-chain offset and the coarse correction scale with the level's DC gain (the
-sum of its pulse taps) against the training power, since both lie ahead of
-stage 5, while the slicer's offset and its own DAC do not. The systematic
-threshold error is taken from each power's own pulse record. The margin is
+chain offset and the coarse correction scale with the slope of the level's
+slicer input at its own decision point (``decision_gain_mv_per_ua_L``)
+against the training power, since both lie ahead of stage 5, while the
+slicer's offset and its own DAC do not. The systematic threshold error is the
+slicer input with the photocurrent held at the ideal threshold
+(``threshold_input_mv_L``) at each power. Both come from a DC sweep with the
+mean held, because at 400 uA the outer taps are compressed at the mean but not
+at their own thresholds. The margin is
 the distance from each threshold to the nearer contour of the received eye,
 worst over the six slicers. The CTLE code is the one chosen at the training
 power.
