@@ -73,6 +73,7 @@ module rx_trainer (
     // Dark codes kept for a coarse sweep, and its levels
     logic [5:0][6:0]  dark_trim_u;
     logic             coarse;
+    logic             finishing;
 
     // Sweep runs per slicer
     logic [6:0]       sweep_index;
@@ -163,6 +164,7 @@ module rx_trainer (
     logic [5:0][6:0]  best_start_next;
     logic [5:0]       best_at_end_next;
     logic [5:0]       slicer_settled;
+    logic [5:0]       finished;
     logic             sweep_finished;
 
     assign last_code = coarse ? sweep_index == 7'd63 : sweep_index == 7'd127;
@@ -186,7 +188,17 @@ module rx_trainer (
                 best_start_next[n]  = closing_start;
                 best_at_end_next[n] = in_tolerance[n] && last_code;
             end
-            slicer_settled[n] = best_length_next[n] >= 8'(MinRun) && (!in_tolerance[n] || last_code);
+
+            // A slicer whose accepted run has closed keeps its result
+            if (finished[n]) begin
+                run_length_next[n]  = run_length[n];
+                run_start_next[n]   = run_start[n];
+                best_length_next[n] = best_length[n];
+                best_start_next[n]  = best_start[n];
+                best_at_end_next[n] = best_at_end[n];
+            end
+            slicer_settled[n] = finished[n] ||
+                                (best_length_next[n] >= 8'(MinRun) && (!in_tolerance[n] || last_code));
             if (active[n] && !slicer_settled[n]) begin
                 sweep_finished = 1'b0;
             end
@@ -203,7 +215,24 @@ module rx_trainer (
     logic [5:0] coarse_slicers;
     logic [2:0][5:0] coarse_centre;
 
-    assign ctle_width = (best_length_next[2] < best_length_next[5]) ? best_length_next[2] : best_length_next[5];
+    // A run cut off by an end of the trim range is only a lower bound on its eye,
+    // so the other phase's run decides unless both are cut off
+    logic [1:0] top_cut;
+
+    assign top_cut[0] = best_start_next[2] == 7'd0 || best_at_end_next[2];
+    assign top_cut[1] = best_start_next[5] == 7'd0 || best_at_end_next[5];
+
+    always_comb begin
+        if (top_cut == 2'b01) begin
+            ctle_width = best_length_next[5];
+        end else if (top_cut == 2'b10) begin
+            ctle_width = best_length_next[2];
+        end else if (top_cut == 2'b11) begin
+            ctle_width = (best_length_next[2] > best_length_next[5]) ? best_length_next[2] : best_length_next[5];
+        end else begin
+            ctle_width = (best_length_next[2] < best_length_next[5]) ? best_length_next[2] : best_length_next[5];
+        end
+    end
 
     always_comb begin
         for (int n = 0; n < 6; n++) begin
@@ -288,6 +317,7 @@ module rx_trainer (
 
     task automatic begin_sweep(input logic [5:0] slicers);
         coarse      <= 1'b0;
+        finished    <= '0;
         active      <= slicers;
         sweep_index <= '0;
         run_length  <= '0;
@@ -306,6 +336,7 @@ module rx_trainer (
     // Sweep a level's coarse code with both its slicers at their dark trims
     task automatic begin_coarse_sweep(input logic [5:0] slicers);
         coarse      <= 1'b1;
+        finished    <= '0;
         active      <= slicers;
         sweep_index <= '0;
         run_length  <= '0;
@@ -327,9 +358,8 @@ module rx_trainer (
             stage <= LightOuter;
             begin_sweep(6'b101101);
         end else begin
-            stage <= Finished;
-            busy  <= 1'b0;
-            done  <= 1'b1;
+            stage     <= Finished;
+            finishing <= 1'b1;
         end
     endtask
 
@@ -347,6 +377,8 @@ module rx_trainer (
             coarse_centred  <= '0;
             dark_trim_u     <= '0;
             coarse          <= 1'b0;
+            finished        <= '0;
+            finishing       <= 1'b0;
             dark_req        <= 1'b0;
             ctle            <= '0;
             tap_u           <= {3{6'h20}};
@@ -368,6 +400,11 @@ module rx_trainer (
             best_at_end     <= '0;
             ctle_best       <= '0;
             ctle_best_width <= '0;
+        end else if (finishing) begin
+            // Raise done once the last codes have reached the outputs
+            finishing <= 1'b0;
+            busy      <= 1'b0;
+            done      <= 1'b1;
         end else if (stage == Idle || stage == Finished) begin
             // Manual writes, and the start of training
             if (manual_write) begin
@@ -402,8 +439,7 @@ module rx_trainer (
         end else if (word_strobe && loop_words >= loop_limit) begin
             // Give up on the loop that ran out of time
             stage        <= Finished;
-            busy         <= 1'b0;
-            done         <= 1'b1;
+            finishing    <= 1'b1;
             timed_out    <= 1'b1;
             timeout_loop <= loop;
             dark_req     <= 1'b0;
@@ -531,13 +567,24 @@ module rx_trainer (
                         best_at_end <= best_at_end_next;
 
                         if (!sweep_finished) begin
-                            // Step every swept slicer one code inward
+                            // Step every swept slicer one code inward. A slicer that is done is set to
+                            // its midpoint at once: swept on past its eye it would put bubbles into the
+                            // Gray codes that the other slicers of its phase are counted on.
                             sweep_index <= sweep_index + 7'd1;
+                            finished    <= finished | (active & slicer_settled);
                             for (int n = 0; n < 6; n++) begin
                                 if (active[n] && coarse) begin
-                                    tap_u[n % 3] <= tap_sweep_code(n, sweep_index + 7'd1);
+                                    if (slicer_settled[n % 3] && slicer_settled[n % 3 + 3]) begin
+                                        tap_u[n % 3] <= coarse_centre[n % 3];
+                                    end else begin
+                                        tap_u[n % 3] <= tap_sweep_code(n, sweep_index + 7'd1);
+                                    end
                                 end else if (active[n]) begin
-                                    trim_u[n] <= sweep_code(n, sweep_index + 7'd1);
+                                    if (slicer_settled[n]) begin
+                                        trim_u[n] <= midpoint(n, best_start_next[n], best_length_next[n]);
+                                    end else begin
+                                        trim_u[n] <= sweep_code(n, sweep_index + 7'd1);
+                                    end
                                 end
                             end
                             begin_measure();

@@ -21,6 +21,8 @@ module logic_bench;
     localparam longint unsigned SeedC = 37;
     localparam longint unsigned SeedD = 59;
     localparam longint unsigned SeedCommonMode = 7;
+    localparam longint unsigned SweepFirstSeed = 100;
+    localparam int              SweepSeeds = 20;
 
     // Offset change between the common-mode ends, assumed
     localparam real CommonModeShiftSigmaMv = 2.5;
@@ -665,6 +667,15 @@ module logic_bench;
         training_case("seed_d_100ua", NominalFile, 100.0, SeedD);
         checker_case();
         manual_case();
+
+        // Twenty more mismatch seeds at both ends of the range
+        for (int k = 0; k < 2 * SweepSeeds; k++) begin
+            longint unsigned seed;
+            real oma;
+            seed = SweepFirstSeed + longint'(k / 2);
+            oma  = (k % 2 == 0) ? 100.0 : 400.0;
+            training_case($sformatf("sweep_%0dua_seed%0d", int'(oma), seed), NominalFile, oma, seed);
+        end
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
