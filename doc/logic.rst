@@ -76,7 +76,8 @@ Training
 Training has a dark loop, a CTLE search and a light loop. Each loop has its
 own time-out in TIMEOUT, counted from its start including its settling wait.
 When a loop runs out of time, training stops with ``done`` and the time-out
-flag set, the loop's number in STATUS and ``dark_req`` low. After every code
+flag set, the loop's number in STATUS and ``dark_req`` low. ``done`` rises in
+the same clock as the last codes reach the outputs. After every code
 change the logic discards four words, then counts WINDOW words. The logic
 sees the slicers only through the Gray decoder, so the middle slicer is
 judged on the MSB and the outer slicers on the LSB or on Gray codes.
@@ -101,7 +102,8 @@ alone. A search that ends at either end of its range sets its range flag.
 The CTLE search waits SETTLE word clocks with light and then sweeps both top
 slicers at each of the four codes, counting Gray code 10 (level 3) against a
 target of 1/4. It keeps the code whose worse top slicer has the widest run of
-in-tolerance codes. If no code gives a run of eight codes, the no-signal flag
+in-tolerance codes. A run cut off by an end of the trim range is only a lower
+bound, so where one phase's run is cut off the other phase's run decides. If no code gives a run of eight codes, the no-signal flag
 is set and the search starts again until its time-out.
 
 The light loop sweeps the middle slicers on the MSB to 1/2, then the top
@@ -111,8 +113,10 @@ downward, the others from -64 upward) and steps one code at a time. A code is
 in tolerance when its count lies within WINDOW/4 of the target, out of
 8 x WINDOW symbols a phase. A slicer takes the midpoint of its longest run of
 in-tolerance codes and is accepted only where that run holds at least eight
-codes. A sweep stops once every slicer in it has an accepted run that has
-ended. A slicer without an accepted run is swept again until the loop's
+codes. A slicer whose accepted run has ended is set to its midpoint at once
+and no longer stepped, because swept on past its eye it would put bubbles into
+the Gray codes that the other slicers of its phase are counted on. A sweep
+stops once every slicer in it is done. A slicer without an accepted run is swept again until the loop's
 time-out.
 
 A run that starts at the first code of the sweep or reaches its last code
@@ -154,40 +158,32 @@ Run ``make logic``, then ``tclsh benches/logic.tcl``. It prints the progress
 and every case to stderr, and ``failures = N`` and ``reset_unknowns = N`` on
 stdout. The cases are:
 
-================================ ==============================================
-case                             passes when
-================================ ==============================================
-``train_100ua``, ``_200ua``,     done without time-out within 65,536 word
-``_400ua``, ``seed_b_100ua``,    clocks, each loop within 4,000, 12,000 and
-``seed_c_100ua``,                20,000 word clocks, no range or no-signal
-``seed_d_100ua``,                flag, every dark residual within 2 mV, the
-``ctle_code1_file``              CTLE code the bench reckons best, every
-                                 threshold within 3 mV or 10 % of its inner
-                                 eye (the larger) of the eye centre, coarse
-                                 centring and sweep-end flags where the eye
-                                 exceeds the range and none where it fits, PRBS
-                                 lock and no error in 2,000 words
-``no_light``                     the CTLE search times out with the no-signal
-                                 flag
-``beyond_trim_range``            a 100 mV slicer offset sets that slicer's
-                                 range flag and no other
-``outer_offsets_unequal``        bottom +12 mV and top -4 mV on both phases
-                                 train as ``train_100ua``
-``start_400ua_decaying``         at 400 uA with a 0.3 MHz filter, the mean is
-                                 below half a slicer LSB at the first search
-                                 and every dark residual is within 2 mV
-``trained_400ua_received_100ua`` trained at 400 uA, then stepped to 100 uA with
-                                 the slicer offsets of the other common-mode
-                                 end, every threshold within 3 mV or 10 % of
-                                 its inner eye and no PRBS error
-``checker_injected_errors``      eight flipped bits are counted exactly
-``manual_mode``                  manual writes reach the ports, others do not
-``garbled_params``               the model refuses a garbled parameter file
-``model_agreement``              the model, run alone with the logic in
-                                 reset through a dark spell and a power step,
-                                 gives the same words, mean and offsets in
-                                 Verilator and Icarus
-================================ ==============================================
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - case
+     - passes when
+   * - ``train_100ua``, ``train_200ua``, ``train_400ua``, ``seed_b_100ua``, ``seed_c_100ua``, ``seed_d_100ua``, ``ctle_code1_file``, and ``sweep_100ua_seedN`` and ``sweep_400ua_seedN`` for seeds 100 to 119
+     - done without time-out within 65,536 word clocks, each loop within 4,000, 12,000 and 20,000 word clocks, no range or no-signal flag, every dark residual within 2 mV, the CTLE code the bench reckons best, every threshold within 3 mV or 10 % of its inner eye (the larger) of the eye centre, coarse centring and sweep-end flags where the eye exceeds the range and none where it fits, PRBS lock and no error in 2,000 words
+   * - ``no_light``
+     - the CTLE search times out with the no-signal flag
+   * - ``beyond_trim_range``
+     - a 100 mV slicer offset sets that slicer's range flag and no other
+   * - ``outer_offsets_unequal``
+     - bottom +12 mV and top -4 mV on both phases train as ``train_100ua``
+   * - ``start_400ua_decaying``
+     - at 400 uA with a 0.3 MHz filter, the mean is below half a slicer LSB at the first search and every dark residual is within 2 mV
+   * - ``trained_400ua_received_100ua``
+     - trained at 400 uA, then stepped to 100 uA with the slicer offsets of the other common-mode end, every threshold within 3 mV or 10 % of its inner eye and no PRBS error
+   * - ``checker_injected_errors``
+     - eight flipped bits are counted exactly
+   * - ``manual_mode``
+     - manual writes reach the ports, others do not
+   * - ``garbled_params``
+     - the model refuses a garbled parameter file
+   * - ``model_agreement``
+     - the model, run alone with the logic in reset through a dark spell and a power step, gives the same words, mean and offsets in Verilator and Icarus
 
 The eye centre of each slicer is the midpoint of the deterministic inner eye
 that the bench computes from the pulse taps over one PRBS7 period, mean ripple
