@@ -533,6 +533,24 @@ module logic_bench;
         register_read(5'd16, bits);
         verdict("checker_injected_errors", status[7] && errors == 8 && bits >= 32 * 300 && bits % 32 == 0,
                 $sformatf("model injected=8 counted=%0d bits=%0d prbs_locked=%0d", errors, bits, status[7]));
+
+        // Preload both counters near full scale, then overflow them
+        @(negedge clk250);
+        dut.prbs_checker.errors = 32'hffff_fffe;
+        dut.prbs_checker.bits   = 32'hffff_ff00;
+        for (int k = 0; k < 3; k++) begin
+            @(negedge clk250);
+            inject = 16'h0010;
+            @(negedge clk250);
+            inject = '0;
+            wait_words(4);
+        end
+        wait_words(20);
+        register_read(5'd15, errors);
+        register_read(5'd16, bits);
+        verdict("checker_saturates", errors == 32'hffff_ffff && bits == 32'hffff_ffff,
+                $sformatf("errors=%08h bits=%08h after preloading fffffffe and ffffff00 and three more errors",
+                          errors, bits));
     endtask
 
     task automatic manual_case();
