@@ -178,6 +178,8 @@ stdout. The cases are:
      - trained at 400 uA, then stepped to 100 uA with the slicer offsets of the other common-mode end, every threshold within 3 mV or 10 % of its inner eye and no PRBS error
    * - ``checker_injected_errors``
      - eight flipped bits are counted exactly
+   * - ``checker_saturates``
+     - ERRORS and BITS, preloaded near full scale, stop at all ones
    * - ``manual_mode``
      - manual writes reach the ports, others do not
    * - ``garbled_params``
