@@ -70,7 +70,7 @@ module rx_trainer (
     logic [2:0]  sar_bit;
     logic [5:0]  active;
 
-    // Dark codes kept for a coarse sweep, and its levels
+    // Dark codes kept for a coarse sweep, and the end of training
     logic [5:0][6:0]  dark_trim_u;
     logic             coarse;
     logic             finishing;
