@@ -121,6 +121,9 @@ module frontend_model (
                     word_first[word_count] = first;
                     word_last[word_count]  = i - 1;
                     word_count++;
+
+                    // Stop at a comment, whatever its length
+                    if (word_count == 1 && line[first] == "#") return;
                 end
                 first = -1;
             end else if (first < 0) begin

@@ -33,6 +33,9 @@ module logic_bench;
 
     localparam string NominalFile = "tests/cases/logic/frontend_nominal.params";
     localparam string CodeOneFile = "tests/cases/logic/frontend_code1.params";
+    localparam string NoisyFile = "tests/cases/logic/frontend_noisy.params";
+    localparam longint unsigned NoisyFirstSeed = 200;
+    localparam int              NoisySeeds = 10;
 
     logic        clk250 = 1'b0;
     logic        rst_n = 1'b0;
@@ -693,6 +696,15 @@ module logic_bench;
             seed = SweepFirstSeed + longint'(k / 2);
             oma  = (k % 2 == 0) ? 100.0 : 400.0;
             training_case($sformatf("sweep_%0dua_seed%0d", int'(oma), seed), NominalFile, oma, seed);
+        end
+
+        // Ten seeds with the raw slicer sigma, wider chain offsets and more noise
+        for (int k = 0; k < 2 * NoisySeeds; k++) begin
+            longint unsigned seed;
+            real oma;
+            seed = NoisyFirstSeed + longint'(k / 2);
+            oma  = (k % 2 == 0) ? 100.0 : 400.0;
+            training_case($sformatf("noisy_%0dua_seed%0d", int'(oma), seed), NoisyFile, oma, seed);
         end
 
         $display("cases = %0d", cases);
