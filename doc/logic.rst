@@ -164,7 +164,7 @@ stdout. The cases are:
 
    * - case
      - passes when
-   * - ``train_100ua``, ``train_200ua``, ``train_400ua``, ``seed_b_100ua``, ``seed_c_100ua``, ``seed_d_100ua``, ``ctle_code1_file``, and ``sweep_100ua_seedN`` and ``sweep_400ua_seedN`` for seeds 100 to 119
+   * - ``train_100ua``, ``train_200ua``, ``train_400ua``, ``seed_b_100ua``, ``seed_c_100ua``, ``seed_d_100ua``, ``ctle_code1_file``, ``sweep_100ua_seedN`` and ``sweep_400ua_seedN`` for seeds 100 to 119, and ``noisy_100ua_seedN`` and ``noisy_400ua_seedN`` for seeds 200 to 209 (14 mV slicer sigma, 6 mV chain sigma, 1.5 mV noise)
      - done without time-out within 65,536 word clocks, each loop within 4,000, 12,000 and 20,000 word clocks, no range or no-signal flag, every dark residual within 2 mV, the CTLE code the bench reckons best, every threshold within 3 mV or 10 % of its inner eye (the larger) of the eye centre, coarse centring and sweep-end flags where the eye exceeds the range and none where it fits, PRBS lock and no error in 2,000 words
    * - ``no_light``
      - the CTLE search times out with the no-signal flag
