@@ -91,6 +91,39 @@ if {$code == 0 || [file exists $scratch]} {
     progress "case garbled_params: PASS the model refused the garbled parameter file"
 }
 
+# The lane script's entry point: one training with nominal devices, every code written
+set nominal [file join $root tests cases logic frontend_nominal.params]
+set codes [file join $build single_training.out]
+file delete $codes
+lassign [simulate [list $bench +params=$nominal +oma=100 +seed=0 +out=$codes]] code output
+set expected_names {ctle tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4 trim5 train_word_clocks
+    done timed_out timeout_loop no_signal range_flags tap_range_flags sweep_end_flags}
+set values [dict create]
+if {$code == 0 && [file exists $codes]} {
+    set handle [open $codes r]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^(\w+) = (-?\d+)$} $line -> name value]} {
+            dict set values $name $value
+        } elseif {[string trim $line] ne {}} {
+            fail "cannot parse this line of the trained codes: $line"
+        }
+    }
+    close $handle
+}
+set missing {}
+foreach name $expected_names {
+    if {![dict exists $values $name]} {
+        lappend missing $name
+    }
+}
+if {$code != 0 || [llength $missing] || [dict get $values done] != 1 ||
+        [dict get $values timed_out] != 0 || [dict get $values train_word_clocks] > 65536} {
+    progress "case single_training: FAIL status $code, missing {$missing}, values {$values}"
+    incr failures
+} else {
+    progress "case single_training: PASS ctle [dict get $values ctle], [dict get $values train_word_clocks] word clocks, nominal devices at 100 uA"
+}
+
 # The same model run in both simulators must give the same decisions
 proc agreement_line {output who} {
     set found {}

@@ -184,6 +184,8 @@ stdout. The cases are:
      - manual writes reach the ports, others do not
    * - ``garbled_params``
      - the model refuses a garbled parameter file
+   * - ``single_training``
+     - one training through the plusarg entry point, nominal devices at 100 uA, writes every code and flag, done without time-out within 65,536 word clocks
    * - ``model_agreement``
      - the model, run alone with the logic in reset through a dark spell and a power step, gives the same words, mean and offsets in Verilator and Icarus
 
