@@ -21,6 +21,8 @@ module logic_bench;
     localparam longint unsigned SeedC = 37;
     localparam longint unsigned SeedD = 59;
     localparam longint unsigned SeedCommonMode = 7;
+    localparam longint unsigned SweepFirstSeed = 100;
+    localparam int              SweepSeeds = 20;
 
     // Offset change between the common-mode ends, assumed
     localparam real CommonModeShiftSigmaMv = 2.5;
@@ -31,6 +33,9 @@ module logic_bench;
 
     localparam string NominalFile = "tests/cases/logic/frontend_nominal.params";
     localparam string CodeOneFile = "tests/cases/logic/frontend_code1.params";
+    localparam string NoisyFile = "tests/cases/logic/frontend_noisy.params";
+    localparam longint unsigned NoisyFirstSeed = 200;
+    localparam int              NoisySeeds = 10;
 
     logic        clk250 = 1'b0;
     logic        rst_n = 1'b0;
@@ -541,6 +546,24 @@ module logic_bench;
         register_read(5'd16, bits);
         verdict("checker_injected_errors", status[7] && errors == 8 && bits >= 32 * 300 && bits % 32 == 0,
                 $sformatf("model injected=8 counted=%0d bits=%0d prbs_locked=%0d", errors, bits, status[7]));
+
+        // Preload both counters near full scale, then overflow them
+        @(negedge clk250);
+        dut.prbs_checker.errors = 32'hffff_fffe;
+        dut.prbs_checker.bits   = 32'hffff_ff00;
+        for (int k = 0; k < 3; k++) begin
+            @(negedge clk250);
+            inject = 16'h0010;
+            @(negedge clk250);
+            inject = '0;
+            wait_words(4);
+        end
+        wait_words(20);
+        register_read(5'd15, errors);
+        register_read(5'd16, bits);
+        verdict("checker_saturates", errors == 32'hffff_ffff && bits == 32'hffff_ffff,
+                $sformatf("errors=%08h bits=%08h after preloading fffffffe and ffffff00 and three more errors",
+                          errors, bits));
     endtask
 
     task automatic manual_case();
@@ -685,6 +708,24 @@ module logic_bench;
         training_case("seed_d_100ua", NominalFile, 100.0, SeedD);
         checker_case();
         manual_case();
+
+        // Twenty more mismatch seeds at both ends of the range
+        for (int k = 0; k < 2 * SweepSeeds; k++) begin
+            longint unsigned seed;
+            real oma;
+            seed = SweepFirstSeed + longint'(k / 2);
+            oma  = (k % 2 == 0) ? 100.0 : 400.0;
+            training_case($sformatf("sweep_%0dua_seed%0d", int'(oma), seed), NominalFile, oma, seed);
+        end
+
+        // Ten seeds with the raw slicer sigma, wider chain offsets and more noise
+        for (int k = 0; k < 2 * NoisySeeds; k++) begin
+            longint unsigned seed;
+            real oma;
+            seed = NoisyFirstSeed + longint'(k / 2);
+            oma  = (k % 2 == 0) ? 100.0 : 400.0;
+            training_case($sformatf("noisy_%0dua_seed%0d", int'(oma), seed), NoisyFile, oma, seed);
+        end
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
