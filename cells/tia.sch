@@ -11,14 +11,14 @@ C {opin.sym} -400 -280 0 0 {name=p4 lab=dummy}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
 T {pewter-eye TIA pair} -400 -480 0 0 0.4 0.4 {}
-T {All inverters share one kind, L 0.13u with Wp = Wn, so every zero-current pivot sits at one voltage. Each inverter device is an array of units of four 2.5 um fingers, each unit its own instance, because the kit draws one length error per instance and a wide single instance would move all its fingers together.} -400 -165 0 0 0.2 0.2 {}
+T {All inverters share one kind, L 0.13u with Wp = Wn, so every zero-current pivot sits at one voltage. Each inverter device is an array of 20 um units of eight 2.5 um fingers (stage 2 load: 22.5 um, nine fingers), each unit its own instance, because the kit draws one length error per instance and a wide single instance would move all its fingers together. Smaller units match better but slow the lane deck, which holds three TIAs.} -400 -165 0 0 0.2 0.2 {}
 T {Junction areas come from the kit model (as = 0, pre_layout). Apart from din, nets inside the cell are estimated under 30 um and carry no wire load.} -400 -115 0 0 0.2 0.2 {}
 T {main chain} 0 -80 0 0 0.3 0.3 {}
 T {stage 1, shunt feedback} 0 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=M1P[9:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=M1P[4:0]
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -27,11 +27,11 @@ C {lab_pin.sym} 20 90 2 0 {name=l1 lab=s1}
 C {lab_pin.sym} 20 30 2 0 {name=l2 lab=vdda}
 C {lab_pin.sym} -20 60 0 0 {name=l3 lab=pd_in}
 C {lab_pin.sym} 20 60 2 0 {name=l4 lab=vdda}
-T {10 units, gm for Zin under 100 ohm} 110 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M1N[9:0]
+T {5 units, gm for Zin under 100 ohm} 110 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M1N[4:0]
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -54,10 +54,10 @@ C {lab_pin.sym} 0 290 2 0 {name=l9 lab=pd_in}
 C {lab_pin.sym} 0 350 2 0 {name=l10 lab=s1}
 T {about 730 ohm, 0.4k to main} 110 300 0 0 0.2 0.2 {}
 T {stage 2, ratio 4/18} 500 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 60 0 0 {name=M2P[1:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 60 0 0 {name=M2P
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -66,11 +66,11 @@ C {lab_pin.sym} 520 90 2 0 {name=l11 lab=s2}
 C {lab_pin.sym} 520 30 2 0 {name=l12 lab=vdda}
 C {lab_pin.sym} 480 60 0 0 {name=l13 lab=s1}
 C {lab_pin.sym} 520 60 2 0 {name=l14 lab=vdda}
-T {2 units} 610 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 180 0 0 {name=M2N[1:0]
+T {one unit} 610 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 180 0 0 {name=M2N
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -79,11 +79,11 @@ C {lab_pin.sym} 520 150 2 0 {name=l15 lab=s2}
 C {lab_pin.sym} 520 210 2 0 {name=l16 lab=vss}
 C {lab_pin.sym} 480 180 0 0 {name=l17 lab=s1}
 C {lab_pin.sym} 520 180 2 0 {name=l18 lab=vss}
-T {2 units} 610 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 320 0 0 {name=M2LP[8:0]
+T {one unit} 610 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 320 0 0 {name=M2LP[3:0]
 l=0.13u
-w=10u
-ng=4
+w=22.5u
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -92,11 +92,11 @@ C {lab_pin.sym} 520 350 2 0 {name=l19 lab=s2}
 C {lab_pin.sym} 520 290 2 0 {name=l20 lab=vdda}
 C {lab_pin.sym} 480 320 0 0 {name=l21 lab=s2}
 C {lab_pin.sym} 520 320 2 0 {name=l22 lab=vdda}
-T {diode load, 9 units} 610 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 440 0 0 {name=M2LN[8:0]
+T {diode load, 4 units of 22.5 um} 610 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 440 0 0 {name=M2LN[3:0]
 l=0.13u
-w=10u
-ng=4
+w=22.5u
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -105,12 +105,12 @@ C {lab_pin.sym} 520 410 2 0 {name=l23 lab=s2}
 C {lab_pin.sym} 520 470 2 0 {name=l24 lab=vss}
 C {lab_pin.sym} 480 440 0 0 {name=l25 lab=s2}
 C {lab_pin.sym} 520 440 2 0 {name=l26 lab=vss}
-T {diode load, 9 units} 610 420 0 0 0.2 0.2 {}
+T {diode load, 4 units of 22.5 um} 610 420 0 0 0.2 0.2 {}
 T {stage 3, ratio 16/4} 1000 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 60 0 0 {name=M3P[7:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 60 0 0 {name=M3P[3:0]
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -119,11 +119,11 @@ C {lab_pin.sym} 1020 90 2 0 {name=l27 lab=main}
 C {lab_pin.sym} 1020 30 2 0 {name=l28 lab=vdda}
 C {lab_pin.sym} 980 60 0 0 {name=l29 lab=s2}
 C {lab_pin.sym} 1020 60 2 0 {name=l30 lab=vdda}
-T {8 units} 1110 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=M3N[7:0]
+T {4 units} 1110 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=M3N[3:0]
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -132,11 +132,11 @@ C {lab_pin.sym} 1020 150 2 0 {name=l31 lab=main}
 C {lab_pin.sym} 1020 210 2 0 {name=l32 lab=vss}
 C {lab_pin.sym} 980 180 0 0 {name=l33 lab=s2}
 C {lab_pin.sym} 1020 180 2 0 {name=l34 lab=vss}
-T {8 units} 1110 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 320 0 0 {name=M3LP[1:0]
+T {4 units} 1110 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 320 0 0 {name=M3LP
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -145,11 +145,11 @@ C {lab_pin.sym} 1020 350 2 0 {name=l35 lab=main}
 C {lab_pin.sym} 1020 290 2 0 {name=l36 lab=vdda}
 C {lab_pin.sym} 980 320 0 0 {name=l37 lab=main}
 C {lab_pin.sym} 1020 320 2 0 {name=l38 lab=vdda}
-T {diode load, 2 units} 1110 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 440 0 0 {name=M3LN[1:0]
+T {diode load, one unit} 1110 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 440 0 0 {name=M3LN
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -158,13 +158,13 @@ C {lab_pin.sym} 1020 410 2 0 {name=l39 lab=main}
 C {lab_pin.sym} 1020 470 2 0 {name=l40 lab=vss}
 C {lab_pin.sym} 980 440 0 0 {name=l41 lab=main}
 C {lab_pin.sym} 1020 440 2 0 {name=l42 lab=vss}
-T {diode load, 2 units} 1110 420 0 0 0.2 0.2 {}
+T {diode load, one unit} 1110 420 0 0 0.2 0.2 {}
 T {dummy chain} 0 920 0 0 0.3 0.3 {}
 T {stage 1, shunt feedback} 0 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=D1P[9:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=D1P[4:0]
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -173,11 +173,11 @@ C {lab_pin.sym} 20 1090 2 0 {name=l43 lab=d1}
 C {lab_pin.sym} 20 1030 2 0 {name=l44 lab=vdda}
 C {lab_pin.sym} -20 1060 0 0 {name=l45 lab=din}
 C {lab_pin.sym} 20 1060 2 0 {name=l46 lab=vdda}
-T {10 units, gm for Zin under 100 ohm} 110 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1180 0 0 {name=D1N[9:0]
+T {5 units, gm for Zin under 100 ohm} 110 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1180 0 0 {name=D1N[4:0]
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -200,10 +200,10 @@ C {lab_pin.sym} 0 1290 2 0 {name=l51 lab=din}
 C {lab_pin.sym} 0 1350 2 0 {name=l52 lab=d1}
 T {same as RM1} 110 1300 0 0 0.2 0.2 {}
 T {stage 2, ratio 4/18} 500 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1060 0 0 {name=D2P[1:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1060 0 0 {name=D2P
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -212,11 +212,11 @@ C {lab_pin.sym} 520 1090 2 0 {name=l53 lab=d2}
 C {lab_pin.sym} 520 1030 2 0 {name=l54 lab=vdda}
 C {lab_pin.sym} 480 1060 0 0 {name=l55 lab=d1}
 C {lab_pin.sym} 520 1060 2 0 {name=l56 lab=vdda}
-T {2 units} 610 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1180 0 0 {name=D2N[1:0]
+T {one unit} 610 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1180 0 0 {name=D2N
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -225,11 +225,11 @@ C {lab_pin.sym} 520 1150 2 0 {name=l57 lab=d2}
 C {lab_pin.sym} 520 1210 2 0 {name=l58 lab=vss}
 C {lab_pin.sym} 480 1180 0 0 {name=l59 lab=d1}
 C {lab_pin.sym} 520 1180 2 0 {name=l60 lab=vss}
-T {2 units} 610 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1320 0 0 {name=D2LP[8:0]
+T {one unit} 610 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1320 0 0 {name=D2LP[3:0]
 l=0.13u
-w=10u
-ng=4
+w=22.5u
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -238,11 +238,11 @@ C {lab_pin.sym} 520 1350 2 0 {name=l61 lab=d2}
 C {lab_pin.sym} 520 1290 2 0 {name=l62 lab=vdda}
 C {lab_pin.sym} 480 1320 0 0 {name=l63 lab=d2}
 C {lab_pin.sym} 520 1320 2 0 {name=l64 lab=vdda}
-T {diode load, 9 units} 610 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=D2LN[8:0]
+T {diode load, 4 units of 22.5 um} 610 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=D2LN[3:0]
 l=0.13u
-w=10u
-ng=4
+w=22.5u
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -251,12 +251,12 @@ C {lab_pin.sym} 520 1410 2 0 {name=l65 lab=d2}
 C {lab_pin.sym} 520 1470 2 0 {name=l66 lab=vss}
 C {lab_pin.sym} 480 1440 0 0 {name=l67 lab=d2}
 C {lab_pin.sym} 520 1440 2 0 {name=l68 lab=vss}
-T {diode load, 9 units} 610 1420 0 0 0.2 0.2 {}
+T {diode load, 4 units of 22.5 um} 610 1420 0 0 0.2 0.2 {}
 T {stage 3, ratio 16/4} 1000 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1060 0 0 {name=D3P[7:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1060 0 0 {name=D3P[3:0]
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -265,11 +265,11 @@ C {lab_pin.sym} 1020 1090 2 0 {name=l69 lab=dummy}
 C {lab_pin.sym} 1020 1030 2 0 {name=l70 lab=vdda}
 C {lab_pin.sym} 980 1060 0 0 {name=l71 lab=d2}
 C {lab_pin.sym} 1020 1060 2 0 {name=l72 lab=vdda}
-T {8 units} 1110 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1180 0 0 {name=D3N[7:0]
+T {4 units} 1110 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1180 0 0 {name=D3N[3:0]
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -278,11 +278,11 @@ C {lab_pin.sym} 1020 1150 2 0 {name=l73 lab=dummy}
 C {lab_pin.sym} 1020 1210 2 0 {name=l74 lab=vss}
 C {lab_pin.sym} 980 1180 0 0 {name=l75 lab=d2}
 C {lab_pin.sym} 1020 1180 2 0 {name=l76 lab=vss}
-T {8 units} 1110 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1320 0 0 {name=D3LP[1:0]
+T {4 units} 1110 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1320 0 0 {name=D3LP
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -291,11 +291,11 @@ C {lab_pin.sym} 1020 1350 2 0 {name=l77 lab=dummy}
 C {lab_pin.sym} 1020 1290 2 0 {name=l78 lab=vdda}
 C {lab_pin.sym} 980 1320 0 0 {name=l79 lab=dummy}
 C {lab_pin.sym} 1020 1320 2 0 {name=l80 lab=vdda}
-T {diode load, 2 units} 1110 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1440 0 0 {name=D3LN[1:0]
+T {diode load, one unit} 1110 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1440 0 0 {name=D3LN
 l=0.13u
-w=10u
-ng=4
+w=20u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1020 1410 2 0 {name=l81 lab=dummy}
 C {lab_pin.sym} 1020 1470 2 0 {name=l82 lab=vss}
 C {lab_pin.sym} 980 1440 0 0 {name=l83 lab=dummy}
 C {lab_pin.sym} 1020 1440 2 0 {name=l84 lab=vss}
-T {diode load, 2 units} 1110 1420 0 0 0.2 0.2 {}
+T {diode load, one unit} 1110 1420 0 0 0.2 0.2 {}
 T {Stage 2 scales current down by 4/18 and stage 3 up by 16/4. The driver curve of stage 2 then undoes the diode load curve of stage 3, so main stays linear up to 533 uA.} 0 1480 0 0 0.2 0.2 {}
 T {The product 0.89 sits a little under one, which balances linearity between the slow and fast corners. Stage 1 carries the transimpedance, which keeps Rf large for noise.} 0 1505 0 0 0.2 0.2 {}
 T {Stages 2 and 3 are twice their first width. The node between them sees stage 1 through about 100 ohm, so its noise and offset count most, and the wider stages lower both and raise the bandwidth for about 5 mW.} 0 1530 0 0 0.2 0.2 {}
