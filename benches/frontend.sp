@@ -130,6 +130,7 @@ echo "spacing06_mv = $&spacing06_mv"
 echo "spacing10_mv = $&spacing10_mv"
 echo "spacing14_mv = $&spacing14_mv"
 echo "ctle_transimpedance_ohm = $&ctle_transimpedance_ohm"
+
 * Take the photodiode's reverse bias with the sense at the mean and the anode at the peak
 let pd_reverse_bias_mv = 1000*(v(pd_bias)[800] - v(pd_in)[800])
 echo "pd_reverse_bias_mv = $&pd_reverse_bias_mv"
