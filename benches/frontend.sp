@@ -154,10 +154,12 @@ echo "spacing14_mv = $&spacing14_mv"
 echo "ctle_transimpedance_ohm = $&ctle_transimpedance_ohm"
 
 * Keep what the coarse codes need as variables, since each sweep opens a plot of its own
+* The code sweeps take a coarser grid, because the coarse trim DAC more than doubles the cost of each point.
 let vdd = v(vdda)[0]
 let istop = 6*s
+let hc = 5*h
 set vddv = $&vdd
-set hv = $&h
+set hv = $&hc
 set istopv = $&istop
 set zero = ( $&t06 $&t10 $&t14 )
 set lsbv = 0
