@@ -158,10 +158,12 @@ let pd_reverse_bias_mv = 1000*(v(pd_bias)[800] - v(pd_in)[800])
 echo "pd_reverse_bias_mv = $&pd_reverse_bias_mv"
 
 * Keep what the coarse codes need as variables, since each sweep opens a plot of its own
+* The code sweeps take a coarser grid, because the coarse trim DAC more than doubles the cost of each point.
 let vdd = v(vdda)[0]
 let istop = 6*s
+let hc = 5*h
 set vddv = $&vdd
-set hv = $&h
+set hv = $&hc
 set istopv = $&istop
 set zero = ( $&t06 $&t10 $&t14 )
 set lsbv = 0
