@@ -483,7 +483,7 @@ C {lab_pin.sym} 1620 30 0 1 {name=l1169 lab=clock_odd_b}
 C {lab_pin.sym} 1580 0 0 0 {name=l1170 lab=clk180}
 C {lab_pin.sym} 1620 -30 0 1 {name=l1171 lab=vddd}
 C {lab_pin.sym} 1620 0 0 1 {name=l1172 lab=vddd}
-T {sized as on clk0} 1670 -10 0 0 0.15 0.15 {}
+T {sized as on clk0, one control flop} 1670 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=MNco
 l=0.13u
 w=1.2u
@@ -496,7 +496,6 @@ C {lab_pin.sym} 1620 90 0 1 {name=l1173 lab=clock_odd_b}
 C {lab_pin.sym} 1580 120 0 0 {name=l1174 lab=clk180}
 C {lab_pin.sym} 1620 150 0 1 {name=l1175 lab=vss}
 C {lab_pin.sym} 1620 120 0 1 {name=l1176 lab=vss}
-T {so that both phases match} 1670 110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=MPdo
 l=0.13u
 w=3.2u
