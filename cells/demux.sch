@@ -369,7 +369,7 @@ T {clock drivers shared by each phase's flops} 1600 -500 0 0 0.3 0.3 {}
 T {control flops on the first two stages, shift and output registers on the last two} 1600 -450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=MPce
 l=0.13u
-w=2.4u
+w=3.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -382,7 +382,7 @@ C {lab_pin.sym} 1620 -300 0 1 {name=l1140 lab=vddd}
 T {p/n 2} 1670 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -180 0 0 {name=MNce
 l=0.13u
-w=1.2u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -395,7 +395,7 @@ C {lab_pin.sym} 1620 -180 0 1 {name=l1144 lab=vss}
 T {five flops and one stage} 1670 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MPde
 l=0.13u
-w=3.2u
+w=4.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -408,7 +408,7 @@ C {lab_pin.sym} 1920 -300 0 1 {name=l1148 lab=vddd}
 T {p/n 2} 1970 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -180 0 0 {name=MNde
 l=0.13u
-w=1.6u
+w=2.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -447,7 +447,7 @@ C {lab_pin.sym} 2220 -180 0 1 {name=l1160 lab=vss}
 T {16 flops, wire and one stage} 2270 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -300 0 0 {name=MPshe
 l=0.13u
-w=4.8u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -460,7 +460,7 @@ C {lab_pin.sym} 2520 -300 0 1 {name=l1164 lab=vddd}
 T {p/n 2} 2570 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -180 0 0 {name=MNshe
 l=0.13u
-w=2.4u
+w=3.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -470,7 +470,7 @@ C {lab_pin.sym} 2520 -210 0 1 {name=l1165 lab=shift_even}
 C {lab_pin.sym} 2480 -180 0 0 {name=l1166 lab=shift_even_b}
 C {lab_pin.sym} 2520 -150 0 1 {name=l1167 lab=vss}
 C {lab_pin.sym} 2520 -180 0 1 {name=l1168 lab=vss}
-T {16 flops and wire} 2570 -190 0 0 0.15 0.15 {}
+T {16 flops and wire, fast so that the masters close well before q moves} 2570 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPco
 l=0.13u
 w=2.4u
@@ -483,7 +483,7 @@ C {lab_pin.sym} 1620 30 0 1 {name=l1169 lab=clock_odd_b}
 C {lab_pin.sym} 1580 0 0 0 {name=l1170 lab=clk180}
 C {lab_pin.sym} 1620 -30 0 1 {name=l1171 lab=vddd}
 C {lab_pin.sym} 1620 0 0 1 {name=l1172 lab=vddd}
-T {sized as on clk0, one control flop} 1670 -10 0 0 0.15 0.15 {}
+T {one control flop} 1670 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=MNco
 l=0.13u
 w=1.2u
@@ -546,7 +546,7 @@ C {lab_pin.sym} 2220 150 0 1 {name=l1191 lab=vss}
 C {lab_pin.sym} 2220 120 0 1 {name=l1192 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MPsho
 l=0.13u
-w=4.8u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -558,7 +558,7 @@ C {lab_pin.sym} 2520 -30 0 1 {name=l1195 lab=vddd}
 C {lab_pin.sym} 2520 0 0 1 {name=l1196 lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 120 0 0 {name=MNsho
 l=0.13u
-w=2.4u
+w=3.6u
 ng=1
 m=1
 model=sg13_lv_nmos
