@@ -44,6 +44,48 @@ Dummy input matching
    capacitance. Splitting the matching capacitance into 150 fF to vss and
    75 fF to vdda leaves 1.9 %.
 
+Forward-biased photodiode
+   The diode-connected sense needed 0.67 to 0.71 V of source-gate voltage at
+   333 uA, so ``pd_bias`` sat 80 mV (tt) to 170 mV (ss) below ``pd_in`` at
+   the 533 uA peak. A wider or longer sense alone lowered that voltage but
+   moved ``pd_bias`` away from the mirror's drain by up to 250 mV at ff, and
+   the mirror came out 0.8 to 1.8 % high. The sense and the mirror now have
+   matched PMOS cascodes on a shared gate at 0.43 of ``vdda``, which hold
+   both drains together, so the sense could grow to 640/1 um. The photodiode
+   now sees 74 mV of reverse bias at ss and the mirror is within 0.21 % at
+   every corner (``frontend`` bench, schematic).
+
+Mirror error measured against itself
+   A first version of the mirror measurement used a vector named ``e``,
+   which ngspice also knows as a constant, and a missing vector in another
+   plot made the line fail so that ``e`` read 2.718. Vectors in the
+   measurement now have whole-word names, and the deck fails if a sweep is
+   short or a level falls outside the reference curve.
+
+Wide devices did not match better
+   Doubling stages 2 and 3 moved the TIA's offset sigma only from 29.4 to
+   28.1 uA, because the kit draws one length error per device instance,
+   whatever its finger count. The inverter devices are now arrays of 10 um
+   units of four fingers, each its own instance, and the TIA's sigma is
+   14.2 uA (``chain`` bench, 100 samples, tt, schematic). Units of two
+   fingers had given 12.0 uA but took the TIA's bandwidth from 1.75 to
+   1.55 GHz and a ``frontend`` run from 2.5 to 12 CPU s.
+
+Stage 2 ratio raised for matching broke linearity (not kept)
+   A stage 2 ratio of 0.28 in place of 0.22, with the product of stages 2
+   and 3 kept, took the TIA's sigma to 10.8 uA but the level-mismatch ratio
+   to 0.895 at ss and the threshold error to 15.97 % at ff, both at 400 uA.
+   The ratio stays at 0.22.
+
+Chain matching short of the plan (open)
+   Both chains through stage 5 give 29.0, 28.3 and 34.3 uA of sigma referred
+   to the photocurrent at tt, ss and ff (``chain`` bench, 100 samples,
+   schematic) against 4 uA. The TIA gives 14.2 uA of it, floored near 12 uA
+   by threshold mismatch at the node between stages 2 and 3, which sees the
+   photocurrent through about 105 ohm. Stages 4 and 5 of both chains give
+   about 17 uA at the top slicer. Three attempts are recorded above and in
+   the pending list.
+
 CTLE and taps
 -------------
 
@@ -87,6 +129,57 @@ Noise above the plan's budget (open)
    to 10 GHz, code 00). The main chain alone is above the 0.85 mV per-slicer
    budget. The statistical model, which is not built yet, is to judge the
    margin with these figures.
+
+CTLE codes did not bracket the slow corner
+   With the 1 pF stage 4 boost the peak-distortion eye of the top slicer
+   peaked at code 2 at tt and ff but still rose at code 3 at ss (7.3, 9.7,
+   11.3 and 12.1 mV, pulse deck, schematic). A parabola through each corner's
+   best three codes put the optimum near code 2.2 at tt, 2.0 at ff and 3.7 at
+   ss, so more boost alone would have pushed ff onto code 0 or 1. The steps
+   were widened and the base lowered in both CTLE halves (base 350 to 230 fF,
+   steps 120 and 240 to 250 and 500 fF, switches scaled to keep their time
+   constant). The best codes are now 1 at tt, 2 at ss and 1 at ff, each with
+   a lower eye on both sides (29.5, 12.2 and 38.0 mV).
+
+Coarse DAC bit 4 stepped backwards
+   The first coarse DAC used minimum switches on every bit. The 16-unit bit
+   carries about 13 uA through two of them, and the PMOS switch next to the
+   summing node has only about 0.6 V of gate drive, so the drop pushed the
+   source units toward triode and code 16 moved the threshold the wrong way
+   by 2.3 LSB. The frontend bench did not see it, because it steps only
+   +-1, +31 and -32. Each bit's switches now scale with the bit, and all 64
+   codes are monotonic (DNL within +-0.011 LSB, nominal devices, tt and ff).
+
+Coarse DAC noise at code 0
+   In the first cut the NMOS switch next to the summing node was driven by
+   the inverted bit, so at code 0 it was on and its channel noise reached the
+   node through the floating node behind it (0.055 mV at ``out14``). The
+   sign switch now sits next to the summing node, so code 0 opens every path
+   there, and the DAC's share at code 0 fell to 0.005 mV.
+
+Coarse DAC step at the bottom level (open)
+   The range needs 40 uA of photocurrent at every level (five sigma of the
+   4 uA chain budget and 15 % of the 133 uA spacing), so at least 1.29 uA a
+   step over 31 steps. At the bottom slicer's 2.38 kohm that is 3.1 mV or
+   more, while four slicer LSBs are 2.2 to 3.0 mV. Six bits cannot meet both
+   lines at the bottom level. The range is met at every corner (at least
+   41 uA) and the bottom step is 3.9 mV at tt and 4.8 mV at ff.
+
+Stages 4 and 5 above their noise and matching lines (open)
+   Stages 4 and 5 give 0.99 mV rms at the top slicer at tt, 0.92 at ss and
+   1.09 at ff (1 MHz to 10 GHz, dev .noise deck, schematic) against
+   0.45 mV, and 17.0 uA of offset sigma referred to the photocurrent (30
+   seeds, tt) against 4 uA for both whole chains. The largest noise source
+   is the 664 ohm feedback resistor of the top level's stage 4 load, and a
+   degenerated driver refers its noise to the input as 4kT(gamma/gm + Rs),
+   so the line needs several times the driver's transconductance. Stage 4
+   at twice the size gave 0.81 mV but cut the slow corner's pulse eye from
+   12.2 to 7.4 mV, because ``ctle_main`` cannot drive it. Stage 5 at twice
+   the length cut its gain and the typical eye from 29.5 to 19.9 mV. Stage
+   5 at twice the width was kept: it raised the slow corner's eye to
+   14.5 mV and lowered stage 5's noise at the top slicer from 0.42 to
+   0.31 mV, for 1.8 mW more. ``ref`` is now decoupled by 4 pF, because the
+   faster stage 5 had doubled its filter's corner.
 
 Slicer and trim DAC
 -------------------
@@ -143,15 +236,45 @@ Top slicers wrong in the lane
    (12 samples) left at most 2.58 mV at tt, 6.02 mV at ss and 2.27 mV at ff
    after trim.
 
-Slicer still slow (open)
-   The resized slicer takes 310 to 350 ps to resolve 5 mV at tt and up to
-   564 ps at ss, against the plan's 250 ps for 1 mV at ss. The latch settles
-   near 0.55 V, where the lv devices are barely on at 1.2 V, and widening the
-   latch or the preamp did not help. A topology that regenerates while the
-   outputs are still high, or more preamp gain, is needed. Its differential
-   kickback into a 500 ohm source is still about 7.7 mV, and the DAC's LSB
-   at a 0.5 V common mode is about 0.7 to 0.9 mV, half the plan's 1.5 mV, so
-   the trim range there is about +-50 mV.
+PMOS pair set the raw offset at the low end
+   At the low end of the common-mode travel the PMOS pair runs at about
+   0.6 V of overdrive, so its current-factor mismatch counts as much as its
+   threshold mismatch, and the raw offset sigma was 19 to 22 mV there
+   against 5.7 to 6.5 mV at the high end (``slicer`` bench, 12 samples).
+   Larger ramp, discharge and latch devices changed it little or made it
+   worse. The PMOS pair is now 20/0.2 um and the NMOS pair 4/0.3 um, which
+   gives 10.5 mV at the low end and 3.8 mV at the high end at tt and ss.
+   Meeting 8 mV at the low end would need about 1.8 times the PMOS pair's
+   area again, which adds to the taps' load and the kickback.
+
+Kickback of the larger pair
+   The larger PMOS pair alone kicked its tap harder: the systematic offset
+   at 333 uA reached +24 to +30 mV on the top slicers (dev kick deck, tt,
+   nominal devices). Neutralising dummies of both pairs on both inputs, each
+   a copy of its pair with source and drain on a clock of its own, draw
+   back the channel charge that the pair takes from the tap as it turns on.
+   On the slicer's own clock inverters they slowed the PMOS tail and doubled
+   the LSB, so they have their own. The systematic offset is now -0.4 to
+   +6.6 mV at 333 uA and -4.5 to -8.4 mV at 83 uA (dev kick deck), against
+   2 mV.
+
+Slicer still slow at the slow corner (open)
+   At ss (1.14 V, 95 C) both integrating nodes reach 0 V before the
+   outputs split, so the latch regenerates near 0.5 V with every device
+   near threshold, with a time constant of 45 to 60 ps. A skewed output
+   path and direct pull-downs on q and qb from the latch brought 1 mV at the
+   DAC's full scale from 440 to 474 ps down to 414 to 447 ps at ss (12
+   samples). A longer latch NMOS, a wider PMOS pair, a PMOS-input StrongARM
+   driven as from a preamplifier, and removing the DAC's sinks from the
+   integrating nodes each gained 18 ps or less. The budget is 250 ps.
+
+Memory at the DAC's full scale
+   With its sinks steered so that a positive code raises the threshold, the
+   slicer at code +63 needs about 10 mV beyond its flip point to decide 1
+   after deciding 0 (two-cycle deck, tt, one mismatch sample), so the
+   bench's resolve run at full scale reads as not resolved. At code 0 the
+   same run resolves 1 mV. The trained codes in the lane lie within -16 to
+   +10.
 
 Digital blocks
 --------------
@@ -181,6 +304,30 @@ Bit-order test that checked nothing
    nanoseconds, so it checked no decoder output and still went on. The units
    were fixed, and the test now fails if fewer than half the symbols are
    checked.
+
+Demux flops with weak keepers (not kept)
+   A demux whose flops shared each phase's clock drivers and held their
+   state through unclocked weak inverters had 506 devices against 858 and
+   passed the bit-order test at tt, ss and ff. Its falling clock-to-q was
+   75 ps longer, because the keeper fought the slave pass gate and coupled
+   the output back onto the slave node. Whether ngspice found its operating
+   point also depended on the device widths, and some widths failed gmin
+   and source stepping. The keepers are clocked, as before.
+
+Output register hold shorter than before
+   With the load muxes gone, the output masters' p side first closed
+   through the load NOR at 218 ps while the shift register's q changed at
+   252 ps, 34 ps of hold against 77 ps before. Stronger pull-downs in the
+   load NOR and its inverter close the p side at 176 ps, 87 ps of hold.
+
+Demux cost
+   The demux deck's cost follows its device count, at about 11 us of CPU for
+   each device and Newton iteration. The demux now has 594 devices against
+   858: each phase has one chain of four clock inverters, the output
+   register has no load muxes, and the shift register's masters keep no
+   keeper, since they are open with both clocks low and hold for half a
+   period at most. A release of the bit-order deck at tt costs 98.5 CPU s
+   against 151.7, and a 15 ns cut of the lane deck 159.6 against 183.5 CPU s.
 
 Lane bench
 ----------
@@ -341,3 +488,113 @@ Duplicate device names in the demux
    Two devices of the demux shared the name ``XMPq0b``, which ngspice
    refused. They were renamed.
 
+Idle slicers were nine tenths of the pulse deck
+   The pulse deck's 24 idle slicers cost about 135 of its 150 CPU s. Each
+   is now replaced by its input capacitance, measured at ``ref``'s level in
+   a small-signal deck at the corner (18.2 fF on each input at tt).
+
+Aggressor response buried in the victim's tail
+   One aggressor TIA drives all four front ends through a quarter of 15 fF
+   each and its responses are scaled by four, so that it carries the lane's
+   coupling load. With the aggressor's symbol after the victim's, the
+   victim's slow tail entered the aggressor's window, and scaled by four it
+   read as 61 % of the spacing in crosstalk. The aggressor's symbol now
+   comes first, and the crosstalk reads 15.6 % at the top slicer (tt,
+   schematic).
+
+Slicer DAC sign against the coarse DAC's
+   A positive slicer trim code lowered the slicer's threshold while a
+   positive coarse code raised it, so codes trained on the model would have
+   doubled the slicer offsets in the lane. The slicer DAC's unit sinks now
+   steer to the other integrating node, and both DACs raise the threshold
+   for a positive code. The ``model`` bench fails if either DAC's measured
+   step has the other sign.
+
+Receive logic
+-------------
+
+Figures in this section come from the logic on the sampled front-end model
+in the ``logic`` bench (Verilator), with hand-written parameter files.
+
+Midpoint of a truncated sweep
+   At 400 uA the bottom eye (188 mV on the model) is wider than the slicer
+   trim's span (154 mV), so its sweep started inside the eye and its
+   midpoint sat 30 mV from the eye's centre. A run that touches either end
+   of the trim range now hands the level to a sweep of its coarse code with
+   both slicers at their dark trims, and the same case lands 3.9 mV from
+   the centre.
+
+Sweep-end flag expected from the worst-case eye
+   The bench first expected the sweep-end flag from the worst-case eye
+   edges, but a count within tolerance still passes with four symbols of 128
+   on the wrong side, so a passing run reaches past the worst-case edge. The
+   bench now takes the sixth extreme of each side as the outer limit and
+   leaves the band between as undecided.
+
+Front-end model as a class
+   Icarus 13 keeps a single element for every array inside a class, stops on
+   method calls inside loops in class methods and has no ``string.getc``. The
+   model is a module with function-scope loop variables, which both
+   simulators run with the same decisions.
+
+Verilator build of 240 s
+   Verilator inlined every model function at each call site, and a dozen
+   bench tasks calling the model made 13 MB of C++. Model calls now go
+   through one bench process and loops stay rolled (``--unroll-count 1``),
+   and the build takes about 60 CPU s.
+
+Dark-loop snapshot read the parked codes
+   The codes leave the trainer one clock after ``dark_req`` falls, so the
+   bench's snapshot of the dark codes read the parked ones. It now samples
+   two clocks later.
+
+Thresholds trained at 400 uA miss the 100 uA eye (open)
+   The light loop centres each slicer on the eye it sees. With residual ISI
+   an outer eye's centre is pulled toward the middle of the constellation by
+   about the ISI fraction times the spacing, and that shift scales with
+   power while the trims do not. On the hand-written model the top slicers
+   land 13.4 and 13.6 mV and the bottom slicers 11.5 and 17.9 mV from their
+   100 uA eye centres, with 2,832 errors in 64,032 bits. The bench keeps
+   this case as a listed miss. A threshold term that follows the mean,
+   retraining after a power change, or a light loop that centres for the
+   lowest power would each answer it; none was tried.
+
+Statistical model
+-----------------
+
+Figures in this section come from the ``eyemodel`` package on the block
+results of the ``model`` bench, or on its own synthetic block results.
+
+Contour search by root finding
+   The first contour search found each 1e-12 crossing by root finding on a
+   log-sum of Gaussian tails, which took 10 ms a contour and 12 s a run. The
+   bin-integrated Gaussian is now convolved once and the tail's cumulative
+   sum interpolated, with the same margin to five digits in 5 s.
+
+Inverted chains
+   The transistor front end's taps fall below ``ref`` for a raised symbol,
+   so the first reader took a negative cursor. The reader now finds each
+   level's polarity from the pulse and requires the same at every code.
+
+Slow convolution
+   ``numpy.convolve`` took 150 to 170 CPU s for one pair of array lengths
+   with the NumPy wheel installed here, against 0.04 s for a slightly shorter
+   pair. The model adds shifted copies in a loop instead.
+
+Power step linearised at the mean
+   The first power-step estimate took each level's gain and threshold error
+   from its pulse at the mean. At 400 uA the bottom tap is compressed at the
+   mean but not at its own threshold, so its gain read 0.24 of the right
+   value and the estimate gave -126 mV. The ``model`` bench now sweeps the
+   photocurrent with the mean held and takes each slicer input's slope and
+   level at its own decision point (2.38, 1.42 and 1.00 mV per uA at 100 uA
+   and 1.19, 0.71 and 0.50 at 400 uA, tt, schematic).
+
+Model and lane differ on the taps (open)
+   On the first lane's own transient at tt the level spacing at the
+   sampling instants was 29.5 mV against 34.2 mV from the pulse, and a fit
+   of the top slicer's samples gave a first post-cursor of +2.2 mV where the
+   pulse has -0.09 mV. The step is about 5 mV when the other phase's top
+   slicer decided 1 on the previous symbol, which is the tap kick of the
+   slicers. The pulse deck's slicers sit idle, so the model has neither the
+   loading of clocked slicers nor the data-dependent kick.
