@@ -1,14 +1,18 @@
 # pewter-eye
 
 pewter-eye is the receive slice of one lane of a four-lane parallel optical
-module, on IHP SG13G2 CMOS at 1.2 V. It takes PAM4 photocurrent at 2 GBd
-(4 Gb/s) from a photodiode, decides each symbol with six StrongARM slicers on
-two 1 GHz clock phases, and delivers Gray-decoded symbols 16 bits at a time
-at 250 MHz. The three decision levels are made feed-forward from the received
-power itself: a matched dummy TIA is fed the photodiode's mean current through
-a filtered mirror, and gain-scaled output stages place the thresholds at 0.6,
-1.0 and 1.4 times the mean. Nothing in the data path has a peak detector, a
-reset or a coupling capacitor.
+module, on IHP SG13G2 CMOS at 1.2 V. It takes PAM4 photocurrent at 2 GBd (4
+Gb/s) from a photodiode, decides each symbol with six StrongARM slicers on two
+1 GHz clock phases, and delivers Gray-decoded symbols 16 bits at a time at 250
+MHz to its logic, which makes 32-bit words at 125 MHz, checks PRBS7 and trains
+the thresholds and the CTLE code. The three decision levels are made feed-
+forward from the received power itself: a matched dummy TIA is fed the
+photodiode's mean current through a filtered mirror, and gain-scaled output
+stages place the thresholds at 0.6, 1.0 and 1.4 times the mean. Nothing in the
+data path has a peak detector, a reset or a coupling capacitor. A coarse DAC
+of each level at stage 4 and a DAC in each slicer trim what the ratios leave,
+and the logic finds their codes: first with the photodiode dark, then against
+symbol statistics.
 
 ## Block diagram
 
@@ -19,7 +23,9 @@ reset or a coupling capacitor.
                                                                                              │
  clk0 ─50 Ω─► clock_buffer ─► slicers 0-2 (k = 0.6, 1.0, 1.4) ─► gray_decoder ─┐            │
  clk180 ─50 Ω─► clock_buffer ─► slicers 3-5 (k = 0.6, 1.0, 1.4) ─► gray_decoder ┴► demux ─► data[15:0], clk250
- iref ─► bias ─► trim DACs of the six slicers
+ iref ─► bias ─► trim DACs of the six slicers                                                    │
+ rx_logic (SystemVerilog): last 2:1, PRBS7 check, training, registers ◄──────────────────────────┘
+   ─► word[31:0] at 125 MHz; trim0-5, tap0-2, ctle, dark_req back to the lane
 ```
 
 The TIA, CTLE and taps are inverter stages whose gain is a ratio of
@@ -31,56 +37,29 @@ output `ref`, so the k = 1.4 slicer switches where the photocurrent divided by
 ## Results
 
 The figures below come from the transistor schematics (no layout is drawn
-yet) in the runs named beside them. The lane figures are from one PRBS7 run
-of 127 symbols (254 bits) per point, which shows the lane decoding but proves
-no low error rate. `signoff run signoff/lane.toml` judges every row at every
-corner it names, and rows not met yet are listed in `signoff/pending`.
+yet), the statistical model and the logic on the sampled front-end model, in
+the runs named beside them. The lane figures are from one PRBS7 run of 127
+symbols (254 bits) per point, which shows the lane decoding but proves no low
+error rate. `signoff run signoff/lane.toml` judges every row at every corner
+it names, and rows not met yet are listed in `signoff/pending`.
 
-| row | limit | result | run |
-|---|---|---|---|
-| `prbs_typical`, 100 uA, both aggressors at 400 uA | 0 errors | 0 errors in 254 bits at tt | `signoff sim signoff/lane.toml lane`, schematic |
-| `bits_compared` | at least 254 | 254 at tt, ss and ff | same run |
-| `prbs_400ua` | 0 errors | 0 errors in 254 bits at tt | same run |
-| `prbs_corners` | 0 errors | 0 at tt and ff, 2 at ss (not met, and the TIA is not drawn yet) | same run |
-| `eye_height`, worst of six slicers | at least 12 mV | 20.5 mV tt, 8.8 mV ss (not met), 25.2 mV ff | same run |
-| `eye_width`, worst of six slicers | at least 0.30 UI | 0.56 UI tt, 0.40 UI ss, 0.68 UI ff | same run |
-| `energy` | at most 10 pJ/bit | 4.68 pJ/bit at tt | same run |
-| `prbs_2g5` (stretch) | 0 errors | 0 errors in 254 bits at tt | same run |
-| `rlm` at 400 uA | at least 0.90 | 0.978 tt, 0.947 ss, 0.923 ff | `signoff sim signoff/lane.toml frontend`, schematic |
-| `threshold_error` at 100, 200, 400 uA | at most 15 % | worst 4.7 % tt, 7.6 % ss, 14.8 % ff | same run |
-| `slicer_offset` after trim, 12 mismatch samples | at most 10 mV | worst 2.6 mV tt, 6.0 mV ss, 2.3 mV ff | `signoff sim signoff/lane.toml slicer --corner CORNER`, schematic |
-| `margin`, `training`, `scan_agreement`, `model_agreement` | | not built: the model and the logic come next | |
-| logic and flow rows | | not built | |
+RESULTS_TABLE
 
-The lane bench picks the CTLE code from the corner's own pulse response and
-runs with every trim code at 0, because the logic that trains them does not
-exist yet. It places each slicer's own sampling instant, the clock crossing
-plus the aperture that its timing deck measures (76 ps at tt), at the phase
-where the pulse response has its widest peak-distortion eye. At the slow
-corner the last CTLE code is still the best one, and two slicers read
-+7.5 mV as low. The design notes give the analysis, including the kickback
-that each slicer puts on its own tap.
+The `model` bench measures the blocks at the corner (pulse and aggressor
+responses, .noise, the mean path, the clock's rise, chain and slicer
+mismatch, the DAC steps and the slopes at the decision points), runs the
+statistical model on them, and trains the logic around the sampled
+front-end model that the model writes. The `lane` bench does the same, then
+runs the transistor lane with the codes that the logic found and places each
+slicer's sampling instant (its clock crossing plus the aperture that its
+timing deck measures) at the phase that the model picks. The margin
+estimates assume 3 ps rms of sampling jitter, the chains' .noise through a
+sampling window taken from the buffered clock's rise, and 0.45 mV rms of
+slicer noise, which is not simulated.
 
 ## Simulation cost
 
-The figures come from one `.ci/run` on an 8-core machine, with other runs
-sharing it. The lane decks' times are the CPU times that the lane bench
-prints. The others are the elapsed times of one-thread runs, read from the
-times of the files in their run folders.
-
-| bench or deck | time |
-|---|---|
-| `lane` pulse deck (four front ends, one per CTLE code) | 136 to 155 s |
-| `lane` timing deck (clock buffers, slicers, decoders and demux) | 193 to 197 s |
-| `lane` whole-lane deck, 170 symbols | 1,036 to 1,102 s |
-| `lane` bench, one point in all | about 1,400 s for 340 simulated bits, against 1 CPU s per bit (on the pending list) |
-| `frontend` bench, one corner and OMA | 1 to 2 s |
-| `slicer` bench, one mismatch sample (12 at each corner) | 18 to 33 s |
-| demux bit-order test, one corner (two releases) | about 5 minutes |
-| `.ci/run`, whole | 1,737 s on 8 cores, 8,300 CPU s (138 CPU minutes) |
-
-At 138 CPU minutes the whole of CI needs at least 69 minutes on a 2-core
-machine. It has not been run on one.
+COST_TABLE
 
 ## Ports
 
@@ -90,7 +69,8 @@ machine. It has not been run on one.
 | `pd_bias` | out | photodiode cathode bias and mean-current sense |
 | `clk0`, `clk180` | in | 1 GHz sampling clocks, CMOS levels |
 | `rst` | in | divider reset, active high, released through two clk0 flops |
-| `trim0` to `trim5` [6:0] | in | slicer trim codes, two's complement |
+| `trim0` to `trim5` [6:0] | in | slicer trim codes, two's complement; a positive code raises the threshold |
+| `tap0` to `tap2` [5:0] | in | coarse trim codes of the levels 0.6, 1.0 and 1.4, two's complement; a positive code raises the threshold |
 | `ctle` [1:0] | in | CTLE zero select |
 | `iref` | in | 20 uA bias reference |
 | `data` [15:0] | out | Gray-decoded symbols, two phases of four symbols; `data[15:14]` is the earliest |
@@ -100,8 +80,9 @@ machine. It has not been run on one.
 ## Getting started
 
 You need the tools of this machine: ngspice 45, xschem, Tcl 8.6 with tcllib,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. `signoff` judges every figure against the specification; only a run
+Verilator 5, Icarus Verilog 13, yosys, Python 3 with a virtual environment
+holding NumPy, SciPy, scikit-rf and pytest, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every figure against the specification; only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything still failing is listed in `signoff/pending`.
 
@@ -115,17 +96,27 @@ Run the project's own tests and `signoff run` on every configuration in
 
     make test
 
-Both targets netlist the schematics first. `.ci/run` installs the Debian
-packages the build uses and then runs `make test`.
+Both targets netlist the schematics first. `make test` also runs the
+measurement tests, the model's tests (`make model`), the demux bit-order test
+at three corners and the logic build (`make logic`). `.ci/run` installs the
+Debian packages the build uses, makes the virtual environment `.venv` with
+the model's packages, and then runs `make test`.
+
+The plots in `doc/plots/` are written by `doc/plots/make_plots.py` from the
+block results of one `model` or `lane` run and a training trace from the
+logic bench (`build/logic/logic_bench +params=FILE +out=FILE +trace=FILE`);
+it needs matplotlib in `.venv`.
 
 ## Repository
 
 | path | contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
+| `logic/` | the receive logic in SystemVerilog, its testbench and reset test (see `doc/logic.rst`) |
+| `model/` | the statistical eye model, a Python package (see `doc/model.rst`) |
 | `spice/` | the levels above: `frontend.spice` and `lane.spice` |
 | `benches/` | block decks, the lane bench script and its measurement package |
 | `benches/bringup/` | behavioural bench models, used only by the bring-up run |
-| `tests/` | tests of the measurement code and the demux bit-order test |
+| `tests/` | tests of the measurement code, the model's tests, the front-end deck tests and the demux bit-order test |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes, the logic and model guides, and the plots with their generator |
