@@ -5,8 +5,8 @@ module, on IHP SG13G2 CMOS at 1.2 V. It takes PAM4 photocurrent at 2 GBd (4
 Gb/s) from a photodiode, decides each symbol with six StrongARM slicers on two
 1 GHz clock phases, and delivers Gray-decoded symbols 16 bits at a time at 250
 MHz to its logic, which makes 32-bit words at 125 MHz, checks PRBS7 and trains
-the thresholds and the CTLE code. The three decision levels are made feed-
-forward from the received power itself: a matched dummy TIA is fed the
+the thresholds and the CTLE code. The three decision levels are made
+feed-forward from the received power itself: a matched dummy TIA is fed the
 photodiode's mean current through a filtered mirror, and gain-scaled output
 stages place the thresholds at 0.6, 1.0 and 1.4 times the mean. Nothing in the
 data path has a peak detector, a reset or a coupling capacitor. A coarse DAC
