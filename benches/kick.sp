@@ -30,7 +30,30 @@ riref iref 0 1meg
 xbias iref nbias vdda 0 bias
 vdrive drive 0 {photo*1e3}
 xpd drive pd_in pd_bias 0 photodiode
-xfe pd_in pd_bias high low out06 out10 out14 ref vdda 0 frontend
+* coarse codes at 0
+vtap0_5 tap0_5 0 0
+vtap0_4 tap0_4 0 0
+vtap0_3 tap0_3 0 0
+vtap0_2 tap0_2 0 0
+vtap0_1 tap0_1 0 0
+vtap0_0 tap0_0 0 0
+vtap1_5 tap1_5 0 0
+vtap1_4 tap1_4 0 0
+vtap1_3 tap1_3 0 0
+vtap1_2 tap1_2 0 0
+vtap1_1 tap1_1 0 0
+vtap1_0 tap1_0 0 0
+vtap2_5 tap2_5 0 0
+vtap2_4 tap2_4 0 0
+vtap2_3 tap2_3 0 0
+vtap2_2 tap2_2 0 0
+vtap2_1 tap2_1 0 0
+vtap2_0 tap2_0 0 0
+xfe pd_in pd_bias high low
++ tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
++ tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ out06 out10 out14 ref vdda 0 frontend
 
 * clocks through the clock buffers, 2 GBd, clk180 half a period after clk0
 vclk0 clk0_source 0 pulse(0 {vdd} 100p 40p 40p 460p 1n)
