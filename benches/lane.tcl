@@ -17,7 +17,7 @@ set clock_edge 40e-12
 set pattern_edge 20e-12
 set timing_cycles 4
 set step_first 0.0
-set step_spacing 8e-12
+set step_spacing 12e-12
 set step_edge 10e-12
 set aggressor_pulse_symbol 3
 set victim_pulse_symbol 15

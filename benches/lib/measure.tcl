@@ -408,7 +408,7 @@ proc measure::aperture {pairs} {
     }
     set sorted [lsort -real -index 0 $sorted]
     if {[lindex $sorted 0 1] != 1 || [lindex $sorted end 1] != 0} {
-        error "the steps do not bracket the sampling instant: the earliest was [expr {[lindex $sorted 0 1] ? {} : {not }}]seen and the latest was [expr {[lindex $sorted end 1] ? {} : {not }}]missed"
+        error "the steps do not bracket the sampling instant: the earliest was [expr {[lindex $sorted 0 1] ? {seen} : {missed}}] and the latest was [expr {[lindex $sorted end 1] ? {seen} : {missed}}]"
     }
 
     # Count the contradictions of a boundary after each pair
