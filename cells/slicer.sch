@@ -124,8 +124,8 @@ C {lab_pin.sym} 420 330 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 420 300 0 0 {name=l46 lab=vss}
 T {1/0.13 clears y in the reset phase} 460 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MQ1
-l=0.26u
-w=0.5u
+l=0.52u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -135,10 +135,10 @@ C {lab_pin.sym} 820 330 0 0 {name=l47 lab=ya}
 C {lab_pin.sym} 780 300 0 0 {name=l48 lab=clkb}
 C {lab_pin.sym} 820 270 0 0 {name=l49 lab=vddd}
 C {lab_pin.sym} 820 300 0 0 {name=l50 lab=vddd}
-T {0.5/0.26 y ramp, small so the pair current dominates y} 860 240 0 0 0.2 0.2 {}
+T {1/0.52 y ramp, small so the pair current dominates y, long for matching} 860 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MQ2
-l=0.26u
-w=0.5u
+l=0.52u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -150,8 +150,8 @@ C {lab_pin.sym} 1220 270 0 0 {name=l53 lab=vddd}
 C {lab_pin.sym} 1220 300 0 0 {name=l54 lab=vddd}
 T {matched to MQ1} 1260 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MX1
-l=0.13u
-w=4u
+l=0.26u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -161,10 +161,10 @@ C {lab_pin.sym} 1620 270 0 0 {name=l55 lab=xn}
 C {lab_pin.sym} 1580 300 0 0 {name=l56 lab=ya}
 C {lab_pin.sym} 1620 330 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1620 300 0 0 {name=l58 lab=vss}
-T {4/0.13 short, discharges xn/xp as soon as y passes Vt} 1660 240 0 0 0.2 0.2 {}
+T {8/0.26, discharges xn/xp once y passes Vt, sized for matching} 1660 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MX2
-l=0.13u
-w=4u
+l=0.26u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
