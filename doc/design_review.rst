@@ -28,8 +28,8 @@ at some corner or mode) or minor.
      - The gain budget is set at the top slicer: 1.0 kohm there, 1.4 kohm for
        the dummy and k = 1, 2.33 kohm for k = 0.6. Noise is one sum per slicer
        (at most 0.85 mV rms). The dummy output is decoupled by a cap_cmim.
-     - ``frontend`` bench (spacing at each slicer). The ``margin`` row needs
-       the model, which is not built yet and is on the pending list.
+     - ``frontend`` bench (spacing at each slicer), and the ``margin`` row of
+       the ``model`` bench with the noise of each source printed per slicer.
    * - R2
      - The decision common mode moves about 350 mV over 100 to 400 uA, outside
        an NMOS StrongARM's input range.
@@ -51,8 +51,8 @@ at some corner or mode) or minor.
      - blocker
      - Each outer slicer is searched with the other one of its phase parked at
        the end of its range; the light loop counts Gray 10 for the top slicer.
-     - Logic bench case with unequal, opposite outer offsets. Not built yet,
-       on the pending list.
+     - Logic bench case ``outer_offsets_unequal`` (passes on the model), and
+       the ``training`` row.
    * - R5
      - The CTLE zero moves with the kit's passives while the channel pole does
        not, so at the fast corner the top eye shrinks to about 9 mV.
@@ -80,8 +80,8 @@ at some corner or mode) or minor.
      - major
      - The loops wait SETTLE after ``dark_req`` and after the light returns;
        the filter corner is 0.3 to 0.5 MHz.
-     - Logic bench case starting at 400 uA with the decay modelled. Not built
-       yet, on the pending list.
+     - Logic bench case ``start_400ua_decaying`` (passes on the model), and
+       the ``training`` row at 400 uA.
    * - R9
      - The drawn TIA's configuration could not include the lane's locked
        limits.
@@ -94,26 +94,29 @@ at some corner or mode) or minor.
        slicer with a fixed voltage. At 100 uA the same error is 2.3 mV, so the
        trim overcorrects by 7 mV against an 11 mV half eye.
      - major
-     - The dark-loop code should stay on a fixed reference and the light-loop
-       correction should scale with the mean photocurrent. Not built yet.
-     - A run trained at 400 uA and received at 100 uA, on the pending list
-       with the logic.
+     - Still open. The coarse DAC of each level cancels the chains' offset
+       ahead of stage 5, but the logic bench shows a second cause: the light
+       loop centres each outer slicer on its eye, whose ISI centre shift
+       scales with power while the trims do not.
+     - Logic bench case ``trained_400ua_received_100ua`` (a listed miss) and
+       the ``margin_after_power_step`` row, both on the pending list.
    * - S2
      - The CTLE code is picked from the corner's own pulse responses, which a
        real part cannot know.
      - major
-     - The logic should sweep the top slicer at each CTLE code and keep the
-       code with the widest in-tolerance run. Until the logic exists the
-       ``lane`` bench picks the code from the pulse response, and says so.
-     - Logic and lane rows at every corner, on the pending list.
+     - The logic sweeps the top slicer at each CTLE code and keeps the code
+       with the widest in-tolerance run. The ``lane`` bench runs with the code
+       that the logic found on the corner's model.
+     - Logic bench case ``ctle_code1_file``, and ``ctle_code`` printed by the
+       ``model`` and ``lane`` benches at every corner.
    * - S3
      - With no light, slicers left at their switching point toggle on noise,
        so the second loop's targets of 1/2, 1/4 and 3/4 can be met by chance.
      - major
-     - Accept the middle slicer only when at least eight adjacent codes meet
-       its target, otherwise flag no signal; test with independent slicer
-       noise and crosstalk. Not built yet.
-     - Logic bench no-signal case, on the pending list.
+     - A slicer is accepted only where at least eight adjacent codes meet its
+       target; otherwise the loop times out and flags no signal.
+     - Logic bench case ``no_light`` with independent slicer noise and
+       crosstalk (passes on the model).
    * - S4
      - Chain mismatch of 2 mV sigma at the CTLE output becomes 12 mV at the
        bottom slicer, so the trim range has no room for it.
@@ -123,15 +126,17 @@ at some corner or mode) or minor.
        case holds: over 30 seeds of the kit's mismatch models the TIA alone
        gives a zero-current difference between the chains with a sigma of
        11.5 to 15.5 mV at its output (schematic, block deck).
-     - Still open, on the pending list.
+     - The ``chain_mismatch`` row, missed and on the pending list, and the
+       coarse DAC's range (``coarse_range``).
    * - S5
      - At 400 uA the bottom slicer's eye reaches past the +94 mV end of the
        trim range, so its sweep starts inside the eye and its midpoint is
        20 mV off.
      - major
-     - Widen the trim range to about +-200 mV at the same step and flag any
-       sweep whose passing codes reach the end of the range.
-     - Still open, on the pending list.
+     - A coarse DAC of each level takes the range, the light loop hands a
+       level whose passing codes reach the end of the trim range to a sweep of
+       its coarse code, and such a sweep is flagged.
+     - Logic bench case ``train_400ua`` and the ``training`` row at 400 uA.
    * - S6
      - The phase of ``data`` against ``clk250`` was not specified, so a clock
        tree in the logic could capture mixed words.
@@ -156,69 +161,84 @@ at some corner or mode) or minor.
      - One phase's reset kicks a shared tap while the other phase decides,
        leaving -8 to +1 mV of offset on the top slicers.
      - major
-     - Still open. A deck with a constant input shows that each slicer's own
-       evaluation kicks its tap by up to about 20 mV, and that separate taps
-       per phase do not help (design notes).
-     - The ``systematic_offset`` row is not built yet. The budget is on the
-       pending list.
+     - Still open. The larger slicer pair now has neutralising dummies, and a
+       kick deck with the real front end gives -8.4 to +6.6 mV of systematic
+       offset against 2 mV (design notes). The dark loop trains the offset
+       out with the slicers clocked, so the lane runs with it cancelled.
+     - Dev deck ``benches/kick.sp``, out of CI. The ``systematic_offset`` row
+       of the lane bench is not built, on the pending list.
    * - L3
      - The typical corner picked the last CTLE code with its eye still
        rising, and the slow corner's eye was 3.6 mV.
      - blocker
      - 1 pF across each main stage 4 degeneration resistor adds boost, and
-       typical now picks code 2. The slow corner still picks code 3.
-     - ``eye_height`` (8.8 mV at ss, on the pending list), ``eye_width``
-       (met at every corner) and ``prbs_corners``, with ``ctle_code``
-       printed.
+       the CTLE's steps were widened and its base lowered, so the pulse eye's
+       best code is 1 at tt, 2 at ss and 1 at ff, each with a lower eye on
+       both sides. The logic's CTLE search judges the top slicer, and at ss
+       it picks code 3 where the model's worst slicer prefers code 1.
+     - ``eye_height``, ``eye_width`` and ``prbs_corners`` at every corner,
+       with ``ctle_code`` printed by the ``lane`` bench.
    * - L4
      - The main chain alone has 1.27 mV rms at ``out14`` against 0.85 mV per
        slicer.
      - blocker
-     - Noise is to be cut in the chain and integrated through the slicer's
-       measured bandwidth. Not done yet.
-     - The ``margin`` row needs the model. On the pending list.
+     - Stages 2 and 3 of the TIA were doubled and stage 5 widened. The TIA and
+       CTLE still give 0.92 mV at ``out14`` and stages 4 and 5 0.99 mV (1 MHz
+       to 10 GHz). The model integrates the .noise through a window taken
+       from the buffered clock's rise, since the slicer's own window is not
+       measured.
+     - The ``margin`` row (model), with the noise of each source printed per
+       slicer. Missed, on the pending list.
    * - L5
      - The TIA alone gives a chain-to-chain sigma of 11.5 to 15.5 mV, beyond
        any trim range of the plan.
      - blocker
-     - Chain matching within 4 uA sigma and a coarse DAC per level. Not done
-       yet.
-     - ``chain_mismatch`` row and the ``training`` row. On the pending list.
+     - A coarse DAC per level (range at least 40 uA at every corner) and TIA
+       devices drawn as unit arrays. Chain matching is still 20 to 34 uA
+       sigma against 4 uA.
+     - ``chain_mismatch`` row (missed, on the pending list), ``coarse_range``
+       row and the ``training`` row.
    * - L6
      - At 400 uA the photodiode sits 64 mV forward-biased.
      - major
-     - ``pd_bias`` at or above ``pd_in`` at the peak current at every
-       corner (see L10). Not done yet.
-     - ``pd_reverse_bias`` row. On the pending list.
+     - Matched PMOS cascodes on the sense and the mirror, so the sense could
+       grow; 74 mV of reverse bias at ss and 135 mV at tt at the 533 uA peak.
+     - ``pd_reverse_bias`` row at 100 and 400 uA.
    * - L7
      - One lane point costs 13 to 22 CPU minutes, so CI would outgrow a
        2-core machine.
      - major
-     - Not met yet. A lane point costs about 1,400 CPU s for 340 simulated
-       bits, and the demux is half of the lane deck (design notes).
+     - Not met. The demux was cut from 858 to 594 devices, the pulse deck's
+       idle slicers were replaced by their measured input capacitance, and
+       the model role skips the aperture scan, but a lane point still costs
+       several CPU seconds per bit (README).
      - CPU times recorded in the README. On the pending list.
    * - L8
      - Stages 4 and 5 alone take the whole chain's noise share.
      - blocker
-     - Stages 4 and 5 get at most 0.45 mV. Not done yet, and the stage 4
-       boost adds to their noise.
-     - ``margin`` row with the noise of each stage. On the pending list.
+     - Stages 4 and 5 get at most 0.45 mV. They give 0.99 mV at tt after
+       three attempts (design notes).
+     - ``margin`` row, and ``energy``. On the pending list.
    * - L9
      - A correction made after stage 5 does not hold when the power changes.
      - major
-     - A coarse DAC per level at stage 4's main output. Not built yet.
-     - Model run trained at 400 uA and received at 100 uA. On the pending
-       list.
+     - A coarse DAC per level at stage 4's main output. The model shows that
+       the dark loop's coarse search also takes in the phase 0 slicer's own
+       offset, which then scales with stage 5's gain.
+     - ``margin_after_power_step`` row of the ``model`` bench, missed and on
+       the pending list, and the logic bench's listed miss
+       ``trained_400ua_received_100ua``.
    * - L10
      - 0.2 V of photodiode reverse bias would put the mirror 1 to 2 % high.
      - blocker
-     - No forward bias at the peak current, with the sense drain near the
-       mirror's. Not done yet.
-     - ``pd_reverse_bias`` and ``threshold_error`` rows. On the pending list.
+     - No forward bias at the peak current, with cascodes holding the sense's
+       and the mirror's drains together; the mirror is within 0.21 % at
+       every corner.
+     - ``pd_reverse_bias``, ``mirror_error`` and ``threshold_error`` rows.
    * - L11
      - An 8-bit slicer DAC would slow the slicer further.
      - major
      - The slicer DAC stays at 7 bits and the coarse DAC of each level takes
-       the range. Not built yet.
-     - Slicer bench resolve time at full scale, and the ``training`` row. On
-       the pending list.
+       the range. The slicer still resolves 1 mV in 414 to 447 ps at ss.
+     - ``slicer_resolve`` row at full scale (missed, on the pending list),
+       ``trim_range`` and the ``training`` row.
