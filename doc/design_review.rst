@@ -152,9 +152,9 @@ at some corner or mode) or minor.
        the pulse peak, so the top slicers sampled 40 to 70 ps late and read
        level 3 as level 2.
      - blocker
-     - A timing deck measures the aperture at each corner (76 ps at tt and
+     - A timing deck measures the aperture at each corner (78 ps at tt and
        100 uA), and the lane bench places the crossing plus the aperture at
-       the phase of the widest peak-distortion eye.
+       the sampling phase that the model picks for the trained CTLE code.
      - ``prbs_typical`` and ``prbs_400ua`` (0 errors in 254 bits each at tt,
        schematic), with ``aperture_ps`` printed by the ``lane`` bench.
    * - L2
