@@ -36,6 +36,8 @@ set jitter_rms 3e-12
 set channel_resistance 1000.0
 set channel_capacitance [expr {1.0 / (2 * acos(-1) * 680e6 * 1000.0)}]
 
+set cpu_seconds 0.0
+
 proc progress {text} {
     puts stderr "lane: $text"
     flush stderr
@@ -103,7 +105,9 @@ proc run_deck {dir name outputs} {
     set start [clock milliseconds]
     set here [pwd]
     cd $dir
-    set status [catch {exec ngspice -b $name.sp >& $name.log} result options]
+    file delete -force $name.time
+    set status [catch {exec /usr/bin/time -f "%U %S" -o $name.time ngspice -b $name.sp >& $name.log} \
+        result options]
     cd $here
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     if {$status} {
@@ -126,7 +130,16 @@ proc run_deck {dir name outputs} {
             fail "$name.sp wrote no $output (see $log)"
         }
     }
-    progress [format "%s.sp done in %.1f s" $name $seconds]
+    set channel [open [file join $dir $name.time] r]
+    set times [string trim [read $channel]]
+    close $channel
+    if {[llength $times] != 2 || ![string is double -strict [lindex $times 0]]
+            || ![string is double -strict [lindex $times 1]]} {
+        fail "cannot read the CPU time of $name.sp: '$times'"
+    }
+    set cpu [expr {[lindex $times 0] + [lindex $times 1]}]
+    set ::cpu_seconds [expr {$::cpu_seconds + $cpu}]
+    progress [format "%s.sp done in %.1f s, %.1f CPU s" $name $seconds $cpu]
 }
 
 # Write a PWL of photocurrent per symbol, 1 V per mA
@@ -1316,6 +1329,8 @@ proc report {placement result model_figures model} {
         lappend figures eye_slicer${slicer}_mv $height eye_slicer${slicer}_ui $width
         incr slicer
     }
+    lappend figures simulation_cpu_s $::cpu_seconds \
+        cpu_s_per_bit [expr {$::cpu_seconds / [dict get $comparison bits_compared]}]
     print_figures [concat $figures $model_figures]
 }
 
@@ -1397,6 +1412,7 @@ if {[catch {
     set mismatched [train_logic $settings mismatch [list +seed=$::training_seed]]
     set figures [model_figures $model $nominal $mismatched]
     if {$role eq "model"} {
+        lappend figures simulation_cpu_s $::cpu_seconds
         print_figures $figures
     } else {
         set placement [place_sampling $blocks $model $nominal]
