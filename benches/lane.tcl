@@ -1148,7 +1148,7 @@ proc train_logic {settings name arguments} {
     set text [read $channel]
     close $channel
     set codes [read_figures $text "the training run ($name)"]
-    require_figures $codes {train_word_clocks done timed_out no_signal range_flags tap_range_flags
+    require_figures $codes {train_word_clocks done timed_out timeout_loop no_signal range_flags tap_range_flags
         sweep_end_flags ctle tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4 trim5} "the training run ($name)"
     set flags 0
     foreach name {timed_out no_signal range_flags tap_range_flags sweep_end_flags} {
@@ -1197,12 +1197,27 @@ proc print_figures {figures} {
 proc model_figures {model nominal mismatched} {
     set figures [list margin_mv [dict get $model margin_mv] \
         model_inner_eye_mv [dict get $model model_inner_eye_mv] \
-        ctle_code_model [dict get $model ctle_code_model] \
-        train_word_clocks [tcl::mathfunc::max [dict get $nominal train_word_clocks] \
-            [dict get $mismatched train_word_clocks]] \
+        ctle_code_model [dict get $model ctle_code_model]]
+
+    # A training that timed out or found no signal has not trained every
+    # threshold, so it gives no training time
+    set trained 1
+    foreach {name run} [list nominal $nominal mismatch $mismatched] {
+        if {![dict get $run done] || [dict get $run timed_out] || [dict get $run no_signal]} {
+            progress "the $name training did not train every threshold (done [dict get $run done],\
+                time-out [dict get $run timed_out] in loop [dict get $run timeout_loop],\
+                no signal [dict get $run no_signal]), so no training time is printed"
+            set trained 0
+        }
+    }
+    if {$trained} {
+        lappend figures train_word_clocks [tcl::mathfunc::max [dict get $nominal train_word_clocks] \
+            [dict get $mismatched train_word_clocks]]
+    }
+    lappend figures \
         train_done [expr {[dict get $nominal done] && [dict get $mismatched done]}] \
         train_flags [expr {[dict get $nominal flags] + [dict get $mismatched flags]}] \
-        ctle_code [dict get $nominal ctle]]
+        ctle_code [dict get $nominal ctle]
     foreach name {tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4 trim5} {
         lappend figures code_$name [dict get $nominal $name]
     }
