@@ -1194,10 +1194,15 @@ proc print_figures {figures} {
 }
 
 # Model figures of both roles
+# The lane runs at the code that the logic trains, so the margin and the
+# model's eye are taken at that code, not at the model's own best one
 proc model_figures {model nominal mismatched} {
-    set figures [list margin_mv [dict get $model margin_mv] \
-        model_inner_eye_mv [dict get $model model_inner_eye_mv] \
-        ctle_code_model [dict get $model ctle_code_model]]
+    set code [dict get $nominal ctle]
+    require_figures $model [list margin_mv_code$code model_inner_eye_mv_code$code] "the model"
+    set figures [list margin_mv [dict get $model margin_mv_code$code] \
+        model_inner_eye_mv [dict get $model model_inner_eye_mv_code$code] \
+        ctle_code_model [dict get $model ctle_code_model] \
+        margin_mv_model_code [dict get $model margin_mv]]
 
     # A training that timed out or found no signal has not trained every
     # threshold, so it gives no training time
@@ -1222,7 +1227,7 @@ proc model_figures {model nominal mismatched} {
         lappend figures code_$name [dict get $nominal $name]
     }
     foreach {name value} $model {
-        if {$name ni {margin_mv model_inner_eye_mv ctle_code_model}} {
+        if {$name ni {margin_mv model_inner_eye_mv ctle_code_model margin_mv_model_code}} {
             lappend figures $name $value
         }
     }
