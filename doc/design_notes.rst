@@ -510,6 +510,42 @@ Slicer DAC sign against the coarse DAC's
    for a positive code. The ``model`` bench fails if either DAC's measured
    step has the other sign.
 
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at four crossings of the
+specification's ranges, with ``signoff/dev_crossed.toml`` (not committed):
+slow and cold (ss, 1.14 V, -10 C, wcs passives), fast and hot at low supply
+(ff, 1.14 V, 95 C, bcs passives), and the passives crossed against the
+transistors (ss with bcs passives at 1.14 V and 95 C, ff with wcs passives at
+1.26 V and -10 C). Figures are from the schematic.
+
+Threshold error at slow and cold and at fast and hot (open)
+   The ``frontend`` bench gives a worst threshold error of 36.5 % at slow and
+   cold and 100 uA, and a level-mismatch ratio of 0.52 there at 400 uA. At
+   fast and hot with low supply the threshold error is 28.4 % at 100 uA and
+   the ratio 0.85 at 400 uA, and the mirror is 0.59 % off. With wcs passives
+   at ff the threshold error is 17.7 % at 400 uA. The passives crossed at ss
+   stay inside every row (6.1 and 9.0 %, ratio 0.92). The coarse DAC's range
+   falls to 35.4 uA at slow and cold. The cause has not been analysed yet,
+   and these cases are on the pending list.
+
+Model at the crossed corners
+   The ``model`` bench gives 1.9 mV of margin at fast and hot and -5.6 mV
+   with bcs passives at ss, and trains in 13,334 and 13,124 word clocks. At
+   slow and cold it did not finish within its 20 minutes on a loaded
+   machine, and with wcs passives at ff its 400 uA pulse deck stopped on a
+   singular matrix at the mean filter's resistor, which the bench refuses.
+   Neither was rerun.
+
+Slicer at the crossed corners
+   The ``slicer`` bench (two mismatch samples a crossing) trims every offset
+   to within 2.1 mV, with an LSB of 0.40 to 1.34 mV. At slow and cold the
+   trim range falls to 24.6 mV and with wcs passives at ff to 39.6 mV,
+   against the 40 mV of the ``trim_range`` row. The resolve run at the DAC's
+   full scale reads as not resolved at every crossing, as at the locked
+   corners.
+
 Receive logic
 -------------
 
