@@ -1,8 +1,5 @@
 * slicer offset in the lane from kickback on the shared taps
 
-* Each slicer sees its tap through a DC source (vshift0 to vshift5) that the control loop
-* bisects until the slicer's decisions flip, so that a slicer's effective offset includes
-* the kick of its own evaluation and the other phase's reset on the undecoupled tap.
 .param photo=83.3u
 
 * photodiode bench model, as in the lane bench
@@ -41,6 +38,8 @@ xck0 clk0 ck0 vddd 0 clock_buffer
 xck180 clk180 ck180 vddd 0 clock_buffer
 
 * six slicers on three taps, as in the lane, each through its own shift source
+* The control loop bisects each shift until that slicer's decisions flip, so the flip point
+* includes the kick of its own evaluation and of the other phase's reset on the shared tap.
 vshift0 out06 in0 0
 vshift1 out10 in1 0
 vshift2 out14 in2 0
