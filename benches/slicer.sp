@@ -47,7 +47,6 @@ let worst = 0
 let worstraw = 0
 let slowest = 0
 let rangemin = 1
-let lsbs = vector(2)
 let trained = vector(2)
 
 * Read the supply and the two common-mode ends from the operating point (lists count from 1).
@@ -70,7 +69,6 @@ let tasklo = vector(5)
 let taskhi = vector(5)
 let taskn = vector(5)
 let flips = vector(5)
-let fulls = vector(2)
 
 foreach pass 0 1
   foreach side 0 1
@@ -247,7 +245,6 @@ foreach pass 0 1
       echo end $side: flip points $&fz mV at code 0, $&fp mV at code 63, $&fm mV at code -64
       echo end $side: lsb $&lsbmv mV, range $&up mV at code 63 and $&down mV at code -64
       echo lsb_mv = $&lsbmv
-      let lsbs[$side] = lsbmv
       if abs(ostrim) > worst
         let worst = abs(ostrim)
       end

@@ -21,7 +21,7 @@ C {iopin.sym} -400 480 0 0 {name=l13 lab=vddd}
 C {iopin.sym} -400 520 0 0 {name=l14 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
 l=0.3u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -31,10 +31,10 @@ C {lab_pin.sym} 20 -30 0 0 {name=l15 lab=xn}
 C {lab_pin.sym} -20 0 0 0 {name=l16 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l17 lab=tn}
 C {lab_pin.sym} 20 0 0 0 {name=l18 lab=vss}
-T {4/0.3 NMOS pair, 0.3 um has lower Vt than 0.13 um, helps the top of the range} 60 -60 0 0 0.2 0.2 {}
+T {8/0.3 NMOS pair, 0.3 um has lower Vt than 0.13 um, 3.6 mV pair sigma} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2
 l=0.3u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -59,8 +59,8 @@ C {lab_pin.sym} 820 30 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l26 lab=vss}
 T {10/0.13 tail switch, fast top of the range} 860 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP1
-l=0.2u
-w=20u
+l=0.13u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -70,10 +70,10 @@ C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=yb}
 C {lab_pin.sym} 1180 0 0 0 {name=l28 lab=inp}
 C {lab_pin.sym} 1220 -30 0 0 {name=l29 lab=tp}
 C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=vddd}
-T {20/0.2 PMOS pair, large area and low overdrive set the offset at both ends} 1260 -60 0 0 0.2 0.2 {}
+T {8/0.13 PMOS pair, 3.1 mV pair sigma, carries the bottom of the range} 1260 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2
-l=0.2u
-w=20u
+l=0.13u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -542,7 +542,7 @@ C {lab_pin.sym} 1620 1830 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 1620 1800 0 0 {name=l178 lab=vss}
 T {4/0.13 DAC enable, shared source of all sinks} 1660 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=MD0N
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=1
@@ -553,9 +553,9 @@ C {lab_pin.sym} 2020 1770 0 0 {name=l179 lab=xn}
 C {lab_pin.sym} 1980 1800 0 0 {name=l180 lab=g0n}
 C {lab_pin.sym} 2020 1830 0 0 {name=l181 lab=dacs}
 C {lab_pin.sym} 2020 1800 0 0 {name=l182 lab=vss}
-T {0.15/0.6 unit sink, LSB at most 1.5 mV at both ends} 2060 1740 0 0 0.2 0.2 {}
+T {0.15/0.4 unit sink, a quarter of iref, 1 LSB} 2060 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MD0P
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=1
@@ -641,7 +641,7 @@ C {lab_pin.sym} -20 2400 0 0 {name=l208 lab=trim0}
 C {lab_pin.sym} 20 2370 0 0 {name=l209 lab=vddd}
 C {lab_pin.sym} 20 2400 0 0 {name=l210 lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MD1N
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=2
@@ -653,7 +653,7 @@ C {lab_pin.sym} 380 2400 0 0 {name=l212 lab=g1n}
 C {lab_pin.sym} 420 2430 0 0 {name=l213 lab=dacs}
 C {lab_pin.sym} 420 2400 0 0 {name=l214 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=MD1P
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=2
@@ -737,7 +737,7 @@ C {lab_pin.sym} 780 2700 0 0 {name=l240 lab=trim1}
 C {lab_pin.sym} 820 2670 0 0 {name=l241 lab=vddd}
 C {lab_pin.sym} 820 2700 0 0 {name=l242 lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2700 0 0 {name=MD2N
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=4
@@ -749,7 +749,7 @@ C {lab_pin.sym} 1180 2700 0 0 {name=l244 lab=g2n}
 C {lab_pin.sym} 1220 2730 0 0 {name=l245 lab=dacs}
 C {lab_pin.sym} 1220 2700 0 0 {name=l246 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2700 0 0 {name=MD2P
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=4
@@ -833,7 +833,7 @@ C {lab_pin.sym} 1580 3000 0 0 {name=l272 lab=trim2}
 C {lab_pin.sym} 1620 2970 0 0 {name=l273 lab=vddd}
 C {lab_pin.sym} 1620 3000 0 0 {name=l274 lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=MD3N
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=8
@@ -845,7 +845,7 @@ C {lab_pin.sym} 1980 3000 0 0 {name=l276 lab=g3n}
 C {lab_pin.sym} 2020 3030 0 0 {name=l277 lab=dacs}
 C {lab_pin.sym} 2020 3000 0 0 {name=l278 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MD3P
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=8
@@ -929,7 +929,7 @@ C {lab_pin.sym} -20 3600 0 0 {name=l304 lab=trim3}
 C {lab_pin.sym} 20 3570 0 0 {name=l305 lab=vddd}
 C {lab_pin.sym} 20 3600 0 0 {name=l306 lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 3600 0 0 {name=MD4N
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=16
@@ -941,7 +941,7 @@ C {lab_pin.sym} 380 3600 0 0 {name=l308 lab=g4n}
 C {lab_pin.sym} 420 3630 0 0 {name=l309 lab=dacs}
 C {lab_pin.sym} 420 3600 0 0 {name=l310 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 3600 0 0 {name=MD4P
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=16
@@ -1025,7 +1025,7 @@ C {lab_pin.sym} 780 3900 0 0 {name=l336 lab=trim4}
 C {lab_pin.sym} 820 3870 0 0 {name=l337 lab=vddd}
 C {lab_pin.sym} 820 3900 0 0 {name=l338 lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3900 0 0 {name=MD5N
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=32
@@ -1037,7 +1037,7 @@ C {lab_pin.sym} 1180 3900 0 0 {name=l340 lab=g5n}
 C {lab_pin.sym} 1220 3930 0 0 {name=l341 lab=dacs}
 C {lab_pin.sym} 1220 3900 0 0 {name=l342 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3900 0 0 {name=MD5P
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=32
@@ -1121,7 +1121,7 @@ C {lab_pin.sym} 1580 4200 0 0 {name=l368 lab=trim5}
 C {lab_pin.sym} 1620 4170 0 0 {name=l369 lab=vddd}
 C {lab_pin.sym} 1620 4200 0 0 {name=l370 lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4200 0 0 {name=MD6N
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=64
@@ -1134,7 +1134,7 @@ C {lab_pin.sym} 2020 4230 0 0 {name=l373 lab=dacs}
 C {lab_pin.sym} 2020 4200 0 0 {name=l374 lab=vss}
 T {64 unit sinks, 64 LSB} 2060 4140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4500 0 0 {name=MD6P
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=64
@@ -1218,7 +1218,7 @@ C {lab_pin.sym} -20 4800 0 0 {name=l400 lab=trim6}
 C {lab_pin.sym} 20 4770 0 0 {name=l401 lab=vddd}
 C {lab_pin.sym} 20 4800 0 0 {name=l402 lab=vddd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 4800 0 0 {name=MDCP
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=1
@@ -1231,7 +1231,7 @@ C {lab_pin.sym} 420 4830 0 0 {name=l405 lab=dacs}
 C {lab_pin.sym} 420 4800 0 0 {name=l406 lab=vss}
 T {one unit on xp balances code 0} 460 4740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 4800 0 0 {name=MDCN
-l=0.6u
+l=0.4u
 w=0.15u
 ng=1
 m=1
@@ -1277,105 +1277,3 @@ C {lab_pin.sym} 780 5200 0 0 {name=l506 lab=setp}
 C {lab_pin.sym} 820 5230 0 0 {name=l507 lab=vss}
 C {lab_pin.sym} 820 5200 0 0 {name=l508 lab=vss}
 T {its mirror on qb, same load on setp} 860 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 5200 0 0 {name=MKP1
-l=0.2u
-w=20u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 5230 0 0 {name=l509 lab=clkd}
-C {lab_pin.sym} 1180 5200 0 0 {name=l510 lab=inp}
-C {lab_pin.sym} 1220 5170 0 0 {name=l511 lab=clkd}
-C {lab_pin.sym} 1220 5200 0 0 {name=l512 lab=vddd}
-T {20u/0.2 dummy of the PMOS pair, its channel vanishes as the pair's forms} 1260 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 5200 0 0 {name=MKP2
-l=0.2u
-w=20u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 5230 0 0 {name=l513 lab=clkd}
-C {lab_pin.sym} 1580 5200 0 0 {name=l514 lab=inn}
-C {lab_pin.sym} 1620 5170 0 0 {name=l515 lab=clkd}
-C {lab_pin.sym} 1620 5200 0 0 {name=l516 lab=vddd}
-T {same on inn} 1660 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 5200 0 0 {name=MKN1
-l=0.3u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 5170 0 0 {name=l517 lab=clkp}
-C {lab_pin.sym} 1980 5200 0 0 {name=l518 lab=inp}
-C {lab_pin.sym} 2020 5230 0 0 {name=l519 lab=clkp}
-C {lab_pin.sym} 2020 5200 0 0 {name=l520 lab=vss}
-T {4u/0.3 dummy of the NMOS pair} 2060 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 5200 0 0 {name=MKN2
-l=0.3u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 5170 0 0 {name=l521 lab=clkp}
-C {lab_pin.sym} 2380 5200 0 0 {name=l522 lab=inn}
-C {lab_pin.sym} 2420 5230 0 0 {name=l523 lab=clkp}
-C {lab_pin.sym} 2420 5200 0 0 {name=l524 lab=vss}
-T {same on inn} 2460 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5500 0 0 {name=MCK3
-l=0.13u
-w=3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 5470 0 0 {name=l530 lab=clkd}
-C {lab_pin.sym} -20 5500 0 0 {name=l531 lab=clk}
-C {lab_pin.sym} 20 5530 0 0 {name=l532 lab=vss}
-C {lab_pin.sym} 20 5500 0 0 {name=l533 lab=vss}
-T {3/6 inverter drives the dummies apart from the tail, whose edge they would slow} 60 5440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 5500 0 0 {name=MCK4
-l=0.13u
-w=6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 5530 0 0 {name=l534 lab=clkd}
-C {lab_pin.sym} 380 5500 0 0 {name=l535 lab=clk}
-C {lab_pin.sym} 420 5470 0 0 {name=l536 lab=vddd}
-C {lab_pin.sym} 420 5500 0 0 {name=l537 lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 5500 0 0 {name=MCK5
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 5470 0 0 {name=l538 lab=clkp}
-C {lab_pin.sym} 780 5500 0 0 {name=l539 lab=clkd}
-C {lab_pin.sym} 820 5530 0 0 {name=l540 lab=vss}
-C {lab_pin.sym} 820 5500 0 0 {name=l541 lab=vss}
-T {2/4 inverter drives the NMOS dummies} 860 5440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 5500 0 0 {name=MCK6
-l=0.13u
-w=4u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 5530 0 0 {name=l542 lab=clkp}
-C {lab_pin.sym} 1180 5500 0 0 {name=l543 lab=clkd}
-C {lab_pin.sym} 1220 5470 0 0 {name=l544 lab=vddd}
-C {lab_pin.sym} 1220 5500 0 0 {name=l545 lab=vddd}
