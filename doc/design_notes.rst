@@ -236,45 +236,56 @@ Top slicers wrong in the lane
    (12 samples) left at most 2.58 mV at tt, 6.02 mV at ss and 2.27 mV at ff
    after trim.
 
-PMOS pair set the raw offset at the low end
-   At the low end of the common-mode travel the PMOS pair runs at about
-   0.6 V of overdrive, so its current-factor mismatch counts as much as its
-   threshold mismatch, and the raw offset sigma was 19 to 22 mV there
-   against 5.7 to 6.5 mV at the high end (``slicer`` bench, 12 samples).
-   Larger ramp, discharge and latch devices changed it little or made it
-   worse. The PMOS pair is now 20/0.2 um and the NMOS pair 4/0.3 um, which
-   gives 10.5 mV at the low end and 3.8 mV at the high end at tt and ss.
-   Meeting 8 mV at the low end would need about 1.8 times the PMOS pair's
-   area again, which adds to the taps' load and the kickback.
-
-Kickback of the larger pair
-   The larger PMOS pair alone kicked its tap harder: the systematic offset
-   at 333 uA reached +24 to +30 mV on the top slicers (dev kick deck, tt,
-   nominal devices). Neutralising dummies of both pairs on both inputs, each
-   a copy of its pair with source and drain on a clock of its own, draw
-   back the channel charge that the pair takes from the tap as it turns on.
-   On the slicer's own clock inverters they slowed the PMOS tail and doubled
-   the LSB, so they have their own. The systematic offset is now -0.4 to
-   +6.6 mV at 333 uA and -4.5 to -8.4 mV at 83 uA (dev kick deck), against
-   2 mV.
+Larger input pairs and dummies loaded the taps (not kept)
+   At the low end of the common-mode travel the 8/0.13 um PMOS pair runs at
+   about 0.6 V of overdrive, so its current-factor mismatch adds to its
+   threshold mismatch and gave 15 to 22 mV of raw offset sigma there. A
+   20/0.2 um PMOS pair and a 4/0.3 um NMOS pair met the 8 mV budget at every
+   corner, and neutralising dummies of both pairs cut the worst kick offset
+   from 24.6 to 5.9 mV. Together they more than doubled the load on the
+   taps: the pulse deck's top-slicer eye at tt fell from 23 to 30 mV to 11
+   to 20 mV over the four CTLE codes, because a dummy carries its channel
+   while its slicer resets, which is while the other phase's slicer on the
+   same tap evaluates. The input pairs went back to 8/0.3 and 8/0.13 um
+   without dummies, and the PMOS path's second stage (8/0.26 and 1/0.52 um)
+   is sized for matching. The raw offset sigma is 5.5, 4.6 and 5.8 mV at the
+   high end and 15.7, 12.7 and 18.5 mV at the low end at tt, ss and ff (12
+   samples), so that budget stays open. Any change to the input stage must
+   be judged with the pulse deck, not with the slicer bench alone.
 
 Slicer still slow at the slow corner (open)
    At ss (1.14 V, 95 C) both integrating nodes reach 0 V before the
    outputs split, so the latch regenerates near 0.5 V with every device
    near threshold, with a time constant of 45 to 60 ps. A skewed output
-   path and direct pull-downs on q and qb from the latch brought 1 mV at the
-   DAC's full scale from 440 to 474 ps down to 414 to 447 ps at ss (12
-   samples). A longer latch NMOS, a wider PMOS pair, a PMOS-input StrongARM
-   driven as from a preamplifier, and removing the DAC's sinks from the
-   integrating nodes each gained 18 ps or less. The budget is 250 ps.
+   path and direct pull-downs on q and qb from the latch give 303 to 316,
+   393 to 426 and 221 to 231 ps for 1 mV at the DAC's full scale at tt, ss
+   and ff (12 samples, DAC steered as first drawn), against 440 to 474 ps at
+   ss before. A longer latch NMOS, a wider PMOS pair, a PMOS-input
+   StrongARM driven as from a preamplifier, and removing the DAC's sinks
+   from the integrating nodes each gained 18 ps or less. The budget is
+   250 ps.
 
 Memory at the DAC's full scale
    With its sinks steered so that a positive code raises the threshold, the
    slicer at code +63 needs about 10 mV beyond its flip point to decide 1
    after deciding 0 (two-cycle deck, tt, one mismatch sample), so the
-   bench's resolve run at full scale reads as not resolved. At code 0 the
-   same run resolves 1 mV. The trained codes in the lane lie within -16 to
-   +10.
+   bench's resolve run at full scale reads as not resolved at every corner.
+   At code 0 the same run resolves 1 mV. With the sinks steered the other
+   way the full-scale run resolved, so the memory comes with the steering.
+   Its cause has not been found. The trained codes in the lane lie within
+   -17 to +13.
+
+Memory at the slow corner
+   With nominal devices at ss the first slicer's flip point after a 0
+   decision and after a 1 decision differed by 0.6 mV at the high end and
+   3.4 mV at the low end, and both lay 3 to 9 mV from the flip point found
+   from a DC start. The bench now resolves 1 mV after a decision the other
+   way and prints 1000 ps where q does not follow, so the row catches it.
+
+DAC dummies on the slicer's clock
+   Full-size PMOS dummies on ``clkb`` turned the PMOS tail on late and
+   doubled the LSB (2.5 mV at tt). They had their own clock inverters while
+   they were in the design.
 
 Digital blocks
 --------------
