@@ -550,12 +550,12 @@ Model at the crossed corners
    Neither was rerun.
 
 Slicer at the crossed corners
-   The ``slicer`` bench (two mismatch samples a crossing) trims every offset
-   to within 2.1 mV, with an LSB of 0.40 to 1.34 mV. At slow and cold the
-   trim range falls to 24.6 mV and with wcs passives at ff to 39.6 mV,
-   against the 40 mV of the ``trim_range`` row. The resolve run at the DAC's
-   full scale reads as not resolved at every crossing, as at the locked
-   corners.
+   The ``slicer`` bench (two mismatch samples a crossing) was run on the
+   slicer with the larger input pairs, before they were taken out, and was
+   not rerun on the final one. It trimmed every offset to within 2.1 mV,
+   with an LSB of 0.40 to 1.34 mV, and its trim range fell to 24.6 mV at
+   slow and cold. The resolve run at the DAC's full scale read as not
+   resolved at every crossing, as at the locked corners.
 
 Receive logic
 -------------
