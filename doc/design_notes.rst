@@ -65,11 +65,13 @@ Mirror error measured against itself
 Wide devices did not match better
    Doubling stages 2 and 3 moved the TIA's offset sigma only from 29.4 to
    28.1 uA, because the kit draws one length error per device instance,
-   whatever its finger count. The inverter devices are now arrays of 10 um
-   units of four fingers, each its own instance, and the TIA's sigma is
-   14.2 uA (``chain`` bench, 100 samples, tt, schematic). Units of two
-   fingers had given 12.0 uA but took the TIA's bandwidth from 1.75 to
-   1.55 GHz and a ``frontend`` run from 2.5 to 12 CPU s.
+   whatever its finger count. The inverter devices are now arrays of 20 um
+   units, each its own instance, and the TIA's sigma is 16.8, 14.1 and
+   21.9 uA at tt, ss and ff (``chain`` bench, 100 samples, schematic).
+   Units of two and four fingers gave 12.0 and 14.2 uA at tt, but they took
+   the TIA's bandwidth down and a lane point past the bench's time limit,
+   because each unit carries its own junctions and costs a device
+   evaluation.
 
 Stage 2 ratio raised for matching broke linearity (not kept)
    A stage 2 ratio of 0.28 in place of 0.22, with the product of stages 2
@@ -78,13 +80,13 @@ Stage 2 ratio raised for matching broke linearity (not kept)
    The ratio stays at 0.22.
 
 Chain matching short of the plan (open)
-   Both chains through stage 5 give 29.0, 28.3 and 34.3 uA of sigma referred
+   Both chains through stage 5 give 33.0, 30.9 and 39.8 uA of sigma referred
    to the photocurrent at tt, ss and ff (``chain`` bench, 100 samples,
-   schematic) against 4 uA. The TIA gives 14.2 uA of it, floored near 12 uA
-   by threshold mismatch at the node between stages 2 and 3, which sees the
-   photocurrent through about 105 ohm. Stages 4 and 5 of both chains give
-   about 17 uA at the top slicer. Three attempts are recorded above and in
-   the pending list.
+   schematic) against 4 uA. The TIA gives 14 to 22 uA of it, floored near
+   12 uA by threshold mismatch at the node between stages 2 and 3, which
+   sees the photocurrent through about 105 ohm. Stages 4 and 5 of both
+   chains give about 17 uA at the top slicer. The attempts are recorded
+   above and in the CTLE and taps section.
 
 CTLE and taps
 -------------
