@@ -43,7 +43,38 @@ symbols (254 bits) per point, which shows the lane decoding but proves no low
 error rate. `signoff run signoff/lane.toml` judges every row at every corner
 it names, and rows not met yet are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | result | run |
+|---|---|---|---|
+| `prbs_typical`, 100 uA, both aggressors at 400 uA | 0 errors | 0 errors in 254 bits at tt | `lane` bench, schematic, codes trained by the logic |
+| `prbs_corners` | 0 errors, extracted TIA | 0 at tt and ff, 7 at ss in 254 bits each (schematic; not met, and the TIA is not drawn) | same |
+| `bits_compared` | at least 254 | 254 at every corner | same |
+| `prbs_400ua` | 0 errors | 63 errors at tt (not met: the training leaves the outer trims at the end of their range at 400 uA) | same |
+| `eye_height`, worst of six slicers | at least 12 mV | 23.2 mV tt, 12.9 mV ss, 30.1 mV ff | same |
+| `eye_width`, worst of six slicers | at least 0.30 UI | 0.57 UI tt, 0.41 UI ss, 0.70 UI ff | same |
+| `energy` | at most 10 pJ/bit | 6.5 pJ/bit at tt | same |
+| `model_agreement` | at most 20 % | 5.2 % tt, 40.2 % ss (not met), 8.6 % ff | same, model against schematic |
+| `margin` at 1e-12, at the trained CTLE code | at least 5 mV | -2.1 mV tt, -6.9 mV ss, 4.5 mV ff (not met) | `model` bench, model estimate on the schematic's blocks |
+| `training` | at most 65,536 word clocks | 10,772 to 18,269 word clocks where every loop completes; at tt and ff at 200 and 400 uA a loop times out (not met) | `model` bench, logic on the sampled front-end model |
+| `logic_bench`, `logic_reset` | 0 failures, 0 unknowns | 0 failures and 2 listed misses in 78 cases, 0 unknown output bits | `logic` bench, Verilator and Icarus |
+| `rlm` at 400 uA | at least 0.90 | 0.978 tt, 0.947 ss, 0.923 ff | `frontend` bench, schematic |
+| `threshold_error` at 100, 200, 400 uA | at most 15 % | worst 3.9 % tt, 5.1 % ss, 14.9 % ff | same |
+| `slicer_offset` after trim, 12 mismatch samples | at most 10 mV | at most 2.0 mV at every corner | `slicer` bench, schematic |
+| `chain_mismatch`, 30 samples (project row) | sigma at most 4 uA | 31 to 40 uA over 100 samples (not met) | `chain` bench, schematic |
+| `pd_reverse_bias` (project row) | at least 0 mV | 74 mV ss, 135 mV tt, 213 mV ff at the 533 uA peak | `frontend` bench, schematic |
+| `mirror_error` (project row) | at most 0.5 % | at most 0.21 % | same |
+| `coarse_range` (project row) | at least 40 uA | 42.9 uA ss, 48.7 uA tt, 51.7 uA ff | same |
+| `slicer_resolve`, `trim_range` (project rows) | 250 ps, 109 mV | not met, see `signoff/pending` | `slicer` bench, schematic |
+| `margin_after_power_step` (project row) | at least 5 mV | not met, see `signoff/pending` | `model` bench, model estimate |
+| `margin_50ua`, `prbs_2g5` (stretch) | | margin -14.8 mV tt (model); 2.5 GBd printed by the same `.ci/run` | `model` and `lane` benches |
+| `scan_agreement`, flow rows | | not built | |
+
+The lane figures come from `.ci/run` on main (schematic, 254 bits a point),
+the model and training figures from the same run's `model` bench, and the
+other figures from the block benches' runs named in the design notes. The
+plots in `doc/plots/` (channel loss, the error rate of the worst slicer
+against its threshold, and the codes during training) come from a `lane`
+run at tt on an earlier state of the same design and were written by
+`doc/plots/make_plots.py`.
 
 The `model` bench measures the blocks at the corner (pulse and aggressor
 responses, .noise, the mean path, the clock's rise, chain and slicer
@@ -59,7 +90,25 @@ slicer noise, which is not simulated.
 
 ## Simulation cost
 
-COST_TABLE
+The figures come from the `.ci/run` named above, on an 8-core machine. The
+`lane` and `model` benches print the CPU time of their ngspice runs
+(`simulation_cpu_s`); the deck benches' figures are elapsed times of
+one-thread runs.
+
+| bench or deck | CPU time |
+|---|---|
+| `lane` bench, one point: pulse deck | 37 to 42 s |
+| `lane` bench, one point: timing deck (aperture scan) | 60 to 69 s |
+| `lane` bench, one point: mismatch, gain and small-signal decks | about 90 s |
+| `lane` bench, one point: whole-lane deck, 160 symbols | 811 to 843 s |
+| `lane` bench, one point in all | about 1,030 s for 254 compared bits, 4.0 CPU s per bit (against 1, on the pending list) |
+| `model` bench, one point | 145 to 175 s, and 280 to 300 s with the power step at 100 uA |
+| `frontend` bench, one corner and OMA | about 9 s |
+| `slicer` bench, one mismatch sample (12 at each corner) | about 50 s |
+| `chain` bench, 30 samples at each corner | about 70 s in all |
+| `logic` bench and reset test | about 25 s, plus about 60 s for the Verilator build |
+| demux bit-order test, one corner (two releases) | about 2 minutes |
+| `.ci/run`, whole | recorded below from the run |
 
 ## Ports
 
