@@ -608,6 +608,18 @@ Thresholds trained at 400 uA miss the 100 uA eye (open)
    retraining after a power change, or a light loop that centres for the
    lowest power would each answer it; none was tried.
 
+Outer trims at the end of their range at 400 uA (open)
+   With the codes that the logic trains on the model, the lane at tt and
+   400 uA made 63 errors in 254 bits with a 55.6 mV inner eye (``lane``
+   bench, schematic). The light loop left the bottom and top trims of both
+   phases at +63, the end of their range, with range and sweep-end flags
+   set, so those thresholds sat far from their eyes. The sampled front-end
+   model is linear about the mean, where the outer levels are compressed at
+   400 uA, and at tt and ff at 200 and 400 uA a loop of the training also
+   times out on it. The same lane with codes picked by the bench had made
+   no errors, so the row is listed as missed until the model and the
+   logic's handling of an eye wider than the trim range are mended.
+
 Statistical model
 -----------------
 
