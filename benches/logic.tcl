@@ -32,7 +32,7 @@ proc simulate {command} {
     progress "running [join $command]"
     set status [catch {exec {*}$command 2>@1} output options]
     foreach line [split $output \n] {
-        puts stderr "  $line"
+        puts stderr "  | $line"
     }
     set code 0
     if {$status} {
