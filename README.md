@@ -90,10 +90,11 @@ slicer noise, which is not simulated.
 
 ## Simulation cost
 
-The figures come from the `.ci/run` named above, on an 8-core machine. The
-`lane` and `model` benches print the CPU time of their ngspice runs
-(`simulation_cpu_s`); the deck benches' figures are elapsed times of
-one-thread runs.
+The figures come from one `.ci/run` on a clean clone of main, on an 8-core
+machine. At 135 CPU minutes the whole of CI needs at least 68 minutes on a
+2-core machine; it has not been run on one. The `lane` and `model` benches
+print the CPU time of their ngspice runs (`simulation_cpu_s`); the deck
+benches' figures are elapsed times of one-thread runs.
 
 | bench or deck | CPU time |
 |---|---|
@@ -108,7 +109,7 @@ one-thread runs.
 | `chain` bench, 30 samples at each corner | about 70 s in all |
 | `logic` bench and reset test | about 25 s, plus about 60 s for the Verilator build |
 | demux bit-order test, one corner (two releases) | about 2 minutes |
-| `.ci/run`, whole | recorded below from the run |
+| `.ci/run`, whole | 1,330 s on 8 cores, 8,077 CPU s (135 CPU minutes), ending in `SIGNOFF OPEN` |
 
 ## Ports
 
