@@ -620,6 +620,22 @@ Outer trims at the end of their range at 400 uA (open)
    no errors, so the row is listed as missed until the model and the
    logic's handling of an eye wider than the trim range are mended.
 
+CTLE search on both outer slicers (not kept)
+   The CTLE search judges the top slicer, and at ss and ff at 100 uA it
+   keeps code 3 where the model's worst slicer, the bottom one, prefers
+   code 1. A search that swept the bottom and top slicers of both phases
+   together and kept the code whose narrower level had the widest run
+   still picked code 3 at ss and ff with nominal devices on the model
+   bench's block results (seed 7 moved from code 1 to 2 at ff), took 1,000
+   to 3,000 more word clocks and was not kept. On the sampled model's own
+   eye over one PRBS7 period code 2 is wider than code 3 at ss on both
+   outer levels. The search counts a trim code in tolerance while the
+   slicer's count of ones stays within 1/32 of the symbols of its target,
+   so it measures the eye at about a 3 % error rate: at ss the top slicers'
+   runs were 12, 17, 18 and 19 codes at codes 0 to 3, while the worst-case
+   eye over the pattern is 16.4, 17.6 and 15.0 codes at codes 1 to 3. The
+   rare patterns that close code 3's eye do not show in such a count.
+
 Statistical model
 -----------------
 
@@ -650,6 +666,33 @@ Power step linearised at the mean
    photocurrent with the mean held and takes each slicer input's slope and
    level at its own decision point (2.38, 1.42 and 1.00 mV per uA at 100 uA
    and 1.19, 0.71 and 0.50 at 400 uA, tt, schematic).
+
+Sampled front end with one fixed offset per level
+   The first parameter writer kept each level's pulse taps as simulated at
+   the mean and put the rest of the level's threshold into a fixed offset,
+   chosen so that the sampled model matched the pulse record at the mean.
+   At 200 uA that offset was -105 mV at the bottom level, and the sampled
+   model applied it in the dark as well, where the transistor chains sit
+   within a few mV. The dark loop then drove the bottom and top coarse DACs
+   to their ends, and at tt and ff at 200 and 400 uA a loop timed out or the
+   CTLE search found no signal. Each level's taps are now scaled to sum to
+   g_1 / k_L, so that a current of k times the mean sits on the threshold at
+   any mean, and the offset is only the gain deck's residual at the decision
+   point (1.4 mV or less at tt). On the block results of the last CI run the
+   logic then trained at every corner at 100, 200 and 400 uA with no flag,
+   in 11,045 to 19,676 word clocks (nominal and seed 7, ``model`` bench
+   block results, run outside CI).
+
+Eye taken at the slope of the mean (model agreement, attempt)
+   The pulse deck steps the current about the mean, where at 100 uA the
+   bottom level's slope is 11 % under its slope at its own decision point
+   (1.62 against 1.82 mV per uA at ss), and more at higher power. The
+   model now scales each level's taps to its decision-point slope. On the
+   block results of the last CI run, at the CTLE codes that its lanes ran,
+   the model's worst inner eye moved from 7.7 to 10.1 mV at ss against the
+   lane's 12.9 mV (40.2 to 21.5 %), from 24.4 to 23.5 mV at tt against
+   23.2 mV (5.2 to 1.3 %) and from 32.7 to 32.3 mV at ff against 30.1 mV
+   (8.6 to 7.3 %). The margins fell by 0.2 to 0.4 mV at tt and ff.
 
 Model and lane differ on the taps (open)
    On the first lane's own transient at tt the level spacing at the

@@ -124,7 +124,11 @@ record's start. The peak-distortion eye of a level is
 p_0 - 3 sum |p_m| over m other than 0, because a symbol spans three steps.
 The cursor instant is scanned in 1 ps steps over one UI centred on the peak
 of the smallest pulse, and the instant with the widest eye of the worst level
-is kept. All three levels of a phase sample at the same instant.
+is kept. All three levels of a phase sample at the same instant. The taps of
+level L are then multiplied by g_L / (sum_m p_m / step), the slope of its
+slicer input at its own decision point from the gain deck over the pulse's
+own DC gain, because the pulse deck steps the current about the mean, where
+an outer level's stage 5 works at another current than at its threshold.
 
 Intersymbol interference
 ------------------------
@@ -210,17 +214,28 @@ output must stay within 2 % of the output's peak, or the model stops.
 Front-end parameters
 --------------------
 
-The taps are the pulse at the sampling phase of each code in mV per uA,
-``gain_ref`` is the sum of the middle level's six taps at the chosen code,
-which puts the middle threshold on the mean, and each level's offset is
+The sampled model forms each slicer input as sum_j h_{L,j} I_{n-j} - g_ref m - offset_L,
+with m the filtered mean. ``gain_ref`` is the middle level's decision-point
+slope g_1, and the taps of level L at every code are the pulse at that code's
+sampling phase, scaled so that they sum to g_1 / k_L. A steady current of
+k_L m then sits exactly on the threshold at any mean, the dark included, and
+because the tap chains repeat the main chain's compression, the slope at each
+decision point falls as 1 / k_L, which the gain deck's slopes follow within a
+few per cent at every corner and power. The offset is the gain deck's
+residual,
 
 .. math::
 
-   \mathrm{offset}_L = \left(\sum_j h_{L,j} - g_\mathrm{ref}\right) I_\mathrm{mean} - b_L,
+   \mathrm{offset}_L = -v_L(k_L I_\mathrm{mean}),
 
-where b_L is the slicer input at the mean current in the pulse record. The
-sampled model then gives exactly the block results' slicer input at the mean.
-``mean_decay`` is exp(-UI / ``mean_tau``).
+the slicer input with the photocurrent held at the ideal threshold
+(``threshold_input_mv_L``). ``mean_decay`` is exp(-UI / ``mean_tau``).
+
+An earlier form kept the pulse taps at the mean and put the difference
+between the three levels into a fixed offset. At 200 uA that offset was
+-105 mV at the bottom level, which the model applied in the dark as well,
+so the dark loop drove the coarse DACs to their ends and the light loop
+timed out.
 
 Margin after a power step
 -------------------------
@@ -245,9 +260,11 @@ power.
 Assumptions
 -----------
 
-* The front end is linear about the mean current, so the pulse of one
-  symbol over the mean stands for every level. Compression at the outer
-  levels is not in the eye.
+* The pulse of one symbol over the mean gives each level's shape, and each
+  level's taps are scaled to the slope of its slicer input at its own
+  decision point (``decision_gain_mv_per_ua_L``), since at high power the
+  outer levels are compressed at the mean but not at their thresholds. The
+  noise from ``.noise`` at the mean is not scaled, and the jitter term is.
 * ``ref`` is the settled mean, so the mean filter's ripple and the PRBS7
   pattern's mean are not in the eye, and neither is slicer kickback.
 * The pulse is sampled at one instant, and only the noise sees the aperture

@@ -29,6 +29,7 @@ class CodeResult:
     cursor: int
     crosstalk: list             # per level, at the worst aggressor phase
     dc_gain: np.ndarray         # per level, mV per uA
+    decision_scale: list        # per level, decision-point slope over the pulse's DC gain
     noise: list                 # per level
     eyes: list                  # per level
     isi: list                   # per level, crosstalk included
@@ -74,9 +75,10 @@ class Analysis:
 
 
 # Noise of one level at one code
-def level_noise(blocks, code, level, instants):
+def level_noise(blocks, code, level, instants, scale=1.0):
     window = aperture_window(blocks["aperture_width"])
-    slopes = np.interp(instants, blocks.pulse_time, pulse_slope(blocks.pulse_time, blocks.pulse[code, level]))
+    slopes = scale * np.interp(instants, blocks.pulse_time,
+                               pulse_slope(blocks.pulse_time, blocks.pulse[code, level]))
     return SlicerNoise(
         main=integrated_noise(blocks.noise_frequency, blocks.noise_main[level], window),
         dummy=integrated_noise(blocks.noise_frequency, blocks.noise_dummy, window),
@@ -85,18 +87,34 @@ def level_noise(blocks, code, level, instants):
     )
 
 
+def decision_scale(blocks, level, level_taps, step_ua):
+    """Ratio of the decision-point slope to the pulse's own DC gain."""
+    pulse_gain = np.sum(level_taps) / step_ua
+    if not pulse_gain > 0:
+        raise ValueError(f"level {LEVELS[level]}: the pulse has no positive DC gain")
+    return blocks[f"decision_gain_mv_per_ua_{level}"] / pulse_gain
+
+
 def analyse_code(blocks, code):
     ui = blocks["ui"]
     step_ua = 1e6 * blocks["oma"] / 3
     cursor_time, pulse_eye = pick_phase(blocks.pulse_time, blocks.pulse[code], ui)
 
     # Sample each level at the chosen instant
-    taps, noise, isi = [], [], []
+    taps, noise, isi, scales = [], [], [], []
     for level in range(len(LEVELS)):
         level_taps, cursor = sample_taps(blocks.pulse_time, blocks.pulse[code, level], cursor_time, ui)
         instants = cursor_time + ui * (np.arange(len(level_taps)) - cursor)
+
+        # Scale to the slope at the decision point. The pulse deck steps the
+        # current about the mean, where an outer level's stage 5 sits
+        # compressed (bottom) or expanded (top) at high power, while at its
+        # own decision point each level works like the middle one.
+        scale = decision_scale(blocks, level, level_taps, step_ua)
+        level_taps = scale * level_taps
+        scales.append(scale)
         taps.append(level_taps)
-        noise.append(level_noise(blocks, code, level, instants))
+        noise.append(level_noise(blocks, code, level, instants, scale))
         step = level_taps[cursor] / GRID_BINS_PER_CURSOR
         if not step > 0:
             raise ValueError(f"code {code}: level {LEVELS[level]} has no positive cursor")
@@ -128,6 +146,7 @@ def analyse_code(blocks, code):
         cursor=cursor,
         crosstalk=crosstalk,
         dc_gain=np.array([np.sum(level_taps) / step_ua for level_taps in taps]),
+        decision_scale=scales,
         noise=noise,
         eyes=eyes,
         isi=isi_with_crosstalk,

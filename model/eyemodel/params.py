@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .blocks import CODES, LEVELS
+from .blocks import LEVELS
 from .sampling import tap_window
 
 TAPS = 6
@@ -16,14 +16,19 @@ class ParamsError(Exception):
     """A parameter file cannot be read."""
 
 
-def systematic_offset(taps, baseline, gain_ref, mean_ua):
-    """Threshold error at the slicer input, in the sampled model's terms.
+def level_scale(taps, gain_ref, k):
+    """Scale of one level's pulse taps so that their sum is gain_ref / k.
 
-    The sampled model gives sum(pulse) * I - gain_ref * m at a steady mean
-    current, the block results give the baseline there, and the offset is
-    what the model must subtract to match.
+    The sampled model gives sum(pulse) * I - gain_ref * m, so this sum puts
+    the threshold at I = k * m at any mean. The tap chains repeat the main
+    chain's compression, which makes the slope at each decision point fall
+    as 1 / k (the decision-point slopes of the gain deck follow it within a
+    few per cent), so the scaled taps also carry that level's own slope.
     """
-    return (np.sum(taps) - gain_ref) * mean_ua - baseline
+    total = float(np.sum(taps))
+    if total <= 0:
+        raise ParamsError(f"pulse taps sum to {total:.4g}, not a positive gain")
+    return gain_ref / (k * total)
 
 
 def frontend_params(analysis):
@@ -34,28 +39,23 @@ def frontend_params(analysis):
     oma_ua = 1e6 * blocks["oma"]
     step_ua = oma_ua / 3
     aggressor_step_ua = 1e6 * blocks["aggressor_oma"] / 3
-    mean_ua = 5 * oma_ua / 6
 
     params = {
         "oma_ua": [oma_ua],
         "mean_decay": [math.exp(-ui / blocks["mean_tau"])],
     }
 
-    # Sample every code at its own phase
-    pulses = {}
-    for result in analysis.codes:
-        for level in range(len(LEVELS)):
-            pulses[(result.code, level)] = tap_window(
-                blocks.pulse_time, blocks.pulse[result.code, level], result.cursor_time,
-                ui, TAPS, PRECURSORS) / step_ua
-
-    # Put the middle level on the mean
-    gain_ref = float(np.sum(pulses[(chosen.code, 1)]))
+    # Put the middle level on the mean with its decision-point slope
+    gain_ref = blocks["decision_gain_mv_per_ua_1"]
     params["gain_ref"] = [gain_ref]
     params["taps"] = [TAPS]
-    for code in range(CODES):
-        for level in range(len(LEVELS)):
-            params[f"pulse_{code}_{level}"] = list(pulses[(code, level)])
+
+    # Sample every code at its own phase, each level scaled to its threshold
+    for result in sorted(analysis.codes, key=lambda result: result.code):
+        for level, k in enumerate(LEVELS):
+            taps = tap_window(blocks.pulse_time, blocks.pulse[result.code, level], result.cursor_time,
+                              ui, TAPS, PRECURSORS) / step_ua
+            params[f"pulse_{result.code}_{level}"] = list(taps * level_scale(taps, gain_ref, k))
 
     # Place the aggressors at the chosen code's worst phase
     for level in range(len(LEVELS)):
@@ -65,10 +65,7 @@ def frontend_params(analysis):
     params["aggressor_oma_ua"] = [1e6 * blocks["aggressor_oma"]]
 
     params["noise_mv"] = [chosen.noise[slicer % len(LEVELS)].total for slicer in range(2 * len(LEVELS))]
-    params["offset_mv"] = [
-        systematic_offset(pulses[(chosen.code, level)], blocks.baseline[chosen.code, level],
-                          gain_ref, mean_ua)
-        for level in range(len(LEVELS))]
+    params["offset_mv"] = [-blocks[f"threshold_input_mv_{level}"] for level in range(len(LEVELS))]
     params["chain_sigma_mv"] = [blocks[f"chain_sigma_mv_{level}"] for level in range(len(LEVELS))]
     params["slicer_sigma_mv"] = [blocks["slicer_sigma_mv"]]
     params["coarse_lsb_mv"] = [blocks[f"coarse_lsb_mv_{level}"] for level in range(len(LEVELS))]

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from eyemodel.params import ParamsError, frontend_params, read_params, write_params
+from eyemodel.params import ParamsError, frontend_params, level_scale, read_params, write_params
 
 import make_blocks
 
@@ -56,15 +56,29 @@ def test_offsets_keep_their_sign(params):
     assert params["offset_mv"] == pytest.approx(list(make_blocks.SYSTEMATIC_OFFSET_MV), abs=0.05)
 
 
-def test_sampled_model_at_the_mean_matches_the_block_results(params, synthetic_analysis):
-    # With every symbol at the mean, the sampled model must give the slicer
-    # input that the block results show there, less the offset
+def test_thresholds_follow_the_mean(params, synthetic_analysis):
+    # With every symbol at k times the mean, the sampled model must give the
+    # decision-point input of the block results at any mean, dark included
     blocks = synthetic_analysis.blocks
-    code = synthetic_analysis.chosen.code
-    mean = 5 * params["oma_ua"][0] / 6
+    for code in range(4):
+        for level, k in enumerate((0.6, 1.0, 1.4)):
+            for mean in (0.0, 83.3, 333.3):
+                v = sum(params[f"pulse_{code}_{level}"]) * k * mean - params["gain_ref"][0] * mean
+                assert v - params["offset_mv"][level] == pytest.approx(
+                    blocks[f"threshold_input_mv_{level}"], abs=1e-6)
+
+
+def test_outer_levels_carry_their_own_slope(params, synthetic_analysis):
+    # The synthetic tap gains fall as 1 / k, so each level's taps sum to its slope
+    blocks = synthetic_analysis.blocks
     for level in range(3):
-        v = sum(params[f"pulse_{code}_{level}"]) * mean - params["gain_ref"][0] * mean
-        assert v - params["offset_mv"][level] == pytest.approx(blocks.baseline[code, level], abs=1e-6)
+        assert sum(params[f"pulse_1_{level}"]) == pytest.approx(
+            blocks[f"decision_gain_mv_per_ua_{level}"], rel=0.01)
+
+
+def test_a_pulse_without_gain_fails():
+    with pytest.raises(ParamsError, match="not a positive gain"):
+        level_scale(np.array([0.1, -0.3, 0.1]), 1.4, 0.6)
 
 
 def test_noise_holds_every_source(params, synthetic_analysis):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from eyemodel.analysis import Analysis, CodeResult
+from eyemodel.analysis import Analysis, CodeResult, decision_scale
 from eyemodel.crosstalk import aggressor_taps, worst_phase
 from eyemodel.eye import Eye
 from eyemodel.noise import aperture_window, integrated_noise, jitter_noise
@@ -71,7 +71,7 @@ def eye_with_margin(margin):
 
 def code_result(code, margins):
     return CodeResult(code=code, cursor_time=0, pulse_eye=0, aggressor_phase=0, taps=[], cursor=0,
-                      crosstalk=[], dc_gain=np.ones(3), noise=[], isi=[],
+                      crosstalk=[], dc_gain=np.ones(3), decision_scale=[1.0] * 3, noise=[], isi=[],
                       eyes=[eye_with_margin(margin) for margin in margins])
 
 
@@ -110,3 +110,22 @@ def test_jitter_is_slope_times_time():
     # One tap with 0.1 mV/ps of slope and 3 ps rms, symbols spread sqrt(1.25) steps
     assert jitter_noise(np.array([0.0, 0.1e12, 0.0]), 3e-12) == pytest.approx(0.3 * np.sqrt(1.25))
     assert jitter_noise(np.array([0.1e12, -0.1e12]), 3e-12) == pytest.approx(0.3 * np.sqrt(2.5))
+
+
+@pytest.mark.parametrize("slope,expected", [(2.8, 2.0), (0.7, 0.5)])
+def test_decision_scale_brings_the_pulse_to_the_decision_slope(slope, expected):
+    # Taps of 1.4 mV per uA over a 33.3 uA step, against the gain deck's slope
+    blocks = {"decision_gain_mv_per_ua_0": slope}
+    taps = np.array([0.0, 40.0, 6.67, 0.0])
+    assert decision_scale(blocks, 0, taps, 100 / 3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_a_pulse_with_no_gain_has_no_decision_scale():
+    with pytest.raises(ValueError, match="no positive DC gain"):
+        decision_scale({"decision_gain_mv_per_ua_0": 1.4}, 0, np.array([1.0, -2.0]), 100 / 3)
+
+
+def test_synthetic_levels_need_no_decision_scale(synthetic_analysis):
+    # The synthetic front end is linear, so its pulses already carry the slopes
+    for result in synthetic_analysis.codes:
+        assert result.decision_scale == pytest.approx([1.0] * 3, abs=0.03)
