@@ -608,17 +608,17 @@ Thresholds trained at 400 uA miss the 100 uA eye (open)
    retraining after a power change, or a light loop that centres for the
    lowest power would each answer it; none was tried.
 
-Outer trims at the end of their range at 400 uA (open)
-   With the codes that the logic trains on the model, the lane at tt and
+Outer trims at the end of their range at 400 uA
+   With the codes that the logic trained on the model, the lane at tt and
    400 uA made 63 errors in 254 bits with a 55.6 mV inner eye (``lane``
-   bench, schematic). The light loop left the bottom and top trims of both
-   phases at +63, the end of their range, with range and sweep-end flags
-   set, so those thresholds sat far from their eyes. The sampled front-end
-   model is linear about the mean, where the outer levels are compressed at
-   400 uA, and at tt and ff at 200 and 400 uA a loop of the training also
-   times out on it. The same lane with codes picked by the bench had made
-   no errors, so the row is listed as missed until the model and the
-   logic's handling of an eye wider than the trim range are mended.
+   bench, schematic). The light loop had left the bottom and top trims of
+   both phases at +63, the end of their range, with range and sweep-end
+   flags set. The cause was the sampled front end's fixed offset per level
+   (see the statistical model's notes). With each level's taps scaled so
+   that its threshold follows the mean, the logic trained with no flag in
+   17,681 word clocks, and the same lane made 0 errors in 254 bits with a
+   62.4 mV, 0.58 UI inner eye and 11.4 % model agreement (``lane`` bench at
+   tt and 400 uA, schematic, 911 CPU s).
 
 CTLE search on both outer slicers (not kept)
    The CTLE search judges the top slicer, and at ss and ff at 100 uA it
@@ -634,7 +634,12 @@ CTLE search on both outer slicers (not kept)
    so it measures the eye at about a 3 % error rate: at ss the top slicers'
    runs were 12, 17, 18 and 19 codes at codes 0 to 3, while the worst-case
    eye over the pattern is 16.4, 17.6 and 15.0 codes at codes 1 to 3. The
-   rare patterns that close code 3's eye do not show in such a count.
+   rare patterns that close code 3's eye do not show in such a count. A
+   search with a tolerance of one count in 128 (about 0.8 %) then picked
+   code 2 at ss and code 1 at tt and at 400 uA, as the model prefers or
+   closer to it, but kept code 3 at ff and timed out at ss at 50 uA, where
+   a tolerance of none timed out at every corner at 100 uA too. Neither
+   was kept.
 
 Statistical model
 -----------------
