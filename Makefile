@@ -86,3 +86,22 @@ build/demux.spice: cells/demux_flop.sch cells/demux_shift_flop.sch
 
 clean:
 	rm -rf build
+
+# TIA layout: Magic draws the cell from one script and writes its GDS and LEF
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+all: layout
+layout: build/gds/tia.gds build/tia_drawn.spice
+
+# The drawn cell carries its own wiring, so its schematic drops the ideal
+# wire-load estimates that the schematic netlist holds
+build/tia_drawn.spice: build/tia.spice
+	awk '!/^C/' $< > $@
+
+# Magic exits 0 on a script error, so insist on a fresh GDS and LEF
+build/gds/tia.gds: layout/tia.tcl
+	@mkdir -p build/gds
+	@rm -f $@ build/gds/tia.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl > build/gds/tia.log 2>&1 < /dev/null
+	@grep 'Magic DRC errors' build/gds/tia.log
+	@test -s $@ && test -s build/gds/tia.lef || { tail -20 build/gds/tia.log; echo "tia layout not written"; exit 1; }

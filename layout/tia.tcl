@@ -1,0 +1,381 @@
+# TIA pair layout
+# Coordinates are in um. Build with: magic -dnull -noconsole -rcfile <kit magicrc> layout/tia.tcl
+
+set out [expr {[info exists env(TIA_OUT)] ? $env(TIA_OUT) : "build/gds"}]
+drc off
+snap internal
+load tia -force
+set metals {m1 m2 m3 m4 m5 metal6}
+set cuts {via1 via2 via3 via4 via5}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Stack cuts from metal `lo` to metal `hi` (1 = Metal1) with square pads between
+proc stack {x y lo hi {half 0.13}} {
+    global metals cuts
+    for {set k $lo} {$k < $hi} {incr k} {
+        set pad [expr {$half + 0.07}]
+        if {$k > $lo} {
+            rect [lindex $metals [expr {$k - 1}]] [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        }
+        rect [lindex $cuts [expr {$k - 1}]] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc place {cell name x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+# Record a track tap, so each track is drawn later over the span of its taps
+proc tap {net x} {
+    global taps
+    lappend taps($net) $x
+}
+
+# Draw each track over the span of its taps, then start a new set
+proc tracks {} {
+    global taps track
+    foreach net [array names taps] {
+        set xs [lsort -real $taps($net)]
+        rect m4 [expr {[lindex $xs 0] - 0.3}] [expr {$track($net) - 0.3}] [expr {[lindex $xs end] + 0.3}] [expr {$track($net) + 0.3}]
+    }
+    array unset taps
+}
+
+# Device cells
+proc mos {kind w l nf} {
+    return [magic::gencell_makecell sg13g2::sg13_lv_$kind w $w l $l nf $nf guard 0 \
+        topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+}
+set n8 [mos nmos 2.5 0.13 8]
+set p8 [mos pmos 2.5 0.13 8]
+set n9 [mos nmos 2.5 0.13 9]
+set p9 [mos pmos 2.5 0.13 9]
+# Mirror pair: 640/1 um drawn as two halves of 32 fingers each, placed ABBA
+set half [mos pmos 10 1 32]
+set cascode [mos pmos 10 0.5 24]
+
+# Magic leaves EXTBlock (111/0) out of an rppd, so each resistor cell gets it
+# as a mask hint: the poly body and heads grown by 0.18 um
+proc rppd {w l} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0]
+    load $cell
+    property MASKHINTS_EXTBLOCK "[expr {-$w / 2.0 - 0.18}] [expr {-$l / 2.0 - 0.61}] [expr {$w / 2.0 + 0.18}] [expr {$l / 2.0 + 0.61}]"
+    load tia
+    return $cell
+}
+set rfb [rppd 4 11]
+load tia
+
+# ---------------------------------------------------------------
+# Front end: inverter columns, NMOS row below, PMOS row flipped above
+# ---------------------------------------------------------------
+set yn 0.0
+set yp 8.0
+set pitch 5.8
+# Tracks in the channel between the rows (Metal4)
+array set track {pd_in 2.35 s2 2.35 s1 3.45 main 3.45 din 4.55 d2 4.55 d1 5.65 dummy 5.65}
+
+# Columns: main and dummy units alternate as M D D M so both chains see the same gradient
+set kinds {
+    M1 {8 pd_in s1}  D1 {8 din d1}
+    M2 {8 s1 s2}     D2 {8 d1 d2}
+    M2L {9 s2 s2}    D2L {9 d2 d2}
+    M3 {8 s2 main}   D3 {8 d2 dummy}
+    M3L {8 main main} D3L {8 dummy dummy}
+}
+set order {
+    M1 D1 D1 M1 M1 D1 D1 M1 M1 D1
+    M2L D2L D2L M2L M2 D2 M2L D2L D2L M2L
+    M3 D3 D3 M3 M3L D3L M3 D3 D3 M3
+}
+
+set column 0
+foreach kind $order {
+    lassign [dict get $kinds $kind] nf gate drain
+    set x [expr {$column * $pitch}]
+    set ncell [set n$nf]
+    set pcell [set p$nf]
+    place $ncell n$column $x $yn
+    place $pcell p$column $x $yp v
+    set x0 [expr {$x - $nf * 0.51 / 2}]
+
+    # Sources to the rails, drains to one Metal2 strap in each row
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x0 + $i * 0.51}]
+        if {$i % 2} {
+            rect m1 [expr {$sx - 0.13}] [expr {$yn - 1.95}] [expr {$sx + 0.13}] [expr {$yn - 1.27}]
+            rect m1 [expr {$sx - 0.13}] [expr {$yp + 1.27}] [expr {$sx + 0.13}] [expr {$yp + 1.95}]
+        } else {
+            rect via1 [expr {$sx - 0.1}] [expr {$yn + 0.2}] [expr {$sx + 0.1}] [expr {$yn + 0.6}]
+            rect via1 [expr {$sx - 0.1}] [expr {$yp - 0.6}] [expr {$sx + 0.1}] [expr {$yp - 0.2}]
+        }
+    }
+    set x1 [expr {$x0 - 0.13}]
+    set x2 [expr {$x0 + $nf * 0.51 + 0.13}]
+    rect m2 $x1 [expr {$yn + 0.15}] $x2 [expr {$yn + 0.65}]
+    rect m2 $x1 [expr {$yp - 0.65}] $x2 [expr {$yp - 0.15}]
+
+    # Gates: the two gate bars face each other across the channel
+    rect m1 [expr {$x - 0.15}] [expr {$yn + 1.4}] [expr {$x + 0.15}] [expr {$yp - 1.4}]
+    stack $x $track($gate) 1 4
+    tap $gate $x
+
+    # Drains: one Metal3 riser joins both straps and drops onto its track
+    set xd [expr {$x + 1.2}]
+    rect m3 [expr {$xd - 0.2}] [expr {$yn + 0.2}] [expr {$xd + 0.2}] [expr {$yp - 0.2}]
+    stack $xd [expr {$yn + 0.4}] 2 3
+    stack $xd [expr {$yp - 0.4}] 2 3
+    stack $xd $track($drain) 3 4
+    tap $drain $xd
+    incr column
+}
+set xlast [expr {($column - 1) * $pitch}]
+
+# Rails: substrate taps under vss, well taps over vdda, 2 um of Metal1 and Metal2 each
+set xa -3.5
+set xb [expr {$xlast + 3.5}]
+set xr 203.0
+rect psd $xa [expr {$yn - 2.75}] $xb [expr {$yn - 1.95}]
+rect psc [expr {$xa + 0.2}] [expr {$yn - 2.55}] [expr {$xb - 0.2}] [expr {$yn - 2.15}]
+rect m1 $xa [expr {$yn - 5.35}] $xr [expr {$yn - 1.95}]
+rect m2 -40 [expr {$yn - 5.35}] $xr [expr {$yn - 1.95}]
+rect via1 [expr {$xa + 0.3}] [expr {$yn - 5.1}] [expr {$xr - 0.3}] [expr {$yn - 2.9}]
+rect nwell [expr {$xa - 0.35}] [expr {$yp - 2.1}] [expr {$xb + 0.35}] [expr {$yp + 3.2}]
+rect nsd $xa [expr {$yp + 1.95}] $xb [expr {$yp + 2.75}]
+rect nsc [expr {$xa + 0.2}] [expr {$yp + 2.15}] [expr {$xb - 0.2}] [expr {$yp + 2.55}]
+rect m1 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 3.95}]
+rect m2 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 3.95}]
+rect via1 [expr {$xa + 0.3}] [expr {$yp + 2.9}] [expr {$xr - 0.3}] [expr {$yp + 3.7}]
+
+# Guard ring around the front end, tied to vss through the rail
+set gl -20.5
+set gr 205.0
+set gb -5.35
+set gt 13.0
+foreach {x1 y1 x2 y2} [list $gl $gb $gr [expr {$gb + 0.8}] $gl $gt $gr [expr {$gt + 0.8}] \
+        $gl $gb [expr {$gl + 0.8}] [expr {$gt + 0.8}] $gr $gb [expr {$gr + 0.8}] [expr {$gt + 0.8}]] {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# Feedback resistors side by side, same orientation; 4/11 um sets about 730 ohm
+# The kit cell carries Via1 on its heads, so Metal2 leaves sideways past the ring
+set yf 4.5
+foreach {name x low high} {RM1 -8.0 pd_in s1 RD1 -15.0 din d1} {
+    place $rfb $name $x $yf
+    foreach {side net} [list -1 $low 1 $high] {
+        set yt [expr {$yf + $side * 5.74}]
+        set xt [expr {$x - $side * 2.6}]
+        rect m2 [expr {min($x, $xt) - 0.2}] [expr {$yt - 0.2}] [expr {max($x, $xt) + 0.2}] [expr {$yt + 0.2}]
+        stack $xt $yt 2 3
+        rect m3 [expr {$xt - 0.2}] [expr {min($yt, $track($net)) - 0.2}] [expr {$xt + 0.2}] [expr {max($yt, $track($net)) + 0.2}]
+        stack $xt $track($net) 3 4
+        tap $net $xt
+    }
+}
+
+# Front-end ports and the dummy input riser's foot, then the tracks
+tap pd_in -40
+tap main 206
+tap dummy 206
+tap din -19.5
+tracks
+
+# ---------------------------------------------------------------
+# Mean current sense and mirror: one PMOS row, flipped, over its own channel
+# ---------------------------------------------------------------
+set ym 29.0
+array set track {din 15.6 vc 16.7 sa 17.8 mx 18.9 pd_bias 20.0 mg 21.1 vcm 22.2}
+
+# MS and MM halves placed ABBA with one orientation; MMC sits at the left,
+# next to the dummy input, so din stays short
+set row [list \
+    MMC $cascode 24 0.88 -24.98 vcm din mx \
+    MSa $half 32 1.38 9.78 pd_bias sa vdda \
+    MMa $half 32 1.38 56.06 mg mx vdda \
+    MMb $half 32 1.38 102.34 mg mx vdda \
+    MSb $half 32 1.38 148.62 pd_bias sa vdda \
+    MSC $cascode 24 0.88 183.38 vc pd_bias sa]
+foreach {name cell nf p x gate drain source} $row {
+    place $cell $name $x $ym v
+    set x0 [expr {$x - $nf * $p / 2}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x0 + $i * $p}]
+        if {$i % 2 == 0} {
+            rect via1 [expr {$sx - 0.1}] [expr {$ym - 3.45}] [expr {$sx + 0.1}] [expr {$ym - 2.55}]
+        } elseif {$source eq "vdda"} {
+            rect m1 [expr {$sx - 0.13}] [expr {$ym + 4.9}] [expr {$sx + 0.13}] [expr {$ym + 5.7}]
+        } else {
+            rect via1 [expr {$sx - 0.1}] [expr {$ym + 2.55}] [expr {$sx + 0.1}] [expr {$ym + 3.45}]
+        }
+    }
+    rect m2 [expr {$x0 - 0.13}] [expr {$ym - 3.5}] [expr {$x0 + $nf * $p + 0.13}] [expr {$ym - 2.5}]
+
+    # Gate bar down to its track on Metal1
+    set xg [expr {$x - 4}]
+    rect m1 [expr {$xg - 0.15}] [expr {$track($gate) - 0.2}] [expr {$xg + 0.15}] [expr {$ym - 5.1}]
+    stack $xg $track($gate) 1 4
+    tap $gate $xg
+
+    # Drain and source straps down to their tracks on Metal3
+    set legs [list $x $drain [expr {$ym - 3.0}]]
+    if {$source ne "vdda"} {
+        rect m2 [expr {$x0 + $p - 0.13}] [expr {$ym + 2.5}] [expr {$x0 + ($nf - 1) * $p + 0.13}] [expr {$ym + 3.5}]
+        lappend legs [expr {$x + 4}] $source [expr {$ym + 3.0}]
+    }
+    foreach {xl net ys} $legs {
+        stack $xl $ys 2 3
+        rect m3 [expr {$xl - 0.2}] [expr {$track($net) - 0.2}] [expr {$xl + 0.2}] [expr {$ys + 0.2}]
+        stack $xl $track($net) 3 4
+        tap $net $xl
+    }
+}
+
+# Mirror well and its vdda rail
+set xm0 -36.2
+set xm1 194.6
+rect nwell [expr {$xm0 - 0.35}] [expr {$ym - 5.5}] [expr {$xm1 + 0.35}] [expr {$ym + 7.0}]
+rect nsd $xm0 [expr {$ym + 5.7}] $xm1 [expr {$ym + 6.5}]
+rect nsc [expr {$xm0 + 0.2}] [expr {$ym + 5.9}] [expr {$xm1 - 0.2}] [expr {$ym + 6.3}]
+rect m1 $xm0 [expr {$ym + 5.7}] 199.0 [expr {$ym + 7.7}]
+rect m2 $xm0 [expr {$ym + 5.7}] 199.0 [expr {$ym + 7.7}]
+rect via1 [expr {$xm0 + 0.3}] [expr {$ym + 6.65}] 198.7 [expr {$ym + 7.45}]
+
+# The dummy input riser from the front-end track to the mirror channel
+rect m3 -19.7 4.35 -19.3 15.8
+stack -19.5 4.55 3 4
+stack -19.5 15.6 3 4
+tap din -19.5
+
+# ---------------------------------------------------------------
+# Divider and filter resistors, horizontal rows over the mirror
+# ---------------------------------------------------------------
+proc resistor {name l x y} {
+    set cell [rppd 0.5 $l]
+    place $cell $name $x $y 90
+    return [list [expr {$x - $l / 2.0 - 0.24}] [expr {$x + $l / 2.0 + 0.24}]]
+}
+
+# Move a head's Metal2 off the kit's Via1 before going up to Metal3
+proc head {x y dy} {
+    rect m2 [expr {$x - 0.2}] [expr {min($y, $y + $dy) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $y + $dy) + 0.2}]
+    stack $x [expr {$y + $dy}] 2 3
+}
+
+# vc and vcm dividers: top 85.5 um, bottom 64.5 um, one row each
+foreach {top bottom y mid xmid} {RVT RVB 38.5 vc 88.0 RVTM RVBM 41.5 vcm 90.0} {
+    lassign [resistor $top 85.5 44.2 $y] t0 t1
+    lassign [resistor $bottom 64.5 123.1 $y] b0 b1
+    # vdda end straight down to the mirror rail
+    rect m2 [expr {$t0 - 0.2}] [expr {$ym + 7.5}] [expr {$t0 + 0.2}] [expr {$y + 0.2}]
+    # Middle node
+    rect m2 [expr {$t1 - 0.2}] [expr {$y - 0.2}] [expr {$b0 + 0.2}] [expr {$y + 0.2}]
+    stack $xmid $y 2 3
+    rect m3 [expr {$xmid - 0.2}] [expr {$track($mid) - 0.2}] [expr {$xmid + 0.2}] [expr {$y + 0.2}]
+    stack $xmid $track($mid) 3 4
+    tap $mid $xmid
+    # vss end across to the strap
+    rect m2 [expr {$b1 - 0.2}] [expr {$y - 0.2}] 203.0 [expr {$y + 0.2}]
+    rect via2 200.3 [expr {$y - 0.15}] 202.7 [expr {$y + 0.15}]
+}
+
+# Mean filter: 112 um for 58 kohm
+set y 44.5
+lassign [resistor RMF 112 57.45 $y] r0 r1
+foreach {xt net} [list $r0 pd_bias $r1 mg] {
+    head $xt $y 0.7
+    rect m3 [expr {$xt - 0.2}] [expr {$track($net) - 0.2}] [expr {$xt + 0.2}] [expr {$y + 0.9}]
+    stack $xt $track($net) 3 4
+    tap $net $xt
+}
+
+# ---------------------------------------------------------------
+# Capacitors: bottom plates on one vdda Metal5 plane, tops down to the tracks
+# ---------------------------------------------------------------
+set big [magic::gencell_makecell sg13g2::cap_cmim w 25.8 l 25.8]
+set yc 37.5
+rect m5 -38.0 24.0 199.0 51.0
+set k 0
+foreach net {pd_bias pd_bias pd_bias pd_bias mg mg vcm} {
+    set xc [expr {13.5 + 28.2 * $k}]
+    place $big C$k $xc $yc
+    rect metal6 [expr {$xc - 0.9}] [expr {$track($net) - 0.9}] [expr {$xc + 0.9}] $yc
+    rect m5 [expr {$xc - 0.7}] [expr {$track($net) - 0.7}] [expr {$xc + 0.7}] [expr {$track($net) + 0.7}]
+    rect via5 [expr {$xc - 0.45}] [expr {$track($net) - 0.45}] [expr {$xc + 0.45}] [expr {$track($net) + 0.45}]
+    rect via4 [expr {$xc - 0.13}] [expr {$track($net) - 0.13}] [expr {$xc + 0.13}] [expr {$track($net) + 0.13}]
+    tap $net $xc
+    incr k
+}
+
+# Dummy input caps at the left edge, as the pad sits at the main input: CMP to vss, CMD to vdda
+set pad [magic::gencell_makecell sg13g2::cap_cmim w 10 l 10]
+set small [magic::gencell_makecell sg13g2::cap_cmim w 3.8 l 3.8]
+place $pad CMP -27.0 9.0
+place $small CMD -37.0 9.0
+rect metal6 -37.9 8.1 -18.6 9.9
+rect m5 -20.2 8.3 -18.8 9.7
+rect via5 -19.95 8.55 -19.05 9.45
+rect via4 -19.63 8.87 -19.37 9.13
+rect m4 -19.7 8.8 -19.3 9.2
+rect m3 -19.7 8.8 -19.3 9.2
+rect via3 -19.63 8.87 -19.37 9.13
+rect m5 -28.0 -4.6 -26.0 3.5
+stack -27.0 -3.65 2 5 0.3
+rect m5 -38.0 11.4 -36.0 24.0
+
+# ---------------------------------------------------------------
+# Supply straps on Metal3 at the right edge
+# ---------------------------------------------------------------
+rect m3 196.0 -5.35 199.0 51.0
+rect m3 200.0 -5.35 203.0 51.0
+rect via2 200.3 -5.1 202.7 -2.2
+rect via2 196.3 [expr {$yp + 2.2}] 198.7 [expr {$yp + 3.7}]
+rect via2 196.3 [expr {$ym + 5.95}] 198.7 [expr {$ym + 7.45}]
+rect m4 196.0 25.0 199.0 50.5
+# Via4 keeps 0.81 um from the last capacitor's plate (MIM.i)
+rect via3 196.6 25.3 198.7 50.2
+rect via4 196.6 25.3 198.7 50.2
+
+tap pd_bias -40
+tracks
+
+# Port labels on metal
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+foreach {name layer x1 y1 x2 y2} [list \
+        pd_in m4 -40.3 [expr {$track(pd_in) - 0.3}] -39.5 [expr {$track(pd_in) + 0.3}] \
+        pd_bias m4 -40.3 [expr {$track(pd_bias) - 0.3}] -39.5 [expr {$track(pd_bias) + 0.3}] \
+        main m4 205.5 [expr {$track(main) - 0.3}] 206.3 [expr {$track(main) + 0.3}] \
+        dummy m4 205.5 [expr {$track(dummy) - 0.3}] 206.3 [expr {$track(dummy) + 0.3}] \
+        vdda m3 196.0 45.0 199.0 51.0 \
+        vss m3 200.0 45.0 203.0 51.0] {
+    pin $name $layer $x1 $y1 $x2 $y2
+}
+
+# Check in Magic, then write the GDS and the abstract
+select top cell
+drc on
+drc check
+drc catchup
+set count [drc listall count total]
+puts "Magic DRC errors: $count"
+foreach {why boxes} [drc listall why] {
+    puts "  $why ([llength $boxes]) near [lrange [lindex $boxes 0] 0 1]"
+}
+file mkdir $out
+gds write $out/tia.gds
+lef write $out/tia.lef
+quit -noprompt
