@@ -1,0 +1,41 @@
+pewter-eye TIA mirror error
+
+* Supply the TIA pair and load both outputs with a CTLE half's input
+vdd vdda 0 {vdd}
+xtia pd_in pd_bias main dummy vdda 0 tia
+cmain main 0 20f
+cdummy dummy 0 20f
+
+* Draw the sensed mean from the cathode and feed the anode a fraction off it
+vset nset 0 dc 83u
+vfrac nfrac 0 dc 0
+bsense pd_bias 0 i = v(nset)
+banode vdda pd_in i = v(nset)*(1 + v(nfrac))
+
+.control
+* Sweep the anode current around each sensed level and find where the chains agree
+setplot const
+let worst = -1
+foreach level 83u 150u 250u 333u
+  alter vset dc = $level
+  dc vfrac -0.03 0.03 0.0001
+  meas dc frac when v(main)=v(dummy)
+  if length(frac) = 0
+    echo "error: the chains do not cross at $level"
+    quit 1
+  end
+  echo "mirror error at $level: $&frac"
+  let const.worst = max(const.worst, abs(frac))
+end
+
+* Stop without a figure if no level was judged
+if const.worst < 0
+  echo "error: no level was judged"
+  quit 1
+end
+let pct = 100*const.worst
+print pct
+echo "mirror_error_pct = $&pct"
+quit 0
+.endc
+.end
