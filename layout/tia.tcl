@@ -43,7 +43,7 @@ proc tracks {} {
     global taps track
     foreach net [array names taps] {
         set xs [lsort -real $taps($net)]
-        rect m4 [expr {[lindex $xs 0] - 0.3}] [expr {$track($net) - 0.3}] [expr {[lindex $xs end] + 0.3}] [expr {$track($net) + 0.3}]
+        rect m4 [expr {[lindex $xs 0] - 0.25}] [expr {$track($net) - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$track($net) + 0.25}]
     }
     array unset taps
 }
@@ -79,8 +79,10 @@ load tia
 set yn 0.0
 set yp 8.0
 set pitch 5.8
-# Tracks in the channel between the rows (Metal4)
-array set track {pd_in 2.35 s2 2.35 s1 3.45 main 3.45 din 4.55 d2 4.55 d1 5.65 dummy 5.65}
+# Tracks in the channel between the rows (Metal4): the main chain's two below a
+# vss shield and the dummy chain's two mirrored above it, so each input sees its
+# own output and the shield alike and no main net runs beside a dummy net
+array set track {s1 2.0 main 2.0 pd_in 3.0 s2 3.0 shield 4.0 din 5.0 d2 5.0 d1 6.0 dummy 6.0}
 
 # Columns: main and dummy units alternate as M D D M so both chains see the same gradient
 set kinds {
@@ -187,6 +189,15 @@ tap pd_in -40
 tap main 206
 tap dummy 206
 tap din -19.5
+
+# Shield tied to vss at both ends: down to the rail at the left, onto the strap at the right
+set xs -4.5
+rect m3 [expr {$xs - 0.2}] [expr {$yn - 2.8}] [expr {$xs + 0.2}] [expr {$track(shield) + 0.2}]
+stack $xs [expr {$yn - 2.6}] 2 3
+stack $xs $track(shield) 3 4
+tap shield $xs
+tap shield 201.5
+rect via3 201.37 [expr {$track(shield) - 0.13}] 201.63 [expr {$track(shield) + 0.13}]
 tracks
 
 # ---------------------------------------------------------------
@@ -250,8 +261,8 @@ rect m2 $xm0 [expr {$ym + 5.7}] 199.0 [expr {$ym + 7.7}]
 rect via1 [expr {$xm0 + 0.3}] [expr {$ym + 6.65}] 198.7 [expr {$ym + 7.45}]
 
 # The dummy input riser from the front-end track to the mirror channel
-rect m3 -19.7 4.35 -19.3 15.8
-stack -19.5 4.55 3 4
+rect m3 -19.7 4.8 -19.3 15.8
+stack -19.5 5.0 3 4
 stack -19.5 15.6 3 4
 tap din -19.5
 
@@ -302,7 +313,7 @@ foreach {xt net} [list $r0 pd_bias $r1 mg] {
 # ---------------------------------------------------------------
 set big [magic::gencell_makecell sg13g2::cap_cmim w 25.8 l 25.8]
 set yc 37.5
-rect m5 -38.0 24.0 199.0 51.0
+rect m5 -0.2 24.0 199.0 51.0
 set k 0
 foreach net {pd_bias pd_bias pd_bias pd_bias mg mg vcm} {
     set xc [expr {13.5 + 28.2 * $k}]
@@ -329,7 +340,8 @@ rect m3 -19.7 8.8 -19.3 9.2
 rect via3 -19.63 8.87 -19.37 9.13
 rect m5 -28.0 -4.6 -26.0 3.5
 stack -27.0 -3.65 2 5 0.3
-rect m5 -38.0 11.4 -36.0 24.0
+rect m5 -38.0 11.4 -36.0 25.5
+rect m5 -38.0 24.0 0.0 25.5
 
 # ---------------------------------------------------------------
 # Supply straps on Metal3 at the right edge
@@ -356,16 +368,18 @@ proc pin {name layer x1 y1 x2 y2} {
     select clear
 }
 foreach {name layer x1 y1 x2 y2} [list \
-        pd_in m4 -40.3 [expr {$track(pd_in) - 0.3}] -39.5 [expr {$track(pd_in) + 0.3}] \
-        pd_bias m4 -40.3 [expr {$track(pd_bias) - 0.3}] -39.5 [expr {$track(pd_bias) + 0.3}] \
-        main m4 205.5 [expr {$track(main) - 0.3}] 206.3 [expr {$track(main) + 0.3}] \
-        dummy m4 205.5 [expr {$track(dummy) - 0.3}] 206.3 [expr {$track(dummy) + 0.3}] \
+        pd_in m4 -40.25 [expr {$track(pd_in) - 0.25}] -39.5 [expr {$track(pd_in) + 0.25}] \
+        pd_bias m4 -40.25 [expr {$track(pd_bias) - 0.25}] -39.5 [expr {$track(pd_bias) + 0.25}] \
+        main m4 205.5 [expr {$track(main) - 0.25}] 206.25 [expr {$track(main) + 0.25}] \
+        dummy m4 205.5 [expr {$track(dummy) - 0.25}] 206.25 [expr {$track(dummy) + 0.25}] \
         vdda m3 196.0 45.0 199.0 51.0 \
         vss m3 200.0 45.0 203.0 51.0] {
     pin $name $layer $x1 $y1 $x2 $y2
 }
 
-# Check in Magic, then write the GDS and the abstract
+# Check in Magic, then write the GDS and the abstract. Magic counts per cell: the
+# kit's 0.5 um rppd alone has a Metal2 head pad under M2.d (2 in each), which the
+# heads' own Metal2 here covers, so 6 is the clean count
 select top cell
 drc on
 drc check
