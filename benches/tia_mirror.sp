@@ -13,28 +13,26 @@ bsense pd_bias 0 i = v(nset)
 banode vdda pd_in i = v(nset)*(1 + v(nfrac))
 
 .control
-* Sweep the anode current around each sensed level and find where the chains agree
+* Sweep the anode current around each sensed level and find where the chains agree.
+* A failed measure leaves frac undefined, so its level adds nothing to the count.
 setplot const
-let worst = -1
+let worst = 0
+let judged = 0
 foreach level 83u 150u 250u 333u
   alter vset dc = $level
   dc vfrac -0.03 0.03 0.0001
   meas dc frac when v(main)=v(dummy)
-  if length(frac) = 0
-    echo "error: the chains do not cross at $level"
-    quit 1
-  end
-  echo "mirror error at $level: $&frac"
   let const.worst = max(const.worst, abs(frac))
+  let const.judged = const.judged + 1 + 0*frac
+  echo "mirror error at $level: $&frac"
 end
 
-* Stop without a figure if no level was judged
-if const.worst < 0
-  echo "error: no level was judged"
+* Stop without a figure unless every level was judged
+if const.judged < 4
+  echo "error: the chains do not cross within 3 % at every level"
   quit 1
 end
 let pct = 100*const.worst
-print pct
 echo "mirror_error_pct = $&pct"
 quit 0
 .endc
