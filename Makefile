@@ -37,7 +37,7 @@ demux: cells
 signoff: cells
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@set -e; for config in $(filter-out %.limits.toml $(SIGNOFF_LATER),$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config -j $(JOBS); \
 	done
@@ -89,6 +89,9 @@ clean:
 
 # TIA layout: Magic draws the cell from one script and writes its GDS and LEF
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# The drawn TIA's configuration runs apart until the lane takes its extraction:
+# make layout && signoff run signoff/tia.toml
+SIGNOFF_LATER += signoff/tia.toml
 .PHONY: layout
 all: layout
 layout: build/gds/tia.gds build/tia_drawn.spice

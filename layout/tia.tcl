@@ -1,13 +1,13 @@
 # TIA pair layout
-# Coordinates are in um. Build with: magic -dnull -noconsole -rcfile <kit magicrc> layout/tia.tcl
 
+# Start an empty cell; coordinates below are in um
 set out [expr {[info exists env(TIA_OUT)] ? $env(TIA_OUT) : "build/gds"}]
 drc off
-snap internal
 load tia -force
 set metals {m1 m2 m3 m4 m5 metal6}
 set cuts {via1 via2 via3 via4 via5}
 
+# Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -25,6 +25,7 @@ proc stack {x y lo hi {half 0.13}} {
     }
 }
 
+# Place a kit cell by its origin
 proc place {cell name x y {orient 0}} {
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent ${x}um ${y}um
@@ -48,7 +49,7 @@ proc tracks {} {
     array unset taps
 }
 
-# Device cells
+# Make the device cells: gate contacts on one side, no vias, no rings of their own
 proc mos {kind w l nf} {
     return [magic::gencell_makecell sg13g2::sg13_lv_$kind w $w l $l nf $nf guard 0 \
         topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
@@ -57,7 +58,7 @@ set n8 [mos nmos 2.5 0.13 8]
 set p8 [mos pmos 2.5 0.13 8]
 set n9 [mos nmos 2.5 0.13 9]
 set p9 [mos pmos 2.5 0.13 9]
-# Mirror pair: 640/1 um drawn as two halves of 32 fingers each, placed ABBA
+# Draw each 640/1 um mirror device as two halves of 32 fingers, for an ABBA row
 set half [mos pmos 10 1 32]
 set cascode [mos pmos 10 0.5 24]
 
@@ -76,15 +77,17 @@ load tia
 # ---------------------------------------------------------------
 # Front end: inverter columns, NMOS row below, PMOS row flipped above
 # ---------------------------------------------------------------
+# Leave 5 um between the facing gate bars for five tracks
 set yn 0.0
 set yp 8.0
+# Fit a nine-finger load unit with 0.9 um between neighbouring diffusions
 set pitch 5.8
 # Tracks in the channel between the rows (Metal4): the main chain's two below a
 # vss shield and the dummy chain's two mirrored above it, so each input sees its
 # own output and the shield alike and no main net runs beside a dummy net
 array set track {s1 2.0 main 2.0 pd_in 3.0 s2 3.0 shield 4.0 din 5.0 d2 5.0 d1 6.0 dummy 6.0}
 
-# Columns: main and dummy units alternate as M D D M so both chains see the same gradient
+# List the column kinds: fingers, gate net, drain net
 set kinds {
     M1 {8 pd_in s1}  D1 {8 din d1}
     M2 {8 s1 s2}     D2 {8 d1 d2}
@@ -92,12 +95,15 @@ set kinds {
     M3 {8 s2 main}   D3 {8 d2 dummy}
     M3L {8 main main} D3L {8 dummy dummy}
 }
+# Order the columns M D D M within each stage, so main and dummy share one
+# centroid (5 + 5 units in stage 1 leave them half a column apart)
 set order {
     M1 D1 D1 M1 M1 D1 D1 M1 M1 D1
     M2L D2L D2L M2L M2 D2 M2L D2L D2L M2L
     M3 D3 D3 M3 M3L D3L M3 D3 D3 M3
 }
 
+# Place each column's NMOS and PMOS unit
 set column 0
 foreach kind $order {
     lassign [dict get $kinds $kind] nf gate drain
@@ -108,7 +114,7 @@ foreach kind $order {
     place $pcell p$column $x $yp v
     set x0 [expr {$x - $nf * 0.51 / 2}]
 
-    # Sources to the rails, drains to one Metal2 strap in each row
+    # Run sources into the rails and drains onto one Metal2 strap in each row
     for {set i 0} {$i <= $nf} {incr i} {
         set sx [expr {$x0 + $i * 0.51}]
         if {$i % 2} {
@@ -124,12 +130,12 @@ foreach kind $order {
     rect m2 $x1 [expr {$yn + 0.15}] $x2 [expr {$yn + 0.65}]
     rect m2 $x1 [expr {$yp - 0.65}] $x2 [expr {$yp - 0.15}]
 
-    # Gates: the two gate bars face each other across the channel
+    # Join the two gate bars across the channel and drop onto the gate's track
     rect m1 [expr {$x - 0.15}] [expr {$yn + 1.4}] [expr {$x + 0.15}] [expr {$yp - 1.4}]
     stack $x $track($gate) 1 4
     tap $gate $x
 
-    # Drains: one Metal3 riser joins both straps and drops onto its track
+    # Join both drain straps with one Metal3 riser and drop onto the drain's track
     set xd [expr {$x + 1.2}]
     rect m3 [expr {$xd - 0.2}] [expr {$yn + 0.2}] [expr {$xd + 0.2}] [expr {$yp - 0.2}]
     stack $xd [expr {$yn + 0.4}] 2 3
@@ -140,7 +146,8 @@ foreach kind $order {
 }
 set xlast [expr {($column - 1) * $pitch}]
 
-# Rails: substrate taps under vss, well taps over vdda, 2 um of Metal1 and Metal2 each
+# Draw the rails: substrate taps under vss, well taps over vdda, each 2 um of
+# Metal1 and Metal2 that run on to the supply straps at the right
 set xa -3.5
 set xb [expr {$xlast + 3.5}]
 set xr 203.0
@@ -156,7 +163,8 @@ rect m1 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 3.95}]
 rect m2 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 3.95}]
 rect via1 [expr {$xa + 0.3}] [expr {$yp + 2.9}] [expr {$xr - 0.3}] [expr {$yp + 3.7}]
 
-# Guard ring around the front end, tied to vss through the rail
+# Ring the columns and the feedback resistors with substrate taps, tied to vss
+# where the ring's bottom side runs under the rail
 set gl -20.5
 set gr 205.0
 set gb -5.35
@@ -168,8 +176,9 @@ foreach {x1 y1 x2 y2} [list $gl $gb $gr [expr {$gb + 0.8}] $gl $gt $gr [expr {$g
     rect m1 $x1 $y1 $x2 $y2
 }
 
-# Feedback resistors side by side, same orientation; 4/11 um sets about 730 ohm
-# The kit cell carries Via1 on its heads, so Metal2 leaves sideways past the ring
+# Place the feedback resistors side by side in one orientation, centred on the
+# rows so both heads clear the rails. The kit cell carries Via1 on its heads, so
+# Metal2 leaves sideways past the cell's own ring before going up.
 set yf 4.5
 foreach {name x low high} {RM1 -8.0 pd_in s1 RD1 -15.0 din d1} {
     place $rfb $name $x $yf
@@ -184,13 +193,13 @@ foreach {name x low high} {RM1 -8.0 pd_in s1 RD1 -15.0 din d1} {
     }
 }
 
-# Front-end ports and the dummy input riser's foot, then the tracks
+# Extend the tracks to the ports and to the dummy input riser
 tap pd_in -40
 tap main 206
 tap dummy 206
 tap din -19.5
 
-# Shield tied to vss at both ends: down to the rail at the left, onto the strap at the right
+# Tie the shield to vss at both ends: the rail at the left, the strap at the right
 set xs -4.5
 rect m3 [expr {$xs - 0.2}] [expr {$yn - 2.8}] [expr {$xs + 0.2}] [expr {$track(shield) + 0.2}]
 stack $xs [expr {$yn - 2.6}] 2 3
@@ -198,16 +207,20 @@ stack $xs $track(shield) 3 4
 tap shield $xs
 tap shield 201.5
 rect via3 201.37 [expr {$track(shield) - 0.13}] 201.63 [expr {$track(shield) + 0.13}]
+
+# Draw the front-end tracks
 tracks
 
 # ---------------------------------------------------------------
 # Mean current sense and mirror: one PMOS row, flipped, over its own channel
 # ---------------------------------------------------------------
+# Sit the gate bars 1.3 um above the top track; din takes the lowest track,
+# furthest from the capacitor plane
 set ym 29.0
 array set track {din 15.6 vc 16.7 sa 17.8 mx 18.9 pd_bias 20.0 mg 21.1 vcm 22.2}
 
-# MS and MM halves placed ABBA with one orientation; MMC sits at the left,
-# next to the dummy input, so din stays short
+# Place MS and MM halves ABBA in one orientation, 1.2 um between outlines. MMC
+# sits at the left, next to the dummy input, so din stays short.
 set row [list \
     MMC $cascode 24 0.88 -24.98 vcm din mx \
     MSa $half 32 1.38 9.78 pd_bias sa vdda \
@@ -217,6 +230,8 @@ set row [list \
     MSC $cascode 24 0.88 183.38 vc pd_bias sa]
 foreach {name cell nf p x gate drain source} $row {
     place $cell $name $x $ym v
+
+    # Strap the drains on Metal2, and the sources too unless they run into the rail
     set x0 [expr {$x - $nf * $p / 2}]
     for {set i 0} {$i <= $nf} {incr i} {
         set sx [expr {$x0 + $i * $p}]
@@ -230,13 +245,13 @@ foreach {name cell nf p x gate drain source} $row {
     }
     rect m2 [expr {$x0 - 0.13}] [expr {$ym - 3.5}] [expr {$x0 + $nf * $p + 0.13}] [expr {$ym - 2.5}]
 
-    # Gate bar down to its track on Metal1
+    # Drop the gate bar onto its track on Metal1
     set xg [expr {$x - 4}]
     rect m1 [expr {$xg - 0.15}] [expr {$track($gate) - 0.2}] [expr {$xg + 0.15}] [expr {$ym - 5.1}]
     stack $xg $track($gate) 1 4
     tap $gate $xg
 
-    # Drain and source straps down to their tracks on Metal3
+    # Drop the drain and source straps onto their tracks on Metal3
     set legs [list $x $drain [expr {$ym - 3.0}]]
     if {$source ne "vdda"} {
         rect m2 [expr {$x0 + $p - 0.13}] [expr {$ym + 2.5}] [expr {$x0 + ($nf - 1) * $p + 0.13}] [expr {$ym + 3.5}]
@@ -250,7 +265,7 @@ foreach {name cell nf p x gate drain source} $row {
     }
 }
 
-# Mirror well and its vdda rail
+# Draw the mirror well and its vdda rail
 set xm0 -36.2
 set xm1 194.6
 rect nwell [expr {$xm0 - 0.35}] [expr {$ym - 5.5}] [expr {$xm1 + 0.35}] [expr {$ym + 7.0}]
@@ -260,7 +275,7 @@ rect m1 $xm0 [expr {$ym + 5.7}] 199.0 [expr {$ym + 7.7}]
 rect m2 $xm0 [expr {$ym + 5.7}] 199.0 [expr {$ym + 7.7}]
 rect via1 [expr {$xm0 + 0.3}] [expr {$ym + 6.65}] 198.7 [expr {$ym + 7.45}]
 
-# The dummy input riser from the front-end track to the mirror channel
+# Run the dummy input riser from the front-end track to the mirror channel
 rect m3 -19.7 4.8 -19.3 15.8
 stack -19.5 5.0 3 4
 stack -19.5 15.6 3 4
@@ -269,6 +284,7 @@ tap din -19.5
 # ---------------------------------------------------------------
 # Divider and filter resistors, horizontal rows over the mirror
 # ---------------------------------------------------------------
+# Place one resistor turned horizontal and return its two head positions
 proc resistor {name l x y} {
     set cell [rppd 0.5 $l]
     place $cell $name $x $y 90
@@ -281,24 +297,25 @@ proc head {x y dy} {
     stack $x [expr {$y + $dy}] 2 3
 }
 
-# vc and vcm dividers: top 85.5 um, bottom 64.5 um, one row each
+# Draw the vc and vcm dividers a row each. Rows sit 3 um apart so the kit rings
+# stay 0.46 um apart, since their contacts may not overlap across cells.
 foreach {top bottom y mid xmid} {RVT RVB 38.5 vc 88.0 RVTM RVBM 41.5 vcm 90.0} {
     lassign [resistor $top 85.5 44.2 $y] t0 t1
     lassign [resistor $bottom 64.5 123.1 $y] b0 b1
-    # vdda end straight down to the mirror rail
+    # Drop the vdda end onto the mirror rail
     rect m2 [expr {$t0 - 0.2}] [expr {$ym + 7.5}] [expr {$t0 + 0.2}] [expr {$y + 0.2}]
-    # Middle node
+    # Join the middle node and drop it onto its track
     rect m2 [expr {$t1 - 0.2}] [expr {$y - 0.2}] [expr {$b0 + 0.2}] [expr {$y + 0.2}]
     stack $xmid $y 2 3
     rect m3 [expr {$xmid - 0.2}] [expr {$track($mid) - 0.2}] [expr {$xmid + 0.2}] [expr {$y + 0.2}]
     stack $xmid $track($mid) 3 4
     tap $mid $xmid
-    # vss end across to the strap
+    # Run the vss end across to the strap
     rect m2 [expr {$b1 - 0.2}] [expr {$y - 0.2}] 203.0 [expr {$y + 0.2}]
     rect via2 200.3 [expr {$y - 0.15}] 202.7 [expr {$y + 0.15}]
 }
 
-# Mean filter: 112 um for 58 kohm
+# Draw the mean filter resistor in the top row
 set y 44.5
 lassign [resistor RMF 112 57.45 $y] r0 r1
 foreach {xt net} [list $r0 pd_bias $r1 mg] {
@@ -311,9 +328,13 @@ foreach {xt net} [list $r0 pd_bias $r1 mg] {
 # ---------------------------------------------------------------
 # Capacitors: bottom plates on one vdda Metal5 plane, tops down to the tracks
 # ---------------------------------------------------------------
+# Keep the plane 1.1 um above the top track's Metal5 pad and its Via4 0.81 um
+# from any plate (MIM.i); 28.2 um pitch leaves 1.2 um between plates
 set big [magic::gencell_makecell sg13g2::cap_cmim w 25.8 l 25.8]
 set yc 37.5
 rect m5 -0.2 24.0 199.0 51.0
+
+# Place CDEC (4), CMF (2) and CVCM, each top plate on TopMetal1 down to its track
 set k 0
 foreach net {pd_bias pd_bias pd_bias pd_bias mg mg vcm} {
     set xc [expr {13.5 + 28.2 * $k}]
@@ -326,7 +347,9 @@ foreach net {pd_bias pd_bias pd_bias pd_bias mg mg vcm} {
     incr k
 }
 
-# Dummy input caps at the left edge, as the pad sits at the main input: CMP to vss, CMD to vdda
+# Place the dummy input's caps at the left edge, the side where the pad meets the
+# main input: CMP to vss, CMD to vdda. One TopMetal1 strap joins both tops to the
+# din riser; CMP's plate goes down to the vss rail, CMD's up to the vdda plane.
 set pad [magic::gencell_makecell sg13g2::cap_cmim w 10 l 10]
 set small [magic::gencell_makecell sg13g2::cap_cmim w 3.8 l 3.8]
 place $pad CMP -27.0 9.0
@@ -344,7 +367,7 @@ rect m5 -38.0 11.4 -36.0 25.5
 rect m5 -38.0 24.0 0.0 25.5
 
 # ---------------------------------------------------------------
-# Supply straps on Metal3 at the right edge
+# Supply straps on Metal3 at the right edge, 3 um wide
 # ---------------------------------------------------------------
 rect m3 196.0 -5.35 199.0 51.0
 rect m3 200.0 -5.35 203.0 51.0
@@ -356,10 +379,11 @@ rect m4 196.0 25.0 199.0 50.5
 rect via3 196.6 25.3 198.7 50.2
 rect via4 196.6 25.3 198.7 50.2
 
+# Draw the mirror-channel tracks, pd_bias out to its port
 tap pd_bias -40
 tracks
 
-# Port labels on metal
+# Label the ports on metal
 proc pin {name layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
