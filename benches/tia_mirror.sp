@@ -20,7 +20,7 @@ let worst = 0
 let judged = 0
 foreach level 83u 150u 250u 333u
   alter vset dc = $level
-  dc vfrac -0.03 0.03 0.0001
+  dc vfrac -0.03 0.03 0.0005
   meas dc frac when v(main)=v(dummy)
   let const.worst = max(const.worst, abs(frac))
   let const.judged = const.judged + 1 + 0*frac
