@@ -94,13 +94,18 @@ set kinds {
     M2L {9 s2 s2}    D2L {9 d2 d2}
     M3 {8 s2 main}   D3 {8 d2 dummy}
     M3L {8 main main} D3L {8 dummy dummy}
+    X {8 {} {}}
 }
 # Order the columns M D D M within each stage, so main and dummy share one
 # centroid (5 + 5 units in stage 1 leave them half a column apart)
+# Close each row with a unit tied off to its rail (X), so the end columns see
+# the same neighbours as the others
 set order {
+    X
     M1 D1 D1 M1 M1 D1 D1 M1 M1 D1
     M2L D2L D2L M2L M2 D2 M2L D2L D2L M2L
     M3 D3 D3 M3 M3L D3L M3 D3 D3 M3
+    X
 }
 
 # Place each column's NMOS and PMOS unit
@@ -113,6 +118,21 @@ foreach kind $order {
     place $ncell n$column $x $yn
     place $pcell p$column $x $yp v
     set x0 [expr {$x - $nf * 0.51 / 2}]
+
+    # Tie an end unit's every strip into its rail and its gate bar round the side
+    if {$kind eq "X"} {
+        for {set i 0} {$i <= $nf} {incr i} {
+            set sx [expr {$x0 + $i * 0.51}]
+            rect m1 [expr {$sx - 0.13}] [expr {$yn - 1.95}] [expr {$sx + 0.13}] [expr {$yn - 1.27}]
+            rect m1 [expr {$sx - 0.13}] [expr {$yp + 1.27}] [expr {$sx + 0.13}] [expr {$yp + 1.95}]
+        }
+        rect m1 [expr {$x0 - 0.65}] [expr {$yn - 1.95}] [expr {$x0 - 0.35}] [expr {$yn + 1.455}]
+        rect m1 [expr {$x0 - 0.65}] [expr {$yn + 1.295}] $x0 [expr {$yn + 1.455}]
+        rect m1 [expr {$x0 - 0.65}] [expr {$yp - 1.455}] [expr {$x0 - 0.35}] [expr {$yp + 1.95}]
+        rect m1 [expr {$x0 - 0.65}] [expr {$yp - 1.455}] $x0 [expr {$yp - 1.295}]
+        incr column
+        continue
+    }
 
     # Run sources into the rails and drains onto one Metal2 strap in each row
     for {set i 0} {$i <= $nf} {incr i} {
