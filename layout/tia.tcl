@@ -399,6 +399,20 @@ rect m4 196.0 25.0 199.0 50.5
 rect via3 196.6 25.3 198.7 50.2
 rect via4 196.6 25.3 198.7 50.2
 
+# Strap both front-end rails with TopMetal1, 3.4 um wide, tied down every 11.6 um.
+# The rails alone measure about 5 ohm end to end (88 and 110 mohm/sq), so the
+# pair's 8 mA fed from one end would drop about 20 mV at stage 1.
+set yvss [expr {$yn - 3.65}]
+set yvdd [expr {$yp + 2.95}]
+rect metal6 $xa [expr {$yn - 5.35}] 203.0 [expr {$yn - 1.95}]
+rect metal6 $xa [expr {$yp + 1.95}] 203.0 [expr {$yp + 5.35}]
+for {set xv 2.9} {$xv < 190} {set xv [expr {$xv + 2 * $pitch}]} {
+    stack $xv $yvss 2 6 0.45
+    stack $xv $yvdd 2 6 0.45
+}
+stack 201.5 $yvss 3 6 0.45
+stack 197.5 $yvdd 3 6 0.45
+
 # Draw the mirror-channel tracks, pd_bias out to its port
 tap pd_bias -40
 tracks
@@ -416,8 +430,8 @@ foreach {name layer x1 y1 x2 y2} [list \
         pd_bias m4 -40.25 [expr {$track(pd_bias) - 0.25}] -39.5 [expr {$track(pd_bias) + 0.25}] \
         main m4 205.5 [expr {$track(main) - 0.25}] 206.25 [expr {$track(main) + 0.25}] \
         dummy m4 205.5 [expr {$track(dummy) - 0.25}] 206.25 [expr {$track(dummy) + 0.25}] \
-        vdda m3 196.0 45.0 199.0 51.0 \
-        vss m3 200.0 45.0 203.0 51.0] {
+        vdda metal6 $xa [expr {$yp + 1.95}] 203.0 [expr {$yp + 5.35}] \
+        vss metal6 $xa [expr {$yn - 5.35}] 203.0 [expr {$yn - 1.95}]] {
     pin $name $layer $x1 $y1 $x2 $y2
 }
 
@@ -435,5 +449,5 @@ foreach {why boxes} [drc listall why] {
 }
 file mkdir $out
 gds write $out/tia.gds
-lef write $out/tia.lef
+lef write $out/tia.lef -hide -pinonly
 quit -noprompt
