@@ -319,6 +319,8 @@ proc head {x y dy} {
 
 # Draw the vc and vcm dividers a row each. Rows sit 3 um apart so the kit rings
 # stay 0.46 um apart, since their contacts may not overlap across cells.
+# Each row holds top and bottom end to end, 1 um between rings, with the middle
+# node's riser between the two heads (vc and vcm risers 2 um apart)
 foreach {top bottom y mid xmid} {RVT RVB 38.5 vc 88.0 RVTM RVBM 41.5 vcm 90.0} {
     lassign [resistor $top 85.5 44.2 $y] t0 t1
     lassign [resistor $bottom 64.5 123.1 $y] b0 b1

@@ -53,7 +53,7 @@ proc figure {result name} {
     return [dict get $figures $name]
 }
 
-# The worst level is taken whichever end and sign it has
+# Take the worst level whichever end and sign it has
 test worst-low-end {+0.4 % at 83 uA and -0.1 % at 333 uA give 0.4} -body {
     near [figure [run_deck {mirror_low 0.4 mirror_high -0.1}] mirror_error_pct] 0.4 0.01
 } -result 1
@@ -66,7 +66,7 @@ test exact {an exact mirror gives no error} -body {
     near [figure [run_deck {}] mirror_error_pct] 0.0 0.005
 } -result 1
 
-# Failures must not print a figure
+# Fail with no figure on a missing crossing or a missing cell
 test out-of-range {a 5 % error lies outside the sweep and fails} -body {
     lassign [run_deck {mirror_low 5 mirror_high 5}] code figures output
     list [expr {$code != 0}] [dict exists $figures mirror_error_pct]
