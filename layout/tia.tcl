@@ -41,10 +41,10 @@ proc tap {net x} {
 
 # Draw each track over the span of its taps, then start a new set
 proc tracks {} {
-    global taps track
+    global taps track halfwidth
     foreach net [array names taps] {
         set xs [lsort -real $taps($net)]
-        rect m4 [expr {[lindex $xs 0] - 0.25}] [expr {$track($net) - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$track($net) + 0.25}]
+        rect m4 [expr {[lindex $xs 0] - $halfwidth}] [expr {$track($net) - $halfwidth}] [expr {[lindex $xs end] + $halfwidth}] [expr {$track($net) + $halfwidth}]
     }
     array unset taps
 }
@@ -82,10 +82,13 @@ set yn 0.0
 set yp 8.0
 # Fit a nine-finger load unit with 0.9 um between neighbouring diffusions
 set pitch 5.8
-# Tracks in the channel between the rows (Metal4): the main chain's two below a
-# vss shield and the dummy chain's two mirrored above it, so each input sees its
-# own output and the shield alike and no main net runs beside a dummy net
-array set track {s1 2.0 main 2.0 pd_in 3.0 s2 3.0 shield 4.0 din 5.0 d2 5.0 d1 6.0 dummy 6.0}
+# Lay seven Metal4 tracks, 0.35 um wide at 0.7 um pitch, in the channel: the
+# main chain's below the middle vss shield and the dummy chain's mirrored above.
+# A shield also parts each input from its own stage-1 output, because their
+# coupling sits across stage 1 and its Miller copy loads the input.
+set halfwidth 0.175
+array set track {pd_in 1.9 s2 1.9 shield1 2.6 s1 3.3 main 3.3 shield2 4.0
+    d1 4.7 dummy 4.7 shield3 5.4 din 6.1 d2 6.1}
 
 # List the column kinds: fingers, gate net, drain net
 set kinds {
@@ -218,15 +221,18 @@ tap pd_in -40
 tap main 206
 tap dummy 206
 tap din -19.5
+set foot $track(din)
 
-# Tie the shield to vss at both ends: the rail at the left, the strap at the right
+# Tie the shields to vss at both ends: the rail at the left, the strap at the right
 set xs -4.5
-rect m3 [expr {$xs - 0.2}] [expr {$yn - 2.8}] [expr {$xs + 0.2}] [expr {$track(shield) + 0.2}]
+rect m3 [expr {$xs - 0.2}] [expr {$yn - 2.8}] [expr {$xs + 0.2}] [expr {$track(shield3) + 0.2}]
 stack $xs [expr {$yn - 2.6}] 2 3
-stack $xs $track(shield) 3 4
-tap shield $xs
-tap shield 201.5
-rect via3 201.37 [expr {$track(shield) - 0.13}] 201.63 [expr {$track(shield) + 0.13}]
+foreach shield {shield1 shield2 shield3} {
+    stack $xs $track($shield) 3 4
+    tap $shield $xs
+    tap $shield 201.5
+    rect via3 201.37 [expr {$track($shield) - 0.13}] 201.63 [expr {$track($shield) + 0.13}]
+}
 
 # Draw the front-end tracks
 tracks
@@ -237,6 +243,7 @@ tracks
 # Sit the gate bars 1.3 um above the top track; din takes the lowest track,
 # furthest from the capacitor plane
 set ym 29.0
+set halfwidth 0.25
 array set track {din 15.6 vc 16.7 sa 17.8 mx 18.9 pd_bias 20.0 mg 21.1 vcm 22.2}
 
 # Place MS and MM halves ABBA in one orientation, 1.2 um between outlines. MMC
@@ -296,8 +303,8 @@ rect m2 $xm0 [expr {$ym + 5.7}] 199.0 [expr {$ym + 7.7}]
 rect via1 [expr {$xm0 + 0.3}] [expr {$ym + 6.65}] 198.7 [expr {$ym + 7.45}]
 
 # Run the dummy input riser from the front-end track to the mirror channel
-rect m3 -19.7 4.8 -19.3 15.8
-stack -19.5 5.0 3 4
+rect m3 -19.7 [expr {$foot - 0.2}] -19.3 15.8
+stack -19.5 $foot 3 4
 stack -19.5 15.6 3 4
 tap din -19.5
 
@@ -428,10 +435,10 @@ proc pin {name layer x1 y1 x2 y2} {
     select clear
 }
 foreach {name layer x1 y1 x2 y2} [list \
-        pd_in m4 -40.25 [expr {$track(pd_in) - 0.25}] -39.5 [expr {$track(pd_in) + 0.25}] \
+        pd_in m4 -40.175 [expr {$track(pd_in) - 0.175}] -39.5 [expr {$track(pd_in) + 0.175}] \
         pd_bias m4 -40.25 [expr {$track(pd_bias) - 0.25}] -39.5 [expr {$track(pd_bias) + 0.25}] \
-        main m4 205.5 [expr {$track(main) - 0.25}] 206.25 [expr {$track(main) + 0.25}] \
-        dummy m4 205.5 [expr {$track(dummy) - 0.25}] 206.25 [expr {$track(dummy) + 0.25}] \
+        main m4 205.5 [expr {$track(main) - 0.175}] 206.175 [expr {$track(main) + 0.175}] \
+        dummy m4 205.5 [expr {$track(dummy) - 0.175}] 206.175 [expr {$track(dummy) + 0.175}] \
         vdda metal6 $xa [expr {$yp + 1.95}] 203.0 [expr {$yp + 5.35}] \
         vss metal6 $xa [expr {$yn - 5.35}] 203.0 [expr {$yn - 1.95}]] {
     pin $name $layer $x1 $y1 $x2 $y2
