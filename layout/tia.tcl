@@ -77,7 +77,7 @@ load tia
 # ---------------------------------------------------------------
 # Front end: inverter columns, NMOS row below, PMOS row flipped above
 # ---------------------------------------------------------------
-# Leave 5 um between the facing gate bars for five tracks
+# Leave 5 um between the facing gate bars for the channel tracks
 set yn 0.0
 set yp 8.0
 # Fit a nine-finger load unit with 0.9 um between neighbouring diffusions
