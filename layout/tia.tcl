@@ -59,7 +59,7 @@ set p8 [mos pmos 2.5 0.13 8]
 set n9 [mos nmos 2.5 0.13 9]
 set p9 [mos pmos 2.5 0.13 9]
 # Draw each 640/1 um mirror device as two halves of 32 fingers, for an ABBA row
-set half [mos pmos 10 1 32]
+set mirror_half [mos pmos 10 1 32]
 set cascode [mos pmos 10 0.5 24]
 
 # Magic leaves EXTBlock (111/0) out of an rppd, so each resistor cell gets it
@@ -250,10 +250,10 @@ array set track {din 15.6 vc 16.7 sa 17.8 mx 18.9 pd_bias 20.0 mg 21.1 vcm 22.2}
 # sits at the left, next to the dummy input, so din stays short.
 set row [list \
     MMC $cascode 24 0.88 -24.98 vcm din mx \
-    MSa $half 32 1.38 9.78 pd_bias sa vdda \
-    MMa $half 32 1.38 56.06 mg mx vdda \
-    MMb $half 32 1.38 102.34 mg mx vdda \
-    MSb $half 32 1.38 148.62 pd_bias sa vdda \
+    MSa $mirror_half 32 1.38 9.78 pd_bias sa vdda \
+    MMa $mirror_half 32 1.38 56.06 mg mx vdda \
+    MMb $mirror_half 32 1.38 102.34 mg mx vdda \
+    MSb $mirror_half 32 1.38 148.62 pd_bias sa vdda \
     MSC $cascode 24 0.88 183.38 vc pd_bias sa]
 foreach {name cell nf p x gate drain source} $row {
     place $cell $name $x $ym v
