@@ -37,7 +37,7 @@ demux: cells
 signoff: cells
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@set -e; for config in $(filter-out %.limits.toml $(SIGNOFF_LATER),$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config -j $(JOBS); \
 	done
@@ -86,3 +86,25 @@ build/demux.spice: cells/demux_flop.sch cells/demux_shift_flop.sch
 
 clean:
 	rm -rf build
+
+# TIA layout: Magic draws the cell from one script and writes its GDS and LEF
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# The drawn TIA's configuration runs apart until the lane takes its extraction:
+# make layout && signoff run signoff/tia.toml
+SIGNOFF_LATER += signoff/tia.toml
+.PHONY: layout
+all: layout
+layout: build/gds/tia.gds build/tia_drawn.spice
+
+# The drawn cell carries its own wiring, so its schematic drops the ideal
+# wire-load estimates that the schematic netlist holds
+build/tia_drawn.spice: build/tia.spice
+	awk '!/^C/' $< > $@
+
+# Magic exits 0 on a script error, so insist on a fresh GDS and LEF
+build/gds/tia.gds: layout/tia.tcl
+	@mkdir -p build/gds
+	@rm -f $@ build/gds/tia.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl > build/gds/tia.log 2>&1 < /dev/null
+	@grep 'Magic DRC errors' build/gds/tia.log
+	@test -s $@ && test -s build/gds/tia.lef || { tail -20 build/gds/tia.log; echo "tia layout not written"; exit 1; }
