@@ -86,3 +86,17 @@ build/demux.spice: cells/demux_flop.sch cells/demux_shift_flop.sch
 
 clean:
 	rm -rf build
+
+# Layout of the threshold taps: Magic draws the GDS from its script in the kit's
+# own setup, then the poly resistors get the EXTBlock that Magic leaves out
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/gds/taps.gds
+
+build/gds/taps.gds: layout/taps.tcl layout/mark_resistors.py
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/taps.tcl < /dev/null > build/gds/taps.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@, see build/gds/taps.log"; exit 1; }
+	$(PYTHON_EXE) layout/mark_resistors.py $@

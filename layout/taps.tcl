@@ -1,0 +1,528 @@
+# Threshold taps layout
+
+# Sizes in um. Rows of the coarse DACs sit at the bottom, the stage 4 loads
+# above them, then the four stage 4 and 5 slices, then the MIM capacitors.
+load taps -silent
+units microns
+snap internal
+drc off
+
+# Place one kit device with its diffusion centre at x y, one cell for each size
+proc device {name type x y params} {
+    global device_cells
+    if {![info exists device_cells($type,$params)]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::$type scratch {*}$params
+        set device_cells($type,$params) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    getcell $device_cells($type,$params) child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Stack vias from metal a to metal b at x y
+proc via {x y a b} {
+    for {set n $a} {$n < $b} {incr n} {
+        rect metal$n [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        set up [expr {$n + 1}]
+        rect metal$up [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# Draw a wire of the given width between two points on one axis
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Substrate and well ties: a diffusion strip with a contact strip inside
+proc ptap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+proc ntap {x1 y1 x2 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    rect nsc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+proc pring {x1 y1 x2 y2 width} {
+    ptap $x1 $y1 $x2 [expr {$y1 + $width}]
+    ptap $x1 [expr {$y2 - $width}] $x2 $y2
+    ptap $x1 $y1 [expr {$x1 + $width}] $y2
+    ptap [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# A MOS device with its fingers strapped: gates on a metal1 bar, drains (even
+# contacts) on a metal2 bar through the diffusion centre, sources (odd contacts)
+# on a metal1 bar beyond the diffusion. side 1 puts the gate contacts above the
+# diffusion, -1 below. Returns the x of the first and last contact, the gate
+# bar y and the source bar y.
+proc mos {name type w l nf x y side} {
+    set params [list w $w l $l nf $nf m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+    if {$side > 0} {
+        lappend params topc 1 botc 0
+    } else {
+        lappend params topc 0 botc 1
+    }
+    device $name $type $x [expr {$y + 0.095 * $side}] $params
+    set pitch [expr {$l + 0.38}]
+    set x0 [expr {$x - $nf * $pitch / 2.0}]
+    set xn [expr {$x + $nf * $pitch / 2.0}]
+    set gate_y [expr {$y + $side * ($w / 2.0 + 0.22)}]
+    set source_y [expr {$y - $side * ($w / 2.0 + 0.5)}]
+    if {$nf > 1} {
+        for {set i 0} {$i <= $nf} {incr i} {
+            set cx [expr {$x0 + $i * $pitch}]
+            if {$i % 2 == 0} {
+                via $cx $y 1 2
+            } else {
+                vwire metal1 $cx $y $source_y 0.26
+            }
+        }
+        set last_drain [expr {$x0 + 2 * ($nf / 2) * $pitch}]
+        hwire metal2 $x0 $last_drain $y 0.3
+        set last_source [expr {$x0 + (2 * (($nf - 1) / 2) + 1) * $pitch}]
+        hwire metal1 [expr {$x0 + $pitch}] $last_source $source_y 0.3
+    }
+    return [list $x0 $xn $gate_y $source_y]
+}
+
+# Draw a poly resistor along y, centred at x y, and return its two terminal y
+proc resistor {name w l x y} {
+    device $name rppd $x $y [list w $w l $l m 1 b 0 bar 0 guard 0 vias 0]
+    set end [expr {$l / 2.0 + 0.28}]
+    return [list [expr {$y - $end}] [expr {$y + $end}]]
+}
+
+# Draw a MIM capacitor centred at x y. Its top plate is covered with TopMetal1,
+# which runs along x or y to a TopVia1 and via stack down to metal4 at top_x top_y.
+proc mim {name size x y top_x top_y} {
+    device $name cap_cmim $x $y [list w $size l $size]
+    set half [expr {$size / 2.0 - 0.2}]
+    rect metal6 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    if {$top_y == $y} {
+        hwire metal6 $x $top_x $y 2.0
+    } else {
+        vwire metal6 $top_x $y $top_y 2.0
+    }
+    rect metal5 [expr {$top_x - 1.0}] [expr {$top_y - 1.0}] [expr {$top_x + 1.0}] [expr {$top_y + 1.0}]
+    rect metal6 [expr {$top_x - 1.0}] [expr {$top_y - 1.0}] [expr {$top_x + 1.0}] [expr {$top_y + 1.0}]
+    rect via5 [expr {$top_x - 0.31}] [expr {$top_y - 0.31}] [expr {$top_x + 0.31}] [expr {$top_y + 0.31}]
+    via $top_x $top_y 4 5
+}
+
+# Coarse DAC of one level: one row for each unit, with its bit's inverter below
+# the bit's rows. The P half sits in the well on the left, the N half on the
+# right. Node tracks run on metal2 along y.
+set row_pitch 2.0
+proc dac_level {bx y0 level d4_net} {
+    global row_pitch
+    set ps_x [expr {$bx + 5.59}]
+    set pw_x [expr {$bx + 7.1}]
+    set d4_x [expr {$bx + 8.7}]
+    set nw_x [expr {$bx + 10.3}]
+    set ns_x [expr {$bx + 11.8}]
+    set row 0
+
+    # Bit 5 sinks alone: its switch takes the place of the N enable
+    set y [expr {$y0 + 1.0}]
+    mos dac${level}_s5n sg13_lv_nmos 0.3 0.13 1 [expr {$bx + 9.55}] $y 1
+    mos dac${level}_u5n sg13_lv_nmos 0.5 4 1 [expr {$bx + 14.5}] $y 1
+    hwire metal1 [expr {$bx + 8.7}] [expr {$bx + 9.295}] $y 0.2
+    hwire metal1 [expr {$bx + 9.805}] [expr {$bx + 12.31}] $y 0.2
+    hwire metal1 [expr {$bx + 16.69}] [expr {$bx + 17.4}] $y 0.2
+    via $d4_x $y 1 2
+    via [expr {$bx + 9.55}] [expr {$y + 0.47}] 1 2
+    via [expr {$bx + 14.5}] [expr {$y + 0.57}] 1 2
+    incr row
+
+    for {set bit 0} {$bit < 5} {incr bit} {
+        # Invert the bit for the P enable and the N select
+        set y [expr {$y0 + 1.0 + $row * $row_pitch}]
+        mos dac${level}_i${bit}p sg13_lv_pmos 0.5 0.13 1 [expr {$bx + 4.6}] $y 1
+        mos dac${level}_i${bit}n sg13_lv_nmos 0.3 0.13 1 [expr {$bx + 13.0}] $y 1
+        hwire metal1 [expr {$bx - 1.0}] [expr {$bx + 4.345}] $y 0.2
+        hwire metal1 [expr {$bx + 4.855}] [expr {$bx + 12.745}] $y 0.2
+        hwire metal1 [expr {$bx + 13.255}] [expr {$bx + 17.4}] $y 0.2
+        via [expr {$bx + 7.85}] $y 1 2
+        via [expr {$bx + 11.05}] $y 1 2
+        set gate_y [expr {$y + 0.75}]
+        rect metal1 [expr {$bx + 4.47}] [expr {$y + 0.47}] [expr {$bx + 4.73}] $gate_y
+        rect metal1 [expr {$bx + 12.87}] [expr {$y + 0.37}] [expr {$bx + 13.13}] $gate_y
+        pin tap${level}_$bit metal1 [expr {$bx + 4.47}] [expr {$gate_y - 0.1}] [expr {$bx + 13.13}] [expr {$gate_y + 0.1}]
+        set first $y
+        incr row
+
+        # Draw the bit's 2^bit equal units
+        for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
+            set y [expr {$y0 + 1.0 + $row * $row_pitch}]
+            set name dac${level}_b${bit}u$unit
+            mos ${name}_up sg13_lv_pmos 1 4 1 [expr {$bx + 2.9}] $y 1
+            mos ${name}_sp sg13_lv_pmos 0.3 0.13 1 [expr {$bx + 6.35}] $y 1
+            mos ${name}_bp sg13_lv_pmos 0.3 0.13 1 [expr {$bx + 7.85}] $y 1
+            mos ${name}_bn sg13_lv_nmos 0.3 0.13 1 [expr {$bx + 9.55}] $y 1
+            mos ${name}_sn sg13_lv_nmos 0.3 0.13 1 [expr {$bx + 11.05}] $y 1
+            mos ${name}_un sg13_lv_nmos 0.5 4 1 [expr {$bx + 14.5}] $y 1
+            foreach {from to} {-1.0 0.71  5.09 6.095  6.605 7.595  8.105 9.295  9.805 10.795  11.305 12.31  16.69 17.4} {
+                hwire metal1 [expr {$bx + $from}] [expr {$bx + $to}] $y 0.2
+            }
+            via $d4_x $y 1 2
+            if {$bit > 0} {
+                foreach x [list $ps_x $pw_x $nw_x $ns_x] {
+                    via $x $y 1 2
+                }
+            }
+            via [expr {$bx + 2.9}] [expr {$y + 0.77}] 1 2
+            foreach x {6.35 7.85 9.55 11.05} {
+                via [expr {$bx + $x}] [expr {$y + 0.47}] 1 2
+            }
+            via [expr {$bx + 14.5}] [expr {$y + 0.57}] 1 2
+            incr row
+        }
+
+        # Join the bit's inner nodes and its inverted select along the rows
+        if {$bit > 0} {
+            foreach x [list $ps_x $pw_x $nw_x $ns_x] {
+                vwire metal2 $x [expr {$first + $row_pitch}] $y 0.3
+            }
+        }
+        vwire metal2 [expr {$bx + 7.85}] $first [expr {$y + 0.47}] 0.3
+        vwire metal2 [expr {$bx + 11.05}] $first [expr {$y + 0.47}] 0.3
+    }
+    set top [expr {$y0 + $row * $row_pitch}]
+
+    # Run the shared tracks over every row: bias gates down to their buses below
+    vwire metal2 [expr {$bx + 2.9}] [expr {$y0 - 1.0}] $top 0.3
+    vwire metal2 [expr {$bx + 14.5}] [expr {$y0 - 2.0}] $top 0.3
+    via [expr {$bx + 2.9}] [expr {$y0 - 1.0}] 2 3
+    via [expr {$bx + 14.5}] [expr {$y0 - 2.0}] 2 3
+    vwire metal2 [expr {$bx + 6.35}] [expr {$y0 + 1.0}] [expr {$top + 0.6}] 0.3
+    vwire metal2 [expr {$bx + 9.55}] [expr {$y0 + 1.0}] [expr {$top + 0.6}] 0.3
+    via [expr {$bx + 6.35}] [expr {$top + 0.6}] 2 3
+    via [expr {$bx + 9.55}] [expr {$top + 0.6}] 2 3
+    pin tap${level}_5 metal3 [expr {$bx + 6.2}] [expr {$top + 0.45}] [expr {$bx + 9.7}] [expr {$top + 0.75}]
+    vwire metal2 $d4_x [expr {$y0 + 1.0}] [expr {$top + 3.0}] 0.3
+    via $d4_x [expr {$top + 3.0}] 2 4
+    return $top
+}
+
+# Well and supply strips of one DAC or bias block, from y0 to top
+proc dac_supplies {bx y0 top} {
+    rect nwell [expr {$bx - 2.0}] [expr {$y0 - 0.2}] [expr {$bx + 8.7}] [expr {$top + 0.2}]
+    ntap [expr {$bx - 1.6}] $y0 [expr {$bx - 0.4}] $top
+    vwire metal1 [expr {$bx - 1.0}] $top [expr {$top + 1.7}] 1.2
+    via [expr {$bx - 1.0}] [expr {$top + 1.7}] 1 3
+    ptap [expr {$bx + 17.2}] $y0 [expr {$bx + 18.4}] $top
+    vwire metal1 [expr {$bx + 17.8}] [expr {$y0 - 3.5}] $y0 1.2
+    via [expr {$bx + 17.8}] [expr {$y0 - 3.5}] 1 3
+}
+
+# Bias mirror in the same rows: the P diode with the N mirror that feeds it,
+# alternating with the N diode, so each pair sees the same gradient
+proc bias_block {bx y0} {
+    global row_pitch
+    for {set row 0} {$row < 32} {incr row} {
+        set y [expr {$y0 + 1.0 + $row * $row_pitch}]
+        set unit [expr {$row / 2}]
+        if {$row % 2 == 0} {
+            mos bias_p$unit sg13_lv_pmos 1 4 1 [expr {$bx + 2.9}] $y 1
+            mos bias_m$unit sg13_lv_nmos 0.5 4 1 [expr {$bx + 14.5}] $y 1
+            hwire metal1 [expr {$bx - 1.0}] [expr {$bx + 0.71}] $y 0.2
+            hwire metal1 [expr {$bx + 5.09}] [expr {$bx + 12.31}] $y 0.2
+            rect metal1 [expr {$bx + 4.83}] [expr {$y + 0.3}] [expr {$bx + 5.22}] [expr {$y + 0.8}]
+            via [expr {$bx + 2.9}] [expr {$y + 0.77}] 1 2
+        } else {
+            mos bias_n$unit sg13_lv_nmos 0.5 4 1 [expr {$bx + 14.5}] $y 1
+            rect metal1 [expr {$bx + 12.18}] [expr {$y + 0.1}] [expr {$bx + 12.6}] [expr {$y + 0.55}]
+        }
+        hwire metal1 [expr {$bx + 16.69}] [expr {$bx + 17.4}] $y 0.2
+        via [expr {$bx + 14.5}] [expr {$y + 0.57}] 1 2
+    }
+    set top [expr {$y0 + 32 * $row_pitch}]
+    vwire metal2 [expr {$bx + 2.9}] [expr {$y0 - 1.0}] $top 0.3
+    vwire metal2 [expr {$bx + 14.5}] [expr {$y0 - 2.0}] $top 0.3
+    via [expr {$bx + 2.9}] [expr {$y0 - 1.0}] 2 3
+    via [expr {$bx + 14.5}] [expr {$y0 - 2.0}] 2 3
+    return $top
+}
+
+# Floor plan
+set y0 30.0
+set blocks {6.0 27.5 49.0 70.5}
+set cell_left -3.5
+set cell_right 93.5
+
+# Draw the DAC rows, the bias rows and their supplies
+set bias_top [bias_block [lindex $blocks 0] $y0]
+set d4_nets {d4_06 d4_10 d4_14}
+for {set level 0} {$level < 3} {incr level} {
+    set dac_top [dac_level [lindex $blocks [expr {$level + 1}]] $y0 $level [lindex $d4_nets $level]]
+}
+foreach bx $blocks {
+    dac_supplies $bx $y0 $dac_top
+}
+
+# Run the DAC rails and bias buses across the blocks
+hwire metal3 $cell_left $cell_right [expr {$dac_top + 1.7}] 1.0
+hwire metal3 $cell_left $cell_right [expr {$y0 - 3.5}] 1.0
+hwire metal3 [expr {[lindex $blocks 0] + 2.0}] [expr {[lindex $blocks 3] + 15.0}] [expr {$y0 - 1.0}] 0.4
+hwire metal3 [expr {[lindex $blocks 0] + 2.0}] [expr {[lindex $blocks 3] + 15.0}] [expr {$y0 - 2.0}] 0.4
+pring 2.2 [expr {$y0 - 5.4}] 90.2 [expr {$dac_top + 3.4}] 0.8
+
+# Stage 4 loads: 20 equal units in one row, each an inverter with its feedback
+# resistor below it. The order puts each level's centroid within 0.17 of a
+# unit pitch of the row's centre (06 x3, 10 x5, 14 x7, dummy x5), and a
+# resistor-only dummy closes each end.
+set load_order {10 06 14 d 14 14 d d 10 14 10 14 06 10 d 06 14 10 d 14}
+set load_pitch 2.5
+set load_x0 20.0
+set l0 [expr {$dac_top + 5.0}]
+set bus_y0 [expr {$l0 + 35.0}]
+set load_buses {a4_06 a4_10 a4_14 a4_d d4_06 d4_10 d4_14 d4_d}
+proc bus_y {net} {
+    global load_buses bus_y0
+    return [expr {$bus_y0 + 0.6 * [lsearch $load_buses $net]}]
+}
+
+set n_units [llength $load_order]
+for {set i -1} {$i <= $n_units} {incr i} {
+    set ux [expr {$load_x0 + $i * $load_pitch}]
+    lassign [resistor load_r[expr {$i + 1}] 1 17.72 $ux [expr {$l0 + 11.0}]] r_bottom r_top
+    if {$i < 0 || $i == $n_units} {
+        vwire metal1 $ux $r_top [expr {$l0 + 21.5}] 0.6
+        vwire metal1 $ux $l0 $r_bottom 0.6
+        continue
+    }
+    set tag [lindex $load_order $i]
+    mos load_n$i sg13_lv_nmos 3 0.13 1 $ux [expr {$l0 + 24.4}] 1
+    mos load_p$i sg13_lv_pmos 4.8 0.13 1 $ux [expr {$l0 + 29.8}] -1
+
+    # Join the gates between the two devices and take them to the resistor top
+    rect metal1 [expr {$ux - 0.13}] [expr {$l0 + 26.12}] [expr {$ux + 0.13}] [expr {$l0 + 27.18}]
+    hwire metal1 $ux [expr {$ux + 1.0}] [expr {$l0 + 26.65}] 0.3
+    via [expr {$ux + 1.0}] [expr {$l0 + 26.65}] 1 2
+    hwire metal1 $ux [expr {$ux + 1.0}] $r_top 0.3
+    via [expr {$ux + 1.0}] $r_top 1 2
+    vwire metal2 [expr {$ux + 1.0}] $r_top [bus_y d4_$tag] 0.3
+    via [expr {$ux + 1.0}] [bus_y d4_$tag] 2 3
+
+    # Join the drains and the resistor bottom on one metal2 track
+    set drain_x [expr {$ux - 0.255}]
+    via $drain_x [expr {$l0 + 24.4}] 1 2
+    via $drain_x [expr {$l0 + 29.8}] 1 2
+    via $drain_x $r_bottom 1 2
+    vwire metal2 $drain_x $r_bottom [bus_y a4_$tag] 0.3
+    via $drain_x [bus_y a4_$tag] 2 3
+
+    # Take the sources to the rails
+    vwire metal1 [expr {$ux + 0.255}] [expr {$l0 + 21.7}] [expr {$l0 + 24.4}] 0.26
+    vwire metal1 [expr {$ux + 0.255}] [expr {$l0 + 29.8}] [expr {$l0 + 33.3}] 0.26
+}
+
+# Rails, well and guard of the load row
+set load_left [expr {$load_x0 - 2 * $load_pitch}]
+set load_right [expr {$load_x0 + ($n_units + 1) * $load_pitch}]
+ptap $load_left $l0 $load_right [expr {$l0 + 0.8}]
+ptap $load_left [expr {$l0 + 21.2}] $load_right [expr {$l0 + 22.2}]
+ptap $load_left $l0 [expr {$load_left + 0.8}] [expr {$l0 + 22.2}]
+ptap [expr {$load_right - 0.8}] $l0 $load_right [expr {$l0 + 22.2}]
+rect nwell [expr {$load_left - 0.4}] [expr {$l0 + 26.7}] [expr {$load_right + 0.4}] [expr {$l0 + 34.2}]
+ntap $load_left [expr {$l0 + 32.8}] $load_right [expr {$l0 + 33.8}]
+via [expr {$load_left + 0.4}] [expr {$l0 + 33.3}] 1 3
+hwire metal3 $cell_left [expr {$load_left + 0.4}] [expr {$l0 + 33.3}] 1.0
+via [expr {$load_right - 0.4}] [expr {$l0 + 21.7}] 1 3
+hwire metal3 [expr {$load_right - 0.4}] $cell_right [expr {$l0 + 21.7}] 1.0
+foreach net $load_buses {
+    hwire metal3 [expr {$load_left + 1.0}] 88.0 [bus_y $net] 0.3
+}
+
+# Bring each level's DAC output up to its d4 bus on metal4
+for {set level 0} {$level < 3} {incr level} {
+    set x [expr {[lindex $blocks [expr {$level + 1}]] + 8.7}]
+    vwire metal4 $x [expr {$dac_top + 3.0}] [bus_y [lindex $d4_nets $level]] 0.3
+    via $x [bus_y [lindex $d4_nets $level]] 3 4
+}
+
+# Stage 4 inputs and stage 5 of the four outputs, each slice drawn alike: N
+# devices with their sources below, P devices above with their sources on
+# top, gates meeting in between. The dummy sits between the 10 and 14 slices.
+set s0 [expr {$l0 + 41.0}]
+set slices {06 16.0  10 32.0  d 48.0  14 64.0}
+foreach {tag sx} $slices {
+    set x4 [expr {$sx + 2.0}]
+    set x5 [expr {$sx + 7.0}]
+    set x5l [expr {$sx + 12.0}]
+    set nbar [expr {$s0 + 7.0}]
+    set pbar [expr {$s0 + 18.0}]
+
+    # Stage 4 pair, degeneration resistors and stage 5 with its diode loads
+    lassign [mos st4n_$tag sg13_lv_nmos 2.5 0.13 7 $x4 [expr {$nbar + 1.75}] 1] n4_x0
+    mos st5n_$tag sg13_lv_nmos 2.5 0.13 10 $x5 [expr {$nbar + 1.75}] 1
+    mos st5ln_$tag sg13_lv_nmos 1.7 0.13 4 $x5l [expr {$nbar + 1.35}] 1
+    mos st4p_$tag sg13_lv_pmos 3.25 0.13 2 $x4 [expr {$pbar - 2.125}] -1
+    mos st5p_$tag sg13_lv_pmos 4 0.13 10 $x5 [expr {$pbar - 2.5}] -1
+    mos st5lp_$tag sg13_lv_pmos 2.72 0.13 4 $x5l [expr {$pbar - 1.86}] -1
+    lassign [resistor st4rn_$tag 2 2.816 $x4 [expr {$s0 + 3.0}]] rn_bottom rn_top
+    lassign [resistor st4rp_$tag 4 1.271 $x4 [expr {$s0 + 21.5}]] rp_bottom rp_top
+
+    # Gates: the input pair and the stage 5 pair meet between the rows
+    rect metal1 [expr {$x4 - 0.15}] [expr {$s0 + 10.22}] [expr {$x4 + 0.15}] [expr {$s0 + 14.03}]
+    rect metal1 [expr {$x5 - 0.15}] [expr {$s0 + 10.22}] [expr {$x5 + 0.15}] [expr {$s0 + 13.28}]
+
+    # Drains: d4 at the input pair, the output at stage 5 and its loads
+    vwire metal2 [expr {$sx + 1.49}] [expr {$nbar + 1.75}] [expr {$pbar - 2.125}] 0.3
+    vwire metal2 [expr {$sx + 9.55}] [expr {$nbar + 1.75}] [expr {$pbar - 2.5}] 0.3
+    rect metal2 [expr {$sx + 9.55}] [expr {$nbar + 1.2}] [expr {$sx + 10.98}] [expr {$nbar + 1.9}]
+    rect metal2 [expr {$sx + 9.55}] [expr {$pbar - 2.65}] [expr {$sx + 10.98}] [expr {$pbar - 1.71}]
+
+    # Tie each diode load's gates to its drains
+    via [expr {$sx + 12.765}] [expr {$s0 + 9.52}] 1 2
+    vwire metal2 [expr {$sx + 12.765}] [expr {$nbar + 1.35}] [expr {$s0 + 9.52}] 0.3
+    via [expr {$sx + 12.765}] [expr {$s0 + 14.46}] 1 2
+    vwire metal2 [expr {$sx + 12.765}] [expr {$s0 + 14.46}] [expr {$pbar - 1.86}] 0.3
+
+    # Sources: stage 5 to the rails, the input pair to its resistors
+    hwire metal1 [expr {$sx + 4.96}] [expr {$sx + 12.51}] $nbar 0.3
+    vwire metal1 [expr {$sx + 8.0}] [expr {$s0 + 6.0}] $nbar 0.3
+    hwire metal1 [expr {$sx + 4.96}] [expr {$sx + 12.51}] $pbar 0.3
+    vwire metal1 [expr {$sx + 8.0}] $pbar [expr {$s0 + 19.0}] 0.3
+    hwire metal1 [expr {$sx + 0.3}] [expr {$sx + 3.785}] $nbar 0.3
+    via $x4 $rn_top 1 2
+    via $x4 $nbar 1 2
+    vwire metal2 $x4 $rn_top $nbar 0.3
+    vwire metal1 $x4 [expr {$s0 + 0.4}] $rn_bottom 0.6
+    via $x4 $rp_bottom 1 2
+    via $x4 $pbar 1 2
+    vwire metal2 $x4 $pbar $rp_bottom 0.3
+    via $x4 $rp_top 1 3
+
+    # Take d4, a4 and the output to the buses and the pin
+    via [expr {$sx + 1.49}] [expr {$s0 + 11.9}] 2 4
+    vwire metal4 [expr {$sx + 1.49}] [bus_y d4_$tag] [expr {$s0 + 11.9}] 0.3
+    via [expr {$sx + 1.49}] [bus_y d4_$tag] 3 4
+    via $x5 [expr {$s0 + 11.9}] 1 4
+    vwire metal4 $x5 [bus_y a4_$tag] [expr {$s0 + 11.9}] 0.3
+    via $x5 [bus_y a4_$tag] 3 4
+    set out_net [expr {$tag eq "d" ? "ref" : "out$tag"}]
+    pin $out_net metal2 [expr {$sx + 9.4}] [expr {$s0 + 11.0}] [expr {$sx + 9.7}] [expr {$s0 + 13.0}]
+
+    # Lift the stage 4 source node to its bypass capacitor; the dummy has none
+    if {$tag ne "d"} {
+        via [expr {$sx + 0.3}] $nbar 1 4
+        vwire metal4 [expr {$sx + 0.3}] $nbar [expr {$s0 + 27.0}] 0.3
+    }
+}
+
+# Input of the three main slices on metal3, the dummy's on metal4
+hwire metal3 16.0 [expr {64.0 + 2.3}] [expr {$s0 + 11.2}] 0.4
+foreach sx {16.0 32.0 64.0} {
+    via [expr {$sx + 2.1}] [expr {$s0 + 11.2}] 1 3
+}
+pin main metal3 16.0 [expr {$s0 + 11.0}] 17.0 [expr {$s0 + 11.4}]
+via 50.1 [expr {$s0 + 12.6}] 1 4
+pin dummy metal4 49.95 [expr {$s0 + 12.45}] 50.25 [expr {$s0 + 13.6}]
+
+# Rails, well and guard of the slices
+ptap 15.5 [expr {$s0 + 5.6}] 80.5 [expr {$s0 + 6.4}]
+pring 14.5 $s0 81.5 [expr {$s0 + 24.8}] 0.8
+rect nwell 15.8 [expr {$s0 + 12.9}] 80.2 [expr {$s0 + 19.8}]
+ntap 16.2 [expr {$s0 + 18.6}] 79.8 [expr {$s0 + 19.4}]
+hwire metal3 $cell_left $cell_right [expr {$s0 + 22.8}] 1.0
+foreach sx {16.0 32.0 48.0 64.0} {
+    via [expr {$sx + 12.0}] [expr {$s0 + 19.0}] 1 3
+    vwire metal3 [expr {$sx + 12.0}] [expr {$s0 + 19.0}] [expr {$s0 + 22.8}] 0.3
+}
+via 81.1 [expr {$s0 + 3.0}] 1 3
+hwire metal3 81.1 $cell_right [expr {$s0 + 3.0}] 1.0
+
+# Capacitors over the slices: the three stage 4 bypasses, then the four units
+# of the dummy output's decoupling. Bottom plates are all vss.
+set cap_x {14.0 43.5 73.0}
+set row0 [expr {$s0 + 42.1}]
+set cap_pitch 30.2
+foreach tag {06 10 14} x $cap_x sx {16.0 32.0 64.0} {
+    mim cap_s4n_$tag 25.8 $x $row0 [expr {$sx + 0.3}] [expr {$s0 + 27.0}]
+}
+set row1 [expr {$row0 + $cap_pitch}]
+set row2 [expr {$row1 + $cap_pitch}]
+set ref_y [expr {$row0 + $cap_pitch / 2.0}]
+mim cap_ref0 26 [lindex $cap_x 2] $row1 60.5 $ref_y
+mim cap_ref1 26 [lindex $cap_x 1] $row1 [lindex $cap_x 1] $row1
+mim cap_ref2 26 [lindex $cap_x 0] $row1 [lindex $cap_x 0] $row1
+mim cap_ref3 26 [lindex $cap_x 0] $row2 [lindex $cap_x 0] $row2
+hwire metal6 [lindex $cap_x 0] [lindex $cap_x 2] $row1 2.0
+vwire metal6 [lindex $cap_x 0] $row1 $row2 2.0
+
+# Bring ref from the dummy slice's output up under the capacitors
+via 57.55 [expr {$s0 + 14.0}] 2 4
+vwire metal4 57.55 [expr {$s0 + 14.0}] [expr {$s0 + 26.0}] 0.3
+hwire metal4 57.55 60.5 [expr {$s0 + 26.0}] 0.3
+vwire metal4 60.5 [expr {$s0 + 26.0}] $ref_y 0.3
+
+# Join the bottom plates to the vss strap
+foreach y [list $row0 $row1 $row2] {
+    hwire metal5 0.4 $cell_right $y 4.0
+    foreach x {91.5 92.25 93.0} {
+        via $x $y 4 5
+    }
+}
+
+# Poly resistor of the DAC bias, from vdda to the N diode
+lassign [resistor bias_r 0.5 101 0.8 [expr {$y0 - 2.0 + 50.78}]] r_bottom r_top
+hwire metal3 0.8 8.0 [expr {$y0 - 2.0}] 0.4
+via 0.8 $r_bottom 1 3
+via 0.8 $r_top 1 4
+hwire metal4 $cell_left 0.8 $r_top 0.6
+
+# Bias decoupling below the DAC: CDP from vdda to pbias, CDN from nbias to vss
+mim bias_cap_p 18.3 14.0 12.5 27.5 12.5
+vwire metal4 27.5 1.0 12.5 0.6
+hwire metal4 $cell_left 27.5 1.0 0.6
+via 14.0 20.0 4 5
+vwire metal4 14.0 20.0 [expr {$y0 - 1.0}] 0.3
+via 14.0 [expr {$y0 - 1.0}] 3 4
+mim bias_cap_n 18.3 46.0 12.5 32.5 12.5
+vwire metal4 32.5 12.5 [expr {$y0 - 2.0}] 0.3
+via 32.5 [expr {$y0 - 2.0}] 3 4
+via 46.0 4.0 4 5
+hwire metal4 46.0 $cell_right 4.0 0.6
+
+# Supply straps down both sides, tied to every rail
+set top [expr {$row2 + 14.0}]
+pin vdda metal4 $cell_left 0.0 -1.0 $top
+pin vss metal4 91.0 0.0 $cell_right $top
+foreach y [list [expr {$dac_top + 1.7}] [expr {$l0 + 33.3}] [expr {$s0 + 22.8}]] {
+    foreach x {-3.0 -2.25 -1.5} {
+        via $x $y 3 4
+    }
+}
+foreach y [list [expr {$y0 - 3.5}] [expr {$l0 + 21.7}] [expr {$s0 + 3.0}]] {
+    foreach x {91.5 92.25 93.0} {
+        via $x $y 3 4
+    }
+}
+
+# Write the GDS
+select top cell
+gds write build/gds/taps.gds
+quit -noprompt
