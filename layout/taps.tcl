@@ -27,12 +27,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Stack vias from metal a to metal b at x y
+# Stack vias from metal a to metal b at x y. Pads between the two ends are
+# 0.4 um square to meet the 0.144 um2 minimum area of metal2 to metal4.
 proc via {x y a b} {
+    for {set n $a} {$n <= $b} {incr n} {
+        set h [expr {($n > $a && $n < $b) ? 0.2 : 0.15}]
+        rect metal$n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
     for {set n $a} {$n < $b} {incr n} {
-        rect metal$n [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        set up [expr {$n + 1}]
-        rect metal$up [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
 }
@@ -116,17 +118,20 @@ proc resistor {name w l x y} {
 
 # Draw a MIM capacitor centred at x y. Its top plate is covered with TopMetal1,
 # which runs along x or y to a TopVia1 and via stack down to metal4 at top_x top_y.
-proc mim {name size x y top_x top_y} {
+proc mim {name size x y {top_x ""} {top_y ""}} {
     device $name cap_cmim $x $y [list w $size l $size]
     set half [expr {$size / 2.0 - 0.2}]
     rect metal6 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    if {$top_x eq ""} {
+        return
+    }
     if {$top_y == $y} {
         hwire metal6 $x $top_x $y 2.0
     } else {
         vwire metal6 $top_x $y $top_y 2.0
     }
-    rect metal5 [expr {$top_x - 1.0}] [expr {$top_y - 1.0}] [expr {$top_x + 1.0}] [expr {$top_y + 1.0}]
-    rect metal6 [expr {$top_x - 1.0}] [expr {$top_y - 1.0}] [expr {$top_x + 1.0}] [expr {$top_y + 1.0}]
+    rect metal5 [expr {$top_x - 0.85}] [expr {$top_y - 0.85}] [expr {$top_x + 0.85}] [expr {$top_y + 0.85}]
+    rect metal6 [expr {$top_x - 0.85}] [expr {$top_y - 0.85}] [expr {$top_x + 0.85}] [expr {$top_y + 0.85}]
     rect via5 [expr {$top_x - 0.31}] [expr {$top_y - 0.31}] [expr {$top_x + 0.31}] [expr {$top_y + 0.31}]
     via $top_x $top_y 4 5
 }
@@ -166,7 +171,7 @@ proc dac_level {bx y0 level d4_net} {
         hwire metal1 [expr {$bx + 13.255}] [expr {$bx + 17.4}] $y 0.2
         via [expr {$bx + 7.85}] $y 1 2
         via [expr {$bx + 11.05}] $y 1 2
-        set gate_y [expr {$y + 0.75}]
+        set gate_y [expr {$y + 0.85}]
         rect metal1 [expr {$bx + 4.47}] [expr {$y + 0.47}] [expr {$bx + 4.73}] $gate_y
         rect metal1 [expr {$bx + 12.87}] [expr {$y + 0.37}] [expr {$bx + 13.13}] $gate_y
         pin tap${level}_$bit metal1 [expr {$bx + 4.47}] [expr {$gate_y - 0.1}] [expr {$bx + 13.13}] [expr {$gate_y + 0.1}]
@@ -228,7 +233,7 @@ proc dac_level {bx y0 level d4_net} {
 
 # Well and supply strips of one DAC or bias block, from y0 to top
 proc dac_supplies {bx y0 top} {
-    rect nwell [expr {$bx - 2.0}] [expr {$y0 - 0.2}] [expr {$bx + 8.7}] [expr {$top + 0.2}]
+    rect nwell [expr {$bx - 2.0}] [expr {$y0 - 0.5}] [expr {$bx + 8.7}] [expr {$top + 0.5}]
     ntap [expr {$bx - 1.6}] $y0 [expr {$bx - 0.4}] $top
     vwire metal1 [expr {$bx - 1.0}] $top [expr {$top + 1.7}] 1.2
     via [expr {$bx - 1.0}] [expr {$top + 1.7}] 1 3
@@ -443,7 +448,7 @@ via 50.1 [expr {$s0 + 12.6}] 1 4
 pin dummy metal4 49.95 [expr {$s0 + 12.45}] 50.25 [expr {$s0 + 13.6}]
 
 # Rails, well and guard of the slices
-ptap 15.5 [expr {$s0 + 5.6}] 80.5 [expr {$s0 + 6.4}]
+ptap 14.5 [expr {$s0 + 5.6}] 81.5 [expr {$s0 + 6.4}]
 pring 14.5 $s0 81.5 [expr {$s0 + 24.8}] 0.8
 rect nwell 15.8 [expr {$s0 + 12.9}] 80.2 [expr {$s0 + 19.8}]
 ntap 16.2 [expr {$s0 + 18.6}] 79.8 [expr {$s0 + 19.4}]
@@ -459,7 +464,7 @@ hwire metal3 81.1 $cell_right [expr {$s0 + 3.0}] 1.0
 # of the dummy output's decoupling. Bottom plates are all vss.
 set cap_x {14.0 43.5 73.0}
 set row0 [expr {$s0 + 42.1}]
-set cap_pitch 30.2
+set cap_pitch 31.0
 foreach tag {06 10 14} x $cap_x sx {16.0 32.0 64.0} {
     mim cap_s4n_$tag 25.8 $x $row0 [expr {$sx + 0.3}] [expr {$s0 + 27.0}]
 }
@@ -467,9 +472,9 @@ set row1 [expr {$row0 + $cap_pitch}]
 set row2 [expr {$row1 + $cap_pitch}]
 set ref_y [expr {$row0 + $cap_pitch / 2.0}]
 mim cap_ref0 26 [lindex $cap_x 2] $row1 60.5 $ref_y
-mim cap_ref1 26 [lindex $cap_x 1] $row1 [lindex $cap_x 1] $row1
-mim cap_ref2 26 [lindex $cap_x 0] $row1 [lindex $cap_x 0] $row1
-mim cap_ref3 26 [lindex $cap_x 0] $row2 [lindex $cap_x 0] $row2
+mim cap_ref1 26 [lindex $cap_x 1] $row1
+mim cap_ref2 26 [lindex $cap_x 0] $row1
+mim cap_ref3 26 [lindex $cap_x 0] $row2
 hwire metal6 [lindex $cap_x 0] [lindex $cap_x 2] $row1 2.0
 vwire metal6 [lindex $cap_x 0] $row1 $row2 2.0
 
