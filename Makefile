@@ -92,11 +92,15 @@ clean:
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
-layout: build/gds/taps.gds
+layout: build/gds/taps.gds build/lef/taps.lef
 
 build/gds/taps.gds: layout/taps.tcl layout/mark_resistors.py
-	@mkdir -p build/gds
-	@rm -f $@
+	@mkdir -p build/gds build/lef
+	@rm -f $@ build/lef/taps.lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/taps.tcl < /dev/null > build/gds/taps.log 2>&1
 	@test -s $@ || { echo "Magic wrote no $@, see build/gds/taps.log"; exit 1; }
 	$(PYTHON_EXE) layout/mark_resistors.py $@
+
+# The same Magic run writes the LEF abstract
+build/lef/taps.lef: build/gds/taps.gds
+	@test -s $@ || { echo "Magic wrote no $@, see build/gds/taps.log"; exit 1; }

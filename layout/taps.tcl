@@ -527,7 +527,12 @@ foreach y [list [expr {$y0 - 3.5}] [expr {$l0 + 21.7}] [expr {$s0 + 3.0}]] {
     }
 }
 
-# Write the GDS
+# Mark the supplies, then write the GDS and the LEF abstract
+foreach {net use} {vdda power vss ground} {
+    port $net use $use
+    port $net class bidirectional
+}
 select top cell
 gds write build/gds/taps.gds
+lef write build/lef/taps.lef -hide
 quit -noprompt
