@@ -306,7 +306,14 @@ set bus_y0 [expr {$l0 + 35.0}]
 set load_buses {a4_06 a4_10 a4_14 a4_d d4_06 d4_10 d4_14 d4_d}
 proc bus_y {net} {
     global load_buses bus_y0
-    return [expr {$bus_y0 + 0.6 * [lsearch $load_buses $net]}]
+    return [expr {$bus_y0 + 0.8 * [lsearch $load_buses $net]}]
+}
+
+# Note each bus tap, so that a bus spans its own taps alone
+proc bus_tap {net x layer} {
+    global bus_taps
+    via $x [bus_y $net] $layer 3
+    lappend bus_taps($net) $x
 }
 
 set n_units [llength $load_order]
@@ -329,7 +336,7 @@ for {set i -1} {$i <= $n_units} {incr i} {
     hwire metal1 $ux [expr {$ux + 1.0}] $r_top 0.3
     via [expr {$ux + 1.0}] $r_top 1 2
     vwire metal2 [expr {$ux + 1.0}] $r_top [bus_y d4_$tag] 0.3
-    via [expr {$ux + 1.0}] [bus_y d4_$tag] 2 3
+    bus_tap d4_$tag [expr {$ux + 1.0}] 2
 
     # Join the drains and the resistor bottom on one metal2 track
     set drain_x [expr {$ux - 0.255}]
@@ -337,7 +344,7 @@ for {set i -1} {$i <= $n_units} {incr i} {
     via $drain_x [expr {$l0 + 29.8}] 1 2
     via $drain_x $r_bottom 1 2
     vwire metal2 $drain_x $r_bottom [bus_y a4_$tag] 0.3
-    via $drain_x [bus_y a4_$tag] 2 3
+    bus_tap a4_$tag $drain_x 2
 
     # Take the sources to the rails
     vwire metal1 [expr {$ux + 0.255}] [expr {$l0 + 21.7}] [expr {$l0 + 24.4}] 0.26
@@ -357,21 +364,19 @@ via [expr {$load_left + 0.4}] [expr {$l0 + 33.3}] 1 3
 hwire metal3 $cell_left [expr {$load_left + 0.4}] [expr {$l0 + 33.3}] 1.0
 via [expr {$load_right - 0.4}] [expr {$l0 + 21.7}] 1 3
 hwire metal3 [expr {$load_right - 0.4}] $cell_right [expr {$l0 + 21.7}] 1.0
-foreach net $load_buses {
-    hwire metal3 [expr {$load_left + 1.0}] 88.0 [bus_y $net] 0.3
-}
 
 # Bring each level's DAC output up to its d4 bus on metal4
 for {set level 0} {$level < 3} {incr level} {
     set x [expr {[lindex $blocks [expr {$level + 1}]] + 8.7}]
     vwire metal4 $x [expr {$dac_top + 3.0}] [bus_y [lindex $d4_nets $level]] 0.3
     via $x [bus_y [lindex $d4_nets $level]] 3 4
+    lappend bus_taps([lindex $d4_nets $level]) $x
 }
 
 # Stage 4 inputs and stage 5 of the four outputs, each slice drawn alike: N
 # devices with their sources below, P devices above with their sources on
 # top, gates meeting in between. The dummy sits between the 10 and 14 slices.
-set s0 [expr {$l0 + 41.0}]
+set s0 [expr {$l0 + 42.0}]
 set slices {06 16.0  10 32.0  d 48.0  14 64.0}
 foreach {tag sx} $slices {
     set x4 [expr {$sx + 2.0}]
@@ -425,9 +430,11 @@ foreach {tag sx} $slices {
     via [expr {$sx + 1.49}] [expr {$s0 + 11.9}] 2 4
     vwire metal4 [expr {$sx + 1.49}] [bus_y d4_$tag] [expr {$s0 + 11.9}] 0.3
     via [expr {$sx + 1.49}] [bus_y d4_$tag] 3 4
+    lappend bus_taps(d4_$tag) [expr {$sx + 1.49}]
     via $x5 [expr {$s0 + 11.9}] 1 4
     vwire metal4 $x5 [bus_y a4_$tag] [expr {$s0 + 11.9}] 0.3
     via $x5 [bus_y a4_$tag] 3 4
+    lappend bus_taps(a4_$tag) $x5
     set out_net [expr {$tag eq "d" ? "ref" : "out$tag"}]
     pin $out_net metal2 [expr {$sx + 9.4}] [expr {$s0 + 11.0}] [expr {$sx + 9.7}] [expr {$s0 + 13.0}]
 
@@ -436,6 +443,12 @@ foreach {tag sx} $slices {
         via [expr {$sx + 0.3}] $nbar 1 4
         vwire metal4 [expr {$sx + 0.3}] $nbar [expr {$s0 + 27.0}] 0.3
     }
+}
+
+# Draw each load bus from its first tap to its last
+foreach net $load_buses {
+    set taps [lsort -real $bus_taps($net)]
+    hwire metal3 [lindex $taps 0] [lindex $taps end] [bus_y $net] 0.3
 }
 
 # Input of the three main slices on metal3, the dummy's on metal4
