@@ -136,78 +136,96 @@ proc mim {name size x y {top_x ""} {top_y ""}} {
     via $top_x $top_y 4 5
 }
 
-# Coarse DAC of one level: one row for each unit, with its bit's inverter below
-# the bit's rows. The P half sits in the well on the left, the N half on the
-# right. Node tracks run on metal2 along y.
+# Coarse DAC of one level. Each unit is one row: the P source, sign switch and
+# bit switch in the well on the left, then the N sign switch, bit switch and
+# sink, in series through metal1 between their contacts. A bit's units are adjacent
+# rows with the bit's inverter below them, and each node between two devices
+# has a metal2 track along y, which joins that node of all the bit's units.
 set row_pitch 2.0
-proc dac_level {bx y0 level d4_net} {
-    global row_pitch
-    set ps_x [expr {$bx + 5.59}]
-    set pw_x [expr {$bx + 7.1}]
+set dac_devices {
+    up sg13_lv_pmos 1   4    2.9
+    sp sg13_lv_pmos 0.3 0.13 6.35
+    bp sg13_lv_pmos 0.3 0.13 7.85
+    bn sg13_lv_nmos 0.3 0.13 9.55
+    sn sg13_lv_nmos 0.3 0.13 11.05
+    un sg13_lv_nmos 0.5 4    14.5
+}
+set vdda_edge -1.0
+set vss_edge 17.4
+
+# Draw the named devices of a DAC row in series from the left x, with a gate
+# via on each, and return the x of each node between them
+proc dac_row {bx y prefix names left right} {
+    global dac_devices
+    set nodes {}
+    set from $left
+    foreach {key type w l x} $dac_devices {
+        if {[lsearch $names $key] < 0} {
+            continue
+        }
+        set x [expr {$bx + $x}]
+        set contact [expr {$l / 2.0 + 0.19}]
+        mos ${prefix}_$key $type $w $l 1 $x $y 1
+        hwire metal1 $from [expr {$x - $contact}] $y 0.2
+        lappend nodes [expr {($from + $x - $contact) / 2.0}]
+        via $x [expr {$y + $w / 2.0 + 0.32}] 1 2
+        set from [expr {$x + $contact}]
+    }
+    hwire metal1 $from $right $y 0.2
+    return [lrange $nodes 1 end]
+}
+
+proc dac_level {bx y0 level} {
+    global row_pitch vdda_edge vss_edge
+    set left [expr {$bx + $vdda_edge}]
+    set right [expr {$bx + $vss_edge}]
+
+    # The d4 track runs midway between the P and N selects
     set d4_x [expr {$bx + 8.7}]
-    set nw_x [expr {$bx + 10.3}]
-    set ns_x [expr {$bx + 11.8}]
     set row 0
 
-    # Bit 5 sinks alone: its switch takes the place of the N enable
+    # Bit 5 sinks alone through a switch in the place of the N sign switch
     set y [expr {$y0 + 1.0}]
-    mos dac${level}_s5n sg13_lv_nmos 0.3 0.13 1 [expr {$bx + 9.55}] $y 1
-    mos dac${level}_u5n sg13_lv_nmos 0.5 4 1 [expr {$bx + 14.5}] $y 1
-    hwire metal1 [expr {$bx + 8.7}] [expr {$bx + 9.295}] $y 0.2
-    hwire metal1 [expr {$bx + 9.805}] [expr {$bx + 12.31}] $y 0.2
-    hwire metal1 [expr {$bx + 16.69}] [expr {$bx + 17.4}] $y 0.2
+    dac_row $bx $y dac${level}_b5 {bn un} $d4_x $right
     via $d4_x $y 1 2
-    via [expr {$bx + 9.55}] [expr {$y + 0.47}] 1 2
-    via [expr {$bx + 14.5}] [expr {$y + 0.57}] 1 2
     incr row
 
     for {set bit 0} {$bit < 5} {incr bit} {
-        # Invert the bit for the P enable and the N select
+        # Invert the bit for the two bit switches
         set y [expr {$y0 + 1.0 + $row * $row_pitch}]
-        mos dac${level}_i${bit}p sg13_lv_pmos 0.5 0.13 1 [expr {$bx + 4.6}] $y 1
-        mos dac${level}_i${bit}n sg13_lv_nmos 0.3 0.13 1 [expr {$bx + 13.0}] $y 1
-        hwire metal1 [expr {$bx - 1.0}] [expr {$bx + 4.345}] $y 0.2
-        hwire metal1 [expr {$bx + 4.855}] [expr {$bx + 12.745}] $y 0.2
-        hwire metal1 [expr {$bx + 13.255}] [expr {$bx + 17.4}] $y 0.2
+        set inv_p [expr {$bx + 4.6}]
+        set inv_n [expr {$bx + 13.0}]
+        mos dac${level}_i${bit}p sg13_lv_pmos 0.5 0.13 1 $inv_p $y 1
+        mos dac${level}_i${bit}n sg13_lv_nmos 0.3 0.13 1 $inv_n $y 1
+        hwire metal1 $left [expr {$inv_p - 0.255}] $y 0.2
+        hwire metal1 [expr {$inv_p + 0.255}] [expr {$inv_n - 0.255}] $y 0.2
+        hwire metal1 [expr {$inv_n + 0.255}] $right $y 0.2
         via [expr {$bx + 7.85}] $y 1 2
         via [expr {$bx + 11.05}] $y 1 2
+
+        # Take both gates up to the bit's pin, clear of the contacts below
         set gate_y [expr {$y + 0.85}]
-        rect metal1 [expr {$bx + 4.47}] [expr {$y + 0.47}] [expr {$bx + 4.73}] $gate_y
-        rect metal1 [expr {$bx + 12.87}] [expr {$y + 0.37}] [expr {$bx + 13.13}] $gate_y
-        pin tap${level}_$bit metal1 [expr {$bx + 4.47}] [expr {$gate_y - 0.1}] [expr {$bx + 13.13}] [expr {$gate_y + 0.1}]
+        rect metal1 [expr {$inv_p - 0.13}] [expr {$y + 0.47}] [expr {$inv_p + 0.13}] $gate_y
+        rect metal1 [expr {$inv_n - 0.13}] [expr {$y + 0.37}] [expr {$inv_n + 0.13}] $gate_y
+        pin tap${level}_$bit metal1 [expr {$inv_p - 0.13}] [expr {$gate_y - 0.1}] [expr {$inv_n + 0.13}] [expr {$gate_y + 0.1}]
         set first $y
         incr row
 
-        # Draw the bit's 2^bit equal units
+        # Draw the bit's 2^bit equal units; bit 0's inner nodes need no track
         for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
             set y [expr {$y0 + 1.0 + $row * $row_pitch}]
-            set name dac${level}_b${bit}u$unit
-            mos ${name}_up sg13_lv_pmos 1 4 1 [expr {$bx + 2.9}] $y 1
-            mos ${name}_sp sg13_lv_pmos 0.3 0.13 1 [expr {$bx + 6.35}] $y 1
-            mos ${name}_bp sg13_lv_pmos 0.3 0.13 1 [expr {$bx + 7.85}] $y 1
-            mos ${name}_bn sg13_lv_nmos 0.3 0.13 1 [expr {$bx + 9.55}] $y 1
-            mos ${name}_sn sg13_lv_nmos 0.3 0.13 1 [expr {$bx + 11.05}] $y 1
-            mos ${name}_un sg13_lv_nmos 0.5 4 1 [expr {$bx + 14.5}] $y 1
-            foreach {from to} {-1.0 0.71  5.09 6.095  6.605 7.595  8.105 9.295  9.805 10.795  11.305 12.31  16.69 17.4} {
-                hwire metal1 [expr {$bx + $from}] [expr {$bx + $to}] $y 0.2
-            }
-            via $d4_x $y 1 2
-            if {$bit > 0} {
-                foreach x [list $ps_x $pw_x $nw_x $ns_x] {
+            set nodes [dac_row $bx $y dac${level}_b${bit}u$unit {up sp bp bn sn un} $left $right]
+            foreach x $nodes index {0 1 2 3 4} {
+                if {$bit > 0 || $index == 2} {
                     via $x $y 1 2
                 }
             }
-            via [expr {$bx + 2.9}] [expr {$y + 0.77}] 1 2
-            foreach x {6.35 7.85 9.55 11.05} {
-                via [expr {$bx + $x}] [expr {$y + 0.47}] 1 2
-            }
-            via [expr {$bx + 14.5}] [expr {$y + 0.57}] 1 2
             incr row
         }
 
         # Join the bit's inner nodes and its inverted select along the rows
         if {$bit > 0} {
-            foreach x [list $ps_x $pw_x $nw_x $ns_x] {
+            foreach x [lreplace $nodes 2 2] {
                 vwire metal2 $x [expr {$first + $row_pitch}] $y 0.3
             }
         }
@@ -216,16 +234,20 @@ proc dac_level {bx y0 level d4_net} {
     }
     set top [expr {$y0 + $row * $row_pitch}]
 
-    # Run the shared tracks over every row: bias gates down to their buses below
+    # Run the bias gate tracks down to their buses below the rows
     vwire metal2 [expr {$bx + 2.9}] [expr {$y0 - 1.0}] $top 0.3
     vwire metal2 [expr {$bx + 14.5}] [expr {$y0 - 2.0}] $top 0.3
     via [expr {$bx + 2.9}] [expr {$y0 - 1.0}] 2 3
     via [expr {$bx + 14.5}] [expr {$y0 - 2.0}] 2 3
+
+    # Join the two bit 5 gate tracks above the rows for the pin
     vwire metal2 [expr {$bx + 6.35}] [expr {$y0 + 1.0}] [expr {$top + 0.6}] 0.3
     vwire metal2 [expr {$bx + 9.55}] [expr {$y0 + 1.0}] [expr {$top + 0.6}] 0.3
     via [expr {$bx + 6.35}] [expr {$top + 0.6}] 2 3
     via [expr {$bx + 9.55}] [expr {$top + 0.6}] 2 3
     pin tap${level}_5 metal3 [expr {$bx + 6.2}] [expr {$top + 0.45}] [expr {$bx + 9.7}] [expr {$top + 0.75}]
+
+    # Lift d4 above the rows to metal4
     vwire metal2 $d4_x [expr {$y0 + 1.0}] [expr {$top + 3.0}] 0.3
     via $d4_x [expr {$top + 3.0}] 2 4
     return $top
@@ -281,7 +303,7 @@ set cell_right 93.5
 set bias_top [bias_block [lindex $blocks 0] $y0]
 set d4_nets {d4_06 d4_10 d4_14}
 for {set level 0} {$level < 3} {incr level} {
-    set dac_top [dac_level [lindex $blocks [expr {$level + 1}]] $y0 $level [lindex $d4_nets $level]]
+    set dac_top [dac_level [lindex $blocks [expr {$level + 1}]] $y0 $level]
 }
 foreach bx $blocks {
     dac_supplies $bx $y0 $dac_top
