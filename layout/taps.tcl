@@ -1,7 +1,6 @@
 # Threshold taps layout
 
-# Sizes in um. Rows of the coarse DACs sit at the bottom, the stage 4 loads
-# above them, then the four stage 4 and 5 slices, then the MIM capacitors.
+# Work in um; the kit's KLayout deck judges the GDS, so Magic's own DRC stays off
 load taps -silent
 units microns
 snap internal
@@ -56,7 +55,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Substrate and well ties: a diffusion strip with a contact strip inside
+# Draw substrate and well ties as a diffusion strip round a contact strip
 proc ptap {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
@@ -74,11 +73,12 @@ proc pring {x1 y1 x2 y2 width} {
     ptap [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
-# A MOS device with its fingers strapped: gates on a metal1 bar, drains (even
-# contacts) on a metal2 bar through the diffusion centre, sources (odd contacts)
-# on a metal1 bar beyond the diffusion. side 1 puts the gate contacts above the
-# diffusion, -1 below. Returns the x of the first and last contact, the gate
-# bar y and the source bar y.
+# Place a MOS device centred on its diffusion and strap its fingers: gates on
+# the generator's metal1 bar, drains (even contacts) on a metal2 bar through
+# the diffusion, sources (odd contacts) on a metal1 bar 0.5 um beyond it. side 1
+# puts the gate contacts above the diffusion, -1 below. The generator centres
+# its cell, so with contacts on one side the diffusion sits 0.095 um off the
+# origin, and it spaces contacts at l + 0.38 um.
 proc mos {name type w l nf x y side} {
     set params [list w $w l $l nf $nf m 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
     if {$side > 0} {
@@ -136,12 +136,12 @@ proc mim {name size x y {top_x ""} {top_y ""}} {
     via $top_x $top_y 4 5
 }
 
-# Coarse DAC of one level. Each unit is one row: the P source, sign switch and
+# Draw the coarse DAC of one level. Each unit is one row: the P source, sign switch and
 # bit switch in the well on the left, then the N sign switch, bit switch and
 # sink, in series through metal1 between their contacts. A bit's units are adjacent
 # rows with the bit's inverter below them, and each node between two devices
 # has a metal2 track along y, which joins that node of all the bit's units.
-set row_pitch 2.0
+set row_pitch 2.0  ;# the 4 um gates' poly needs 1.73 um from row to row
 set dac_devices {
     up sg13_lv_pmos 1   4    2.9
     sp sg13_lv_pmos 0.3 0.13 6.35
@@ -253,7 +253,7 @@ proc dac_level {bx y0 level} {
     return $top
 }
 
-# Well and supply strips of one DAC or bias block, from y0 to top
+# Draw the well and supply strips of one DAC or bias block, from y0 to top
 proc dac_supplies {bx y0 top} {
     rect nwell [expr {$bx - 2.0}] [expr {$y0 - 0.5}] [expr {$bx + 8.7}] [expr {$top + 0.5}]
     ntap [expr {$bx - 1.6}] $y0 [expr {$bx - 0.4}] $top
@@ -264,8 +264,8 @@ proc dac_supplies {bx y0 top} {
     via [expr {$bx + 17.8}] [expr {$y0 - 3.5}] 1 3
 }
 
-# Bias mirror in the same rows: the P diode with the N mirror that feeds it,
-# alternating with the N diode, so each pair sees the same gradient
+# Draw the bias mirror in DAC rows with the DAC's own unit cells: the P diode
+# with the N mirror that feeds it, alternating with the N diode
 proc bias_block {bx y0} {
     global row_pitch
     for {set row 0} {$row < 32} {incr row} {
@@ -293,9 +293,10 @@ proc bias_block {bx y0} {
     return $top
 }
 
-# Floor plan
-set y0 30.0
-set blocks {6.0 27.5 49.0 70.5}
+# Set the floor plan: the DAC rows at the bottom, the stage 4 loads above them,
+# then the four stage 4 and 5 slices, then the MIM capacitors
+set y0 30.0                     ;# room for the bias capacitors below the DAC
+set blocks {6.0 27.5 49.0 70.5} ;# bias mirror, then the tap0, tap1 and tap2 DACs
 set cell_left -3.5
 set cell_right 93.5
 
@@ -316,19 +317,19 @@ hwire metal3 [expr {[lindex $blocks 0] + 2.0}] [expr {[lindex $blocks 3] + 15.0}
 hwire metal3 [expr {[lindex $blocks 0] + 2.0}] [expr {[lindex $blocks 3] + 15.0}] [expr {$y0 - 2.0}] 0.4
 pring 2.2 [expr {$y0 - 5.4}] 90.2 [expr {$dac_top + 3.4}] 0.8
 
-# Stage 4 loads: 20 equal units in one row, each an inverter with its feedback
-# resistor below it. The order puts each level's centroid within 0.17 of a
-# unit pitch of the row's centre (06 x3, 10 x5, 14 x7, dummy x5), and a
-# resistor-only dummy closes each end.
+# Draw the stage 4 loads: 20 equal units in one row, each an inverter with its
+# feedback resistor below it. The order puts each level's centroid within 0.17
+# of a unit pitch of the row's centre (06 x3, 10 x5, 14 x7, dummy x5); odd
+# counts cannot all share one centre. A resistor-only dummy closes each end.
 set load_order {10 06 14 d 14 14 d d 10 14 10 14 06 10 d 06 14 10 d 14}
-set load_pitch 2.5
+set load_pitch 2.5  ;# 1 um resistors 1.5 um apart, with room for two tracks a unit
 set load_x0 20.0
 set l0 [expr {$dac_top + 5.0}]
 set bus_y0 [expr {$l0 + 35.0}]
 set load_buses {a4_06 a4_10 a4_14 a4_d d4_06 d4_10 d4_14 d4_d}
 proc bus_y {net} {
     global load_buses bus_y0
-    return [expr {$bus_y0 + 0.8 * [lsearch $load_buses $net]}]
+    return [expr {$bus_y0 + 0.8 * [lsearch $load_buses $net]}]  ;# 0.5 um gaps cut the coupling between levels
 }
 
 # Note each bus tap, so that a bus spans its own taps alone
@@ -373,7 +374,7 @@ for {set i -1} {$i <= $n_units} {incr i} {
     vwire metal1 [expr {$ux + 0.255}] [expr {$l0 + 29.8}] [expr {$l0 + 33.3}] 0.26
 }
 
-# Rails, well and guard of the load row
+# Add the load row's rails, well and guard
 set load_left [expr {$load_x0 - 2 * $load_pitch}]
 set load_right [expr {$load_x0 + ($n_units + 1) * $load_pitch}]
 ptap $load_left $l0 $load_right [expr {$l0 + 0.8}]
@@ -395,11 +396,11 @@ for {set level 0} {$level < 3} {incr level} {
     lappend bus_taps([lindex $d4_nets $level]) $x
 }
 
-# Stage 4 inputs and stage 5 of the four outputs, each slice drawn alike: N
-# devices with their sources below, P devices above with their sources on
-# top, gates meeting in between. The dummy sits between the 10 and 14 slices.
+# Draw the stage 4 inputs and stage 5 of the four outputs, each slice alike: N
+# devices with their sources on one bar below, P devices with their sources on
+# one bar above, gates meeting in between
 set s0 [expr {$l0 + 42.0}]
-set slices {06 16.0  10 32.0  d 48.0  14 64.0}
+set slices {06 16.0  10 32.0  d 48.0  14 64.0}  ;# the dummy between 10 and 14, so no level is two slices from it
 foreach {tag sx} $slices {
     set x4 [expr {$sx + 2.0}]
     set x5 [expr {$sx + 7.0}]
@@ -407,7 +408,7 @@ foreach {tag sx} $slices {
     set nbar [expr {$s0 + 7.0}]
     set pbar [expr {$s0 + 18.0}]
 
-    # Stage 4 pair, degeneration resistors and stage 5 with its diode loads
+    # Place the stage 4 pair, its degeneration resistors and stage 5 with its diode loads
     lassign [mos st4n_$tag sg13_lv_nmos 2.5 0.13 7 $x4 [expr {$nbar + 1.75}] 1] n4_x0
     mos st5n_$tag sg13_lv_nmos 2.5 0.13 10 $x5 [expr {$nbar + 1.75}] 1
     mos st5ln_$tag sg13_lv_nmos 1.7 0.13 4 $x5l [expr {$nbar + 1.35}] 1
@@ -417,11 +418,11 @@ foreach {tag sx} $slices {
     lassign [resistor st4rn_$tag 2 2.816 $x4 [expr {$s0 + 3.0}]] rn_bottom rn_top
     lassign [resistor st4rp_$tag 4 1.271 $x4 [expr {$s0 + 21.5}]] rp_bottom rp_top
 
-    # Gates: the input pair and the stage 5 pair meet between the rows
+    # Join each pair's gates between the rows
     rect metal1 [expr {$x4 - 0.15}] [expr {$s0 + 10.22}] [expr {$x4 + 0.15}] [expr {$s0 + 14.03}]
     rect metal1 [expr {$x5 - 0.15}] [expr {$s0 + 10.22}] [expr {$x5 + 0.15}] [expr {$s0 + 13.28}]
 
-    # Drains: d4 at the input pair, the output at stage 5 and its loads
+    # Join the drains: d4 at the input pair, the output at stage 5 and its loads
     vwire metal2 [expr {$sx + 1.49}] [expr {$nbar + 1.75}] [expr {$pbar - 2.125}] 0.3
     vwire metal2 [expr {$sx + 9.55}] [expr {$nbar + 1.75}] [expr {$pbar - 2.5}] 0.3
     rect metal2 [expr {$sx + 9.55}] [expr {$nbar + 1.2}] [expr {$sx + 10.98}] [expr {$nbar + 1.9}]
@@ -433,7 +434,7 @@ foreach {tag sx} $slices {
     via [expr {$sx + 12.765}] [expr {$s0 + 14.46}] 1 2
     vwire metal2 [expr {$sx + 12.765}] [expr {$s0 + 14.46}] [expr {$pbar - 1.86}] 0.3
 
-    # Sources: stage 5 to the rails, the input pair to its resistors
+    # Take stage 5's sources to the rails and the input pair's to its resistors
     hwire metal1 [expr {$sx + 4.96}] [expr {$sx + 12.51}] $nbar 0.3
     vwire metal1 [expr {$sx + 8.0}] [expr {$s0 + 6.0}] $nbar 0.3
     hwire metal1 [expr {$sx + 4.96}] [expr {$sx + 12.51}] $pbar 0.3
@@ -473,7 +474,7 @@ foreach net $load_buses {
     hwire metal3 [lindex $taps 0] [lindex $taps end] [bus_y $net] 0.3
 }
 
-# Input of the three main slices on metal3, the dummy's on metal4
+# Feed the three main slices on metal3 and the dummy on metal4
 hwire metal3 16.0 [expr {64.0 + 2.3}] [expr {$s0 + 11.2}] 0.4
 foreach sx {16.0 32.0 64.0} {
     via [expr {$sx + 2.1}] [expr {$s0 + 11.2}] 1 3
@@ -482,7 +483,7 @@ pin main metal3 16.0 [expr {$s0 + 11.0}] 17.0 [expr {$s0 + 11.4}]
 via 50.1 [expr {$s0 + 12.6}] 1 4
 pin dummy metal4 49.95 [expr {$s0 + 12.45}] 50.25 [expr {$s0 + 13.6}]
 
-# Rails, well and guard of the slices
+# Add the slices' rails, well and guard
 ptap 14.5 [expr {$s0 + 5.6}] 81.5 [expr {$s0 + 6.4}]
 pring 14.5 $s0 81.5 [expr {$s0 + 24.8}] 0.8
 rect nwell 15.8 [expr {$s0 + 12.9}] 80.2 [expr {$s0 + 19.8}]
@@ -495,11 +496,12 @@ foreach sx {16.0 32.0 48.0 64.0} {
 via 81.1 [expr {$s0 + 3.0}] 1 3
 hwire metal3 81.1 $cell_right [expr {$s0 + 3.0}] 1.0
 
-# Capacitors over the slices: the three stage 4 bypasses, then the four units
-# of the dummy output's decoupling. Bottom plates are all vss.
+# Place the capacitors above the slices: the three stage 4 bypasses, then the
+# four units of the dummy output's decoupling, all with vss bottom plates. They
+# sit over no circuit, so no signal wire runs under a plate.
 set cap_x {14.0 43.5 73.0}
 set row0 [expr {$s0 + 42.1}]
-set cap_pitch 31.0
+set cap_pitch 31.0  ;# room for the ref TopVia1 between rows, 1.64 um from both plates' TopMetal1
 foreach tag {06 10 14} x $cap_x sx {16.0 32.0 64.0} {
     mim cap_s4n_$tag 25.8 $x $row0 [expr {$sx + 0.3}] [expr {$s0 + 27.0}]
 }
@@ -527,14 +529,14 @@ foreach y [list $row0 $row1 $row2] {
     }
 }
 
-# Poly resistor of the DAC bias, from vdda to the N diode
+# Draw the DAC bias resistor from vdda to the N diode, up the left side
 lassign [resistor bias_r 0.5 101 0.8 [expr {$y0 - 2.0 + 50.78}]] r_bottom r_top
 hwire metal3 0.8 8.0 [expr {$y0 - 2.0}] 0.4
 via 0.8 $r_bottom 1 3
 via 0.8 $r_top 1 4
 hwire metal4 $cell_left 0.8 $r_top 0.6
 
-# Bias decoupling below the DAC: CDP from vdda to pbias, CDN from nbias to vss
+# Decouple the bias below the DAC: CDP from vdda to pbias, CDN from nbias to vss
 mim bias_cap_p 18.3 14.0 12.5 27.5 12.5
 vwire metal4 27.5 1.0 12.5 0.6
 hwire metal4 $cell_left 27.5 1.0 0.6
@@ -547,7 +549,7 @@ via 32.5 [expr {$y0 - 2.0}] 3 4
 via 46.0 4.0 4 5
 hwire metal4 46.0 $cell_right 4.0 0.6
 
-# Supply straps down both sides, tied to every rail
+# Run 2.5 um supply straps down both sides and tie every rail to them
 set top [expr {$row2 + 14.0}]
 pin vdda metal4 $cell_left 0.0 -1.0 $top
 pin vss metal4 91.0 0.0 $cell_right $top
@@ -562,7 +564,7 @@ foreach y [list [expr {$y0 - 3.5}] [expr {$l0 + 21.7}] [expr {$s0 + 3.0}]] {
     }
 }
 
-# Mark the supplies, then write the GDS and the LEF abstract
+# Mark the supplies, then write the GDS and the LEF abstract with all but the pins hidden
 foreach {net use} {vdda power vss ground} {
     port $net use $use
     port $net class bidirectional
