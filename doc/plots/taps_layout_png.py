@@ -17,4 +17,4 @@ view.zoom_fit()
 
 # Save the picture
 print(f"writing {png} from {gds}")
-view.save_image(png, 900, 1600)
+view.save_image(png, 500, 1350)
