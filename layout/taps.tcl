@@ -187,7 +187,7 @@ proc dac_level {bx y0 level} {
     # Bit 5 sinks alone through a switch in the place of the N sign switch
     set y [expr {$y0 + 1.0}]
     dac_row $bx $y dac${level}_b5 {bn un} $d4_x $right
-    via $d4_x $y 1 2
+    via $d4_x $y 1 3
     incr row
 
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -216,7 +216,9 @@ proc dac_level {bx y0 level} {
             set y [expr {$y0 + 1.0 + $row * $row_pitch}]
             set nodes [dac_row $bx $y dac${level}_b${bit}u$unit {up sp bp bn sn un} $left $right]
             foreach x $nodes index {0 1 2 3 4} {
-                if {$bit > 0 || $index == 2} {
+                if {$index == 2} {
+                    via $x $y 1 3
+                } elseif {$bit > 0} {
                     via $x $y 1 2
                 }
             }
@@ -247,9 +249,9 @@ proc dac_level {bx y0 level} {
     via [expr {$bx + 9.55}] [expr {$top + 0.6}] 2 3
     pin tap${level}_5 metal3 [expr {$bx + 6.2}] [expr {$top + 0.45}] [expr {$bx + 9.7}] [expr {$top + 0.75}]
 
-    # Lift d4 above the rows to metal4
-    vwire metal2 $d4_x [expr {$y0 + 1.0}] [expr {$top + 3.0}] 0.3
-    via $d4_x [expr {$top + 3.0}] 2 4
+    # Run d4 on metal3, clear of the metal2 gate tracks beside it, then lift it to metal4
+    vwire metal3 $d4_x [expr {$y0 + 1.0}] [expr {$top - 0.3}] 0.3
+    via $d4_x [expr {$top - 0.3}] 3 4
     return $top
 }
 
@@ -391,7 +393,7 @@ hwire metal3 [expr {$load_right - 0.4}] $cell_right [expr {$l0 + 21.7}] 1.0
 # Bring each level's DAC output up to its d4 bus on metal4
 for {set level 0} {$level < 3} {incr level} {
     set x [expr {[lindex $blocks [expr {$level + 1}]] + 8.7}]
-    vwire metal4 $x [expr {$dac_top + 3.0}] [bus_y [lindex $d4_nets $level]] 0.3
+    vwire metal4 $x [expr {$dac_top - 0.3}] [bus_y [lindex $d4_nets $level]] 0.3
     via $x [bus_y [lindex $d4_nets $level]] 3 4
     lappend bus_taps([lindex $d4_nets $level]) $x
 }
