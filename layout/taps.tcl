@@ -278,11 +278,11 @@ proc bias_block {bx y0} {
             mos bias_m$unit sg13_lv_nmos 0.5 4 1 [expr {$bx + 14.5}] $y 1
             hwire metal1 [expr {$bx - 1.0}] [expr {$bx + 0.71}] $y 0.2
             hwire metal1 [expr {$bx + 5.09}] [expr {$bx + 12.31}] $y 0.2
-            rect metal1 [expr {$bx + 4.83}] [expr {$y + 0.3}] [expr {$bx + 5.22}] [expr {$y + 0.8}]
+            rect metal1 [expr {$bx + 4.83}] [expr {$y + 0.3}] [expr {$bx + 5.22}] [expr {$y + 0.8}]  ;# drain to gate
             via [expr {$bx + 2.9}] [expr {$y + 0.77}] 1 2
         } else {
             mos bias_n$unit sg13_lv_nmos 0.5 4 1 [expr {$bx + 14.5}] $y 1
-            rect metal1 [expr {$bx + 12.18}] [expr {$y + 0.1}] [expr {$bx + 12.6}] [expr {$y + 0.55}]
+            rect metal1 [expr {$bx + 12.18}] [expr {$y + 0.1}] [expr {$bx + 12.6}] [expr {$y + 0.55}]  ;# drain to gate
         }
         hwire metal1 [expr {$bx + 16.69}] [expr {$bx + 17.4}] $y 0.2
         via [expr {$bx + 14.5}] [expr {$y + 0.57}] 1 2
@@ -344,8 +344,12 @@ proc bus_tap {net x layer} {
 set n_units [llength $load_order]
 for {set i -1} {$i <= $n_units} {incr i} {
     set ux [expr {$load_x0 + $i * $load_pitch}]
+
+    # Stack the unit: its resistor inside the p-tap guard, then the N device,
+    # the gates, and the P device in the well, all centred on one x
     lassign [resistor load_r[expr {$i + 1}] 1 17.72 $ux [expr {$l0 + 11.0}]] r_bottom r_top
     if {$i < 0 || $i == $n_units} {
+        # Tie both ends of an end dummy's resistor to vss
         vwire metal1 $ux $r_top [expr {$l0 + 21.5}] 0.6
         vwire metal1 $ux $l0 $r_bottom 0.6
         continue
@@ -402,7 +406,7 @@ for {set level 0} {$level < 3} {incr level} {
 # devices with their sources on one bar below, P devices with their sources on
 # one bar above, gates meeting in between
 set s0 [expr {$l0 + 42.0}]
-set slices {06 16.0  10 32.0  d 48.0  14 64.0}  ;# the dummy between 10 and 14, so no level is two slices from it
+set slices {06 16.0  10 32.0  d 48.0  14 64.0}  ;# the dummy inside the row, not at an end
 foreach {tag sx} $slices {
     set x4 [expr {$sx + 2.0}]
     set x5 [expr {$sx + 7.0}]
@@ -411,7 +415,7 @@ foreach {tag sx} $slices {
     set pbar [expr {$s0 + 18.0}]
 
     # Place the stage 4 pair, its degeneration resistors and stage 5 with its diode loads
-    lassign [mos st4n_$tag sg13_lv_nmos 2.5 0.13 7 $x4 [expr {$nbar + 1.75}] 1] n4_x0
+    mos st4n_$tag sg13_lv_nmos 2.5 0.13 7 $x4 [expr {$nbar + 1.75}] 1
     mos st5n_$tag sg13_lv_nmos 2.5 0.13 10 $x5 [expr {$nbar + 1.75}] 1
     mos st5ln_$tag sg13_lv_nmos 1.7 0.13 4 $x5l [expr {$nbar + 1.35}] 1
     mos st4p_$tag sg13_lv_pmos 3.25 0.13 2 $x4 [expr {$pbar - 2.125}] -1
