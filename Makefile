@@ -5,8 +5,8 @@ export PDK := ihp-sg13g2
 CELLS := tia ctle taps slicer gray_decoder demux clock_buffer bias
 XSCHEM_FLAGS := -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells test unit model demux logic signoff lane clean
-all: cells
+.PHONY: all cells layout test unit model demux logic signoff lane clean
+all: cells layout
 
 cells: $(CELLS:%=build/%.spice)
 
@@ -34,10 +34,10 @@ demux: cells
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	if [ $$status -ne 0 ]; then echo "demux bit-order test failed"; exit 1; fi
 
-signoff: cells
+signoff: cells layout
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
-	@set -e; for config in $(filter-out %.limits.toml $(SIGNOFF_LATER),$(wildcard signoff/*.toml)); do \
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config -j $(JOBS); \
 	done
@@ -87,16 +87,13 @@ build/demux.spice: cells/demux_flop.sch cells/demux_shift_flop.sch
 clean:
 	rm -rf build
 
-# TIA layout: Magic draws the cell from one script and writes its GDS and LEF
+# Layout: Magic draws each drawn cell from its own script in the kit's setup
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-# The drawn TIA's configuration runs apart until the lane takes its extraction:
-# make layout && signoff run signoff/tia.toml
-SIGNOFF_LATER += signoff/tia.toml
+PYTHON_EXE ?= python3
 .PHONY: layout
-all: layout
-layout: build/gds/tia.gds build/tia_drawn.spice
+layout: build/gds/tia.gds build/tia_drawn.spice build/gds/taps.gds build/lef/taps.lef
 
-# The drawn cell carries its own wiring, so its schematic drops the ideal
+# The drawn TIA carries its own wiring, so its schematic drops the ideal
 # wire-load estimates that the schematic netlist holds
 build/tia_drawn.spice: build/tia.spice
 	awk '!/^C/' $< > $@
@@ -108,3 +105,15 @@ build/gds/tia.gds: layout/tia.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl > build/gds/tia.log 2>&1 < /dev/null
 	@grep 'Magic DRC errors' build/gds/tia.log
 	@test -s $@ && test -s build/gds/tia.lef || { tail -20 build/gds/tia.log; echo "tia layout not written"; exit 1; }
+
+# The taps' poly resistors get the EXTBlock that Magic leaves out
+build/gds/taps.gds: layout/taps.tcl layout/mark_resistors.py
+	@mkdir -p build/gds build/lef
+	@rm -f $@ build/lef/taps.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/taps.tcl < /dev/null > build/gds/taps.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@, see build/gds/taps.log"; exit 1; }
+	$(PYTHON_EXE) layout/mark_resistors.py $@
+
+# The same Magic run writes the LEF abstract
+build/lef/taps.lef: build/gds/taps.gds
+	@test -s $@ || { echo "Magic wrote no $@, see build/gds/taps.log"; exit 1; }
