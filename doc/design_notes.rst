@@ -284,6 +284,31 @@ Memory at the slow corner
    from a DC start. The bench now resolves 1 mV after a decision the other
    way and prints 1000 ps where q does not follow, so the row catches it.
 
+Stretched evaluation at the slow corner (not kept)
+   At ss the lane's slicer outputs crossed mid-rail 430 to 570 ps after the
+   buffered clock rose, while it fell after 510 ps. A clock buffer whose
+   first stage is a NOR of its input and a copy delayed by two inverters
+   held the clock high for 603, 641 and 574 ps at tt, ss and ff with the
+   rising edge unchanged (cell deck, schematic), and the demux bit-order
+   test still passed at every corner. In the ss lane no decision then came
+   after the fall, but the errors rose from 7 to 23 in 254 bits, with every
+   wrong decision made in time and on the wrong side of a flip point 9 to
+   18 mV below its eye centre. The other phase's reset now falls 140 ps
+   into the evaluation and moves ``out14`` by about 9 mV there, so the
+   buffer went back to two inverters.
+
+Trims in the lane at the slow corner (open)
+   With the codes trained on the model, each of the 7 errors of the ss lane
+   was a lower symbol decided high, and the decisions put the slicers' flip
+   points about 10 mV below their eye centres. A hand run of the same deck
+   with each trim raised by 6 to 14 codes toward the centres, from those
+   estimates, made 24 errors, every one an upper symbol decided low: in the
+   lane at ss a code moved the flip point by about 1.6 to 2.7 mV, against
+   the 1.15 mV step that the mismatch deck measures with a steady input
+   (one hand run, 254 bits, schematic). The slicer's step and flip point
+   under data at ss are not in the model, so the light loop on the model
+   cannot place them.
+
 DAC dummies on the slicer's clock
    Full-size PMOS dummies on ``clkb`` turned the PMOS tail on late and
    doubled the LSB (2.5 mV at tt). They had their own clock inverters while
