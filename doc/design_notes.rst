@@ -314,6 +314,59 @@ DAC dummies on the slicer's clock
    doubled the LSB (2.5 mV at tt). They had their own clock inverters while
    they were in the design.
 
+Layout
+------
+
+Figures in this section come from ``signoff run signoff/tia.toml`` and
+``signoff run signoff/taps.toml`` on the drawn cells (extracted, capacitance
+only), and from hand decks on their extraction where named.
+
+Poly resistors missing from the extraction
+   Magic writes rppd without its EXTBlock layer (111/0), so LVS found no
+   resistor in either cell. The TIA script gives each rppd a mask hint that
+   Magic writes as 111/0, and the taps' GDS gets EXTBlock over each rppd's
+   pSD from ``layout/mark_resistors.py``. An integer division in the TIA's
+   hint (11 / 2) first placed it 0.5 um low, over the ring contacts, which
+   KLayout's deck flagged 26 times (Rppd.c).
+
+Ideal wire load in the TIA schematic
+   LVS refuses the schematic's 5 fF estimate from the mirror to the dummy
+   input, an ideal capacitor. The drawn cell carries its real wiring, so it
+   is compared with ``build/tia_drawn.spice``, the schematic netlist without
+   its ideal capacitors.
+
+Rule slips while drawing
+   Wells stopped 0.1 to 0.2 um past their taps (NW.e), middle pads of via
+   stacks were under the Metal2 and Metal3 minimum area, a top-plate via
+   island was drawn under a capacitor whose plate leaves elsewhere (M4.d),
+   a tap strip stopped short of its guard ring (Act.b), and a Via1 was
+   stacked on the kit resistor's own head via. Each was moved or resized in
+   the script.
+
+Input coupled across stage 1
+   In the TIA's first track order the input ran beside its own stage-1
+   output, and the extracted 11.4 fF across stage 1 took the TIA and CTLE
+   bandwidth from 1.617 to 1.487 GHz at tt. Seven narrower tracks with a
+   vss shield between each input and its stage-1 output, and between the
+   chains, brought it to 1.536 GHz at tt, 1.123 at ss and 2.011 at ff
+   (1.617, 1.200 and 2.087 on the schematic, hand deck at CTLE code 0).
+
+Taps' bandwidth on extraction (open)
+   The slicer inputs' -3 dB point fell 16 to 20 % on extraction (out06 3.73
+   to 2.99 GHz at tt). Leaving out one net's wiring at a time showed stage
+   4's output d4 and input a4 costing most. Each load bus now spans only
+   its own taps at 0.8 um spacing and the DAC's d4 runs on Metal3, which
+   gave 3.04 GHz. Most of the rest is the two tracks along each load unit's
+   17.72 um resistor, and the lane has not been run on the extraction yet.
+
+Per-finger extraction in the lane (open)
+   The extraction gives every finger its own device, 720 in the TIA and 870
+   in the taps against 77 and 180 schematic instances. With both cells drawn
+   in the lane the pulse deck took 332 CPU s at tt against about 40 on the
+   schematic, which would put CI far over its CPU budget, so the run was
+   stopped and the lane keeps the schematics until an extraction with
+   parallel fingers merged is in place.
+
 Digital blocks
 --------------
 

@@ -68,6 +68,16 @@ it names, and rows not met yet are listed in `signoff/pending`.
 | `margin_50ua`, `prbs_2g5` (stretch) | | margin -14.8 mV tt (model); 2.5 GBd printed by the same `.ci/run` | `model` and `lane` benches |
 | `scan_agreement`, flow rows | | not built | |
 
+The TIA and the taps are drawn, each by one Magic script in `layout/`, and
+signed off on their own in `signoff/tia.toml` and `signoff/taps.toml` (DRC,
+LVS, capacitance extraction and LEF, with one row and one layout fault each).
+The lane still simulates their schematics.
+
+| drawn cell | area | wiring capacitance | own row | run |
+|---|---|---|---|---|
+| `tia` | 13,893 um2 (246.4 by 56.4 um) | 1,216 fF | `mirror_error` 0.074 % tt, 0.214 % ss, 0.143 % ff (at most 0.5 %) | `signoff run signoff/tia.toml`, extracted |
+| `taps` | 26,775 um2 (99.5 by 269.1 um) | 1,104 fF | `ratio_error` 1.44 % tt, 1.87 % ss, 1.88 % ff (at most 2 %) | `signoff run signoff/taps.toml`, extracted |
+
 The lane figures come from `.ci/run` on main (schematic, 254 bits a point),
 the model and training figures from the same run's `model` bench, and the
 other figures from the block benches' runs named in the design notes. The
@@ -129,7 +139,7 @@ benches' figures are elapsed times of one-thread runs.
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45, xschem, Tcl 8.6 with tcllib,
+You need the tools of this machine: ngspice 45, xschem, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), Tcl 8.6 with tcllib,
 Verilator 5, Icarus Verilog 13, yosys, Python 3 with a virtual environment
 holding NumPy, SciPy, scikit-rf and pytest, the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every figure against the specification; only a run
@@ -146,7 +156,7 @@ Run the project's own tests and `signoff run` on every configuration in
 
     make test
 
-Both targets netlist the schematics first. `make test` also runs the
+Both targets netlist the schematics first, and `make test` draws the layouts (`make layout`, into `build/gds/`). `make test` also runs the
 measurement tests, the model's tests (`make model`), the demux bit-order test
 at three corners and the logic build (`make logic`). `.ci/run` installs the
 Debian packages the build uses, makes the virtual environment `.venv` with
@@ -162,6 +172,7 @@ it needs matplotlib in `.venv`.
 | path | contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
+| `layout/` | Magic Tcl scripts of the drawn cells (`tia`, `taps`) |
 | `logic/` | the receive logic in SystemVerilog, its testbench and reset test (see `doc/logic.rst`) |
 | `model/` | the statistical eye model, a Python package (see `doc/model.rst`) |
 | `spice/` | the levels above: `frontend.spice` and `lane.spice` |
