@@ -25,6 +25,9 @@ set pulse_symbols 26
 set coupling 15e-15
 set aggressor_share 4
 set offset_steps 8
+set kick_window 32e-3
+set kick_bits 8
+set demux_clock_load 5e-15
 set coarse_step 8
 set training_seed 7
 set power_step_trained 4.0e-4
@@ -594,6 +597,159 @@ proc slicer_deck {settings header count common_mode} {
     }
     append text ".endc\n.end\n"
     return $text
+}
+
+# Kick deck: the lane's front end, clock buffers and six slicers, all clocked
+# The systematic offset of a slicer is the input difference at its own pins,
+# positive input minus negative, at which it flips, taken from the pins' level
+# with the clocks stopped, so that the average kick on the shared tap counts in
+# it. The ideal slicer flips at zero. Each level is measured with the anode at
+# its ideal threshold k times the mean and the cathode, and so the mean filter,
+# at the lit mean, both slicers of the level at their own flip points and the
+# other four deciding the way that the photocurrent sends them. This is the
+# offset that the trims see with the light on, trims and coarse codes at 0.
+# A source in series with each slicer's tap pin moves its input alone. The
+# search is a successive approximation inside one transient per level: the
+# run stops three quarters of a period after each phase samples, reads that
+# phase's decisions and moves its sources, a quarter period before the next
+# sample, so that each period gives one bit for each slicer.
+proc kick_deck {settings code} {
+    if {$code ni {0 1 2 3}} {
+        fail "the CTLE code for the kick deck is '$code'"
+    }
+    set ui [dict get $settings ui]
+    set period [expr {2 * $ui}]
+    set oma [dict get $settings oma]
+    set mean [expr {5 * $oma / 6}]
+    set ctle1 [expr {$code & 2 ? "high" : "low"}]
+    set ctle0 [expr {$code & 1 ? "high" : "low"}]
+    set first_edge $ui
+
+    set text "pewter-eye slicer offsets from the kick on the shared taps\n"
+    append text [includes $settings]
+    append text "\n* supplies, bench levels and bias\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text "\n* mean from the cathode, anode current at a level's threshold\n"
+    append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc [spice_number $mean]\n"
+    append text "cpd pd_in 0 300f\ncbias pd_bias 0 1p\n"
+    append text "\n* front end at CTLE code $code, coarse codes at 0\n"
+    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
+
+    append text "\n* clocks and buffers as in the lane\n"
+    append text [clock_source clk0 clk0 $first_edge $ui]
+    append text [clock_source clk180 clk180 [expr {$first_edge + $ui}] $ui]
+    append text "xck0 clk0 ck0 vddd 0 clock_buffer\nxck180 clk180 ck180 vddd 0 clock_buffer\n"
+
+    # Load each clock with the demux's clock inverter as a capacitance
+    # The demux and decoders switch every period but neither touches the taps,
+    # so the deck leaves them out to save their CPU time.
+    append text "cdemux_ck0 ck0 0 [spice_number $::demux_clock_load]\n"
+    append text "cdemux_ck180 ck180 0 [spice_number $::demux_clock_load]\n"
+
+    append text "\n* six slicers, trims at 0, each tap pin through its own source\n"
+    set signs [dict create]
+    dict for {slicer pair} [dict get $settings wiring] {
+        set tap [lindex {out06 out10 out14} [expr {$slicer % 3}]]
+        set clock [expr {$slicer < 3 ? "ck0" : "ck180"}]
+        lassign $pair positive negative
+        if {$positive eq $tap} {
+            set positive pin$slicer
+            dict set signs $slicer -1
+        } else {
+            set negative pin$slicer
+            dict set signs $slicer 1
+        }
+        append text "vshift$slicer $tap pin$slicer 0\n"
+        append text "xs$slicer $positive $negative $clock [lrepeat 7 low] nbias q$slicer vddd 0 slicer\n"
+    }
+    append text "\n* wire loads of the lane\n"
+    foreach net {out06 out10 out14 ref} {
+        append text "cw_$net $net 0 15f\n"
+    }
+    append text "cw_ck0 ck0 0 20f\ncw_ck180 ck180 0 20f\ncw_nbias nbias 0 30f\n"
+
+    set vectors {v(ref) v(out06) v(out10) v(out14)}
+    for {set slicer 0} {$slicer < 6} {incr slicer} {
+        lappend vectors v(q$slicer)
+    }
+    set tmax [spice_number [expr {$ui / 50}]]
+    set stop [expr {$first_edge + ($::kick_bits + 0.5) * $period}]
+    append text "\n.control\nsave [join $vectors]\n"
+    foreach level {0 1 2} k {0.6 1.0 1.4} {
+        set tap [lindex {out06 out10 out14} $level]
+        set active [list $level [expr {$level + 3}]]
+        append text "\n* level $level: anode at [format %.1f $k] times the mean\n"
+        append text "alter ilevel dc = [spice_number [expr {$k * $mean}]]\n"
+        for {set slicer 0} {$slicer < 6} {incr slicer} {
+            append text "alter vshift$slicer dc = 0\n"
+        }
+        append text "stop when time = [spice_number [expr {$ui / 20}]]\n"
+        append text "tran $tmax [spice_number $stop] 0 $tmax\n"
+
+        # Start each search in the middle of its window
+        append text "let half = [expr {[dict get $settings vdd] / 2.0}]\n"
+        foreach slicer $active {
+            lassign [dict get [dict get $settings wiring] $slicer] positive negative
+            set plus [expr {$positive eq $tap ? $tap : "ref"}]
+            set minus [expr {$negative eq $tap ? $tap : "ref"}]
+            append text "let static$slicer = v($plus)\[0\] - v($minus)\[0\]\n"
+            append text "let low$slicer = [spice_number [expr {-$::kick_window}]]\n"
+            append text "let high$slicer = [spice_number $::kick_window]\n"
+            append text "let shift = [dict get $signs $slicer]*(0 - static$slicer)\n"
+            append text "alter vshift$slicer dc = \$&shift\n"
+        }
+
+        # Read each phase's decision and halve its window
+        for {set bit 0} {$bit < $::kick_bits} {incr bit} {
+            foreach slicer $active phase {0 1} {
+                set read [expr {$first_edge + ($bit + 0.75 + 0.5 * $phase) * $period}]
+                append text "stop when time = [spice_number $read]\nresume\n"
+                append text "let q = v(q$slicer)\[length(v(q$slicer)) - 1\]\n"
+                append text "let middle = (low$slicer + high$slicer)/2\n"
+                append text "if q > half\n  let high$slicer = middle\nelse\n  let low$slicer = middle\nend\n"
+                append text "let shift = [dict get $signs $slicer]*((low$slicer + high$slicer)/2 - static$slicer)\n"
+                append text "alter vshift$slicer dc = \$&shift\n"
+            }
+        }
+        append text "resume\n"
+        foreach slicer $active {
+            append text "echo \"figure low$slicer = \$&low$slicer\"\n"
+            append text "echo \"figure high$slicer = \$&high$slicer\"\n"
+        }
+        append text "delete all\ndestroy all\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Measure each slicer's systematic offset in mV, and the largest
+proc measure_kick {settings code} {
+    set dir [dict get $settings dir]
+    write_file [file join $dir kick.sp] [kick_deck $settings $code]
+    run_deck $dir kick {}
+    set names {}
+    for {set slicer 0} {$slicer < 6} {incr slicer} {
+        lappend names low$slicer high$slicer
+    }
+    set found [deck_figures $dir kick $names]
+    set offsets {}
+    for {set slicer 0} {$slicer < 6} {incr slicer} {
+        if {[catch {measure::search_flip [dict get $found low$slicer] [dict get $found high$slicer] \
+                $::kick_window} flip]} {
+            fail "slicer $slicer: $flip"
+        }
+        lappend offsets [expr {1e3 * $flip}]
+    }
+    progress [format "systematic offsets at CTLE code %d: %+.2f, %+.2f, %+.2f mV on phase 0,\
+        %+.2f, %+.2f, %+.2f mV on phase 1" $code {*}$offsets]
+    set figures {}
+    set slicer 0
+    foreach offset $offsets {
+        lappend figures systematic_offset_mv_slicer$slicer $offset
+        incr slicer
+    }
+    lappend figures systematic_offset_mv [measure::largest_magnitude $offsets]
+    return $figures
 }
 
 # Timing deck: both clock buffers with the lane's load, each slicer fed steps
@@ -1431,6 +1587,9 @@ if {[catch {
     set nominal [train_logic $settings nominal {+seed=0}]
     set mismatched [train_logic $settings mismatch [list +seed=$::training_seed]]
     set figures [model_figures $model $nominal $mismatched]
+
+    # Measure the kick offsets at the CTLE code that the lane runs
+    lappend figures {*}[measure_kick $settings [dict get $nominal ctle]]
     if {$role eq "model"} {
         lappend figures simulation_cpu_s $::cpu_seconds
         print_figures $figures

@@ -475,4 +475,54 @@ test figures-twice {a figure given twice fails} -body {
     measure::read_figures "a = 1\na = 2\n"
 } -returnCodes error -match glob -result {*twice*}
 
+# Flip points of a search and the largest offset
+
+test flip-known {the middle of the last window, 4.75 to 5.0 mV in 32 mV} -body {
+    format %.6f [measure::search_flip 4.75e-3 5.0e-3 32e-3]
+} -result 0.004875
+
+test flip-negative {a negative flip point keeps its sign} -body {
+    format %.6f [measure::search_flip -3.0e-3 -2.75e-3 32e-3]
+} -result -0.002875
+
+test flip-low-edge {a window that never left the low edge fails} -body {
+    measure::search_flip -32e-3 -31.75e-3 32e-3
+} -returnCodes error -match glob -result {*edge*}
+
+test flip-high-edge {a window that never left the high edge fails} -body {
+    measure::search_flip 31.75e-3 32e-3 32e-3
+} -returnCodes error -match glob -result {*edge*}
+
+test flip-swapped {a low end above the high end fails} -body {
+    measure::search_flip 5.0e-3 4.75e-3 32e-3
+} -returnCodes error -match glob -result {*inside*}
+
+test flip-outside {a window past the span fails} -body {
+    measure::search_flip 40e-3 41e-3 32e-3
+} -returnCodes error -match glob -result {*inside*}
+
+test flip-garbled {a garbled end fails} -body {
+    measure::search_flip 1e-3 x 32e-3
+} -returnCodes error -match glob -result {*not a number*}
+
+test largest-negative-last {a negative largest after a smaller positive} -body {
+    measure::largest_magnitude {1.5 0.2 -6.25}
+} -result 6.25
+
+test largest-negative-first {the same values in the other order} -body {
+    measure::largest_magnitude {-6.25 0.2 1.5}
+} -result 6.25
+
+test largest-positive {a positive largest beside a smaller negative, both orders} -body {
+    list [measure::largest_magnitude {-2.5 4.0}] [measure::largest_magnitude {4.0 -2.5}]
+} -result {4.0 4.0}
+
+test largest-empty {no values fails} -body {
+    measure::largest_magnitude {}
+} -returnCodes error -match glob -result {*no values*}
+
+test largest-garbled {a value that is not a number fails} -body {
+    measure::largest_magnitude {1.0 x}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

@@ -524,3 +524,35 @@ proc measure::read_figures {text} {
     }
     return $figures
 }
+
+# Take the flip point from the last window of a search over -span to +span
+proc measure::search_flip {low high span} {
+    foreach {name value} [list low $low high $high span $span] {
+        number $name $value
+    }
+    if {$span <= 0} {
+        error "search span is not positive: $span"
+    }
+    if {$low >= $high || $low < -$span || $high > $span} {
+        error "search window $low to $high does not lie inside -$span to $span"
+    }
+    if {$low == -$span || $high == $span} {
+        error "flip point at the edge of the search, $low to $high"
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Pick the largest magnitude
+proc measure::largest_magnitude {values} {
+    if {![llength $values]} {
+        error "no values to choose from"
+    }
+    set largest 0.0
+    foreach value $values {
+        number value $value
+        if {abs($value) > $largest} {
+            set largest [expr {abs($value)}]
+        }
+    }
+    return $largest
+}
