@@ -25,8 +25,10 @@ set pulse_symbols 26
 set coupling 15e-15
 set aggressor_share 4
 set offset_steps 8
-set kick_window 32e-3
-set kick_bits 8
+set kick_window 16e-3
+set kick_bits 7
+set kick_settle 3
+set kick_hold 40e-3
 set demux_clock_load 5e-15
 set coarse_step 8
 set training_seed 7
@@ -605,14 +607,22 @@ proc slicer_deck {settings header count common_mode} {
 # with the clocks stopped, so that the average kick on the shared tap counts in
 # it. The ideal slicer flips at zero. Each level is measured with the anode at
 # its ideal threshold k times the mean and the cathode, and so the mean filter,
-# at the lit mean, both slicers of the level at their own flip points and the
-# other four deciding the way that the photocurrent sends them. This is the
-# offset that the trims see with the light on, trims and coarse codes at 0.
-# A source in series with each slicer's tap pin moves its input alone. The
-# search is a successive approximation inside one transient per level: the
-# run stops three quarters of a period after each phase samples, reads that
-# phase's decisions and moves its sources, a quarter period before the next
-# sample, so that each period gives one bit for each slicer.
+# at the lit mean, trims and coarse codes at 0, and the four slicers of the
+# other levels deciding the way that the photocurrent sends them.
+# The other phase's slicer on the same tap kicks it differently after a high
+# and after a low decision, so the offset is the mean of the flip point with
+# that slicer held high and with it held low, which is what a trim trained on
+# random data takes out. Half their difference is the kick's swing with the
+# data, which stays in the eye. The two phases are mirror images in this deck,
+# so the phase 0 slicer is searched with the phase 1 slicer held high and the
+# phase 1 slicer with the phase 0 slicer held low, and both take the mean.
+# A source in series with each slicer's tap pin moves its input alone. Each
+# search is a successive approximation inside one transient: the run stops
+# three quarters of a period after the slicer samples, reads its decision and
+# moves its source a quarter period before its next sample, one bit a period.
+# The search starts after a few periods at the window's centre, because the
+# taps take that long to settle from the stopped clocks' operating point and
+# a wrong first bit cannot be undone.
 proc kick_deck {settings code} {
     if {$code ni {0 1 2 3}} {
         fail "the CTLE code for the kick deck is '$code'"
@@ -672,83 +682,98 @@ proc kick_deck {settings code} {
     for {set slicer 0} {$slicer < 6} {incr slicer} {
         lappend vectors v(q$slicer)
     }
-    set tmax [spice_number [expr {$ui / 50}]]
-    set stop [expr {$first_edge + ($::kick_bits + 0.5) * $period}]
+    set tmax [spice_number [expr {$ui / 20}]]
     append text "\n.control\nsave [join $vectors]\n"
     foreach level {0 1 2} k {0.6 1.0 1.4} {
         set tap [lindex {out06 out10 out14} $level]
-        set active [list $level [expr {$level + 3}]]
-        append text "\n* level $level: anode at [format %.1f $k] times the mean\n"
-        append text "alter ilevel dc = [spice_number [expr {$k * $mean}]]\n"
-        for {set slicer 0} {$slicer < 6} {incr slicer} {
-            append text "alter vshift$slicer dc = 0\n"
-        }
-        append text "stop when time = [spice_number [expr {$ui / 20}]]\n"
-        append text "tran $tmax [spice_number $stop] 0 $tmax\n"
-
-        # Start each search in the middle of its window
-        append text "let half = [expr {[dict get $settings vdd] / 2.0}]\n"
-        foreach slicer $active {
-            lassign [dict get [dict get $settings wiring] $slicer] positive negative
-            set plus [expr {$positive eq $tap ? $tap : "ref"}]
-            set minus [expr {$negative eq $tap ? $tap : "ref"}]
-            append text "let static$slicer = v($plus)\[0\] - v($minus)\[0\]\n"
-            append text "let low$slicer = [spice_number [expr {-$::kick_window}]]\n"
-            append text "let high$slicer = [spice_number $::kick_window]\n"
-            append text "let shift = [dict get $signs $slicer]*(0 - static$slicer)\n"
-            append text "alter vshift$slicer dc = \$&shift\n"
-        }
-
-        # Read each phase's decision and halve its window
-        for {set bit 0} {$bit < $::kick_bits} {incr bit} {
-            foreach slicer $active phase {0 1} {
-                set read [expr {$first_edge + ($bit + 0.75 + 0.5 * $phase) * $period}]
-                append text "stop when time = [spice_number $read]\nresume\n"
-                append text "let q = v(q$slicer)\[length(v(q$slicer)) - 1\]\n"
-                append text "let middle = (low$slicer + high$slicer)/2\n"
-                append text "if q > half\n  let high$slicer = middle\nelse\n  let low$slicer = middle\nend\n"
-                append text "let shift = [dict get $signs $slicer]*((low$slicer + high$slicer)/2 - static$slicer)\n"
-                append text "alter vshift$slicer dc = \$&shift\n"
+        foreach phase {0 1} held {high low} {
+            set searched [expr {$level + 3 * $phase}]
+            set other [expr {$level + 3 * (1 - $phase)}]
+            set hold [expr {$held eq "high" ? $::kick_hold : -$::kick_hold}]
+            set last [expr {$first_edge + ($::kick_settle + $::kick_bits - 0.25 + 0.5 * $phase) * $period}]
+            append text "\n* level $level, anode at [format %.1f $k] times the mean,"
+            append text " slicer $searched searched, slicer $other held $held\n"
+            append text "alter ilevel dc = [spice_number [expr {$k * $mean}]]\n"
+            for {set slicer 0} {$slicer < 6} {incr slicer} {
+                append text "alter vshift$slicer dc = 0\n"
             }
+            append text "stop when time = [spice_number [expr {$ui / 20}]]\n"
+            append text "tran $tmax [spice_number [expr {$last + $period / 10}]] 0 $tmax\n"
+
+            # Hold the other slicer and start the search in the middle of its window
+            append text "let half = [expr {[dict get $settings vdd] / 2.0}]\n"
+            foreach slicer [list $other $searched] {
+                lassign [dict get [dict get $settings wiring] $slicer] positive negative
+                set plus [expr {$positive eq $tap ? $tap : "ref"}]
+                set minus [expr {$negative eq $tap ? $tap : "ref"}]
+                append text "let static$slicer = v($plus)\[0\] - v($minus)\[0\]\n"
+            }
+            append text "let shift = [dict get $signs $other]*([spice_number $hold] - static$other)\n"
+            append text "alter vshift$other dc = \$&shift\n"
+            append text "let lower = [spice_number [expr {-$::kick_window}]]\n"
+            append text "let upper = [spice_number $::kick_window]\n"
+            append text "let shift = [dict get $signs $searched]*(0 - static$searched)\n"
+            append text "alter vshift$searched dc = \$&shift\n"
+
+            # Read each decision and halve the window
+            for {set bit 0} {$bit < $::kick_bits} {incr bit} {
+                set read [expr {$first_edge + ($::kick_settle + $bit + 0.75 + 0.5 * $phase) * $period}]
+                append text "stop when time = [spice_number $read]\nresume\n"
+                append text "let q = v(q$searched)\[length(v(q$searched)) - 1\]\n"
+                append text "let middle = (lower + upper)/2\n"
+                append text "if q > half\n  let upper = middle\nelse\n  let lower = middle\nend\n"
+                append text "let shift = [dict get $signs $searched]*((lower + upper)/2 - static$searched)\n"
+                append text "alter vshift$searched dc = \$&shift\n"
+            }
+            append text "resume\nlet held = v(q$other)\[length(v(q$other)) - 1\]\n"
+            append text "echo \"figure low$searched = \$&lower\"\n"
+            append text "echo \"figure high$searched = \$&upper\"\n"
+            append text "echo \"figure held$other = \$&held\"\n"
+            append text "delete all\ndestroy all\n"
         }
-        append text "resume\n"
-        foreach slicer $active {
-            append text "echo \"figure low$slicer = \$&low$slicer\"\n"
-            append text "echo \"figure high$slicer = \$&high$slicer\"\n"
-        }
-        append text "delete all\ndestroy all\n"
     }
     append text ".endc\n.end\n"
     return $text
 }
 
-# Measure each slicer's systematic offset in mV, and the largest
+# Measure each slicer's systematic offset in mV, the largest, and the swing
 proc measure_kick {settings code} {
     set dir [dict get $settings dir]
+    set vdd [dict get $settings vdd]
     write_file [file join $dir kick.sp] [kick_deck $settings $code]
     run_deck $dir kick {}
     set names {}
     for {set slicer 0} {$slicer < 6} {incr slicer} {
-        lappend names low$slicer high$slicer
+        lappend names low$slicer high$slicer held$slicer
     }
     set found [deck_figures $dir kick $names]
-    set offsets {}
+
+    # Refuse a search whose other slicer did not decide as held
+    for {set slicer 0} {$slicer < 6} {incr slicer} {
+        set held [dict get $found held$slicer]
+        if {$slicer < 3 ? $held > 0.25 * $vdd : $held < 0.75 * $vdd} {
+            fail [format "slicer %d, held %s, ended at %.3f V" $slicer \
+                [expr {$slicer < 3 ? "low" : "high"}] $held]
+        }
+    }
+    set flips {}
     for {set slicer 0} {$slicer < 6} {incr slicer} {
         if {[catch {measure::search_flip [dict get $found low$slicer] [dict get $found high$slicer] \
                 $::kick_window} flip]} {
             fail "slicer $slicer: $flip"
         }
-        lappend offsets [expr {1e3 * $flip}]
+        lappend flips [expr {1e3 * $flip}]
     }
-    progress [format "systematic offsets at CTLE code %d: %+.2f, %+.2f, %+.2f mV on phase 0,\
-        %+.2f, %+.2f, %+.2f mV on phase 1" $code {*}$offsets]
+    lassign [measure::kick_split [lrange $flips 0 2] [lrange $flips 3 5]] offsets swings
+    progress [format "systematic offsets at CTLE code %d: %+.2f, %+.2f, %+.2f mV (bottom, middle, top),\
+        from flip points %+.2f, %+.2f, %+.2f mV after a high and %+.2f, %+.2f, %+.2f mV after a low" \
+        $code {*}$offsets {*}$flips]
     set figures {}
-    set slicer 0
-    foreach offset $offsets {
-        lappend figures systematic_offset_mv_slicer$slicer $offset
-        incr slicer
+    for {set slicer 0} {$slicer < 6} {incr slicer} {
+        lappend figures systematic_offset_mv_slicer$slicer [lindex $offsets [expr {$slicer % 3}]]
     }
-    lappend figures systematic_offset_mv [measure::largest_magnitude $offsets]
+    lappend figures systematic_offset_mv [measure::largest_magnitude $offsets] \
+        kick_swing_mv [measure::largest_magnitude $swings]
     return $figures
 }
 

@@ -63,7 +63,7 @@ proc near {a b tolerance} {
     return [expr {abs($a - $b) <= $tolerance}]
 }
 
-# Search resolution is 64 mV in 256 steps, so a flip lies within 0.125 mV
+# Search resolution is 32 mV in 128 steps, so a flip lies within 0.125 mV
 test kick-positive {a slicer that flips 3.1 mV above zero gives +3.1 mV on all six} -body {
     set figures [kick_figures 3.1m]
     set good 0
@@ -77,11 +77,16 @@ test kick-negative {a slicer that flips 4.4 mV below zero gives -4.4 mV and a wo
     set figures [kick_figures -4.4m]
     list [near [dict get $figures systematic_offset_mv_slicer0] -4.4 0.13] \
         [near [dict get $figures systematic_offset_mv_slicer5] -4.4 0.13] \
-        [near [dict get $figures systematic_offset_mv] 4.4 0.13]
-} -result {1 1 1}
+        [near [dict get $figures systematic_offset_mv] 4.4 0.13] \
+        [near [dict get $figures kick_swing_mv] 0 0.13]
+} -result {1 1 1 1}
 
 test kick-outside {an offset past the search window fails the bench} -body {
-    kick_figures 40m
+    kick_figures 20m
 } -returnCodes error -match glob -result {*edge of the search*}
+
+test kick-not-held {an offset past the held input leaves the other slicer undecided as held, which fails} -body {
+    kick_figures 45m
+} -returnCodes error -match glob -result {*held high, ended at*}
 
 cleanupTests

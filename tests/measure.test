@@ -525,4 +525,21 @@ test largest-garbled {a value that is not a number fails} -body {
     measure::largest_magnitude {1.0 x}
 } -returnCodes error -match glob -result {*not a number*}
 
+test kick-split-known {flips of -1.875 after a high and -0.125 after a low give -1.0 and a swing of -0.875} -body {
+    lassign [measure::kick_split {-1.875 6.0} {-0.125 5.0}] means swings
+    list $means $swings
+} -result {{-1.0 5.5} {-0.875 0.5}}
+
+test kick-split-unpaired {lists of different lengths fail} -body {
+    measure::kick_split {1 2 3} {1 2}
+} -returnCodes error -match glob -result {*pair*}
+
+test kick-split-empty {no flip points fail} -body {
+    measure::kick_split {} {}
+} -returnCodes error -match glob -result {*pair*}
+
+test kick-split-garbled {a flip that is not a number fails} -body {
+    measure::kick_split {1 2} {1 y}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

@@ -556,3 +556,19 @@ proc measure::largest_magnitude {values} {
     }
     return $largest
 }
+
+# Split flip points after a high and after a low into the mean and half the difference
+proc measure::kick_split {after_high after_low} {
+    if {[llength $after_high] != [llength $after_low] || ![llength $after_high]} {
+        error "flip points after a high and after a low do not pair up"
+    }
+    set means {}
+    set swings {}
+    foreach high $after_high low $after_low {
+        number flip $high
+        number flip $low
+        lappend means [expr {($high + $low) / 2.0}]
+        lappend swings [expr {($high - $low) / 2.0}]
+    }
+    return [list $means $swings]
+}
