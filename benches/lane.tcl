@@ -34,6 +34,8 @@ set coarse_step 8
 set training_seed 7
 set power_step_trained 4.0e-4
 set power_step_received 1.0e-4
+# Powers at which the model role measures the slicers' kick
+set kick_omas {1.0e-4 4.0e-4}
 set mismatch_seed 11
 set mismatch_count 6
 set slicer_noise_mv 0.45
@@ -1614,7 +1616,11 @@ if {[catch {
     set figures [model_figures $model $nominal $mismatched]
 
     # Measure the kick offsets at the CTLE code that the lane runs
-    lappend figures {*}[measure_kick $settings [dict get $nominal ctle]]
+    # The row reads the model role at two powers, and the deck costs about 200 CPU s
+    set oma [dict get $settings oma]
+    if {$role eq "model" && [lsearch -exact -real $::kick_omas $oma] >= 0} {
+        lappend figures {*}[measure_kick $settings [dict get $nominal ctle]]
+    }
     if {$role eq "model"} {
         lappend figures simulation_cpu_s $::cpu_seconds
         print_figures $figures

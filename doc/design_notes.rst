@@ -309,6 +309,26 @@ Trims in the lane at the slow corner (open)
    under data at ss are not in the model, so the light loop on the model
    cannot place them.
 
+Kick on the undecoupled taps at 400 uA (open)
+   The lane bench's kick deck holds the anode at each level's threshold and
+   the cathode at the lit mean, with all six slicers clocked, and finds each
+   slicer's flip point twice, with the other phase's slicer on the same tap
+   held high and held low. With nominal devices it gives 1.25, 1.9 and
+   0.5 mV at tt, ss and ff at 100 uA but 6.0, 3.9 and 5.75 mV at 400 uA,
+   against 2 mV. Every clock edge kicks both slicer inputs alike, but
+   ``ref`` is decoupled by about 4 pF and a tap, stage 5's output of about
+   160 ohm, is not, so the common-mode kick turns differential. Feeding each
+   level's ``ref`` pins through 160 ohm and 160 fF balanced it at tt and ss
+   but reversed it at ff (-5.1 mV), and 110 ohm still left -3.25 mV at ff,
+   because a resistor does not track stage 5. An 8 um NMOS switch with its
+   gate at ``vdda`` in place of the resistor met 2 mV at all six points in
+   hand decks, with 0.1 to 0.4 mV to spare at ff and ss, and is not yet in
+   the design (it changes every deck's slicer wiring and needs a cap_cmim).
+   The first version of the deck searched both phases of a level at once
+   from the first clock period, and its figures depended on where the other
+   phase's search ended; it now lets the taps settle for three periods and
+   searches one held state at a time.
+
 DAC dummies on the slicer's clock
    Full-size PMOS dummies on ``clkb`` turned the PMOS tail on late and
    doubled the LSB (2.5 mV at tt). They had their own clock inverters while
