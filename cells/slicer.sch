@@ -1277,3 +1277,198 @@ C {lab_pin.sym} 780 5200 0 0 {name=l506 lab=setp}
 C {lab_pin.sym} 820 5230 0 0 {name=l507 lab=vss}
 C {lab_pin.sym} 820 5200 0 0 {name=l508 lab=vss}
 T {its mirror on qb, same load on setp} 860 5140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5500 0 0 {name=MPRE
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 5530 0 0 {name=l600 lab=dacs}
+C {lab_pin.sym} -20 5500 0 0 {name=l601 lab=clk}
+C {lab_pin.sym} 20 5470 0 0 {name=l602 lab=vddd}
+C {lab_pin.sym} 20 5500 0 0 {name=l603 lab=vddd}
+T {holds dacs at vddd in reset, so every evaluation starts from the DC state} 40 5440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 5500 0 0 {name=MG0AP
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 5530 0 0 {name=l604 lab=g0n}
+C {lab_pin.sym} 380 5500 0 0 {name=l605 lab=trimb0}
+C {lab_pin.sym} 420 5470 0 0 {name=l606 lab=nbias}
+C {lab_pin.sym} 420 5500 0 0 {name=l607 lab=vddd}
+T {PMOS half of the gate select, the NMOS alone cannot pass nbias at ss} 440 5440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 5500 0 0 {name=MG0CP
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 5530 0 0 {name=l608 lab=g0p}
+C {lab_pin.sym} 780 5500 0 0 {name=l609 lab=trim0}
+C {lab_pin.sym} 820 5470 0 0 {name=l610 lab=nbias}
+C {lab_pin.sym} 820 5500 0 0 {name=l611 lab=vddd}
+T {PMOS gate select} 840 5440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 5500 0 0 {name=MG1AP
+l=0.13u
+w=0.3u
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 5530 0 0 {name=l612 lab=g1n}
+C {lab_pin.sym} 1180 5500 0 0 {name=l613 lab=trimb1}
+C {lab_pin.sym} 1220 5470 0 0 {name=l614 lab=nbias}
+C {lab_pin.sym} 1220 5500 0 0 {name=l615 lab=vddd}
+T {PMOS gate select} 1240 5440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 5500 0 0 {name=MG1CP
+l=0.13u
+w=0.3u
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 5530 0 0 {name=l616 lab=g1p}
+C {lab_pin.sym} 1580 5500 0 0 {name=l617 lab=trim1}
+C {lab_pin.sym} 1620 5470 0 0 {name=l618 lab=nbias}
+C {lab_pin.sym} 1620 5500 0 0 {name=l619 lab=vddd}
+T {PMOS gate select} 1640 5440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5800 0 0 {name=MG2AP
+l=0.13u
+w=0.3u
+ng=1
+m=4
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 5830 0 0 {name=l620 lab=g2n}
+C {lab_pin.sym} -20 5800 0 0 {name=l621 lab=trimb2}
+C {lab_pin.sym} 20 5770 0 0 {name=l622 lab=nbias}
+C {lab_pin.sym} 20 5800 0 0 {name=l623 lab=vddd}
+T {PMOS gate select} 40 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 5800 0 0 {name=MG2CP
+l=0.13u
+w=0.3u
+ng=1
+m=4
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 5830 0 0 {name=l624 lab=g2p}
+C {lab_pin.sym} 380 5800 0 0 {name=l625 lab=trim2}
+C {lab_pin.sym} 420 5770 0 0 {name=l626 lab=nbias}
+C {lab_pin.sym} 420 5800 0 0 {name=l627 lab=vddd}
+T {PMOS gate select} 440 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 5800 0 0 {name=MG3AP
+l=0.13u
+w=0.3u
+ng=1
+m=8
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 5830 0 0 {name=l628 lab=g3n}
+C {lab_pin.sym} 780 5800 0 0 {name=l629 lab=trimb3}
+C {lab_pin.sym} 820 5770 0 0 {name=l630 lab=nbias}
+C {lab_pin.sym} 820 5800 0 0 {name=l631 lab=vddd}
+T {PMOS gate select} 840 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 5800 0 0 {name=MG3CP
+l=0.13u
+w=0.3u
+ng=1
+m=8
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 5830 0 0 {name=l632 lab=g3p}
+C {lab_pin.sym} 1180 5800 0 0 {name=l633 lab=trim3}
+C {lab_pin.sym} 1220 5770 0 0 {name=l634 lab=nbias}
+C {lab_pin.sym} 1220 5800 0 0 {name=l635 lab=vddd}
+T {PMOS gate select} 1240 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 5800 0 0 {name=MG4AP
+l=0.13u
+w=0.3u
+ng=1
+m=16
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 5830 0 0 {name=l636 lab=g4n}
+C {lab_pin.sym} 1580 5800 0 0 {name=l637 lab=trimb4}
+C {lab_pin.sym} 1620 5770 0 0 {name=l638 lab=nbias}
+C {lab_pin.sym} 1620 5800 0 0 {name=l639 lab=vddd}
+T {PMOS gate select} 1640 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6100 0 0 {name=MG4CP
+l=0.13u
+w=0.3u
+ng=1
+m=16
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 6130 0 0 {name=l640 lab=g4p}
+C {lab_pin.sym} -20 6100 0 0 {name=l641 lab=trim4}
+C {lab_pin.sym} 20 6070 0 0 {name=l642 lab=nbias}
+C {lab_pin.sym} 20 6100 0 0 {name=l643 lab=vddd}
+T {PMOS gate select} 40 6040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 6100 0 0 {name=MG5AP
+l=0.13u
+w=0.3u
+ng=1
+m=32
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 6130 0 0 {name=l644 lab=g5n}
+C {lab_pin.sym} 380 6100 0 0 {name=l645 lab=trimb5}
+C {lab_pin.sym} 420 6070 0 0 {name=l646 lab=nbias}
+C {lab_pin.sym} 420 6100 0 0 {name=l647 lab=vddd}
+T {PMOS gate select} 440 6040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 6100 0 0 {name=MG5CP
+l=0.13u
+w=0.3u
+ng=1
+m=32
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 6130 0 0 {name=l648 lab=g5p}
+C {lab_pin.sym} 780 6100 0 0 {name=l649 lab=trim5}
+C {lab_pin.sym} 820 6070 0 0 {name=l650 lab=nbias}
+C {lab_pin.sym} 820 6100 0 0 {name=l651 lab=vddd}
+T {PMOS gate select} 840 6040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 6100 0 0 {name=MG6AP
+l=0.13u
+w=0.3u
+ng=1
+m=64
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 6130 0 0 {name=l652 lab=g6p}
+C {lab_pin.sym} 1180 6100 0 0 {name=l653 lab=trimb6}
+C {lab_pin.sym} 1220 6070 0 0 {name=l654 lab=nbias}
+C {lab_pin.sym} 1220 6100 0 0 {name=l655 lab=vddd}
+T {PMOS gate select} 1240 6040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 6100 0 0 {name=MG6CP
+l=0.13u
+w=0.3u
+ng=1
+m=64
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 6130 0 0 {name=l656 lab=g6n}
+C {lab_pin.sym} 1580 6100 0 0 {name=l657 lab=trim6}
+C {lab_pin.sym} 1620 6070 0 0 {name=l658 lab=nbias}
+C {lab_pin.sym} 1620 6100 0 0 {name=l659 lab=vddd}
+T {PMOS gate select} 1640 6040 0 0 0.2 0.2 {}
