@@ -1279,7 +1279,7 @@ C {lab_pin.sym} 820 5200 0 0 {name=l508 lab=vss}
 T {its mirror on qb, same load on setp} 860 5140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5500 0 0 {name=MPRE
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1289,7 +1289,7 @@ C {lab_pin.sym} 20 5530 0 0 {name=l600 lab=dacs}
 C {lab_pin.sym} -20 5500 0 0 {name=l601 lab=clk}
 C {lab_pin.sym} 20 5470 0 0 {name=l602 lab=vddd}
 C {lab_pin.sym} 20 5500 0 0 {name=l603 lab=vddd}
-T {holds dacs at vddd in reset, so every evaluation starts from the DC state} 40 5440 0 0 0.2 0.2 {}
+T {4/0.13 returns dacs to vddd within the reset at ss, so the first decision from DC starts like every other} 40 5440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 5500 0 0 {name=MG0AP
 l=0.13u
 w=0.3u
