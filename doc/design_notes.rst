@@ -284,6 +284,27 @@ Memory at the slow corner
    from a DC start. The bench now resolves 1 mV after a decision the other
    way and prints 1000 ps where q does not follow, so the row catches it.
 
+Trim DAC gates pumped by the clock at ss
+   The sinks' gates reached ``nbias`` (0.59 V at ss) through minimum NMOS
+   pass devices, which are off at ss once a gate sits above ``nbias``.
+   Each clock edge pulled the DAC's common source ``dacs`` from up to
+   0.65 V to 0 V while the integrating nodes swung 1.14 V, and a gate
+   pushed down was restored while a gate pushed up was not, so the gates
+   ratcheted to 0.74 to 0.80 V within 20 to 30 ns of clocking and the unit
+   current grew. With a steady input the step was 1.18 mV from a DC start
+   but 1.94 mV with the clock running, and under random data the flip
+   point after a 1 sat 7.5 to 7.9 mV below the DC-start one (one-slicer
+   data deck ``benches/slicer_data.sp``, ss, nominal devices). A PMOS
+   beside every pass device holds each gate to ``nbias`` from above too,
+   and a 4/0.13 um PMOS precharges ``dacs`` to ``vddd`` in reset, so every
+   evaluation starts alike. The flip point under data then lies within
+   -1.1 to +1.2 mV of the DC-start point at codes 0 and +-16, and the step
+   under data is within 3 % of the DC one. In the ss lane the model's
+   agreement went from 40 to 14 % and the errors from 7 to 6 in 254 bits,
+   now all in the bottom slicers, whose flip points still sit several mV
+   below their eye centres (``lane`` bench, schematic, 1/0.13 um
+   precharge).
+
 Stretched evaluation at the slow corner (not kept)
    At ss the lane's slicer outputs crossed mid-rail 430 to 570 ps after the
    buffered clock rose, while it fell after 510 ps. A clock buffer whose
