@@ -161,12 +161,14 @@ at some corner or mode) or minor.
      - One phase's reset kicks a shared tap while the other phase decides,
        leaving -8 to +1 mV of offset on the top slicers.
      - major
-     - Still open. The larger slicer pair now has neutralising dummies, and a
-       kick deck with the real front end gives -8.4 to +6.6 mV of systematic
-       offset against 2 mV (design notes). The dark loop trains the offset
-       out with the slicers clocked, so the lane runs with it cancelled.
-     - Dev deck ``benches/kick.sp``, out of CI. The ``systematic_offset`` row
-       of the lane bench is not built, on the pending list.
+     - Still open. The lane bench's kick deck, with the real front end and
+       all six slicers clocked, gives 0.5 to 1.9 mV at 100 uA but 3.9 to
+       6.0 mV at 400 uA against 2 mV, because the clock edges' common-mode
+       kick moves the undecoupled tap and not ``ref``. An NMOS switch feeding
+       each level's ``ref`` pins met 2 mV in hand decks and is not yet in the
+       design (design notes).
+     - ``systematic_offset`` row of the ``model`` bench at 100 and 400 uA,
+       missed at 400 uA and on the pending list.
    * - L3
      - The typical corner picked the last CTLE code with its eye still
        rising, and the slow corner's eye was 3.6 mV.
@@ -174,8 +176,10 @@ at some corner or mode) or minor.
      - 1 pF across each main stage 4 degeneration resistor adds boost, and
        the CTLE's steps were widened and its base lowered, so the pulse eye's
        best code is 1 at tt, 2 at ss and 1 at ff, each with a lower eye on
-       both sides. The logic's CTLE search judges the top slicer, and at ss
-       it picks code 3 where the model's worst slicer prefers code 1.
+       both sides. The logic's CTLE search judges the top slicer, and with
+       the light loop's tolerance it picked code 3 at ss, which closed the
+       bottom eye in the lane; it now counts within 1/64 of the symbols and
+       picks code 1 or 2 at 100 uA at every corner.
      - ``eye_height``, ``eye_width`` and ``prbs_corners`` at every corner,
        with ``ctle_code`` printed by the ``lane`` bench.
    * - L4
