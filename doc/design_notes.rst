@@ -300,10 +300,14 @@ Trim DAC gates pumped by the clock at ss
    evaluation starts alike. The flip point under data then lies within
    -1.1 to +1.2 mV of the DC-start point at codes 0 and +-16, and the step
    under data is within 3 % of the DC one. In the ss lane the model's
-   agreement went from 40 to 14 % and the errors from 7 to 6 in 254 bits,
-   now all in the bottom slicers, whose flip points still sit several mV
-   below their eye centres (``lane`` bench, schematic, 1/0.13 um
-   precharge).
+   agreement went from 40 to 15 % and the errors from 7 to 6 in 254 bits,
+   every one a level 0 decided high right after a level 3 at a bottom
+   slicer, whose eye centre sits about 10 mV above where training puts
+   its threshold (``lane`` bench, schematic). The DAC's current now starts
+   later in each evaluation, so its step fell by about a quarter at ss and
+   to 0.47 to 0.60 mV at ff (``slicer`` bench), and the trim range with it.
+   An 8 um enable device in place of 4 um restored the step at ff but
+   closed a bottom eye of the ss lane (9 errors) and was not kept.
 
 Stretched evaluation at the slow corner (not kept)
    At ss the lane's slicer outputs crossed mid-rail 430 to 570 ps after the
