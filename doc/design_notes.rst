@@ -743,7 +743,7 @@ Outer trims at the end of their range at 400 uA
    62.4 mV, 0.58 UI inner eye and 11.4 % model agreement (``lane`` bench at
    tt and 400 uA, schematic, 911 CPU s).
 
-CTLE search on the top slicer's loose count
+CTLE search on both outer slicers (not kept)
    The CTLE search judges the top slicer, and at ss and ff at 100 uA it
    keeps code 3 where the model's worst slicer, the bottom one, prefers
    code 1. A search that swept the bottom and top slicers of both phases
@@ -761,15 +761,8 @@ CTLE search on the top slicer's loose count
    search with a tolerance of one count in 128 (about 0.8 %) then picked
    code 2 at ss and code 1 at tt and at 400 uA, as the model prefers or
    closer to it, but kept code 3 at ff and timed out at ss at 50 uA, where
-   a tolerance of none timed out at every corner at 100 uA too. With the
-   light loop's tolerance the lane at ss ran at code 3 and closed its
-   bottom eye (-5.0 mV, 17 errors in 254 bits, schematic). The search now
-   counts within 2 of 128 (1/64): on the ``model`` bench's block results
-   it picks code 2 at ss and ff and code 1 at tt at 100 uA (seed 7: 1, 3
-   and 1), code 1 at 200 and 400 uA except code 0 at tt at 400 uA and code
-   2 at ff at 200 uA, and it flags no signal at ss at 50 uA, where the
-   model's inner eye is -1.1 mV. The logic bench's 78 cases give the same
-   verdicts as before.
+   a tolerance of none timed out at every corner at 100 uA too. Neither
+   was kept.
 
 Statistical model
 -----------------

@@ -103,12 +103,8 @@ The CTLE search waits SETTLE word clocks with light and then sweeps both top
 slicers at each of the four codes, counting Gray code 10 (level 3) against a
 target of 1/4. It keeps the code whose worse top slicer has the widest run of
 in-tolerance codes. A run cut off by an end of the trim range is only a lower
-bound, so where one phase's run is cut off the other phase's run decides. The
-search counts a code in tolerance within WINDOW/8 of the target, half the
-light loop's tolerance, because a looser count takes the eye at a few per
-cent error rate and misses the rare patterns that close a high-boost code.
-If no code gives a run of eight codes, the no-signal flag is set and the
-search starts again until its time-out.
+bound, so where one phase's run is cut off the other phase's run decides. If no code gives a run of eight codes, the no-signal flag
+is set and the search starts again until its time-out.
 
 The light loop sweeps the middle slicers on the MSB to 1/2, then the top
 slicers on Gray code 10 to 1/4 together with the bottom slicers on any code

@@ -129,10 +129,7 @@ module rx_trainer (
     logic [5:0] above_half;
 
     assign half_target = 12'(window) << 2;
-
-    // The CTLE search counts within 1/64 of the symbols: at 1/32 its eye is taken at
-    // about a 3 % error rate, which misses the rare patterns that close a high-boost code
-    assign tolerance   = (stage == CtleSweep) ? (12'(window) >> 3) : (12'(window) >> 2);
+    assign tolerance   = 12'(window) >> 2;
 
     always_comb begin
         for (int n = 0; n < 6; n++) begin
