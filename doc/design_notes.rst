@@ -761,8 +761,14 @@ CTLE search on both outer slicers (not kept)
    search with a tolerance of one count in 128 (about 0.8 %) then picked
    code 2 at ss and code 1 at tt and at 400 uA, as the model prefers or
    closer to it, but kept code 3 at ff and timed out at ss at 50 uA, where
-   a tolerance of none timed out at every corner at 100 uA too. Neither
-   was kept.
+   a tolerance of none timed out at every corner at 100 uA too. A
+   tolerance of 2 in 128 picked code 2 at ss and ff, but the ss lane at
+   code 2 closed its bottom eye (-0.3 mV, 8 errors in 254 bits), where the
+   light loop's tolerance picks code 1 and leaves it 9.8 mV (6 errors), so
+   the search keeps the light loop's tolerance (``lane`` bench, schematic,
+   slicer with its DAC held in reset). The bottom eye at ss is the one
+   that decides, and the search, which judges the top slicer, cannot see
+   it.
 
 Statistical model
 -----------------

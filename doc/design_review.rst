@@ -176,10 +176,9 @@ at some corner or mode) or minor.
      - 1 pF across each main stage 4 degeneration resistor adds boost, and
        the CTLE's steps were widened and its base lowered, so the pulse eye's
        best code is 1 at tt, 2 at ss and 1 at ff, each with a lower eye on
-       both sides. The logic's CTLE search judges the top slicer, and with
-       the light loop's tolerance it picked code 3 at ss, which closed the
-       bottom eye in the lane; it now counts within 1/64 of the symbols and
-       picks code 1 or 2 at 100 uA at every corner.
+       both sides. The logic's CTLE search judges the top slicer, and its
+       pick at ss and ff differs from the model's worst slicer at some
+       states of the design (design notes); the bottom eye at ss decides.
      - ``eye_height``, ``eye_width`` and ``prbs_corners`` at every corner,
        with ``ctle_code`` printed by the ``lane`` bench.
    * - L4

@@ -90,7 +90,9 @@ The `model` bench measures the blocks at the corner (pulse and aggressor
 responses, .noise, the mean path, the clock's rise, chain and slicer
 mismatch, the DAC steps and the slopes at the decision points), runs the
 statistical model on them, and trains the logic around the sampled
-front-end model that the model writes. The `lane` bench does the same, then
+front-end model that the model writes. At 100 and 400 uA it also finds each
+clocked slicer's flip point with nominal devices and the anode at its
+level's threshold (`systematic_offset`). The `lane` bench does the same, then
 runs the transistor lane with the codes that the logic found and places each
 slicer's sampling instant (its clock crossing plus the aperture that its
 timing deck measures) at the phase that the model picks. The margin
