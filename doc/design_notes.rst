@@ -738,10 +738,10 @@ Outer trims at the end of their range at 400 uA
    both phases at +63, the end of their range, with range and sweep-end
    flags set. The cause was the sampled front end's fixed offset per level
    (see the statistical model's notes). With each level's taps scaled so
-   that its threshold follows the mean, the logic trained with no flag in
-   17,681 word clocks, and the same lane made 0 errors in 254 bits with a
-   62.4 mV, 0.58 UI inner eye and 11.4 % model agreement (``lane`` bench at
-   tt and 400 uA, schematic, 911 CPU s).
+   that its threshold follows the mean, the logic trained in 18,731 word
+   clocks, and the same lane made 0 errors in 254 bits with a 62.8 mV,
+   0.58 UI inner eye and 11.9 % model agreement (``lane`` bench at tt and
+   400 uA in ``.ci/run``, schematic, 940 CPU s).
 
 CTLE search on both outer slicers (not kept)
    The CTLE search judges the top slicer, and at ss and ff at 100 uA it

@@ -46,26 +46,27 @@ it names, and rows not met yet are listed in `signoff/pending`.
 | row | limit | result | run |
 |---|---|---|---|
 | `prbs_typical`, 100 uA, both aggressors at 400 uA | 0 errors | 0 errors in 254 bits at tt | `lane` bench, schematic, codes trained by the logic |
-| `prbs_corners` | 0 errors, extracted TIA | 0 at tt and ff, 7 at ss in 254 bits each (schematic; not met, and the TIA is not drawn) | same |
+| `prbs_corners` | 0 errors, extracted TIA | 0 at tt and ff, 6 at ss in 254 bits each (schematic; not met, and the lane does not yet use the drawn TIA) | same |
 | `bits_compared` | at least 254 | 254 at every corner | same |
-| `prbs_400ua` | 0 errors | 63 errors at tt (not met: the training leaves the outer trims at the end of their range at 400 uA) | same |
-| `eye_height`, worst of six slicers | at least 12 mV | 23.2 mV tt, 12.9 mV ss, 30.1 mV ff | same |
-| `eye_width`, worst of six slicers | at least 0.30 UI | 0.57 UI tt, 0.41 UI ss, 0.70 UI ff | same |
-| `energy` | at most 10 pJ/bit | 6.5 pJ/bit at tt | same |
-| `model_agreement` | at most 20 % | 5.2 % tt, 40.2 % ss (not met), 8.6 % ff | same, model against schematic |
-| `margin` at 1e-12, at the trained CTLE code | at least 5 mV | -2.1 mV tt, -6.9 mV ss, 4.5 mV ff (not met) | `model` bench, model estimate on the schematic's blocks |
-| `training` | at most 65,536 word clocks | 10,772 to 18,269 word clocks where every loop completes; at tt and ff at 200 and 400 uA a loop times out (not met) | `model` bench, logic on the sampled front-end model |
+| `prbs_400ua` | 0 errors | 0 errors at tt, 62.8 mV inner eye | same |
+| `eye_height`, worst of six slicers | at least 12 mV | 25.6 mV tt, 9.8 mV ss (not met), 31.3 mV ff | same |
+| `eye_width`, worst of six slicers | at least 0.30 UI | 0.56 UI tt, 0.42 UI ss, 0.60 UI ff | same |
+| `energy` | at most 10 pJ/bit | 6.6 pJ/bit at tt | same |
+| `model_agreement` | at most 20 % | 1.5 % tt, 14.8 % ss, 1.0 % ff, 11.9 % at tt and 400 uA | same, model against schematic |
+| `margin` at 1e-12, at the trained CTLE code | at least 5 mV | 3.3 mV tt, -3.0 mV ss, 3.8 mV ff (not met) | `model` bench, model estimate on the schematic's blocks |
+| `training` | at most 65,536 word clocks | 11,633 to 19,886 word clocks at tt, ss and ff at 100, 200 and 400 uA | `model` bench, logic on the sampled front-end model |
 | `logic_bench`, `logic_reset` | 0 failures, 0 unknowns | 0 failures and 2 listed misses in 78 cases, 0 unknown output bits | `logic` bench, Verilator and Icarus |
 | `rlm` at 400 uA | at least 0.90 | 0.978 tt, 0.947 ss, 0.923 ff | `frontend` bench, schematic |
 | `threshold_error` at 100, 200, 400 uA | at most 15 % | worst 3.9 % tt, 5.1 % ss, 14.9 % ff | same |
-| `slicer_offset` after trim, 12 mismatch samples | at most 10 mV | at most 2.0 mV at every corner | `slicer` bench, schematic |
-| `chain_mismatch`, 30 samples (project row) | sigma at most 4 uA | 31 to 40 uA over 100 samples (not met) | `chain` bench, schematic |
+| `slicer_offset` after trim, 12 mismatch samples | at most 10 mV | at most 1.2 mV tt, 2.1 mV ss, 3.4 mV ff | `slicer` bench, schematic |
+| `chain_mismatch`, 30 samples (project row) | sigma at most 4 uA | 30 to 40 uA (not met) | `chain` bench, schematic |
 | `pd_reverse_bias` (project row) | at least 0 mV | 74 mV ss, 135 mV tt, 213 mV ff at the 533 uA peak | `frontend` bench, schematic |
 | `mirror_error` (project row) | at most 0.5 % | at most 0.21 % | same |
 | `coarse_range` (project row) | at least 40 uA | 42.9 uA ss, 48.7 uA tt, 51.7 uA ff | same |
-| `slicer_resolve`, `trim_range` (project rows) | 250 ps, 109 mV | not met, see `signoff/pending` | `slicer` bench, schematic |
-| `margin_after_power_step` (project row) | at least 5 mV | not met, see `signoff/pending` | `model` bench, model estimate |
-| `margin_50ua`, `prbs_2g5` (stretch) | | margin -14.8 mV tt (model); 2.5 GBd printed by the same `.ci/run` | `model` and `lane` benches |
+| `systematic_offset` (project row) | at most 2 mV | 0.75 mV at 100 uA at every corner; 6.25 mV tt, 4.4 mV ss, 6.0 mV ff at 400 uA (not met) | `model` bench's kick deck, schematic, nominal devices |
+| `slicer_resolve`, `trim_range` (project rows) | 250 ps, 109 mV | 324 to 488 ps at tt and ss, 27 to 59 mV (not met), see `signoff/pending` | `slicer` bench, schematic |
+| `margin_after_power_step` (project row) | at least 5 mV | -6.0 mV tt, -40.5 mV ss, -7.2 mV ff (not met) | `model` bench, model estimate |
+| `margin_50ua`, `prbs_2g5` (stretch) | | margin -5.7 mV tt, -11.9 mV ss, -5.0 mV ff (model); the 2.5 GBd point stopped in the model's channel check, whose pulse record had a repeated time point | `model` and `lane` benches |
 | `scan_agreement`, flow rows | | not built | |
 
 The TIA and the taps are drawn, each by one Magic script in `layout/`, and
@@ -103,25 +104,25 @@ slicer noise, which is not simulated.
 ## Simulation cost
 
 The figures come from one `.ci/run` on a clean clone of main, on an 8-core
-machine. At 135 CPU minutes the whole of CI needs at least 68 minutes on a
+machine. At 176 CPU minutes the whole of CI needs at least 88 minutes on a
 2-core machine; it has not been run on one. The `lane` and `model` benches
 print the CPU time of their ngspice runs (`simulation_cpu_s`); the deck
 benches' figures are elapsed times of one-thread runs.
 
 | bench or deck | CPU time |
 |---|---|
-| `lane` bench, one point: pulse deck | 37 to 42 s |
-| `lane` bench, one point: timing deck (aperture scan) | 60 to 69 s |
-| `lane` bench, one point: mismatch, gain and small-signal decks | about 90 s |
-| `lane` bench, one point: whole-lane deck, 160 symbols | 811 to 843 s |
-| `lane` bench, one point in all | about 1,030 s for 254 compared bits, 4.0 CPU s per bit (against 1, on the pending list) |
-| `model` bench, one point | 145 to 175 s, and 280 to 300 s with the power step at 100 uA |
+| `lane` bench, one point: pulse deck | 41 to 52 s |
+| `lane` bench, one point: timing deck (aperture scan) | 60 to 76 s |
+| `lane` bench, one point: whole-lane deck, 160 symbols | 726 to 743 s |
+| `lane` bench, one point in all | 935 to 959 s for 254 compared bits, 3.7 to 3.8 CPU s per bit (against 1, on the pending list) |
+| `model` bench, one point | 134 to 160 s; 325 to 368 s at 400 uA with the kick deck; 457 to 491 s at 100 uA with the kick deck and the power step |
 | `frontend` bench, one corner and OMA | about 9 s |
 | `slicer` bench, one mismatch sample (12 at each corner) | about 50 s |
 | `chain` bench, 30 samples at each corner | about 70 s in all |
 | `logic` bench and reset test | about 25 s, plus about 60 s for the Verilator build |
 | demux bit-order test, one corner (two releases) | about 2 minutes |
-| `.ci/run`, whole | 1,330 s on 8 cores, 8,077 CPU s (135 CPU minutes), ending in `SIGNOFF OPEN` |
+| `signoff run signoff/tia.toml`, `signoff/taps.toml` (DRC, LVS, extraction, LEF, own row at three corners, one fault) | about 2 and 4 CPU minutes |
+| `.ci/run`, whole | 1,921 s on 8 cores, 10,540 CPU s (176 CPU minutes), ending in `SIGNOFF OPEN` for the lane and `SIGNOFF PASS` for `tia` and `taps` |
 
 ## Ports
 
