@@ -72,7 +72,9 @@ it names, and rows not met yet are listed in `signoff/pending`.
 The TIA and the taps are drawn, each by one Magic script in `layout/`, and
 signed off on their own in `signoff/tia.toml` and `signoff/taps.toml` (DRC,
 LVS, capacitance extraction and LEF, with one row and one layout fault each).
-The lane still simulates their schematics.
+The lane still simulates their schematics. Their pictures in `doc/plots/`
+(`tia_layout.png`, `taps_layout.png`) are rendered from the GDS by
+`doc/plots/layout_png.py` with the klayout module.
 
 | drawn cell | area | wiring capacitance | own row | run |
 |---|---|---|---|---|
