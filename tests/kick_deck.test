@@ -35,7 +35,7 @@ proc kick_figures {offset} {
         set channel [open @MODEL r]
         append cells [read $channel]
         close $channel
-        write_file [file join $dir cells.spice] $cells
+        decks::write_file [file join $dir cells.spice] $cells
         set settings [dict create root @ROOT dir $dir header [file join $dir header.spice] \
             netlist [file join $dir cells.spice] vdd 1.2 oma 4.0e-4 baud 2e9 ui 5e-10 \
             wiring [slicer_wiring @ROOT]]

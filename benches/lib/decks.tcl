@@ -1,0 +1,724 @@
+# Lane bench decks
+
+package require Tcl 8.6
+package require measure
+package provide decks 1.0
+
+namespace eval decks {
+    namespace export *
+
+    # Symbols, edges and loads of the bench decks
+    variable lead_in 10
+    variable total_symbols 160
+    variable aggressor_seeds {0x55 0x1c}
+    variable aggressor_oma 4.0e-4
+    variable clock_edge 40e-12
+    variable pattern_edge 20e-12
+    variable timing_cycles 4
+    variable step_first 0.0
+    variable step_spacing 12e-12
+    variable step_edge 10e-12
+    variable aggressor_pulse_symbol 3
+    variable victim_pulse_symbol 15
+    variable pulse_symbols 26
+    variable coupling 15e-15
+    variable aggressor_share 4
+    variable offset_steps 8
+    variable kick_window 16e-3
+    variable kick_bits 7
+    variable kick_settle 3
+    variable kick_hold 40e-3
+    variable demux_clock_load 5e-15
+    variable coarse_step 8
+    variable channel_resistance 1000.0
+    variable channel_capacitance [expr {1.0 / (2 * acos(-1) * 680e6 * 1000.0)}]
+}
+
+proc decks::spice_number {value} {
+    return [format %.6e $value]
+}
+
+proc decks::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Write a PWL of photocurrent per symbol, 1 V per mA
+proc decks::pattern_source {name node currents ui edge offset} {
+    set points [list 0 [spice_number [expr {[lindex $currents 0] * 1000}]]]
+    set previous [lindex $currents 0]
+    set n 0
+    foreach current $currents {
+        if {$n > 0 && $current != $previous} {
+            set t [expr {$n * $ui + $offset}]
+            lappend points [spice_number [expr {$t - $edge / 2}]] \
+                [spice_number [expr {$previous * 1000}]] \
+                [spice_number [expr {$t + $edge / 2}]] \
+                [spice_number [expr {$current * 1000}]]
+        }
+        set previous $current
+        incr n
+    }
+    set text "$name $node 0 pwl("
+    set count 0
+    foreach {t v} $points {
+        if {$count % 4 == 0} {
+            append text "\n+"
+        }
+        append text " $t $v"
+        incr count
+    }
+    return "$text )\n"
+}
+
+proc decks::bench_subckts {} {
+    return [string map [list @R $::decks::channel_resistance @C [spice_number $::decks::channel_capacitance]] {
+* photodiode bench model: source cathode to anode, junction with series resistance, bond wires and pads
+* Each bond wire carries 0.2 ohm, because a lossless wire stopped the fast corner on a time step too small.
+.subckt photodiode drive anode_pad cathode_pad vss
+gphoto cathode anode drive vss 1m
+rseries anode junction 20
+cjunction junction cathode 150f
+lanode anode anode_wire 1n
+ranode anode_wire anode_pad 0.2
+canode_pad anode_pad vss 150f
+lcathode cathode cathode_wire 1n
+rcathode cathode_wire cathode_pad 0.2
+ccathode_pad cathode_pad vss 150f
+.ends photodiode
+
+* channel pole at 680 MHz on the drive voltage
+.subckt channel pattern drive vss
+rpole pattern drive @R
+cpole drive vss @C
+.ends channel
+}]
+}
+
+proc decks::includes {settings} {
+    set root [dict get $settings root]
+    set text ""
+    foreach path [list [dict get $settings header] [dict get $settings netlist] \
+            [file join $root spice frontend.spice] [file join $root spice lane.spice]] {
+        if {![file isfile $path]} {
+            error "missing $path"
+        }
+        append text ".include $path\n"
+    }
+    return $text
+}
+
+proc decks::clock_source {name node delay ui} {
+    set period [expr {2 * $ui}]
+    set width [expr {$ui - $::decks::clock_edge}]
+    set text "v${name} ${node}_source 0 pulse(0 {vdd} [spice_number $delay] "
+    append text "[spice_number $::decks::clock_edge] [spice_number $::decks::clock_edge] "
+    append text "[spice_number $width] [spice_number $period])\n"
+    append text "r${name} ${node}_source $node 50\n"
+    return $text
+}
+
+proc decks::trim_ports {slicer} {
+    set ports {}
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        lappend ports trim${slicer}_$bit
+    }
+    return $ports
+}
+
+proc decks::tap_ports {level} {
+    set ports {}
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend ports tap${level}_$bit
+    }
+    return $ports
+}
+
+proc decks::all_tap_ports {} {
+    return [concat [tap_ports 0] [tap_ports 1] [tap_ports 2]]
+}
+
+proc decks::data_ports {} {
+    set ports {}
+    for {set bit 15} {$bit >= 0} {incr bit -1} {
+        lappend ports d$bit
+    }
+    return $ports
+}
+
+# Pulse deck: four front ends, one per CTLE code, each loaded as by six slicers
+# The idle slicers are replaced by their input capacitance, measured at ref's
+# level in the small-signal deck, because they were nine tenths of this deck's
+# CPU time and carry no signal of their own. One real aggressor TIA drives all
+# four front ends through a quarter of the lane's 15 fF each, so that it
+# carries the lane's coupling load, and its responses are scaled by four. Its
+# symbol comes first, so that the victim's slow tail cannot enter the scaled
+# response. Each victim input carries the rest of its two aggressors' 30 fF to
+# ground, because an aggressor's input is a low-impedance node.
+proc decks::pulse_deck {settings positive_load negative_load} {
+    set ui [dict get $settings ui]
+    set oma [dict get $settings oma]
+    set mean [expr {5 * $oma / 6}]
+    set launch [expr {$::decks::victim_pulse_symbol * $ui}]
+    set aggressor_launch [expr {$::decks::aggressor_pulse_symbol * $ui}]
+    set stop [expr {$::decks::pulse_symbols * $ui}]
+    set currents [lrepeat $::decks::pulse_symbols $mean]
+    lset currents $::decks::victim_pulse_symbol [expr {$mean + $oma / 3}]
+    set aggressor_mean [expr {5 * $::decks::aggressor_oma / 6}]
+    set aggressor_currents [lrepeat $::decks::pulse_symbols $aggressor_mean]
+    lset aggressor_currents $::decks::aggressor_pulse_symbol [expr {$aggressor_mean + $::decks::aggressor_oma / 3}]
+
+    set text "pewter-eye pulse response\n"
+    append text [includes $settings]
+    append text [bench_subckts]
+    append text "\n* supplies\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvaggressor aggressor_supply 0 {vdd}\n"
+    append text "\n* one victim symbol over the mean, through the channel\n"
+    append text [pattern_source vpattern pattern $currents $ui $::decks::pattern_edge 0]
+    append text "xchannel pattern drive 0 channel\n"
+    append text "\n* one aggressor symbol over its mean, later\n"
+    append text [pattern_source vaggressor_pattern aggressor_pattern $aggressor_currents $ui $::decks::pattern_edge 0]
+    append text "xaggressor_channel aggressor_pattern aggressor_drive 0 channel\n"
+    append text "\n* bench levels\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+
+    for {set code 0} {$code < 4} {incr code} {
+        set ctle1 [expr {$code & 2 ? "high" : "low"}]
+        set ctle0 [expr {$code & 1 ? "high" : "low"}]
+        append text "\n* front end at CTLE code $code\n"
+        append text "xpd$code drive pd_in$code pd_bias$code 0 photodiode\n"
+        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 18 low] "
+        append text "out06_$code out10_$code out14_$code ref_$code vdda 0 frontend\n"
+        foreach net {out06 out10 out14 ref} {
+            append text "cw_${net}_$code ${net}_$code 0 15f\n"
+        }
+        dict for {slicer pair} [dict get $settings wiring] {
+            lassign $pair positive negative
+            append text "cslicer${code}_${slicer}p ${positive}_$code 0 [spice_number $positive_load]\n"
+            append text "cslicer${code}_${slicer}n ${negative}_$code 0 [spice_number $negative_load]\n"
+        }
+        append text "caggressor_coupling$code aggressor_in pd_in$code [spice_number [expr {$::decks::coupling / $::decks::aggressor_share}]]\n"
+        append text "ccoupling_rest$code pd_in$code 0 [spice_number [expr {2 * $::decks::coupling - $::decks::coupling / $::decks::aggressor_share}]]\n"
+    }
+    append text "\n* the aggressor, a real TIA\n"
+    append text "xaggressor_pd aggressor_drive aggressor_in aggressor_bias 0 photodiode\n"
+    append text "xaggressor aggressor_in aggressor_bias aggressor_main aggressor_dummy aggressor_supply 0 tia\n"
+    append text "caggressor_main aggressor_main 0 20f\ncaggressor_dummy aggressor_dummy 0 20f\n"
+
+    set vectors {}
+    for {set code 0} {$code < 4} {incr code} {
+        lappend vectors v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)
+    }
+    set tmax [spice_number [expr {$ui / 50}]]
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
+    append text "tran $tmax [spice_number $stop] 0 $tmax\n"
+    append text "wrdata pulse_raw.txt $vectors\n.endc\n.end\n"
+    return [list $text $launch $aggressor_launch]
+}
+
+# Small-signal deck: the front end at its mean current with six idle slicers
+# As "loads" it gives the mean's gain to ref, the mirror filter's corner and
+# the slicers' input capacitance at ref's level, which then loads the pulse
+# deck. As "noise" it gives the .noise at each slicer input.
+proc decks::small_signal_deck {settings code purpose} {
+    set oma [dict get $settings oma]
+    set mean [expr {5 * $oma / 6}]
+    set ctle1 [expr {$code & 2 ? "high" : "low"}]
+    set ctle0 [expr {$code & 1 ? "high" : "low"}]
+
+    set text "pewter-eye front-end small-signal $purpose\n"
+    append text [includes $settings]
+    append text [bench_subckts]
+    append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text "\n* victim at its mean, 1 V per mA, through the channel\n"
+    append text "vpattern pattern 0 dc [spice_number [expr {$mean * 1000}]] ac 1\n"
+    append text "xchannel pattern drive 0 channel\nxpd drive pd_in pd_bias 0 photodiode\n"
+    append text "ccoupling pd_in 0 [spice_number [expr {2 * $::decks::coupling}]]\n"
+    append text "\n* front end at CTLE code $code with six idle slicers\n"
+    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
+    foreach net {out06 out10 out14 ref} {
+        append text "cw_$net $net 0 15f\n"
+    }
+    dict for {slicer pair} [dict get $settings wiring] {
+        lassign $pair positive negative
+        append text "xidle$slicer $positive $negative low [lrepeat 7 low] nbias idle_q$slicer vddd 0 slicer\n"
+    }
+
+    if {$purpose eq "loads"} {
+        append text "\n* a probe slicer at ref's level\n"
+        append text "vprobe_p probe_p 0 dc 0 ac 0\nvprobe_n probe_n 0 dc 0 ac 0\n"
+        append text "xprobe probe_p probe_n low [lrepeat 7 low] nbias probe_q vddd 0 slicer\n"
+    }
+
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    if {$purpose eq "noise"} {
+        foreach net {out06 out10 out14 ref} {
+            append text "noise v($net) vpattern dec 20 1meg 20g\n"
+            append text "setplot previous\nwrdata noise_$net.txt onoise_spectrum\nsetplot const\n"
+        }
+    } else {
+        append text "op\nlet level = v(ref)\nalter vprobe_p dc = \$&level\nalter vprobe_n dc = \$&level\n"
+        append text "ac dec 20 1k 1g\nwrdata mean_ac.txt vm(ref) vm(out14)\n"
+        append text "alter vpattern ac = 0\nalter vprobe_p ac = 1\nac lin 1 1g 1g\n"
+        append text "let c = -imag(i(vprobe_p))/(2*pi*1e9)\necho \"figure input_capacitance_p = \$&c\"\n"
+        append text "alter vprobe_p ac = 0\nalter vprobe_n ac = 1\nac lin 1 1g 1g\n"
+        append text "let c = -imag(i(vprobe_n))/(2*pi*1e9)\necho \"figure input_capacitance_n = \$&c\"\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Channel deck: the channel's AC transfer and its pulse, for the model's FFT check
+proc decks::channel_deck {settings} {
+    set ui [dict get $settings ui]
+    set launch [expr {$::decks::victim_pulse_symbol * $ui}]
+    set currents [lrepeat $::decks::pulse_symbols 0.0]
+    lset currents $::decks::victim_pulse_symbol 1e-3
+    set text "pewter-eye channel\n"
+    append text [bench_subckts]
+    append text "\n* one symbol of 1 V, then 1 V AC\n"
+    append text [pattern_source vpattern pattern $currents $ui $::decks::pattern_edge 0]
+    append text "xchannel pattern drive 0 channel\n"
+    set tmax [spice_number [expr {$ui / 100}]]
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran $tmax [spice_number [expr {$::decks::pulse_symbols * $ui}]] 0 $tmax\n"
+    append text "wrdata channel_pulse.txt v(pattern) v(drive)\n"
+    append text "alter vpattern ac = 1\nac dec 50 1meg 50g\nwrdata channel_ac.txt vr(drive) vi(drive)\n"
+    append text ".endc\n.end\n"
+    return [list $text $launch]
+}
+
+# Turn the corner's header into its mismatch form with a fixed seed
+proc decks::mismatch_header {dir path seed} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set switched 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.option\s+seed} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^(\s*\.lib\s+\S+\s+)((mos|res|cap|hbt)_[a-z]+)\s*$} $line -> head section]} {
+            set line "$head${section}_mismatch"
+            incr switched
+        }
+        lappend lines $line
+    }
+    if {$switched < 3} {
+        error "the corner header holds $switched MOS, resistor or capacitor libraries to switch to mismatch"
+    }
+    lappend lines ".option seed=$seed"
+    set path [file join $dir header_seed$seed.spice]
+    write_file $path [join $lines \n]\n
+    return $path
+}
+
+# Chain deck: front ends dark at the operating point, each a mismatch sample
+# The nominal deck also steps every coarse code by the same amount, for the
+# coarse LSB at each slicer input.
+proc decks::chain_deck {settings header count nominal} {
+    set root [dict get $settings root]
+    set text "pewter-eye chain offsets at zero current\n"
+    append text ".include $header\n.include [dict get $settings netlist]\n"
+    append text ".include [file join $root spice frontend.spice]\n"
+    append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvlow low 0 0\n"
+    foreach port [all_tap_ports] {
+        append text "v$port $port 0 0\n"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        append text "\n* front end $k dark, photodiode capacitance at its input\n"
+        append text "cpd$k pd_in$k 0 300f\ncbias$k pd_bias$k 0 1p\n"
+        append text "xfe$k pd_in$k pd_bias$k low low [all_tap_ports]\n"
+        append text "+ out06_$k out10_$k out14_$k ref_$k vdda 0 frontend\n"
+    }
+
+    append text "\n.control\nop\n"
+    for {set k 0} {$k < $count} {incr k} {
+        foreach net {out06 out10 out14} {
+            append text "let zero = v(ref_$k) - v(${net}_$k)\necho \"figure zero_${net}_$k = \$&zero\"\n"
+        }
+    }
+    if {$nominal} {
+        foreach port [all_tap_ports] bit [concat {*}[lrepeat 3 [measure::code_bits $::decks::coarse_step 6]]] {
+            append text "alter v$port dc = [expr {$bit ? [dict get $settings vdd] : 0}]\n"
+        }
+        append text "op\n"
+        for {set k 0} {$k < $count} {incr k} {
+            foreach net {out06 out10 out14} {
+                append text "let stepped = v(ref_$k) - v(${net}_$k)\n"
+                append text "echo \"figure stepped_${net}_$k = \$&stepped\"\n"
+            }
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Gain deck: each slicer input's DC slope at its own decision point
+# The mean is drawn from the cathode and held while the anode current is
+# swept, so the slope is that of the stages at each threshold, where a large
+# OMA leaves them compressed.
+proc decks::gain_deck {settings} {
+    set oma [dict get $settings oma]
+    set mean [expr {5 * $oma / 6}]
+    set root [dict get $settings root]
+    set text "pewter-eye slicer input slopes at the decision points\n"
+    append text ".include [dict get $settings header]\n.include [dict get $settings netlist]\n"
+    append text ".include [file join $root spice frontend.spice]\n"
+    append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvlow low 0 0\n"
+    append text "\n* mean from the cathode, anode current swept\n"
+    append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc 0\ncpd pd_in 0 300f\n"
+    append text "xfe pd_in pd_bias low low [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "dc ilevel 0 [spice_number [expr {1.6 * $mean}]] [spice_number [expr {$oma / 300}]]\n"
+    append text "let input06 = v(ref) - v(out06)\nlet input10 = v(ref) - v(out10)\nlet input14 = v(ref) - v(out14)\n"
+    append text "wrdata gain.txt input06 input10 input14\n.endc\n.end\n"
+    return $text
+}
+
+# Slicer deck: slicers on their own inputs, each flip point found by bisection
+# at trim codes 0 and +16, so the same run gives offsets and the LSB.
+proc decks::slicer_deck {settings header count common_mode} {
+    set text "pewter-eye slicer offsets and trim step\n"
+    append text ".include $header\n.include [dict get $settings netlist]\n"
+    append text "\n* supplies, bias and clock through 50 ohm\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\n"
+    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text "vclk clk_source 0 pulse(0 {vdd} 50p 35p 35p 465p 1n)\nrclk clk_source clk 50\n"
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        append text "vtrim$bit trim$bit 0 0\n"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        append text "\n* slicer $k\n"
+        append text "vinp$k inp$k 0 [spice_number $common_mode]\nvinn$k inn$k 0 [spice_number $common_mode]\n"
+        append text "xs$k inp$k inn$k clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 nbias q$k vddd 0 slicer\n"
+    }
+
+    append text "\n.control\n"
+    foreach code {0 16} {
+        set word [expr {$code & 0x7f}]
+        for {set bit 0} {$bit < 7} {incr bit} {
+            append text "alter vtrim$bit dc = [expr {($word >> $bit) & 1 ? [dict get $settings vdd] : 0}]\n"
+        }
+        for {set k 0} {$k < $count} {incr k} {
+            append text "set lo$k = -0.1\nset hi$k = 0.1\n"
+        }
+        append text "repeat $::decks::offset_steps\n"
+        for {set k 0} {$k < $count} {incr k} {
+            append text "  let mid = (\$lo$k + \$hi$k)/2\n"
+            append text "  let vp = [spice_number $common_mode] + mid/2\n"
+            append text "  let vn = [spice_number $common_mode] - mid/2\n"
+            append text "  alter vinp$k dc = \$&vp\n  alter vinn$k dc = \$&vn\n"
+        }
+        append text "  tran 10p 600p\n"
+        for {set k 0} {$k < $count} {incr k} {
+            append text "  let mid = (\$lo$k + \$hi$k)/2\n"
+            append text "  let q = v(q$k)\[length(v(q$k)) - 1\] - v(xs$k.qb)\[length(v(q$k)) - 1\]\n"
+            append text "  if q > 0\n    set hi$k = \"\$&mid\"\n  else\n    set lo$k = \"\$&mid\"\n  end\n"
+        }
+        append text "  destroy all\nend\n"
+        for {set k 0} {$k < $count} {incr k} {
+            append text "let flip = (\$lo$k + \$hi$k)/2\necho \"figure flip${k}_code$code = \$&flip\"\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Kick deck: the lane's front end, clock buffers and six slicers, all clocked
+# The systematic offset of a slicer is the input difference at its own pins,
+# positive input minus negative, at which it flips, taken from the pins' level
+# with the clocks stopped, so that the average kick on the shared tap counts in
+# it. The ideal slicer flips at zero. Each level is measured with the anode at
+# its ideal threshold k times the mean and the cathode, and so the mean filter,
+# at the lit mean, trims and coarse codes at 0, and the four slicers of the
+# other levels deciding the way that the photocurrent sends them.
+# The other phase's slicer on the same tap kicks it differently after a high
+# and after a low decision, so the offset is the mean of the flip point with
+# that slicer held high and with it held low, which is what a trim trained on
+# random data takes out. Half their difference is the kick's swing with the
+# data, which stays in the eye. The two phases are mirror images in this deck,
+# so the phase 0 slicer is searched with the phase 1 slicer held high and the
+# phase 1 slicer with the phase 0 slicer held low, and both take the mean.
+# A source in series with each slicer's tap pin moves its input alone. Each
+# search is a successive approximation inside one transient: the run stops
+# three quarters of a period after the slicer samples, reads its decision and
+# moves its source a quarter period before its next sample, one bit a period.
+# The search starts after a few periods at the window's centre, because the
+# taps take that long to settle from the stopped clocks' operating point and
+# a wrong first bit cannot be undone.
+proc decks::kick_deck {settings code} {
+    if {$code ni {0 1 2 3}} {
+        error "the CTLE code for the kick deck is '$code'"
+    }
+    set ui [dict get $settings ui]
+    set period [expr {2 * $ui}]
+    set oma [dict get $settings oma]
+    set mean [expr {5 * $oma / 6}]
+    set ctle1 [expr {$code & 2 ? "high" : "low"}]
+    set ctle0 [expr {$code & 1 ? "high" : "low"}]
+    set first_edge $ui
+
+    set text "pewter-eye slicer offsets from the kick on the shared taps\n"
+    append text [includes $settings]
+    append text "\n* supplies, bench levels and bias\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text "\n* mean from the cathode, anode current at a level's threshold\n"
+    append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc [spice_number $mean]\n"
+    append text "cpd pd_in 0 300f\ncbias pd_bias 0 1p\n"
+    append text "\n* front end at CTLE code $code, coarse codes at 0\n"
+    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
+
+    append text "\n* clocks and buffers as in the lane\n"
+    append text [clock_source clk0 clk0 $first_edge $ui]
+    append text [clock_source clk180 clk180 [expr {$first_edge + $ui}] $ui]
+    append text "xck0 clk0 ck0 vddd 0 clock_buffer\nxck180 clk180 ck180 vddd 0 clock_buffer\n"
+
+    # Load each clock with the demux's clock inverter as a capacitance
+    # The demux and decoders switch every period but neither touches the taps,
+    # so the deck leaves them out to save their CPU time.
+    append text "cdemux_ck0 ck0 0 [spice_number $::decks::demux_clock_load]\n"
+    append text "cdemux_ck180 ck180 0 [spice_number $::decks::demux_clock_load]\n"
+
+    append text "\n* six slicers, trims at 0, each tap pin through its own source\n"
+    set signs [dict create]
+    dict for {slicer pair} [dict get $settings wiring] {
+        set tap [lindex {out06 out10 out14} [expr {$slicer % 3}]]
+        set clock [expr {$slicer < 3 ? "ck0" : "ck180"}]
+        lassign $pair positive negative
+        if {$positive eq $tap} {
+            set positive pin$slicer
+            dict set signs $slicer -1
+        } else {
+            set negative pin$slicer
+            dict set signs $slicer 1
+        }
+        append text "vshift$slicer $tap pin$slicer 0\n"
+        append text "xs$slicer $positive $negative $clock [lrepeat 7 low] nbias q$slicer vddd 0 slicer\n"
+    }
+    append text "\n* wire loads of the lane\n"
+    foreach net {out06 out10 out14 ref} {
+        append text "cw_$net $net 0 15f\n"
+    }
+    append text "cw_ck0 ck0 0 20f\ncw_ck180 ck180 0 20f\ncw_nbias nbias 0 30f\n"
+
+    set vectors {v(ref) v(out06) v(out10) v(out14)}
+    for {set slicer 0} {$slicer < 6} {incr slicer} {
+        lappend vectors v(q$slicer)
+    }
+    set tmax [spice_number [expr {$ui / 20}]]
+    append text "\n.control\nsave [join $vectors]\n"
+    foreach level {0 1 2} k {0.6 1.0 1.4} {
+        set tap [lindex {out06 out10 out14} $level]
+        foreach phase {0 1} held {high low} {
+            set searched [expr {$level + 3 * $phase}]
+            set other [expr {$level + 3 * (1 - $phase)}]
+            set hold [expr {$held eq "high" ? $::decks::kick_hold : -$::decks::kick_hold}]
+            set last [expr {$first_edge + ($::decks::kick_settle + $::decks::kick_bits - 0.25 + 0.5 * $phase) * $period}]
+            append text "\n* level $level, anode at [format %.1f $k] times the mean,"
+            append text " slicer $searched searched, slicer $other held $held\n"
+            append text "alter ilevel dc = [spice_number [expr {$k * $mean}]]\n"
+            for {set slicer 0} {$slicer < 6} {incr slicer} {
+                append text "alter vshift$slicer dc = 0\n"
+            }
+            append text "stop when time = [spice_number [expr {$ui / 20}]]\n"
+            append text "tran $tmax [spice_number [expr {$last + $period / 10}]] 0 $tmax\n"
+
+            # Hold the other slicer and start the search in the middle of its window
+            append text "let half = [expr {[dict get $settings vdd] / 2.0}]\n"
+            foreach slicer [list $other $searched] {
+                lassign [dict get [dict get $settings wiring] $slicer] positive negative
+                set plus [expr {$positive eq $tap ? $tap : "ref"}]
+                set minus [expr {$negative eq $tap ? $tap : "ref"}]
+                append text "let static$slicer = v($plus)\[0\] - v($minus)\[0\]\n"
+            }
+            append text "let shift = [dict get $signs $other]*([spice_number $hold] - static$other)\n"
+            append text "alter vshift$other dc = \$&shift\n"
+            append text "let lower = [spice_number [expr {-$::decks::kick_window}]]\n"
+            append text "let upper = [spice_number $::decks::kick_window]\n"
+            append text "let shift = [dict get $signs $searched]*(0 - static$searched)\n"
+            append text "alter vshift$searched dc = \$&shift\n"
+
+            # Read each decision and halve the window
+            for {set bit 0} {$bit < $::decks::kick_bits} {incr bit} {
+                set read [expr {$first_edge + ($::decks::kick_settle + $bit + 0.75 + 0.5 * $phase) * $period}]
+                append text "stop when time = [spice_number $read]\nresume\n"
+                append text "let q = v(q$searched)\[length(v(q$searched)) - 1\]\n"
+                append text "let middle = (lower + upper)/2\n"
+                append text "if q > half\n  let upper = middle\nelse\n  let lower = middle\nend\n"
+                append text "let shift = [dict get $signs $searched]*((lower + upper)/2 - static$searched)\n"
+                append text "alter vshift$searched dc = \$&shift\n"
+            }
+            append text "resume\nlet held = v(q$other)\[length(v(q$other)) - 1\]\n"
+            append text "echo \"figure low$searched = \$&lower\"\n"
+            append text "echo \"figure high$searched = \$&upper\"\n"
+            append text "echo \"figure held$other = \$&held\"\n"
+            append text "delete all\ndestroy all\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Timing deck: both clock buffers with the lane's load, each slicer fed steps
+# Each cycle a slicer's input steps from -amplitude to +amplitude at its own
+# delay after its clock crossing, so the delays at which it still sees the step
+# place its sampling instant. The amplitude is half the pulse's cursor, because
+# the slicer resolves more slowly, and so integrates later, on a smaller input.
+proc decks::timing_deck {settings common_mode amplitude cycles} {
+    set ui [dict get $settings ui]
+    set period [expr {2 * $ui}]
+    set stop [expr {(3 + $cycles) * $period + $ui}]
+
+    set text "pewter-eye clock buffer delay and slicer aperture\n"
+    append text [includes $settings]
+    append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvlow low 0 0\n"
+    append text "vslice_n slice_n_source 0 [spice_number $common_mode]\nrslice_n slice_n_source slice_n 100\n"
+    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text "cw_nbias nbias 0 30f\n"
+    append text "\n* clocks and reset\n"
+    append text [clock_source clk0 clk0 [expr {2 * $ui}] $ui]
+    append text [clock_source clk180 clk180 [expr {3 * $ui}] $ui]
+    append text "vrst rst_source 0 pwl(0 {vdd} [spice_number $ui] {vdd} "
+    append text "[spice_number [expr {$ui + $::decks::clock_edge}]] 0)\nrrst rst_source rst 50\n"
+
+    # Step each slicer's input at its own delays
+    set low [expr {$common_mode - $amplitude}]
+    set high [expr {$common_mode + $amplitude}]
+    set steps [dict create]
+    for {set slicer 0} {$slicer < 6} {incr slicer} {
+        set phase [expr {$slicer / 3}]
+        set points [list 0 [spice_number $low]]
+        set delays {}
+        for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+            set index [expr {$cycle * 6 + $slicer}]
+            set delay [expr {$::decks::step_first + $index * $::decks::step_spacing}]
+            set source_edge [expr {(2 + $phase) * $ui + $::decks::clock_edge / 2 + ($cycle + 1) * $period}]
+            set up [expr {$source_edge + $delay}]
+            set down [expr {$source_edge + 0.6 * $period}]
+            lappend points [spice_number [expr {$up - $::decks::step_edge / 2}]] [spice_number $low] \
+                [spice_number [expr {$up + $::decks::step_edge / 2}]] [spice_number $high] \
+                [spice_number [expr {$down - $::decks::step_edge / 2}]] [spice_number $high] \
+                [spice_number [expr {$down + $::decks::step_edge / 2}]] [spice_number $low]
+            lappend delays [list $cycle $source_edge $up]
+        }
+        dict set steps $slicer $delays
+        append text "vstep$slicer step${slicer}_source 0 pwl([join $points])\n"
+        append text "rstep$slicer step${slicer}_source step$slicer 100\n"
+    }
+
+    append text "\n* buffers, slicers, decoders and demux as in the lane\n"
+    append text "xck0 clk0 ck0 vddd 0 clock_buffer\nxck180 clk180 ck180 vddd 0 clock_buffer\n"
+    append text "cw_ck0 ck0 0 20f\ncw_ck180 ck180 0 20f\n"
+    for {set slicer 0} {$slicer < 6} {incr slicer} {
+        set clock [expr {$slicer < 3 ? "ck0" : "ck180"}]
+        append text "xs$slicer step$slicer slice_n $clock [lrepeat 7 low] nbias t$slicer vddd 0 slicer\n"
+    }
+    append text "xg0 t0 t1 t2 e1 e0 vddd 0 gray_decoder\nxg1 t3 t4 t5 o1 o0 vddd 0 gray_decoder\n"
+    append text "xdmx e1 e0 o1 o0 ck0 ck180 rst [data_ports] clk250 vddd 0 demux\n"
+
+    set vectors {v(ck0) v(ck180) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)}
+    set tmax [spice_number [expr {$ui / 50}]]
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
+    append text "tran $tmax [spice_number $stop] 0 $tmax\n"
+    append text "wrdata timing.txt $vectors\n.endc\n.end\n"
+    return [list $text $steps]
+}
+
+# Lane deck: victim, two aggressor TIAs, clocks and the whole lane
+proc decks::lane_deck {settings codes sample_delay victim_currents} {
+    set code [dict get $codes ctle]
+    set ui [dict get $settings ui]
+    set stop [expr {$::decks::total_symbols * $ui}]
+    set period [expr {2 * $ui}]
+
+    set text "pewter-eye lane\n"
+    append text [includes $settings]
+    append text [bench_subckts]
+    append text "\n* supplies, the aggressors on their own\n"
+    append text "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvaggressor aggressor_supply 0 {vdd}\n"
+
+    append text "\n* victim photocurrent\n"
+    append text [pattern_source vpattern pattern $victim_currents $ui $::decks::pattern_edge 0]
+    append text "xchannel pattern drive 0 channel\nxpd drive pd_in pd_bias 0 photodiode\n"
+
+    set index 1
+    set mean [expr {5 * $::decks::aggressor_oma / 6}]
+    foreach seed $::decks::aggressor_seeds {
+        set levels [measure::pam4_levels [measure::prbs7 [expr {$seed}] \
+            [expr {2 * ($::decks::total_symbols - $::decks::lead_in)}]]]
+        set currents [lrepeat $::decks::lead_in $mean]
+        foreach level $levels {
+            lappend currents [expr {($level + 1) * $::decks::aggressor_oma / 3}]
+        }
+        set name aggressor$index
+        append text "\n* $name, real TIA, half a UI after the victim\n"
+        append text [pattern_source v${name}_pattern ${name}_pattern $currents $ui \
+            $::decks::pattern_edge [expr {$ui / 2}]]
+        append text "x${name}_channel ${name}_pattern ${name}_drive 0 channel\n"
+        append text "x${name}_pd ${name}_drive ${name}_in ${name}_bias 0 photodiode\n"
+        append text "x$name ${name}_in ${name}_bias ${name}_main ${name}_dummy aggressor_supply 0 tia\n"
+        append text "c${name}_main ${name}_main 0 20f\nc${name}_dummy ${name}_dummy 0 20f\n"
+        append text "c${name}_coupling ${name}_in pd_in 15f\n"
+        incr index
+    }
+
+    set delay [expr {$sample_delay - $::decks::clock_edge / 2}]
+    set delay [expr {$delay - $period * floor($delay / $period)}]
+
+    # Snap the edges to 0.1 ps so that both phases print exactly half a period apart
+    # Rounded apart, clk0's and clk180's edges fell 0.2 fs from each other and forced
+    # femtosecond steps at every edge.
+    set delay [expr {round($delay * 1e13) / 1e13}]
+    append text "\n* clocks placed so that the slicers sample at the chosen phase, clk0 on even symbols\n"
+    append text [clock_source clk0 clk0 $delay $ui]
+    append text [clock_source clk180 clk180 [expr {$delay + $ui}] $ui]
+    append text "vrst rst_source 0 pwl(0 {vdd} [spice_number $ui] {vdd} "
+    append text "[spice_number [expr {$ui + $::decks::clock_edge}]] 0)\nrrst rst_source rst 50\n"
+
+    append text "\n* trained codes, CTLE code $code, bias reference\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+    set trims {}
+    for {set slicer 0} {$slicer < 6} {incr slicer} {
+        foreach port [trim_ports $slicer] bit [measure::code_bits [dict get $codes trim$slicer] 7] {
+            append text "r$port [expr {$bit ? "high" : "low"}] $port 1k\n"
+            lappend trims $port
+        }
+    }
+    for {set level 0} {$level < 3} {incr level} {
+        foreach port [tap_ports $level] bit [measure::code_bits [dict get $codes tap$level] 6] {
+            append text "r$port [expr {$bit ? "high" : "low"}] $port 1k\n"
+        }
+    }
+    append text "vctle1 ctle1_source 0 [expr {$code & 2 ? "{vdd}" : 0}]\nrctle1 ctle1_source ctle1 1k\n"
+    append text "vctle0 ctle0_source 0 [expr {$code & 1 ? "{vdd}" : 0}]\nrctle0 ctle0_source ctle0 1k\n"
+    append text "iiref 0 iref 20u\nriref iref 0 1meg\n"
+
+    append text "\n* lane under test\n"
+    append text "xlane pd_in pd_bias clk0 clk180 rst\n"
+    foreach {a b c d e f g} $trims {
+        append text "+ $a $b $c $d $e $f $g\n"
+    }
+    foreach level {0 1 2} {
+        append text "+ [tap_ports $level]\n"
+    }
+    append text "+ ctle1 ctle0 iref\n+ [data_ports] clk250\n+ vdda vddd 0 lane\n"
+    append text "\n* logic input loads\n"
+    foreach port [data_ports] {
+        append text "c$port $port 0 5f\n"
+    }
+    append text "cclk250 clk250 0 20f\n"
+
+    set vectors {v(xlane.out06) v(xlane.out10) v(xlane.out14) v(xlane.ref)
+        v(xlane.ck0) v(xlane.ck180) v(clk250) vdda#branch vddd#branch
+        v(xlane.t0) v(xlane.t1) v(xlane.t2) v(xlane.t3) v(xlane.t4) v(xlane.t5)
+        v(xlane.e1) v(xlane.e0) v(xlane.o1) v(xlane.o0)}
+    foreach port [data_ports] {
+        lappend vectors v($port)
+    }
+    set vectors [join $vectors]
+    set tmax [spice_number [expr {$ui / 50}]]
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
+    append text "tran $tmax [spice_number $stop] 0 $tmax\n"
+    append text "wrdata lane.txt $vectors\n.endc\n.end\n"
+    return $text
+}
