@@ -91,7 +91,8 @@ clean:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 .PHONY: layout
-layout: build/gds/tia.gds build/tia_drawn.spice build/gds/taps.gds build/lef/taps.lef
+layout: build/gds/tia.gds build/tia_drawn.spice build/gds/taps.gds build/lef/taps.lef \
+    build/merged/tia.spice build/merged/taps.spice
 
 # The drawn TIA carries its own wiring, so its schematic drops the ideal
 # wire-load estimates that the schematic netlist holds
@@ -117,3 +118,14 @@ build/gds/taps.gds: layout/taps.tcl layout/mark_resistors.py
 # The same Magic run writes the LEF abstract
 build/lef/taps.lef: build/gds/taps.gds
 	@test -s $@ || { echo "Magic wrote no $@, see build/gds/taps.log"; exit 1; }
+
+# Merged extraction for the lane: parallel fingers become one device with a multiplier
+build/merged/tia.spice: build/gds/tia.gds build/tia_drawn.spice layout/extract.tcl
+build/merged/taps.spice: build/gds/taps.gds build/taps.spice layout/extract.tcl
+build/merged/%.spice:
+	@mkdir -p build/merged
+	@rm -f $@
+	CELL=$* GDS=build/gds/$*.gds SCHEMATIC=$(word 2,$^) NETLIST=$@ \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/merged/$*.log 2>&1
+	@grep '^extract: ' build/merged/$*.log
+	@test -s $@ || { echo "no merged extraction of $*, see build/merged/$*.log"; exit 1; }

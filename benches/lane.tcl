@@ -151,6 +151,7 @@ proc slicer_input {table wiring slicer prefix suffix} {
 
 # Write a window of a table, renaming its columns
 proc write_window {table names headers start stop path {scale 1.0}} {
+    set table [measure::drop_repeats $table]
     set times [measure::column $table time]
     set columns [lmap name $names {measure::column $table $name}]
     set text [format %-16s time]
@@ -450,6 +451,8 @@ proc measure_blocks {settings {timing {}}} {
     lassign [decks::channel_deck $settings] text channel_launch
     decks::write_file [file join $dir channel.sp] $text
     run_deck $dir channel {channel_pulse.txt channel_ac.txt}
+    set path [file join $dir channel_pulse.txt]
+    measure::write_table [measure::drop_repeats [measure::read_table $path]] $path
 
     # Chain offsets and coarse LSB, nominal and with mismatch
     decks::write_file [file join $dir chain_nominal.sp] [decks::chain_deck $settings [dict get $settings header] 1 1]

@@ -115,6 +115,28 @@ test table-backwards {a scale that runs backwards fails} -body {
     measure::read_table [case backwards.txt]
 } -returnCodes error -match glob -result {*backwards*}
 
+test table-repeats {a repeated time keeps the later row and every other row} -body {
+    set table [measure::drop_repeats [measure::read_table [case repeated_time.txt]]]
+    list [measure::column $table time] [measure::column $table v(a)] [measure::column $table v(b)]
+} -result {{0.0e+00 1.0e-09 2.0e-09 3.0e-09} {1.0 1.5 2.0 2.75} {-2.0 -2.5 -3.0 -3.75}}
+
+test table-no-repeats {a strictly rising table comes back unchanged} -body {
+    set table [measure::read_table [case table_good.txt]]
+    expr {[measure::drop_repeats $table] eq $table}
+} -result 1
+
+test table-write {a written table reads back the same} -setup {
+    set path [file join [::tcltest::temporaryDirectory] written_[pid].txt]
+} -body {
+    set table [measure::read_table [case table_good.txt]]
+    measure::write_table $table $path
+    set back [measure::read_table $path]
+    list [dict keys $back] [lmap v [measure::column $back v(b)] {expr {$v + 0.0}}] \
+        [lmap t [measure::column $back time] {expr {$t * 1e9}}]
+} -cleanup {
+    file delete -force $path
+} -result {{time v(a) v(b)} {-2.0 -2.5 -3.0 -3.5} {0.0 1.0 2.0 3.0}}
+
 test table-column {an absent column fails} -body {
     measure::column [measure::read_table [case table_good.txt]] v(c)
 } -returnCodes error -match glob -result {no column 'v(c)'*}

@@ -117,6 +117,42 @@ proc measure::read_table {path} {
     return $table
 }
 
+# Drop every row that repeats the previous row's scale, keeping the later one
+# ngspice can write its last time point twice, which a reader that needs a
+# strictly rising scale refuses.
+proc measure::drop_repeats {table} {
+    set names [dict keys $table]
+    set scale [dict get $table [lindex $names 0]]
+    set keep {}
+    set count [llength $scale]
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i + 1 < $count && [lindex $scale [expr {$i + 1}]] == [lindex $scale $i]} {
+            continue
+        }
+        lappend keep $i
+    }
+    set result [dict create]
+    foreach name $names {
+        set column [dict get $table $name]
+        dict set result $name [lmap i $keep {lindex $column $i}]
+    }
+    return $result
+}
+
+# Write a table as wrdata does, one row a sample
+proc measure::write_table {table path} {
+    set names [dict keys $table]
+    set text [join [lmap name $names {format %-16s $name}] " "]\n
+    set columns [lmap name $names {dict get $table $name}]
+    set count [llength [lindex $columns 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        append text [join [lmap column $columns {format %.9e [lindex $column $i]}] " "]\n
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Fetch one column of a table
 proc measure::column {table name} {
     if {![dict exists $table $name]} {
