@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 CELLS := tia ctle taps slicer gray_decoder demux clock_buffer bias
 XSCHEM_FLAGS := -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells layout test unit model demux logic signoff lane clean
+.PHONY: all cells layout test unit model demux logic signoff lane lane_ready venv clean
 all: cells layout
 
 cells: $(CELLS:%=build/%.spice)
@@ -18,13 +18,23 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
 
 # Run the project's own tests, then sign off every configuration
-test: cells unit model demux logic signoff
+test: cells venv unit model demux logic signoff
 
 unit:
 	tclsh tests/all.tcl
 
+# The model's own Python environment, marked ready once every package is in
+VENV := .venv
+MODEL_PACKAGES := numpy scipy scikit-rf pytest
+venv: $(VENV)/ready
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q $(MODEL_PACKAGES)
+	$(VENV)/bin/python3 -c 'import numpy, scipy, skrf, pytest'
+	@touch $@
+
 # Test the statistical eye model in the project's own Python environment
-model:
+model: venv
 	.venv/bin/python -m pytest -q tests/model
 
 # Run the three corners side by side, one thread each
@@ -34,7 +44,7 @@ demux: cells
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	if [ $$status -ne 0 ]; then echo "demux bit-order test failed"; exit 1; fi
 
-signoff: cells layout
+signoff: cells layout logic venv
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -77,9 +87,15 @@ build/logic/synth.ok: $(LOGIC_RTL) logic/synth_check.ys
 	yosys -q -l build/logic/synth.log -s logic/synth_check.ys
 	@touch $@
 
-# Run the typical transistor lane alone
-lane: cells
-	signoff sim signoff/lane.toml lane --corner tt
+# Check everything the lane bench calls before its first deck starts
+lane_ready: cells layout logic venv
+	$(VENV)/bin/python3 -c 'import numpy, scipy, skrf'
+	@test -x build/logic/logic_bench || { echo "no logic bench build in build/logic"; exit 1; }
+	@for cell in tia taps; do test -s build/merged/$$cell.spice || { echo "no merged extraction of $$cell"; exit 1; }; done
+
+# Run the typical transistor lane alone, victim at 100 uA and 2 GBd
+lane: lane_ready
+	signoff sim signoff/lane.toml lane --corner tt --at oma=1e-4 --at baud=2e9
 
 # The demux instantiates its flops
 build/demux.spice: cells/demux_flop.sch cells/demux_shift_flop.sch
