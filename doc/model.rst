@@ -43,22 +43,29 @@ Inputs
 The block results directory holds ngspice ``wrdata`` tables, each with a
 header line of names and the scale (time or frequency) in the first column.
 
-=====================  ==============================================================
-file                   contents
-=====================  ==============================================================
-``blocks.txt``         ``name = value`` lines: corner, OMA, UI, launch times, codes,
-                       the sampling window, slicer noise, mismatch sigmas, DAC
-                       steps, each slicer input's slope and level at its own
-                       decision point, mean filter time constant and sampling
-                       jitter
-``pulse.txt``          every tap and ``ref`` at each CTLE code for one symbol raised
-                       by OMA/3 over the mean
-``aggressor.txt``      every tap and ``ref`` for one aggressor symbol coupled through
-                       15 fF
-``noise.txt``          output noise density of each main tap and of the dummy
-``channel_ac.txt``     real and imaginary S21 of the channel
-``channel_pulse.txt``  the channel's input and output for one 1 V symbol
-=====================  ==============================================================
+========================  ==============================================================
+file                      contents
+========================  ==============================================================
+``blocks.txt``            ``name = value`` lines: corner, OMA, UI, launch times, codes,
+                          the sampling window, slicer noise, mismatch sigmas, DAC
+                          steps, each slicer input's slope and level at its own
+                          decision point, mean filter time constant, sampling
+                          jitter, and the lane's victim pattern (``pattern_seed``,
+                          ``lead_in_symbols``, ``compared_symbols``)
+``pulse.txt``             every tap and ``ref`` at each CTLE code for one symbol raised
+                          by OMA/3 over the mean
+``aggressor.txt``         every tap and ``ref`` for one aggressor symbol coupled through
+                          15 fF
+``noise.txt``             output noise density of each main tap with the main chain at
+                          that tap's decision point, and of the dummy at the mean
+``transfer_mean.txt``     real and imaginary AC transfer from the victim's photocurrent
+                          to ``ref`` less each tap at each CTLE code, front end at the
+                          mean (columns ``reTT_C`` and ``imTT_C``, TT of 06, 10, 14)
+``transfer_point06.txt``  the same for ``out06`` with the anode at 0.6 times the mean
+``transfer_point14.txt``  the same for ``out14`` with the anode at 1.4 times the mean
+``channel_ac.txt``        real and imaginary S21 of the channel
+``channel_pulse.txt``     the channel's input and output for one 1 V symbol
+========================  ==============================================================
 
 Every table must have every column, at least 8 rows, a strictly rising scale
 and finite numbers in every field. The pulse record must reach four UI past
@@ -66,40 +73,50 @@ the launch. The channel's AC analysis must start at or below 1 / (2 T),
 where T is the length of the channel pulse record (50 MHz for 10 ns), and
 reach at least 50 GHz, because the S21 is cut off above its last frequency
 and a cut at 10 GHz alone leaves 3 % of error on the 680 MHz pole with
-20 ps edges.
+20 ps edges. The three transfer tables must share their frequencies, and the
+transfer at the mean must not vanish at any of them.
+
+The lane bench's transfer deck makes the transfer tables in one run of about
+11 CPU seconds at tt: four front ends, one a CTLE code, loaded like the pulse
+deck's, each with a bench current source at ``pd_bias`` that holds the sense,
+and so the mirror and the dummy, at the mean while the anode moves to an
+outer decision point. The AC analysis runs from 10 MHz to 20 GHz.
 
 Outputs
 -------
 
-======================================  ==================================================================================
-figure                                  meaning
-======================================  ==================================================================================
-``channel_pulse_error_pct``             largest difference of the channel's pulse from its S21's, in % of the pulse's peak
-``sample_phase_ps_codeC``               cursor instant after the launch at CTLE code C
-``pulse_eye_mv_codeC``                  peak-distortion eye of the worst level, no crosstalk
-``model_inner_eye_mv_codeC``            the same with both aggressors at their worst phase
-``margin_mv_codeC``                     worst slicer's margin at 1e-12
-``ctle_code_model``                     code with the largest margin
-``sample_phase_ps``                     cursor instant after the launch at that code
-``aggressor_phase_ps``                  aggressor launch after the victim's at that code
-``jitter_rms_ps``                       sampling jitter assumed
-``aperture_window_ps``                  aperture window assumed
-``spacing_mv_slicerN``                  cursor of slicer N, one symbol step
-``crosstalk_pct_slicerN``               eye closure by both aggressors in % of the spacing
-``inner_eye_mv_slicerN``                deterministic inner eye with crosstalk, no noise
-``noise_main_mv_slicerN``               rms noise of the main chain
-``noise_dummy_mv_slicerN``              rms noise of the dummy chain
-``noise_slicer_mv_slicerN``             rms noise of the slicer
-``noise_jitter_mv_slicerN``             rms error from sampling jitter
-``noise_mv_slicerN``                    root sum of squares of the four
-``margin_mv_slicerN``                   margin at 1e-12
-``ber_slicerN``                         error rate at the eye's centre
-``worst_slicer``                        slicer with the smallest margin
-``model_inner_eye_mv``                  worst slicer's inner eye
-``margin_mv``                           worst slicer's margin
-``margin_after_power_step_mv_slicerN``  margin with thresholds trained at another power
-``margin_after_power_step_mv``          the worst of these
-======================================  ==================================================================================
+==========================================  ========================================================================================
+figure                                      meaning
+==========================================  ========================================================================================
+``channel_pulse_error_pct``                 largest difference of the channel's pulse from its S21's, in % of the pulse's peak
+``sample_phase_ps_codeC``                   cursor instant after the launch at CTLE code C
+``pulse_eye_mv_codeC``                      peak-distortion eye of the worst level, no crosstalk
+``model_inner_eye_mv_codeC``                the same with both aggressors at their worst phase
+``margin_mv_codeC``                         worst slicer's margin at 1e-12
+``first_post_cursor_at_mean_codeC_levelL``  first post-cursor over the cursor of level L's pulse about the mean, at code C's instant
+``first_post_cursor_codeC_levelL``          the same about level L's decision point
+``model_centre_mv_codeC_levelL``            centre of level L's eye over the lane's pattern, ref less tap, coarse code 0
+``ctle_code_model``                         code with the largest margin
+``sample_phase_ps``                         cursor instant after the launch at that code
+``aggressor_phase_ps``                      aggressor launch after the victim's at that code
+``jitter_rms_ps``                           sampling jitter assumed
+``aperture_window_ps``                      aperture window assumed
+``spacing_mv_slicerN``                      cursor of slicer N, one symbol step
+``crosstalk_pct_slicerN``                   eye closure by both aggressors in % of the spacing
+``inner_eye_mv_slicerN``                    deterministic inner eye with crosstalk, no noise
+``noise_main_mv_slicerN``                   rms noise of the main chain
+``noise_dummy_mv_slicerN``                  rms noise of the dummy chain
+``noise_slicer_mv_slicerN``                 rms noise of the slicer
+``noise_jitter_mv_slicerN``                 rms error from sampling jitter
+``noise_mv_slicerN``                        root sum of squares of the four
+``margin_mv_slicerN``                       margin at 1e-12
+``ber_slicerN``                             error rate at the eye's centre
+``worst_slicer``                            slicer with the smallest margin
+``model_inner_eye_mv``                      worst slicer's inner eye
+``margin_mv``                               worst slicer's margin
+``margin_after_power_step_mv_slicerN``      margin with thresholds trained at another power
+``margin_after_power_step_mv``              the worst of these
+==========================================  ========================================================================================
 
 Slicers 0 to 2 are phase 0 at levels 0.6, 1.0 and 1.4 times the mean, and 3
 to 5 are phase 1 in the same order. Both phases see the same pulse, so their
@@ -124,11 +141,39 @@ record's start. The peak-distortion eye of a level is
 p_0 - 3 sum |p_m| over m other than 0, because a symbol spans three steps.
 The cursor instant is scanned in 1 ps steps over one UI centred on the peak
 of the smallest pulse, and the instant with the widest eye of the worst level
-is kept. All three levels of a phase sample at the same instant. The taps of
+is kept. All three levels of a phase sample at the same instant, because they
+share one clock. The taps of
 level L are then multiplied by g_L / (sum_m p_m / step), the slope of its
 slicer input at its own decision point from the gain deck over the pulse's
 own DC gain, because the pulse deck steps the current about the mean, where
 an outer level's stage 5 works at another current than at its threshold.
+
+Decision-point correction
+-------------------------
+
+The pulse deck raises one symbol over the mean, so every tap's pulse is taken
+with the main chain near the mean. Stages 4 and 5 of an outer level run at
+another current at that level's own decision point, and their gain and
+bandwidth follow it. Each outer level's pulse is therefore moved to its
+decision point by the ratio of the two small-signal transfers of the same tap,
+
+.. math::
+
+   p_L(t) = \mathcal{F}^{-1}\left\{ P_L(f)\,
+            \frac{H_{L,\mathrm{point}}(f)}{H_{L,\mathrm{mean}}(f)} \right\},
+
+with the ratio scaled to a magnitude of 1 at its lowest frequency (10 MHz),
+where the mean filter no longer moves ``ref``, because the DC slope at the
+decision point comes from the gain deck. The pulse is resampled on a 1 ps
+grid and zero-padded to four times its length before the FFT, so that the
+periodic extension does not wrap the filtered tail onto the record's start.
+Below the table the ratio is 1, and above it the last value is held, where
+the pulse has no energy left. Magnitude and phase are interpolated on a
+logarithmic frequency scale. The middle level's decision point is the mean,
+so its ratio is 1. The aggressor response passes through the same chain from
+``pd_in``, and each outer level's crosstalk gets the ratio of the aggressor's
+code. The model prints the first post-cursor over the cursor of every level
+and code before and after the correction, at the code's own instant.
 
 Intersymbol interference
 ------------------------
@@ -153,8 +198,10 @@ of the two aggressors, which run at the same phase.
 Crosstalk
 ---------
 
-The crosstalk taps are the aggressor response sampled at t_c - theta + m UI,
-where theta is the aggressor's launch after the victim's. Theta is scanned
+The crosstalk taps are the aggressor response, moved to the level's decision
+point and multiplied by the level's slope scale g_L / (sum_m p_m / step),
+sampled at t_c - theta + m UI, where theta is the aggressor's launch after
+the victim's. Theta is scanned
 over one UI in 10 ps steps, and the phase that gives the smallest worst-slicer
 margin is kept. The aggressor response is simulated at one CTLE code and
 used at every code.
@@ -173,7 +220,10 @@ rise stands for it. Its power gain is sinc^2(f w / 0.8), so each chain contribut
    \sigma_\mathrm{chain}^2 = \int S(f)\, \mathrm{sinc}^2\!\left(\frac{f w}{0.8}\right) df,
 
 with S the squared density of the main tap or the dummy from ``noise.txt``,
-integrated by the trapezoid rule over the frequencies of that table.
+integrated by the trapezoid rule over the frequencies of that table. Each
+main tap's ``.noise`` runs with the main chain at that tap's decision point
+and the sense at the mean, held by the same bench source as in the transfer
+deck, and the dummy's at the mean.
 The slicer's own noise adds in quadrature. Sampling jitter of sigma_t rms
 (3 ps) moves the sample by its slope, and with random symbols
 
@@ -200,6 +250,30 @@ the smallest over the six slicers, and ``model_inner_eye_mv`` is the worst
 slicer's eye with no noise and every neighbour and aggressor at its worst.
 Each side's rate is conditional on the adjacent symbol being sent, and the
 symbols two steps away are left out.
+
+Eye centre
+----------
+
+The lane bench compares each slicer's eye centre with the model's. For every
+code and level the model forms the samples of the lane's own victim pattern
+(``lead_in_symbols`` symbols at the mean, then PRBS7 from ``pattern_seed``,
+Gray-mapped as the lane bench does), with the decision-point taps of that
+level against its ideal threshold,
+
+.. math::
+
+   y_n = \sum_m p_m \left(a_{n-m} - L - \tfrac12\right),
+
+over the ``compared_symbols`` symbols after the lead-in. The centre is the
+midpoint of the lowest y_n of a symbol above the slicer and the highest of a
+symbol at or below it, and ``model_centre_mv_codeC_levelL`` adds the slicer
+input at the ideal threshold, ``threshold_input_mv_L``, so that the figure is
+``ref`` less the tap, as the lane measures it. A first post-cursor h_1 moves
+the centres of levels 0, 1 and 2 by h_1, 0 and -h_1, since PRBS7 holds every
+pair of symbols. The aggressors, the mean filter's ripple and the slicers'
+kick are not in this centre. The lane bench then subtracts the trained coarse
+code times the level's coarse LSB, because a positive coarse code lowers
+``ref`` less the tap.
 
 Channel check
 -------------
@@ -229,7 +303,12 @@ residual,
    \mathrm{offset}_L = -v_L(k_L I_\mathrm{mean}),
 
 the slicer input with the photocurrent held at the ideal threshold
-(``threshold_input_mv_L``). ``mean_decay`` is exp(-UI / ``mean_tau``).
+(``threshold_input_mv_L``). ``mean_decay`` is exp(-UI / ``mean_tau``). The aggressor taps carry each
+level's slope scale at the chosen code. ``slicer_offset_mv`` holds each
+slicer's own offset in the lane's conditions, which the model writes as zero
+and the lane bench fills from its kick deck at the model's CTLE code, turned
+into the ``ref`` less tap frame, so that a positive value raises the slicer's
+threshold.
 
 An earlier form kept the pulse taps at the mean and put the difference
 between the three levels into a fixed offset. At 200 uA that offset was
@@ -260,11 +339,14 @@ power.
 Assumptions
 -----------
 
-* The pulse of one symbol over the mean gives each level's shape, and each
-  level's taps are scaled to the slope of its slicer input at its own
+* The pulse of one symbol over the mean, moved to each outer level's decision
+  point by the small-signal transfer ratio, gives each level's shape, and
+  each level's taps are scaled to the slope of its slicer input at its own
   decision point (``decision_gain_mv_per_ua_L``), since at high power the
   outer levels are compressed at the mean but not at their thresholds. The
-  noise from ``.noise`` at the mean is not scaled, and the jitter term is.
+  correction is linear, so it leaves out what the symbol's own swing does to
+  the stages. The main chain's noise is taken at each tap's decision point and
+  not scaled, and the jitter and crosstalk terms are.
 * ``ref`` is the settled mean, so the mean filter's ripple and the PRBS7
   pattern's mean are not in the eye, and neither is slicer kickback.
 * The pulse is sampled at one instant, and only the noise sees the aperture

@@ -29,6 +29,10 @@ def report(analysis):
         figure(f"pulse_eye_mv_code{result.code}", result.pulse_eye)
         figure(f"model_inner_eye_mv_code{result.code}", result.inner_eye)
         figure(f"margin_mv_code{result.code}", result.margin)
+        for level in range(len(result.centres)):
+            figure(f"first_post_cursor_at_mean_code{result.code}_level{level}", result.post_cursor_at_mean[level])
+            figure(f"first_post_cursor_code{result.code}_level{level}", result.post_cursor[level])
+            figure(f"model_centre_mv_code{result.code}_level{level}", result.centres[level])
     figure("ctle_code_model", chosen.code)
     figure("sample_phase_ps", 1e12 * chosen.cursor_time)
     figure("aggressor_phase_ps", 1e12 * chosen.aggressor_phase)
@@ -74,6 +78,12 @@ def main(argv=None):
 
         progress("checking the channel against its S21")
         analysis = analyse(blocks, progress)
+        for result in analysis.codes:
+            progress(f"code {result.code}: first post-cursor over cursor at the mean "
+                     + ", ".join(f"{value:.3f}" for value in result.post_cursor_at_mean)
+                     + ", at the decision points "
+                     + ", ".join(f"{value:.3f}" for value in result.post_cursor)
+                     + " (bottom, middle, top)")
         trained = None
         if trained_blocks is not None:
             progress("analysing the training power")
@@ -91,6 +101,7 @@ def main(argv=None):
             f"sampled front end, corner {blocks.corner}, from {blocks.directory}",
             f"CTLE code {analysis.chosen.code} sets gain_ref, offset_mv, noise_mv and the aggressor taps",
             "noise_mv holds the chains, the slicer and the sampling jitter",
+            "slicer_offset_mv is zero until the lane bench writes the kick deck's offsets",
         ))
         progress(f"wrote {params_path}")
     except (BlockError, ChannelError, ValueError, OSError) as error:

@@ -1,6 +1,6 @@
 """Eye and margin of every slicer"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -9,7 +9,9 @@ from .channel import check_channel
 from .crosstalk import AGGRESSORS, aggressor_taps, eyes_with_crosstalk, phases, worst_phase
 from .eye import crosstalk_distribution, error_rate, isi_distribution, statistical_eye
 from .noise import SlicerNoise, aperture_window, integrated_noise, jitter_noise
+from .pattern import lane_symbols, pattern_eye_centre
 from .sampling import SYMBOL_SPAN, pick_phase, pulse_slope, sample_taps
+from .transfer import first_post_cursor
 
 SLICERS = 6
 GRID_BINS_PER_CURSOR = 1000
@@ -33,6 +35,9 @@ class CodeResult:
     noise: list                 # per level
     eyes: list                  # per level
     isi: list                   # per level, crosstalk included
+    post_cursor_at_mean: list = field(default_factory=list)   # per level, h1 over the cursor
+    post_cursor: list = field(default_factory=list)           # the same about the decision point
+    centres: list = field(default_factory=list)               # per level, mV of ref minus tap
 
     def eye(self, slicer):
         return self.eyes[slicer_level(slicer)]
@@ -95,15 +100,27 @@ def decision_scale(blocks, level, level_taps, step_ua):
     return blocks[f"decision_gain_mv_per_ua_{level}"] / pulse_gain
 
 
+def lane_pattern(blocks):
+    """The lane's victim symbols and the first and count of those compared."""
+    first, count = blocks["lead_in_symbols"], blocks["compared_symbols"]
+    precursors = int(np.ceil((blocks.pulse_time[-1] - blocks.pulse_time[0]) / blocks["ui"])) + 1
+    return lane_symbols(blocks["pattern_seed"], first, count + precursors), first, count
+
+
 def analyse_code(blocks, code):
     ui = blocks["ui"]
     step_ua = 1e6 * blocks["oma"] / 3
     cursor_time, pulse_eye = pick_phase(blocks.pulse_time, blocks.pulse[code], ui)
+    symbols, first, count = lane_pattern(blocks)
 
     # Sample each level at the chosen instant
     taps, noise, isi, scales = [], [], [], []
+    post_cursor_at_mean, post_cursor, centres = [], [], []
     for level in range(len(LEVELS)):
         level_taps, cursor = sample_taps(blocks.pulse_time, blocks.pulse[code, level], cursor_time, ui)
+        mean_taps, _ = sample_taps(blocks.pulse_time, blocks.pulse_at_mean[code, level], cursor_time, ui)
+        post_cursor_at_mean.append(first_post_cursor(mean_taps, cursor))
+        post_cursor.append(first_post_cursor(level_taps, cursor))
         instants = cursor_time + ui * (np.arange(len(level_taps)) - cursor)
 
         # Scale to the slope at the decision point. The pulse deck steps the
@@ -119,12 +136,17 @@ def analyse_code(blocks, code):
         if not step > 0:
             raise ValueError(f"code {code}: level {LEVELS[level]} has no positive cursor")
         isi.append(isi_distribution(level_taps, cursor, level, step))
+
+        # Centre the lane's own pattern on the threshold's input
+        centres.append(blocks[f"threshold_input_mv_{level}"]
+                       + pattern_eye_centre(level_taps, cursor, level, symbols, first, count))
     cursors = [level_taps[cursor] for level_taps in taps]
     sigmas = [sources.total for sources in noise]
 
-    # Place the aggressors where the victim is worst
+    # Place the aggressors where the victim is worst, each level at its decision-point slope
     def crosstalk_at(phase):
-        return [aggressor_taps(blocks.aggressor_time, blocks.aggressor[level], cursor_time, phase, ui)
+        return [scales[level] * aggressor_taps(blocks.aggressor_time, blocks.aggressor[level],
+                                               cursor_time, phase, ui)
                 for level in range(len(LEVELS))]
 
     def margin_at(phase):
@@ -150,6 +172,9 @@ def analyse_code(blocks, code):
         noise=noise,
         eyes=eyes,
         isi=isi_with_crosstalk,
+        post_cursor_at_mean=post_cursor_at_mean,
+        post_cursor=post_cursor,
+        centres=centres,
     )
 
 

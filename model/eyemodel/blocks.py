@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .transfer import OUTER_TAPS, POINTS, correct_pulse, transfer_ratio
+
 LEVELS = (0.6, 1.0, 1.4)
 TAP_NODES = ("out06", "out10", "out14")
 CODES = 4
@@ -19,7 +21,7 @@ SCALAR_NAMES = (
     "coarse_lsb_mv_0", "coarse_lsb_mv_1", "coarse_lsb_mv_2",
     "decision_gain_mv_per_ua_0", "decision_gain_mv_per_ua_1", "decision_gain_mv_per_ua_2",
     "threshold_input_mv_0", "threshold_input_mv_1", "threshold_input_mv_2",
-    "mean_tau", "jitter_rms",
+    "mean_tau", "jitter_rms", "pattern_seed", "lead_in_symbols", "compared_symbols",
 )
 POSITIVE_NAMES = (
     "oma", "ui", "aggressor_oma", "aperture_width", "slicer_lsb_mv",
@@ -27,6 +29,7 @@ POSITIVE_NAMES = (
     "decision_gain_mv_per_ua_0", "decision_gain_mv_per_ua_1", "decision_gain_mv_per_ua_2",
 )
 CODE_NAMES = ("aggressor_code", "noise_code")
+COUNT_NAMES = ("pattern_seed", "lead_in_symbols", "compared_symbols")
 TEXT_NAMES = ("corner", "slicer_noise_source")
 
 
@@ -56,17 +59,23 @@ class BlockResults:
     before the launch removed.  The slicer input is tap minus ref times each
     level's polarity, the sign that makes a raised symbol's pulse positive,
     because the chains invert and the slicers are wired to decide 1 above
-    the threshold.
+    the threshold.  The outer levels' pulses and crosstalk are taken about
+    their own decision points; the pulse deck's responses about the mean are
+    kept beside them.
     """
     directory: Path
     scalars: dict
     corner: str
     pulse_time: np.ndarray
-    pulse: np.ndarray          # [code, level, sample] mV
+    pulse: np.ndarray          # [code, level, sample] mV, about the decision point
+    pulse_at_mean: np.ndarray  # [code, level, sample] mV, as the pulse deck gives it
     baseline: np.ndarray       # [code, level] mV before the launch
     polarity: np.ndarray       # [level] +1 or -1
     aggressor_time: np.ndarray
-    aggressor: np.ndarray      # [level, sample] mV
+    aggressor: np.ndarray      # [level, sample] mV, about the decision point
+    aggressor_at_mean: np.ndarray
+    transfer_frequency: np.ndarray
+    transfer_ratio: np.ndarray  # [code, level, frequency] decision point over mean, 1 at DC
     noise_frequency: np.ndarray
     noise_main: np.ndarray     # [level, point] V/sqrt(Hz)
     noise_dummy: np.ndarray    # [point] V/sqrt(Hz)
@@ -152,7 +161,50 @@ def read_scalars(path):
             raise BlockError(f"{path}: {name} must not be negative, is {scalars[name]}")
     for name in CODE_NAMES:
         scalars[name] = int(scalars[name])
+    for name in COUNT_NAMES:
+        if scalars[name] != int(scalars[name]) or scalars[name] < (0 if name == "lead_in_symbols" else 1):
+            raise BlockError(f"{path}: {name} must be a whole count, is {scalars[name]}")
+        scalars[name] = int(scalars[name])
+    if scalars["pattern_seed"] > 127:
+        raise BlockError(f"{path}: pattern_seed must be a PRBS7 seed of 1 to 127, is {scalars['pattern_seed']}")
     return scalars
+
+
+# Read the transfer deck's tables
+def read_transfer(directory):
+    """Each level's transfer at its decision point over that at the mean.
+
+    The middle level's decision point is the mean, so its ratio is 1.
+    """
+    directory = Path(directory)
+    columns = {
+        "mean": [f"{part}{tap}_{code}" for code in range(CODES) for tap in ("06", "10", "14")
+                 for part in ("re", "im")],
+        "point06": [f"{part}06_{code}" for code in range(CODES) for part in ("re", "im")],
+        "point14": [f"{part}14_{code}" for code in range(CODES) for part in ("re", "im")],
+    }
+    tables = {point: read_table(directory / f"transfer_{point}.txt", columns[point]) for point in POINTS}
+    frequency = tables["mean"].scale
+    if frequency[0] <= 0:
+        raise BlockError(f"{tables['mean'].path}: frequencies must be positive")
+    for point in POINTS[1:]:
+        table = tables[point]
+        if len(table.scale) != len(frequency) or not np.allclose(table.scale, frequency, rtol=1e-9, atol=0):
+            raise BlockError(f"{table.path}: frequencies differ from {tables['mean'].path}")
+
+    def transfer(point, tap, code):
+        table = tables[point]
+        return table.column(f"re{tap}_{code}") + 1j * table.column(f"im{tap}_{code}")
+
+    ratio = np.ones((CODES, len(LEVELS), len(frequency)), dtype=complex)
+    for code in range(CODES):
+        for level, tap in OUTER_TAPS.items():
+            try:
+                ratio[code, level] = transfer_ratio(frequency, transfer(f"point{tap}", tap, code),
+                                                    transfer("mean", tap, code))
+            except ValueError as error:
+                raise BlockError(f"{directory}: CTLE code {code}, out{tap}: {error}") from None
+    return frequency, ratio
 
 
 # Take a slicer input less its value before the launch
@@ -198,9 +250,21 @@ def read_blocks(directory):
 
     aggressor_table = read_table(directory / "aggressor.txt",
                                  [f"v({node})" for node in TAP_NODES + ("ref",)])
-    aggressor = np.array([
+    aggressor_at_mean = np.array([
         slicer_input(aggressor_table, f"v({node})", "v(ref)", scalars["aggressor_launch"], sign)[0]
         for node, sign in zip(TAP_NODES, signs)])
+
+    # Move the outer levels' pulses and crosstalk to their decision points
+    frequency, ratio = read_transfer(directory)
+    pulse_time = pulse_table.scale - scalars["launch"]
+    aggressor_time = aggressor_table.scale - scalars["aggressor_launch"]
+    corrected = pulse.copy()
+    aggressor = aggressor_at_mean.copy()
+    for level in OUTER_TAPS:
+        for code in range(CODES):
+            corrected[code, level] = correct_pulse(pulse_time, pulse[code, level], frequency, ratio[code, level])
+        aggressor[level] = correct_pulse(aggressor_time, aggressor_at_mean[level], frequency,
+                                         ratio[scalars["aggressor_code"], level])
 
     noise_table = read_table(directory / "noise.txt", ["main06", "main10", "main14", "dummy"])
     noise_main = np.array([noise_table.column(name) for name in ("main06", "main10", "main14")])
@@ -217,12 +281,16 @@ def read_blocks(directory):
         directory=directory,
         scalars=scalars,
         corner=scalars["corner"],
-        pulse_time=pulse_table.scale - scalars["launch"],
-        pulse=pulse,
+        pulse_time=pulse_time,
+        pulse=corrected,
+        pulse_at_mean=pulse,
         baseline=baseline,
         polarity=signs,
-        aggressor_time=aggressor_table.scale - scalars["aggressor_launch"],
+        aggressor_time=aggressor_time,
         aggressor=aggressor,
+        aggressor_at_mean=aggressor_at_mean,
+        transfer_frequency=frequency,
+        transfer_ratio=ratio,
         noise_frequency=noise_table.scale,
         noise_main=noise_main,
         noise_dummy=noise_dummy,

@@ -57,9 +57,9 @@ def frontend_params(analysis):
                               ui, TAPS, PRECURSORS) / step_ua
             params[f"pulse_{result.code}_{level}"] = list(taps * level_scale(taps, gain_ref, k))
 
-    # Place the aggressors at the chosen code's worst phase
+    # Place the aggressors at the chosen code's worst phase and decision-point slope
     for level in range(len(LEVELS)):
-        params[f"aggressor_{level}"] = list(tap_window(
+        params[f"aggressor_{level}"] = list(chosen.decision_scale[level] * tap_window(
             blocks.aggressor_time, blocks.aggressor[level],
             chosen.cursor_time - chosen.aggressor_phase, ui, TAPS, PRECURSORS) / aggressor_step_ua)
     params["aggressor_oma_ua"] = [1e6 * blocks["aggressor_oma"]]
@@ -70,6 +70,9 @@ def frontend_params(analysis):
     params["slicer_sigma_mv"] = [blocks["slicer_sigma_mv"]]
     params["coarse_lsb_mv"] = [blocks[f"coarse_lsb_mv_{level}"] for level in range(len(LEVELS))]
     params["slicer_lsb_mv"] = [blocks["slicer_lsb_mv"]]
+
+    # Leave the slicers' own offsets to the lane bench, which fills them from its kick deck
+    params["slicer_offset_mv"] = [0.0] * (2 * len(LEVELS))
     return params
 
 

@@ -6,7 +6,8 @@ import pytest
 from eyemodel.__main__ import main
 from eyemodel.blocks import BlockError, read_blocks, read_table
 
-FILES = ["blocks.txt", "pulse.txt", "aggressor.txt", "noise.txt", "channel_ac.txt", "channel_pulse.txt"]
+FILES = ["blocks.txt", "pulse.txt", "aggressor.txt", "noise.txt", "channel_ac.txt", "channel_pulse.txt",
+         "transfer_mean.txt", "transfer_point06.txt", "transfer_point14.txt"]
 TABLES = FILES[1:]
 
 
@@ -29,7 +30,9 @@ def test_reads_synthetic_results(synthetic_dir):
     assert blocks.pulse.shape[:2] == (4, 3)
     # Pulses are positive whatever the chain's sign, and zero before the launch
     assert np.all(blocks.pulse.max(axis=2) > 10)
-    assert np.all(np.abs(blocks.pulse[:, :, blocks.pulse_time < 0]) < 1e-9)
+    assert np.all(np.abs(blocks.pulse_at_mean[:, :, blocks.pulse_time < 0]) < 1e-9)
+    # The decision-point correction leaks nothing measurable ahead of the launch
+    assert np.all(np.abs(blocks.pulse[:, :, blocks.pulse_time < 0]) < 1e-3)
     assert np.all(blocks.polarity == 1)
 
 
@@ -109,7 +112,8 @@ def test_pulse_ending_early_fails(blocks_copy):
         read_blocks(blocks_copy)
 
 
-@pytest.mark.parametrize("name", ["oma", "aperture_width", "jitter_rms", "coarse_lsb_mv_2", "corner"])
+@pytest.mark.parametrize("name", ["oma", "aperture_width", "jitter_rms", "coarse_lsb_mv_2", "corner",
+                                  "pattern_seed", "compared_symbols"])
 def test_missing_scalar_fails(blocks_copy, name):
     rewrite(blocks_copy / "blocks.txt",
             lambda lines: [line for line in lines if line.split("=")[0].strip() != name])
@@ -119,7 +123,9 @@ def test_missing_scalar_fails(blocks_copy, name):
 
 @pytest.mark.parametrize("line,message", [
     ("oma = abc", "not a number"), ("ui = nan", "not finite"), ("oma = -1e-4", "positive"),
-    ("noise_code = 4", "code"), ("aggressor_code = 1.5", "code"), ("mean_tau 4e-7", "name = value")])
+    ("noise_code = 4", "code"), ("aggressor_code = 1.5", "code"), ("mean_tau 4e-7", "name = value"),
+    ("compared_symbols = 12.5", "whole count"), ("lead_in_symbols = -1", "whole count"),
+    ("pattern_seed = 128", "PRBS7 seed")])
 def test_garbled_scalar_fails(blocks_copy, line, message):
     name = line.split("=")[0].split()[0]
     rewrite(blocks_copy / "blocks.txt",

@@ -56,6 +56,18 @@ def test_figures_of_the_synthetic_front_end(figures):
     assert 0 <= figures["aggressor_phase_ps"] < 500
 
 
+def test_prints_each_level_about_its_decision_point(figures):
+    # The synthetic bottom tap is slower at its decision point and the top tap faster
+    for code in range(4):
+        before = [figures[f"first_post_cursor_at_mean_code{code}_level{level}"] for level in range(3)]
+        after = [figures[f"first_post_cursor_code{code}_level{level}"] for level in range(3)]
+        assert after[0] > before[0] + 0.005
+        assert after[1] == pytest.approx(before[1])
+        assert after[2] < before[2] - 0.005
+        for level in range(3):
+            assert math.isfinite(figures[f"model_centre_mv_code{code}_level{level}"])
+
+
 def test_margin_is_the_worst_slicer(figures):
     margins = [figures[f"margin_mv_slicer{slicer}"] for slicer in range(6)]
     eyes = [figures[f"inner_eye_mv_slicer{slicer}"] for slicer in range(6)]

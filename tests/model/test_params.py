@@ -11,7 +11,7 @@ import make_blocks
 
 FORMAT = {"oma_ua": 1, "mean_decay": 1, "gain_ref": 1, "taps": 1, "aggressor_oma_ua": 1,
             "noise_mv": 6, "offset_mv": 3, "chain_sigma_mv": 3, "slicer_sigma_mv": 1,
-            "coarse_lsb_mv": 3, "slicer_lsb_mv": 1}
+            "coarse_lsb_mv": 3, "slicer_lsb_mv": 1, "slicer_offset_mv": 6}
 TAPS = 6
 
 

@@ -38,6 +38,15 @@ DUMMY_NOISE = 3e-9
 DUMMY_POLE = 20e6
 SYSTEMATIC_OFFSET_MV = (0.6, -0.4, 1.1)
 
+# Outer taps at their own decision points: one more pole-zero pair and a DC gain
+# that the model must scale out
+DECISION_POLE = {0.6: (2.5e9, 2.0e9), 1.4: (2.5e9, 3.0e9)}
+DECISION_DC_GAIN = {0.6: 1.07, 1.4: 0.98}
+TRANSFER_FREQUENCY = np.logspace(7, np.log10(20e9), 67)
+PATTERN_SEED = 0x7F
+LEAD_IN = 10
+COMPARED = 127
+
 
 def pole(frequency):
     return signal.TransferFunction([1.0], [1 / (2 * np.pi * frequency), 1.0])
@@ -63,6 +72,15 @@ def ctle(code):
 
 def frontend(code):
     return series(tia(), ctle(code))
+
+
+def decision_ratio(k, frequency):
+    """Transfer at a level's decision point over that at the mean."""
+    if k not in DECISION_POLE:
+        return np.ones(len(frequency), dtype=complex)
+    at_mean, at_point = DECISION_POLE[k]
+    s = 2j * np.pi * frequency
+    return DECISION_DC_GAIN[k] * (1 + s / (2 * np.pi * at_mean)) / (1 + s / (2 * np.pi * at_point))
 
 
 def respond(system, time, stimulus):
@@ -144,6 +162,23 @@ def make(directory, oma=100e-6, compression=1.0):
     write_table(directory / "noise.txt", ["frequency", "main06", "main10", "main14", "dummy"],
                 [frequency] + main + [dummy])
 
+    # Write ref minus each tap at the mean and the outer taps at their decision points
+    channel = 1 / (1 + 1j * TRANSFER_FREQUENCY / CHANNEL_POLE)
+    at_mean = {}
+    for code in range(4):
+        _, shape = signal.freqs(frontend(code).num, frontend(code).den, 2 * np.pi * TRANSFER_FREQUENCY)
+        for k in LEVELS:
+            at_mean[code, k] = -1e-3 * gains[k] * shape * channel
+    for point, taps in (("mean", LEVELS), ("point06", (0.6,)), ("point14", (1.4,))):
+        names, columns = ["frequency"], [TRANSFER_FREQUENCY]
+        for code in range(4):
+            for k in taps:
+                response = at_mean[code, k] * (1 if point == "mean" else decision_ratio(k, TRANSFER_FREQUENCY))
+                tap = f"{int(round(10 * k)):02d}"
+                names += [f"re{tap}_{code}", f"im{tap}_{code}"]
+                columns += [response.real, response.imag]
+        write_table(directory / f"transfer_{point}.txt", names, columns)
+
     # Write the channel alone
     s21 = 1 / (1 + s / (2 * np.pi * CHANNEL_POLE))
     write_table(directory / "channel_ac.txt", ["frequency", "vr(drive)", "vi(drive)"],
@@ -173,6 +208,9 @@ def make(directory, oma=100e-6, compression=1.0):
         "coarse_lsb_mv_2": 2.5,
         "mean_tau": 400e-9,
         "jitter_rms": 3e-12,
+        "pattern_seed": PATTERN_SEED,
+        "lead_in_symbols": LEAD_IN,
+        "compared_symbols": COMPARED,
     }
     for level, k in enumerate(LEVELS):
         scalars[f"decision_gain_mv_per_ua_{level}"] = gains[k] / 1000

@@ -1,0 +1,54 @@
+"""Victim pattern of the lane"""
+
+import numpy as np
+
+GRAY_LEVELS = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
+MEAN_SYMBOL = 1.5
+
+
+def prbs7(seed, count):
+    """PRBS7 bits, x^7 + x^6 + 1, the newest bit shifted in at the bottom."""
+    if not 1 <= seed <= 127 or seed != int(seed):
+        raise ValueError(f"PRBS7 seed must be 1 to 127, not {seed}")
+    state = int(seed)
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def pam4_levels(bits):
+    """Pairs of bits, MSB first, as Gray-mapped levels 0 to 3."""
+    if len(bits) % 2:
+        raise ValueError("odd number of bits for PAM4 symbols")
+    return [GRAY_LEVELS[pair] for pair in zip(bits[0::2], bits[1::2])]
+
+
+def lane_symbols(seed, lead_in, count):
+    """Symbols as the lane bench sends them: the mean during the lead-in, then PRBS7."""
+    return np.concatenate((np.full(lead_in, MEAN_SYMBOL), pam4_levels(prbs7(seed, 2 * count))))
+
+
+def pattern_eye_centre(taps, cursor, level, symbols, first, count):
+    """Centre of the deterministic eye of slicer level over the compared symbols.
+
+    Each sample is sum_m p_m (a_{n-m} - level - 1/2) against the ideal
+    threshold, with symbols before the record at the mean.  The centre is the
+    midpoint of the lowest sample of a symbol above the slicer and the highest
+    of a symbol at or below it.
+    """
+    taps = np.asarray(taps, dtype=float)
+    offsets = cursor - np.arange(len(taps))
+    last = first + count - 1 + int(max(offsets.max(), 0))
+    if last >= len(symbols):
+        raise ValueError(f"the pattern holds {len(symbols)} symbols, the precursors need {last + 1}")
+    padded = np.concatenate((np.full(len(taps), MEAN_SYMBOL), symbols))
+    compared = np.arange(first, first + count)
+    neighbours = padded[len(taps) + compared[:, None] + offsets[None, :]] - level - 0.5
+    samples = neighbours @ taps
+    upper = symbols[compared] > level
+    if not np.any(upper) or np.all(upper):
+        raise ValueError(f"the compared symbols lie on one side of slicer level {level}")
+    return float((samples[upper].min() + samples[~upper].max()) / 2)

@@ -1,0 +1,78 @@
+"""Victim pattern and its eye centre"""
+
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from eyemodel.pattern import lane_symbols, pam4_levels, pattern_eye_centre, prbs7
+
+from conftest import ROOT, progress
+
+SEED = 0x7F
+LEAD_IN = 10
+COMPARED = 127
+
+
+def test_prbs7_first_bits():
+    # Worked from a(n) = a(n-7) xor a(n-6), as in the lane's measurement tests
+    assert prbs7(0x7F, 14) == [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1]
+    assert prbs7(1, 14) == [0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 1, 0, 1]
+
+
+def test_prbs7_against_the_lane_bench():
+    tclsh = shutil.which("tclsh")
+    assert tclsh, "tclsh is needed to compare with the lane bench's generator"
+    progress("asking the lane bench's measure package for 300 bits of PRBS7")
+    script = (f"lappend auto_path {ROOT / 'benches' / 'lib'}\npackage require measure\n"
+              f"set bits [measure::prbs7 {SEED} 300]\nputs $bits\nputs [measure::pam4_levels $bits]\n")
+    completed = subprocess.run([tclsh], input=script, capture_output=True, text=True)
+    assert completed.returncode == 0, completed.stderr
+    bits, levels = (list(map(int, line.split())) for line in completed.stdout.splitlines())
+    assert prbs7(SEED, 300) == bits
+    assert pam4_levels(bits) == levels
+    assert list(lane_symbols(SEED, LEAD_IN, 150)) == [1.5] * LEAD_IN + levels
+
+
+@pytest.mark.parametrize("bits,message", [([0, 1, 1], "odd")])
+def test_odd_bits_fail(bits, message):
+    with pytest.raises(ValueError, match=message):
+        pam4_levels(bits)
+
+
+@pytest.mark.parametrize("seed", [0, 128, 2.5])
+def test_bad_seed_fails(seed):
+    with pytest.raises(ValueError, match="seed"):
+        prbs7(seed, 10)
+
+
+def centres(taps, cursor):
+    symbols = lane_symbols(SEED, LEAD_IN, COMPARED + 4)
+    return [pattern_eye_centre(taps, cursor, level, symbols, LEAD_IN, COMPARED) for level in range(3)]
+
+
+@pytest.mark.parametrize("post", [7.5, -4.0])
+def test_first_post_cursor_moves_the_outer_centres(post):
+    # Every pair of symbols occurs in PRBS7, so the centre moves by h1 (1 - level)
+    assert centres([50.0, post, 0.0], 0) == pytest.approx([post, 0.0, -post], abs=1e-12)
+
+
+def test_precursor_moves_the_outer_centres_alike():
+    assert centres([3.0, 40.0, 0.0], 1) == pytest.approx([3.0, 0.0, -3.0], abs=1e-12)
+
+
+def test_clean_pulse_is_centred():
+    assert centres([0.0, 33.0, 0.0, 0.0], 1) == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
+
+
+def test_pattern_too_short_for_the_precursors_fails():
+    symbols = lane_symbols(SEED, LEAD_IN, COMPARED)
+    with pytest.raises(ValueError, match="precursors"):
+        pattern_eye_centre([2.0, 40.0, 5.0], 1, 0, symbols, LEAD_IN, COMPARED)
+
+
+def test_one_sided_pattern_fails():
+    symbols = np.full(40, 3.0)
+    with pytest.raises(ValueError, match="one side"):
+        pattern_eye_centre([40.0, 5.0], 0, 1, symbols, 0, 30)
