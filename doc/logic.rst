@@ -151,7 +151,12 @@ decisions. The model reads a ``frontend.params`` file
 at run time, draws chain and slicer offsets from a named seed and the file's
 sigmas, adds Gaussian noise to every decision, filters the mean, keeps the
 photodiode dark while ``dark_req`` is high, adds both aggressors and drives
-``data`` through the Gray decoder in the demux's symbol order. The standalone
+``data`` through the Gray decoder in the demux's symbol order. Each slicer's
+threshold holds the level's offset, the drawn chain and slicer offsets, the
+slicer's own offset in the lane's conditions (``slicer_offset_mv``, six
+values, which the lane bench takes from its kick deck) and both DACs' codes.
+A positive ``slicer_offset_mv`` is a flip point above zero at the slicer's
+input and raises its threshold. The standalone
 cases use the hand-written files in ``tests/cases/logic/``.
 
 Run ``make logic``, then ``tclsh benches/logic.tcl``. It prints the progress
@@ -172,6 +177,8 @@ stdout. The cases are:
      - a 100 mV slicer offset sets that slicer's range flag and no other
    * - ``outer_offsets_unequal``
      - bottom +12 mV and top -4 mV on both phases train as ``train_100ua``
+   * - ``slicer_offset_params``
+     - with ``slicer_offset_mv`` of +6.0, -4.8 and +3.6 mV on the phase 1 slicers (``frontend_kick.params``), nominal devices, training passes as ``train_100ua``, and against the training without them each phase 1 trim moves by -5, +4 and -3 codes and every other trim by none, each within one code, while the coarse codes stay
    * - ``start_400ua_decaying``
      - at 400 uA with a 0.3 MHz filter, the mean is below half a slicer LSB at the first search and every dark residual is within 2 mV
    * - ``trained_400ua_received_100ua``

@@ -27,6 +27,7 @@ module frontend_model (
     real   slicer_sigma_mv;
     real   coarse_lsb_mv[3];
     real   slicer_lsb_mv;
+    real   slicer_offset_mv[6];
 
     // Drawn devices
     real chain_mv[3];
@@ -55,7 +56,7 @@ module frontend_model (
     int    word_first[32];
     int    word_last[32];
     int    word_count;
-    bit    seen[26];
+    bit    seen[27];
     real   values[16];
     int    value_count;
 
@@ -181,6 +182,7 @@ module frontend_model (
             level = name[8] - "0";
             if (code >= 0 && code <= 3 && level >= 0 && level <= 2) return 14 + 3 * code + level;
         end
+        if (name == "slicer_offset_mv") return 26;
         return -1;
     endfunction
 
@@ -199,7 +201,7 @@ module frontend_model (
         string line;
         string name;
         file_name = path;
-        for (i = 0; i < 26; i++) seen[i] = 1'b0;
+        for (i = 0; i < 27; i++) seen[i] = 1'b0;
         fd = $fopen(path, "r");
         if (fd == 0) fail($sformatf("cannot open %s", path));
         while ($fgets(line, fd) > 0) begin
@@ -214,8 +216,11 @@ module frontend_model (
                     seen[index] = 1'b1;
                     value_count = word_count - 1;
                     for (i = 1; i < word_count; i++) values[i - 1] = number(word(i), name);
-                    if (index >= 11 && !seen[3]) fail($sformatf("%s: %s before taps", path, name));
-                    if (index >= 14) begin
+                    if (index >= 11 && index < 26 && !seen[3]) fail($sformatf("%s: %s before taps", path, name));
+                    if (index == 26) begin
+                        expect_count(name, 6);
+                        for (j = 0; j < 6; j++) slicer_offset_mv[j] = values[j];
+                    end else if (index >= 14) begin
                         expect_count(name, taps);
                         for (j = 0; j < taps; j++) pulse[(index - 14) * 16 + j] = values[j];
                     end else if (index >= 11) begin
@@ -252,8 +257,8 @@ module frontend_model (
         $fclose(fd);
 
         // Every parameter once, with a sane value
-        for (i = 0; i < 26; i++) begin
-            if (!seen[i]) fail($sformatf("%s: parameter %0d of the list (oma_ua, mean_decay, gain_ref, taps, aggressor_oma_ua, noise_mv, offset_mv, chain_sigma_mv, slicer_sigma_mv, coarse_lsb_mv, slicer_lsb_mv, aggressor_0 to _2, pulse_0_0 to pulse_3_2) is missing", path, i));
+        for (i = 0; i < 27; i++) begin
+            if (!seen[i]) fail($sformatf("%s: parameter %0d of the list (oma_ua, mean_decay, gain_ref, taps, aggressor_oma_ua, noise_mv, offset_mv, chain_sigma_mv, slicer_sigma_mv, coarse_lsb_mv, slicer_lsb_mv, aggressor_0 to _2, pulse_0_0 to pulse_3_2, slicer_offset_mv) is missing", path, i));
         end
         if (oma_ua <= 0.0) fail($sformatf("%s: oma_ua must be positive", path));
         if (mean_decay <= 0.0 || mean_decay >= 1.0) fail($sformatf("%s: mean_decay must lie between 0 and 1", path));
@@ -329,10 +334,11 @@ module frontend_model (
     endfunction
 
     // Threshold of slicer n at the slicer input
+    // A positive systematic offset is a flip point above zero, so it raises the threshold.
     function real threshold_mv(int n, logic signed [6:0] trim, logic signed [5:0] tap);
         int level;
         level = n % 3;
-        return offset_mv[level] + chain_mv[level] + slicer_mv[n] +
+        return offset_mv[level] + chain_mv[level] + slicer_mv[n] + slicer_offset_mv[n] +
                $itor(tap) * coarse_lsb_mv[level] + $itor(trim) * slicer_lsb_mv;
     endfunction
 

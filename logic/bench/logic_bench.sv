@@ -34,6 +34,8 @@ module logic_bench;
     localparam string NominalFile = "tests/cases/logic/frontend_nominal.params";
     localparam string CodeOneFile = "tests/cases/logic/frontend_code1.params";
     localparam string NoisyFile = "tests/cases/logic/frontend_noisy.params";
+    localparam string KickFile = "tests/cases/logic/frontend_kick.params";
+    localparam longint unsigned KickNoiseSeed = 41;
     localparam longint unsigned NoisyFirstSeed = 200;
     localparam int              NoisySeeds = 10;
 
@@ -449,6 +451,51 @@ module logic_bench;
                           figures, errors, bits));
     endtask
 
+    // Slicer offsets from the parameter file against the same training without them
+    task automatic slicer_offset_case();
+        int clocks;
+        logic [31:0] status, errors, bits;
+        logic signed [6:0] plain_trim[6];
+        logic signed [5:0] plain_tap[3];
+        bit locked, pass, moved_right;
+        string figures, moves;
+        model_load(NominalFile);
+        model_draw(0);
+        reset_logic(KickNoiseSeed);
+        train(clocks, status);
+        for (int n = 0; n < 6; n++) plain_trim[n] = trim_of(n);
+        for (int level = 0; level < 3; level++) plain_tap[level] = tap_of(level);
+
+        model_load(KickFile);
+        model_draw(0);
+        reset_logic(KickNoiseSeed);
+        train(clocks, status);
+        judge_training(status, clocks, pass, figures);
+
+        // A positive offset raises the threshold, so the trim falls by the offset in LSBs
+        moved_right = 1'b1;
+        moves = "";
+        for (int n = 0; n < 6; n++) begin
+            int expected, moved;
+            real steps;
+            steps    = model.slicer_offset_mv[n] / model.slicer_lsb_mv;
+            expected = -$rtoi(steps + (steps < 0.0 ? -0.5 : 0.5));
+            moved    = int'(trim_of(n)) - int'(plain_trim[n]);
+            if (moved - expected > 1 || expected - moved > 1) moved_right = 1'b0;
+            moves = {moves, $sformatf(" trim%0d=%0d/%0d", n, moved, expected)};
+        end
+        for (int level = 0; level < 3; level++) begin
+            if (tap_of(level) != plain_tap[level]) moved_right = 1'b0;
+        end
+        prbs_run(PrbsWords, errors, bits, locked);
+        if (!moved_right || !locked || errors != 0) pass = 1'b0;
+        verdict("slicer_offset_params", pass,
+                $sformatf("model offsets_mv=%.1f,%.1f,%.1f,%.1f,%.1f,%.1f moved/expected%s taps=%0d,%0d,%0d %s errors=%0d bits=%0d",
+                          model.slicer_offset_mv[0], model.slicer_offset_mv[1], model.slicer_offset_mv[2],
+                          model.slicer_offset_mv[3], model.slicer_offset_mv[4], model.slicer_offset_mv[5],
+                          moves, $signed(tap0), $signed(tap1), $signed(tap2), figures, errors, bits));
+    endtask
+
     // Dark loop at 400 uA with the filter at the slow end of its corner (0.3 MHz)
     task automatic decay_case();
         int clocks;
@@ -700,6 +747,7 @@ module logic_bench;
         no_light_case();
         beyond_range_case();
         outer_offsets_case();
+        slicer_offset_case();
         decay_case();
         power_step_case();
         training_case("ctle_code1_file", CodeOneFile, 100.0, SeedB);
