@@ -101,7 +101,7 @@ def main(argv=None):
             f"sampled front end, corner {blocks.corner}, from {blocks.directory}",
             f"CTLE code {analysis.chosen.code} sets gain_ref, offset_mv, noise_mv and the aggressor taps",
             "noise_mv holds the chains, the slicer and the sampling jitter",
-            "slicer_offset_mv is zero until the lane bench writes the kick deck's offsets",
+            "slicer_offset_mv is written as zero, and the lane bench puts its kick deck's offsets in its place",
         ))
         progress(f"wrote {params_path}")
     except (BlockError, ChannelError, ValueError, OSError) as error:
