@@ -218,7 +218,8 @@ proc decks::pulse_deck {settings positive_load negative_load} {
 # Small-signal deck: the front end at its mean current with six idle slicers
 # As "loads" it gives the mean's gain to ref, the mirror filter's corner and
 # the slicers' input capacitance at ref's level, which then loads the pulse
-# deck. As "noise" it gives the .noise at each slicer input.
+# deck. As "noise" it gives the .noise of each tap with the main chain at
+# that tap's own decision point, k times the mean, and of ref at the mean.
 proc decks::small_signal_deck {settings code purpose} {
     set oma [dict get $settings oma]
     set mean [expr {5 * $oma / 6}]
@@ -250,9 +251,16 @@ proc decks::small_signal_deck {settings code purpose} {
         append text "xprobe probe_p probe_n low [lrepeat 7 low] nbias probe_q vddd 0 slicer\n"
     }
 
+    # Hold the sense at the mean while the anode moves to an outer decision point
+    if {$purpose eq "noise"} {
+        append text "\n* bench current into pd_bias, k - 1 times the mean\nipoint 0 pd_bias dc 0\n"
+    }
+
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     if {$purpose eq "noise"} {
-        foreach net {out06 out10 out14 ref} {
+        foreach net {out06 out10 out14 ref} k {0.6 1.0 1.4 1.0} {
+            append text "alter vpattern dc = [spice_number [expr {$k * $mean * 1000}]]\n"
+            append text "alter ipoint dc = [spice_number [expr {($k - 1) * $mean}]]\n"
             append text "noise v($net) vpattern dec 20 1meg 20g\n"
             append text "setplot previous\nwrdata noise_$net.txt onoise_spectrum\nsetplot const\n"
         }
@@ -263,6 +271,65 @@ proc decks::small_signal_deck {settings code purpose} {
         append text "let c = -imag(i(vprobe_p))/(2*pi*1e9)\necho \"figure input_capacitance_p = \$&c\"\n"
         append text "alter vprobe_p ac = 0\nalter vprobe_n ac = 1\nac lin 1 1g 1g\n"
         append text "let c = -imag(i(vprobe_n))/(2*pi*1e9)\necho \"figure input_capacitance_n = \$&c\"\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Transfer deck: AC from the victim's photocurrent to every slicer input
+# (ref minus tap) at each CTLE code, loaded as in the pulse deck. The first
+# run holds the whole front end at the mean. The next two move the anode to
+# the bottom and top decision points, 0.6 and 1.4 times the mean, while a
+# bench source at pd_bias keeps the sense, and so the mirror and the dummy,
+# at the mean.
+proc decks::transfer_deck {settings positive_load negative_load} {
+    set oma [dict get $settings oma]
+    set mean [expr {5 * $oma / 6}]
+
+    set text "pewter-eye slicer input transfer at the decision points\n"
+    append text [includes $settings]
+    append text [bench_subckts]
+    append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+    append text "\n* victim at its mean, 1 V per mA, through the channel\n"
+    append text "vpattern pattern 0 dc [spice_number [expr {$mean * 1000}]] ac 1\n"
+    append text "xchannel pattern drive 0 channel\n"
+
+    for {set code 0} {$code < 4} {incr code} {
+        set ctle1 [expr {$code & 2 ? "high" : "low"}]
+        set ctle0 [expr {$code & 1 ? "high" : "low"}]
+        append text "\n* front end at CTLE code $code, bench current into pd_bias\n"
+        append text "xpd$code drive pd_in$code pd_bias$code 0 photodiode\n"
+        append text "ipoint$code 0 pd_bias$code dc 0\n"
+        append text "ccoupling$code pd_in$code 0 [spice_number [expr {2 * $::decks::coupling}]]\n"
+        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 18 low] "
+        append text "out06_$code out10_$code out14_$code ref_$code vdda 0 frontend\n"
+        foreach net {out06 out10 out14 ref} {
+            append text "cw_${net}_$code ${net}_$code 0 15f\n"
+        }
+        dict for {slicer pair} [dict get $settings wiring] {
+            lassign $pair positive negative
+            append text "cslicer${code}_${slicer}p ${positive}_$code 0 [spice_number $positive_load]\n"
+            append text "cslicer${code}_${slicer}n ${negative}_$code 0 [spice_number $negative_load]\n"
+        }
+    }
+
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    foreach point {mean point06 point14} k {1.0 0.6 1.4} taps {{06 10 14} 06 14} {
+        append text "\n* anode at [format %.1f $k] times the mean\n"
+        append text "alter vpattern dc = [spice_number [expr {$k * $mean * 1000}]]\n"
+        for {set code 0} {$code < 4} {incr code} {
+            append text "alter ipoint$code dc = [spice_number [expr {($k - 1) * $mean}]]\n"
+        }
+        append text "ac dec 20 10meg 20g\n"
+        set vectors {}
+        for {set code 0} {$code < 4} {incr code} {
+            foreach tap $taps {
+                append text "let re${tap}_$code = real(v(ref_$code) - v(out${tap}_$code))\n"
+                append text "let im${tap}_$code = imag(v(ref_$code) - v(out${tap}_$code))\n"
+                lappend vectors re${tap}_$code im${tap}_$code
+            }
+        }
+        append text "wrdata transfer_$point.txt $vectors\n"
     }
     append text ".endc\n.end\n"
     return $text
