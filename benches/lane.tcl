@@ -13,8 +13,9 @@ set latency_range {0 40}
 set training_seed 7
 set power_step_trained 4.0e-4
 set power_step_received 1.0e-4
-# Powers at which the model role measures the slicers' kick
-set kick_omas {1.0e-4 4.0e-4}
+# Powers at which the model role runs the kick deck, or all for every point
+# The lane role runs it at every point, because its training needs the offsets.
+set kick_omas all
 set mismatch_seed 11
 set mismatch_count 6
 set slicer_noise_mv 0.45
@@ -230,6 +231,34 @@ proc measure_kick {settings code} {
     return $figures
 }
 
+# Write the kick offsets into the sampled front end's parameters, or zeros
+# The model's frame is ref minus tap, so a slicer wired the other way round
+# takes its flip point with the sign turned.
+proc write_slicer_offsets {settings kick code} {
+    set path [file join [dict get $settings dir] frontend.params]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values [lrepeat 6 0.0]
+    if {![llength $kick]} {
+        progress [format "this point's model has no kick offset: the model role runs the kick deck at %s A only" \
+            [join $::kick_omas {, }]]
+        set note "# slicer_offset_mv is zero, because the kick deck did not run at this point"
+    } else {
+        dict for {slicer pair} [dict get $settings wiring] {
+            set sign [expr {[lindex $pair 0] eq "ref" ? 1 : -1}]
+            lset values $slicer [expr {$sign * [dict get $kick systematic_offset_mv_slicer$slicer]}]
+        }
+        set note "# slicer_offset_mv from the kick deck at CTLE code $code"
+        progress [format "slicer offsets in the sampled front end: %s mV" \
+            [join [lmap value $values {format %+.2f $value}] {, }]]
+    }
+    if {[catch {measure::replace_parameter $text slicer_offset_mv $values} text]} {
+        fail "frontend.params: $text"
+    }
+    decks::write_file $path "$note\n$text"
+}
+
 # Read the figures that a deck echoes as "figure NAME = VALUE"
 proc deck_figures {dir name expected} {
     set channel [open [file join $dir $name.log] r]
@@ -386,6 +415,11 @@ proc measure_blocks {settings {timing {}}} {
     write_window $raw [list v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)] \
         {v(out06) v(out10) v(out14) v(ref)} 0 $split [file join $dir aggressor.txt] $::decks::aggressor_share
 
+    # Transfer to every slicer input at the mean and at the outer decision points
+    decks::write_file [file join $dir transfer.sp] [decks::transfer_deck $settings \
+        [dict get $loads input_capacitance_p] [dict get $loads input_capacitance_n]]
+    run_deck $dir transfer {transfer_mean.txt transfer_point06.txt transfer_point14.txt}
+
     # Noise of each chain at the same code
     decks::write_file [file join $dir noise.sp] [decks::small_signal_deck $settings $code noise]
     run_deck $dir noise {noise_out06.txt noise_out10.txt noise_out14.txt noise_ref.txt}
@@ -539,7 +573,8 @@ proc measure_blocks {settings {timing {}}} {
         decision_gain_mv_per_ua_0 [lindex $decision_gain 0] decision_gain_mv_per_ua_1 [lindex $decision_gain 1] \
         decision_gain_mv_per_ua_2 [lindex $decision_gain 2] threshold_input_mv_0 [lindex $threshold_input 0] \
         threshold_input_mv_1 [lindex $threshold_input 1] threshold_input_mv_2 [lindex $threshold_input 2] mean_tau $tau gain_ref_mv_per_ua $gain_ref \
-        jitter_rms $::jitter_rms]
+        jitter_rms $::jitter_rms pattern_seed [expr {$::victim_seed}] lead_in_symbols $::decks::lead_in \
+        compared_symbols $::compared]
     if {$scan} {
         lappend blocks aperture [dict get $timing aperture]
     }
@@ -550,7 +585,8 @@ proc measure_blocks {settings {timing {}}} {
     decks::write_file [file join $dir blocks.txt] $text
     return [dict create code $code eyes $eyes delays $delays common_mode $common_mode timing $timing \
         aperture [dict get $timing aperture] buffer_delay [dict get $timing buffer_delay] \
-        contradictions [dict get $timing contradictions] slicer_lsb $slicer_lsb launch $launch]
+        contradictions [dict get $timing contradictions] slicer_lsb $slicer_lsb launch $launch \
+        coarse_lsb $coarse_lsb]
 }
 
 # Read "name = number" lines, refusing anything else
@@ -765,9 +801,10 @@ proc run_lane {settings placement} {
         if {[llength $instants] < ($::compared - 1) / 2} {
             fail "phase $phase has [llength $instants] sampling instants in the compared window"
         }
+        set ref [measure::column $table v(xlane.ref)]
         for {set boundary 1} {$boundary <= 3} {incr boundary} {
-            set slicer [expr {3 * $phase + $boundary - 1}]
-            set difference [slicer_input $table [dict get $settings wiring] $slicer xlane. {}]
+            set tap [measure::column $table v(xlane.[lindex {out06 out10 out14} $boundary-1])]
+            set difference [lmap a $ref b $tap {expr {$a - $b}}]
             lappend eyes [measure::inner_eye $times $difference $instants $symbol_levels $boundary $ui 50]
         }
         incr phase
@@ -786,7 +823,7 @@ proc run_lane {settings placement} {
     return [dict create comparison $comparison eyes $eyes energy $energy]
 }
 
-proc report {placement result model_figures model} {
+proc report {blocks placement result model_figures model} {
     set comparison [dict get $result comparison]
     set figures [list \
         bit_errors [dict get $comparison bit_errors] \
@@ -820,6 +857,26 @@ proc report {placement result model_figures model} {
         lappend figures eye_slicer${slicer}_mv $height eye_slicer${slicer}_ui $width
         incr slicer
     }
+
+    # Compare each eye centre with the model's, moved by the trained coarse code
+    set codes [dict get $placement codes]
+    set differences {}
+    set slicer 0
+    foreach eye [dict get $result eyes] {
+        set level [expr {$slicer % 3}]
+        set name model_centre_mv_code${code}_level$level
+        if {![dict exists $model $name]} {
+            fail "the model printed no $name"
+        }
+        set centre [expr {1e3 * [dict get $eye centre]}]
+        set predicted [expr {[dict get $model $name] - [dict get $codes tap$level] * [lindex [dict get $blocks coarse_lsb] $level]}]
+        lappend figures eye_centre_mv_slicer$slicer $centre model_centre_mv_slicer$slicer $predicted
+        lappend differences [expr {$centre - $predicted}]
+        progress [format "slicer %d: eye centre %+.2f mV, model %+.2f mV with coarse code %d" \
+            $slicer $centre $predicted [dict get $codes tap$level]]
+        incr slicer
+    }
+    lappend figures model_centre_error_mv [measure::largest_magnitude $differences]
     lappend figures simulation_cpu_s $::cpu_seconds \
         cpu_s_per_bit [expr {$::cpu_seconds / [dict get $comparison bits_compared]}]
     print_figures [concat $figures $model_figures]
@@ -899,23 +956,24 @@ if {[catch {
         measure_blocks $step_settings [dict get $blocks timing]
     }
     set model [run_model $settings $trained_at]
+
+    # Measure the kick offsets at the model's CTLE code and train with them
+    set oma [dict get $settings oma]
+    set kick {}
+    if {$role ne "model" || $::kick_omas eq "all" || [lsearch -exact -real $::kick_omas $oma] >= 0} {
+        set kick [measure_kick $settings [dict get $model ctle_code_model]]
+    }
+    write_slicer_offsets $settings $kick [dict get $model ctle_code_model]
     set nominal [train_logic $settings nominal {+seed=0}]
     set mismatched [train_logic $settings mismatch [list +seed=$::training_seed]]
-    set figures [model_figures $model $nominal $mismatched]
-
-    # Measure the kick offsets at the CTLE code that the lane runs
-    # The row reads the model role at two powers, and the deck costs about 200 CPU s
-    set oma [dict get $settings oma]
-    if {$role eq "model" && [lsearch -exact -real $::kick_omas $oma] >= 0} {
-        lappend figures {*}[measure_kick $settings [dict get $nominal ctle]]
-    }
+    set figures [concat [model_figures $model $nominal $mismatched] $kick]
     if {$role eq "model"} {
         lappend figures simulation_cpu_s $::cpu_seconds
         print_figures $figures
     } else {
         set placement [place_sampling $blocks $model $nominal]
         set result [run_lane $settings $placement]
-        report $placement $result $figures $model
+        report $blocks $placement $result $figures $model
     }
 } message]} {
     fail $message

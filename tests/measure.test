@@ -311,9 +311,73 @@ test eye-misplaced {symbols classified one UI off close the eye} -body {
     expr {[dict get $eye height] < 0}
 } -result 1
 
+test eye-centre-orders {midpoint of the lowest upper and highest lower value, in both orders} -body {
+    set levels {2 0 1 3 2 1 0 3 2 1}
+    set values {0.031 -0.042 -0.004 0.050 0.026 -0.011 -0.035 0.044 0.029 -0.008}
+    set centres [list [measure::eye_centre $levels $values 2] \
+        [measure::eye_centre [lreverse $levels] [lreverse $values] 2]]
+    near_list $centres {0.011 0.011} 1e-12
+} -result 1
+
+test eye-centre-shift {a level's centre moves with the lower side's worst symbol} -body {
+    set centres {}
+    foreach high {-0.004 -0.012} {
+        lappend centres [measure::eye_centre {2 2 2 2 1 1 1 0} [list 0.03 0.04 0.05 0.06 $high -0.02 -0.03 -0.05] 2]
+    }
+    near_list $centres {0.013 0.009} 1e-12
+} -result 1
+
+test eye-centre-sign {an inverted signal moves the centre to the other side} -body {
+    set centres [list [measure::eye_centre {0 0 0 0 1 1 1 1} {-0.01 -0.02 -0.03 -0.04 0.03 0.04 0.05 0.06} 1] \
+        [measure::eye_centre {0 0 0 0 1 1 1 1} {0.01 0.02 0.03 0.04 -0.03 -0.04 -0.05 -0.06} 1]]
+    near_list $centres {0.01 -0.01} 1e-12
+} -result 1
+
+test eye-centre-few {three symbols on one side are too few} -body {
+    measure::eye_centre {0 0 0 0 1 1 1} {-0.01 -0.02 -0.03 -0.04 0.03 0.04 0.05} 1
+} -returnCodes error -match glob -result {*needs 4 symbols on each side*}
+
+test eye-centre-garbled {a value that is not a number fails} -body {
+    measure::eye_centre {0 0 0 0 1 1 1 1} {-0.01 -0.02 -0.03 x 0.03 0.04 0.05 0.06} 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test eye-centre-pairs {levels and values must pair up} -body {
+    measure::eye_centre {0 0 0 0 1 1 1 1} {-0.01 -0.02 -0.03 0.03 0.04 0.05 0.06} 1
+} -returnCodes error -match glob -result {*8 symbols for 7 values*}
+
+# Sampling 0.1 UI late lowers the worst upper symbol by 2 mV and raises the
+# worst lower one by 6 mV, so the outer centres move 2 mV towards the middle.
+test eye-scan-centre {the scan gives each level's centre at the sampling instants} -body {
+    set centres [lmap boundary {1 2 3} {expr {1e3 * [dict get [eye_case $boundary] centre]}}]
+    near_list $centres {-18 0 18} 1e-9
+} -result 1
+
 test eye-mismatch {instants and symbols must pair up} -body {
     measure::inner_eye {0 1} {0 1} {0.5} {1 2} 2 1 50
 } -returnCodes error -match glob -result {*sampling instants*}
+
+# Parameter file lines
+
+test replace-parameter {one line takes the new values, every other line stays} -body {
+    set text "# comment\ngain_ref 1.4\nslicer_offset_mv 0 0 0 0 0 0\nslicer_lsb_mv 1.2\n"
+    measure::replace_parameter $text slicer_offset_mv {0.75 -0.5 1.25 0.75 -0.5 1.25}
+} -result "# comment\ngain_ref 1.4\nslicer_offset_mv 0.75 -0.5 1.25 0.75 -0.5 1.25\nslicer_lsb_mv 1.2\n"
+
+test replace-parameter-missing {a file without the line fails} -body {
+    measure::replace_parameter "gain_ref 1.4\n" slicer_offset_mv {0 0 0 0 0 0}
+} -returnCodes error -match glob -result {*0 lines of slicer_offset_mv*}
+
+test replace-parameter-twice {a file with the line twice fails} -body {
+    measure::replace_parameter "slicer_offset_mv 0 0\nslicer_offset_mv 0 0\n" slicer_offset_mv {1 2}
+} -returnCodes error -match glob -result {*2 lines of slicer_offset_mv*}
+
+test replace-parameter-count {the count of values must stay} -body {
+    measure::replace_parameter "slicer_offset_mv 0 0 0 0 0 0\n" slicer_offset_mv {1 2 3}
+} -returnCodes error -match glob -result {*6 values in the file, not 3*}
+
+test replace-parameter-garbled {a value that is not a number fails} -body {
+    measure::replace_parameter "slicer_offset_mv 0 0\n" slicer_offset_mv {1 nan}
+} -returnCodes error -match glob -result {*slicer_offset_mv*}
 
 # Pulse response
 

@@ -5,6 +5,9 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export *
+
+    # Fewest symbols on each side of a slicer for its eye centre
+    variable centre_symbols 4
 }
 
 # Check a figure before it is printed
@@ -284,6 +287,31 @@ proc measure::eye_height {levels values boundary} {
     return [expr {[tcl::mathfunc::min {*}$upper] - [tcl::mathfunc::max {*}$lower]}]
 }
 
+# Take the eye centre at one decision level
+# The centre is the midpoint of the lowest value of a symbol above the level
+# and the highest of a symbol at or below it, the sets of eye_height.
+proc measure::eye_centre {levels values boundary} {
+    if {[llength $levels] != [llength $values]} {
+        error "[llength $levels] symbols for [llength $values] values"
+    }
+    set upper {}
+    set lower {}
+    foreach level $levels v $values {
+        number value $v
+        if {$level >= $boundary} {
+            lappend upper $v
+        } else {
+            lappend lower $v
+        }
+    }
+    variable centre_symbols
+    if {[llength $upper] < $centre_symbols || [llength $lower] < $centre_symbols} {
+        error "eye centre at level $boundary needs $centre_symbols symbols on each side,\
+            has [llength $lower] below and [llength $upper] above"
+    }
+    return [expr {([tcl::mathfunc::min {*}$upper] + [tcl::mathfunc::max {*}$lower]) / 2.0}]
+}
+
 # Scan the eye of one slicer around its sampling instants
 proc measure::inner_eye {times values instants levels boundary ui steps} {
     if {[llength $instants] != [llength $levels]} {
@@ -298,10 +326,13 @@ proc measure::inner_eye {times values instants levels boundary ui steps} {
             lappend samples [value_at $times $values [expr {$t + $offset}]]
         }
         dict set heights $j [eye_height $levels $samples $boundary]
+        if {$j == 0} {
+            set centre [eye_centre $levels $samples $boundary]
+        }
     }
     set height [dict get $heights 0]
     if {$height <= 0} {
-        return [dict create height $height width 0.0]
+        return [dict create height $height width 0.0 centre $centre]
     }
     set edges {}
     foreach step {1 -1} {
@@ -320,7 +351,7 @@ proc measure::inner_eye {times values instants levels boundary ui steps} {
         lappend edges $edge
     }
     lassign $edges right left
-    return [dict create height $height width [expr {($right - $left) / double($steps)}]]
+    return [dict create height $height width [expr {($right - $left) / double($steps)}] centre $centre]
 }
 
 # Sum a pulse's cursors a whole number of UI from t
@@ -555,6 +586,32 @@ proc measure::largest_magnitude {values} {
         }
     }
     return $largest
+}
+
+# Put new values on a parameter file's one line of that name
+proc measure::replace_parameter {text name values} {
+    set lines [split $text \n]
+    set found {}
+    set index 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $name} {
+            lappend found $index
+        }
+        incr index
+    }
+    if {[llength $found] != 1} {
+        error "the parameter file holds [llength $found] lines of $name, not one"
+    }
+    set old [lrange [regexp -all -inline {\S+} [lindex $lines $found]] 1 end]
+    if {[llength $old] != [llength $values]} {
+        error "$name has [llength $old] values in the file, not [llength $values]"
+    }
+    foreach value $values {
+        number $name $value
+    }
+    lset lines $found [join [concat $name [lmap value $values {format %.6g $value}]]]
+    return [join $lines \n]
 }
 
 # Split flip points after a high and after a low into the mean and half the difference
