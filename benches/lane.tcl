@@ -864,7 +864,7 @@ proc report {blocks placement result model_figures model} {
     set slicer 0
     foreach eye [dict get $result eyes] {
         set level [expr {$slicer % 3}]
-        set name model_centre_mv_code${code}_level$level
+        set name model_centre_mv_code${code}_slicer$slicer
         if {![dict exists $model $name]} {
             fail "the model printed no $name"
         }

@@ -95,7 +95,7 @@ figure                                      meaning
 ``margin_mv_codeC``                         worst slicer's margin at 1e-12
 ``first_post_cursor_at_mean_codeC_levelL``  first post-cursor over the cursor of level L's pulse about the mean, at code C's instant
 ``first_post_cursor_codeC_levelL``          the same about level L's decision point
-``model_centre_mv_codeC_levelL``            centre of level L's eye over the lane's pattern, ref less tap, coarse code 0
+``model_centre_mv_codeC_slicerN``           centre of slicer N's eye over its phase's share of the lane's pattern, ref less tap, coarse code 0
 ``ctle_code_model``                         code with the largest margin
 ``sample_phase_ps``                         cursor instant after the launch at that code
 ``aggressor_phase_ps``                      aggressor launch after the victim's at that code
@@ -255,22 +255,25 @@ Eye centre
 ----------
 
 The lane bench compares each slicer's eye centre with the model's. For every
-code and level the model forms the samples of the lane's own victim pattern
+code and slicer the model forms the samples of the lane's own victim pattern
 (``lead_in_symbols`` symbols at the mean, then PRBS7 from ``pattern_seed``,
-Gray-mapped as the lane bench does), with the decision-point taps of that
-level against its ideal threshold,
+Gray-mapped as the lane bench does), with the decision-point taps of the
+slicer's level L against its ideal threshold,
 
 .. math::
 
    y_n = \sum_m p_m \left(a_{n-m} - L - \tfrac12\right),
 
-over the ``compared_symbols`` symbols after the lead-in. The centre is the
-midpoint of the lowest y_n of a symbol above the slicer and the highest of a
-symbol at or below it, and ``model_centre_mv_codeC_levelL`` adds the slicer
-input at the ideal threshold, ``threshold_input_mv_L``, so that the figure is
-``ref`` less the tap, as the lane measures it. A first post-cursor h_1 moves
-the centres of levels 0, 1 and 2 by h_1, 0 and -h_1, since PRBS7 holds every
-pair of symbols. The aggressors, the mean filter's ripple and the slicers'
+over the symbols of the slicer's phase among the ``compared_symbols``
+symbols after the lead-in (phase 0 the even ones, phase 1 the odd ones). The
+centre is the midpoint of the lowest y_n of a symbol above the slicer and the
+highest of a symbol at or below it, and ``model_centre_mv_codeC_slicerN``
+adds the slicer input at the ideal threshold, ``threshold_input_mv_L``, so
+that the figure is ``ref`` less the tap, as the lane measures it. Over the
+whole pattern a first post-cursor h_1 moves the centres of levels 0, 1 and 2
+by h_1, 0 and -h_1, since PRBS7 holds every pair of symbols. Each phase sees
+only half of the symbols, whose extremes differ, so with the slow corner's
+bottom taps the two phases' centres differ by about 3 mV. The aggressors, the mean filter's ripple and the slicers'
 kick are not in this centre. The lane bench then subtracts the trained coarse
 code times the level's coarse LSB, because a positive coarse code lowers
 ``ref`` less the tap.

@@ -29,10 +29,11 @@ def report(analysis):
         figure(f"pulse_eye_mv_code{result.code}", result.pulse_eye)
         figure(f"model_inner_eye_mv_code{result.code}", result.inner_eye)
         figure(f"margin_mv_code{result.code}", result.margin)
-        for level in range(len(result.centres)):
+        for level in range(len(result.post_cursor)):
             figure(f"first_post_cursor_at_mean_code{result.code}_level{level}", result.post_cursor_at_mean[level])
             figure(f"first_post_cursor_code{result.code}_level{level}", result.post_cursor[level])
-            figure(f"model_centre_mv_code{result.code}_level{level}", result.centres[level])
+        for slicer in range(len(result.centres)):
+            figure(f"model_centre_mv_code{result.code}_slicer{slicer}", result.centres[slicer])
     figure("ctle_code_model", chosen.code)
     figure("sample_phase_ps", 1e12 * chosen.cursor_time)
     figure("aggressor_phase_ps", 1e12 * chosen.aggressor_phase)

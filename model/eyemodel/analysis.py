@@ -9,7 +9,7 @@ from .channel import check_channel
 from .crosstalk import AGGRESSORS, aggressor_taps, eyes_with_crosstalk, phases, worst_phase
 from .eye import crosstalk_distribution, error_rate, isi_distribution, statistical_eye
 from .noise import SlicerNoise, aperture_window, integrated_noise, jitter_noise
-from .pattern import lane_symbols, pattern_eye_centre
+from .pattern import compared_symbols, lane_symbols, pattern_eye_centre
 from .sampling import SYMBOL_SPAN, pick_phase, pulse_slope, sample_taps
 from .transfer import first_post_cursor
 
@@ -37,7 +37,7 @@ class CodeResult:
     isi: list                   # per level, crosstalk included
     post_cursor_at_mean: list = field(default_factory=list)   # per level, h1 over the cursor
     post_cursor: list = field(default_factory=list)           # the same about the decision point
-    centres: list = field(default_factory=list)               # per level, mV of ref minus tap
+    centres: list = field(default_factory=list)               # per slicer, mV of ref minus tap
 
     def eye(self, slicer):
         return self.eyes[slicer_level(slicer)]
@@ -136,11 +136,14 @@ def analyse_code(blocks, code):
         if not step > 0:
             raise ValueError(f"code {code}: level {LEVELS[level]} has no positive cursor")
         isi.append(isi_distribution(level_taps, cursor, level, step))
-
-        # Centre the lane's own pattern on the threshold's input
-        centres.append(blocks[f"threshold_input_mv_{level}"]
-                       + pattern_eye_centre(level_taps, cursor, level, symbols, first, count))
     cursors = [level_taps[cursor] for level_taps in taps]
+
+    # Centre each slicer's eye on its phase's share of the lane's pattern
+    for slicer in range(SLICERS):
+        level = slicer_level(slicer)
+        compared = compared_symbols(first, count, slicer // len(LEVELS))
+        centres.append(blocks[f"threshold_input_mv_{level}"]
+                       + pattern_eye_centre(taps[level], cursor, level, symbols, compared))
     sigmas = [sources.total for sources in noise]
 
     # Place the aggressors where the victim is worst, each level at its decision-point slope

@@ -31,7 +31,16 @@ def lane_symbols(seed, lead_in, count):
     return np.concatenate((np.full(lead_in, MEAN_SYMBOL), pam4_levels(prbs7(seed, 2 * count))))
 
 
-def pattern_eye_centre(taps, cursor, level, symbols, first, count):
+def compared_symbols(first, count, phase=None):
+    """Indices of the compared symbols, or of those that one clock phase samples.
+
+    Phase 0 samples the even symbols and phase 1 the odd ones, as in the lane.
+    """
+    indices = np.arange(first, first + count)
+    return indices if phase is None else indices[indices % 2 == phase]
+
+
+def pattern_eye_centre(taps, cursor, level, symbols, compared):
     """Centre of the deterministic eye of slicer level over the compared symbols.
 
     Each sample is sum_m p_m (a_{n-m} - level - 1/2) against the ideal
@@ -40,12 +49,12 @@ def pattern_eye_centre(taps, cursor, level, symbols, first, count):
     of a symbol at or below it.
     """
     taps = np.asarray(taps, dtype=float)
+    compared = np.asarray(compared)
     offsets = cursor - np.arange(len(taps))
-    last = first + count - 1 + int(max(offsets.max(), 0))
+    last = compared.max() + int(max(offsets.max(), 0))
     if last >= len(symbols):
         raise ValueError(f"the pattern holds {len(symbols)} symbols, the precursors need {last + 1}")
     padded = np.concatenate((np.full(len(taps), MEAN_SYMBOL), symbols))
-    compared = np.arange(first, first + count)
     neighbours = padded[len(taps) + compared[:, None] + offsets[None, :]] - level - 0.5
     samples = neighbours @ taps
     upper = symbols[compared] > level

@@ -64,8 +64,8 @@ def test_prints_each_level_about_its_decision_point(figures):
         assert after[0] > before[0] + 0.005
         assert after[1] == pytest.approx(before[1])
         assert after[2] < before[2] - 0.005
-        for level in range(3):
-            assert math.isfinite(figures[f"model_centre_mv_code{code}_level{level}"])
+        for slicer in range(6):
+            assert math.isfinite(figures[f"model_centre_mv_code{code}_slicer{slicer}"])
 
 
 def test_margin_is_the_worst_slicer(figures):

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from eyemodel.pattern import lane_symbols, pam4_levels, pattern_eye_centre, prbs7
+from eyemodel.pattern import compared_symbols, lane_symbols, pam4_levels, pattern_eye_centre, prbs7
 
 from conftest import ROOT, progress
 
@@ -47,9 +47,10 @@ def test_bad_seed_fails(seed):
         prbs7(seed, 10)
 
 
-def centres(taps, cursor):
+def centres(taps, cursor, phase=None):
     symbols = lane_symbols(SEED, LEAD_IN, COMPARED + 4)
-    return [pattern_eye_centre(taps, cursor, level, symbols, LEAD_IN, COMPARED) for level in range(3)]
+    compared = compared_symbols(LEAD_IN, COMPARED, phase)
+    return [pattern_eye_centre(taps, cursor, level, symbols, compared) for level in range(3)]
 
 
 @pytest.mark.parametrize("post", [7.5, -4.0])
@@ -66,13 +67,41 @@ def test_clean_pulse_is_centred():
     assert centres([0.0, 33.0, 0.0, 0.0], 1) == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
 
 
+def test_phases_take_alternate_symbols():
+    assert list(compared_symbols(10, 7)) == [10, 11, 12, 13, 14, 15, 16]
+    assert list(compared_symbols(10, 7, 0)) == [10, 12, 14, 16]
+    assert list(compared_symbols(10, 7, 1)) == [11, 13, 15]
+
+
+def brute_force_centre(taps, cursor, level, symbols, compared):
+    upper, lower = [], []
+    for n in compared:
+        value = 0.0
+        for m, tap in enumerate(taps):
+            place = n + cursor - m
+            value += tap * ((symbols[place] if place >= 0 else 1.5) - level - 0.5)
+        (upper if symbols[n] > level else lower).append(value)
+    return (min(upper) + max(lower)) / 2
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_each_phase_sees_its_own_symbols(phase):
+    # The slow corner's bottom taps: the phases' centres differ by about 3 mV
+    taps = [0.75, 59.6, 6.1, -5.3, -0.8]
+    symbols = lane_symbols(SEED, LEAD_IN, COMPARED + 4)
+    compared = compared_symbols(LEAD_IN, COMPARED, phase)
+    expected = [brute_force_centre(taps, 1, level, symbols, compared) for level in range(3)]
+    assert centres(taps, 1, phase) == pytest.approx(expected, abs=1e-9)
+    assert abs(centres(taps, 1, 0)[0] - centres(taps, 1, 1)[0]) > 1.0
+
+
 def test_pattern_too_short_for_the_precursors_fails():
     symbols = lane_symbols(SEED, LEAD_IN, COMPARED)
     with pytest.raises(ValueError, match="precursors"):
-        pattern_eye_centre([2.0, 40.0, 5.0], 1, 0, symbols, LEAD_IN, COMPARED)
+        pattern_eye_centre([2.0, 40.0, 5.0], 1, 0, symbols, compared_symbols(LEAD_IN, COMPARED))
 
 
 def test_one_sided_pattern_fails():
     symbols = np.full(40, 3.0)
     with pytest.raises(ValueError, match="one side"):
-        pattern_eye_centre([40.0, 5.0], 0, 1, symbols, 0, 30)
+        pattern_eye_centre([40.0, 5.0], 0, 1, symbols, compared_symbols(0, 30))
