@@ -836,3 +836,38 @@ Model and lane differ on the taps (open)
    slicer decided 1 on the previous symbol, which is the tap kick of the
    slicers. The pulse deck's slicers sit idle, so the model has neither the
    loading of clocked slicers nor the data-dependent kick.
+
+Eye centre over both phases' symbols
+   The first form of the model's eye centre took the extremes of a level's
+   samples over all 127 compared symbols, while each slicer in the lane sees
+   only its own phase's 63 or 64, whose extremes differ. At ss and CTLE code
+   2 the lane's bottom eye centres were +9.24 mV on phase 0 and +5.70 mV on
+   phase 1, and the model's own taps give -0.28 and -3.29 mV for the two
+   halves against -0.56 mV for the whole (``lane`` bench, schematic, 254 bits
+   compared, ``build/runs/lane_ss``). The model now centres each slicer on
+   its own phase's symbols and prints ``model_centre_mv_codeC_slicerN``.
+
+Slow corner's bottom eye centre with the decision-point pulses (open)
+   Moving each outer level's pulse to its decision point by the transfer
+   deck's ratio raised the bottom level's first post-cursor from 0.083 to
+   0.105 of the cursor at ss and CTLE code 1 (0.080 to 0.103 at code 2) and
+   lowered the top level's from 0.016 to 0.002 (``model`` bench, ss, 100 uA,
+   schematic). With the top level faster, the logic's CTLE search, which
+   judges the top slicer, trained code 2 in place of code 1 at ss, where the
+   lane's bottom eye is smaller: 7 errors in 254 bits, slicer 0's inner eye
+   1.9 mV and the other five 6.9 to 19.4 mV, and the eye centres 0.3 to
+   7.0 mV above the model's (``model_centre_error_mv`` 6.98, ``lane`` bench,
+   schematic). A least-squares fit of the lane's own samples at its sampling
+   instants gives the bottom slicer a cursor of 49.4 mV and a first
+   post-cursor of 9.4 mV (0.19 of the cursor), against 59.6 and 6.1 mV in
+   the corrected model, and the middle and top levels 8 to 9 % less cursor
+   and 1.6 to 1.9 mV more first post-cursor than the model, where the
+   correction is 1 or small. The fit's constant term lies 2.3 to 3.8 mV
+   above the model's at all three levels, while during the lead-in, with no
+   data, the lane's ref less tap sits within 0.9 mV of the pulse deck's.
+   The lane's taps are thus slower at every level, not only at the bottom
+   decision point, which points at what the pulse and transfer decks leave
+   out: in the lane the slicers are clocked, and the decks load the taps
+   with the idle slicers' input capacitance. The kick deck gives -0.50 to
+   -0.75 mV of systematic offset at ss and code 1, which the sampled front
+   end now carries, so the slicers' own offset explains little of the rest.
