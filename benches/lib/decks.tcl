@@ -313,6 +313,9 @@ proc decks::transfer_deck {settings positive_load negative_load} {
         }
     }
 
+    # Start the operating point with gmin stepping: a plain Newton start found
+    # the extracted TIA's cascode bias divider singular and recovered only by it
+    append text "\n.option noopiter\n"
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     foreach point {mean point06 point14} k {1.0 0.6 1.4} taps {{06 10 14} 06 14} {
         append text "\n* anode at [format %.1f $k] times the mean\n"
