@@ -109,6 +109,15 @@ proc decks::includes {settings} {
     return $text
 }
 
+# Start the operating point with gmin stepping
+# A plain Newton start finds the extracted TIA's cascode bias dividers
+# singular before gmin stepping recovers, and the bench refuses any singular
+# matrix. Decks with latches keep the plain start, so that their latches come
+# up as before.
+proc decks::gmin_start {} {
+    return "\n.option noopiter\n"
+}
+
 proc decks::clock_source {name node delay ui} {
     set period [expr {2 * $ui}]
     set width [expr {$ui - $::decks::clock_edge}]
@@ -209,6 +218,7 @@ proc decks::pulse_deck {settings positive_load negative_load} {
         lappend vectors v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)
     }
     set tmax [spice_number [expr {$ui / 50}]]
+    append text [gmin_start]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata pulse_raw.txt $vectors\n.endc\n.end\n"
@@ -256,6 +266,7 @@ proc decks::small_signal_deck {settings code purpose} {
         append text "\n* bench current into pd_bias, k - 1 times the mean\nipoint 0 pd_bias dc 0\n"
     }
 
+    append text [gmin_start]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     if {$purpose eq "noise"} {
         foreach net {out06 out10 out14 ref} k {0.6 1.0 1.4 1.0} {
@@ -313,9 +324,7 @@ proc decks::transfer_deck {settings positive_load negative_load} {
         }
     }
 
-    # Start the operating point with gmin stepping: a plain Newton start found
-    # the extracted TIA's cascode bias divider singular and recovered only by it
-    append text "\n.option noopiter\n"
+    append text [gmin_start]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     foreach point {mean point06 point14} k {1.0 0.6 1.4} taps {{06 10 14} 06 14} {
         append text "\n* anode at [format %.1f $k] times the mean\n"
@@ -403,6 +412,7 @@ proc decks::chain_deck {settings header count nominal} {
         append text "+ out06_$k out10_$k out14_$k ref_$k vdda 0 frontend\n"
     }
 
+    append text [gmin_start]
     append text "\n.control\nop\n"
     for {set k 0} {$k < $count} {incr k} {
         foreach net {out06 out10 out14} {
@@ -440,6 +450,7 @@ proc decks::gain_deck {settings} {
     append text "\n* mean from the cathode, anode current swept\n"
     append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc 0\ncpd pd_in 0 300f\n"
     append text "xfe pd_in pd_bias low low [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
+    append text [gmin_start]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append text "dc ilevel 0 [spice_number [expr {1.6 * $mean}]] [spice_number [expr {$oma / 300}]]\n"
     append text "let input06 = v(ref) - v(out06)\nlet input10 = v(ref) - v(out10)\nlet input14 = v(ref) - v(out14)\n"
