@@ -15,7 +15,9 @@ set power_step_trained 4.0e-4
 set power_step_received 1.0e-4
 # Powers at which the model role runs the kick deck, or all for every point
 # The lane role runs it at every point, because its training needs the offsets.
-set kick_omas all
+# The model role's other powers judge only word clocks and a stretch margin,
+# so they train without the kick offset and save the deck's CPU time.
+set kick_omas {1.0e-4 4.0e-4}
 set mismatch_seed 11
 set mismatch_count 6
 set slicer_noise_mv 0.45
