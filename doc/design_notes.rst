@@ -404,13 +404,60 @@ Taps' bandwidth on extraction (open)
    gave 3.04 GHz. Most of the rest is the two tracks along each load unit's
    17.72 um resistor, and the lane has not been run on the extraction yet.
 
-Per-finger extraction in the lane (open)
-   The extraction gives every finger its own device, 720 in the TIA and 870
-   in the taps against 77 and 180 schematic instances. With both cells drawn
-   in the lane the pulse deck took 332 CPU s at tt against about 40 on the
-   schematic, which would put CI far over its CPU budget, so the run was
-   stopped and the lane keeps the schematics until an extraction with
-   parallel fingers merged is in place.
+Per-finger extraction in the lane
+   signoff's extraction gives every finger its own device, 704 transistors
+   in the TIA and 830 in the taps against 64 and 161 in the schematics. With
+   both cells drawn in the lane the pulse deck took 332 CPU s at tt against
+   about 40 on the schematic. The lane now simulates an extraction that
+   ``layout/extract.tcl`` makes with Magic's ``ext2spice merge aggressive``
+   (26 transistors in the TIA, 161 in the taps), capacitance only, while
+   ``signoff/tia.toml`` and ``signoff/taps.toml`` keep signoff's own
+   extraction, one device a finger.
+
+Resistor bodies held only by capacitors
+   Magic extracts each rppd body as a net of its own that touches no device
+   terminal, 7 in the TIA and 31 in the taps. The first merged lane deck
+   stopped at its operating point on a singular matrix at one of them. The
+   extraction script now splits each body's capacitance evenly between the
+   resistor's two ends, which keeps 1,204 of the TIA's 1,216 fF and 1,091 of
+   the taps' 1,104 fF (the rest is the body's capacitance to its own ends).
+
+Sparse solver on the extracted capacitors
+   With about 1,300 extracted capacitors the default sparse solver's
+   factorisation took 17 of a pulse deck's 45 CPU s at tt, against 2 of 24 on
+   the schematic. KLU factors the same matrix in 1 s, so the merged pulse
+   deck costs what the schematic's did (23.0 against 23.7 CPU s, hand runs at
+   tt under the same load).
+
+Bias dividers singular at the first Newton step
+   With the merged TIA the transfer and noise decks stopped on a singular
+   matrix at the cascode bias divider's node at the first step of the
+   operating point, which gmin stepping then recovered. The bench refuses
+   any singular matrix, so every deck without latches now starts its
+   operating point with gmin stepping (``.option noopiter``).
+
+Merged devices draw one length error
+   The kit's mismatch model draws one width and one length error per device
+   instance, so a merged device with 40 fingers carries one length error
+   where the layout has 40. The chains' offset sigma through stage 5 is 43.3,
+   36.2 and 56.7 uA at tt, ss and ff on the merged extraction, 25.9, 24.0
+   and 30.3 uA on signoff's extraction and 33.0, 30.9 and 39.8 uA on the
+   schematic (``chain`` bench, 30 samples, ``build/runs/fe_ext_all`` and
+   ``build/runs/chain_unmerged``, the latter with a scratch configuration
+   without the ``extracted`` keys). The mismatch figures of the ``lane`` and
+   ``model`` benches come from the merged netlist and read high for that
+   reason alone.
+
+Bottom tap slower on extraction
+   A front end alone, driven by the lane's victim pattern with its taps
+   loaded by the slicers' input capacitance, gives the bottom level its best
+   sampling instant 100 ps later on the extraction than on the schematic at
+   tt and CTLE code 2 (800 against 690 ps after launch), while the middle and
+   top levels moved by 60 ps. Removing the wiring capacitance of the bottom
+   level's stage 4 output and stage 5 input (48 and 31 fF) from the merged
+   netlist took 41 ps of that back. The bottom level has 3 load units where
+   the others have 5 and 7, so its stage 4 pole is the lowest and its wiring
+   costs it most.
 
 Digital blocks
 --------------
