@@ -33,8 +33,7 @@ module rx_logic (
     logic [7:0]      timeout_dark;
     logic [7:0]      timeout_ctle;
     logic [7:0]      timeout_light;
-    logic            manual_write;
-    logic [3:0]      manual_select;
+    logic [9:0]      manual_write;
     logic [6:0]      manual_value;
     logic            busy;
     logic            done;
@@ -50,6 +49,8 @@ module rx_logic (
     logic [31:0]     bits;
     logic [2:0][5:0] tap;
     logic [5:0][6:0] trim;
+    logic [31:0]     word_next;
+    logic            word_load;
 
     rx_reset_sync reset_sync (
         .clk        (clk250),
@@ -63,7 +64,9 @@ module rx_logic (
         .data        (data),
         .word        (word),
         .word_clk    (word_clk),
-        .word_strobe (word_strobe)
+        .word_strobe (word_strobe),
+        .word_next   (word_next),
+        .word_load   (word_load)
     );
 
     rx_prbs7_checker prbs_checker (
@@ -74,6 +77,8 @@ module rx_logic (
         .clear        (counter_clear),
         .word_strobe  (word_strobe),
         .word         (word),
+        .word_next    (word_next),
+        .word_load    (word_load),
         .locked       (prbs_locked),
         .errors       (errors),
         .bits         (bits)
@@ -83,7 +88,8 @@ module rx_logic (
         .clk           (clk250),
         .rst_n         (rst_sync_n),
         .word_strobe   (word_strobe),
-        .word          (word),
+        .word_next     (word_next),
+        .word_load     (word_load),
         .start         (train_start),
         .window        (window),
         .settle        (settle),
@@ -91,7 +97,6 @@ module rx_logic (
         .timeout_ctle  (timeout_ctle),
         .timeout_light (timeout_light),
         .manual_write  (manual_write),
-        .manual_select (manual_select),
         .manual_value  (manual_value),
         .busy          (busy),
         .done          (done),
@@ -124,7 +129,6 @@ module rx_logic (
         .timeout_ctle  (timeout_ctle),
         .timeout_light (timeout_light),
         .manual_write  (manual_write),
-        .manual_select (manual_select),
         .manual_value  (manual_value),
         .busy          (busy),
         .done          (done),

@@ -2,11 +2,11 @@
 
 module rx_prbs7_generator (
     input  logic [6:0]  state,
-    output logic [31:0] bits,
-    output logic [6:0]  next_state
+    output logic [31:0] bits
 );
 
-    // Step x^7 + x^6 + 1 once a bit, oldest bit in bit 31
+    // Step x^7 + x^6 + 1 once a bit, oldest bit in bit 31; the last seven
+    // bits are the state of the next step
     always_comb begin
         logic [6:0] running;
         logic       fresh;
@@ -17,7 +17,6 @@ module rx_prbs7_generator (
             running      = {running[5:0], fresh};
             bits[31 - i] = fresh;
         end
-        next_state = running;
     end
 
 endmodule

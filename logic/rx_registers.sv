@@ -15,8 +15,7 @@ module rx_registers (
     output logic [7:0]       timeout_dark,
     output logic [7:0]       timeout_ctle,
     output logic [7:0]       timeout_light,
-    output logic             manual_write,
-    output logic [3:0]       manual_select,
+    output logic [9:0]       manual_write,
     output logic [6:0]       manual_value,
     input  logic             busy,
     input  logic             done,
@@ -87,50 +86,60 @@ module rx_registers (
     assign timeout_ctle  = timeout_field[15:8];
     assign timeout_light = timeout_field[23:16];
 
-    // Code writes in manual mode
+    // Code writes in manual mode, one line for each of TRIM0 to TRIM5, TAP0
+    // to TAP2 and CTLE
     always_comb begin
-        manual_write  = 1'b0;
-        manual_select = 4'd0;
-        manual_value  = write_data[6:0];
+        manual_write = '0;
+        manual_value = write_data[6:0];
         if (write && manual) begin
-            if (address == AddressCtle) begin
-                manual_write  = 1'b1;
-                manual_select = 4'd9;
-            end else if (address >= AddressTap0 && address < AddressTrim0) begin
-                manual_write  = 1'b1;
-                manual_select = 4'(address - AddressTap0) + 4'd6;
-            end else if (address >= AddressTrim0 && address < AddressErrors) begin
-                manual_write  = 1'b1;
-                manual_select = 4'(address - AddressTrim0);
+            for (int n = 0; n < 6; n++) begin
+                manual_write[n] = address == AddressTrim0 + 5'(n);
             end
+            for (int l = 0; l < 3; l++) begin
+                manual_write[6 + l] = address == AddressTap0 + 5'(l);
+            end
+            manual_write[9] = address == AddressCtle;
         end
     end
 
-    // Read back; MARGIN0 to MARGIN5 read zero until the scan exists
+    // Read back; MARGIN0 to MARGIN5 read zero until the scan exists. Each
+    // register is picked by its own decoded line, and each code is sign
+    // extended on its own, so that no selected bit fans out to a whole word
+    // on the way from the address to the port.
+    logic [16:0]       pick;
+    logic [16:0][31:0] value;
+
+    always_comb begin
+        pick = '0;
+        if (address <= AddressBits) begin
+            pick[address] = 1'b1;
+        end
+    end
+
+    always_comb begin
+        value     = '0;
+        value[AddressCtrl]    = {28'd0, manual, prbs_enable, 2'b00};
+        value[AddressCtle]    = {30'd0, ctle};
+        value[AddressStatus]  = {1'b0, coarse_centred, 1'b0, tap_range, 2'd0, sweep_end, 2'd0, slicer_range,
+                                 prbs_locked, 1'b0, no_signal, timeout_loop, timed_out, busy, done};
+        value[AddressTimeout] = {8'd0, timeout_field};
+        value[AddressWindow]  = {24'd0, window_field};
+        value[AddressSettle]  = {16'd0, settle};
+        for (int l = 0; l < 3; l++) begin
+            value[int'(AddressTap0) + l] = 32'($signed(tap[l]));
+        end
+        for (int n = 0; n < 6; n++) begin
+            value[int'(AddressTrim0) + n] = 32'($signed(trim[n]));
+        end
+        value[AddressErrors]  = errors;
+        value[AddressBits]    = bits;
+    end
+
     always_comb begin
         read_data = '0;
-        case (address)
-            AddressCtrl: read_data = {28'd0, manual, prbs_enable, 2'b00};
-            AddressCtle: read_data = {30'd0, ctle};
-            AddressStatus: read_data = {1'b0, coarse_centred, 1'b0, tap_range, 2'd0, sweep_end, 2'd0, slicer_range,
-                                        prbs_locked, 1'b0, no_signal,
-                                        timeout_loop, timed_out, busy, done};
-            AddressTimeout: read_data = {8'd0, timeout_field};
-            AddressWindow: read_data = {24'd0, window_field};
-            AddressSettle: read_data = {16'd0, settle};
-            5'd6: read_data = 32'($signed(tap[0]));
-            5'd7: read_data = 32'($signed(tap[1]));
-            5'd8: read_data = 32'($signed(tap[2]));
-            5'd9: read_data = 32'($signed(trim[0]));
-            5'd10: read_data = 32'($signed(trim[1]));
-            5'd11: read_data = 32'($signed(trim[2]));
-            5'd12: read_data = 32'($signed(trim[3]));
-            5'd13: read_data = 32'($signed(trim[4]));
-            5'd14: read_data = 32'($signed(trim[5]));
-            AddressErrors: read_data = errors;
-            AddressBits: read_data = bits;
-            default: read_data = '0;
-        endcase
+        for (int r = 0; r < 17; r++) begin
+            read_data = read_data | (value[r] & {32{pick[r]}});
+        end
     end
 
 endmodule

@@ -4,15 +4,15 @@ module rx_trainer (
     input  logic             clk,
     input  logic             rst_n,
     input  logic             word_strobe,
-    input  logic [31:0]      word,
+    input  logic [31:0]      word_next,
+    input  logic             word_load,
     input  logic             start,
     input  logic [7:0]       window,
     input  logic [15:0]      settle,
     input  logic [7:0]       timeout_dark,
     input  logic [7:0]       timeout_ctle,
     input  logic [7:0]       timeout_light,
-    input  logic             manual_write,
-    input  logic [3:0]       manual_select,
+    input  logic [9:0]       manual_write,
     input  logic [6:0]       manual_value,
     output logic             busy,
     output logic             done,
@@ -62,30 +62,45 @@ module rx_trainer (
     logic            park_tap_top;
 
     // Measurement of one code
-    logic [15:0] wait_words;
-    logic [15:0] loop_words;
-    logic        measuring;
-    logic [7:0]  measure_words;
-    logic [5:0][11:0] count;
-    logic [2:0]  sar_bit;
-    logic [5:0]  active;
+    logic [15:0]      wait_words;
+    logic             wait_over;
+    logic [15:0]      loop_words;
+    logic             loop_expired;
+    logic             measuring;
+    logic [8:0]       measure_words;
+    logic [8:0]       measure_last;
+    logic [5:0][11:0] error;
+    logic [5:0][3:0]  share;
+    logic [11:0]      tolerance;
+    logic [2:0]       sar_bit;
+    logic [5:0]       active;
 
     // Dark codes kept for a coarse sweep, and the end of training
     logic [5:0][6:0]  dark_trim_u;
     logic             coarse;
     logic             finishing;
 
-    // Sweep runs per slicer
+    // Sweep runs per slicer, the best one kept by its middle code
     logic [6:0]       sweep_index;
+    logic             last_code;
     logic [5:0][7:0]  run_length;
-    logic [5:0][6:0]  run_start;
     logic [5:0][7:0]  best_length;
-    logic [5:0][6:0]  best_start;
+    logic [5:0][6:0]  best_middle;
+    logic [5:0]       best_at_start;
     logic [5:0]       best_at_end;
+    logic [5:0]       finished;
     logic [1:0]       ctle_best;
     logic [7:0]       ctle_best_width;
 
-    // Symbol counts of one word per phase
+    // Verdicts on the last swept code
+    logic [5:0]       slicer_settled;
+    logic             sweep_finished;
+    logic             any_failed;
+    logic [5:0]       truncated;
+    logic             ctle_wider;
+    logic             ctle_accepted;
+
+    // Symbol counts of the next word per phase
     logic [1:0][3:0] msb_ones;
     logic [1:0][3:0] lsb_ones;
     logic [1:0][3:0] level3;
@@ -97,16 +112,18 @@ module rx_trainer (
         level3     = '0;
         not_level0 = '0;
         for (int k = 0; k < 16; k++) begin
-            msb_ones[k % 2]   = msb_ones[k % 2] + 4'(word[31 - 2 * k]);
-            lsb_ones[k % 2]   = lsb_ones[k % 2] + 4'(word[30 - 2 * k]);
-            level3[k % 2]     = level3[k % 2] + 4'(word[31 - 2 * k] & !word[30 - 2 * k]);
-            not_level0[k % 2] = not_level0[k % 2] + 4'(word[31 - 2 * k] | word[30 - 2 * k]);
+            msb_ones[k % 2]   = msb_ones[k % 2] + 4'(word_next[31 - 2 * k]);
+            lsb_ones[k % 2]   = lsb_ones[k % 2] + 4'(word_next[30 - 2 * k]);
+            level3[k % 2]     = level3[k % 2] + 4'(word_next[31 - 2 * k] & !word_next[30 - 2 * k]);
+            not_level0[k % 2] = not_level0[k % 2] + 4'(word_next[31 - 2 * k] | word_next[30 - 2 * k]);
         end
     end
 
-    // Pick what each slicer is judged on
+    // Pick what each slicer is judged on, less its share of the target, so
+    // that a finished count is its distance from the target
     logic       light;
     logic [5:0][3:0] slicer_count;
+    logic [5:0][3:0] word_target;
 
     assign light = (stage == CtleSettle) || (stage == CtleSweep) ||
                    (stage == LightMiddle) || (stage == LightOuter);
@@ -114,36 +131,48 @@ module rx_trainer (
     always_comb begin
         for (int n = 0; n < 6; n++) begin
             case (n % 3)
-                1: slicer_count[n] = msb_ones[n / 3];
-                0: slicer_count[n] = light ? not_level0[n / 3] : lsb_ones[n / 3];
-                default: slicer_count[n] = light ? level3[n / 3] : lsb_ones[n / 3];
+                1: begin
+                    slicer_count[n] = msb_ones[n / 3];
+                    word_target[n]  = 4'd4;
+                end
+                0: begin
+                    slicer_count[n] = light ? not_level0[n / 3] : lsb_ones[n / 3];
+                    word_target[n]  = light ? 4'd6 : 4'd4;
+                end
+                default: begin
+                    slicer_count[n] = light ? level3[n / 3] : lsb_ones[n / 3];
+                    word_target[n]  = light ? 4'd2 : 4'd4;
+                end
             endcase
         end
     end
 
-    // Targets in counts of 8 x window symbols a phase
-    logic [11:0] half_target;
-    logic [11:0] tolerance;
-    logic [5:0][11:0] target;
-    logic [5:0] in_tolerance;
-    logic [5:0] above_half;
+    // Count the next word's shares while it is being packed, a clock before
+    // the strobe that adds them
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            share <= '0;
+        end else if (word_load) begin
+            for (int n = 0; n < 6; n++) begin
+                share[n] <= slicer_count[n] - word_target[n];
+            end
+        end
+    end
 
-    assign half_target = 12'(window) << 2;
-    assign tolerance   = 12'(window) >> 2;
+    // Add a word to the counts, and compare the sums with the tolerance
+    logic [5:0][11:0] share_extended;
+    logic [5:0][11:0] error_next;
+    logic [5:0]       in_tolerance_next;
+    logic [5:0]       in_tolerance;
+    logic [5:0]       above_half;
 
     always_comb begin
         for (int n = 0; n < 6; n++) begin
-            case (n % 3)
-                1: target[n] = 12'(window) << 2;
-                0: target[n] = 12'(window) * 12'd6;
-                default: target[n] = 12'(window) << 1;
-            endcase
-            if (count[n] >= target[n]) begin
-                in_tolerance[n] = (count[n] - target[n]) <= tolerance;
-            end else begin
-                in_tolerance[n] = (target[n] - count[n]) <= tolerance;
-            end
-            above_half[n] = count[n] > half_target;
+            share_extended[n]    = 12'($signed(share[n]));
+            error_next[n]        = error[n] + share_extended[n];
+            in_tolerance_next[n] = $signed(error_next[n]) <= $signed(tolerance) &&
+                                   $signed(error_next[n]) >= -$signed(tolerance);
+            above_half[n]        = $signed(error[n]) > 12'sd0;
         end
     end
 
@@ -157,94 +186,117 @@ module rx_trainer (
     endfunction
 
     // Run bookkeeping at the end of one swept code
-    logic             last_code;
+    logic             any_failed_next;
+    logic [5:0]       truncated_next;
     logic [5:0][7:0]  run_length_next;
-    logic [5:0][6:0]  run_start_next;
     logic [5:0][7:0]  best_length_next;
-    logic [5:0][6:0]  best_start_next;
+    logic [5:0][6:0]  best_middle_next;
+    logic [5:0]       best_at_start_next;
     logic [5:0]       best_at_end_next;
-    logic [5:0]       slicer_settled;
-    logic [5:0]       finished;
-    logic             sweep_finished;
-
-    assign last_code = coarse ? sweep_index == 7'd63 : sweep_index == 7'd127;
+    logic [5:0]       best_accepted_next;
+    logic [5:0]       best_wider_next;
+    logic [5:0]       slicer_settled_next;
+    logic             sweep_finished_next;
 
     always_comb begin
-        sweep_finished = 1'b1;
+        sweep_finished_next = 1'b1;
+        any_failed_next     = 1'b0;
         for (int n = 0; n < 6; n++) begin
-            logic [7:0] closing_length;
-            logic [6:0] closing_start;
-            logic       closing;
-            run_length_next[n]  = in_tolerance[n] ? run_length[n] + 8'd1 : 8'd0;
-            run_start_next[n]   = (in_tolerance[n] && run_length[n] == 0) ? sweep_index : run_start[n];
-            closing_length      = in_tolerance[n] ? run_length[n] + 8'd1 : run_length[n];
-            closing_start       = run_start_next[n];
-            closing             = in_tolerance[n] ? last_code : (run_length[n] != 0);
-            best_length_next[n] = best_length[n];
-            best_start_next[n]  = best_start[n];
-            best_at_end_next[n] = best_at_end[n];
-            if (closing && closing_length > best_length[n]) begin
-                best_length_next[n] = closing_length;
-                best_start_next[n]  = closing_start;
-                best_at_end_next[n] = in_tolerance[n] && last_code;
+            logic closing;
+            logic longer;
+            logic taken;
+            closing = in_tolerance[n] ? last_code : run_length[n] != 8'd0;
+            longer  = in_tolerance[n] ? run_length[n] >= best_length[n] : run_length[n] > best_length[n];
+            taken   = closing && longer && !finished[n];
+
+            run_length_next[n]    = in_tolerance[n] ? run_length[n] + 8'd1 : 8'd0;
+            best_length_next[n]   = best_length[n];
+            best_middle_next[n]   = best_middle[n];
+            best_at_start_next[n] = best_at_start[n];
+            best_at_end_next[n]   = best_at_end[n];
+            best_accepted_next[n] = best_length[n] >= 8'(MinRun);
+            best_wider_next[n]    = best_length[n] > ctle_best_width;
+
+            // Keep a closing run longer than the best, by its middle code
+            if (taken) begin
+                best_length_next[n]   = run_length[n] + 8'(in_tolerance[n]);
+                best_middle_next[n]   = sweep_index - 7'((run_length[n] + (in_tolerance[n] ? 8'd1 : 8'd2)) >> 1);
+                best_at_start_next[n] = 8'(sweep_index) == run_length[n];
+                best_at_end_next[n]   = in_tolerance[n] && last_code;
+                best_accepted_next[n] = in_tolerance[n] ? run_length[n] >= 8'(MinRun - 1) : run_length[n] >= 8'(MinRun);
+                best_wider_next[n]    = in_tolerance[n] ? run_length[n] >= ctle_best_width : run_length[n] > ctle_best_width;
             end
 
-            // A slicer whose accepted run has closed keeps its result
-            if (finished[n]) begin
-                run_length_next[n]  = run_length[n];
-                run_start_next[n]   = run_start[n];
-                best_length_next[n] = best_length[n];
-                best_start_next[n]  = best_start[n];
-                best_at_end_next[n] = best_at_end[n];
+            slicer_settled_next[n] = finished[n] || (best_accepted_next[n] && (!in_tolerance[n] || last_code));
+            truncated_next[n]      = active[n] && (best_at_start_next[n] || best_at_end_next[n]);
+            if (active[n] && !slicer_settled_next[n]) begin
+                sweep_finished_next = 1'b0;
             end
-            slicer_settled[n] = finished[n] ||
-                                (best_length_next[n] >= 8'(MinRun) && (!in_tolerance[n] || last_code));
-            if (active[n] && !slicer_settled[n]) begin
-                sweep_finished = 1'b0;
+            if (active[n] && !best_accepted_next[n]) begin
+                any_failed_next = 1'b1;
             end
         end
         if (last_code) begin
-            sweep_finished = 1'b1;
+            sweep_finished_next = 1'b1;
         end
     end
-
-    // Verdicts of a finished sweep
-    logic [7:0] ctle_width;
-    logic [5:0] sweep_failed;
-    logic [5:0] truncated;
-    logic [5:0] coarse_slicers;
-    logic [2:0][5:0] coarse_centre;
 
     // A run cut off by an end of the trim range is only a lower bound on its eye,
     // so the other phase's run decides unless both are cut off
     logic [1:0] top_cut;
+    logic [1:0] top_cut_next;
+    logic       ctle_wider_next;
+    logic       ctle_accepted_next;
+    logic [7:0] ctle_width;
 
-    assign top_cut[0] = best_start_next[2] == 7'd0 || best_at_end_next[2];
-    assign top_cut[1] = best_start_next[5] == 7'd0 || best_at_end_next[5];
+    assign top_cut[0]      = best_at_start[2] || best_at_end[2];
+    assign top_cut[1]      = best_at_start[5] || best_at_end[5];
+    assign top_cut_next[0] = best_at_start_next[2] || best_at_end_next[2];
+    assign top_cut_next[1] = best_at_start_next[5] || best_at_end_next[5];
 
     always_comb begin
-        if (top_cut == 2'b01) begin
-            ctle_width = best_length_next[5];
-        end else if (top_cut == 2'b10) begin
-            ctle_width = best_length_next[2];
-        end else if (top_cut == 2'b11) begin
-            ctle_width = (best_length_next[2] > best_length_next[5]) ? best_length_next[2] : best_length_next[5];
-        end else begin
-            ctle_width = (best_length_next[2] < best_length_next[5]) ? best_length_next[2] : best_length_next[5];
-        end
+        case (top_cut_next)
+            2'b01: begin
+                ctle_wider_next    = best_wider_next[5];
+                ctle_accepted_next = best_accepted_next[5];
+            end
+            2'b10: begin
+                ctle_wider_next    = best_wider_next[2];
+                ctle_accepted_next = best_accepted_next[2];
+            end
+            2'b11: begin
+                ctle_wider_next    = best_wider_next[2] || best_wider_next[5];
+                ctle_accepted_next = best_accepted_next[2] || best_accepted_next[5];
+            end
+            default: begin
+                ctle_wider_next    = best_wider_next[2] && best_wider_next[5];
+                ctle_accepted_next = best_accepted_next[2] && best_accepted_next[5];
+            end
+        endcase
     end
 
     always_comb begin
-        for (int n = 0; n < 6; n++) begin
-            sweep_failed[n] = active[n] && best_length_next[n] < 8'(MinRun);
-            truncated[n]    = active[n] && (best_start_next[n] == 7'd0 || best_at_end_next[n]);
+        if (top_cut == 2'b01) begin
+            ctle_width = best_length[5];
+        end else if (top_cut == 2'b10) begin
+            ctle_width = best_length[2];
+        end else if (top_cut == 2'b11) begin
+            ctle_width = (best_length[2] > best_length[5]) ? best_length[2] : best_length[5];
+        end else begin
+            ctle_width = (best_length[2] < best_length[5]) ? best_length[2] : best_length[5];
         end
+    end
+
+    // Coarse codes of a finished sweep
+    logic [5:0] coarse_slicers;
+    logic [2:0][5:0] coarse_centre;
+
+    always_comb begin
         for (int l = 0; l < 3; l++) begin
             logic [6:0] both;
             coarse_slicers[l]     = truncated[l] || truncated[l + 3];
             coarse_slicers[l + 3] = truncated[l] || truncated[l + 3];
-            both = 7'(coarse_midpoint(l, best_start_next[l], best_length_next[l])) +
-                   7'(coarse_midpoint(l + 3, best_start_next[l + 3], best_length_next[l + 3]));
+            both = 7'(tap_sweep_code(l, best_middle[l])) + 7'(tap_sweep_code(l + 3, best_middle[l + 3]));
             coarse_centre[l] = both[6:1];
         end
     end
@@ -257,19 +309,6 @@ module rx_trainer (
         if (position != 3'd0) begin
             sar_step = sar_step | (mask >> 1);
         end
-    endfunction
-
-    // Midpoint of the best run in offset binary
-    function automatic logic [6:0] midpoint(input int n, input logic [6:0] first, input logic [7:0] length);
-        logic [6:0] middle;
-        middle = first + 7'((length - 8'd1) >> 1);
-        return sweep_code(n, middle);
-    endfunction
-
-    function automatic logic [5:0] coarse_midpoint(input int n, input logic [6:0] first, input logic [7:0] length);
-        logic [6:0] middle;
-        middle = first + 7'((length - 8'd1) >> 1);
-        return tap_sweep_code(n, middle);
     endfunction
 
     // Time-out of the running loop
@@ -308,23 +347,39 @@ module rx_trainer (
         end
     end
 
+    // Window settings, a clock after their register
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tolerance    <= '0;
+            measure_last <= '0;
+        end else begin
+            tolerance    <= 12'(window) >> 2;
+            measure_last <= 9'(FlushWords) + 9'(window) - 9'd1;
+        end
+    end
+
     // Start one code: set the trial codes, then flush and count
     task automatic begin_measure();
         measuring     <= 1'b1;
         measure_words <= '0;
-        count         <= '0;
+        error         <= '0;
+    endtask
+
+    task automatic clear_runs(input logic [5:0] slicers);
+        finished      <= '0;
+        active        <= slicers;
+        sweep_index   <= '0;
+        last_code     <= 1'b0;
+        run_length    <= '0;
+        best_length   <= '0;
+        best_middle   <= '1;
+        best_at_start <= '1;
+        best_at_end   <= '0;
     endtask
 
     task automatic begin_sweep(input logic [5:0] slicers);
-        coarse      <= 1'b0;
-        finished    <= '0;
-        active      <= slicers;
-        sweep_index <= '0;
-        run_length  <= '0;
-        run_start   <= '0;
-        best_length <= '0;
-        best_start  <= '0;
-        best_at_end <= '0;
+        coarse <= 1'b0;
+        clear_runs(slicers);
         for (int n = 0; n < 6; n++) begin
             if (slicers[n]) begin
                 trim_u[n] <= sweep_code(n, 7'd0);
@@ -335,15 +390,8 @@ module rx_trainer (
 
     // Sweep a level's coarse code with both its slicers at their dark trims
     task automatic begin_coarse_sweep(input logic [5:0] slicers);
-        coarse      <= 1'b1;
-        finished    <= '0;
-        active      <= slicers;
-        sweep_index <= '0;
-        run_length  <= '0;
-        run_start   <= '0;
-        best_length <= '0;
-        best_start  <= '0;
-        best_at_end <= '0;
+        coarse <= 1'b1;
+        clear_runs(slicers);
         for (int n = 0; n < 6; n++) begin
             if (slicers[n]) begin
                 tap_u[n % 3] <= tap_sweep_code(n, 7'd0);
@@ -363,6 +411,10 @@ module rx_trainer (
         end
     endtask
 
+    // The sequencer acts on the strobe of each word. In the clock before it,
+    // with no other change, it closes the runs of a swept code and registers
+    // its verdicts, the time-out and the end of a wait, so that neither clock
+    // carries both.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             stage           <= Idle;
@@ -386,18 +438,28 @@ module rx_trainer (
             park            <= '0;
             park_tap_top    <= 1'b0;
             wait_words      <= '0;
+            wait_over       <= 1'b0;
             loop_words      <= '0;
+            loop_expired    <= 1'b0;
             measuring       <= 1'b0;
             measure_words   <= '0;
-            count           <= '0;
+            error           <= '0;
+            in_tolerance    <= '0;
             sar_bit         <= '0;
             active          <= '0;
             sweep_index     <= '0;
             run_length      <= '0;
-            run_start       <= '0;
             best_length     <= '0;
-            best_start      <= '0;
+            best_middle     <= '1;
+            best_at_start   <= '1;
             best_at_end     <= '0;
+            slicer_settled  <= '0;
+            sweep_finished  <= 1'b0;
+            any_failed      <= 1'b0;
+            truncated       <= '0;
+            last_code       <= 1'b0;
+            ctle_wider      <= 1'b0;
+            ctle_accepted   <= 1'b0;
             ctle_best       <= '0;
             ctle_best_width <= '0;
         end else if (finishing) begin
@@ -407,36 +469,64 @@ module rx_trainer (
             done      <= 1'b1;
         end else if (stage == Idle || stage == Finished) begin
             // Manual writes, and the start of training
-            if (manual_write) begin
-                if (manual_select < 4'd6) begin
-                    trim_u[manual_select] <= manual_value ^ 7'h40;
-                end else if (manual_select < 4'd9) begin
-                    tap_u[manual_select - 4'd6] <= manual_value[5:0] ^ 6'h20;
-                end else if (manual_select == 4'd9) begin
-                    ctle <= manual_value[1:0];
+            for (int n = 0; n < 6; n++) begin
+                if (manual_write[n]) begin
+                    trim_u[n] <= manual_value ^ 7'h40;
                 end
             end
-            if (start) begin
-                stage        <= DarkSettle;
-                busy         <= 1'b1;
-                done         <= 1'b0;
-                timed_out    <= 1'b0;
-                timeout_loop <= '0;
-                no_signal    <= 1'b0;
-                slicer_range <= '0;
-                tap_range    <= '0;
-                sweep_end    <= '0;
-                coarse_centred <= '0;
-                dark_req     <= 1'b1;
-                tap_u        <= {3{6'h20}};
-                trim_u       <= {6{7'h40}};
-                park         <= '0;
-                park_tap_top <= 1'b0;
-                wait_words   <= '0;
-                loop_words   <= '0;
-                measuring    <= 1'b0;
+            for (int l = 0; l < 3; l++) begin
+                if (manual_write[6 + l]) begin
+                    tap_u[l] <= manual_value[5:0] ^ 6'h20;
+                end
             end
-        end else if (word_strobe && loop_words >= loop_limit) begin
+            if (manual_write[9]) begin
+                ctle <= manual_value[1:0];
+            end
+            if (start) begin
+                stage          <= DarkSettle;
+                busy           <= 1'b1;
+                done           <= 1'b0;
+                timed_out      <= 1'b0;
+                timeout_loop   <= '0;
+                no_signal      <= 1'b0;
+                slicer_range   <= '0;
+                tap_range      <= '0;
+                sweep_end      <= '0;
+                coarse_centred <= '0;
+                dark_req       <= 1'b1;
+                tap_u          <= {3{6'h20}};
+                trim_u         <= {6{7'h40}};
+                park           <= '0;
+                park_tap_top   <= 1'b0;
+                wait_words     <= '0;
+                wait_over      <= settle == 16'd0;
+                loop_words     <= '0;
+                loop_expired   <= timeout_dark == 8'd0;
+                measuring      <= 1'b0;
+            end
+        end else if (!word_strobe) begin
+            // Judge in the clock before the strobe. Outside a sweep the runs
+            // are left with values that the next sweep clears unread.
+            loop_expired <= loop_words >= loop_limit;
+            wait_over    <= wait_words >= settle;
+            if (!measuring) begin
+                for (int n = 0; n < 6; n++) begin
+                    if (!finished[n]) begin
+                        run_length[n]    <= run_length_next[n];
+                        best_length[n]   <= best_length_next[n];
+                        best_middle[n]   <= best_middle_next[n];
+                        best_at_start[n] <= best_at_start_next[n];
+                        best_at_end[n]   <= best_at_end_next[n];
+                    end
+                end
+                slicer_settled <= slicer_settled_next;
+                sweep_finished <= sweep_finished_next;
+                any_failed     <= any_failed_next;
+                truncated      <= truncated_next;
+                ctle_wider     <= ctle_wider_next;
+                ctle_accepted  <= ctle_accepted_next;
+            end
+        end else if (loop_expired) begin
             // Give up on the loop that ran out of time
             stage        <= Finished;
             finishing    <= 1'b1;
@@ -446,18 +536,19 @@ module rx_trainer (
             park         <= '0;
             park_tap_top <= 1'b0;
             measuring    <= 1'b0;
-        end else if (word_strobe) begin
+        end else begin
             loop_words <= loop_words + 16'd1;
 
             if (measuring) begin
                 // Flush the pipeline, then count the window
-                measure_words <= measure_words + 8'd1;
-                if (measure_words >= 8'(FlushWords)) begin
+                measure_words <= measure_words + 9'd1;
+                if (measure_words >= 9'(FlushWords)) begin
                     for (int n = 0; n < 6; n++) begin
-                        count[n] <= count[n] + 12'(slicer_count[n]);
+                        error[n] <= error_next[n];
                     end
+                    in_tolerance <= in_tolerance_next;
                 end
-                if (measure_words == 8'(FlushWords) + window - 8'd1) begin
+                if (measure_words == measure_last) begin
                     measuring <= 1'b0;
                 end
             end else begin
@@ -465,7 +556,7 @@ module rx_trainer (
                     DarkSettle: begin
                         // Wait for the mean to decay with the photodiode dark
                         wait_words <= wait_words + 16'd1;
-                        if (wait_words >= settle) begin
+                        if (wait_over) begin
                             stage        <= CoarseMiddleBottom;
                             active       <= 6'b000011;
                             park         <= 6'b000100;
@@ -550,7 +641,7 @@ module rx_trainer (
                     CtleSettle: begin
                         // Wait for the mean to settle with light
                         wait_words <= wait_words + 16'd1;
-                        if (wait_words >= settle) begin
+                        if (wait_over) begin
                             stage           <= CtleSweep;
                             ctle            <= 2'd0;
                             ctle_best       <= 2'd0;
@@ -560,17 +651,12 @@ module rx_trainer (
                     end
 
                     CtleSweep, LightMiddle, LightOuter: begin
-                        run_length  <= run_length_next;
-                        run_start   <= run_start_next;
-                        best_length <= best_length_next;
-                        best_start  <= best_start_next;
-                        best_at_end <= best_at_end_next;
-
                         if (!sweep_finished) begin
                             // Step every swept slicer one code inward. A slicer that is done is set to
                             // its midpoint at once: swept on past its eye it would put bubbles into the
                             // Gray codes that the other slicers of its phase are counted on.
                             sweep_index <= sweep_index + 7'd1;
+                            last_code   <= sweep_index == (coarse ? 7'd62 : 7'd126);
                             finished    <= finished | (active & slicer_settled);
                             for (int n = 0; n < 6; n++) begin
                                 if (active[n] && coarse) begin
@@ -581,7 +667,7 @@ module rx_trainer (
                                     end
                                 end else if (active[n]) begin
                                     if (slicer_settled[n]) begin
-                                        trim_u[n] <= midpoint(n, best_start_next[n], best_length_next[n]);
+                                        trim_u[n] <= sweep_code(n, best_middle[n]);
                                     end else begin
                                         trim_u[n] <= sweep_code(n, sweep_index + 7'd1);
                                     end
@@ -590,14 +676,14 @@ module rx_trainer (
                             begin_measure();
                         end else if (stage == CtleSweep) begin
                             // Keep the code whose worse top slicer has the widest run
-                            if (ctle_width > ctle_best_width) begin
+                            if (ctle_wider) begin
                                 ctle_best       <= ctle;
                                 ctle_best_width <= ctle_width;
                             end
                             if (ctle != 2'd3) begin
                                 ctle <= ctle + 2'd1;
                                 begin_sweep(6'b100100);
-                            end else if (ctle_width >= 8'(MinRun) && ctle_width > ctle_best_width) begin
+                            end else if (ctle_accepted && ctle_wider) begin
                                 ctle  <= 2'd3;
                                 stage <= LightMiddle;
                                 loop_words <= '0;
@@ -616,7 +702,7 @@ module rx_trainer (
                             end
                         end else begin
                             // Accept slicers with at least eight codes on target
-                            if (sweep_failed != '0) begin
+                            if (any_failed) begin
                                 if (coarse) begin
                                     begin_coarse_sweep(active);
                                 end else begin
@@ -637,14 +723,14 @@ module rx_trainer (
                                 // The eye is wider than the trim range: sweep the coarse code
                                 for (int n = 0; n < 6; n++) begin
                                     if (active[n] && !coarse_slicers[n]) begin
-                                        trim_u[n] <= midpoint(n, best_start_next[n], best_length_next[n]);
+                                        trim_u[n] <= sweep_code(n, best_middle[n]);
                                     end
                                 end
                                 begin_coarse_sweep(coarse_slicers);
                             end else begin
                                 for (int n = 0; n < 6; n++) begin
                                     if (active[n]) begin
-                                        trim_u[n] <= midpoint(n, best_start_next[n], best_length_next[n]);
+                                        trim_u[n] <= sweep_code(n, best_middle[n]);
                                     end
                                 end
                                 next_light_stage();

@@ -6,7 +6,9 @@ module rx_word_pack (
     input  logic [15:0] data,
     output logic [31:0] word,
     output logic        word_clk,
-    output logic        word_strobe
+    output logic        word_strobe,
+    output logic [31:0] word_next,
+    output logic        word_load
 );
 
     logic [15:0] data_q;
@@ -32,14 +34,17 @@ module rx_word_pack (
         end else begin
             half        <= ~half;
             word_strobe <= half;
-            if (half) begin
-                word <= {older, data_q};
+            if (word_load) begin
+                word <= word_next;
             end else begin
                 older <= data_q;
             end
         end
     end
 
-    assign word_clk = half;
+    // The next word is complete in the clock that loads it
+    assign word_next = {older, data_q};
+    assign word_load = half;
+    assign word_clk  = half;
 
 endmodule
