@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 CELLS := tia ctle taps slicer gray_decoder demux clock_buffer bias
 XSCHEM_FLAGS := -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells layout test unit model demux logic signoff lane lane_ready venv clean
+.PHONY: all cells layout test unit model demux logic flow signoff lane lane_ready venv clean
 all: cells layout
 
 cells: $(CELLS:%=build/%.spice)
@@ -86,6 +86,10 @@ build/logic/synth.ok: $(LOGIC_RTL) logic/synth_check.ys
 	@rm -f $@
 	yosys -q -l build/logic/synth.log -s logic/synth_check.ys
 	@touch $@
+
+# Receive logic through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	tclsh flow/flow.tcl
 
 # Check everything the lane bench calls before its first deck starts
 lane_ready: cells layout logic venv
