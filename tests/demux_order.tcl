@@ -11,6 +11,9 @@ set edge_time 0.04
 set symbol_count 48
 set minimum_words 5
 
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] benches lib]
+package require measure
+
 proc fail {message} {
     puts stderr "demux_order: FAIL: $message"
     exit 1
@@ -345,11 +348,50 @@ proc run_release {release half} {
         fail "only [llength $words] words at $release ns, expected at least $minimum_words"
     }
     note "$corner: [llength $words] words in order, the first holds symbols [lindex $words 0 1] to [expr {[lindex $words 0 1] + 7}]"
+
+    # Time every change of data after the clk250 rise before it, once the divider runs
+    set rises {}
+    foreach time [crossings $rows 3 rise] {
+        if {$time > $release * 1e-9} {
+            lappend rises [expr {$time * 1e9}]
+        }
+    }
+    set changes {}
+    foreach column $data_columns {
+        foreach direction {rise fall} {
+            foreach time [crossings $rows $column $direction] {
+                lappend changes [expr {$time * 1e9}]
+            }
+        }
+    }
+    if {[catch {measure::change_window $rises $changes} window]} {
+        fail "cannot time the data changes at $release ns: $window"
+    }
+    lappend ::change_windows $window
+    note [format "%s: data changes %.3f to %.3f ns after the clk250 rise" $corner {*}$window]
     return $words
 }
 
+# Read the logic's input delays from the flow's constraints
+proc sdc_bound {text name} {
+    if {![regexp -line "^set $name (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        fail "no number for $name in the flow's constraints"
+    }
+    return $value
+}
+set constraints [file join $root flow rx_logic.sdc]
+if {![file readable $constraints]} {
+    fail "missing $constraints"
+}
+set handle [open $constraints r]
+set text [read $handle]
+close $handle
+set data_delay_min [sdc_bound $text data_delay_min]
+set data_delay_max [sdc_bound $text data_delay_max]
+
 # Run both releases and compare
 note "corner $corner: $mos_lib, $res_lib, $cap_lib, $temperature C, $vdd V"
+set change_windows {}
 set results {}
 foreach release $releases {
     lassign $release time half
@@ -360,6 +402,16 @@ foreach result [lrange $results 1 end] release [lrange $releases 1 end] {
     if {$result ne $reference} {
         fail "bit order at [lindex $release 0] ns differs: $result against $reference"
     }
+}
+
+# Hold the data changes to the flow's input delays
+set earliest [tcl::mathfunc::min {*}[lmap window $change_windows {lindex $window 0}]]
+set latest [tcl::mathfunc::max {*}[lmap window $change_windows {lindex $window 1}]]
+note [format "%s: data_change_earliest_ns = %.3f, data_change_latest_ns = %.3f, flow input delays %s to %s ns" \
+    $corner $earliest $latest $data_delay_min $data_delay_max]
+if {$earliest < $data_delay_min || $latest > $data_delay_max} {
+    fail [format "data changes %.3f to %.3f ns after the clk250 rise, outside the flow's input delays of %s to %s ns" \
+        $earliest $latest $data_delay_min $data_delay_max]
 }
 note "$corner: PASS, the same words and order for rst released at [join [lmap r $releases {lindex $r 0}] { and }] ns"
 exit 0

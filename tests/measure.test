@@ -564,4 +564,29 @@ test kick-split-garbled {a flip that is not a number fails} -body {
     measure::kick_split {1 2} {1 y}
 } -returnCodes error -match glob -result {*not a number*}
 
+test change-window-known {changes 2.0, 2.1 and 1.9 after rises 4 apart, none on the falling edges at 2, 6 and 10} -body {
+    near_list [measure::change_window {0 4 8 12} {2.0 6.1 9.9}] {1.9 2.1} 1e-9
+} -result 1
+
+test change-window-orders {the earliest and latest do not depend on the order of changes or rises} -body {
+    list [near_list [measure::change_window {0 4 8 12} {9.9 6.1}] {1.9 2.1} 1e-9] \
+        [near_list [measure::change_window {12 8 4 0} {6.1 9.9}] {1.9 2.1} 1e-9]
+} -result {1 1}
+
+test change-window-outside {changes before the first rise and after the last are left out} -body {
+    measure::change_window {0 4 8} {-1.0 3.5 5.0 9.0}
+} -result {1.0 3.5}
+
+test change-window-no-change {no change between two rises fails} -body {
+    measure::change_window {0 4} {5.0}
+} -returnCodes error -match glob -result {*no change*}
+
+test change-window-one-rise {a single clock rise fails} -body {
+    measure::change_window {0} {1.0}
+} -returnCodes error -match glob -result {*two clock rises*}
+
+test change-window-garbled {a time that is not a number fails} -body {
+    measure::change_window {0 4 x} {1.0}
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

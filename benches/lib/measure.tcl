@@ -608,3 +608,36 @@ proc measure::kick_split {after_high after_low} {
     }
     return [list $means $swings]
 }
+
+# Earliest and latest change of a signal after the clock rise before it.
+# Only changes with a clock rise on both sides count, so every offset lies
+# within one clock period.
+proc measure::change_window {rises changes} {
+    foreach name {rises changes} {
+        foreach t [set $name] {
+            number $name $t
+        }
+    }
+    set rises [lsort -real $rises]
+    if {[llength $rises] < 2} {
+        error "change window needs at least two clock rises, not [llength $rises]"
+    }
+    set earliest {}
+    set latest {}
+    foreach t $changes {
+        if {$t < [lindex $rises 0] || $t >= [lindex $rises end]} {
+            continue
+        }
+        set offset [expr {$t - [lindex $rises [locate $rises $t]]}]
+        if {$earliest eq {} || $offset < $earliest} {
+            set earliest $offset
+        }
+        if {$latest eq {} || $offset > $latest} {
+            set latest $offset
+        }
+    }
+    if {$earliest eq {}} {
+        error "no change lies between two clock rises"
+    }
+    return [list $earliest $latest]
+}
