@@ -49,6 +49,7 @@ module rx_logic (
     logic [31:0]     bits;
     logic [2:0][5:0] tap;
     logic [5:0][6:0] trim;
+    logic [8:0]      code_nonnegative;
     logic [31:0]     word_next;
     logic            word_load;
 
@@ -110,7 +111,8 @@ module rx_logic (
         .dark_req      (dark_req),
         .ctle          (ctle),
         .tap           (tap),
-        .trim          (trim)
+        .trim          (trim),
+        .code_nonnegative (code_nonnegative)
     );
 
     rx_registers registers (
@@ -143,6 +145,7 @@ module rx_logic (
         .ctle          (ctle),
         .tap           (tap),
         .trim          (trim),
+        .code_nonnegative (code_nonnegative),
         .errors        (errors),
         .bits          (bits)
     );

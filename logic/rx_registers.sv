@@ -30,6 +30,7 @@ module rx_registers (
     input  logic [1:0]       ctle,
     input  logic [2:0][5:0]  tap,
     input  logic [5:0][6:0]  trim,
+    input  logic [8:0]       code_nonnegative,
     input  logic [31:0]      errors,
     input  logic [31:0]      bits
 );
@@ -103,9 +104,11 @@ module rx_registers (
     end
 
     // Read back; MARGIN0 to MARGIN5 read zero until the scan exists. Each
-    // register is picked by its own decoded line, and each code is sign
-    // extended on its own, so that no selected bit fans out to a whole word
-    // on the way from the address to the port.
+    // register is picked by its own decoded line. The upper half of each
+    // code's sign extension comes from the trainer's inverted copy of the
+    // sign, because synthesis merges one selected sign for all 26 upper bits
+    // otherwise, and its fan-out is the slowest part of the path from the
+    // address to the port.
     logic [16:0]       pick;
     logic [16:0][31:0] value;
 
@@ -126,10 +129,10 @@ module rx_registers (
         value[AddressWindow]  = {24'd0, window_field};
         value[AddressSettle]  = {16'd0, settle};
         for (int l = 0; l < 3; l++) begin
-            value[int'(AddressTap0) + l] = 32'($signed(tap[l]));
+            value[int'(AddressTap0) + l] = {{16{!code_nonnegative[l]}}, 16'($signed(tap[l]))};
         end
         for (int n = 0; n < 6; n++) begin
-            value[int'(AddressTrim0) + n] = 32'($signed(trim[n]));
+            value[int'(AddressTrim0) + n] = {{16{!code_nonnegative[3 + n]}}, 16'($signed(trim[n]))};
         end
         value[AddressErrors]  = errors;
         value[AddressBits]    = bits;

@@ -26,7 +26,8 @@ module rx_trainer (
     output logic             dark_req,
     output logic [1:0]       ctle,
     output logic [2:0][5:0]  tap,
-    output logic [5:0][6:0]  trim
+    output logic [5:0][6:0]  trim,
+    output logic [8:0]       code_nonnegative
 );
 
     // Words discarded after a code change, then the eight-code rule
@@ -329,20 +330,25 @@ module rx_trainer (
         endcase
     end
 
-    // Registered codes to the front end
+    // Registered codes to the front end, and a second, inverted copy of
+    // each code's sign for the upper half of its read-back
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            tap  <= '0;
-            trim <= '0;
+            tap              <= '0;
+            trim             <= '0;
+            code_nonnegative <= '1;
         end else begin
             for (int l = 0; l < 3; l++) begin
-                tap[l] <= tap_u[l] ^ 6'h20;
+                tap[l]              <= tap_u[l] ^ 6'h20;
+                code_nonnegative[l] <= tap_u[l] >= 6'h20;
             end
             if (park_tap_top) begin
-                tap[2] <= 6'h1f;
+                tap[2]              <= 6'h1f;
+                code_nonnegative[2] <= 1'b1;
             end
             for (int n = 0; n < 6; n++) begin
-                trim[n] <= park[n] ? 7'h3f : trim_u[n] ^ 7'h40;
+                trim[n]                 <= park[n] ? 7'h3f : trim_u[n] ^ 7'h40;
+                code_nonnegative[3 + n] <= park[n] || trim_u[n] >= 7'h40;
             end
         end
     end
