@@ -142,11 +142,13 @@ at some corner or mode) or minor.
        tree in the logic could capture mixed words.
      - major
      - ``data`` changes around the falling edge of ``clk250`` (the demux loads
-       its output register then). The logic's input delays are to be taken
-       from the demux at each corner.
+       its output register then). The logic's input delays are taken from
+       the demux at each corner.
      - ``tests/demux_order.tcl`` reads every word at the rising edge of
-       ``clk250`` at tt, ss and ff. The input constraint belongs to the flow,
-       which is not built yet and is on the pending list.
+       ``clk250`` at tt, ss and ff, and fails where ``data`` changes outside
+       the input delays in ``flow/rx_logic.sdc`` (2.07 to 2.64 ns after the
+       rise measured, 2.06 to 2.64 ns constrained). The ``flow`` bench times
+       the logic with them.
    * - L1
      - The bench put the clock crossing, not the slicer's sampling instant, on
        the pulse peak, so the top slicers sampled 40 to 70 ps late and read

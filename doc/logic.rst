@@ -140,6 +140,138 @@ sweep has to be repeated. On the sampled front-end model the CTLE search takes
 about 7,900 to 9,900 and the light loop about 3,700 to 6,700, against
 time-outs of 4,096, 12,032 and 20,224.
 
+Timing
+------
+
+Every flop of the logic runs on ``clk250``. The word clock ``word_clk`` is
+the pairing flop itself and leaves the logic as an output, so no flop inside
+runs on it. The trainer and the PRBS checker act once a word, on the strobe,
+and each of their decisions is split over the two ``clk250`` cycles of the
+word, so that no single cycle carries a whole decision:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - cycle
+     - trainer
+     - PRBS checker
+   * - while the next word is packed (``word_strobe`` low)
+     - takes each slicer's count of the next word less its share of the
+       target; closes the runs of the last swept code and registers the
+       verdicts (settled slicers, end of the sweep, failed and cut-off runs,
+       a wider CTLE code), the time-out and the end of a settling wait
+     - counts the errors of each half of the next word against the
+       expected word, and checks the word against itself
+   * - on the strobe (``word_strobe`` high)
+     - adds the counts, compares the sums with the tolerance and acts on the
+       registered verdicts
+     - adds the counts and updates the lock
+
+A count is kept as its distance from the target: each word adds its count
+less its share (4 for the middle slicer and for the dark searches, 6 for the
+bottom slicer and 2 for the top slicer with light), so a finished count is
+compared with the tolerance directly. The best run of a sweep is kept by its
+middle code. A write to WINDOW, SETTLE or TIMEOUT reaches the trainer one
+clock later. The testbench gives the same output, case for case, with the
+split as without it.
+
+Constraints
+-----------
+
+The flow's constraints are in ``flow/rx_logic.sdc``:
+
+================= ========================================== ===================================================
+ports             constraint                                 source
+================= ========================================== ===================================================
+``clk250``        4.0 ns period                              demux clock, 250 MHz
+``data[15:0]``    2.06 ns (min) to 2.64 ns (max) after the   earliest change at ff and latest at ss in
+                  ``clk250`` rise at the pins                ``tests/demux_order.tcl``, rounded outward by 10 ps
+register bus      1.0 ns input delay                         from the mean clock arrival at the registers
+outputs           1.0 ns output delay                        from the mean clock arrival at the registers
+``rst_n``         4.0 ns bound, no hold check                asserted at any time, released through the reset
+                                                             synchroniser
+every path        5 % derate, early and late                 slow and fast library corners
+================= ========================================== ===================================================
+
+The demux changes ``data`` near the falling edge of ``clk250`` and the logic
+captures it on the rising edge. ``make demux`` runs the demux deck at tt, ss
+and ff, prints the earliest and latest change of ``data`` after the
+``clk250`` rise at each corner, and fails where they leave the bounds in the
+constraints, so the two cannot drift apart. The register bus and the outputs
+face registers on ``clk250`` behind a clock tree like the logic's own, so
+their delays count from the mean clock arrival that the sign-off command's
+``at_mean_arrival`` gives once the tree is built. Before the tree they count
+from the clock's edge.
+
+Flow
+----
+
+``flow/flow.tcl`` takes the logic through the kit's stock OpenROAD flow
+(``$FLOW_HOME``, platform ``ihp-sg13g2``) with the slang front end. It empties
+``build/flow``, writes the flow's ``config.mk``, a copy of the constraints and
+the platform scripts it replaces there, runs the flow's own Makefile with
+``WORK_HOME`` in ``build/flow`` on 4 cores up to the final report, and prints
+the figures below from the flow's own reports. It exits non-zero when the flow
+fails, when a report is missing or when a line cannot be read. Run it as the
+``flow`` bench::
+
+   signoff sim signoff/lane.toml flow --out build/runs/flow
+
+or by hand with ``make flow``. A run takes about 29 CPU minutes, four fifths
+of them in detailed routing, and 11 to 22 minutes on 4 cores depending on the
+machine's load.
+
+=================== ==================================================================
+setting             value and reason
+=================== ==================================================================
+``CORNERS``         ``slow fast``, the platform's 1.08 V, 125 C and 1.32 V, -40 C
+                    libraries, so that the repair sees both
+floorplan           40 % utilization, placement density 0.50 and a 20 um margin for
+                    the power ring
+clock tree          clusters of 8 and a buffer every 100 um, within the library's
+                    fanout limit of 8
+tracks              0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the cells'
+                    pins
+global routing      30 % of each layer held back
+repair              the constraints are read again once the tree is built, then the
+                    timing is repaired with 50 ps of hold margin
+fill                ``sg13g2_fill_1`` and ``sg13g2_fill_2``, no decap cells
+=================== ==================================================================
+
+The script prints these figures, each at the worse of the slow and fast
+corners with the 5 % derate:
+
+==================== ============================================================
+figure               from
+==================== ============================================================
+``route_violations`` the detailed router's last count, checked against its report
+``setup_slack_ns``   the final report's worst setup slack, after extraction
+``hold_slack_ns``    the final report's worst hold slack, after extraction
+``cells``            cells in the final layout, fill aside
+``cell_area_um2``    their area
+``cpu_minutes``      user and system CPU time of the whole flow, every thread
+==================== ============================================================
+
+The ``flow`` bench's run in ``build/runs/flow`` gave these results:
+
+============================== ==================================== ============================
+figure                         result                               limit
+============================== ==================================== ============================
+``route_violations``           0                                    0
+``setup_slack_ns``             0.054 ns (slow), 1.218 ns (fast)     at least 0 at both corners
+``hold_slack_ns``              0.285 ns (slow), 0.121 ns (fast)     at least 0 at both corners
+``cells``                      7,848
+``cell_area_um2``              114,750 um2 in a 0.25 mm2 core
+``cpu_minutes``                29.0
+============================== ==================================== ============================
+
+The worst setup path runs from the register address to ``read_data`` at the
+slow corner, and the worst hold path ends at the reset synchroniser's second
+stage at the fast corner. The bench prints the worse corner; the figures at
+each corner were read by hand with OpenSTA from the same run's final layout
+and extraction.
+
 Testbench
 ---------
 

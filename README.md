@@ -67,7 +67,8 @@ it names, and rows not met yet are listed in `signoff/pending`.
 | `slicer_resolve`, `trim_range` (project rows) | 250 ps, 109 mV | 324 to 488 ps at tt and ss, 27 to 59 mV (not met), see `signoff/pending` | `slicer` bench, schematic |
 | `margin_after_power_step` (project row) | at least 5 mV | -6.0 mV tt, -40.5 mV ss, -7.2 mV ff (not met) | `model` bench, model estimate |
 | `margin_50ua`, `prbs_2g5` (stretch) | | margin -5.7 mV tt, -11.9 mV ss, -5.0 mV ff (model); the 2.5 GBd point stopped in the model's channel check, whose pulse record had a repeated time point | `model` and `lane` benches |
-| `scan_agreement`, flow rows | | not built | |
+| `flow_violations`, `flow_setup`, `flow_hold` | 0 violations, slack at least 0 ns | 0 violations, setup 0.054 ns, hold 0.121 ns, worst of slow and fast with a 5 % derate; 7,848 cells, 114,750 um2, 29.0 CPU minutes | `flow` bench, stock OpenROAD flow, `build/runs/flow` |
+| `scan_agreement` | | not built | |
 
 The TIA and the taps are drawn, each by one Magic script in `layout/`, and
 signed off on their own in `signoff/tia.toml` and `signoff/taps.toml` (DRC,
