@@ -71,7 +71,7 @@ append tracks "make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46
 append tracks "make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0\n"
 write_file [file join $work make_tracks.tcl] $tracks
 
-# Keep 30 % of each routing layer back in global routing, which cuts detailed routing's repair
+# Hold 30 % of each routing layer back in global routing
 write_file [file join $work fastroute.tcl] \
     "set_global_routing_layer_adjustment Metal2-Metal5 0.3\nset_routing_layers -signal Metal2-Metal5\n"
 
