@@ -136,22 +136,37 @@ proc mim {name size x y {top_x ""} {top_y ""}} {
     via $top_x $top_y 4 5
 }
 
-# Draw the coarse DAC of one level. Each unit is one row: the P source, sign switch and
-# bit switch in the well on the left, then the N sign switch, bit switch and
-# sink, in series through metal1 between their contacts. A bit's units are adjacent
-# rows with the bit's inverter below them, and each node between two devices
-# has a metal2 track along y, which joins that node of all the bit's units.
+# Draw the coarse DAC of one level. Each unit is one row: the P source and its
+# switch in the well on the left, then the N switch and sink, in series through
+# metal1 between their contacts, with d4 between the two switches. Each bit has
+# three rows of logic below its units: a NAND of the bit and the inverted sign
+# drives the P switches and a NOR of the two drives the N switches, so a switch
+# conducts only while its unit is steered to d4. The node between a unit and its
+# switch has a metal2 track along y, which joins that node of all the bit's units.
 set row_pitch 2.0  ;# the 4 um gates' poly needs 1.73 um from row to row
 set dac_devices {
     up sg13_lv_pmos 1   4    2.9
-    sp sg13_lv_pmos 0.3 0.13 6.35
     bp sg13_lv_pmos 0.3 0.13 7.85
     bn sg13_lv_nmos 0.3 0.13 9.55
-    sn sg13_lv_nmos 0.3 0.13 11.05
     un sg13_lv_nmos 0.5 4    14.5
 }
 set vdda_edge -1.0
 set vss_edge 17.4
+
+# Columns of the logic and its metal2 tracks, from the block's left edge. The
+# inverted sign, head and foot tracks run through the unit rows, clear of the
+# bias, switch gate and inner node tracks there.
+set dac_x(sign_p) 1.6
+set dac_x(signb_p) 4.6
+set dac_x(head) 5.4      ;# at 5.3 its pad left a Metal1 notch beside the head device's drain
+set dac_x(bit_p) 6.3
+set dac_x(nand) 7.85     ;# the P switches' gates
+set dac_x(nor) 9.55      ;# the N switches' gates
+set dac_x(bit_n) 10.3
+set dac_x(n_inner) 10.3  ;# not midway between the N switch and sink, which meets the foot track
+set dac_x(foot) 11.1
+set dac_x(signb_n) 12.0
+set dac_x(sign_n) 13.0
 
 # Draw the named devices of a DAC row in series from the left x, with a gate
 # via on each, and return the x of each node between them
@@ -175,79 +190,165 @@ proc dac_row {bx y prefix names left right} {
     return [lrange $nodes 1 end]
 }
 
+# Place a minimum logic device in a column, with or without a gate via to metal2
+proc dac_gate {name type bx column y {gate_via 1}} {
+    global dac_x
+    set w [expr {$type eq "sg13_lv_pmos" ? 0.5 : 0.3}]
+    set x [expr {$bx + $dac_x($column)}]
+    mos $name $type $w 0.13 1 $x $y 1
+    if {$gate_via} {
+        via $x [expr {$y + $w / 2.0 + 0.32}] 1 2
+    }
+}
+
+# Draw a row's metal1 between pairs of points. A point is a column's track, a
+# column and a side (-1 the left contact of its device, 1 the right, 0.255 um
+# off a 0.13 um gate), or an x.
+proc dac_wires {bx y points} {
+    global dac_x
+    set xs {}
+    foreach point $points {
+        lassign $point column side
+        if {[info exists dac_x($column)]} {
+            set side [expr {$side eq "" ? 0 : $side}]
+            lappend xs [expr {$bx + $dac_x($column) + 0.255 * $side}]
+        } else {
+            lappend xs [expr {$bx + $point}]
+        }
+    }
+    foreach {x1 x2} $xs {
+        hwire metal1 $x1 $x2 $y 0.2
+    }
+}
+
+# Drop a via from a row's metal1 to the track of each named column
+proc dac_taps {bx y columns} {
+    global dac_x
+    foreach column $columns {
+        via [expr {$bx + $dac_x($column)}] $y 1 2
+    }
+}
+
+# Take a row's two gates up to a metal1 bar, which is the input pin. The
+# risers are as wide as a gate via's pad, which would leave a notch otherwise.
+proc dac_pin {name bx y p_column n_column} {
+    global dac_x
+    set p [expr {$bx + $dac_x($p_column)}]
+    set n [expr {$bx + $dac_x($n_column)}]
+    set bar_y [expr {$y + 0.85}]
+    rect metal1 [expr {$p - 0.15}] [expr {$y + 0.42}] [expr {$p + 0.15}] $bar_y
+    rect metal1 [expr {$n - 0.15}] [expr {$y + 0.32}] [expr {$n + 0.15}] $bar_y
+    pin $name metal1 [expr {$p - 0.15}] [expr {$bar_y - 0.1}] [expr {$n + 0.15}] [expr {$bar_y + 0.1}]
+    return $bar_y
+}
+
+# Metal2 track along a column
+proc dac_track {bx column y1 y2} {
+    global dac_x
+    vwire metal2 [expr {$bx + $dac_x($column)}] $y1 $y2 0.3
+}
+
 proc dac_level {bx y0 level} {
     global row_pitch vdda_edge vss_edge
-    set left [expr {$bx + $vdda_edge}]
-    set right [expr {$bx + $vss_edge}]
+    set left $vdda_edge
+    set right $vss_edge
+    set prefix dac$level
 
-    # The d4 track runs midway between the P and N selects
+    # The d4 track runs midway between the P and N switches
     set d4_x [expr {$bx + 8.7}]
     set row 0
 
-    # Bit 5 sinks alone through a switch in the place of the N sign switch
-    set y [expr {$y0 + 1.0}]
-    dac_row $bx $y dac${level}_b5 {bn un} $d4_x $right
-    via $d4_x $y 1 3
+    # Bit 5 sinks alone through a switch gated by the sign
+    set bit5_y [expr {$y0 + 1.0}]
+    dac_row $bx $bit5_y ${prefix}_b5 {bn un} $d4_x [expr {$bx + $right}]
+    via $d4_x $bit5_y 1 3
+    incr row
+
+    # Sign inverter and sign pin
+    set sign_y [expr {$y0 + 1.0 + $row * $row_pitch}]
+    dac_gate ${prefix}_sp sg13_lv_pmos $bx sign_p $sign_y 0
+    dac_gate ${prefix}_sn sg13_lv_nmos $bx sign_n $sign_y 0
+    dac_wires $bx $sign_y [list $left {sign_p -1} {sign_p 1} {sign_n -1} {sign_n 1} $right]
+    dac_taps $bx $sign_y {signb_p signb_n}
+    set bar_y [dac_pin tap${level}_5 $bx $sign_y sign_p sign_n]
+    via [expr {$bx + 9.55}] $bar_y 1 2
+    vwire metal2 [expr {$bx + 9.55}] [expr {$bit5_y + 0.47}] $bar_y 0.3
+    incr row
+
+    # Shared NOR head and NAND foot. The gates that one of them joins are all
+    # driven to one level whenever it conducts, so five bits can share it.
+    set head_y [expr {$y0 + 1.0 + $row * $row_pitch}]
+    dac_gate ${prefix}_head sg13_lv_pmos $bx signb_p $head_y
+    dac_gate ${prefix}_foot sg13_lv_nmos $bx signb_n $head_y
+    dac_wires $bx $head_y [list $left {signb_p -1} {signb_p 1} head foot {signb_n -1} {signb_n 1} $right]
+    dac_taps $bx $head_y {head foot}
     incr row
 
     for {set bit 0} {$bit < 5} {incr bit} {
-        # Invert the bit for the two bit switches
-        set y [expr {$y0 + 1.0 + $row * $row_pitch}]
-        set inv_p [expr {$bx + 4.6}]
-        set inv_n [expr {$bx + 13.0}]
-        mos dac${level}_i${bit}p sg13_lv_pmos 0.5 0.13 1 $inv_p $y 1
-        mos dac${level}_i${bit}n sg13_lv_nmos 0.3 0.13 1 $inv_n $y 1
-        hwire metal1 $left [expr {$inv_p - 0.255}] $y 0.2
-        hwire metal1 [expr {$inv_p + 0.255}] [expr {$inv_n - 0.255}] $y 0.2
-        hwire metal1 [expr {$inv_n + 0.255}] $right $y 0.2
-        via [expr {$bx + 7.85}] $y 1 2
-        via [expr {$bx + 11.05}] $y 1 2
+        set name ${prefix}_b$bit
 
-        # Take both gates up to the bit's pin, clear of the contacts below
-        set gate_y [expr {$y + 0.85}]
-        rect metal1 [expr {$inv_p - 0.13}] [expr {$y + 0.47}] [expr {$inv_p + 0.13}] $gate_y
-        rect metal1 [expr {$inv_n - 0.13}] [expr {$y + 0.37}] [expr {$inv_n + 0.13}] $gate_y
-        pin tap${level}_$bit metal1 [expr {$inv_p - 0.13}] [expr {$gate_y - 0.1}] [expr {$inv_n + 0.13}] [expr {$gate_y + 0.1}]
-        set first $y
+        # NAND sign pull-up, bit pull-down
+        set nand_y [expr {$y0 + 1.0 + $row * $row_pitch}]
+        dac_gate ${name}_nand_s sg13_lv_pmos $bx signb_p $nand_y
+        dac_gate ${name}_nand_b sg13_lv_nmos $bx bit_n $nand_y
+        dac_wires $bx $nand_y [list $left {signb_p -1} {signb_p 1} {bit_n -1} {bit_n 1} foot]
+        dac_taps $bx $nand_y {nand foot}
+        incr row
+
+        # Bit inputs and pin
+        set bit_y [expr {$y0 + 1.0 + $row * $row_pitch}]
+        dac_gate ${name}_nand_p sg13_lv_pmos $bx bit_p $bit_y
+        dac_gate ${name}_nor_n sg13_lv_nmos $bx bit_n $bit_y
+        dac_wires $bx $bit_y [list $left {bit_p -1} {bit_p 1} nand nor {bit_n -1} {bit_n 1} $right]
+        dac_taps $bx $bit_y {nand nor}
+        dac_pin tap${level}_$bit $bx $bit_y bit_p bit_n
+        incr row
+
+        # NOR bit pull-up, sign pull-down
+        set nor_y [expr {$y0 + 1.0 + $row * $row_pitch}]
+        dac_gate ${name}_nor_p sg13_lv_pmos $bx bit_p $nor_y
+        dac_gate ${name}_nor_s sg13_lv_nmos $bx signb_n $nor_y
+        dac_wires $bx $nor_y [list head {bit_p -1} {bit_p 1} {signb_n -1} {signb_n 1} $right]
+        dac_taps $bx $nor_y {head nor}
+        dac_track $bx bit_p [expr {$bit_y + 0.57}] [expr {$nor_y + 0.57}]
+        dac_track $bx bit_n [expr {$nand_y + 0.47}] [expr {$bit_y + 0.47}]
         incr row
 
         # Draw the bit's 2^bit equal units; bit 0's inner nodes need no track
+        set first [expr {$y0 + 1.0 + $row * $row_pitch}]
         for {set unit 0} {$unit < (1 << $bit)} {incr unit} {
             set y [expr {$y0 + 1.0 + $row * $row_pitch}]
-            set nodes [dac_row $bx $y dac${level}_b${bit}u$unit {up sp bp bn sn un} $left $right]
-            foreach x $nodes index {0 1 2 3 4} {
-                if {$index == 2} {
-                    via $x $y 1 3
-                } elseif {$bit > 0} {
-                    via $x $y 1 2
-                }
+            lassign [dac_row $bx $y ${name}u$unit {up bp bn un} [expr {$bx + $left}] [expr {$bx + $right}]] \
+                p_inner
+            via $d4_x $y 1 3
+            if {$bit > 0} {
+                via $p_inner $y 1 2
+                dac_taps $bx $y n_inner
             }
             incr row
         }
 
-        # Join the bit's inner nodes and its inverted select along the rows
+        # Inner node and switch gate tracks
         if {$bit > 0} {
-            foreach x [lreplace $nodes 2 2] {
-                vwire metal2 $x [expr {$first + $row_pitch}] $y 0.3
-            }
+            vwire metal2 $p_inner $first $y 0.3
+            dac_track $bx n_inner $first $y
         }
-        vwire metal2 [expr {$bx + 7.85}] $first [expr {$y + 0.47}] 0.3
-        vwire metal2 [expr {$bx + 11.05}] $first [expr {$y + 0.47}] 0.3
+        dac_track $bx nand $nand_y [expr {$y + 0.47}]
+        dac_track $bx nor $bit_y [expr {$y + 0.47}]
     }
     set top [expr {$y0 + $row * $row_pitch}]
+
+    # Inverted sign, head and foot tracks
+    dac_track $bx signb_p $sign_y [expr {$nand_y + 0.57}]
+    dac_track $bx signb_n $sign_y [expr {$nor_y + 0.47}]
+    dac_track $bx head $head_y $nor_y
+    dac_track $bx foot $head_y $nand_y
 
     # Run the bias gate tracks down to their buses below the rows
     vwire metal2 [expr {$bx + 2.9}] [expr {$y0 - 1.0}] $top 0.3
     vwire metal2 [expr {$bx + 14.5}] [expr {$y0 - 2.0}] $top 0.3
     via [expr {$bx + 2.9}] [expr {$y0 - 1.0}] 2 3
     via [expr {$bx + 14.5}] [expr {$y0 - 2.0}] 2 3
-
-    # Join the two bit 5 gate tracks above the rows for the pin
-    vwire metal2 [expr {$bx + 6.35}] [expr {$y0 + 1.0}] [expr {$top + 0.6}] 0.3
-    vwire metal2 [expr {$bx + 9.55}] [expr {$y0 + 1.0}] [expr {$top + 0.6}] 0.3
-    via [expr {$bx + 6.35}] [expr {$top + 0.6}] 2 3
-    via [expr {$bx + 9.55}] [expr {$top + 0.6}] 2 3
-    pin tap${level}_5 metal3 [expr {$bx + 6.2}] [expr {$top + 0.45}] [expr {$bx + 9.7}] [expr {$top + 0.75}]
 
     # Run d4 on metal3, clear of the metal2 gate tracks beside it, then lift it to metal4
     vwire metal3 $d4_x [expr {$y0 + 1.0}] [expr {$top - 0.3}] 0.3
