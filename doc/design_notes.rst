@@ -183,6 +183,33 @@ Stages 4 and 5 above their noise and matching lines (open)
    0.31 mV, for 1.8 mW more. ``ref`` is now decoupled by 4 pF, because the
    faster stage 5 had doubled its filter's corner.
 
+Idle coarse DAC units on d4 at negative codes
+   Each unit had two switches in series, and the one next to d4 followed a
+   single input: on the P side any set bit, on the N side any negative code.
+   For a negative code with bits set, such as -1, up to 62 idle units then
+   hung their inner nodes and joining tracks on d4 through 0.3 um switches.
+   On a decision-point pulse deck on the merged extraction (tt, 100 uA, CTLE
+   code 2) the bottom level's eye fell from 57.2 mV at 802 ps with coarse
+   code 0 to 40.5 mV at 862 ps with -1 and 41.1 mV at 851 ps with -16. Each
+   unit now has one switch, next to d4, driven by a NAND (P side) or a NOR
+   (N side) of its bit and the inverted sign, so it conducts only while its
+   unit is steered to d4, and code 0 still leaves every switch at d4 off.
+   One sign inverter, one NAND foot and one NOR head serve the five bits of
+   a level, and the far switches and the bit inverters are gone. The same
+   deck now gives 56.7 mV at 805 ps at code 0, 56.3 mV at 806 ps at -1,
+   51.1 mV at 814 ps at -16 and 55.5 mV at 817 ps at +15 (55.1 mV at 817 ps
+   before). At -16 and +15 the units that are on still hang their inner
+   nodes on d4 through their switches, and the codes also move the
+   operating point: on the schematic the same deck gives 66.2, 62.2 and
+   67.4 mV at 705, 707 and 710 ps at codes 0, -16 and +15. The coarse range
+   at 400 uA rose by 0.06 to 0.12 uA (48.81, 43.04 and 51.84 uA at tt, ss
+   and ff, ``frontend`` bench, taps extracted) with the step unchanged, and
+   a DC sweep of all 64 codes stays monotonic (tt, schematic, DNL at d4
+   within 0.014 LSB). The DAC has 480 devices against 594 counting
+   multipliers, but the taps hold 203 MOS instances against 161, in the
+   schematic and in the merged extraction, and the cell grew from 26,775
+   to 29,163 um2.
+
 Slicer and trim DAC
 -------------------
 
@@ -411,6 +438,16 @@ Per-finger extraction in the lane (open)
    schematic, which would put CI far over its CPU budget, so the run was
    stopped and the lane keeps the schematics until an extraction with
    parallel fingers merged is in place.
+
+Notches in the coarse DAC's logic rows
+   The first drawing of the DAC's NAND and NOR rows failed KLayout's M1.b
+   (0.18 um Metal1 space or notch) 36 times. The risers from the bit gates
+   to their pin bars were 0.26 um wide beside 0.3 um gate via pads, whose
+   tops stopped 0.03 to 0.13 um under the bar (30), and the shared head
+   track's via pad sat 0.165 um from the head device's drain contact, with
+   only the 0.2 um wire between them (6). The risers are now as wide as the
+   pads and run from the pad to the bar, and the head track moved from
+   5.3 to 5.4 um. LVS matched at the first run.
 
 Digital blocks
 --------------
