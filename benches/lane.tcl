@@ -579,7 +579,8 @@ proc measure_blocks {settings {timing {}}} {
         decision_gain_mv_per_ua_2 [lindex $decision_gain 2] threshold_input_mv_0 [lindex $threshold_input 0] \
         threshold_input_mv_1 [lindex $threshold_input 1] threshold_input_mv_2 [lindex $threshold_input 2] mean_tau $tau gain_ref_mv_per_ua $gain_ref \
         jitter_rms $::jitter_rms pattern_seed [expr {$::victim_seed}] lead_in_symbols $::decks::lead_in \
-        compared_symbols $::compared]
+        compared_symbols $::compared aggressor_seed_0 [expr {[lindex $::decks::aggressor_seeds 0]}] \
+        aggressor_seed_1 [expr {[lindex $::decks::aggressor_seeds 1]}] aggressor_delay_ui $::decks::aggressor_delay]
     if {$scan} {
         lappend blocks aperture [dict get $timing aperture]
     }
@@ -841,7 +842,9 @@ proc report {blocks placement result model_figures model} {
     }
     set worst [tcl::mathfunc::min {*}$heights]
     set code [dict get $placement code]
-    set name model_inner_eye_mv_code$code
+    # Compare with the model's eye of the same symbols and aggressors, not its
+    # peak-distortion eye, which bounds every pattern and every aggressor phase
+    set name model_pattern_eye_mv_code$code
     if {![dict exists $model $name]} {
         fail "the model printed no $name"
     }
@@ -852,7 +855,7 @@ proc report {blocks placement result model_figures model} {
     }
     lappend figures inner_eye_mv $worst \
         inner_eye_ui [tcl::mathfunc::min {*}$widths] \
-        model_eye_error_pct $error \
+        model_eye_error_pct $error model_pattern_eye_mv [dict get $model $name] \
         energy_pj_per_bit [expr {1e12 * [dict get $result energy]}] \
         sample_delay_ps [expr {1e12 * [dict get $placement sample_delay]}] \
         aperture_ps [expr {1e12 * [dict get $placement aperture]}] \

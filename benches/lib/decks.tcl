@@ -12,6 +12,7 @@ namespace eval decks {
     variable total_symbols 160
     variable aggressor_seeds {0x55 0x1c}
     variable aggressor_oma 4.0e-4
+    variable aggressor_delay 0.5
     variable clock_edge 40e-12
     variable pattern_edge 20e-12
     variable timing_cycles 4
@@ -733,9 +734,9 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
             lappend currents [expr {($level + 1) * $::decks::aggressor_oma / 3}]
         }
         set name aggressor$index
-        append text "\n* $name, real TIA, half a UI after the victim\n"
+        append text "\n* $name, real TIA, $::decks::aggressor_delay UI after the victim\n"
         append text [pattern_source v${name}_pattern ${name}_pattern $currents $ui \
-            $::decks::pattern_edge [expr {$ui / 2}]]
+            $::decks::pattern_edge [expr {$::decks::aggressor_delay * $ui}]]
         append text "x${name}_channel ${name}_pattern ${name}_drive 0 channel\n"
         append text "x${name}_pd ${name}_drive ${name}_in ${name}_bias 0 photodiode\n"
         append text "x$name ${name}_in ${name}_bias ${name}_main ${name}_dummy aggressor_supply 0 tia\n"

@@ -34,6 +34,8 @@ def report(analysis):
             figure(f"first_post_cursor_code{result.code}_level{level}", result.post_cursor[level])
         for slicer in range(len(result.centres)):
             figure(f"model_centre_mv_code{result.code}_slicer{slicer}", result.centres[slicer])
+            figure(f"model_pattern_eye_mv_code{result.code}_slicer{slicer}", result.pattern_eyes[slicer])
+        figure(f"model_pattern_eye_mv_code{result.code}", result.pattern_eye)
     figure("ctle_code_model", chosen.code)
     figure("sample_phase_ps", 1e12 * chosen.cursor_time)
     figure("aggressor_phase_ps", 1e12 * chosen.aggressor_phase)

@@ -9,7 +9,7 @@ from .channel import check_channel
 from .crosstalk import AGGRESSORS, aggressor_taps, eyes_with_crosstalk, phases, worst_phase
 from .eye import crosstalk_distribution, error_rate, isi_distribution, statistical_eye
 from .noise import SlicerNoise, aperture_window, integrated_noise, jitter_noise
-from .pattern import compared_symbols, lane_symbols, pattern_eye_centre
+from .pattern import compared_symbols, lane_symbols, pattern_eye_centre, pattern_eye_height
 from .sampling import SYMBOL_SPAN, pick_phase, pulse_slope, sample_taps
 from .transfer import first_post_cursor
 
@@ -38,6 +38,7 @@ class CodeResult:
     post_cursor_at_mean: list = field(default_factory=list)   # per level, h1 over the cursor
     post_cursor: list = field(default_factory=list)           # the same about the decision point
     centres: list = field(default_factory=list)               # per slicer, mV of ref minus tap
+    pattern_eyes: list = field(default_factory=list)          # per slicer, mV, the lane's own symbols
 
     def eye(self, slicer):
         return self.eyes[slicer_level(slicer)]
@@ -61,6 +62,10 @@ class CodeResult:
     @property
     def inner_eye(self):
         return min(self.inner_eyes)
+
+    @property
+    def pattern_eye(self):
+        return min(self.pattern_eyes)
 
     def error_rates(self):
         return [error_rate(self.eye(slicer), self.isi[slicer_level(slicer)], self.eye(slicer).centre)
@@ -144,6 +149,20 @@ def analyse_code(blocks, code):
         compared = compared_symbols(first, count, slicer // len(LEVELS))
         centres.append(blocks[f"threshold_input_mv_{level}"]
                        + pattern_eye_centre(taps[level], cursor, level, symbols, compared))
+
+    # Take each slicer's eye over the lane's own symbols, its aggressors at the lane's delay
+    delay = blocks["aggressor_delay_ui"] * ui
+    aggressor_symbols = [lane_symbols(blocks[f"aggressor_seed_{index}"], first, len(symbols) - first)
+                         for index in range(AGGRESSORS)]
+    pattern_eyes = []
+    for slicer in range(SLICERS):
+        level = slicer_level(slicer)
+        compared = compared_symbols(first, count, slicer // len(LEVELS))
+        level_crosstalk, crosstalk_cursor = sample_taps(blocks.aggressor_time, blocks.aggressor[level],
+                                                        cursor_time - delay, ui)
+        pattern_eyes.append(pattern_eye_height(
+            taps[level], cursor, level, symbols, compared,
+            [(scales[level] * level_crosstalk, crosstalk_cursor, sequence) for sequence in aggressor_symbols]))
     sigmas = [sources.total for sources in noise]
 
     # Place the aggressors where the victim is worst, each level at its decision-point slope
@@ -178,6 +197,7 @@ def analyse_code(blocks, code):
         post_cursor_at_mean=post_cursor_at_mean,
         post_cursor=post_cursor,
         centres=centres,
+        pattern_eyes=pattern_eyes,
     )
 
 

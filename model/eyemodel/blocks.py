@@ -22,6 +22,7 @@ SCALAR_NAMES = (
     "decision_gain_mv_per_ua_0", "decision_gain_mv_per_ua_1", "decision_gain_mv_per_ua_2",
     "threshold_input_mv_0", "threshold_input_mv_1", "threshold_input_mv_2",
     "mean_tau", "jitter_rms", "pattern_seed", "lead_in_symbols", "compared_symbols",
+    "aggressor_seed_0", "aggressor_seed_1", "aggressor_delay_ui",
 )
 POSITIVE_NAMES = (
     "oma", "ui", "aggressor_oma", "aperture_width", "slicer_lsb_mv",
@@ -29,7 +30,8 @@ POSITIVE_NAMES = (
     "decision_gain_mv_per_ua_0", "decision_gain_mv_per_ua_1", "decision_gain_mv_per_ua_2",
 )
 CODE_NAMES = ("aggressor_code", "noise_code")
-COUNT_NAMES = ("pattern_seed", "lead_in_symbols", "compared_symbols")
+COUNT_NAMES = ("pattern_seed", "lead_in_symbols", "compared_symbols", "aggressor_seed_0", "aggressor_seed_1")
+SEED_NAMES = ("pattern_seed", "aggressor_seed_0", "aggressor_seed_1")
 TEXT_NAMES = ("corner", "slicer_noise_source")
 
 
@@ -165,8 +167,11 @@ def read_scalars(path):
         if scalars[name] != int(scalars[name]) or scalars[name] < (0 if name == "lead_in_symbols" else 1):
             raise BlockError(f"{path}: {name} must be a whole count, is {scalars[name]}")
         scalars[name] = int(scalars[name])
-    if scalars["pattern_seed"] > 127:
-        raise BlockError(f"{path}: pattern_seed must be a PRBS7 seed of 1 to 127, is {scalars['pattern_seed']}")
+    for name in SEED_NAMES:
+        if scalars[name] > 127:
+            raise BlockError(f"{path}: {name} must be a PRBS7 seed of 1 to 127, is {scalars[name]}")
+    if not 0 <= scalars["aggressor_delay_ui"] < 1:
+        raise BlockError(f"{path}: aggressor_delay_ui must lie in 0 to 1, is {scalars['aggressor_delay_ui']}")
     return scalars
 
 

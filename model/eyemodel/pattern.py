@@ -40,13 +40,11 @@ def compared_symbols(first, count, phase=None):
     return indices if phase is None else indices[indices % 2 == phase]
 
 
-def pattern_eye_centre(taps, cursor, level, symbols, compared):
-    """Centre of the deterministic eye of slicer level over the compared symbols.
+def pattern_samples(taps, cursor, level, symbols, compared):
+    """Samples sum_m p_m (a_{n-m} - level - 1/2) of the compared symbols.
 
-    Each sample is sum_m p_m (a_{n-m} - level - 1/2) against the ideal
-    threshold, with symbols before the record at the mean.  The centre is the
-    midpoint of the lowest sample of a symbol above the slicer and the highest
-    of a symbol at or below it.
+    Each sample is the slicer input against the ideal threshold between
+    levels level and level + 1, with symbols before the record at the mean.
     """
     taps = np.asarray(taps, dtype=float)
     compared = np.asarray(compared)
@@ -56,8 +54,32 @@ def pattern_eye_centre(taps, cursor, level, symbols, compared):
         raise ValueError(f"the pattern holds {len(symbols)} symbols, the precursors need {last + 1}")
     padded = np.concatenate((np.full(len(taps), MEAN_SYMBOL), symbols))
     neighbours = padded[len(taps) + compared[:, None] + offsets[None, :]] - level - 0.5
-    samples = neighbours @ taps
-    upper = symbols[compared] > level
+    return neighbours @ taps
+
+
+def crosstalk_samples(taps, cursor, symbols, compared):
+    """An aggressor's share of the compared samples, its symbols about their mean."""
+    return pattern_samples(taps, cursor, MEAN_SYMBOL - 0.5, symbols, compared)
+
+
+def eye_edges(samples, symbols, level, compared):
+    """Highest sample of a symbol at or below the slicer and lowest of one above it."""
+    upper = np.asarray(symbols)[np.asarray(compared)] > level
     if not np.any(upper) or np.all(upper):
         raise ValueError(f"the compared symbols lie on one side of slicer level {level}")
-    return float((samples[upper].min() + samples[~upper].max()) / 2)
+    return float(samples[~upper].max()), float(samples[upper].min())
+
+
+def pattern_eye_centre(taps, cursor, level, symbols, compared):
+    """Centre of the deterministic eye of slicer level over the compared symbols."""
+    lower, upper = eye_edges(pattern_samples(taps, cursor, level, symbols, compared), symbols, level, compared)
+    return (lower + upper) / 2
+
+
+def pattern_eye_height(taps, cursor, level, symbols, compared, crosstalk=()):
+    """Height of that eye with each aggressor's (taps, cursor, symbols) added."""
+    samples = pattern_samples(taps, cursor, level, symbols, compared)
+    for aggressor_taps, aggressor_cursor, aggressor_symbols in crosstalk:
+        samples = samples + crosstalk_samples(aggressor_taps, aggressor_cursor, aggressor_symbols, compared)
+    lower, upper = eye_edges(samples, symbols, level, compared)
+    return upper - lower

@@ -113,7 +113,7 @@ def test_pulse_ending_early_fails(blocks_copy):
 
 
 @pytest.mark.parametrize("name", ["oma", "aperture_width", "jitter_rms", "coarse_lsb_mv_2", "corner",
-                                  "pattern_seed", "compared_symbols"])
+                                  "pattern_seed", "compared_symbols", "aggressor_seed_1", "aggressor_delay_ui"])
 def test_missing_scalar_fails(blocks_copy, name):
     rewrite(blocks_copy / "blocks.txt",
             lambda lines: [line for line in lines if line.split("=")[0].strip() != name])
@@ -125,7 +125,8 @@ def test_missing_scalar_fails(blocks_copy, name):
     ("oma = abc", "not a number"), ("ui = nan", "not finite"), ("oma = -1e-4", "positive"),
     ("noise_code = 4", "code"), ("aggressor_code = 1.5", "code"), ("mean_tau 4e-7", "name = value"),
     ("compared_symbols = 12.5", "whole count"), ("lead_in_symbols = -1", "whole count"),
-    ("pattern_seed = 128", "PRBS7 seed")])
+    ("pattern_seed = 128", "PRBS7 seed"), ("aggressor_seed_0 = 200", "PRBS7 seed"),
+    ("aggressor_delay_ui = 1.0", "0 to 1")])
 def test_garbled_scalar_fails(blocks_copy, line, message):
     name = line.split("=")[0].split()[0]
     rewrite(blocks_copy / "blocks.txt",

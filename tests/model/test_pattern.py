@@ -6,7 +6,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from eyemodel.pattern import compared_symbols, lane_symbols, pam4_levels, pattern_eye_centre, prbs7
+from eyemodel.pattern import (compared_symbols, lane_symbols, pam4_levels, pattern_eye_centre,
+                              pattern_eye_height, prbs7)
 
 from conftest import ROOT, progress
 
@@ -93,6 +94,30 @@ def test_each_phase_sees_its_own_symbols(phase):
     expected = [brute_force_centre(taps, 1, level, symbols, compared) for level in range(3)]
     assert centres(taps, 1, phase) == pytest.approx(expected, abs=1e-9)
     assert abs(centres(taps, 1, 0)[0] - centres(taps, 1, 1)[0]) > 1.0
+
+
+def test_clean_cursor_gives_the_spacing():
+    symbols = lane_symbols(SEED, LEAD_IN, COMPARED)
+    compared = compared_symbols(LEAD_IN, COMPARED)
+    assert pattern_eye_height([10.0], 0, 1, symbols, compared) == pytest.approx(10.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("inverted,height", [(False, 12.0), (True, 8.0)])
+def test_aggressor_with_the_victims_symbols_opens_or_closes_the_eye(inverted, height):
+    # A 2 mV aggressor tap adds 2 (a - 1.5): with the victim's own symbols the
+    # nearest symbols move 1 mV outward, with their complement 1 mV inward
+    symbols = lane_symbols(SEED, LEAD_IN, COMPARED)
+    aggressor = 3.0 - symbols if inverted else symbols
+    compared = compared_symbols(LEAD_IN, COMPARED)
+    assert pattern_eye_height([10.0], 0, 1, symbols, compared, [([2.0], 0, aggressor)]) \
+        == pytest.approx(height, abs=1e-12)
+
+
+def test_post_cursor_closes_the_middle_eye_by_both_neighbours():
+    # Every pair occurs, so the middle eye loses 3 h1 with h1 = 4 mV
+    symbols = lane_symbols(SEED, LEAD_IN, COMPARED + 2)
+    compared = compared_symbols(LEAD_IN, COMPARED)
+    assert pattern_eye_height([40.0, 4.0], 0, 1, symbols, compared) == pytest.approx(28.0, abs=1e-12)
 
 
 def test_pattern_too_short_for_the_precursors_fails():

@@ -44,6 +44,7 @@ DECISION_POLE = {0.6: (2.5e9, 2.0e9), 1.4: (2.5e9, 3.0e9)}
 DECISION_DC_GAIN = {0.6: 1.07, 1.4: 0.98}
 TRANSFER_FREQUENCY = np.logspace(7, np.log10(20e9), 67)
 PATTERN_SEED = 0x7F
+AGGRESSOR_SEEDS = (0x55, 0x1C)
 LEAD_IN = 10
 COMPARED = 127
 
@@ -211,6 +212,9 @@ def make(directory, oma=100e-6, compression=1.0):
         "pattern_seed": PATTERN_SEED,
         "lead_in_symbols": LEAD_IN,
         "compared_symbols": COMPARED,
+        "aggressor_seed_0": AGGRESSOR_SEEDS[0],
+        "aggressor_seed_1": AGGRESSOR_SEEDS[1],
+        "aggressor_delay_ui": 0.5,
     }
     for level, k in enumerate(LEVELS):
         scalars[f"decision_gain_mv_per_ua_{level}"] = gains[k] / 1000
