@@ -44,6 +44,14 @@ proc decks::write_file {path text} {
     close $channel
 }
 
+# Solver of the transient decks
+# KLU factors these matrices faster than the default sparse solver, most of
+# all with extracted capacitance. It gives wrong .noise results, so the
+# small-signal deck keeps the default.
+proc decks::transient_solver {} {
+    return "option klu\n"
+}
+
 # Write a PWL of photocurrent per symbol, 1 V per mA
 proc decks::pattern_source {name node currents ui edge offset} {
     set points [list 0 [spice_number [expr {[lindex $currents 0] * 1000}]]]
@@ -209,7 +217,7 @@ proc decks::pulse_deck {settings positive_load negative_load} {
         lappend vectors v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)
     }
     set tmax [spice_number [expr {$ui / 50}]]
-    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
+    append text "\n.control\n[transient_solver]set wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata pulse_raw.txt $vectors\n.endc\n.end\n"
     return [list $text $launch $aggressor_launch]
@@ -507,7 +515,7 @@ proc decks::kick_deck {settings code} {
         lappend vectors v(q$slicer)
     }
     set tmax [spice_number [expr {$ui / 20}]]
-    append text "\n.control\nsave [join $vectors]\n"
+    append text "\n.control\n[transient_solver]save [join $vectors]\n"
     foreach level {0 1 2} k {0.6 1.0 1.4} {
         set tap [lindex {out06 out10 out14} $level]
         foreach phase {0 1} held {high low} {
@@ -619,7 +627,7 @@ proc decks::timing_deck {settings common_mode amplitude cycles} {
 
     set vectors {v(ck0) v(ck180) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)}
     set tmax [spice_number [expr {$ui / 50}]]
-    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
+    append text "\n.control\n[transient_solver]set wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata timing.txt $vectors\n.endc\n.end\n"
     return [list $text $steps]
@@ -717,7 +725,7 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
     }
     set vectors [join $vectors]
     set tmax [spice_number [expr {$ui / 50}]]
-    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
+    append text "\n.control\n[transient_solver]set wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata lane.txt $vectors\n.endc\n.end\n"
     return $text
