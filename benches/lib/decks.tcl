@@ -53,6 +53,7 @@ proc decks::transient_solver {} {
 }
 
 # Write a PWL of photocurrent per symbol, 1 V per mA
+# A name that starts with b writes a B source, as expression_pwl does.
 proc decks::pattern_source {name node currents ui edge offset} {
     set points [list 0 [spice_number [expr {[lindex $currents 0] * 1000}]]]
     set previous [lindex $currents 0]
@@ -68,6 +69,9 @@ proc decks::pattern_source {name node currents ui edge offset} {
         set previous $current
         incr n
     }
+    if {[string index $name 0] eq "b"} {
+        return [expression_pwl $name $node $points]
+    }
     set text "$name $node 0 pwl("
     set count 0
     foreach {t v} $points {
@@ -78,6 +82,24 @@ proc decks::pattern_source {name node currents ui edge offset} {
         incr count
     }
     return "$text )\n"
+}
+
+# Write a PWL as a B source of time
+# ngspice sets a breakpoint at every corner of a PWL or pulse source and cuts
+# the next step to a tenth of the way to the following one. A B source's pwl
+# gives the same waveform without breakpoints. It extrapolates its last
+# segment, so the last value is held by one more point.
+proc decks::expression_pwl {name node points} {
+    lappend points [spice_number [expr {[lindex $points end-1] + 1e-6}]] [lindex $points end]
+    set pairs {}
+    foreach {t v} $points {
+        lappend pairs "$t, $v"
+    }
+    set lines {}
+    for {set i 0} {$i < [llength $pairs]} {incr i 4} {
+        lappend lines [join [lrange $pairs $i [expr {$i + 3}]] ", "]
+    }
+    return "$name $node 0 v = pwl(time,\n+ [join $lines ",\n+ "])\n"
 }
 
 proc decks::bench_subckts {} {
@@ -117,12 +139,22 @@ proc decks::includes {settings} {
     return $text
 }
 
-proc decks::clock_source {name node delay ui} {
+# Write a clock through 50 ohm, as a B source up to stop if one is given
+proc decks::clock_source {name node delay ui {stop {}}} {
     set period [expr {2 * $ui}]
     set width [expr {$ui - $::decks::clock_edge}]
-    set text "v${name} ${node}_source 0 pulse(0 {vdd} [spice_number $delay] "
-    append text "[spice_number $::decks::clock_edge] [spice_number $::decks::clock_edge] "
-    append text "[spice_number $width] [spice_number $period])\n"
+    if {$stop ne ""} {
+        set points [list 0 0]
+        for {set t $delay} {$t < $stop} {set t [expr {$t + $period}]} {
+            lappend points [spice_number $t] 0 [spice_number [expr {$t + $::decks::clock_edge}]] "{vdd}" \
+                [spice_number [expr {$t + $ui}]] "{vdd}" [spice_number [expr {$t + $ui + $::decks::clock_edge}]] 0
+        }
+        set text [expression_pwl b$name ${node}_source $points]
+    } else {
+        set text "v${name} ${node}_source 0 pulse(0 {vdd} [spice_number $delay] "
+        append text "[spice_number $::decks::clock_edge] [spice_number $::decks::clock_edge] "
+        append text "[spice_number $width] [spice_number $period])\n"
+    }
     append text "r${name} ${node}_source $node 50\n"
     return $text
 }
@@ -646,8 +678,11 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
     append text "\n* supplies, the aggressors on their own\n"
     append text "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvaggressor aggressor_supply 0 {vdd}\n"
 
+    # Sources as B sources, whose corners set no breakpoints
+    # The breakpoints of the three patterns and two clocks made a quarter of
+    # the deck's time points.
     append text "\n* victim photocurrent\n"
-    append text [pattern_source vpattern pattern $victim_currents $ui $::decks::pattern_edge 0]
+    append text [pattern_source bpattern pattern $victim_currents $ui $::decks::pattern_edge 0]
     append text "xchannel pattern drive 0 channel\nxpd drive pd_in pd_bias 0 photodiode\n"
 
     set index 1
@@ -661,7 +696,7 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
         }
         set name aggressor$index
         append text "\n* $name, real TIA, half a UI after the victim\n"
-        append text [pattern_source v${name}_pattern ${name}_pattern $currents $ui \
+        append text [pattern_source b${name}_pattern ${name}_pattern $currents $ui \
             $::decks::pattern_edge [expr {$ui / 2}]]
         append text "x${name}_channel ${name}_pattern ${name}_drive 0 channel\n"
         append text "x${name}_pd ${name}_drive ${name}_in ${name}_bias 0 photodiode\n"
@@ -679,8 +714,8 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
     # femtosecond steps at every edge.
     set delay [expr {round($delay * 1e13) / 1e13}]
     append text "\n* clocks placed so that the slicers sample at the chosen phase, clk0 on even symbols\n"
-    append text [clock_source clk0 clk0 $delay $ui]
-    append text [clock_source clk180 clk180 [expr {$delay + $ui}] $ui]
+    append text [clock_source clk0 clk0 $delay $ui $stop]
+    append text [clock_source clk180 clk180 [expr {$delay + $ui}] $ui $stop]
     append text "vrst rst_source 0 pwl(0 {vdd} [spice_number $ui] {vdd} "
     append text "[spice_number [expr {$ui + $::decks::clock_edge}]] 0)\nrrst rst_source rst 50\n"
 
