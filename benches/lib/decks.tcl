@@ -28,6 +28,7 @@ namespace eval decks {
     variable kick_bits 7
     variable kick_settle 3
     variable kick_hold 40e-3
+    variable kick_swap 1
     variable demux_clock_load 5e-15
     variable coarse_step 8
     variable channel_resistance 1000.0
@@ -481,12 +482,14 @@ proc decks::slicer_deck {settings header count common_mode} {
 # so the phase 0 slicer is searched with the phase 1 slicer held high and the
 # phase 1 slicer with the phase 0 slicer held low, and both take the mean.
 # A source in series with each slicer's tap pin moves its input alone. Each
-# search is a successive approximation inside one transient: the run stops
-# three quarters of a period after the slicer samples, reads its decision and
-# moves its source a quarter period before its next sample, one bit a period.
-# The search starts after a few periods at the window's centre, because the
-# taps take that long to settle from the stopped clocks' operating point and
-# a wrong first bit cannot be undone.
+# search is a successive approximation: the run stops three quarters of a
+# period after the slicer samples, reads its decision and moves its source a
+# quarter period before its next sample, one bit a period. The search starts
+# after a few periods at the window's centre, because the taps take that long
+# to settle from the stopped clocks' operating point and a wrong first bit
+# cannot be undone. Both searches of a level share one transient, the phase 1
+# search a period after the phase 0 search ends, which saves an operating point
+# and the settling periods and moves the phase 1 flip points by under 0.1 mV.
 proc decks::kick_deck {settings code} {
     if {$code ni {0 1 2 3}} {
         error "the CTLE code for the kick deck is '$code'"
@@ -509,9 +512,15 @@ proc decks::kick_deck {settings code} {
     append text "\n* front end at CTLE code $code, coarse codes at 0\n"
     append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
 
+    # Both searches of a level, each over settling periods and its bits
+    set phase_start [list $::decks::kick_settle \
+        [expr {$::decks::kick_settle + $::decks::kick_bits + $::decks::kick_swap}]]
+    set last [expr {$first_edge + ([lindex $phase_start 1] + $::decks::kick_bits + 0.25) * $period}]
+    set stop [expr {$last + $period / 10}]
+
     append text "\n* clocks and buffers as in the lane\n"
-    append text [clock_source clk0 clk0 $first_edge $ui]
-    append text [clock_source clk180 clk180 [expr {$first_edge + $ui}] $ui]
+    append text [clock_source clk0 clk0 $first_edge $ui $stop]
+    append text [clock_source clk180 clk180 [expr {$first_edge + $ui}] $ui $stop]
     append text "xck0 clk0 ck0 vddd 0 clock_buffer\nxck180 clk180 ck180 vddd 0 clock_buffer\n"
 
     # Load each clock with the demux's clock inverter as a capacitance
@@ -550,28 +559,28 @@ proc decks::kick_deck {settings code} {
     append text "\n.control\n[transient_solver]save [join $vectors]\n"
     foreach level {0 1 2} k {0.6 1.0 1.4} {
         set tap [lindex {out06 out10 out14} $level]
+        append text "\n* level $level, anode at [format %.1f $k] times the mean\n"
+        append text "alter ilevel dc = [spice_number [expr {$k * $mean}]]\n"
+        for {set slicer 0} {$slicer < 6} {incr slicer} {
+            append text "alter vshift$slicer dc = 0\n"
+        }
+        append text "stop when time = [spice_number [expr {$ui / 20}]]\n"
+        append text "tran $tmax [spice_number $stop] 0 $tmax\n"
+        append text "let half = [expr {[dict get $settings vdd] / 2.0}]\n"
+        foreach slicer [list $level [expr {$level + 3}]] {
+            lassign [dict get [dict get $settings wiring] $slicer] positive negative
+            set plus [expr {$positive eq $tap ? $tap : "ref"}]
+            set minus [expr {$negative eq $tap ? $tap : "ref"}]
+            append text "let static$slicer = v($plus)\[0\] - v($minus)\[0\]\n"
+        }
         foreach phase {0 1} held {high low} {
             set searched [expr {$level + 3 * $phase}]
             set other [expr {$level + 3 * (1 - $phase)}]
             set hold [expr {$held eq "high" ? $::decks::kick_hold : -$::decks::kick_hold}]
-            set last [expr {$first_edge + ($::decks::kick_settle + $::decks::kick_bits - 0.25 + 0.5 * $phase) * $period}]
-            append text "\n* level $level, anode at [format %.1f $k] times the mean,"
-            append text " slicer $searched searched, slicer $other held $held\n"
-            append text "alter ilevel dc = [spice_number [expr {$k * $mean}]]\n"
-            for {set slicer 0} {$slicer < 6} {incr slicer} {
-                append text "alter vshift$slicer dc = 0\n"
-            }
-            append text "stop when time = [spice_number [expr {$ui / 20}]]\n"
-            append text "tran $tmax [spice_number [expr {$last + $period / 10}]] 0 $tmax\n"
+            set start [lindex $phase_start $phase]
+            append text "\n* slicer $searched searched, slicer $other held $held\n"
 
             # Hold the other slicer and start the search in the middle of its window
-            append text "let half = [expr {[dict get $settings vdd] / 2.0}]\n"
-            foreach slicer [list $other $searched] {
-                lassign [dict get [dict get $settings wiring] $slicer] positive negative
-                set plus [expr {$positive eq $tap ? $tap : "ref"}]
-                set minus [expr {$negative eq $tap ? $tap : "ref"}]
-                append text "let static$slicer = v($plus)\[0\] - v($minus)\[0\]\n"
-            }
             append text "let shift = [dict get $signs $other]*([spice_number $hold] - static$other)\n"
             append text "alter vshift$other dc = \$&shift\n"
             append text "let lower = [spice_number [expr {-$::decks::kick_window}]]\n"
@@ -581,7 +590,7 @@ proc decks::kick_deck {settings code} {
 
             # Read each decision and halve the window
             for {set bit 0} {$bit < $::decks::kick_bits} {incr bit} {
-                set read [expr {$first_edge + ($::decks::kick_settle + $bit + 0.75 + 0.5 * $phase) * $period}]
+                set read [expr {$first_edge + ($start + $bit + 0.75 + 0.5 * $phase) * $period}]
                 append text "stop when time = [spice_number $read]\nresume\n"
                 append text "let q = v(q$searched)\[length(v(q$searched)) - 1\]\n"
                 append text "let middle = (lower + upper)/2\n"
@@ -589,12 +598,15 @@ proc decks::kick_deck {settings code} {
                 append text "let shift = [dict get $signs $searched]*((lower + upper)/2 - static$searched)\n"
                 append text "alter vshift$searched dc = \$&shift\n"
             }
+            if {$phase == 0} {
+                append text "stop when time = [spice_number [expr {$read + $period / 10}]]\n"
+            }
             append text "resume\nlet held = v(q$other)\[length(v(q$other)) - 1\]\n"
             append text "echo \"figure low$searched = \$&lower\"\n"
             append text "echo \"figure high$searched = \$&upper\"\n"
             append text "echo \"figure held$other = \$&held\"\n"
-            append text "delete all\ndestroy all\n"
         }
+        append text "delete all\ndestroy all\n"
     }
     append text ".endc\n.end\n"
     return $text
