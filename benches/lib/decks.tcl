@@ -29,6 +29,7 @@ namespace eval decks {
     variable kick_bits 7
     variable kick_settle 3
     variable kick_hold 40e-3
+    variable kick_swap 1
     variable demux_clock_load 5e-15
     variable coarse_step 8
     variable channel_resistance 1000.0
@@ -45,7 +46,18 @@ proc decks::write_file {path text} {
     close $channel
 }
 
+# Solver of the transient decks
+# KLU factors these matrices faster than the default sparse solver, most of
+# all with extracted capacitance. It gives wrong .noise results, so the
+# small-signal deck keeps the default. The pulse deck keeps it too, because
+# the aggressor's response is scaled by four about its first sample, and the
+# two solvers leave that operating point up to 40 uV apart.
+proc decks::transient_solver {} {
+    return "option klu\n"
+}
+
 # Write a PWL of photocurrent per symbol, 1 V per mA
+# A name that starts with b writes a B source, as expression_pwl does.
 proc decks::pattern_source {name node currents ui edge offset} {
     set points [list 0 [spice_number [expr {[lindex $currents 0] * 1000}]]]
     set previous [lindex $currents 0]
@@ -61,6 +73,9 @@ proc decks::pattern_source {name node currents ui edge offset} {
         set previous $current
         incr n
     }
+    if {[string index $name 0] eq "b"} {
+        return [expression_pwl $name $node $points]
+    }
     set text "$name $node 0 pwl("
     set count 0
     foreach {t v} $points {
@@ -71,6 +86,24 @@ proc decks::pattern_source {name node currents ui edge offset} {
         incr count
     }
     return "$text )\n"
+}
+
+# Write a PWL as a B source of time
+# ngspice sets a breakpoint at every corner of a PWL or pulse source and cuts
+# the next step to a tenth of the way to the following one. A B source's pwl
+# gives the same waveform without breakpoints. It extrapolates its last
+# segment, so the last value is held by one more point.
+proc decks::expression_pwl {name node points} {
+    lappend points [spice_number [expr {[lindex $points end-1] + 1e-6}]] [lindex $points end]
+    set pairs {}
+    foreach {t v} $points {
+        lappend pairs "$t, $v"
+    }
+    set lines {}
+    for {set i 0} {$i < [llength $pairs]} {incr i 4} {
+        lappend lines [join [lrange $pairs $i [expr {$i + 3}]] ", "]
+    }
+    return "$name $node 0 v = pwl(time,\n+ [join $lines ",\n+ "])\n"
 }
 
 proc decks::bench_subckts {} {
@@ -119,12 +152,22 @@ proc decks::gmin_start {} {
     return "\n.option noopiter\n"
 }
 
-proc decks::clock_source {name node delay ui} {
+# Write a clock through 50 ohm, as a B source up to stop if one is given
+proc decks::clock_source {name node delay ui {stop {}}} {
     set period [expr {2 * $ui}]
     set width [expr {$ui - $::decks::clock_edge}]
-    set text "v${name} ${node}_source 0 pulse(0 {vdd} [spice_number $delay] "
-    append text "[spice_number $::decks::clock_edge] [spice_number $::decks::clock_edge] "
-    append text "[spice_number $width] [spice_number $period])\n"
+    if {$stop ne ""} {
+        set points [list 0 0]
+        for {set t $delay} {$t < $stop} {set t [expr {$t + $period}]} {
+            lappend points [spice_number $t] 0 [spice_number [expr {$t + $::decks::clock_edge}]] "{vdd}" \
+                [spice_number [expr {$t + $ui}]] "{vdd}" [spice_number [expr {$t + $ui + $::decks::clock_edge}]] 0
+        }
+        set text [expression_pwl b$name ${node}_source $points]
+    } else {
+        set text "v${name} ${node}_source 0 pulse(0 {vdd} [spice_number $delay] "
+        append text "[spice_number $::decks::clock_edge] [spice_number $::decks::clock_edge] "
+        append text "[spice_number $width] [spice_number $period])\n"
+    }
     append text "r${name} ${node}_source $node 50\n"
     return $text
 }
@@ -523,12 +566,14 @@ proc decks::slicer_deck {settings header count common_mode} {
 # so the phase 0 slicer is searched with the phase 1 slicer held high and the
 # phase 1 slicer with the phase 0 slicer held low, and both take the mean.
 # A source in series with each slicer's tap pin moves its input alone. Each
-# search is a successive approximation inside one transient: the run stops
-# three quarters of a period after the slicer samples, reads its decision and
-# moves its source a quarter period before its next sample, one bit a period.
-# The search starts after a few periods at the window's centre, because the
-# taps take that long to settle from the stopped clocks' operating point and
-# a wrong first bit cannot be undone.
+# search is a successive approximation: the run stops three quarters of a
+# period after the slicer samples, reads its decision and moves its source a
+# quarter period before its next sample, one bit a period. The search starts
+# after a few periods at the window's centre, because the taps take that long
+# to settle from the stopped clocks' operating point and a wrong first bit
+# cannot be undone. Both searches of a level share one transient, the phase 1
+# search a period after the phase 0 search ends, which saves an operating point
+# and the settling periods and moves the phase 1 flip points by under 0.1 mV.
 proc decks::kick_deck {settings code} {
     if {$code ni {0 1 2 3}} {
         error "the CTLE code for the kick deck is '$code'"
@@ -551,9 +596,15 @@ proc decks::kick_deck {settings code} {
     append text "\n* front end at CTLE code $code, coarse codes at 0\n"
     append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
 
+    # Both searches of a level, each over settling periods and its bits
+    set phase_start [list $::decks::kick_settle \
+        [expr {$::decks::kick_settle + $::decks::kick_bits + $::decks::kick_swap}]]
+    set last [expr {$first_edge + ([lindex $phase_start 1] + $::decks::kick_bits + 0.25) * $period}]
+    set stop [expr {$last + $period / 10}]
+
     append text "\n* clocks and buffers as in the lane\n"
-    append text [clock_source clk0 clk0 $first_edge $ui]
-    append text [clock_source clk180 clk180 [expr {$first_edge + $ui}] $ui]
+    append text [clock_source clk0 clk0 $first_edge $ui $stop]
+    append text [clock_source clk180 clk180 [expr {$first_edge + $ui}] $ui $stop]
     append text "xck0 clk0 ck0 vddd 0 clock_buffer\nxck180 clk180 ck180 vddd 0 clock_buffer\n"
 
     # Load each clock with the demux's clock inverter as a capacitance
@@ -589,31 +640,31 @@ proc decks::kick_deck {settings code} {
         lappend vectors v(q$slicer)
     }
     set tmax [spice_number [expr {$ui / 20}]]
-    append text "\n.control\nsave [join $vectors]\n"
+    append text "\n.control\n[transient_solver]save [join $vectors]\n"
     foreach level {0 1 2} k {0.6 1.0 1.4} {
         set tap [lindex {out06 out10 out14} $level]
+        append text "\n* level $level, anode at [format %.1f $k] times the mean\n"
+        append text "alter ilevel dc = [spice_number [expr {$k * $mean}]]\n"
+        for {set slicer 0} {$slicer < 6} {incr slicer} {
+            append text "alter vshift$slicer dc = 0\n"
+        }
+        append text "stop when time = [spice_number [expr {$ui / 20}]]\n"
+        append text "tran $tmax [spice_number $stop] 0 $tmax\n"
+        append text "let half = [expr {[dict get $settings vdd] / 2.0}]\n"
+        foreach slicer [list $level [expr {$level + 3}]] {
+            lassign [dict get [dict get $settings wiring] $slicer] positive negative
+            set plus [expr {$positive eq $tap ? $tap : "ref"}]
+            set minus [expr {$negative eq $tap ? $tap : "ref"}]
+            append text "let static$slicer = v($plus)\[0\] - v($minus)\[0\]\n"
+        }
         foreach phase {0 1} held {high low} {
             set searched [expr {$level + 3 * $phase}]
             set other [expr {$level + 3 * (1 - $phase)}]
             set hold [expr {$held eq "high" ? $::decks::kick_hold : -$::decks::kick_hold}]
-            set last [expr {$first_edge + ($::decks::kick_settle + $::decks::kick_bits - 0.25 + 0.5 * $phase) * $period}]
-            append text "\n* level $level, anode at [format %.1f $k] times the mean,"
-            append text " slicer $searched searched, slicer $other held $held\n"
-            append text "alter ilevel dc = [spice_number [expr {$k * $mean}]]\n"
-            for {set slicer 0} {$slicer < 6} {incr slicer} {
-                append text "alter vshift$slicer dc = 0\n"
-            }
-            append text "stop when time = [spice_number [expr {$ui / 20}]]\n"
-            append text "tran $tmax [spice_number [expr {$last + $period / 10}]] 0 $tmax\n"
+            set start [lindex $phase_start $phase]
+            append text "\n* slicer $searched searched, slicer $other held $held\n"
 
             # Hold the other slicer and start the search in the middle of its window
-            append text "let half = [expr {[dict get $settings vdd] / 2.0}]\n"
-            foreach slicer [list $other $searched] {
-                lassign [dict get [dict get $settings wiring] $slicer] positive negative
-                set plus [expr {$positive eq $tap ? $tap : "ref"}]
-                set minus [expr {$negative eq $tap ? $tap : "ref"}]
-                append text "let static$slicer = v($plus)\[0\] - v($minus)\[0\]\n"
-            }
             append text "let shift = [dict get $signs $other]*([spice_number $hold] - static$other)\n"
             append text "alter vshift$other dc = \$&shift\n"
             append text "let lower = [spice_number [expr {-$::decks::kick_window}]]\n"
@@ -623,7 +674,7 @@ proc decks::kick_deck {settings code} {
 
             # Read each decision and halve the window
             for {set bit 0} {$bit < $::decks::kick_bits} {incr bit} {
-                set read [expr {$first_edge + ($::decks::kick_settle + $bit + 0.75 + 0.5 * $phase) * $period}]
+                set read [expr {$first_edge + ($start + $bit + 0.75 + 0.5 * $phase) * $period}]
                 append text "stop when time = [spice_number $read]\nresume\n"
                 append text "let q = v(q$searched)\[length(v(q$searched)) - 1\]\n"
                 append text "let middle = (lower + upper)/2\n"
@@ -631,12 +682,15 @@ proc decks::kick_deck {settings code} {
                 append text "let shift = [dict get $signs $searched]*((lower + upper)/2 - static$searched)\n"
                 append text "alter vshift$searched dc = \$&shift\n"
             }
+            if {$phase == 0} {
+                append text "stop when time = [spice_number [expr {$read + $period / 10}]]\n"
+            }
             append text "resume\nlet held = v(q$other)\[length(v(q$other)) - 1\]\n"
             append text "echo \"figure low$searched = \$&lower\"\n"
             append text "echo \"figure high$searched = \$&upper\"\n"
             append text "echo \"figure held$other = \$&held\"\n"
-            append text "delete all\ndestroy all\n"
         }
+        append text "delete all\ndestroy all\n"
     }
     append text ".endc\n.end\n"
     return $text
@@ -701,7 +755,7 @@ proc decks::timing_deck {settings common_mode amplitude cycles} {
 
     set vectors {v(ck0) v(ck180) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)}
     set tmax [spice_number [expr {$ui / 50}]]
-    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
+    append text "\n.control\n[transient_solver]set wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata timing.txt $vectors\n.endc\n.end\n"
     return [list $text $steps]
@@ -720,8 +774,11 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
     append text "\n* supplies, the aggressors on their own\n"
     append text "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvaggressor aggressor_supply 0 {vdd}\n"
 
+    # Sources as B sources, whose corners set no breakpoints
+    # The breakpoints of the three patterns and two clocks made a quarter of
+    # the deck's time points.
     append text "\n* victim photocurrent\n"
-    append text [pattern_source vpattern pattern $victim_currents $ui $::decks::pattern_edge 0]
+    append text [pattern_source bpattern pattern $victim_currents $ui $::decks::pattern_edge 0]
     append text "xchannel pattern drive 0 channel\nxpd drive pd_in pd_bias 0 photodiode\n"
 
     set index 1
@@ -735,7 +792,7 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
         }
         set name aggressor$index
         append text "\n* $name, real TIA, $::decks::aggressor_delay UI after the victim\n"
-        append text [pattern_source v${name}_pattern ${name}_pattern $currents $ui \
+        append text [pattern_source b${name}_pattern ${name}_pattern $currents $ui \
             $::decks::pattern_edge [expr {$::decks::aggressor_delay * $ui}]]
         append text "x${name}_channel ${name}_pattern ${name}_drive 0 channel\n"
         append text "x${name}_pd ${name}_drive ${name}_in ${name}_bias 0 photodiode\n"
@@ -753,8 +810,8 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
     # femtosecond steps at every edge.
     set delay [expr {round($delay * 1e13) / 1e13}]
     append text "\n* clocks placed so that the slicers sample at the chosen phase, clk0 on even symbols\n"
-    append text [clock_source clk0 clk0 $delay $ui]
-    append text [clock_source clk180 clk180 [expr {$delay + $ui}] $ui]
+    append text [clock_source clk0 clk0 $delay $ui $stop]
+    append text [clock_source clk180 clk180 [expr {$delay + $ui}] $ui $stop]
     append text "vrst rst_source 0 pwl(0 {vdd} [spice_number $ui] {vdd} "
     append text "[spice_number [expr {$ui + $::decks::clock_edge}]] 0)\nrrst rst_source rst 50\n"
 
@@ -799,7 +856,7 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
     }
     set vectors [join $vectors]
     set tmax [spice_number [expr {$ui / 50}]]
-    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
+    append text "\n.control\n[transient_solver]set wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata lane.txt $vectors\n.endc\n.end\n"
     return $text
