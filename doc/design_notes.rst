@@ -730,6 +730,54 @@ Slicer DAC sign against the coarse DAC's
    for a positive code. The ``model`` bench fails if either DAC's measured
    step has the other sign.
 
+Bottom eye closed on the extraction at tt
+   The first lane on the merged extraction made 9 errors in 254 bits at tt
+   and 100 uA, and with the model's pulses moved to the decision points 8,
+   every one at a bottom slicer, whose eyes were -7.3 and 0.5 mV while the
+   middle and top eyes stayed 26 to 34 mV (``lane`` bench, tt, extracted
+   TIA and taps, CTLE code 2). The logic had trained the bottom level's
+   coarse code to -1. A front end alone, driven by the lane's victim pattern
+   with its taps loaded by the slicers' input capacitance, gave the bottom
+   eye 62.2 mV at its own best instant with coarse code 0 but 51.2 mV with
+   -1, and real idle slicers in place of the capacitance changed nothing
+   (62.1 mV). The coarse DAC hung its idle units on d4 at negative codes
+   (see CTLE and taps). With the DAC mended the tt lane made 0 errors in 254
+   bits, inner eye 25.4 mV and 0.45 UI, the bottom slicer's the smallest
+   (``build/runs/lane3_tt``, extracted).
+
+Model eye compared with a different eye
+   ``model_agreement`` compared the lane's inner eye over its 127 symbols
+   with the model's peak-distortion eye, every neighbour and both aggressors
+   at their worst phase. On the extraction at tt that bound was 17.8 mV
+   against the lane's 25.4 mV, 30 % apart. The model now also takes each
+   slicer's deterministic eye over the lane's own victim and aggressor
+   symbols, the aggressors half a UI late as in the lane, and the row
+   compares that: 27.9 mV at tt, 34.5 mV at ff against 29.4 mV, and at ss,
+   where the lane's eyes are closed, every slicer within 4 mV of the lane
+   (model on the ``lane`` runs' block results, extracted). The
+   peak-distortion eye is still printed, and the margin is built on the
+   statistical eye as before.
+
+Slow corner on the extraction (open)
+   At ss the extracted taps leave the lane's eye closed. The logic's CTLE
+   search found no code with eight in-tolerance trim codes on the model and
+   timed out, so training failed there and the lane ran at code 0 with 50
+   errors in 254 bits (``build/runs/lane3_ss``, extracted), while the model
+   placed each slicer's eye centre within 1.5 mV of the lane's. Peak-
+   distortion eyes of the pulse deck at ss, taken at the best common instant
+   of the three levels at CTLE code 2, are -3.4 mV on the extraction, 13.6 mV
+   with the taps' schematic and 8.2 mV with every extracted capacitor of the
+   taps removed; removing only the wiring of the three main stage 4 outputs
+   gives 3.8 mV, of the stage 5 inputs 2.2 mV and of the outputs -1.4 mV
+   (hand runs, ss, 100 uA, merged TIA). The drawn taps' wiring on d4 and a4
+   costs the slow corner about 7 and 6 mV of eye, and the layout's diffusion
+   areas the rest. Attempts recorded for ``prbs_corners`` and
+   ``eye_height`` at ss, beside the earlier ones above: the decision-point
+   model with the slicers' kick offsets (7 errors, schematic), and the
+   coarse DAC's single switch at d4 (50 errors, extracted, training timed
+   out). The next change is less wiring on d4 and a4 in the taps' layout,
+   or more current in stages 4 and 5 at low power.
+
 Crossed corners
 ---------------
 
