@@ -456,12 +456,16 @@ Sparse solver on the extracted capacitors
    deck costs what the schematic's did (23.0 against 23.7 CPU s, hand runs at
    tt under the same load).
 
-Bias dividers singular at the first Newton step
-   With the merged TIA the transfer and noise decks stopped on a singular
-   matrix at the cascode bias divider's node at the first step of the
-   operating point, which gmin stepping then recovered. The bench refuses
-   any singular matrix, so every deck without latches now starts its
-   operating point with gmin stepping (``.option noopiter``).
+Singular matrices at the first Newton steps
+   With the merged TIA the transfer and noise decks met a singular matrix at
+   the cascode bias divider's node in the first steps of the operating
+   point, which ngspice then recovered from. Starting those decks from gmin
+   stepping cleared them, but CI's first run on the extraction met the same
+   at the gain deck at ff, at the slicers' clock inverters and the kick
+   sources in the kick deck at 400 uA and in the lane deck at ss and at 2.5
+   GBd, and the bench refuses any singular matrix. Every deck now shunts each
+   node to ground with 1 Tohm (``.option rshunt=1e12``), which clears all
+   five and draws under a picoampere anywhere in the lane.
 
 Merged devices draw one length error
    The kit's mismatch model draws one width and one length error per device

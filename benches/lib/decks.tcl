@@ -143,13 +143,13 @@ proc decks::includes {settings} {
     return $text
 }
 
-# Start the operating point with gmin stepping
-# A plain Newton start finds the extracted TIA's cascode bias dividers
-# singular before gmin stepping recovers, and the bench refuses any singular
-# matrix. Decks with latches keep the plain start, so that their latches come
-# up as before.
-proc decks::gmin_start {} {
-    return "\n.option noopiter\n"
+# Shunt every node to ground with 1 Tohm
+# With the extracted TIA and taps the operating point's first Newton steps
+# met singular matrices at the bias dividers, the slicers' clock inverters and
+# the kick sources before ngspice recovered, and the bench refuses any
+# singular matrix. A teraohm draws under a picoampere at any node of the lane.
+proc decks::node_shunt {} {
+    return "\n.option rshunt=1e12\n"
 }
 
 # Write a clock through 50 ohm, as a B source up to stop if one is given
@@ -262,7 +262,7 @@ proc decks::pulse_deck {settings positive_load negative_load} {
         lappend vectors v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)
     }
     set tmax [spice_number [expr {$ui / 50}]]
-    append text [gmin_start]
+    append text [node_shunt]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata pulse_raw.txt $vectors\n.endc\n.end\n"
@@ -310,7 +310,7 @@ proc decks::small_signal_deck {settings code purpose} {
         append text "\n* bench current into pd_bias, k - 1 times the mean\nipoint 0 pd_bias dc 0\n"
     }
 
-    append text [gmin_start]
+    append text [node_shunt]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     if {$purpose eq "noise"} {
         foreach net {out06 out10 out14 ref} k {0.6 1.0 1.4 1.0} {
@@ -368,7 +368,7 @@ proc decks::transfer_deck {settings positive_load negative_load} {
         }
     }
 
-    append text [gmin_start]
+    append text [node_shunt]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     foreach point {mean point06 point14} k {1.0 0.6 1.4} taps {{06 10 14} 06 14} {
         append text "\n* anode at [format %.1f $k] times the mean\n"
@@ -456,7 +456,7 @@ proc decks::chain_deck {settings header count nominal} {
         append text "+ out06_$k out10_$k out14_$k ref_$k vdda 0 frontend\n"
     }
 
-    append text [gmin_start]
+    append text [node_shunt]
     append text "\n.control\nop\n"
     for {set k 0} {$k < $count} {incr k} {
         foreach net {out06 out10 out14} {
@@ -494,7 +494,7 @@ proc decks::gain_deck {settings} {
     append text "\n* mean from the cathode, anode current swept\n"
     append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc 0\ncpd pd_in 0 300f\n"
     append text "xfe pd_in pd_bias low low [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
-    append text [gmin_start]
+    append text [node_shunt]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append text "dc ilevel 0 [spice_number [expr {1.6 * $mean}]] [spice_number [expr {$oma / 300}]]\n"
     append text "let input06 = v(ref) - v(out06)\nlet input10 = v(ref) - v(out10)\nlet input14 = v(ref) - v(out14)\n"
@@ -519,6 +519,7 @@ proc decks::slicer_deck {settings header count common_mode} {
         append text "xs$k inp$k inn$k clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 nbias q$k vddd 0 slicer\n"
     }
 
+    append text [node_shunt]
     append text "\n.control\n"
     foreach code {0 16} {
         set word [expr {$code & 0x7f}]
@@ -640,6 +641,7 @@ proc decks::kick_deck {settings code} {
         lappend vectors v(q$slicer)
     }
     set tmax [spice_number [expr {$ui / 20}]]
+    append text [node_shunt]
     append text "\n.control\n[transient_solver]save [join $vectors]\n"
     foreach level {0 1 2} k {0.6 1.0 1.4} {
         set tap [lindex {out06 out10 out14} $level]
@@ -755,6 +757,7 @@ proc decks::timing_deck {settings common_mode amplitude cycles} {
 
     set vectors {v(ck0) v(ck180) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)}
     set tmax [spice_number [expr {$ui / 50}]]
+    append text [node_shunt]
     append text "\n.control\n[transient_solver]set wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata timing.txt $vectors\n.endc\n.end\n"
@@ -856,6 +859,7 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
     }
     set vectors [join $vectors]
     set tmax [spice_number [expr {$ui / 50}]]
+    append text [node_shunt]
     append text "\n.control\n[transient_solver]set wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata lane.txt $vectors\n.endc\n.end\n"
