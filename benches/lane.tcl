@@ -153,10 +153,16 @@ proc slicer_input {table wiring slicer prefix suffix} {
 }
 
 # Write a window of a table, renaming its columns
-proc write_window {table names headers start stop path {scale 1.0}} {
+# Values are scaled about each column's value at base_time, the window's start
+# unless given.
+proc write_window {table names headers start stop path {scale 1.0} {base_time {}}} {
     set table [measure::drop_repeats $table]
     set times [measure::column $table time]
     set columns [lmap name $names {measure::column $table $name}]
+    if {$base_time eq {}} {
+        set base_time $start
+    }
+    set bases [lmap column $columns {measure::value_at $times $column $base_time}]
     set text [format %-16s time]
     foreach header $headers {
         append text [format " %-16s" $header]
@@ -164,15 +170,10 @@ proc write_window {table names headers start stop path {scale 1.0}} {
     append text \n
     set rows 0
     set i 0
-    set first {}
     foreach t $times {
         if {$t >= $start && $t < $stop} {
-            if {$first eq {}} {
-                set first $i
-            }
             set line [format %.9e $t]
-            foreach column $columns {
-                set base [lindex $column $first]
+            foreach column $columns base $bases {
                 append line [format " %.9e" [expr {$base + $scale * ([lindex $column $i] - $base)}]]
             }
             append text $line\n
@@ -415,8 +416,11 @@ proc measure_blocks {settings {timing {}}} {
     }
     set code [measure::best_index $eyes]
     set common_mode [lindex [measure::column $table v(ref_$code)] 0]
+    # Scale the aggressor's response about its settled value just before its
+    # edge, since the operating point's last microvolts settle after the start
     write_window $raw [list v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)] \
-        {v(out06) v(out10) v(out14) v(ref)} 0 $split [file join $dir aggressor.txt] $::decks::aggressor_share
+        {v(out06) v(out10) v(out14) v(ref)} 0 $split [file join $dir aggressor.txt] $::decks::aggressor_share \
+        [expr {$aggressor_launch - $::decks::pattern_edge}]
 
     # Transfer to every slicer input at the mean and at the outer decision points
     decks::write_file [file join $dir transfer.sp] [decks::transfer_deck $settings \

@@ -49,9 +49,7 @@ proc decks::write_file {path text} {
 # Solver of the transient decks
 # KLU factors these matrices faster than the default sparse solver, most of
 # all with extracted capacitance. It gives wrong .noise results, so the
-# small-signal deck keeps the default. The pulse deck keeps it too, because
-# the aggressor's response is scaled by four about its first sample, and the
-# two solvers leave that operating point up to 40 uV apart.
+# small-signal deck keeps the default.
 proc decks::transient_solver {} {
     return "option klu\n"
 }
@@ -263,7 +261,7 @@ proc decks::pulse_deck {settings positive_load negative_load} {
     }
     set tmax [spice_number [expr {$ui / 50}]]
     append text [node_shunt]
-    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
+    append text "\n.control\n[transient_solver]set wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata pulse_raw.txt $vectors\n.endc\n.end\n"
     return [list $text $launch $aggressor_launch]
