@@ -34,6 +34,26 @@ namespace eval decks {
     variable coarse_step 8
     variable channel_resistance 1000.0
     variable channel_capacitance [expr {1.0 / (2 * acos(-1) * 680e6 * 1000.0)}]
+
+    # Slicer figures deck: searches, window levels, test inputs and noise
+    variable flip_span 8e-3
+    variable flip_cycles 7
+    variable full_scale_code 63
+    variable full_scale_span 100e-3
+    variable full_scale_cycles 13
+    variable window_base 5e-3
+    variable window_levels {0.9 0.1}
+    variable window_span {-20e-12 400e-12}
+    variable window_cycles 7
+    variable window_ramp 10e-12
+    variable dead_zone_inputs {3e-3 1e-3 0.3e-3 0.1e-3}
+    variable noise_spacing 25e-12
+    variable noise_span {40e-12 340e-12}
+    variable noise_offsets {1.5 2.5 2.0}
+    variable noise_decisions 48
+    variable noise_seed 23
+    variable noise_band {1e9 20e9}
+    variable bias_hold 30e-12
 }
 
 proc decks::spice_number {value} {
@@ -760,6 +780,311 @@ proc decks::timing_deck {settings common_mode amplitude cycles} {
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata timing.txt $vectors\n.endc\n.end\n"
     return [list $text $steps]
+}
+
+# Midpoint of a cycle's rising clock edge at the source
+proc decks::cycle_edge {first_edge period cycle} {
+    return [expr {$first_edge + $cycle * $period + $::decks::clock_edge / 2}]
+}
+
+# Time at which a cycle's decision is read, a tenth of a period before the next edge
+proc decks::read_time {first_edge period cycle} {
+    return [expr {$first_edge + ($cycle + 0.9) * $period}]
+}
+
+# Draw a unit Gaussian from Tcl's seeded generator, by Box and Muller
+proc decks::gaussian {} {
+    set u [expr {1.0 - rand()}]
+    return [expr {sqrt(-2.0 * log($u)) * cos(2 * acos(-1) * rand())}]
+}
+
+# Slicer figures deck: sampling window, noise and dead zone of the slicer
+# One clock buffer from 50 ohm with the lane's load drives three slicers at
+# ref's common-mode level, each input through 100 ohm. A .noise run at the
+# start of evaluation, with the clock held high and slicer 0's integrating
+# nodes held at their reset levels by noiseless conductances, gives the
+# current noise into those nodes. One transient then runs a cycle a period,
+# stopping after each decision to read it and set the next input:
+#   slicers 0 and 1 search the flip point at code 0 together, a third of the
+#   interval a cycle, then bisect the delay of an input step at which it
+#   counts 0.9 and 0.1 of its DC weight, and then decide on fixed offsets
+#   about the flip point with noise injected;
+#   slicer 2 bisects its flip point at the DAC's full scale, decides on fixed
+#   inputs about it, and joins the noise at code 0.
+# The noise is a seeded piecewise-linear current into each integrating node
+# of every slicer, sized from the .noise run, and is present only in a window
+# of each noise cycle. The bias node is held by a large capacitor, because
+# under the clocked DACs it charges by 25 mV within 30 ns, which moves the
+# full-scale flip point by about 0.3 mV a cycle. The deck echoes every input
+# it applies; the decisions and the set and reset inputs of the SR latches
+# are read from the waveforms.
+proc decks::slicer_figures_deck {settings common_mode} {
+    set ui [dict get $settings ui]
+    set vdd [dict get $settings vdd]
+    set period [expr {2 * $ui}]
+    set first_edge $ui
+    set inputs $::decks::dead_zone_inputs
+    set spacing $::decks::noise_spacing
+
+    # Cycles of each task
+    set flip_end $::decks::flip_cycles
+    set window_first [expr {$flip_end + 1}]
+    set window_end [expr {$flip_end + $::decks::window_cycles}]
+    set full_end $::decks::full_scale_cycles
+    set test_first [expr {$full_end + 1}]
+    set test_end [expr {$full_end + 2 * [llength $inputs]}]
+    set settle [expr {$test_end + 1}]
+    set noise_first [list [expr {$window_end + 1}] [expr {$window_end + 1}] [expr {$settle + 1}]]
+    set last [lindex $noise_first 2]
+    while {2 * ($last - [lindex $noise_first 0] + 1) + ($last - [lindex $noise_first 2] + 1)
+            < $::decks::noise_decisions} {
+        incr last
+    }
+    set roles [dict create]
+    for {set cycle 0} {$cycle <= $last} {incr cycle} {
+        foreach slicer {0 1} {
+            if {$cycle == 0} {
+                set role lead
+            } elseif {$cycle <= $flip_end} {
+                set role search
+            } elseif {$cycle <= $window_end} {
+                set role window
+            } else {
+                set role noise
+            }
+            dict set roles $slicer $cycle $role
+        }
+        if {$cycle == 0} {
+            set role lead
+        } elseif {$cycle <= $full_end} {
+            set role search
+        } elseif {$cycle <= $test_end} {
+            set role test
+        } elseif {$cycle == $settle} {
+            set role settle
+        } else {
+            set role noise
+        }
+        dict set roles 2 $cycle $role
+    }
+    set stop [expr {$first_edge + ($last + 1) * $period}]
+
+    set text "pewter-eye slicer sampling window, noise and dead zone\n"
+    append text [includes $settings]
+    append text "\n* supplies, bench levels and bias, held at its operating point\n"
+    append text "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text "cw_nbias nbias 0 30f\nchold_nbias nbias 0 [spice_number $::decks::bias_hold]\n"
+
+    append text "\n* clock through 50 ohm and the lane's buffer and loads, high for the .noise run\n"
+    append text "vclk0 clk0_source 0 dc 0 pulse(0 {vdd} [spice_number $first_edge] "
+    append text "[spice_number $::decks::clock_edge] [spice_number $::decks::clock_edge] "
+    append text "[spice_number [expr {$ui - $::decks::clock_edge}]] [spice_number $period])\n"
+    append text "rclk0 clk0_source clk0 50\nxck0 clk0 ck0 vddd 0 clock_buffer\n"
+    append text "cw_ck0 ck0 0 20f\ncdemux_ck0 ck0 0 [spice_number $::decks::demux_clock_load]\n"
+
+    # Each input pair carries a level and a step of its own
+    append text "\n* inputs at ref's level, each difference a level plus a step\n"
+    append text "vcm cm 0 [spice_number $common_mode]\n"
+    set ramp [spice_number $::decks::window_ramp]
+    foreach slicer {0 1 2} {
+        set ac [expr {$slicer == 0 ? " ac 1" : ""}]
+        append text "vlevel$slicer level$slicer 0 dc 0$ac\nvamp$slicer amp$slicer 0 dc 0\n"
+        append text "vwhen$slicer when$slicer 0 dc 1\n"
+        set step "v(amp$slicer)*min(1, max(0, (time - v(when$slicer))/$ramp + 0.5))"
+        append text "bplus$slicer plus${slicer}_source 0 v = v(cm) + 0.5*(v(level$slicer) + $step)\n"
+        append text "bminus$slicer minus${slicer}_source 0 v = v(cm) - 0.5*(v(level$slicer) + $step)\n"
+        append text "rplus$slicer plus${slicer}_source plus$slicer 100 noisy=0\n"
+        append text "rminus$slicer minus${slicer}_source minus$slicer 100 noisy=0\n"
+    }
+
+    append text "\n* slicers 0 and 1 at code 0, slicer 2 at code $::decks::full_scale_code from its own sources\n"
+    foreach slicer {0 1} {
+        append text "xs$slicer plus$slicer minus$slicer ck0 [lrepeat 7 low] nbias q$slicer vddd 0 slicer\n"
+    }
+    set trims {}
+    foreach bit {6 5 4 3 2 1 0} value [measure::code_bits $::decks::full_scale_code 7] {
+        append text "vtrim_$bit trim_$bit 0 [expr {$value ? $vdd : 0}]\n"
+        lappend trims trim_$bit
+    }
+    append text "xs2 plus2 minus2 ck0 $trims nbias q2 vddd 0 slicer\n"
+
+    append text "\n* noiseless conductances that hold slicer 0's integrating nodes for the .noise run\n"
+    append text "vforce force 0 dc 0\n"
+    foreach node {xn xp} {
+        append text "bforce_$node xs0.$node 0 i = v(force)*(v(xs0.$node) - v(vddd))\n"
+    }
+    foreach node {ya yb} {
+        append text "bforce_$node xs0.$node 0 i = v(force)*v(xs0.$node)\n"
+    }
+
+    # Draw the noise, one stream a node, in a fixed order from one seed
+    append text "\n* seeded unit noise into every integrating node, scaled after the .noise run\n"
+    append text "vscale_x scale_x 0 dc 0\nvscale_y scale_y 0 dc 0\n"
+    expr {srand($::decks::noise_seed)}
+    lassign $::decks::noise_span open close
+    set count [expr {int(round(($close - $open) / $spacing))}]
+    foreach slicer {0 1 2} {
+        foreach node {xn xp ya yb} {
+            set points [list 0 0]
+            for {set cycle [lindex $noise_first $slicer]} {$cycle <= $last} {incr cycle} {
+                set start [expr {[cycle_edge $first_edge $period $cycle] + $open}]
+                lappend points [spice_number $start] 0
+                for {set i 1} {$i < $count} {incr i} {
+                    lappend points [spice_number [expr {$start + $i * $spacing}]] [format %.5f [gaussian]]
+                }
+                lappend points [spice_number [expr {$start + $count * $spacing}]] 0
+            }
+            set name unit${slicer}_$node
+            append text [expression_pwl b$name $name $points]
+            set scale [expr {[string index $node 0] eq "x" ? "scale_x" : "scale_y"}]
+            append text "bnoise${slicer}_$node xs$slicer.$node 0 i = v($scale)*v($name)\n"
+        }
+    }
+
+    set vectors {v(ck0) v(q0) v(q1) v(q2)}
+    foreach slicer {0 1 2} {
+        lappend vectors v(xs$slicer.setn) v(xs$slicer.rstn)
+    }
+    set tmax [spice_number [expr {$ui / 25}]]
+    lassign $::decks::noise_band low high
+    append text "\n.control\n"
+    append text "* current noise into the integrating nodes at the start of evaluation\n"
+    append text "alter vclk0 dc = $vdd\nalter vforce dc = 1\n"
+    foreach pair {{x xn xp} {y ya yb}} {
+        lassign $pair side plus minus
+        append text "noise v(xs0.$plus, xs0.$minus) vlevel0 dec 10 [spice_number $low] [spice_number $high]\n"
+        append text "setplot previous\n"
+        append text "let density = mean(onoise_spectrum*onoise_spectrum)\n"
+        append text "let gain = mean(onoise_spectrum/inoise_spectrum)\n"
+        append text "set density_$side = \"\$&density\"\nset gain_$side = \"\$&gain\"\nsetplot const\n"
+        append text "echo \"figure noise_density_$side = \$density_$side\"\n"
+        append text "echo \"figure noise_gain_$side = \$gain_$side\"\n"
+    }
+    append text "alter vforce dc = 0\nalter vclk0 dc = 0\n"
+    foreach side {x y} {
+        append text "let scale = sqrt(\$density_$side/(4*[spice_number $spacing]))\n"
+        append text "alter vscale_$side dc = \$&scale\n"
+    }
+    append text "let input_density = sqrt(\$density_x + \$density_y)/(\$gain_x + \$gain_y)\n"
+
+    append text "\n* transient, one stop a cycle\n"
+    append text "[transient_solver]save [join $vectors]\n"
+    append text "let half = [expr {$vdd / 2.0}]\nlet contradictions = 0\n"
+    append text "let low01 = [spice_number [expr {-$::decks::flip_span}]]\n"
+    append text "let high01 = [spice_number $::decks::flip_span]\n"
+    append text "let low2 = [spice_number [expr {-$::decks::full_scale_span}]]\n"
+    append text "let high2 = [spice_number $::decks::full_scale_span]\n"
+    lassign $::decks::window_span early late
+    foreach slicer {0 1} {
+        append text "let early$slicer = [spice_number $early]\nlet late$slicer = [spice_number $late]\n"
+    }
+    append text "stop when time = [spice_number [read_time $first_edge $period 0]]\n"
+    append text "tran $tmax [spice_number $stop] 0 $tmax\n"
+
+    for {set cycle 0} {$cycle < $last} {incr cycle} {
+        set next [expr {$cycle + 1}]
+        append text "\n* cycle $cycle read, cycle $next set\n"
+        foreach slicer {0 1 2} {
+            append text "let decision$slicer = v(q$slicer)\[length(v(q$slicer)) - 1\]\n"
+        }
+
+        # Slicers 0 and 1
+        set role [dict get $roles 0 $cycle]
+        set upcoming [dict get $roles 0 $next]
+        if {$role eq "search"} {
+            append text "if (decision0 > half) & (decision1 < half)\n  let low01 = test0\n  let high01 = test1\n"
+            append text "  let contradictions = contradictions + 1\nelse\n  if decision0 > half\n    let high01 = test0\n"
+            append text "  else\n    if decision1 > half\n      let low01 = test0\n      let high01 = test1\n"
+            append text "    else\n      let low01 = test1\n    end\n  end\nend\n"
+        } elseif {$role eq "window"} {
+            foreach slicer {0 1} {
+                append text "if decision$slicer > half\n  let early$slicer = middle$slicer\nelse\n"
+                append text "  let late$slicer = middle$slicer\nend\n"
+            }
+        }
+        if {$upcoming eq "search"} {
+            append text "let test0 = low01 + (high01 - low01)/3\nlet test1 = low01 + 2*(high01 - low01)/3\n"
+            append text "alter vlevel0 dc = \$&test0\nalter vlevel1 dc = \$&test1\n"
+            foreach slicer {0 1} {
+                append text "echo \"figure level${slicer}_$next = \$&test$slicer\"\n"
+            }
+        } elseif {$upcoming eq "window"} {
+            if {$role eq "search"} {
+                append text "let flip0 = (low01 + high01)/2\necho \"figure flip0 = \$&flip0\"\n"
+                append text "let width = high01 - low01\necho \"figure flip0_interval = \$&width\"\n"
+            }
+            foreach slicer {0 1} level $::decks::window_levels {
+                set base [spice_number $::decks::window_base]
+                append text "let middle$slicer = (early$slicer + late$slicer)/2\n"
+                append text "let level = flip0 - $base\nlet amp = $base/$level\n"
+                append text "let when = [spice_number [cycle_edge $first_edge $period $next]] + middle$slicer\n"
+                append text "alter vlevel$slicer dc = \$&level\nalter vamp$slicer dc = \$&amp\n"
+                append text "alter vwhen$slicer dc = \$&when\n"
+                append text "echo \"figure level${slicer}_$next = \$&level\"\n"
+                append text "echo \"figure when${slicer}_$next = \$&middle$slicer\"\n"
+            }
+        } elseif {$upcoming eq "noise"} {
+            if {$role eq "window"} {
+                foreach slicer {0 1} {
+                    append text "echo \"figure early$slicer = \$&early$slicer\"\n"
+                    append text "echo \"figure late$slicer = \$&late$slicer\"\n"
+                    append text "alter vamp$slicer dc = 0\n"
+                }
+                append text "let window = (early1 + late1 - early0 - late0)/2/0.8\n"
+                append text "if window < 5p\n  let window = 5p\nend\n"
+                append text "let guess = input_density/sqrt(2*window)\n"
+                append text "echo \"figure sigma_guess = \$&guess\"\n"
+            }
+            foreach slicer {0 1} {
+                set sign [expr {($next + $slicer) % 2 ? -1 : 1}]
+                set offset [lindex $::decks::noise_offsets $slicer]
+                append text "let level = flip0 + ($sign*$offset)*guess\nalter vlevel$slicer dc = \$&level\n"
+                append text "echo \"figure level${slicer}_$next = \$&level\"\n"
+            }
+        }
+
+        # Slicer 2
+        set role [dict get $roles 2 $cycle]
+        set upcoming [dict get $roles 2 $next]
+        if {$role eq "search"} {
+            append text "if decision2 > half\n  let high2 = test2\nelse\n  let low2 = test2\nend\n"
+        }
+        if {$upcoming eq "search"} {
+            append text "let test2 = (low2 + high2)/2\nalter vlevel2 dc = \$&test2\n"
+            append text "echo \"figure level2_$next = \$&test2\"\n"
+        } elseif {$upcoming eq "test"} {
+            if {$role eq "search"} {
+                append text "let flip2 = (low2 + high2)/2\necho \"figure flip2 = \$&flip2\"\n"
+                append text "let width = high2 - low2\necho \"figure flip2_interval = \$&width\"\n"
+            }
+            set index [expr {$next - $test_first}]
+            set input [lindex $inputs [expr {$index / 2}]]
+            set sign [expr {$index % 2 ? "-" : "+"}]
+            append text "let level = flip2 $sign [spice_number $input]\nalter vlevel2 dc = \$&level\n"
+            append text "echo \"figure level2_$next = \$&level\"\n"
+        } elseif {$upcoming eq "settle"} {
+            foreach bit {6 5 4 3 2 1 0} {
+                append text "alter vtrim_$bit dc = 0\n"
+            }
+            append text "alter vlevel2 dc = \$&flip0\necho \"figure level2_$next = \$&flip0\"\n"
+        } elseif {$upcoming eq "noise"} {
+            set sign [expr {$next % 2 ? -1 : 1}]
+            set offset [lindex $::decks::noise_offsets 2]
+            append text "let level = flip0 + ($sign*$offset)*guess\nalter vlevel2 dc = \$&level\n"
+            append text "echo \"figure level2_$next = \$&level\"\n"
+        }
+        append text "stop when time = [spice_number [read_time $first_edge $period $next]]\nresume\n"
+    }
+    append text "\nresume\necho \"figure contradictions = \$&contradictions\"\n"
+    append text "set wr_singlescale\nset wr_vecnames\nwrdata slicer_figures.txt [join $vectors]\n.endc\n.end\n"
+    set edges {}
+    set reads {}
+    for {set cycle 0} {$cycle <= $last} {incr cycle} {
+        lappend edges [cycle_edge $first_edge $period $cycle]
+        lappend reads [read_time $first_edge $period $cycle]
+    }
+    return [list $text [dict create roles $roles edges $edges reads $reads period $period last $last]]
 }
 
 # Lane deck: victim, two aggressor TIAs, clocks and the whole lane

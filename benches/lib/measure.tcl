@@ -698,3 +698,244 @@ proc measure::change_window {rises changes} {
     }
     return [list $earliest $latest]
 }
+
+# Standard normal density and distribution
+# The distribution follows Abramowitz and Stegun 26.2.17, within 7.5e-8.
+proc measure::normal_density {x} {
+    return [expr {exp(-0.5 * $x * $x) / sqrt(2 * acos(-1))}]
+}
+
+proc measure::normal_distribution {x} {
+    set t [expr {1.0 / (1.0 + 0.2316419 * abs($x))}]
+    set poly [expr {$t * (0.319381530 + $t * (-0.356563782 + $t * (1.781477937
+        + $t * (-1.821255978 + $t * 1.330274429))))}]
+    set tail [expr {[normal_density $x] * $poly}]
+    return [expr {$x >= 0 ? 1.0 - $tail : $tail}]
+}
+
+# Rising crossings of a clock with the falling crossing that follows each
+proc measure::clock_phases {times clock supply} {
+    set half [expr {$supply / 2.0}]
+    set rises [crossings $times $clock $half rise]
+    set falls [crossings $times $clock $half fall]
+    set phases {}
+    foreach rise $rises {
+        set fall {}
+        foreach t $falls {
+            if {$t > $rise} {
+                set fall $t
+                break
+            }
+        }
+        if {$fall ne {}} {
+            lappend phases [list $rise $fall]
+        }
+    }
+    return $phases
+}
+
+# Which SR latch input falls first after a clock rise, and when
+# set_n and reset_n are the latch's active-low inputs. The result is set,
+# reset or none, with the time after the rise, within the period given.
+proc measure::latch_input {times set_n reset_n supply rise period} {
+    set half [expr {$supply / 2.0}]
+    set first none
+    set when {}
+    foreach side {set reset} values [list $set_n $reset_n] {
+        foreach t [crossings $times $values $half fall] {
+            if {$t > $rise && $t < $rise + $period} {
+                if {$when eq {} || $t < $when} {
+                    set first $side
+                    set when $t
+                }
+                break
+            }
+        }
+    }
+    return [list $first [expr {$when eq {} ? {} : $when - $rise}]]
+}
+
+# Read a decision from a slicer output as 0 or 1
+proc measure::decision {value supply} {
+    number decision $value
+    if {$value > 0.75 * $supply} {
+        return 1
+    }
+    if {$value < 0.25 * $supply} {
+        return 0
+    }
+    error [format "slicer output %.3f V is neither high nor low" $value]
+}
+
+# Width of a sampling window from the delays at which a step counts 0.9 and 0.1
+# Each is the last bisection interval, low and high, within the searched span.
+proc measure::window_width {ninety ten span} {
+    lassign $span first last
+    set centres {}
+    foreach name {ninety ten} interval [list $ninety $ten] {
+        if {[llength $interval] != 2} {
+            error "the $name per cent interval is not a low and a high delay: '$interval'"
+        }
+        lassign $interval low high
+        number $name $low
+        number $name $high
+        if {$low >= $high} {
+            error "the $name per cent interval runs from $low to $high s"
+        }
+        if {$low <= $first || $high >= $last} {
+            error "the $name per cent delay lies at the edge of the search, $low to $high s"
+        }
+        lappend centres [expr {($low + $high) / 2.0}]
+    }
+    lassign $centres early late
+    if {$late <= $early} {
+        error [format "the step counts 0.1 at %.1f ps, not after it counts 0.9 at %.1f ps" \
+            [expr {1e12 * $late}] [expr {1e12 * $early}]]
+    }
+    return [expr {$late - $early}]
+}
+
+# Fit the resolve time against the log of the input and find the dead zone
+# Each point is an input in mV from the flip point, the SR latch input that
+# fell first (set, reset or none) and its time after the clock rise. A point
+# resolves when the side matches the input's sign before the window closes.
+# The dead zone is the input at which the fitted time reaches the close, or
+# the largest input that did not resolve where that is larger.
+proc measure::dead_zone {points close {smallest 0.1} {largest 5.0}} {
+    number close $close
+    set fitted {}
+    set unresolved 0.0
+    foreach point $points {
+        if {[llength $point] != 3} {
+            error "a resolve point is not an input, a side and a time: '$point'"
+        }
+        lassign $point input side time
+        number input $input
+        if {$side ni {set reset none}} {
+            error "a resolve point's side is '$side', not set, reset or none"
+        }
+        set size [expr {abs($input)}]
+        if {$size < $smallest || $size > $largest} {
+            continue
+        }
+        set expected [expr {$input > 0 ? "set" : "reset"}]
+        if {$side eq $expected && $time ne {} && [number time $time] < $close} {
+            lappend fitted [list [expr {log($size)}] $time]
+        } elseif {$size > $unresolved} {
+            set unresolved $size
+        }
+    }
+    if {[llength $fitted] < 3} {
+        error "only [llength $fitted] inputs from $smallest to $largest mV resolved before the window closed"
+    }
+    set logs [lmap point $fitted {lindex $point 0}]
+    set spread [expr {[tcl::mathfunc::max {*}$logs] - [tcl::mathfunc::min {*}$logs]}]
+    if {$spread < log(3.0)} {
+        error "the resolved inputs span less than a factor of 3"
+    }
+
+    # Least squares of time = intercept - slope * log(input)
+    set n [llength $fitted]
+    set mean_x [expr {[tcl::mathop::+ {*}$logs] / $n}]
+    set mean_y [expr {[tcl::mathop::+ {*}[lmap point $fitted {lindex $point 1}]] / $n}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $fitted {
+        lassign $point x y
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    set slope [expr {-$sxy / $sxx}]
+    if {$slope <= 0} {
+        error "the resolve time does not grow as the input falls (slope [format %.3g $slope] s)"
+    }
+    set intercept [expr {$mean_y + $slope * $mean_x}]
+    set fit [expr {exp(($intercept - $close) / $slope)}]
+    return [dict create dead_zone [expr {max($fit, $unresolved)}] fit $fit unresolved $unresolved \
+        time_constant $slope one_mv $intercept points $n]
+}
+
+# Fit a probit to decisions against input offsets by maximum likelihood
+# Returns the centre, sigma and sigma's standard error, all in the offsets'
+# unit, and the count of decisions.
+proc measure::probit {offsets decisions} {
+    if {[llength $offsets] != [llength $decisions]} {
+        error "[llength $offsets] offsets for [llength $decisions] decisions"
+    }
+    if {[llength $offsets] < 10} {
+        error "a probit needs at least 10 decisions, not [llength $offsets]"
+    }
+    foreach x $offsets y $decisions {
+        number offset $x
+        if {$y ni {0 1}} {
+            error "a decision is '$y', not 0 or 1"
+        }
+    }
+    set ones [tcl::mathop::+ {*}$decisions]
+    if {$ones == 0 || $ones == [llength $decisions]} {
+        error "every decision is $ones of [llength $decisions]: the offsets do not reach the noise"
+    }
+    set highest_zero -Inf
+    set lowest_one Inf
+    foreach x $offsets y $decisions {
+        if {$y} {
+            set lowest_one [expr {min($lowest_one, $x)}]
+        } else {
+            set highest_zero [expr {max($highest_zero, $x)}]
+        }
+    }
+    if {$highest_zero < $lowest_one} {
+        error "the decisions separate at a threshold: the noise is below the offsets' resolution"
+    }
+
+    # Iteratively reweighted least squares on probability = Phi(a x + b)
+    set mean [expr {[tcl::mathop::+ {*}$offsets] / double([llength $offsets])}]
+    set spread [expr {sqrt([tcl::mathop::+ {*}[lmap x $offsets {expr {($x - $mean) ** 2}}]] / [llength $offsets])}]
+    if {$spread <= 0} {
+        error "a probit needs more than one offset"
+    }
+    set a [expr {1.0 / $spread}]
+    set b [expr {-$a * $mean}]
+    set converged 0
+    for {set iteration 0} {$iteration < 100} {incr iteration} {
+        set s00 0.0
+        set s01 0.0
+        set s11 0.0
+        set r0 0.0
+        set r1 0.0
+        foreach x $offsets y $decisions {
+            set eta [expr {max(-8.0, min(8.0, $a * $x + $b))}]
+            set p [expr {min(1.0 - 1e-12, max(1e-12, [normal_distribution $eta]))}]
+            set d [normal_density $eta]
+            set w [expr {$d * $d / ($p * (1.0 - $p))}]
+            set z [expr {$eta + ($y - $p) / $d}]
+            set s00 [expr {$s00 + $w * $x * $x}]
+            set s01 [expr {$s01 + $w * $x}]
+            set s11 [expr {$s11 + $w}]
+            set r0 [expr {$r0 + $w * $x * $z}]
+            set r1 [expr {$r1 + $w * $z}]
+        }
+        set det [expr {$s00 * $s11 - $s01 * $s01}]
+        if {$det <= 0} {
+            error "the probit's information matrix is singular"
+        }
+        set next_a [expr {($s11 * $r0 - $s01 * $r1) / $det}]
+        set next_b [expr {($s00 * $r1 - $s01 * $r0) / $det}]
+        set change [expr {abs($next_a - $a) / abs($a) + abs($next_b - $b) / (1.0 + abs($b))}]
+        set a $next_a
+        set b $next_b
+        if {$change < 1e-10} {
+            set converged 1
+            break
+        }
+    }
+    if {!$converged} {
+        error "the probit fit did not converge in 100 iterations"
+    }
+    if {$a <= 0} {
+        error "the decisions fall as the input rises"
+    }
+    set sigma [expr {1.0 / $a}]
+    return [dict create centre [expr {-$b / $a}] sigma $sigma \
+        sigma_error [expr {sqrt($s11 / $det) / ($a * $a)}] decisions [llength $decisions]]
+}
