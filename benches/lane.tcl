@@ -20,7 +20,6 @@ set power_step_received 1.0e-4
 set kick_omas {1.0e-4 4.0e-4}
 set mismatch_seed 11
 set mismatch_count 6
-set slicer_noise_mv 0.45
 set jitter_rms 3e-12
 
 set cpu_seconds 0.0
@@ -366,6 +365,134 @@ proc measure_timing {settings common_mode amplitude {scan 1}} {
         buffer_delay $buffer_delay window $window]
 }
 
+# Measure the slicer's sampling window, noise and dead zone at ref's level
+proc measure_slicer_figures {settings common_mode} {
+    set dir [dict get $settings dir]
+    set vdd [dict get $settings vdd]
+    lassign [decks::slicer_figures_deck $settings $common_mode] text schedule
+    decks::write_file [file join $dir slicer_figures.sp] $text
+    run_deck $dir slicer_figures slicer_figures.txt
+    set roles [dict get $schedule roles]
+    set last [dict get $schedule last]
+    set names {flip0 flip0_interval flip2 flip2_interval early0 late0 early1 late1 sigma_guess
+        noise_density_x noise_gain_x noise_density_y noise_gain_y contradictions}
+    for {set cycle 1} {$cycle <= $last} {incr cycle} {
+        foreach slicer {0 1 2} {
+            lappend names level${slicer}_$cycle
+        }
+    }
+    set found [deck_figures $dir slicer_figures $names]
+    foreach slicer {0 2} span [list $::decks::flip_span $::decks::full_scale_span] {
+        set flip [dict get $found flip$slicer]
+        set interval [dict get $found flip${slicer}_interval]
+        if {$interval <= 0 || $interval > 25e-6 || abs($flip) > $span - 2 * $interval} {
+            fail [format "slicer %d's flip point search ended at %.4f mV in an interval of %.4f mV" \
+                $slicer [expr {1e3 * $flip}] [expr {1e3 * $interval}]]
+        }
+    }
+
+    # Each cycle's clock phase at the slicers' pins
+    set table [measure::read_table [file join $dir slicer_figures.txt]]
+    set times [measure::column $table time]
+    set phases [measure::clock_phases $times [measure::column $table v(ck0)] $vdd]
+    set period [dict get $schedule period]
+    set cycle_phases {}
+    set buffer_delays {}
+    set closes {}
+    for {set cycle 0} {$cycle <= $last} {incr cycle} {
+        set edge [lindex [dict get $schedule edges] $cycle]
+        set phase {}
+        foreach candidate $phases {
+            if {[lindex $candidate 0] > $edge && [lindex $candidate 0] < $edge + $period / 2} {
+                set phase $candidate
+                break
+            }
+        }
+        if {$phase eq {}} {
+            fail "no clock rise at the slicers follows the source edge of cycle $cycle"
+        }
+        lappend cycle_phases $phase
+        lappend buffer_delays [expr {[lindex $phase 0] - $edge}]
+        lappend closes [expr {[lindex $phase 1] - [lindex $phase 0]}]
+    }
+    set buffer_delay [expr {[tcl::mathop::+ {*}$buffer_delays] / [llength $buffer_delays]}]
+    set close [expr {[tcl::mathop::+ {*}$closes] / [llength $closes]}]
+
+    # Window: delays after the source edge at which a step counts 0.9 and 0.1
+    if {[catch {measure::window_width [list [dict get $found early0] [dict get $found late0]] \
+            [list [dict get $found early1] [dict get $found late1]] $::decks::window_span} window]} {
+        fail "slicer sampling window: $window"
+    }
+    set ninety [expr {([dict get $found early0] + [dict get $found late0]) / 2 - $buffer_delay}]
+    set ten [expr {([dict get $found early1] + [dict get $found late1]) / 2 - $buffer_delay}]
+
+    # Noise: decisions about the flip point at code 0
+    set offsets {}
+    set decisions {}
+    set flip0 [dict get $found flip0]
+    foreach slicer {0 1 2} {
+        set output [measure::column $table v(q$slicer)]
+        for {set cycle 1} {$cycle <= $last} {incr cycle} {
+            if {[dict get $roles $slicer $cycle] ne "noise"} {
+                continue
+            }
+            set read [lindex [dict get $schedule reads] $cycle]
+            if {[catch {measure::decision [measure::value_at $times $output $read] $vdd} bit]} {
+                fail "slicer $slicer, noise cycle $cycle: $bit"
+            }
+            lappend offsets [expr {1e3 * ([dict get $found level${slicer}_$cycle] - $flip0)}]
+            lappend decisions $bit
+        }
+    }
+    if {[catch {measure::probit $offsets $decisions} noise]} {
+        fail "slicer noise: $noise"
+    }
+
+    # Dead zone at code 0 from the flip search and at full scale from its search and tests
+    set zones {}
+    foreach code [list 0 $::decks::full_scale_code] slicers {{0 1} 2} flip [list $flip0 [dict get $found flip2]] {
+        set points {}
+        foreach slicer $slicers {
+            set set_n [measure::column $table v(xs$slicer.setn)]
+            set reset_n [measure::column $table v(xs$slicer.rstn)]
+            for {set cycle 1} {$cycle <= $last} {incr cycle} {
+                if {[dict get $roles $slicer $cycle] ni {search test}} {
+                    continue
+                }
+                set rise [lindex $cycle_phases $cycle 0]
+                lassign [measure::latch_input $times $set_n $reset_n $vdd $rise $period] side time
+                set input [expr {1e3 * ([dict get $found level${slicer}_$cycle] - $flip)}]
+                lappend points [list $input $side $time]
+            }
+        }
+        if {[catch {measure::dead_zone $points $close} zone]} {
+            fail "slicer dead zone at code $code: $zone"
+        }
+        dict set zones $code $zone
+    }
+    set dead_zone [tcl::mathfunc::max {*}[lmap code [dict keys $zones] {dict get $zones $code dead_zone}]]
+
+    progress [format "slicer window %.1f ps from 90 to 10 %% of a step's weight, %.1f to %.1f ps after the\
+        clock crossing, clock buffer %.1f ps" [expr {1e12 * $window}] [expr {1e12 * $ninety}] \
+        [expr {1e12 * $ten}] [expr {1e12 * $buffer_delay}]]
+    progress [format "slicer noise %.3f mV rms, standard error %.3f mV, from %d decisions about the flip point\
+        %+.3f mV (guess %.3f mV from .noise)" [dict get $noise sigma] [dict get $noise sigma_error] \
+        [dict get $noise decisions] [expr {1e3 * $flip0}] [expr {1e3 * [dict get $found sigma_guess]}]]
+    foreach code [dict keys $zones] {
+        set zone [dict get $zones $code]
+        progress [format "slicer dead zone at code %d: %.4f mV (fit %.4f mV, largest unresolved %.3f mV),\
+            resolve time %.1f ps at 1 mV and %.1f ps an e-fold, window closes %.1f ps after the crossing" \
+            $code [dict get $zone dead_zone] [dict get $zone fit] [dict get $zone unresolved] \
+            [expr {1e12 * [dict get $zone one_mv]}] [expr {1e12 * [dict get $zone time_constant]}] \
+            [expr {1e12 * $close}]]
+    }
+    if {[dict get $found contradictions] > 0} {
+        progress "slicers 0 and 1 contradicted each other in [dict get $found contradictions] cycles of their search"
+    }
+    return [dict create window $window noise [dict get $noise sigma] noise_error [dict get $noise sigma_error] \
+        decisions [dict get $noise decisions] dead_zone $dead_zone run $dir]
+}
+
 # Measure the blocks at the corner and write them for the model
 proc measure_blocks {settings {timing {}}} {
     set dir [dict get $settings dir]
@@ -471,21 +598,29 @@ proc measure_blocks {settings {timing {}}} {
     set tau [expr {1.0 / (2 * acos(-1) * $corner)}]
     progress [format "mean to ref %.3f mV per uA, filter corner %.3f MHz" $gain_ref [expr {$corner / 1e6}]]
 
-    # Clock buffers and aperture, unless another power's run gives them
-    # The model itself takes only the clock's rise, so its own role skips the
-    # aperture scan, which the lane needs to place its clocks.
+    # Slicer figures, and in the lane role the clock buffers and aperture
+    # Another power's run passes its own, so the power step's second block
+    # measurement takes the slicer's figures at the received power's level.
+    # The lane role alone scans the aperture, which places its clocks.
     set scan [dict get $settings scan_aperture]
     if {$timing eq {}} {
-        set timing [measure_timing $settings $common_mode [expr {[lindex $cursors $code] / 2}] $scan]
-    }
-    if {$scan} {
-        progress [format "clock buffer %.1f ps, aperture %.1f ps after the crossing with %d contradicting\
-            decisions of %d, clock rise %.1f ps" [expr {1e12 * [dict get $timing buffer_delay]}] \
-            [expr {1e12 * [dict get $timing aperture]}] [dict get $timing contradictions] \
-            [dict get $timing decisions] [expr {1e12 * [dict get $timing window]}]]
+        set timing [dict create slicer [measure_slicer_figures $settings $common_mode]]
+        if {$scan} {
+            set timing [dict merge $timing [measure_timing $settings $common_mode \
+                [expr {[lindex $cursors $code] / 2}] 1]]
+            progress [format "clock buffer %.1f ps, aperture %.1f ps after the crossing with %d contradicting\
+                decisions of %d" [expr {1e12 * [dict get $timing buffer_delay]}] \
+                [expr {1e12 * [dict get $timing aperture]}] [dict get $timing contradictions] \
+                [dict get $timing decisions]]
+        } else {
+            dict set timing aperture {}
+            dict set timing buffer_delay {}
+            dict set timing contradictions 0
+        }
     } else {
-        progress [format "clock rise %.1f ps" [expr {1e12 * [dict get $timing window]}]]
+        progress "taking the slicer's window, noise and dead zone from [dict get $timing slicer run]"
     }
+    set slicer [dict get $timing slicer]
 
     # Channel
     lassign [decks::channel_deck $settings] text channel_launch
@@ -574,8 +709,10 @@ proc measure_blocks {settings {timing {}}} {
     # Write the block results for the model
     set blocks [list corner [setting SIGNOFF_CORNER tt] oma $oma ui $ui launch $launch \
         aggressor_launch $aggressor_launch aggressor_oma $::decks::aggressor_oma aggressor_code $code \
-        noise_code $code aperture_width [dict get $timing window] \
-        slicer_noise_mv $::slicer_noise_mv slicer_sigma_mv $slicer_sigma slicer_lsb_mv $slicer_lsb \
+        noise_code $code sampling_window [dict get $slicer window] \
+        slicer_noise_rms_mv [dict get $slicer noise] slicer_noise_error_mv [dict get $slicer noise_error] \
+        slicer_noise_decisions [dict get $slicer decisions] dead_zone_mv [dict get $slicer dead_zone] \
+        slicer_figures_run [dict get $slicer run] slicer_sigma_mv $slicer_sigma slicer_lsb_mv $slicer_lsb \
         chain_sigma_mv_0 [lindex $chain_sigma 0] chain_sigma_mv_1 [lindex $chain_sigma 1] \
         chain_sigma_mv_2 [lindex $chain_sigma 2] coarse_lsb_mv_0 [lindex $coarse_lsb 0] \
         coarse_lsb_mv_1 [lindex $coarse_lsb 1] coarse_lsb_mv_2 [lindex $coarse_lsb 2] \
