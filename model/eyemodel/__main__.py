@@ -40,7 +40,12 @@ def report(analysis):
     figure("sample_phase_ps", 1e12 * chosen.cursor_time)
     figure("aggressor_phase_ps", 1e12 * chosen.aggressor_phase)
     figure("jitter_rms_ps", 1e12 * blocks["jitter_rms"])
-    figure("aperture_window_ps", 1e12 * aperture_window(blocks["aperture_width"]))
+    figure("slicer_window_ps", 1e12 * blocks["sampling_window"])
+    figure("aperture_window_ps", 1e12 * aperture_window(blocks["sampling_window"]))
+    figure("slicer_noise_mv", blocks["slicer_noise_rms_mv"])
+    figure("slicer_noise_error_mv", blocks["slicer_noise_error_mv"])
+    figure("slicer_noise_decisions", blocks["slicer_noise_decisions"])
+    figure("dead_zone_mv", blocks["dead_zone_mv"])
 
     rates = chosen.error_rates()
     for slicer in range(SLICERS):
@@ -74,6 +79,11 @@ def main(argv=None):
     try:
         progress(f"reading {arguments.blockdir}")
         blocks = read_blocks(arguments.blockdir)
+        progress(f"slicer figures from run folder {blocks['slicer_figures_run']}: "
+                 f"window {1e12 * blocks['sampling_window']:.1f} ps from 90 to 10 %, "
+                 f"noise {blocks['slicer_noise_rms_mv']:.3f} mV rms with a standard error of "
+                 f"{blocks['slicer_noise_error_mv']:.3f} mV over {blocks['slicer_noise_decisions']} decisions, "
+                 f"dead zone {blocks['dead_zone_mv']:.4f} mV")
         trained_blocks = None
         if arguments.trained_at:
             progress(f"reading {arguments.trained_at} for the training power")

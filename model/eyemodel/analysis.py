@@ -86,13 +86,13 @@ class Analysis:
 
 # Noise of one level at one code
 def level_noise(blocks, code, level, instants, scale=1.0):
-    window = aperture_window(blocks["aperture_width"])
+    window = aperture_window(blocks["sampling_window"])
     slopes = scale * np.interp(instants, blocks.pulse_time,
                                pulse_slope(blocks.pulse_time, blocks.pulse[code, level]))
     return SlicerNoise(
         main=integrated_noise(blocks.noise_frequency, blocks.noise_main[level], window),
         dummy=integrated_noise(blocks.noise_frequency, blocks.noise_dummy, window),
-        slicer=blocks["slicer_noise_mv"],
+        slicer=blocks["slicer_noise_rms_mv"],
         jitter=jitter_noise(slopes, blocks["jitter_rms"]),
     )
 
@@ -171,14 +171,16 @@ def analyse_code(blocks, code):
                                                cursor_time, phase, ui)
                 for level in range(len(LEVELS))]
 
+    dead_zone = blocks["dead_zone_mv"]
+
     def margin_at(phase):
-        return min(eye.margin for eye in eyes_with_crosstalk(cursors, isi, sigmas, crosstalk_at(phase)))
+        return min(eye.margin for eye in eyes_with_crosstalk(cursors, isi, sigmas, crosstalk_at(phase), dead_zone))
 
     aggressor_phase, _ = worst_phase(margin_at, phases(ui))
     crosstalk = crosstalk_at(aggressor_phase)
     isi_with_crosstalk = [crosstalk_distribution(neighbours, level_crosstalk, AGGRESSORS)
                           for neighbours, level_crosstalk in zip(isi, crosstalk)]
-    eyes = [statistical_eye(cursor_value, neighbours, sigma)
+    eyes = [statistical_eye(cursor_value, neighbours, sigma, dead_zone=dead_zone)
             for cursor_value, neighbours, sigma in zip(cursors, isi_with_crosstalk, sigmas)]
 
     return CodeResult(

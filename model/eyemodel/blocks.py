@@ -15,8 +15,9 @@ MIN_ROWS = 8
 
 SCALAR_NAMES = (
     "oma", "ui", "launch", "aggressor_launch", "aggressor_oma",
-    "aggressor_code", "noise_code", "aperture_width",
-    "slicer_noise_mv", "slicer_sigma_mv", "slicer_lsb_mv",
+    "aggressor_code", "noise_code", "sampling_window",
+    "slicer_noise_rms_mv", "slicer_noise_error_mv", "slicer_noise_decisions", "dead_zone_mv",
+    "slicer_sigma_mv", "slicer_lsb_mv",
     "chain_sigma_mv_0", "chain_sigma_mv_1", "chain_sigma_mv_2",
     "coarse_lsb_mv_0", "coarse_lsb_mv_1", "coarse_lsb_mv_2",
     "decision_gain_mv_per_ua_0", "decision_gain_mv_per_ua_1", "decision_gain_mv_per_ua_2",
@@ -25,14 +26,15 @@ SCALAR_NAMES = (
     "aggressor_seed_0", "aggressor_seed_1", "aggressor_delay_ui",
 )
 POSITIVE_NAMES = (
-    "oma", "ui", "aggressor_oma", "aperture_width", "slicer_lsb_mv",
+    "oma", "ui", "aggressor_oma", "sampling_window", "slicer_noise_rms_mv", "slicer_lsb_mv",
     "coarse_lsb_mv_0", "coarse_lsb_mv_1", "coarse_lsb_mv_2", "mean_tau",
     "decision_gain_mv_per_ua_0", "decision_gain_mv_per_ua_1", "decision_gain_mv_per_ua_2",
 )
 CODE_NAMES = ("aggressor_code", "noise_code")
-COUNT_NAMES = ("pattern_seed", "lead_in_symbols", "compared_symbols", "aggressor_seed_0", "aggressor_seed_1")
+COUNT_NAMES = ("pattern_seed", "lead_in_symbols", "compared_symbols", "aggressor_seed_0", "aggressor_seed_1",
+               "slicer_noise_decisions")
 SEED_NAMES = ("pattern_seed", "aggressor_seed_0", "aggressor_seed_1")
-TEXT_NAMES = ("corner", "slicer_noise_source")
+TEXT_NAMES = ("corner", "slicer_figures_run")
 
 
 class BlockError(Exception):
@@ -148,7 +150,7 @@ def read_scalars(path):
             raise BlockError(f"{path}:{number}: {name} is not finite")
         scalars[name] = value
 
-    for name in ("corner",) + SCALAR_NAMES:
+    for name in ("corner",) + SCALAR_NAMES + ("slicer_figures_run",):
         if name not in scalars:
             raise BlockError(f"{path}: no {name}")
     for name in POSITIVE_NAMES:
@@ -157,7 +159,7 @@ def read_scalars(path):
     for name in CODE_NAMES:
         if scalars[name] not in range(CODES):
             raise BlockError(f"{path}: {name} must be a code 0..{CODES - 1}, is {scalars[name]}")
-    for name in ("slicer_noise_mv", "slicer_sigma_mv", "jitter_rms",
+    for name in ("slicer_noise_error_mv", "dead_zone_mv", "slicer_sigma_mv", "jitter_rms",
                  "chain_sigma_mv_0", "chain_sigma_mv_1", "chain_sigma_mv_2"):
         if scalars[name] < 0:
             raise BlockError(f"{path}: {name} must not be negative, is {scalars[name]}")
@@ -170,6 +172,10 @@ def read_scalars(path):
     for name in SEED_NAMES:
         if scalars[name] > 127:
             raise BlockError(f"{path}: {name} must be a PRBS7 seed of 1 to 127, is {scalars[name]}")
+    if not scalars["slicer_figures_run"]:
+        raise BlockError(f"{path}: slicer_figures_run names no run folder")
+    if scalars["sampling_window"] >= scalars["ui"]:
+        raise BlockError(f"{path}: sampling_window of {scalars['sampling_window']:g} s is not shorter than a UI")
     if not 0 <= scalars["aggressor_delay_ui"] < 1:
         raise BlockError(f"{path}: aggressor_delay_ui must lie in 0 to 1, is {scalars['aggressor_delay_ui']}")
     return scalars

@@ -26,7 +26,8 @@ def worst_phase(margin_at_phase, candidates):
     return float(candidates[worst]), float(margins[worst])
 
 
-def eyes_with_crosstalk(cursors, isi, sigmas, crosstalk_taps, aggressors=AGGRESSORS):
+def eyes_with_crosstalk(cursors, isi, sigmas, crosstalk_taps, dead_zone=0.0, aggressors=AGGRESSORS):
     """Statistical eye of each slicer with the aggressors' symbols added."""
-    return [statistical_eye(cursor, crosstalk_distribution(neighbours, taps, aggressors), sigma)
+    return [statistical_eye(cursor, crosstalk_distribution(neighbours, taps, aggressors), sigma,
+                            dead_zone=dead_zone)
             for cursor, neighbours, sigma, taps in zip(cursors, isi, sigmas, crosstalk_taps)]

@@ -87,13 +87,18 @@ def log_error_above(threshold, mean, distribution, sigma):
 
 @dataclass
 class Eye:
-    """One slicer's eye in mV against its ideal threshold."""
+    """One slicer's eye in mV against its ideal threshold.
+
+    lower and upper are the thresholds at which each side's error rate
+    reaches the target, with the dead zone counted as errors.
+    """
     cursor: float
-    lower: float            # top of the lower symbol's cloud at the target rate
-    upper: float            # bottom of the upper symbol's cloud at the target rate
-    inner_lower: float      # the same with no noise and every neighbour at its worst
+    lower: float            # top of the lower symbol's cloud at the target rate, plus the dead zone
+    upper: float            # bottom of the upper symbol's cloud at the target rate, less the dead zone
+    inner_lower: float      # the cloud's edge with no noise and every neighbour at its worst
     inner_upper: float
     sigma: float
+    dead_zone: float = 0.0  # mV either side of the threshold that the slicer does not resolve
 
     @property
     def centre(self):
@@ -177,29 +182,35 @@ def contours(cursor, distribution, sigma, target=TARGET_BER):
     return lower, upper
 
 
-def statistical_eye(cursor, neighbours, sigma, target=TARGET_BER):
+def statistical_eye(cursor, neighbours, sigma, target=TARGET_BER, dead_zone=0.0):
     """Eye between two adjacent symbols a cursor apart.
 
     neighbours is the distribution of everything but the cursor and the
     noise, against the ideal threshold.  Each side's rate is conditional on
     the adjacent symbol being sent, so with no neighbours the eye is
-    cursor / 2 - Q * sigma on each side, Q = 7.03 at 1e-12.
+    cursor / 2 - Q * sigma on each side, Q = 7.03 at 1e-12.  A sample within
+    the dead zone d of the threshold t counts as an error on either side, so
+    the upper side errs with P(y < t + d) and the lower with P(y > t - d),
+    and each contour moves d towards the other.
     """
+    if not dead_zone >= 0:
+        raise ValueError(f"the dead zone must not be negative, is {dead_zone}")
     upper_mean, lower_mean = cursor / 2, -cursor / 2
     low_value, high_value = neighbours.support()
     lower, upper = contours(cursor, neighbours, sigma, target)
     return Eye(
         cursor=cursor,
-        lower=lower,
-        upper=upper,
+        lower=lower + dead_zone,
+        upper=upper - dead_zone,
         inner_lower=lower_mean + high_value,
         inner_upper=upper_mean + low_value,
         sigma=sigma,
+        dead_zone=dead_zone,
     )
 
 
 def error_rate(eye, neighbours, threshold):
-    """Mean of both sides' conditional error rates at a threshold."""
-    below = log_error_below(threshold, eye.cursor / 2, neighbours, eye.sigma)
-    above = log_error_above(threshold, -eye.cursor / 2, neighbours, eye.sigma)
+    """Mean of both sides' conditional error rates at a threshold, the dead zone counted."""
+    below = log_error_below(threshold + eye.dead_zone, eye.cursor / 2, neighbours, eye.sigma)
+    above = log_error_above(threshold - eye.dead_zone, -eye.cursor / 2, neighbours, eye.sigma)
     return 0.5 * (np.exp(below) + np.exp(above))

@@ -6,12 +6,13 @@ import numpy as np
 
 from .sampling import SYMBOL_VARIANCE
 
-# A rectangular aperture of length w / 0.8 rises from 10 % to 90 % in w
+# A rectangular window of length w / 0.8 weighs a step from 90 % to 10 % in w
 APERTURE_RISE_FRACTION = 0.8
 
 
-def aperture_window(aperture_width):
-    return aperture_width / APERTURE_RISE_FRACTION
+def aperture_window(sampling_window):
+    """Rectangular window with the slicer's 90 to 10 % width."""
+    return sampling_window / APERTURE_RISE_FRACTION
 
 
 def aperture_gain(frequency, window):

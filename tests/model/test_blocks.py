@@ -36,10 +36,17 @@ def test_reads_synthetic_results(synthetic_dir):
     assert np.all(blocks.polarity == 1)
 
 
-def test_text_names_are_kept(blocks_copy):
-    with open(blocks_copy / "blocks.txt", "a") as handle:
-        handle.write("slicer_noise_source = slicer bench transient noise\n")
-    assert read_blocks(blocks_copy)["slicer_noise_source"] == "slicer bench transient noise"
+def test_text_names_are_kept(synthetic_dir):
+    assert read_blocks(synthetic_dir)["slicer_figures_run"] == "synthetic slicer run"
+
+
+def test_reads_the_slicer_figures(synthetic_dir):
+    blocks = read_blocks(synthetic_dir)
+    assert blocks["sampling_window"] == pytest.approx(20e-12)
+    assert blocks["slicer_noise_rms_mv"] == pytest.approx(0.45)
+    assert blocks["slicer_noise_error_mv"] == pytest.approx(0.09)
+    assert blocks["slicer_noise_decisions"] == 49
+    assert blocks["dead_zone_mv"] == 0
 
 
 def test_inverting_chain_gives_the_same_pulse(synthetic_dir, blocks_copy):
@@ -112,7 +119,9 @@ def test_pulse_ending_early_fails(blocks_copy):
         read_blocks(blocks_copy)
 
 
-@pytest.mark.parametrize("name", ["oma", "aperture_width", "jitter_rms", "coarse_lsb_mv_2", "corner",
+@pytest.mark.parametrize("name", ["oma", "sampling_window", "slicer_noise_rms_mv", "slicer_noise_error_mv",
+                                  "slicer_noise_decisions", "dead_zone_mv", "slicer_figures_run",
+                                  "jitter_rms", "coarse_lsb_mv_2", "corner",
                                   "pattern_seed", "compared_symbols", "aggressor_seed_1", "aggressor_delay_ui"])
 def test_missing_scalar_fails(blocks_copy, name):
     rewrite(blocks_copy / "blocks.txt",
@@ -126,7 +135,10 @@ def test_missing_scalar_fails(blocks_copy, name):
     ("noise_code = 4", "code"), ("aggressor_code = 1.5", "code"), ("mean_tau 4e-7", "name = value"),
     ("compared_symbols = 12.5", "whole count"), ("lead_in_symbols = -1", "whole count"),
     ("pattern_seed = 128", "PRBS7 seed"), ("aggressor_seed_0 = 200", "PRBS7 seed"),
-    ("aggressor_delay_ui = 1.0", "0 to 1")])
+    ("aggressor_delay_ui = 1.0", "0 to 1"), ("dead_zone_mv = -0.1", "not be negative"),
+    ("slicer_noise_rms_mv = 0", "positive"), ("slicer_noise_error_mv = -0.01", "not be negative"),
+    ("slicer_noise_decisions = 48.5", "whole count"), ("sampling_window = 5e-10", "shorter than a UI"),
+    ("sampling_window = abc", "not a number"), ("slicer_figures_run = ", "names no run folder")])
 def test_garbled_scalar_fails(blocks_copy, line, message):
     name = line.split("=")[0].split()[0]
     rewrite(blocks_copy / "blocks.txt",

@@ -12,7 +12,8 @@ from conftest import ROOT, progress
 
 REQUIRED = ["margin_mv", "model_inner_eye_mv", "ctle_code_model", "sample_phase_ps",
             "aggressor_phase_ps", "channel_pulse_error_pct", "jitter_rms_ps", "aperture_window_ps",
-            "margin_after_power_step_mv"]
+            "slicer_window_ps", "slicer_noise_mv", "slicer_noise_error_mv", "slicer_noise_decisions",
+            "dead_zone_mv", "margin_after_power_step_mv"]
 PER_SLICER = ["noise_main_mv", "noise_dummy_mv", "noise_slicer_mv", "noise_jitter_mv", "noise_mv",
               "margin_mv", "inner_eye_mv", "spacing_mv", "ber"]
 
@@ -50,7 +51,10 @@ def test_figures_of_the_synthetic_front_end(figures):
     assert figures["spacing_mv_slicer2"] == pytest.approx(33.3, rel=0.05)
     assert figures["spacing_mv_slicer0"] == pytest.approx(77.8, rel=0.05)
     assert figures["jitter_rms_ps"] == pytest.approx(3)
+    assert figures["slicer_window_ps"] == pytest.approx(20)
     assert figures["aperture_window_ps"] == pytest.approx(25)
+    assert figures["slicer_noise_mv"] == pytest.approx(0.45)
+    assert figures["dead_zone_mv"] == 0
     assert figures["noise_slicer_mv_slicer4"] == pytest.approx(0.45)
     assert 0 <= figures["sample_phase_ps"] < 1500
     assert 0 <= figures["aggressor_phase_ps"] < 500
@@ -91,6 +95,26 @@ def test_margin_against_the_gaussian_estimate(figures):
 def test_writes_the_params_file(figures, synthetic_dir):
     params = read_params(synthetic_dir / "frontend.params")
     assert params["noise_mv"][2] == pytest.approx(figures["noise_mv_slicer2"], rel=1e-4)
+
+
+def test_names_the_run_of_the_slicer_figures(synthetic_dir):
+    completed = run(synthetic_dir)
+    assert completed.returncode == 0, completed.stderr
+    assert "slicer figures from run folder synthetic slicer run" in completed.stderr
+
+
+def test_dead_zone_lowers_the_margin_by_its_width(synthetic_dir, blocks_copy):
+    # Every slicer's contours move inward by the dead zone, so the margin falls by it
+    (blocks_copy / "blocks.txt").write_text(
+        (synthetic_dir / "blocks.txt").read_text().replace("dead_zone_mv = 0.0", "dead_zone_mv = 1.25"))
+    margins = []
+    for directory in (synthetic_dir, blocks_copy):
+        completed = run(directory)
+        assert completed.returncode == 0, completed.stderr
+        values = dict(line.split(" = ") for line in completed.stdout.splitlines())
+        margins.append(float(values["margin_mv"]))
+        assert float(values["dead_zone_mv"]) == (0 if directory == synthetic_dir else 1.25)
+    assert margins[1] == pytest.approx(margins[0] - 1.25, abs=1e-6)
 
 
 def test_garbled_results_exit_non_zero(blocks_copy):

@@ -97,6 +97,35 @@ def test_error_rate_at_the_contour_is_the_target():
     assert error_rate(eye, neighbours, eye.upper) == pytest.approx(0.5e-12, rel=0.05)
 
 
+def test_dead_zone_narrows_each_side_by_its_width():
+    # 0.3 mV of dead zone moves both contours 0.3 mV inward and leaves the centre
+    eye = statistical_eye(40.0, delta(0.005), 1.0)
+    dead = statistical_eye(40.0, delta(0.005), 1.0, dead_zone=0.3)
+    assert dead.upper == pytest.approx(eye.upper - 0.3, abs=1e-9)
+    assert dead.lower == pytest.approx(eye.lower + 0.3, abs=1e-9)
+    assert dead.margin == pytest.approx(20 - Q_1E12 - 0.3, abs=0.01)
+    assert dead.centre == pytest.approx(eye.centre, abs=1e-9)
+    assert dead.inner_eye == pytest.approx(eye.inner_eye)
+
+
+def test_dead_zone_counts_the_band_about_the_threshold_as_errors():
+    # Symbols at +-5 mV, 1 mV rms, threshold at +1 mV and 0.5 mV of dead zone:
+    # the upper side errs below 1.5 mV and the lower side above 0.5 mV
+    neighbours = delta(0.005)
+    eye = statistical_eye(10.0, neighbours, 1.0)
+    dead = statistical_eye(10.0, neighbours, 1.0, dead_zone=0.5)
+    assert error_rate(dead, neighbours, 1.0) == pytest.approx(0.5 * (ndtr(1.5 - 5.0) + ndtr(-0.5 - 5.0)), rel=1e-6)
+    assert error_rate(eye, neighbours, 1.0) == pytest.approx(0.5 * (ndtr(1.0 - 5.0) + ndtr(-1.0 - 5.0)), rel=1e-6)
+    # At an open eye's contour the upper side alone carries 1e-12, dead zone and all
+    wide = statistical_eye(40.0, neighbours, 1.0, dead_zone=0.5)
+    assert error_rate(wide, neighbours, wide.upper) == pytest.approx(0.5e-12, rel=0.05)
+
+
+def test_negative_dead_zone_fails():
+    with pytest.raises(ValueError, match="dead zone"):
+        statistical_eye(10.0, delta(0.005), 1.0, dead_zone=-0.1)
+
+
 def test_crosstalk_widens_both_sides():
     base = delta(0.001)
     with_crosstalk = crosstalk_distribution(base, np.array([0.4, -0.2]), aggressors=2)
