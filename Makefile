@@ -54,7 +54,7 @@ signoff: cells layout logic venv
 
 # Receive logic: testbench, reset test and synthesis check
 LOGIC_RTL := $(addprefix logic/,rx_reset_sync.sv rx_word_pack.sv rx_prbs7_generator.sv \
-    rx_prbs7_checker.sv rx_trainer.sv rx_registers.sv rx_logic.sv)
+    rx_prbs7_checker.sv rx_margin_scan.sv rx_trainer.sv rx_registers.sv rx_logic.sv)
 LOGIC_BENCH := logic/bench/frontend_model.sv logic/bench/logic_bench.sv
 # Loops are left rolled: unrolling the model's loops doubles the C++ and its compile time
 VERILATOR_FLAGS := --binary --timing --timescale 1ns/1ps -O2 --unroll-count 1 -CFLAGS -O2 \

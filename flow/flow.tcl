@@ -48,7 +48,7 @@ foreach path [list [file join $flow_home Makefile] $slow_lib $fast_lib] {
     }
 }
 set sources {}
-foreach name {rx_reset_sync rx_word_pack rx_prbs7_generator rx_prbs7_checker rx_trainer rx_registers rx_logic} {
+foreach name {rx_reset_sync rx_word_pack rx_prbs7_generator rx_prbs7_checker rx_margin_scan rx_trainer rx_registers rx_logic} {
     set path [file join $root logic $name.sv]
     if {![file readable $path]} {
         fail "missing $path"

@@ -26,6 +26,8 @@ module rx_logic (
 
     logic            rst_sync_n;
     logic            train_start;
+    logic            train_request;
+    logic            scan_start;
     logic            prbs_enable;
     logic            counter_clear;
     logic [7:0]      window;
@@ -39,12 +41,20 @@ module rx_logic (
     logic            done;
     logic            timed_out;
     logic [1:0]      timeout_loop;
+    logic            failed;
     logic            no_signal;
     logic [5:0]      slicer_range;
     logic [2:0]      tap_range;
     logic [5:0]      sweep_end;
     logic [2:0]      coarse_centred;
     logic            prbs_locked;
+    logic            word_error;
+    logic            scanning;
+    logic            scan_done;
+    logic [5:0]      scan_select;
+    logic [6:0]      scan_code;
+    logic [5:0][15:0] margin;
+    logic [5:0][6:0] trained_trim;
     logic [31:0]     errors;
     logic [31:0]     bits;
     logic [2:0][5:0] tap;
@@ -74,13 +84,14 @@ module rx_logic (
         .clk          (clk250),
         .rst_n        (rst_sync_n),
         .enable       (prbs_enable),
-        .count_enable (!busy),
+        .count_enable (!busy && !scanning),
         .clear        (counter_clear),
         .word_strobe  (word_strobe),
         .word         (word),
         .word_next    (word_next),
         .word_load    (word_load),
         .locked       (prbs_locked),
+        .word_error   (word_error),
         .errors       (errors),
         .bits         (bits)
     );
@@ -91,18 +102,21 @@ module rx_logic (
         .word_strobe   (word_strobe),
         .word_next     (word_next),
         .word_load     (word_load),
-        .start         (train_start),
+        .start         (train_request),
         .window        (window),
         .settle        (settle),
         .timeout_dark  (timeout_dark),
         .timeout_ctle  (timeout_ctle),
         .timeout_light (timeout_light),
-        .manual_write  (manual_write),
+        .manual_write  (manual_write & {10{!scanning}}),
         .manual_value  (manual_value),
+        .scan_select   (scan_select),
+        .scan_code     (scan_code),
         .busy          (busy),
         .done          (done),
         .timed_out     (timed_out),
         .timeout_loop  (timeout_loop),
+        .failed        (failed),
         .no_signal     (no_signal),
         .slicer_range  (slicer_range),
         .tap_range     (tap_range),
@@ -112,7 +126,28 @@ module rx_logic (
         .ctle          (ctle),
         .tap           (tap),
         .trim          (trim),
+        .trained_trim  (trained_trim),
         .code_nonnegative (code_nonnegative)
+    );
+
+    // Train only while no scan runs; a training that starts clears the last scan
+    assign train_request = train_start && !scanning;
+
+    rx_margin_scan margin_scan (
+        .clk         (clk250),
+        .rst_n       (rst_sync_n),
+        .start       (scan_start),
+        .training    (busy),
+        .clear       (train_request && !busy),
+        .word_strobe (word_strobe),
+        .word_error  (word_error),
+        .window      (window),
+        .trained     (trained_trim),
+        .scanning    (scanning),
+        .done        (scan_done),
+        .select      (scan_select),
+        .code        (scan_code),
+        .margin      (margin)
     );
 
     rx_registers registers (
@@ -123,6 +158,7 @@ module rx_logic (
         .write         (write),
         .read_data     (read_data),
         .train_start   (train_start),
+        .scan_start    (scan_start),
         .prbs_enable   (prbs_enable),
         .counter_clear (counter_clear),
         .window        (window),
@@ -136,12 +172,16 @@ module rx_logic (
         .done          (done),
         .timed_out     (timed_out),
         .timeout_loop  (timeout_loop),
+        .failed        (failed),
         .no_signal     (no_signal),
         .slicer_range  (slicer_range),
         .tap_range     (tap_range),
         .sweep_end     (sweep_end),
         .coarse_centred (coarse_centred),
         .prbs_locked   (prbs_locked),
+        .scanning      (scanning),
+        .scan_done     (scan_done),
+        .margin        (margin),
         .ctle          (ctle),
         .tap           (tap),
         .trim          (trim),

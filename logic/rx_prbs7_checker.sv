@@ -11,6 +11,7 @@ module rx_prbs7_checker (
     input  logic [31:0] word_next,
     input  logic        word_load,
     output logic        locked,
+    output logic        word_error,
     output logic [31:0] errors,
     output logic [31:0] bits
 );
@@ -103,6 +104,15 @@ module rx_prbs7_checker (
             end else begin
                 clean_words <= '0;
             end
+        end
+    end
+
+    // Mark each word that was not checked or held an error, for the margin scan
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            word_error <= 1'b1;
+        end else if (word_strobe) begin
+            word_error <= !enable || !locked || word_errors != 6'd0;
         end
     end
 

@@ -8,6 +8,7 @@ module rx_registers (
     input  logic             write,
     output logic [31:0]      read_data,
     output logic             train_start,
+    output logic             scan_start,
     output logic             prbs_enable,
     output logic             counter_clear,
     output logic [7:0]       window,
@@ -21,12 +22,16 @@ module rx_registers (
     input  logic             done,
     input  logic             timed_out,
     input  logic [1:0]       timeout_loop,
+    input  logic             failed,
     input  logic             no_signal,
     input  logic [5:0]       slicer_range,
     input  logic [2:0]       tap_range,
     input  logic [5:0]       sweep_end,
     input  logic [2:0]       coarse_centred,
     input  logic             prbs_locked,
+    input  logic             scanning,
+    input  logic             scan_done,
+    input  logic [5:0][15:0] margin,
     input  logic [1:0]       ctle,
     input  logic [2:0][5:0]  tap,
     input  logic [5:0][6:0]  trim,
@@ -47,6 +52,7 @@ module rx_registers (
     localparam logic [4:0] AddressBits = 5'd16;
 
     logic        manual;
+    logic        margin_view;
     logic        start_after_reset;
     logic [7:0]  window_field;
     logic [23:0] timeout_field;
@@ -57,6 +63,7 @@ module rx_registers (
             start_after_reset <= 1'b1;
             prbs_enable       <= 1'b1;
             manual            <= 1'b0;
+            margin_view       <= 1'b0;
             window_field      <= 8'd16;
             settle            <= 16'd512;
             timeout_field     <= {8'd79, 8'd47, 8'd16};
@@ -67,6 +74,7 @@ module rx_registers (
                     AddressCtrl: begin
                         prbs_enable <= write_data[2];
                         manual      <= write_data[3];
+                        margin_view <= write_data[4];
                     end
                     AddressTimeout: timeout_field <= write_data[23:0];
                     AddressWindow: window_field <= write_data[7:0];
@@ -79,6 +87,7 @@ module rx_registers (
 
     // Train once after reset, and on request
     assign train_start   = start_after_reset || (write && address == AddressCtrl && write_data[0]);
+    assign scan_start    = write && address == AddressCtrl && write_data[1];
     assign counter_clear = write && (address == AddressErrors || address == AddressBits);
 
     // Windows shorter than four words would leave no tolerance
@@ -103,12 +112,14 @@ module rx_registers (
         end
     end
 
-    // Read back; MARGIN0 to MARGIN5 read zero until the scan exists. Each
-    // register is picked by its own decoded line. The upper half of each
-    // code's sign extension comes from the trainer's inverted copy of the
-    // sign, because synthesis merges one selected sign for all 26 upper bits
-    // otherwise, and its fan-out is the slowest part of the path from the
-    // address to the port.
+    // Read back, each register picked by its own decoded line. The upper
+    // half of each code's sign extension comes from the trainer's inverted
+    // copy of the sign, because synthesis merges one selected sign for all 26
+    // upper bits otherwise, and its fan-out is the slowest part of the path
+    // from the address to the port. MARGIN0 to MARGIN5 share the addresses
+    // of TRIM0 to TRIM5 under the margin view bit, which selects on the
+    // register side of the path, because six more decoded lines would
+    // lengthen the path from the address.
     logic [16:0]       pick;
     logic [16:0][31:0] value;
 
@@ -121,10 +132,10 @@ module rx_registers (
 
     always_comb begin
         value     = '0;
-        value[AddressCtrl]    = {28'd0, manual, prbs_enable, 2'b00};
+        value[AddressCtrl]    = {27'd0, margin_view, manual, prbs_enable, 2'b00};
         value[AddressCtle]    = {30'd0, ctle};
-        value[AddressStatus]  = {1'b0, coarse_centred, 1'b0, tap_range, 2'd0, sweep_end, 2'd0, slicer_range,
-                                 prbs_locked, 1'b0, no_signal, timeout_loop, timed_out, busy, done};
+        value[AddressStatus]  = {1'b0, coarse_centred, 1'b0, tap_range, 2'd0, sweep_end, scanning, failed, slicer_range,
+                                 prbs_locked, scan_done, no_signal, timeout_loop, timed_out, busy, done};
         value[AddressTimeout] = {8'd0, timeout_field};
         value[AddressWindow]  = {24'd0, window_field};
         value[AddressSettle]  = {16'd0, settle};
@@ -132,7 +143,11 @@ module rx_registers (
             value[int'(AddressTap0) + l] = {{16{!code_nonnegative[l]}}, 16'($signed(tap[l]))};
         end
         for (int n = 0; n < 6; n++) begin
-            value[int'(AddressTrim0) + n] = {{16{!code_nonnegative[3 + n]}}, 16'($signed(trim[n]))};
+            if (margin_view) begin
+                value[int'(AddressTrim0) + n] = {16'd0, margin[n]};
+            end else begin
+                value[int'(AddressTrim0) + n] = {{16{!code_nonnegative[3 + n]}}, 16'($signed(trim[n]))};
+            end
         end
         value[AddressErrors]  = errors;
         value[AddressBits]    = bits;

@@ -14,10 +14,13 @@ module rx_trainer (
     input  logic [7:0]       timeout_light,
     input  logic [9:0]       manual_write,
     input  logic [6:0]       manual_value,
+    input  logic [5:0]       scan_select,
+    input  logic [6:0]       scan_code,
     output logic             busy,
     output logic             done,
     output logic             timed_out,
     output logic [1:0]       timeout_loop,
+    output logic             failed,
     output logic             no_signal,
     output logic [5:0]       slicer_range,
     output logic [2:0]       tap_range,
@@ -27,6 +30,7 @@ module rx_trainer (
     output logic [1:0]       ctle,
     output logic [2:0][5:0]  tap,
     output logic [5:0][6:0]  trim,
+    output logic [5:0][6:0]  trained_trim,
     output logic [8:0]       code_nonnegative
 );
 
@@ -347,9 +351,42 @@ module rx_trainer (
                 code_nonnegative[2] <= 1'b1;
             end
             for (int n = 0; n < 6; n++) begin
-                trim[n]                 <= park[n] ? 7'h3f : trim_u[n] ^ 7'h40;
-                code_nonnegative[3 + n] <= park[n] || trim_u[n] >= 7'h40;
+                if (park[n]) begin
+                    trim[n]                 <= 7'h3f;
+                    code_nonnegative[3 + n] <= 1'b1;
+                end else if (scan_select[n]) begin
+                    trim[n]                 <= scan_code;
+                    code_nonnegative[3 + n] <= !scan_code[6];
+                end else begin
+                    trim[n]                 <= trim_u[n] ^ 7'h40;
+                    code_nonnegative[3 + n] <= trim_u[n] >= 7'h40;
+                end
             end
+        end
+    end
+
+    // Trained codes for the margin scan, which steps away from them
+    always_comb begin
+        for (int n = 0; n < 6; n++) begin
+            trained_trim[n] = trim_u[n] ^ 7'h40;
+        end
+    end
+
+    // A level whose coarse search and one of its slicers' dark searches both
+    // ended at a range end keeps an offset that no code cancels
+    logic [2:0] tap_at_end;
+    logic [5:0] trim_at_end;
+    logic [2:0] level_failed;
+
+    always_comb begin
+        for (int l = 0; l < 3; l++) begin
+            tap_at_end[l] = tap_u[l] == 6'h00 || tap_u[l] == 6'h3f;
+        end
+        for (int n = 0; n < 6; n++) begin
+            trim_at_end[n] = trim_u[n] == 7'h00 || trim_u[n] == 7'h7f;
+        end
+        for (int l = 0; l < 3; l++) begin
+            level_failed[l] = tap_at_end[l] && (trim_at_end[l] || trim_at_end[l + 3]);
         end
     end
 
@@ -428,6 +465,7 @@ module rx_trainer (
             done            <= 1'b0;
             timed_out       <= 1'b0;
             timeout_loop    <= '0;
+            failed          <= 1'b0;
             no_signal       <= 1'b0;
             slicer_range    <= '0;
             tap_range       <= '0;
@@ -494,6 +532,7 @@ module rx_trainer (
                 done           <= 1'b0;
                 timed_out      <= 1'b0;
                 timeout_loop   <= '0;
+                failed         <= 1'b0;
                 no_signal      <= 1'b0;
                 slicer_range   <= '0;
                 tap_range      <= '0;
@@ -630,18 +669,21 @@ module rx_trainer (
 
                     DarkDone: begin
                         // Flag searches that ended at a range end, then let the light in
-                        for (int l = 0; l < 3; l++) begin
-                            tap_range[l] <= tap_u[l] == 6'h00 || tap_u[l] == 6'h3f;
+                        tap_range    <= tap_at_end;
+                        slicer_range <= trim_at_end;
+                        dark_trim_u  <= trim_u;
+                        park         <= '0;
+                        dark_req     <= 1'b0;
+                        wait_words   <= '0;
+                        loop_words   <= '0;
+                        if (level_failed != '0) begin
+                            // Stop with the dark codes, since no light sweep can mend the level
+                            stage     <= Finished;
+                            finishing <= 1'b1;
+                            failed    <= 1'b1;
+                        end else begin
+                            stage <= CtleSettle;
                         end
-                        for (int n = 0; n < 6; n++) begin
-                            slicer_range[n] <= trim_u[n] == 7'h00 || trim_u[n] == 7'h7f;
-                        end
-                        dark_trim_u <= trim_u;
-                        stage      <= CtleSettle;
-                        park       <= '0;
-                        dark_req   <= 1'b0;
-                        wait_words <= '0;
-                        loop_words <= '0;
                     end
 
                     CtleSettle: begin
