@@ -135,31 +135,124 @@ set codes [file join $build single_training.out]
 file delete $codes
 lassign [simulate [list $bench +params=$nominal +oma=100 +seed=0 +out=$codes]] code output
 set expected_names {ctle tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4 trim5 train_word_clocks
-    done timed_out timeout_loop no_signal range_flags tap_range_flags sweep_end_flags}
-set values [dict create]
-if {$code == 0 && [file exists $codes]} {
-    set handle [open $codes r]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^(\w+) = (-?\d+)$} $line -> name value]} {
-            dict set values $name $value
-        } elseif {[string trim $line] ne {}} {
-            fail "cannot parse this line of the trained codes: $line"
+    done timed_out timeout_loop no_signal range_flags tap_range_flags sweep_end_flags failed
+    chain_mv_0 chain_mv_1 chain_mv_2 slicer_mv_0 slicer_mv_1 slicer_mv_2 slicer_mv_3 slicer_mv_4 slicer_mv_5}
+
+# Read a file of "name = number" lines, or nothing where the run failed
+proc read_values {code path} {
+    set values [dict create]
+    if {$code == 0 && [file exists $path]} {
+        set handle [open $path r]
+        foreach line [split [read $handle] \n] {
+            if {[regexp {^(\w+) = (-?\d+(\.\d+)?)$} $line -> name value]} {
+                dict set values $name $value
+            } elseif {[string trim $line] ne {}} {
+                fail "cannot parse this line of $path: $line"
+            }
+        }
+        close $handle
+    }
+    return $values
+}
+
+proc missing_names {values names} {
+    set missing {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            lappend missing $name
         }
     }
-    close $handle
+    return $missing
 }
-set missing {}
-foreach name $expected_names {
-    if {![dict exists $values $name]} {
-        lappend missing $name
-    }
-}
-if {$code != 0 || [llength $missing] || [dict get $values done] != 1 ||
-        [dict get $values timed_out] != 0 || [dict get $values train_word_clocks] > 65536} {
+
+set values [read_values $code $codes]
+set missing [missing_names $values $expected_names]
+if {$code != 0 || [llength $missing] || [dict get $values done] != 1 || [dict get $values failed] != 0 ||
+        [dict get $values timed_out] != 0 || [dict get $values train_word_clocks] > 65536 ||
+        [dict get $values chain_mv_0] != 0 || [dict get $values slicer_mv_5] != 0} {
     progress "case single_training: FAIL status $code, missing {$missing}, values {$values}"
     incr failures
 } else {
     progress "case single_training: PASS ctle [dict get $values ctle], [dict get $values train_word_clocks] word clocks, nominal devices at 100 uA"
+}
+
+# The same with a drawn device and the margin scan, as the lane script runs it
+set scanned [file join $build single_scan.out]
+file delete $scanned
+lassign [simulate [list $bench +params=$nominal +oma=100 +seed=7 +scan +scan_window=32 +out=$scanned]] code output
+set values [read_values $code $scanned]
+set scan_names {scan_window_words scan_word_clocks}
+for {set n 0} {$n < 6} {incr n} {
+    lappend scan_names margin_below_$n margin_end_below_$n margin_above_$n margin_end_above_$n
+}
+set missing [missing_names $values [concat $expected_names $scan_names]]
+set closed {}
+if {![llength $missing]} {
+    for {set n 0} {$n < 6} {incr n} {
+        if {[dict get $values margin_below_$n] == 0 || [dict get $values margin_above_$n] == 0} {
+            lappend closed $n
+        }
+    }
+}
+if {$code != 0 || [llength $missing] || [dict get $values scan_window_words] != 32 || [llength $closed] ||
+        [dict get $values chain_mv_0] == 0} {
+    progress "case single_scan: FAIL status $code, missing {$missing}, closed slicers {$closed}, values {$values}"
+    incr failures
+} else {
+    progress "case single_scan: PASS seed 7 scanned in [dict get $values scan_word_clocks] word clocks at 32 words a code"
+}
+
+# Yield sweeps of known outcome: no mismatch yields every draw, a chain
+# offset far beyond every range fails every draw in the dark loop
+proc params_with {path changes} {
+    set handle [open [file join $::root tests cases logic frontend_nominal.params] r]
+    set text [read $handle]
+    close $handle
+    foreach {name value} $changes {
+        if {![regsub -line "^$name .*\$" $text "$name $value" text]} {
+            fail "frontend_nominal.params has no $name line"
+        }
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+set yield_names {yield_draws yield_first_seed yield_trained yield_inside yield_failed yield_timed_out yield_no_signal}
+foreach {case changes draws expected} {
+    yield_without_mismatch {chain_sigma_mv {0 0 0} slicer_sigma_mv 0} 3 {yield_inside 3 yield_failed 0}
+    yield_beyond_ranges {chain_sigma_mv {2000 2000 2000}} 3 {yield_inside 0 yield_failed 3}
+} {
+    set file [file join $build $case.params]
+    set out [file join $build $case.out]
+    file delete $out
+    params_with $file $changes
+    lassign [simulate [list $bench +params=$file +yield=$draws +first_seed=500 +out=$out]] code output
+    set values [read_values $code $out]
+    set missing [missing_names $values $yield_names]
+    set right [expr {$code == 0 && ![llength $missing] && [dict get $values yield_draws] == $draws}]
+    foreach {name value} $expected {
+        if {$right && [dict get $values $name] != $value} {
+            set right 0
+        }
+    }
+    if {$right} {
+        progress "case $case: PASS $expected of $draws draws"
+    } else {
+        progress "case $case: FAIL status $code, missing {$missing}, values {$values}, expected {$expected}"
+        incr failures
+    }
+}
+
+# A yield sweep with no draws must stop
+set out [file join $build yield_empty.out]
+file delete $out
+lassign [simulate [list $bench +params=$nominal +yield=0 +out=$out]] code output
+if {$code == 0 || [file exists $out]} {
+    progress "case yield_empty: FAIL a sweep of no draws ran"
+    incr failures
+} else {
+    progress "case yield_empty: PASS a sweep of no draws stops"
 }
 
 # The same model run in both simulators must give the same decisions

@@ -27,6 +27,21 @@ module logic_bench;
     // Offset change between the common-mode ends, assumed
     localparam real CommonModeShiftSigmaMv = 2.5;
 
+    // STATUS bits of the verdict and the scan, CTRL bits kept by the bench
+    localparam int FailedBit = 14;
+    localparam int ScanDoneBit = 6;
+    localparam int ScanningBit = 15;
+    localparam logic [31:0] CtrlTrain = 32'h01;
+    localparam logic [31:0] CtrlScan = 32'h02;
+    localparam logic [31:0] CtrlMarginView = 32'h10;
+    localparam int ScanLimit = 1048576;
+
+    // Margin scan cases: a known offset that makes one eye asymmetric, and
+    // the yield sweep's first seed
+    localparam real ShiftMv = 6.0;
+    localparam int  ShiftedSlicer = 1;
+    localparam longint unsigned YieldFirstSeed = 1000;
+
     // Trainer stages watched for the loop times
     localparam int StageCoarse = 2;
     localparam int StageLightMiddle = 9;
@@ -289,7 +304,7 @@ module logic_bench;
         if (!status[0] || status[2]) pass = 1'b0;
         if (clocks > TrainLimit) pass = 1'b0;
         if (dark_end > DarkBudget || ctle_end - dark_end > CtleBudget || clocks - ctle_end > LightBudget) pass = 1'b0;
-        if (status[5] || status[13:8] != 0 || status[26:24] != 0) pass = 1'b0;
+        if (status[5] || status[FailedBit] || status[13:8] != 0 || status[26:24] != 0) pass = 1'b0;
 
         // Dark residual of every slicer
         worst_dark = 0.0;
@@ -368,6 +383,297 @@ module logic_bench;
                             clocks, dark_end, ctle_end - dark_end, clocks - ctle_end, ctle, preferred,
                             worst_dark, worst_centre, worst_allowed_ratio, status[21:16], expected_any,
                             ~expected_none, status[30:28], coarse_any, ~coarse_none, status, figures);
+    endtask
+
+    // Where a slicer's threshold sits against its deterministic inner eye,
+    // both aggressors at their worst
+    task automatic inner_eye_edges(input int n, output real low, output real high);
+        model_eye(int'(ctle), n % 3, 1);
+        low  = model.eye_low + model.eye_crosstalk;
+        high = model.eye_high - model.eye_crosstalk;
+    endtask
+
+    task automatic thresholds_inside(output bit in_eye, output string figures);
+        in_eye = 1'b1;
+        figures = "";
+        for (int n = 0; n < 6; n++) begin
+            real low, high, threshold;
+            inner_eye_edges(n, low, high);
+            threshold = model.threshold_mv(n, trim_of(n), tap_of(n % 3));
+            if (!(threshold > low && threshold < high)) in_eye = 1'b0;
+            figures = {figures, $sformatf(" t%0d=%.1f/%.1f..%.1f", n, threshold, low, high)};
+        end
+    endtask
+
+    // A draw yields when it trains with no failing flag and leaves every threshold inside its eye
+    task automatic draw_yields(input logic [31:0] status, output bit yields, output string figures);
+        bit in_eye;
+        thresholds_inside(in_eye, figures);
+        yields = status[0] && !status[2] && !status[5] && !status[FailedBit] && in_eye;
+    endtask
+
+    // Run the margin scan on the present codes and read MARGIN0 to MARGIN5
+    task automatic scan(output logic [5:0][15:0] margins, output int clocks, output logic [31:0] status);
+        logic [31:0] control, value;
+        int start;
+        register_read(5'd0, control);
+        register_write(5'd0, control | CtrlScan);
+        start = word_clocks;
+        status = '0;
+        while (word_clocks - start < ScanLimit) begin
+            wait_words(16);
+            register_read(5'd2, status);
+            if (status[ScanDoneBit] && !status[ScanningBit]) break;
+        end
+        clocks = word_clocks - start;
+        register_write(5'd0, control | CtrlMarginView);
+        for (int n = 0; n < 6; n++) begin
+            register_read(5'd9 + 5'(n), value);
+            margins[n] = value[15:0];
+        end
+        register_write(5'd0, control);
+    endtask
+
+    // Codes from the trained one that keep a threshold strictly inside the edges, and whether a range end stops them
+    function automatic void expected_margin(int n, logic signed [6:0] trained, logic signed [5:0] tap, real low, real high,
+                                            output int below, output int above, output bit end_below, output bit end_above);
+        below = 0;
+        while (int'(trained) - below - 1 >= -64 &&
+               model.threshold_mv(n, 7'(int'(trained) - below - 1), tap) > low) below++;
+        end_below = int'(trained) - below == -64;
+        above = 0;
+        while (int'(trained) + above + 1 <= 63 &&
+               model.threshold_mv(n, 7'(int'(trained) + above + 1), tap) < high) above++;
+        end_above = int'(trained) + above == 63;
+    endfunction
+
+    function automatic string margin_text(logic [5:0][15:0] margins);
+        string text;
+        text = "";
+        for (int n = 0; n < 6; n++) begin
+            text = {text, $sformatf(" m%0d=%0d%s/%0d%s", n, margins[n][6:0], margins[n][7] ? "e" : "",
+                                    margins[n][14:8], margins[n][15] ? "e" : "")};
+        end
+        return text;
+    endfunction
+
+    // An offset beyond both the coarse and the slicer range at one level must fail training
+    task automatic beyond_both_ranges_case();
+        int clocks;
+        logic [31:0] status;
+        real offset;
+        bit pass;
+        model_load(NominalFile);
+        model_draw(0);
+        offset = 32.0 * model.coarse_lsb_mv[0] + 64.0 * model.slicer_lsb_mv + 20.0;
+        model.chain_mv[0] = offset;
+        reset_logic(7);
+        train(clocks, status);
+        pass = status[0] && status[FailedBit] && !status[2] && status[24] &&
+               (status[8] || status[11]) && !dark_req && clocks <= dark_end + 64;
+        verdict("offset_beyond_both_ranges", pass,
+                $sformatf("model chain0_offset_mv=%.1f done=%0d failed=%0d timed_out=%0d tap_range=%03b slicer_range=%06b word_clocks=%0d dark=%0d tap0=%0d trim0=%0d trim3=%0d status=%08h",
+                          offset, status[0], status[FailedBit], status[2], status[26:24], status[13:8], clocks,
+                          dark_end, $signed(tap0), $signed(trim0), $signed(trim3), status));
+    endtask
+
+    // A coarse search a few steps past its range, with the slicer DAC covering the rest,
+    // then a light run at 400 uA cut by a range end: the flags inform, training passes
+    task automatic cut_light_case();
+        int clocks;
+        logic [31:0] status, errors, bits;
+        real offset;
+        bit pass, locked, in_eye;
+        string figures;
+        model_load(NominalFile);
+        model.oma_ua = 400.0;
+        model_draw(0);
+        offset = 35.0 * model.coarse_lsb_mv[0];
+        model.chain_mv[0] = offset;
+        reset_logic(9);
+        train(clocks, status);
+        thresholds_inside(in_eye, figures);
+        prbs_run(PrbsWords, errors, bits, locked);
+        pass = status[0] && !status[2] && !status[5] && !status[FailedBit] && status[24] &&
+               status[13:8] == 6'd0 && status[21:16] != 6'd0 && in_eye && clocks <= TrainLimit &&
+               locked && errors == 0 && bits >= 32 * (PrbsWords - 2);
+        verdict("cut_light_400ua", pass,
+                $sformatf("model chain0_offset_mv=%.1f word_clocks=%0d failed=%0d tap_range=%03b slicer_range=%06b sweep_end=%06b coarse=%03b in_eye=%0d errors=%0d bits=%0d status=%08h%s",
+                          offset, clocks, status[FailedBit], status[26:24], status[13:8], status[21:16],
+                          status[30:28], in_eye, errors, bits, status, figures));
+    endtask
+
+    // Scan with no noise or crosstalk against the deterministic eye, one slicer moved off its centre
+    task automatic scan_known_eye_case();
+        int clocks, scan_clocks;
+        logic [31:0] status, scan_status, errors, bits;
+        logic [5:0][15:0] margins, centred;
+        logic signed [6:0] trained[6];
+        bit pass, locked;
+        string figures;
+        int skew, expected_skew;
+        model_load(NominalFile);
+        model_draw(SeedA);
+        for (int n = 0; n < 6; n++) model.noise_mv[n] = 0.0;
+        for (int k = 0; k < 48; k++) model.aggressor[k] = 0.0;
+        reset_logic(SeedA + 1);
+        train(clocks, status);
+        pass = status[0] && !status[2] && !status[FailedBit];
+        for (int n = 0; n < 6; n++) trained[n] = trim_of(n);
+
+        // Raise one threshold by a known offset, so that its eye is asymmetric about the trained code
+        model.slicer_mv[ShiftedSlicer] += ShiftMv;
+        register_write(5'd15, 32'd0);
+        scan(margins, scan_clocks, scan_status);
+        if (!scan_status[ScanDoneBit] || scan_status[ScanningBit]) pass = 1'b0;
+
+        // Each margin within a code of the eye's own edges
+        figures = "";
+        for (int n = 0; n < 6; n++) begin
+            real low, high;
+            int below, above;
+            bit end_below, end_above;
+            model_eye(int'(ctle), n % 3, 1);
+            low = model.eye_low;
+            high = model.eye_high;
+            expected_margin(n, trained[n], tap_of(n % 3), low, high, below, above, end_below, end_above);
+            if (int'(margins[n][6:0]) - below > 1 || below - int'(margins[n][6:0]) > 1) pass = 1'b0;
+            if (int'(margins[n][14:8]) - above > 1 || above - int'(margins[n][14:8]) > 1) pass = 1'b0;
+            if (margins[n][7] != end_below || margins[n][15] != end_above) pass = 1'b0;
+            if (trim_of(n) != trained[n]) pass = 1'b0;
+            figures = {figures, $sformatf(" expected%0d=%0d/%0d", n, below, above)};
+        end
+
+        // The moved slicer has lost codes above and gained them below
+        skew = int'(margins[ShiftedSlicer][6:0]) - int'(margins[ShiftedSlicer][14:8]);
+        expected_skew = $rtoi(2.0 * ShiftMv / model.slicer_lsb_mv + 0.5);
+        model.slicer_mv[ShiftedSlicer] -= ShiftMv;
+        register_write(5'd15, 32'd0);
+        scan(centred, scan_clocks, scan_status);
+        skew -= int'(centred[ShiftedSlicer][6:0]) - int'(centred[ShiftedSlicer][14:8]);
+        if (skew - expected_skew > 2 || expected_skew - skew > 2) pass = 1'b0;
+
+        // The scan's own errors are not counted, and the data is clean afterwards
+        register_read(5'd15, errors);
+        if (errors != 0) pass = 1'b0;
+        prbs_run(PrbsWords, errors, bits, locked);
+        if (!locked || errors != 0) pass = 1'b0;
+        verdict("scan_known_eye", pass,
+                $sformatf("model noise=0 crosstalk=0 shift_mv=%.1f slicer=%0d skew=%0d expected_skew=%0d scan_word_clocks=%0d shifted%s%s centred%s errors=%0d",
+                          ShiftMv, ShiftedSlicer, skew, expected_skew, scan_clocks, margin_text(margins), figures,
+                          margin_text(centred), errors));
+    endtask
+
+    // At 400 uA the bottom eye is wider than the slicer DAC's span, so its scan reaches both range ends
+    task automatic scan_range_end_case();
+        int clocks, scan_clocks, flagged;
+        logic [31:0] status, scan_status, errors, bits;
+        logic [5:0][15:0] margins;
+        logic signed [6:0] trained[6];
+        bit pass, locked;
+        string figures;
+        model_load(NominalFile);
+        model.oma_ua = 400.0;
+        model_draw(SeedA);
+        reset_logic(SeedA + 1);
+        train(clocks, status);
+        pass = status[0] && !status[2] && !status[FailedBit];
+        for (int n = 0; n < 6; n++) trained[n] = trim_of(n);
+        scan(margins, scan_clocks, scan_status);
+        if (!scan_status[ScanDoneBit] || scan_status[ScanningBit]) pass = 1'b0;
+
+        // Where the eye's edges lie well past a range end the scan must stop there and flag it
+        figures = "";
+        flagged = 0;
+        for (int n = 0; n < 6; n++) begin
+            real low, high, guard;
+            int below, above;
+            bit end_below, end_above;
+            model_eye(int'(ctle), n % 3, 1);
+            guard = model.eye_crosstalk + 6.0 * model.noise_mv[n];
+            low = model.eye_low + guard;
+            high = model.eye_high - guard;
+            expected_margin(n, trained[n], tap_of(n % 3), low, high, below, above, end_below, end_above);
+            if (end_below) begin
+                flagged++;
+                if (!margins[n][7] || int'(margins[n][6:0]) != int'(trained[n]) + 64) pass = 1'b0;
+            end
+            if (end_above) begin
+                flagged++;
+                if (!margins[n][15] || int'(margins[n][14:8]) != 63 - int'(trained[n])) pass = 1'b0;
+            end
+            if (trim_of(n) != trained[n]) pass = 1'b0;
+            figures = {figures, $sformatf(" ends%0d=%0d%0d", n, end_below, end_above)};
+        end
+        if (flagged == 0) pass = 1'b0;
+        prbs_run(PrbsWords, errors, bits, locked);
+        if (!locked || errors != 0) pass = 1'b0;
+        verdict("scan_range_end", pass,
+                $sformatf("model oma_ua=400 flagged=%0d scan_word_clocks=%0d%s expected%s errors=%0d status=%08h",
+                          flagged, scan_clocks, margin_text(margins), figures, errors, scan_status));
+    endtask
+
+    // No scan while training runs, and no training while the scan runs
+    task automatic scan_interlock_case();
+        int clocks, start;
+        logic [31:0] status, control;
+        bit pass, trained_during_scan;
+        model_load(NominalFile);
+        model_draw(SeedB);
+        reset_logic(SeedB + 1);
+        wait_words(100);
+        register_read(5'd0, control);
+        register_write(5'd0, control | CtrlScan);
+        wait_words(8);
+        register_read(5'd2, status);
+        pass = status[1] && !status[ScanningBit];
+        train(clocks, status);
+        if (status[ScanDoneBit] || status[ScanningBit]) pass = 1'b0;
+        register_write(5'd0, control | CtrlScan);
+        wait_words(8);
+        register_write(5'd0, control | CtrlTrain);
+        start = word_clocks;
+        trained_during_scan = 1'b0;
+        while (word_clocks - start < ScanLimit) begin
+            wait_words(16);
+            register_read(5'd2, status);
+            if (status[1]) trained_during_scan = 1'b1;
+            if (status[ScanDoneBit]) break;
+        end
+        if (trained_during_scan || !status[ScanDoneBit] || !status[0]) pass = 1'b0;
+        verdict("scan_interlocks", pass,
+                $sformatf("trained_during_scan=%0d status=%08h", trained_during_scan, status));
+    endtask
+
+    // The yield's verdict on three draws of known outcome
+    task automatic yield_verdict_case();
+        int clocks;
+        logic [31:0] status;
+        bit good, failed, outside, pass;
+        string figures;
+        model_load(NominalFile);
+        model_draw(SeedA);
+        reset_logic(SeedA + 1);
+        train(clocks, status);
+        draw_yields(status, good, figures);
+
+        // A good training with one trim then written far outside its eye
+        register_write(5'd0, 32'h0000_000c);
+        register_write(5'd9 + 5'(ShiftedSlicer), 32'h0000_003f);
+        @(negedge clk250);
+        @(negedge clk250);
+        draw_yields(status, outside, figures);
+        register_write(5'd0, 32'h0000_0004);
+
+        model_load(NominalFile);
+        model_draw(0);
+        model.chain_mv[0] = 32.0 * model.coarse_lsb_mv[0] + 64.0 * model.slicer_lsb_mv + 20.0;
+        reset_logic(7);
+        train(clocks, status);
+        draw_yields(status, failed, figures);
+        pass = good && !outside && !failed;
+        verdict("yield_verdicts", pass, $sformatf("trained=%0d outside_eye=%0d failed=%0d (expected 1, 0, 0)",
+                                                  good, outside, failed));
     endtask
 
     // Count PRBS errors over a number of words after clearing
@@ -669,8 +975,10 @@ module logic_bench;
         string out_file, trace_file;
         real oma;
         longint unsigned seed, noise_seed;
-        int clocks, fd;
-        logic [31:0] status;
+        int clocks, fd, scan_clocks, scan_window;
+        logic [31:0] status, scan_status, window;
+        logic [5:0][15:0] margins;
+        bit scanned;
         if (!$value$plusargs("out=%s", out_file)) begin
             $display("logic_bench: error: +out=FILE is required with +params");
             $fatal(1, "missing +out");
@@ -697,6 +1005,21 @@ module logic_bench;
             $fclose(trace_fd);
             trace_fd = 0;
         end
+
+        // Scan the trained codes unless training failed
+        scanned = 1'b0;
+        if ($test$plusargs("scan") && status[0] && !status[FailedBit] && !status[2]) begin
+            if ($value$plusargs("scan_window=%d", scan_window)) begin
+                if (scan_window < 4 || scan_window > 255) $fatal(1, "+scan_window must lie from 4 to 255");
+                register_write(5'd4, 32'(scan_window));
+            end
+            register_read(5'd4, window);
+            $display("logic_bench: scanning the trained codes, %0d words a code", window[7:0]);
+            scan(margins, scan_clocks, scan_status);
+            if (!scan_status[ScanDoneBit]) $fatal(1, "the margin scan did not finish");
+            scanned = 1'b1;
+        end
+
         fd = $fopen(out_file, "w");
         if (fd == 0) $fatal(1, "cannot write the output file");
         $fdisplay(fd, "ctle = %0d", ctle);
@@ -717,8 +1040,73 @@ module logic_bench;
         $fdisplay(fd, "range_flags = %0d", status[13:8]);
         $fdisplay(fd, "tap_range_flags = %0d", status[26:24]);
         $fdisplay(fd, "sweep_end_flags = %0d", status[21:16]);
+        $fdisplay(fd, "failed = %0d", status[FailedBit]);
+        for (int l = 0; l < 3; l++) $fdisplay(fd, "chain_mv_%0d = %.6f", l, model.chain_mv[l]);
+        for (int n = 0; n < 6; n++) $fdisplay(fd, "slicer_mv_%0d = %.6f", n, model.slicer_mv[n]);
+        if (scanned) begin
+            $fdisplay(fd, "scan_window_words = %0d", window[7:0]);
+            $fdisplay(fd, "scan_word_clocks = %0d", scan_clocks);
+            for (int n = 0; n < 6; n++) begin
+                $fdisplay(fd, "margin_below_%0d = %0d", n, margins[n][6:0]);
+                $fdisplay(fd, "margin_end_below_%0d = %0d", n, margins[n][7]);
+                $fdisplay(fd, "margin_above_%0d = %0d", n, margins[n][14:8]);
+                $fdisplay(fd, "margin_end_above_%0d = %0d", n, margins[n][15]);
+            end
+        end
         $fclose(fd);
         $display("logic_bench: wrote %s", out_file);
+    endtask
+
+    // Train many fixed-seed draws in one run and write the share that yields
+    task automatic yield_run(string file);
+        string out_file;
+        real oma;
+        int count, clocks, fd, trained, yielded, failed, timed_out, no_signal;
+        longint unsigned first_seed, seed;
+        logic [31:0] status;
+        bit yields;
+        string figures;
+        if (!$value$plusargs("out=%s", out_file)) $fatal(1, "+out=FILE is required with +yield");
+        if (!$value$plusargs("yield=%d", count) || count < 1) $fatal(1, "+yield must give a count of at least 1");
+        first_seed = YieldFirstSeed;
+        void'($value$plusargs("first_seed=%d", first_seed));
+        if (first_seed == 0) $fatal(1, "+first_seed must not be 0, which means nominal devices");
+        trained = 0;
+        yielded = 0;
+        failed = 0;
+        timed_out = 0;
+        no_signal = 0;
+        for (int k = 0; k < count; k++) begin
+            seed = first_seed + longint'(k);
+            model_load(file);
+            if ($value$plusargs("oma=%f", oma)) begin
+                if (oma <= 0.0) $fatal(1, "+oma must be positive");
+                model.oma_ua = oma;
+            end
+            model_draw(seed);
+            reset_logic(seed + 1);
+            train(clocks, status);
+            draw_yields(status, yields, figures);
+            if (status[0] && !status[2] && !status[5] && !status[FailedBit]) trained++;
+            if (yields) yielded++;
+            if (status[FailedBit]) failed++;
+            if (status[2]) timed_out++;
+            if (status[5]) no_signal++;
+            $display("draw %0d: %s word_clocks=%0d failed=%0d timed_out=%0d no_signal=%0d tap_range=%03b slicer_range=%06b sweep_end=%06b chain_mv=%.1f,%.1f,%.1f%s",
+                     seed, yields ? "yields" : "lost", clocks, status[FailedBit], status[2], status[5], status[26:24],
+                     status[13:8], status[21:16], model.chain_mv[0], model.chain_mv[1], model.chain_mv[2], figures);
+        end
+        fd = $fopen(out_file, "w");
+        if (fd == 0) $fatal(1, "cannot write the output file");
+        $fdisplay(fd, "yield_draws = %0d", count);
+        $fdisplay(fd, "yield_first_seed = %0d", first_seed);
+        $fdisplay(fd, "yield_trained = %0d", trained);
+        $fdisplay(fd, "yield_inside = %0d", yielded);
+        $fdisplay(fd, "yield_failed = %0d", failed);
+        $fdisplay(fd, "yield_timed_out = %0d", timed_out);
+        $fdisplay(fd, "yield_no_signal = %0d", no_signal);
+        $fclose(fd);
+        $display("logic_bench: %0d of %0d draws yield, wrote %s", yielded, count, out_file);
     endtask
 
     // Without plusargs every case runs, then "failures = N" is printed.
@@ -730,10 +1118,17 @@ module logic_bench;
     //   +seed=N           mismatch seed of chain and slicer offsets, 0 for nominal devices (default 0)
     //   +noise_seed=N     seed of the decision noise (default 1)
     //   +trace=FILE       codes every 16 word clocks while it trains, for the training plot
+    //   +scan             runs the margin scan after a training that did not fail, and writes MARGIN0 to 5
+    //   +scan_window=N    words counted at each code of the scan, in place of WINDOW's reset value
+    // +params=FILE +yield=N trains N draws, seeds from +first_seed=S (default 1000), and writes their yield to +out
     initial begin
         string file;
         if ($test$plusargs("agreement")) begin
             agreement_run();
+            $finish;
+        end
+        if ($value$plusargs("params=%s", file) && $test$plusargs("yield")) begin
+            yield_run(file);
             $finish;
         end
         if ($value$plusargs("params=%s", file)) begin
@@ -756,6 +1151,12 @@ module logic_bench;
         training_case("seed_d_100ua", NominalFile, 100.0, SeedD);
         checker_case();
         manual_case();
+        beyond_both_ranges_case();
+        cut_light_case();
+        scan_known_eye_case();
+        scan_range_end_case();
+        scan_interlock_case();
+        yield_verdict_case();
 
         // Twenty more mismatch seeds at both ends of the range
         for (int k = 0; k < 2 * SweepSeeds; k++) begin
