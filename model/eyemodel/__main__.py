@@ -10,6 +10,7 @@ from .channel import ChannelError
 from .noise import aperture_window
 from .params import frontend_params, write_params
 from .powerstep import margin_after_power_step
+from .trained import TrainingError, front_end, read_training, scan_ratio, trained_margins
 
 
 def progress(message):
@@ -62,12 +63,37 @@ def report(analysis):
     figure("margin_mv", chosen.margin)
 
 
+def report_trained(trained, training):
+    figure("trained_ctle_code", trained.code)
+    figure("trained_failed", int(training.failed))
+    for slicer in range(SLICERS):
+        figure(f"trained_threshold_mv_slicer{slicer}", trained.thresholds[slicer])
+        figure(f"residual_offset_mv_slicer{slicer}", trained.residuals[slicer])
+        figure(f"margin_trained_mv_slicer{slicer}", trained.margins[slicer])
+    figure("margin_trained_mv", trained.margin)
+    if training.scan is None:
+        return
+    figure("scan_window_words", training.scan.window)
+    figure("scan_error_ratio", scan_ratio(training.scan.window))
+    for slicer in range(SLICERS):
+        figure(f"scan_below_mv_slicer{slicer}", trained.scan_below[slicer])
+        figure(f"scan_above_mv_slicer{slicer}", trained.scan_above[slicer])
+        figure(f"scan_end_below_slicer{slicer}", int(training.scan.end_below[slicer]))
+        figure(f"scan_end_above_slicer{slicer}", int(training.scan.end_above[slicer]))
+        figure(f"model_below_mv_slicer{slicer}", trained.model_below[slicer])
+        figure(f"model_above_mv_slicer{slicer}", trained.model_above[slicer])
+    figure("scan_error_mv", trained.scan_error)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m eyemodel",
                                      description="statistical eye and margin from block results")
     parser.add_argument("blockdir")
     parser.add_argument("--trained-at", metavar="OTHER_BLOCKDIR",
                         help="block results at the power where the thresholds were trained")
+    parser.add_argument("--trained", metavar="CODES",
+                        help="codes, drawn offsets and scan that the logic bench wrote; prints the margin at "
+                             "those codes and the scan map against the model's, and writes no parameters")
     arguments = parser.parse_args(argv)
     start = time.process_time()
 
@@ -79,8 +105,20 @@ def main(argv=None):
             progress(f"reading {arguments.trained_at} for the training power")
             trained_blocks = read_blocks(arguments.trained_at)
 
+        training = None
+        if arguments.trained:
+            progress(f"reading {arguments.trained} and {blocks.directory / 'frontend.params'}")
+            training = read_training(arguments.trained)
+            params = front_end(blocks.directory / "frontend.params")
+
         progress("checking the channel against its S21")
         analysis = analyse(blocks, progress)
+        if training is not None:
+            progress(f"placing each slicer's threshold at the trained codes, CTLE code {training.ctle}")
+            report_trained(trained_margins(analysis, params, training), training)
+            progress(f"done in {time.process_time() - start:.1f} CPU seconds")
+            return 0
+
         for result in analysis.codes:
             progress(f"code {result.code}: first post-cursor over cursor at the mean "
                      + ", ".join(f"{value:.3f}" for value in result.post_cursor_at_mean)
@@ -107,7 +145,7 @@ def main(argv=None):
             "slicer_offset_mv is written as zero, and the lane bench puts its kick deck's offsets in its place",
         ))
         progress(f"wrote {params_path}")
-    except (BlockError, ChannelError, ValueError, OSError) as error:
+    except (BlockError, ChannelError, TrainingError, ValueError, OSError) as error:
         print(f"eyemodel: error: {error}", file=sys.stderr)
         return 1
 
