@@ -20,6 +20,14 @@ set power_step_received 1.0e-4
 set kick_omas {1.0e-4 4.0e-4}
 set mismatch_seed 11
 set mismatch_count 6
+# The margin scan counts 128 words a code: at WINDOW's reset value of 16 the
+# first error of the walk comes several codes before the code where the
+# model expects one (design notes)
+set scan_window 128
+# Trim yield: fixed-seed draws of the sampled front end at these powers only
+set yield_omas {1.0e-4 4.0e-4}
+set yield_draws 200
+set yield_first_seed 1000
 set slicer_noise_mv 0.45
 set jitter_rms 3e-12
 
@@ -639,6 +647,37 @@ proc run_model {settings {trained_at {}}} {
     return $figures
 }
 
+# Run a program, keep its output in a log, and count its CPU time
+proc run_timed {dir name command} {
+    set log [file join $dir $name.log]
+    set timing [file join $dir $name.time]
+    file delete -force $log $timing
+    set status [catch {exec /usr/bin/time -f "%U %S" -o $timing {*}$command > $log 2>@stderr} result]
+    if {$status} {
+        fail "$name failed: $result (see $log)"
+    }
+    set channel [open $timing r]
+    set times [string trim [read $channel]]
+    close $channel
+    if {[llength $times] != 2 || ![string is double -strict [lindex $times 0]]
+            || ![string is double -strict [lindex $times 1]]} {
+        fail "cannot read the CPU time of $name: '$times'"
+    }
+    set cpu [expr {[lindex $times 0] + [lindex $times 1]}]
+    progress [format "%s done in %.1f CPU s" $name $cpu]
+    return $cpu
+}
+
+proc read_file_figures {path source} {
+    if {![file isfile $path]} {
+        fail "$source wrote no $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [read_figures $text $source]
+}
+
 # Train the logic around the sampled front-end model
 proc train_logic {settings name arguments} {
     set root [dict get $settings root]
@@ -650,27 +689,64 @@ proc train_logic {settings name arguments} {
     set out [file join $dir trained_$name.txt]
     file delete -force $out
     progress "training the logic on the model ($name)"
-    if {[catch {exec $binary +params=[file join $dir frontend.params] +out=$out {*}$arguments \
-            2>@stderr} output]} {
-        fail "the training run ($name) failed: $output"
-    }
-    if {![file isfile $out]} {
-        fail "the training run ($name) wrote no $out"
-    }
-    set channel [open $out r]
-    set text [read $channel]
-    close $channel
-    set codes [read_figures $text "the training run ($name)"]
-    require_figures $codes {train_word_clocks done timed_out timeout_loop no_signal range_flags tap_range_flags
+    set cpu [run_timed $dir training_$name [list $binary +params=[file join $dir frontend.params] +out=$out \
+        {*}$arguments]]
+    set codes [read_file_figures $out "the training run ($name)"]
+    require_figures $codes {train_word_clocks done timed_out timeout_loop failed no_signal range_flags tap_range_flags
         sweep_end_flags ctle tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4 trim5} "the training run ($name)"
+    dict set codes cpu_s $cpu
     set flags 0
-    foreach name {timed_out no_signal range_flags tap_range_flags sweep_end_flags} {
+    foreach name {timed_out failed no_signal range_flags tap_range_flags sweep_end_flags} {
         if {[dict get $codes $name] != 0} {
             incr flags
         }
     }
     dict set codes flags $flags
     return $codes
+}
+
+# Place each slicer's threshold at the codes trained on the draw, and set the
+# scan's map beside the model's
+proc run_trained_model {settings name} {
+    set root [dict get $settings root]
+    set dir [dict get $settings dir]
+    set python [file join $root .venv bin python3]
+    set ::env(PYTHONPATH) [file join $root model]
+    progress "placing the thresholds of the $name training in the model"
+    set cpu [run_timed $dir trained_model_$name [list $python -m eyemodel $dir --trained \
+        [file join $dir trained_$name.txt]]]
+    set figures [read_file_figures [file join $dir trained_model_$name.log] "the model at the $name codes"]
+    require_figures $figures {margin_trained_mv trained_ctle_code} "the model at the $name codes"
+    dict set figures trained_model_cpu_s $cpu
+    return $figures
+}
+
+# Train many fixed-seed draws in one run of the logic bench and take the
+# share that trains with no failing flag and every threshold inside its eye
+proc training_yield {settings} {
+    set root [dict get $settings root]
+    set dir [dict get $settings dir]
+    set out [file join $dir yield.txt]
+    file delete -force $out
+    progress "training $::yield_draws draws from seed $::yield_first_seed for the trim yield"
+    set cpu [run_timed $dir yield_sweep [list [file join $root build logic logic_bench] \
+        +params=[file join $dir frontend.params] +yield=$::yield_draws +first_seed=$::yield_first_seed +out=$out]]
+    set counts [read_file_figures $out "the yield sweep"]
+    require_figures $counts {yield_draws yield_trained yield_inside yield_failed yield_timed_out yield_no_signal} \
+        "the yield sweep"
+    if {[dict get $counts yield_draws] != $::yield_draws} {
+        fail "the yield sweep trained [dict get $counts yield_draws] draws, not $::yield_draws"
+    }
+    if {[catch {measure::share_pct [dict get $counts yield_inside] [dict get $counts yield_draws]} share]} {
+        fail "the yield sweep: $share"
+    }
+    progress [format "%d of %d draws yield, %d train with no failing flag, %d fail in the dark loop, %d time out" \
+        [dict get $counts yield_inside] [dict get $counts yield_draws] [dict get $counts yield_trained] \
+        [dict get $counts yield_failed] [dict get $counts yield_timed_out]]
+    return [list training_yield_pct $share yield_draws [dict get $counts yield_draws] \
+        yield_trained [dict get $counts yield_trained] yield_failed [dict get $counts yield_failed] \
+        yield_timed_out [dict get $counts yield_timed_out] yield_no_signal [dict get $counts yield_no_signal] \
+        yield_cpu_s $cpu]
 }
 
 # Place the sampling edge at the model's phase for the trained CTLE code
@@ -709,22 +785,25 @@ proc print_figures {figures} {
 # Model figures of both roles
 # The lane runs at the code that the logic trains, so the margin and the
 # model's eye are taken at that code, not at the model's own best one
-proc model_figures {model nominal mismatched} {
+proc model_figures {model trained_model nominal mismatched} {
     set code [dict get $nominal ctle]
     require_figures $model [list margin_mv_code$code model_inner_eye_mv_code$code] "the model"
-    set figures [list margin_mv [dict get $model margin_mv_code$code] \
+    set figures [list margin_mv [dict get $trained_model margin_trained_mv] \
+        margin_centred_mv [dict get $model margin_mv_code$code] \
         model_inner_eye_mv [dict get $model model_inner_eye_mv_code$code] \
         ctle_code_model [dict get $model ctle_code_model] \
         margin_mv_model_code [dict get $model margin_mv]]
 
-    # A training that timed out or found no signal has not trained every
-    # threshold, so it gives no training time
+    # A training that timed out, found no signal or failed in the dark loop
+    # has not trained every threshold, so it gives no training time
     set trained 1
     foreach {name run} [list nominal $nominal mismatch $mismatched] {
-        if {![dict get $run done] || [dict get $run timed_out] || [dict get $run no_signal]} {
+        if {![dict get $run done] || [dict get $run timed_out] || [dict get $run no_signal]
+                || [dict get $run failed]} {
             progress "the $name training did not train every threshold (done [dict get $run done],\
                 time-out [dict get $run timed_out] in loop [dict get $run timeout_loop],\
-                no signal [dict get $run no_signal]), so no training time is printed"
+                no signal [dict get $run no_signal], failed in the dark loop [dict get $run failed]),\
+                so no training time is printed"
             set trained 0
         }
     }
@@ -734,11 +813,25 @@ proc model_figures {model nominal mismatched} {
     }
     lappend figures \
         train_done [expr {[dict get $nominal done] && [dict get $mismatched done]}] \
+        train_failed [expr {[dict get $nominal failed] || [dict get $mismatched failed]}] \
         train_flags [expr {[dict get $nominal flags] + [dict get $mismatched flags]}] \
-        ctle_code [dict get $nominal ctle]
+        ctle_code [dict get $nominal ctle] \
+        ctle_code_mismatch [dict get $mismatched ctle]
     foreach name {tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4 trim5} {
         lappend figures code_$name [dict get $nominal $name]
     }
+    foreach name {tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4 trim5} {
+        lappend figures code_mismatch_$name [dict get $mismatched $name]
+    }
+    if {![dict exists $trained_model scan_error_mv]} {
+        progress "the mismatch training was not scanned, so no scan_error_mv is printed"
+    }
+    foreach {name value} $trained_model {
+        if {$name ni {margin_trained_mv trained_ctle_code}} {
+            lappend figures $name $value
+        }
+    }
+    lappend figures logic_cpu_s [expr {[dict get $nominal cpu_s] + [dict get $mismatched cpu_s]}]
     foreach {name value} $model {
         if {$name ni {margin_mv model_inner_eye_mv ctle_code_model margin_mv_model_code}} {
             lappend figures $name $value
@@ -973,8 +1066,12 @@ if {[catch {
     }
     write_slicer_offsets $settings $kick [dict get $model ctle_code_model]
     set nominal [train_logic $settings nominal {+seed=0}]
-    set mismatched [train_logic $settings mismatch [list +seed=$::training_seed]]
-    set figures [concat [model_figures $model $nominal $mismatched] $kick]
+    set mismatched [train_logic $settings mismatch [list +seed=$::training_seed +scan +scan_window=$::scan_window]]
+    set trained_model [run_trained_model $settings mismatch]
+    set figures [concat [model_figures $model $trained_model $nominal $mismatched] $kick]
+    if {$role eq "model" && [lsearch -exact -real $::yield_omas $oma] >= 0} {
+        lappend figures {*}[training_yield $settings]
+    }
     if {$role eq "model"} {
         lappend figures simulation_cpu_s $::cpu_seconds
         print_figures $figures

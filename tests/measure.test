@@ -611,6 +611,26 @@ test largest-garbled {a value that is not a number fails} -body {
     measure::largest_magnitude {1.0 x}
 } -returnCodes error -match glob -result {*not a number*}
 
+test share-known {130 of 200 draws is 65 percent} -body {
+    measure::share_pct 130 200
+} -result 65.0
+
+test share-ends {none and all of 3} -body {
+    list [measure::share_pct 0 3] [measure::share_pct 3 3]
+} -result {0.0 100.0}
+
+test share-more-than-total {a count above its total fails} -body {
+    measure::share_pct 201 200
+} -returnCodes error -match glob -result {*not a share*}
+
+test share-empty {a total of zero fails} -body {
+    measure::share_pct 0 0
+} -returnCodes error -match glob -result {*not a share*}
+
+test share-garbled {a count that is not a whole number fails} -body {
+    measure::share_pct 12.5 200
+} -returnCodes error -match glob -result {*not a whole number*}
+
 test kick-split-known {flips of -1.875 after a high and -0.125 after a low give -1.0 and a swing of -0.875} -body {
     lassign [measure::kick_split {-1.875 6.0} {-0.125 5.0}] means swings
     list $means $swings

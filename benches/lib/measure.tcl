@@ -624,6 +624,19 @@ proc measure::largest_magnitude {values} {
     return $largest
 }
 
+# Share of a count in a total, in percent
+proc measure::share_pct {count total} {
+    foreach {name value} [list count $count total $total] {
+        if {![string is integer -strict $value]} {
+            error "measure share: $name is not a whole number: '$value'"
+        }
+    }
+    if {$total < 1 || $count < 0 || $count > $total} {
+        error "measure share: $count of $total is not a share"
+    }
+    return [expr {100.0 * $count / $total}]
+}
+
 # Put new values on a parameter file's one line of that name
 proc measure::replace_parameter {text name values} {
     set lines [split $text \n]
