@@ -854,6 +854,55 @@ CTLE search on both outer slicers (not kept)
    that decides, and the search, which judges the top slicer, cannot see
    it.
 
+Flags counted as failure where no code was short
+   The model bench printed no training time for a time-out or no signal
+   but took every other flag as harmless, and counting all flags as failure
+   was no answer either: at 400 uA the bottom eye is wider than the slicer
+   DAC's span, so every die sets sweep-end flags. The verdict now comes
+   from the dark loop. A level whose coarse search and the dark search of
+   one of its slicers both end at a range end stops training with the
+   training-failed flag, and the light loop's range flags only inform. In
+   the tt yield sweep at 100 uA (``model`` bench, merged extraction of the
+   TIA and the taps, ``build/runs/model_tt``) 52 of 200 draws fail this
+   way, in about 1,060 word clocks each. Seed 1179, with a level 0 chain
+   offset of 110.5 mV (1.5 sigma, past the 102 mV coarse range), trains
+   with the coarse range flag and sweep-end flags and leaves the bottom
+   thresholds 0.1 mV above the inner eye's edge, which the trim yield
+   counts as lost.
+
+Scan's first error ahead of the model's map
+   The scan stops at the first word with an error, while the model's map
+   puts each edge where one error is expected in a window. At WINDOW's
+   reset value of 16 words the rate rises slowly near that point, over
+   several codes, and each of those codes has its own chance of an error,
+   so the scan stopped early and read up to 5.1 mV short of the model
+   (seed 7 at 100 uA on the block results of ``build/runs/model_tt``,
+   logic bench with ``+scan`` and ``eyemodel --trained`` by hand). A longer
+   window steepens the edge: the worst difference was 2.3, 2.6 and 3.6 mV
+   with 64, 128 and 255 words a code. The model bench scans with 128
+   words. With noise seeds 2, 3 and 5 in place of 1 the same scan gave
+   3.5, 1.7 and 1.6 mV, so the comparison carries about 1 mV of the scan's
+   own spread against the 3 mV row, always in the direction of a smaller
+   scanned margin.
+
+Flagless training below the bottom eye (open)
+   Draw 1145 of the tt yield sweep at 100 uA trained with no flag and left
+   slicer 0 19.7 mV below its bottom eye, and seed 7 with noise seed 4
+   left it at trim -40 the same way. The light loop keeps the first run of
+   eight in-tolerance codes that closes. Below the wide bottom eye at
+   100 uA the count of any code but 00 stays within 1/32 of its target
+   while few level 0 symbols cross, and a noise excursion out of tolerance
+   closed such a run before the sweep reached the eye. Taking the longest
+   run of the whole sweep would keep every slicer of its phase stepping
+   past its eye, which puts bubbles into the Gray codes that the others are
+   counted on. No fix was tried, and the trim yield counts such draws as
+   lost.
+
+Part-select of a packed array element in Icarus
+   Icarus refused ``margin[n][15:8] <= ...`` with the loop variable n, as
+   an index that must be constant. The scan writes its results into one
+   flat vector at ``{slicer, direction, 3'b000} +: 8`` instead.
+
 Statistical model
 -----------------
 

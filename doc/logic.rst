@@ -41,17 +41,18 @@ Registers are 32 bits wide at word addresses. Fields not listed read zero.
 ======== =========== ============================================================
 address  register    fields
 ======== =========== ============================================================
-0        CTRL        bit 0 train (write 1 to start, reads 0), bit 1 scan start
-                     (no effect until the margin scan exists), bit 2 PRBS check
-                     enable (reset 1), bit 3 manual mode (reset 0)
+0        CTRL        bit 0 train (write 1 to start, reads 0), bit 1 scan (write 1
+                     to start, reads 0), bit 2 PRBS check enable (reset 1), bit
+                     3 manual mode (reset 0), bit 4 margin view (reset 0)
 1        CTLE        bits 1:0 zero select
 2        STATUS      bit 0 done, bit 1 busy, bit 2 time-out, bits 4:3 loop that
                      timed out (1 dark, 2 CTLE search, 3 light), bit 5 no
-                     signal, bit 6 scan done (reads 0), bit 7 PRBS lock,
-                     bits 13:8 dark search of slicer n ended at a range end,
-                     bits 21:16 light sweep of slicer n reached the end of its
-                     range, bits 26:24 coarse search of level L ended at a
-                     range end, bits 30:28 level L centred on its coarse code
+                     signal, bit 6 scan done, bit 7 PRBS lock, bits 13:8 dark
+                     search of slicer n ended at a range end, bit 14 training
+                     failed, bit 15 scan running, bits 21:16 light sweep of
+                     slicer n reached the end of its range, bits 26:24 coarse
+                     search of level L ended at a range end, bits 30:28 level L
+                     centred on its coarse code
 3        TIMEOUT     bits 7:0 dark loop, 15:8 CTLE search, 23:16 light loop, in
                      units of 256 word clocks (reset 16, 47 and 79)
 4        WINDOW      bits 7:0 word clocks counted at each code (reset 16, values
@@ -59,16 +60,34 @@ address  register    fields
 5        SETTLE      bits 15:0 wait for the mean filter, in word clocks (reset
                      512)
 6 to 8   TAP0-TAP2   coarse code, sign-extended
-9 to 14  TRIM0-TRIM5 slicer code, sign-extended
+9 to 14  TRIM0-TRIM5 slicer code, sign-extended; MARGIN0 to MARGIN5 while
+                     the margin view bit is set
 15       ERRORS      PRBS errors, saturating; a write clears ERRORS and BITS
 16       BITS        PRBS bits compared, saturating; a write clears both
-17 to 22 MARGIN0-5   scan result per slicer, reads 0 until the margin scan exists
 ======== =========== ============================================================
 
+MARGIN0 to MARGIN5 hold the result of the last margin scan, one register a
+slicer, and are valid while STATUS bit 6 is set:
+
+====== ================================================================
+bits   field
+====== ================================================================
+6:0    codes below the trained code that counted no error
+7      the scan reached code -64 without an error
+14:8   codes above the trained code that counted no error
+15     the scan reached code +63 without an error
+====== ================================================================
+
+The margins share the addresses of TRIM0 to TRIM5 because ``read_data`` is
+combinational from ``address``, and six more decoded registers would
+lengthen the path from the address to the port, which sets the logic's
+setup slack. The view bit selects on the register side of that path.
+
 Training starts once after reset and again whenever you write 1 to CTRL bit
-0, except while it is already running. The codes in CTLE, TAP0 to TAP2 and TRIM0 to TRIM5 can be written only in
-manual mode and only while training is not running. The PRBS counters count
-only while the checker is locked and training is not running.
+0, except while training or the margin scan is running. The codes in CTLE,
+TAP0 to TAP2 and TRIM0 to TRIM5 can be written only in manual mode and only
+while neither is running. The PRBS counters count only while the checker is
+locked and neither training nor the scan is running.
 
 Training
 --------
@@ -99,6 +118,16 @@ while the slicer still decides 1 on more than half of its symbols:
 A parked slicer always decides 0, so the LSB then carries one outer slicer
 alone. A search that ends at either end of its range sets its range flag.
 
+A level whose coarse search and the dark search of either of its slicers both
+end at a range end carries an offset that no code cancels. Training then
+stops at the end of the dark loop with ``done``, the training-failed flag
+(STATUS bit 14), the range flags that show the level, the dark codes and
+``dark_req`` low, and it counts as failed just as a time-out does. The dark
+loop decides this because no eye can confuse it there. A range flag alone
+does not fail training: a coarse search that ends a few steps past its range
+leaves the rest to the slicer DAC, and a slicer whose own offset exceeds its
+DAC keeps its flag while the others train.
+
 The CTLE search waits SETTLE word clocks with light and then sweeps both top
 slicers at each of the four codes, counting Gray code 10 (level 3) against a
 target of 1/4. It keeps the code whose worse top slicer has the widest run of
@@ -120,12 +149,15 @@ stops once every slicer in it is done. A slicer without an accepted run is swept
 time-out.
 
 A run that starts at the first code of the sweep or reaches its last code
-shows that the eye is wider than the trim range, which happens at high power.
+shows that the eye is wider than the trim range, which happens at high power
+(at 400 uA the bottom eye is wider than the slicer DAC's span on every die).
 The logic then sweeps that level's coarse code over its whole range instead,
 with both slicers of the level at their dark trims, and sets the coarse code
 to the mean of the two phases' midpoints. STATUS then shows the level as
 centred on its coarse code. A coarse run that still reaches an end of its
-range sets the sweep-end flags of the level's slicers.
+range sets the sweep-end flags of the level's slicers. These flags only
+inform: the threshold lies inside the eye but off its centre, and the margin
+scan shows what that costs.
 
 The trims do not follow the received power. The midpoint that the light loop
 finds includes the shift of the outer eyes' centres by residual ISI, and that
@@ -139,6 +171,38 @@ and the light loop at most 8,064. None of them reaches its time-out unless a
 sweep has to be repeated. On the sampled front-end model the CTLE search takes
 about 7,900 to 9,900 and the light loop about 3,700 to 6,700, against
 time-outs of 4,096, 12,032 and 20,224.
+
+Margin scan
+-----------
+
+Write 1 to CTRL bit 1 once training has finished to scan the vertical margin
+of every slicer at the present codes. A start while training runs is
+ignored. The scan takes the slicers in turn, 0 to 5, and for each one steps
+its trim one code at a time away from the trained code, first downward and
+then upward. After each step it discards four words and then counts WINDOW
+words from the PRBS checker. A word counts as an error when the checker finds
+a wrong bit in it or is not locked. The first word with an error ends that
+direction, and the codes passed before it go into MARGINn. A direction that
+reaches the end of the trim range without an error sets its range-end bit,
+and its count is then only a lower bound. The slicer's trained code returns
+before the next one is scanned, and when the last direction is written the
+scan sets STATUS bit 6 and clears bit 15.
+
+The scan sees the slicers through the Gray decoder and the checker, as the
+data does. A moved middle slicer shows as MSB errors and a moved outer
+slicer as LSB errors, each wrong decision being one wrong bit. Codes that
+are not error-free before the scan make every margin read 0, so scan with
+the PRBS check enabled and the link error-free. The scan needs about
+(M + 12) (WINDOW + 5) word clocks for M codes of margin in all, for example
+about 6,900 word clocks with WINDOW at 16 on the sampled front end at
+100 uA. During the scan TRIMn reads the code under test, and a training
+start or a manual write is ignored. Starting a training clears STATUS bit 6.
+
+The scan stops at the first error of its walk, and at a small WINDOW the
+error rate rises over several codes before it reaches one error in a window,
+so the first error comes some codes early (see the design notes). A larger
+WINDOW gives a steeper edge, and the model bench scans with 128 words a
+code.
 
 Timing
 ------
@@ -302,11 +366,23 @@ stdout. The cases are:
    * - case
      - passes when
    * - ``train_100ua``, ``train_200ua``, ``train_400ua``, ``seed_b_100ua``, ``seed_c_100ua``, ``seed_d_100ua``, ``ctle_code1_file``, ``sweep_100ua_seedN`` and ``sweep_400ua_seedN`` for seeds 100 to 119, and ``noisy_100ua_seedN`` and ``noisy_400ua_seedN`` for seeds 200 to 209 (14 mV slicer sigma, 6 mV chain sigma, 1.5 mV noise)
-     - done without time-out within 65,536 word clocks, each loop within 4,000, 12,000 and 20,000 word clocks, no range or no-signal flag, every dark residual within 2 mV, the CTLE code the bench reckons best, every threshold within 3 mV or 10 % of its inner eye (the larger) of the eye centre, coarse centring and sweep-end flags where the eye exceeds the range and none where it fits, PRBS lock and no error in 2,000 words
+     - done without time-out within 65,536 word clocks, each loop within 4,000, 12,000 and 20,000 word clocks, no range, no-signal or training-failed flag, every dark residual within 2 mV, the CTLE code the bench reckons best, every threshold within 3 mV or 10 % of its inner eye (the larger) of the eye centre, coarse centring and sweep-end flags where the eye exceeds the range and none where it fits, PRBS lock and no error in 2,000 words
    * - ``no_light``
      - the CTLE search times out with the no-signal flag
    * - ``beyond_trim_range``
      - a 100 mV slicer offset sets that slicer's range flag and no other
+   * - ``offset_beyond_both_ranges``
+     - a level 0 chain offset 20 mV beyond the coarse and slicer ranges together stops training at the end of the dark loop with the training-failed flag, the level's coarse range flag and a slicer range flag, and no time-out
+   * - ``cut_light_400ua``
+     - at 400 uA a level 0 chain offset of 35 coarse steps ends the coarse search at its range end while the slicer DAC covers the rest, and the light run is cut by a range end: training passes with the range and sweep-end flags only informing, no training-failed flag, every threshold inside its inner eye and no PRBS error
+   * - ``scan_known_eye``
+     - with no noise or crosstalk in the model and one slicer's offset raised by 6 mV after training, every slicer's scan lies within one code of the codes that keep its threshold inside the deterministic eye, range-end bits as expected, the raised slicer's codes below less those above grow by 2 x 6 mV / LSB (within two codes) against a scan without the offset, every trim returns to its trained code, ERRORS stays 0 and the data is error-free afterwards
+   * - ``scan_range_end``
+     - at 400 uA, every direction whose eye edge lies beyond the range end by more than the crosstalk and six noise sigmas reads the whole distance to the end with its range-end bit set, at least one such direction exists, and the data is error-free afterwards
+   * - ``scan_interlocks``
+     - a scan start during training and a training start during the scan are both ignored
+   * - ``yield_verdicts``
+     - the yield's verdict counts a good training, and neither the same training with one trim written far outside its eye nor a training that failed in the dark loop
    * - ``outer_offsets_unequal``
      - bottom +12 mV and top -4 mV on both phases train as ``train_100ua``
    * - ``slicer_offset_params``
@@ -324,7 +400,13 @@ stdout. The cases are:
    * - ``garbled_params``
      - the model refuses a garbled parameter file
    * - ``single_training``
-     - one training through the plusarg entry point, nominal devices at 100 uA, writes every code and flag, done without time-out within 65,536 word clocks
+     - one training through the plusarg entry point, nominal devices at 100 uA, writes every code, flag and drawn offset (all zero), done without time-out or failure within 65,536 word clocks
+   * - ``single_scan``
+     - one training of seed 7 with ``+scan`` and 32 words a code writes every margin field, with at least one code on each side of every slicer
+   * - ``yield_without_mismatch``, ``yield_beyond_ranges``
+     - a sweep of three draws yields all three with every sigma at zero, and none, all three failed in the dark loop, with a 2 V chain sigma
+   * - ``yield_empty``
+     - a sweep of no draws stops with an error and writes nothing
    * - ``model_agreement``
      - the model, run alone with the logic in reset through a dark spell and a power step, gives the same words, mean and offsets in Verilator and Icarus
 
@@ -336,8 +418,35 @@ Z with reset asserted and after its release.
 To train once around another parameter file, run the testbench binary with
 plusargs::
 
-   build/logic/logic_bench +params=FILE +out=CODES [+oma=UA] [+seed=N] [+noise_seed=N]
+   build/logic/logic_bench +params=FILE +out=CODES [+oma=UA] [+seed=N] [+noise_seed=N] [+scan [+scan_window=W]]
 
 Seed 0 (the default) gives nominal devices. ``CODES`` receives the CTLE code,
-the tap and trim codes as signed integers, ``train_word_clocks`` and the
-flags, one ``name = value`` a line.
+the tap and trim codes as signed integers, ``train_word_clocks``, the flags
+(``failed`` for the dark loop's verdict) and the drawn offsets
+(``chain_mv_L`` and ``slicer_mv_N``), one ``name = value`` a line. With
+``+scan`` a training that did not fail or time out is followed by the margin
+scan, with WINDOW set to W words first if given, and ``CODES`` also receives
+``scan_window_words``, ``scan_word_clocks`` and the four fields of each
+MARGINn (``margin_below_N``, ``margin_end_below_N``, ``margin_above_N`` and
+``margin_end_above_N``).
+
+Trim yield
+----------
+
+The trim yield is the share of fixed-seed draws of chain and slicer offsets
+that train with no failing flag (time-out, no signal or the dark loop's
+verdict) and leave every threshold inside its eye at the trained codes. The
+eye is the sampled front end's deterministic inner eye over one PRBS7
+period, with both aggressors at their worst and the mean filter's ripple
+included. One run of the testbench trains every draw in turn::
+
+   build/logic/logic_bench +params=FILE +yield=N +out=COUNTS [+first_seed=S] [+oma=UA]
+
+Seeds S to S + N - 1 are drawn (S is 1000 by default, and 0 is refused),
+each with its own noise seed. The run prints one line a draw with its
+verdict, flags, chain offsets and each threshold against its eye, and
+``COUNTS`` receives ``yield_draws``, ``yield_trained`` (no failing flag),
+``yield_inside`` (the draws that yield), ``yield_failed``,
+``yield_timed_out`` and ``yield_no_signal``. The model bench runs 200 draws
+at 100 and 400 uA at every corner, which costs about 32 CPU s at tt and
+100 uA, and prints ``training_yield_pct``.

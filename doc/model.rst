@@ -18,6 +18,7 @@ with the project's Python environment::
 
     cd model
     ../.venv/bin/python -m eyemodel BLOCKDIR [--trained-at OTHER_BLOCKDIR]
+    ../.venv/bin/python -m eyemodel BLOCKDIR --trained CODES
 
 From another directory, put ``model`` on ``PYTHONPATH`` instead. Progress
 goes to standard error and figures to standard output, one
@@ -25,7 +26,10 @@ goes to standard error and figures to standard output, one
 exits non-zero on any missing or garbled input or on a failed channel check.
 With ``--trained-at`` it also prints the margin at BLOCKDIR's power with
 thresholds trained at the other directory's power, and both directories must
-come from the same corner.
+come from the same corner. With ``--trained`` it reads the codes, the drawn
+offsets and the margin scan that the logic bench wrote to ``CODES`` after
+training around ``BLOCKDIR/frontend.params``, prints only the figures at
+those codes (see below) and leaves ``frontend.params`` as it is.
 
 The tests run with ``make model``, which calls
 ``.venv/bin/python -m pytest -q tests/model``. CI creates ``.venv`` and
@@ -116,6 +120,28 @@ figure                                      meaning
 ``margin_mv``                               worst slicer's margin
 ``margin_after_power_step_mv_slicerN``      margin with thresholds trained at another power
 ``margin_after_power_step_mv``              the worst of these
+==========================================  ========================================================================================
+
+With ``--trained`` the model prints these figures instead:
+
+==========================================  ========================================================================================
+figure                                      meaning
+==========================================  ========================================================================================
+``trained_ctle_code``                       CTLE code of the training
+``trained_failed``                          1 where the training failed in the dark loop
+``trained_threshold_mv_slicerN``            slicer N's threshold at the trained codes with the drawn offsets, against its ideal one
+``residual_offset_mv_slicerN``              that threshold less the centre of the statistical eye
+``margin_trained_mv_slicerN``               margin at 1e-12 at that threshold
+``margin_trained_mv``                       the worst of these
+``scan_window_words``                       words that the scan counted at each code
+``scan_error_ratio``                        one error in the bits that the scan counts at one code
+``scan_below_mv_slicerN``                   codes below the trained code without errors, times the slicer LSB
+``scan_above_mv_slicerN``                   the same above
+``scan_end_below_slicerN``                  1 where the scan reached the range end below without an error
+``scan_end_above_slicerN``                  the same above
+``model_below_mv_slicerN``                  distance from the threshold down to where the statistical eye reaches the scan's ratio
+``model_above_mv_slicerN``                  the same upward
+``scan_error_mv``                           largest difference between scan and model over slicers and directions
 ==========================================  ========================================================================================
 
 Slicers 0 to 2 are phase 0 at levels 0.6, 1.0 and 1.4 times the mean, and 3
@@ -338,6 +364,60 @@ at their own thresholds. The margin is
 the distance from each threshold to the nearer contour of the received eye,
 worst over the six slicers. The CTLE code is the one chosen at the training
 power.
+
+Margin at trained codes
+-----------------------
+
+The logic trains around the sampled front end with nominal devices and with
+a fixed-seed draw of chain and slicer offsets, and the margin is judged at
+the codes trained on the draw. The model places each slicer's threshold as
+the sampled front end does,
+
+.. math::
+
+   t_N = \mathrm{offset}_L + c_L + s_N + k_N + T_L\,\Delta_L + R_N\,\delta,
+
+with the level's offset, the drawn chain offset c_L and slicer offset s_N
+from ``CODES``, the slicer's own offset in the lane's conditions k_N
+(``slicer_offset_mv``), the coarse code T_L and trim code R_N, and the coarse
+and slicer LSBs Delta_L and delta, all but the codes and the draw taken from
+``frontend.params``. The statistical eye is taken at the trained CTLE code,
+and the margin of slicer N is the distance from t_N to the nearer contour at
+1e-12. The residual offset is t_N less the eye's centre.
+
+Margin scan map
+---------------
+
+The logic's margin scan steps each slicer's trim away from its trained code
+until it counts an error in a window of W words, and MARGINn holds the codes
+that counted none. The scan's error ratio is one error in the 32 W bits
+that it counts at one code. A slicer decides the 8 symbols of its phase in
+each word, a quarter of them sit on each side of it, and each wrong decision
+is one wrong bit of the Gray code, so a bit error ratio rho corresponds to a
+mean of the slicer's two conditional error rates of
+
+.. math::
+
+   r = \frac{32\,\rho}{8 \cdot 2 \cdot \tfrac14} = 8 \rho = \frac{1}{4 W},
+
+which makes one error the expected count at that code. For each slicer the
+model finds, from the eye's centre outward, the thresholds where the mean
+rate of the statistical eye (the neighbours, both aggressors at their worst
+phase and the Gaussian noise, as for the margin) reaches r, and takes their
+distances from t_N. Where the eye is closed at r, both crossings are its
+centre. The scan's margin in mV is its count of codes times ``slicer_lsb_mv``
+from ``frontend.params``, which is the last code without errors and so reads
+up to one LSB short of a crossing. A direction whose scan reached the range
+end gives only a lower bound, and it differs from the model only by what
+the model's distance falls short of it. ``scan_error_mv`` is the largest
+difference over the six slicers and both directions.
+
+The scan stops at the first error of its walk, while the model's crossing
+is the code where one error is expected. Codes before the crossing each
+carry a chance of an error, so the scan ends early by an amount that shrinks
+as the rate's edge steepens with W. With W of 16 on the tt front end at
+100 uA the scan read up to 5.1 mV short of the model, and with 128 words
+1.6 mV (see the design notes), so the model bench scans with 128 words.
 
 Assumptions
 -----------
