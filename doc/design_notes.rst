@@ -898,6 +898,24 @@ Flagless training below the bottom eye (open)
    counted on. No fix was tried, and the trim yield counts such draws as
    lost.
 
+Trim yield short of 99 % (open)
+   The yield sweep trains 200 fixed-seed draws around the sampled front
+   end. At tt it gives 65.5 % at 100 uA (``model`` bench,
+   ``build/runs/model_tt``): 52 draws fail in the dark loop, 4 time out, 12
+   leave the bottom thresholds at or past the inner eye's edge after a
+   coarse run cut by its range end, and one trains below the eye with no
+   flag (see above). By hand on the same bench's sampled front ends, where
+   the 400 uA points stopped in the kick deck before their yield, tt gives
+   70 % at 400 uA (kick offsets left at zero), ff 37.5 % at 100 uA and 40 %
+   at 400 uA (kick offsets at zero), and ss 0 % at both powers, because the
+   sampled model's inner eye at ss is closed over the pattern at 400 uA and
+   the nominal training already times out at 100 uA. The chains' offset
+   sigma at the slicer inputs (72.6, 59.1 and 44.7 mV at tt, from six
+   samples of the merged extraction) against coarse ranges of 102, 63 and
+   45 mV each way puts the range at 1.0 to 1.4 sigma, so the trim, not the
+   trainer, loses most draws. Less offset at its source or
+   more coarse range is the fix, and neither is in the design yet.
+
 Part-select of a packed array element in Icarus
    Icarus refused ``margin[n][15:8] <= ...`` with the loop variable n, as
    an index that must be constant. The scan writes its results into one

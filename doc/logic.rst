@@ -193,9 +193,9 @@ data does. A moved middle slicer shows as MSB errors and a moved outer
 slicer as LSB errors, each wrong decision being one wrong bit. Codes that
 are not error-free before the scan make every margin read 0, so scan with
 the PRBS check enabled and the link error-free. The scan needs about
-(M + 12) (WINDOW + 5) word clocks for M codes of margin in all, for example
-about 6,900 word clocks with WINDOW at 16 on the sampled front end at
-100 uA. During the scan TRIMn reads the code under test, and a training
+(M + 12) (WINDOW + 5) word clocks for M codes of margin in all. On the
+model bench's tt front end at 100 uA with seed 7 it took 7,072 word clocks
+with WINDOW at 16 and 40,880 with 128 (``build/runs/model_tt``). During the scan TRIMn reads the code under test, and a training
 start or a manual write is ignored. Starting a training clears STATUS bit 6.
 
 The scan stops at the first error of its walk, and at a small WINDOW the
@@ -447,6 +447,7 @@ each with its own noise seed. The run prints one line a draw with its
 verdict, flags, chain offsets and each threshold against its eye, and
 ``COUNTS`` receives ``yield_draws``, ``yield_trained`` (no failing flag),
 ``yield_inside`` (the draws that yield), ``yield_failed``,
-``yield_timed_out`` and ``yield_no_signal``. The model bench runs 200 draws
-at 100 and 400 uA at every corner, which costs about 32 CPU s at tt and
-100 uA, and prints ``training_yield_pct``.
+``yield_timed_out`` and ``yield_no_signal``. The model bench runs 200 draws,
+seeds 1000 to 1199, at 100 and 400 uA at every corner and prints
+``training_yield_pct``. A sweep costs 16 to 31 CPU s, since a draw that fails
+in the dark loop stops after about 1,060 word clocks.
