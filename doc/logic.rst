@@ -20,7 +20,7 @@ port                        direction function
 ``address[4:0]``            in        register word address
 ``write_data[31:0]``        in        register write data
 ``write``                   in        register write strobe, one ``clk250`` cycle
-``read_data[31:0]``         out       register read data, combinational from ``address``
+``read_data[31:0]``         out       register read data, registered: the register at ``address`` one ``clk250`` rise earlier
 ``word[31:0]``              out       received word, oldest bit in bit 31
 ``word_clk``                out       125 MHz word clock; ``word`` changes where it falls
 ``word_strobe``             out       high for the first ``clk250`` cycle of each word
@@ -78,10 +78,11 @@ bits   field
 15     the scan reached code +63 without an error
 ====== ================================================================
 
-The margins share the addresses of TRIM0 to TRIM5 because ``read_data`` is
-combinational from ``address``, and six more decoded registers would
-lengthen the path from the address to the port, which sets the logic's
-setup slack. The view bit selects on the register side of that path.
+The margins share the addresses of TRIM0 to TRIM5 so that the read-back
+keeps its 17 decoded registers, because the path from ``address`` through
+the read-back is the slowest in the logic. The view bit selects on the
+register side of that path. Set ``address`` at least one ``clk250`` rise
+before you take ``read_data``.
 
 Training starts once after reset and again whenever you write 1 to CTRL bit
 0, except while training or the margin scan is running. The codes in CTLE,

@@ -112,14 +112,14 @@ module rx_registers (
         end
     end
 
-    // Read back, each register picked by its own decoded line. The upper
-    // half of each code's sign extension comes from the trainer's inverted
-    // copy of the sign, because synthesis merges one selected sign for all 26
-    // upper bits otherwise, and its fan-out is the slowest part of the path
-    // from the address to the port. MARGIN0 to MARGIN5 share the addresses
-    // of TRIM0 to TRIM5 under the margin view bit, which selects on the
-    // register side of the path, because six more decoded lines would
-    // lengthen the path from the address.
+    // Read back, each register picked by its own decoded line and the word
+    // registered, so that the path from the address ends at a flop and not
+    // at the port behind the bus's output delay. The upper half of each
+    // code's sign extension comes from the trainer's inverted copy of the
+    // sign, because synthesis merges one selected sign for all 26 upper bits
+    // otherwise. MARGIN0 to MARGIN5 share the addresses of TRIM0 to TRIM5
+    // under the margin view bit, which selects on the register side of the
+    // path.
     logic [16:0]       pick;
     logic [16:0][31:0] value;
 
@@ -153,10 +153,20 @@ module rx_registers (
         value[AddressBits]    = bits;
     end
 
+    logic [31:0] selected;
+
     always_comb begin
-        read_data = '0;
+        selected = '0;
         for (int r = 0; r < 17; r++) begin
-            read_data = read_data | (value[r] & {32{pick[r]}});
+            selected = selected | (value[r] & {32{pick[r]}});
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            read_data <= '0;
+        end else begin
+            read_data <= selected;
         end
     end
 

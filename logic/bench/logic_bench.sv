@@ -204,10 +204,11 @@ module logic_bench;
         write      = 1'b0;
     endtask
 
+    // Read data is registered, so it follows the address at the next clock
     task automatic register_read(input logic [4:0] where, output logic [31:0] value);
         @(negedge clk250);
         address = where;
-        #1;
+        @(negedge clk250);
         value = read_data;
     endtask
 

@@ -38,6 +38,7 @@ module reset_test;
         count = 0;
         for (int where = 0; where < 32; where++) begin
             address = where[4:0];
+            @(posedge clk250);
             #0.5;
             count += unknown_bits({224'd0, read_data}, 32);
         end
