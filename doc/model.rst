@@ -383,7 +383,15 @@ from ``CODES``, the slicer's own offset in the lane's conditions k_N
 and slicer LSBs Delta_L and delta, all but the codes and the draw taken from
 ``frontend.params``. The statistical eye is taken at the trained CTLE code,
 and the margin of slicer N is the distance from t_N to the nearer contour at
-1e-12. The residual offset is t_N less the eye's centre.
+1e-12. The residual offset is t_N less the eye's centre. The lane bench
+trains with seed 7, prints the worst of these margins as ``margin_mv``,
+which the margin rows judge, and the margin with centred thresholds at the
+nominal training's CTLE code as ``margin_centred_mv``. It prints the draw's
+codes as ``ctle_code_mismatch`` and ``code_mismatch_tap0`` to
+``code_mismatch_trim5`` beside the nominal ones (``ctle_code``,
+``code_tap0`` and so on), which set up the transistor lane. A draw whose
+training fails in the dark loop gives no ``train_word_clocks``, as a time-out
+gives none.
 
 Margin scan map
 ---------------
