@@ -283,8 +283,8 @@ fails, when a report is missing or when a line cannot be read. Run it as the
 
    signoff sim signoff/lane.toml flow --out build/runs/flow
 
-or by hand with ``make flow``. A run takes about 29 CPU minutes, four fifths
-of them in detailed routing, and 11 to 22 minutes on 4 cores depending on the
+or by hand with ``make flow``. A run takes about 37 CPU minutes, most of
+them in detailed routing, and 11 to 22 minutes on 4 cores depending on the
 machine's load.
 
 =================== ==================================================================
@@ -324,18 +324,20 @@ The ``flow`` bench's run in ``build/runs/flow`` gave these results:
 figure                         result                               limit
 ============================== ==================================== ============================
 ``route_violations``           0                                    0
-``setup_slack_ns``             0.054 ns (slow), 1.218 ns (fast)     at least 0 at both corners
-``hold_slack_ns``              0.285 ns (slow), 0.121 ns (fast)     at least 0 at both corners
-``cells``                      7,848
-``cell_area_um2``              114,750 um2 in a 0.25 mm2 core
-``cpu_minutes``                29.0
+``setup_slack_ns``             0.152 ns (slow), 1.60 ns (fast)      at least 0 at both corners
+``hold_slack_ns``              0.29 ns (slow), 0.121 ns (fast)      at least 0 at both corners
+``cells``                      8,932
+``cell_area_um2``              134,700 um2
+``cpu_minutes``                36.8
 ============================== ==================================== ============================
 
-The worst setup path runs from the register address to ``read_data`` at the
-slow corner, and the worst hold path ends at the reset synchroniser's second
-stage at the fast corner. The bench prints the worse corner; the figures at
-each corner were read by hand with OpenSTA from the same run's final layout
-and extraction.
+The worst setup path runs from the register address through the decode of a
+manual trim write to a trim register at the slow corner, and the worst hold
+path ends at the reset synchroniser's second stage at the fast corner. The
+path from the address through the read-back to the ``read_data`` flops
+follows it. The bench prints the worse corner; the figures at each corner
+were read by hand with OpenSTA from the same run's final layout and
+extraction.
 
 Testbench
 ---------
