@@ -785,38 +785,120 @@ Slow corner on the extraction (open)
 Crossed corners
 ---------------
 
-Each block's shortest bench was run once outside CI at four crossings of the
-specification's ranges, with ``signoff/dev_crossed.toml`` (not committed):
+The ``frontend`` bench was run once outside CI at four crossings of the
+specification's ranges, and the ``model`` bench at one point of one of them:
 slow and cold (ss, 1.14 V, -10 C, wcs passives), fast and hot at low supply
 (ff, 1.14 V, 95 C, bcs passives), and the passives crossed against the
 transistors (ss with bcs passives at 1.14 V and 95 C, ff with wcs passives at
-1.26 V and -10 C). Figures are from the schematic.
+1.26 V and -10 C). The runs use ``signoff/dev_crossed.toml`` (not committed),
+a copy of the lane configuration with these four corners. A configuration
+with other corners may not include the locked limits, so it carries copies of
+the rows ``rlm``, ``threshold_error``, ``margin`` and ``training`` and of the
+project rows ``coarse_range`` and ``mirror_error``. The TIA and the taps are
+the merged extraction, the other cells their schematics. Each corner's
+``frontend`` run is ``build/runs/crossed_fe_CORNER``.
 
-Threshold error at slow and cold and at fast and hot (open)
-   The ``frontend`` bench gives a worst threshold error of 36.5 % at slow and
-   cold and 100 uA, and a level-mismatch ratio of 0.52 there at 400 uA. At
-   fast and hot with low supply the threshold error is 28.4 % at 100 uA and
-   the ratio 0.85 at 400 uA, and the mirror is 0.59 % off. With wcs passives
-   at ff the threshold error is 17.7 % at 400 uA. The passives crossed at ss
-   stay inside every row (6.1 and 9.0 %, ratio 0.92). The coarse DAC's range
-   falls to 35.4 uA at slow and cold. The cause has not been analysed yet,
-   and these cases are on the pending list.
+=================  ==========================  =======  ============  ======
+crossing           threshold error (%)         rlm      coarse range  mirror
+                   100 / 200 / 400 uA          400 uA   400 uA (uA)   (%)
+=================  ==========================  =======  ============  ======
+slow and cold      36.5 / 29.0 / 21.6          0.52     35.6          0.11
+fast, hot, 1.14 V  28.2 / 20.3 / 25.0          0.85     54.6          0.59
+ss, bcs passives   6.2 / 3.9 / 9.0             0.92     55.9          0.22
+ff, wcs passives   2.4 / 8.4 / 17.7            0.91     40.9          0.13
+=================  ==========================  =======  ============  ======
 
-Model at the crossed corners
-   The ``model`` bench gives 1.9 mV of margin at fast and hot and -5.6 mV
-   with bcs passives at ss, and trains in 13,334 and 13,124 word clocks. At
-   slow and cold it did not finish within its 20 minutes on a loaded
-   machine, and with wcs passives at ff its 400 uA pulse deck stopped on a
-   singular matrix at the mean filter's resistor, which the bench refuses.
-   Neither was rerun.
+Outer thresholds at slow and cold (open)
+   At slow and cold and 100 uA the bottom threshold lies 35.7 % of a spacing
+   above its midpoint and the top one 36.5 % below, while the middle one is
+   0.07 % off. A copy of the run's deck split each error into the terms of
+   the architecture (``build/runs/probe``, not committed): the offset dV
+   between the CTLE output's zero-current level and stage 4's pivot, which
+   moves a threshold by (1 - k) dV / Z in photocurrent and so spares the
+   middle one; the stage 4 ratio, taken from the CTLE level at each
+   crossing against the dummy's; the mirror and dummy, taken as the main
+   current that gives the dummy's CTLE level; and the rest, which is the
+   main chain's curvature. The pivot is where a tap equals ``ref`` with
+   both inputs of a second taps instance tied together.
 
-Slicer at the crossed corners
-   The ``slicer`` bench (two mismatch samples a crossing) was run on the
-   slicer with the larger input pairs, before they were taken out, and was
-   not rerun on the final one. It trimmed every offset to within 2.1 mV,
-   with an LSB of 0.40 to 1.34 mV, and its trim range fell to 24.6 mV at
-   slow and cold. The resolve run at the DAC's full scale read as not
-   resolved at every crossing, as at the locked corners.
+   ==========  =======  =======  =========  =======  =======  =======  =======
+   corner      dV (mV)  Z (ohm)  threshold  error    dV       ratio    rest
+   ==========  =======  =======  =========  =======  =======  =======  =======
+   tt          -1.1     372      bottom     +4.0     +3.6     +2.2     -1.9
+   tt          -1.1     372      top        -1.8     -3.6     -1.9     +3.6
+   ss          -0.5     414      bottom     +2.7     +1.5     +2.8     -1.7
+   ss          -0.5     414      top        -1.4     -1.5     -3.0     +2.9
+   ff          +1.3     334      bottom     -4.2     -4.7     +1.7     -1.4
+   ff          +1.3     334      top        +7.7     +4.7     -1.2     +3.8
+   slow, cold  -14.6    508      bottom     +35.7    +33.3    +3.1     -0.8
+   slow, cold  -14.6    508      top        -36.5    -33.0    -4.0     +0.4
+   fast, hot   +6.2     305      bottom     -21.3    -23.6    +2.4     -1.0
+   fast, hot   +6.2     305      top        +28.2    +24.0    -2.0     +4.1
+   ==========  =======  =======  =========  =======  =======  =======  =======
+
+   Errors and terms are in percent of the spacing at 100 uA, positive
+   above the midpoint. The mirror and dummy add 0.5 % or less except at
+   fast and hot (0.9 % at the bottom, 1.5 % at the middle and 2.1 % at the
+   top), where the mirror is 0.59 % off. Stage 4's ratio is 0.3 to 2.1 %
+   off, and the rest is the curvature between zero and the threshold. The
+   dV term is the one that moves. The zero-current levels are:
+
+   ==========  ==========  ===========  ==============
+   corner      TIA output  CTLE output  stage 4 pivot
+               (mV)        (mV)         (mV)
+   ==========  ==========  ===========  ==============
+   tt          574.3       551.1        552.2
+   ss          543.0       516.3        516.8
+   ff          601.4       588.1        586.8
+   slow, cold  551.3       515.7        530.2
+   fast, hot   540.4       524.4        518.2
+   ==========  ==========  ===========  ==============
+
+   Stage 4's pivot sits 21 to 26 mV below the TIA's zero level at tt, ss,
+   slow and cold and fast and hot, and the CTLE output 23 to 27 mV at tt
+   and ss. Cooling the slow corner from 95 to -10 C, with process, supply
+   and passives unchanged, takes the CTLE output 8.8 mV further below the
+   TIA's level and brings the pivot 5.1 mV closer to it, so dV moves by
+   -14.0 mV. The two levels come from different inverters: the CTLE half
+   is a 0.25 um pair with equal 366 ohm degeneration over a 0.13 um diode
+   load, and stage 4 a 0.13 um driver with 83 and 366 ohm, so their levels
+   need not follow each other over temperature. At Z = 508 ohm the term is 11.5 uA at each
+   outer threshold against a 33 uA spacing. It is a fixed current, so the
+   coarse DAC cancels it at every power, at the cost of 7.6 of its 1.51 uA
+   steps. A stage 4 pivot that follows the CTLE's zero level, for example
+   stage 4 built from the CTLE half's inverter or the reverse, would mend
+   the row; it changes the drawn taps or the CTLE and every row would have
+   to be run again, so it was not tried. The case stays on the pending list.
+
+Level mismatch at slow and cold at 400 uA (open)
+   The level-mismatch ratio is 0.52 at 400 uA. The transimpedance to the
+   CTLE output is 524 ohm there against 0.4 kohm in the plan, so the peak
+   of 533 uA lies about 280 mV from the zero-current level, where the plan
+   allows 230 mV from the pivot, and the main chain compresses. At 400 uA the bottom
+   threshold's error is 21.6 %, of which 8.4 % is that curvature.
+
+Fast and hot at low supply, and wcs passives at ff (open)
+   At fast and hot dV is +6.2 mV, the other sign, and gives 28.2 % at the
+   top threshold at 100 uA, with the mirror 0.59 % off against 0.5 %. With
+   wcs passives at ff the top threshold's error of 17.7 % at 400 uA comes
+   from the stage 4 ratio (2.4 % high, 8.2 % of a spacing) and the main
+   chain's curvature (9.9 %), with dV at -0.6 mV. The coarse range there
+   is 40.9 uA at 400 uA, just inside 40 uA, and 35.6 uA at slow and cold.
+
+Light loop at slow and cold at 400 uA
+   The ``model`` bench at slow and cold and 400 uA
+   (``build/runs/crossed_model_slow_cold_400``, TIA and taps extracted,
+   238.6 CPU s of simulation) trained both the nominal front end and the
+   seed-7 mismatch draw with no flag, in 17,072 and 17,387 word clocks, at
+   CTLE code 3 with coarse codes -10, -2 and +2. The model's eye is closed
+   at every code: at 1e-12, with 3 ps rms jitter and 0.45 mV of slicer
+   noise, its margin is -83.7 mV at code 3 and -60.3 mV at its own best
+   code 1, where the inner eyes are -108.0, -25.6 and -48.2 mV (bottom,
+   middle, top). About their decision points the bottom level's first
+   post-cursor is 0.26 of its cursor and the top level's -0.15 at code 1,
+   against 0.05 and -0.03 at the mean. The light loop thus finishes on an
+   eye that the model gives as closed. The training time does not show it,
+   and no row holds the margin at 400 uA.
 
 Receive logic
 -------------
