@@ -1089,3 +1089,51 @@ Slow corner's bottom eye centre with the decision-point pulses (open)
    with the idle slicers' input capacitance. The kick deck gives -0.50 to
    -0.75 mV of systematic offset at ss and code 1, which the sampled front
    end now carries, so the slicers' own offset explains little of the rest.
+
+Margin at 100 uA and the noise of stages 4 and 5 (open)
+   At tt and 100 uA on the extraction (``model`` bench,
+   ``build/runs/model_tt_100``, TIA and taps merged) the logic trains CTLE
+   code 2, where the model gives -3.77 mV at 1e-12 with 3 ps rms jitter and
+   0.45 mV of slicer noise; its own best code, 1, gives -0.97 mV. The
+   bottom slicer sets both (inner eye 17.8 and 22.5 mV), and the top slicer
+   has 2.66 mV at code 2. The top slicer's noise at code 2, the noise deck's
+   code, is split below by source and band. Each figure is the rms through
+   the model's 49.3 ps aperture window, integrated from ``noise.txt`` as
+   ``eyemodel.noise`` does, in mV.
+
+   ==================================  =======  =========  =======  ======  =====
+   source                              < 0.5    0.5 to 1   1 to 2   > 2     total
+                                       GHz      GHz        GHz      GHz
+   ==================================  =======  =========  =======  ======  =====
+   main chain, stages 1 to 3 and CTLE  0.430    0.527      0.630    0.362   0.995
+   main chain, stages 4 and 5          0.354    0.345      0.458    0.469   0.821
+   main chain                          0.556    0.630      0.779    0.593   1.290
+   dummy chain                         0.442    0.132      0.095    0.049   0.474
+   slicer, assumed                                                          0.45
+   jitter                                                                   0.154
+   all                                                                      1.457
+   ==================================  =======  =========  =======  ======  =====
+
+   The split comes from a copy of the noise deck (``build/runs/split_tt_100``,
+   not committed) with a 0 V source between each CTLE output and the taps'
+   input. At each tap's decision point it runs .noise at the CTLE output
+   and an AC run from that source to the tap. The CTLE output's density
+   times that gain is the share of stages 1 to 3 and the CTLE, and the rest
+   of the tap's density is the share of stages 4 and 5. The copy's density
+   at ``out14`` equals the model's input (1.290 mV). At the bottom and
+   middle slicers the main chain's 2.24 and 1.63 mV split as 1.89 and 1.31
+   mV ahead of stage 4 and 1.21 and 0.96 mV in stages 4 and 5, and the
+   dummy's 0.474 mV as 0.374 and 0.291 mV.
+
+   The transimpedance from photocurrent to the CTLE output is 365 ohm at
+   1 MHz with the main chain at the top decision point (371 and 379 ohm at
+   the middle and bottom ones) and 402 ohm at 1 GHz, with its 3 dB point at
+   1.78 GHz. Stages 4 and 5 add a gain of 2.73 at DC and 3.61 at 1 GHz to
+   the top slicer, 999 ohm in all. With the density of stages 4 and 5
+   halved at every tap and at ``ref``, which is what twice the gain ahead
+   of them would give, the model gives -2.31 mV at code 2 and +0.50 mV at
+   code 1, and the top slicer 3.93 mV with 1.246 mV of noise. Halving that
+   noise is thus worth 1.46 mV of margin here, and the bottom slicer's inner
+   eye keeps the row 7.3 mV short at the trained code. The
+   gain ahead of stage 4 is set by linearity at 400 uA, so the row stays
+   on the pending list with this figure.
