@@ -1137,3 +1137,20 @@ Margin at 100 uA and the noise of stages 4 and 5 (open)
    eye keeps the row 7.3 mV short at the trained code. The
    gain ahead of stage 4 is set by linearity at 400 uA, so the row stays
    on the pending list with this figure.
+
+Circuit fault on a row of the model
+   The margin is taken with the thresholds at the eye centres, from decks
+   that hold every coarse code at 0, and the sampled front end's coarse DAC
+   is ideal, so a slip in the coarse DAC reaches the margin only through
+   the operating point that it sets at code 0; none was tried. The fault
+   ``middle_bypass_on_dummy`` lifts the middle level's stage 4 bypass
+   capacitor to the dummy slice beside it, in the schematic and the layout
+   alike, so DRC and LVS pass and no DC level moves. At tt and 200 uA it
+   takes the margin at the trained CTLE code 1 from 9.77 to 1.29 mV (the
+   middle slicer's inner eye from 54.9 to 18.0 mV, and the top slicer's
+   from 34.9 to 25.2 mV, as the phase's one sampling instant follows the
+   middle level), which fails the project row ``margin_200ua`` (``model``
+   bench, ``build/runs/margin_200ua_tt`` and the same run in a patched copy,
+   TIA and taps extracted). The fault's run costs about 130 CPU s: 4 s to
+   rebuild the taps' netlist, layout and merged extraction, and one model
+   point.

@@ -66,6 +66,7 @@ it names, and rows not met yet are listed in `signoff/pending`.
 | `systematic_offset` (project row) | at most 2 mV | 0.75 mV at 100 uA at every corner; 6.25 mV tt, 4.4 mV ss, 6.0 mV ff at 400 uA (not met) | `model` bench's kick deck, schematic, nominal devices |
 | `slicer_resolve`, `trim_range` (project rows) | 250 ps, 109 mV | 324 to 488 ps at tt and ss, 27 to 59 mV (not met), see `signoff/pending` | `slicer` bench, schematic |
 | `margin_after_power_step` (project row) | at least 5 mV | -6.0 mV tt, -40.5 mV ss, -7.2 mV ff (not met) | `model` bench, model estimate |
+| `margin_200ua` (project row, tt) | at least 5 mV | 9.77 mV at the trained CTLE code 1; 1.29 mV with the fault `middle_bypass_on_dummy` | `model` bench, TIA and taps extracted, model estimate |
 | `margin_50ua`, `prbs_2g5` (stretch) | | margin -5.7 mV tt, -11.9 mV ss, -5.0 mV ff (model); the 2.5 GBd point stopped in the model's channel check, whose pulse record had a repeated time point | `model` and `lane` benches |
 | `flow_violations`, `flow_setup`, `flow_hold` | 0 violations, slack at least 0 ns | 0 violations, setup 0.054 ns, hold 0.121 ns, worst of slow and fast with a 5 % derate; 7,848 cells, 114,750 um2, 29.0 CPU minutes | `flow` bench, stock OpenROAD flow, `build/runs/flow` |
 | `scan_agreement` | | not built | |
@@ -120,6 +121,7 @@ benches' figures are elapsed times of one-thread runs.
 | `lane` bench, one point in all | 935 to 959 s for 254 compared bits, 3.7 to 3.8 CPU s per bit (against 1, on the pending list) |
 | `model` bench, one point | 134 to 160 s; 325 to 368 s at 400 uA with the kick deck; 457 to 491 s at 100 uA with the kick deck and the power step |
 | `frontend` bench, one corner and OMA | about 9 s |
+| fault `middle_bypass_on_dummy`: taps rebuilt, one `model` point at 200 uA | about 145 s |
 | `slicer` bench, one mismatch sample (12 at each corner) | about 50 s |
 | `chain` bench, 30 samples at each corner | about 70 s in all |
 | `logic` bench and reset test | about 25 s, plus about 60 s for the Verilator build |
