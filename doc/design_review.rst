@@ -247,3 +247,138 @@ at some corner or mode) or minor.
        the range. The slicer still resolves 1 mV in 414 to 447 ps at ss.
      - ``slicer_resolve`` row at full scale (missed, on the pending list),
        ``trim_range`` and the ``training`` row.
+
+Cases C1 to C15 came from a review of the lane at three corners: its netlists,
+its waveforms at the slow and typical corners, a clean CI run and a trial of
+the kit's stock flow on the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A training that ended at a range end read as trained, because the
+       bench printed the word clocks whatever the flags said.
+     - blocker
+     - The dark loop gives the verdict: a level whose coarse search and one
+       of its slicers' dark searches both end at a range end fails training
+       (STATUS bit 14), and the bench then prints no training time. A light
+       run cut by a range end only informs.
+     - ``training`` row, and the logic bench cases
+       ``offset_beyond_both_ranges`` (must fail and flag) and
+       ``cut_light_400ua`` (must pass and only inform).
+   * - C2
+     - The chains' offset sigma is 1.3 to 1.5 coarse ranges, so the trims
+       cannot cover a die in five to eight.
+     - blocker
+     - The trim yield is measured: 200 fixed-seed draws of the sampled front
+       end at 100 and 400 uA at each corner, in one logic bench process. It
+       is far short (65.5 % at tt and 100 uA), and the row stands on the
+       pending list while the design is changed.
+     - ``training_yield`` row of the ``model`` bench.
+   * - C3
+     - The model centred the slow corner's bottom eye about 11.5 mV from the
+       transistors' eye.
+     - blocker
+     - Each outer level's pulse and aggressor response are moved to the
+       level's own decision point by the ratio of a transfer deck's AC
+       responses, each tap's noise is taken at its decision point, and the
+       kick deck's offsets enter the sampled front end. On the extraction
+       this found the real cause at tt: the coarse DAC hung its idle units
+       on stage 4's output at negative codes, which is mended. At ss the
+       model now places every eye centre within 1.5 mV of the lane, and
+       the lane's eyes are closed.
+     - ``model_centre_error`` row of the ``lane`` bench (3.46 mV at tt,
+       2.96 mV at ff), ``prbs_corners`` at ss (on the pending list).
+   * - C4
+     - The 2.5 GBd point stopped in the model's channel check on a repeated
+       time point.
+     - minor
+     - The bench drops repeated time points from every table it writes for
+       the model.
+     - ``prbs_2g5`` printed by the ``lane`` bench, and the measurement
+       tests ``table-repeats`` and ``table-no-repeats``.
+   * - C5
+     - In-band noise of stages 4 and 5 pins the margin at 100 uA.
+     - blocker
+     - Analysed in the design notes: the top slicer's noise split by source
+       and band, 365 ohm ahead of stage 4, and the margin with stages 4 and 5
+       halved (1.46 mV better). The gain step in both chains is later work.
+     - ``margin`` row, on the pending list with its best figure.
+   * - C6
+     - The slicer's resolve time fills its evaluation at ss, and the model
+       assumed its window and noise and counted no error for an input too
+       small to resolve.
+     - major
+     - The lane bench measures the slicer's sampling window, its own noise and
+       its dead zone at each point, and the model uses them.
+     - ``margin`` row, with the three figures printed by the ``model``
+       bench.
+   * - C7
+     - At slow and cold the thresholds before trim leave their row while
+       ``rlm`` is 0.97.
+     - major
+     - The outer thresholds move by the dV term: cooling takes the CTLE's
+       output 8.8 mV further below the TIA's zero level while stage 4's pivot
+       moves 5.1 mV the other way. The coarse DAC cancels it with 7.6 steps.
+       Not mended; the crossed corners stay listed.
+     - Crossed-corner runs in the design notes; ``crossed_*`` entries on
+       the pending list.
+   * - C8
+     - CI was at the edge of a 2-core machine before the extraction was in.
+     - major
+     - The lane simulates a merged extraction on KLU, its sources carry no
+       breakpoints, and the kick deck runs both phases in one transient.
+     - CPU time printed by ``.ci/run``, with each bench's share in the
+       README.
+   * - C9
+     - No planted fault moved a row of the model.
+     - major
+     - ``margin_200ua`` (tt, 200 uA) and the fault ``middle_bypass_on_dummy``,
+       the middle level's stage 4 bypass capacitor drawn to the dummy slice.
+     - That ``[[fault]]`` entry.
+   * - C10
+     - The new runs would put CI past its cap.
+     - blocker
+     - Every new deck was costed before it was adopted; the model-row fault
+       reruns one model point.
+     - CPU time printed by ``.ci/run``.
+   * - C11
+     - Counting flags on the mismatch draw could fail ``training`` for a
+       cause that ``training_yield`` holds.
+     - major
+     - ``training`` judges the dark-loop verdict only; the yield over 200
+       draws is its own row.
+     - ``training`` and ``training_yield``.
+   * - C12
+     - A sampling instant for each level is one that no part has.
+     - major
+     - One instant for each clock phase, chosen on the worst level.
+     - ``model_centre_error``.
+   * - C13
+     - Noise and crosstalk were left at the mean while the pulses moved to
+       the decision points.
+     - major
+     - Each tap's noise is taken at its own decision point and its crosstalk
+       is scaled by its decision-point slope and corrected like its pulse.
+     - ``margin`` row with each slicer's noise and crosstalk printed.
+   * - C14
+     - A cut light run cannot tell a wide eye from an offset that no code
+       cancels.
+     - major
+     - The failing verdict comes from the dark loop (C1).
+     - Logic bench cases ``offset_beyond_both_ranges`` and
+       ``cut_light_400ua``.
+   * - C15
+     - The trainer's decision path was longer than a ``clk250`` period in the
+       stock flow.
+     - blocker
+     - The trainer's and the PRBS checker's decisions are split over the two
+       cycles of each word, and the read-back is registered.
+     - ``flow_violations``, ``flow_setup`` and ``flow_hold`` of the ``flow``
+       bench.
