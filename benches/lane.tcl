@@ -435,8 +435,11 @@ proc measure_slicer_figures {settings common_mode} {
     set ten [expr {([dict get $found early1] + [dict get $found late1]) / 2 - $buffer_delay}]
 
     # Noise: decisions about the flip point at code 0
+    # A latch still between its levels at the read has not resolved its
+    # input in the period, so it is counted apart and left out of the fit.
     set offsets {}
     set decisions {}
+    set unresolved 0
     set flip0 [dict get $found flip0]
     foreach slicer {0 1 2} {
         set output [measure::column $table v(q$slicer)]
@@ -446,7 +449,9 @@ proc measure_slicer_figures {settings common_mode} {
             }
             set read [lindex [dict get $schedule reads] $cycle]
             if {[catch {measure::decision [measure::value_at $times $output $read] $vdd} bit]} {
-                fail "slicer $slicer, noise cycle $cycle: $bit"
+                progress "slicer $slicer, noise cycle $cycle: $bit, left out"
+                incr unresolved
+                continue
             }
             lappend offsets [expr {1e3 * ([dict get $found level${slicer}_$cycle] - $flip0)}]
             lappend decisions $bit
@@ -484,8 +489,9 @@ proc measure_slicer_figures {settings common_mode} {
         clock crossing, clock buffer %.1f ps" [expr {1e12 * $window}] [expr {1e12 * $ninety}] \
         [expr {1e12 * $ten}] [expr {1e12 * $buffer_delay}]]
     progress [format "slicer noise %.3f mV rms, standard error %.3f mV, from %d decisions about the flip point\
-        %+.3f mV (guess %.3f mV from .noise)" [dict get $noise sigma] [dict get $noise sigma_error] \
-        [dict get $noise decisions] [expr {1e3 * $flip0}] [expr {1e3 * [dict get $found sigma_guess]}]]
+        %+.3f mV (guess %.3f mV from .noise), %d unresolved left out" [dict get $noise sigma] \
+        [dict get $noise sigma_error] [dict get $noise decisions] [expr {1e3 * $flip0}] \
+        [expr {1e3 * [dict get $found sigma_guess]}] $unresolved]
     foreach code [dict keys $zones] {
         set zone [dict get $zones $code]
         progress [format "slicer dead zone at code %d: %.4f mV (fit %.4f mV, largest unresolved %.3f mV),\
@@ -498,7 +504,7 @@ proc measure_slicer_figures {settings common_mode} {
         progress "slicers 0 and 1 contradicted each other in [dict get $found contradictions] cycles of their search"
     }
     return [dict create window $window noise [dict get $noise sigma] noise_error [dict get $noise sigma_error] \
-        decisions [dict get $noise decisions] dead_zone $dead_zone run $dir]
+        decisions [dict get $noise decisions] unresolved $unresolved dead_zone $dead_zone run $dir]
 }
 
 # Measure the blocks at the corner and write them for the model

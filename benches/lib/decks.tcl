@@ -50,7 +50,7 @@ namespace eval decks {
     variable noise_spacing 25e-12
     variable noise_span {40e-12 340e-12}
     variable noise_offsets {1.5 2.5 2.0}
-    variable noise_decisions 48
+    variable noise_decisions 64
     variable noise_seed 23
     variable noise_band {1e9 20e9}
     variable bias_hold 30e-12
