@@ -613,9 +613,9 @@ proc measure_blocks {settings {timing {}}} {
     progress [format "mean to ref %.3f mV per uA, filter corner %.3f MHz" $gain_ref [expr {$corner / 1e6}]]
 
     # Slicer figures, and in the lane role the clock buffers and aperture
-    # Another power's run passes its own, so the power step's second block
-    # measurement takes the slicer's figures at the received power's level.
-    # The lane role alone scans the aperture, which places its clocks.
+    # The power step's second block measurement, at the training power, is
+    # passed the received power's figures and runs no deck of its own. Only
+    # the lane role scans the aperture, which places its clocks.
     set scan [dict get $settings scan_aperture]
     if {$timing eq {}} {
         set timing [dict create slicer [measure_slicer_figures $settings $common_mode]]

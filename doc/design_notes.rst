@@ -1221,3 +1221,103 @@ Circuit fault on a row of the model
    TIA and taps extracted). The fault's run costs about 130 CPU s: 4 s to
    rebuild the taps' netlist, layout and merged extraction, and one model
    point.
+
+Slicer noise from trrandom sources
+   The first slicer figures deck (three slicers on one clock buffer, tt,
+   schematic, a scratch deck outside the bench) put a ``trrandom`` source
+   with a new value every 10 ps on each slicer input. ngspice sets a
+   breakpoint at every value and cuts the step after it, so 11 ns of the
+   deck took 6,605 time points and 41.8 CPU s against 1,301 and 11.5 CPU s
+   without it. A piecewise-linear voltage source of seeded values every
+   10 ps over 400 ps of each noise cycle still tripled that cycle's time
+   points (226 against 74) and took the deck to 51.5 CPU s. The noise is now
+   a seeded piecewise-linear B source, which sets no breakpoints, with a
+   value every 25 ps, longer than the 20 ps largest step, so that the
+   integration still follows every segment; over the measured window of
+   about 100 ps this flattens the spectrum by a few per cent at most.
+
+Slicer noise at the clock-high operating point
+   A ``.noise`` run at the operating point with the clock held high found
+   the integrating nodes discharged to 7 mV and the latch balanced at
+   0.53 V, with the input pair in triode and the cross-coupled NMOS driven
+   by ``ya`` and ``yb`` carrying most of the noise: 11.7 mV rms referred to
+   the input over 1 MHz to 100 GHz, the end of an evaluation rather than its
+   integration. The deck now holds slicer 0's integrating nodes at their
+   reset levels by noiseless conductances, the start of evaluation. There
+   the NMOS input pair carries about half of the current noise into ``xn``
+   and ``xp`` and the DAC's unit sinks and their gate switches the other
+   half at code 0, and the NMOS and PMOS sides each refer to about
+   7 nV/rtHz at the input (tt, schematic).
+
+Bias node drifting under the clocked slicers (open)
+   With the DAC's bias from the bias cell and 30 fF of wire, as in the other
+   decks, ``nbias`` rose from 0.549 V at the operating point to 0.573 V in
+   29 cycles of three clocked slicers, with a time constant of about 30 ns
+   (ss, schematic, scratch deck). At code 63 the time of the set input's fall
+   at a fixed input drifted 0.3 ps a cycle, and a flip point search from
+   +-120 mV ended at 60.0 mV while later cycles put the flip point between
+   63 and 65 mV. The slicer figures deck holds ``nbias`` with 30 pF, which
+   keeps it at its operating point over the deck's 39 cycles. The slicer
+   mismatch and kick decks start from the operating point as well, while in
+   the lane six clocked slicers hold ``nbias`` at a level that no deck
+   measures, so the DAC's step in the lane may differ from theirs.
+
+Resolve time read from the latch's output
+   The first dead zone took the resolve time at ``q``. At ss and code 0,
+   after a decision of the other sign, ``q`` took inputs of 1 and 0.3 mV
+   56 to 60 ps after the clock's falling crossing, and below 0.5 mV the
+   slicer held its last decision or decided 1 whatever the input's sign,
+   because both outputs of the StrongARM fall together far enough to fire
+   both of the SR latch's inputs as the reset begins. The time at ``q`` is
+   then no longer logarithmic in the input near the close. The deck now
+   takes the first fall of the SR latch's set or reset input and counts an
+   input as resolved only when that input is the one of its sign and falls
+   before the clock's falling crossing.
+
+Control variable named after a node
+   The first deck read each decision into a control vector ``q0``, the name
+   of the saved vector of node ``q0``, which garbled that node's record
+   (values of 1e-312 and nan in the written table) and made the whole deck
+   slower. The deck now reads into ``decision0`` to ``decision2``.
+
+Unresolved noise decision at ss
+   At ss one noise decision of slicer 2 left its SR latch at 0.57 V for a
+   whole period: the StrongARM had not resolved 0.69 mV plus the noise by
+   the clock's fall, and the set input fell in the reset phase (``model``
+   bench, ss, 100 uA, schematic, with 49 noise decisions). The probit
+   refused the read. Such a decision is now left out of the fit and counted.
+
+Slicer's window, noise and dead zone against the assumed ones
+   The model took its sampling window from the buffered clock's 10 to 90 %
+   rise, assumed 0.45 mV of slicer noise and counted no error for an input
+   too small to resolve. The slicer figures deck measures all three at each
+   point (``model`` bench, 100 uA, ``build/runs/model_tt`` and
+   ``build/runs/model_ss``, slicer and clock buffer schematic, TIA and taps
+   extracted). The figures before are the model on the same block results
+   with the clock's rise, 0.45 mV and no dead zone, at the same trained
+   codes. At tt these give the centred margin (-3.77 mV) and the power
+   step's (-12.17 mV) of the ``model`` bench run of the point before the
+   deck was added. The noise is the rms at each slicer with jitter, in mV.
+
+   ==============================================  ===============  ===============
+   figure                                          tt               ss
+   ==============================================  ===============  ===============
+   sampling window, 90 to 10 %, ps                 98.4             137.8
+   the clock's rise it replaces, ps                39.4             49.7
+   slicer noise, mV rms (64 decisions)             0.333 +- 0.057   0.526 +- 0.095
+   dead zone at code 0 and at code 63, mV          0.0001, 0.0001   0.095, 0.436
+   resolve time of 1 mV at code 0 and 63, ps       313, 314         458, 476
+   noise of the bottom slicer, before and after    2.382, 2.302     1.815, 1.782
+   noise of the top slicer, before and after       1.455, 1.354     1.203, 1.172
+   margin at the trained codes, before and after   -1.86, -1.41     -40.52, -40.78
+   margin centred at the trained CTLE code         -3.77, -3.32     -22.21, -22.46
+   margin after the power step                     -12.17, -11.72   -25.36, -25.61
+   ==============================================  ===============  ===============
+
+   The window is 2.5 to 2.8 times the clock's rise, because the input pairs
+   integrate until the latch regenerates, so the chains' noise through it
+   falls by 3 to 7 %. At tt that and the lower slicer noise give 0.45 mV of
+   margin; at ss the 0.44 mV dead zone at full scale and the higher slicer
+   noise take more than the window gives back. The ``.noise`` run's guess for the slicer's noise,
+   0.29 mV at tt and 0.34 mV at ss, lies under the decisions' figure at
+   ss, where the decisions near the flip point include the dead zone's.

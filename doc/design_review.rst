@@ -189,9 +189,8 @@ at some corner or mode) or minor.
      - blocker
      - Stages 2 and 3 of the TIA were doubled and stage 5 widened. The TIA and
        CTLE still give 0.92 mV at ``out14`` and stages 4 and 5 0.99 mV (1 MHz
-       to 10 GHz). The model integrates the .noise through a window taken
-       from the buffered clock's rise, since the slicer's own window is not
-       measured.
+       to 10 GHz). The model integrates the .noise through the slicer's
+       measured sampling window.
      - The ``margin`` row (model), with the noise of each source printed per
        slicer. Missed, on the pending list.
    * - L5

@@ -51,11 +51,13 @@ header line of names and the scale (time or frequency) in the first column.
 file                      contents
 ========================  ==============================================================
 ``blocks.txt``            ``name = value`` lines: corner, OMA, UI, launch times, codes,
-                          the sampling window, slicer noise, mismatch sigmas, DAC
-                          steps, each slicer input's slope and level at its own
-                          decision point, mean filter time constant, sampling
-                          jitter, and the lane's victim pattern (``pattern_seed``,
-                          ``lead_in_symbols``, ``compared_symbols``)
+                          the slicer's measured sampling window, noise and dead
+                          zone and the run folder that measured them (see Slicer
+                          figures), mismatch sigmas, DAC steps, each slicer
+                          input's slope and level at its own decision point, mean
+                          filter time constant, sampling jitter, and the lane's
+                          victim pattern (``pattern_seed``, ``lead_in_symbols``,
+                          ``compared_symbols``)
 ``pulse.txt``             every tap and ``ref`` at each CTLE code for one symbol raised
                           by OMA/3 over the mean
 ``aggressor.txt``         every tap and ``ref`` for one aggressor symbol coupled through
@@ -79,6 +81,22 @@ reach at least 50 GHz, because the S21 is cut off above its last frequency
 and a cut at 10 GHz alone leaves 3 % of error on the 680 MHz pole with
 20 ps edges. The three transfer tables must share their frequencies, and the
 transfer at the mean must not vanish at any of them.
+
+The slicer's entries in ``blocks.txt`` are these. Each must be there, and a
+missing or garbled one stops the model.
+
+==========================  ===========================================================
+name                        meaning
+==========================  ===========================================================
+``sampling_window``         delay from where an input step counts 0.9 of its DC
+                            weight to where it counts 0.1, in s, shorter than a UI
+``slicer_noise_rms_mv``     the slicer's input-referred noise, rms, positive
+``slicer_noise_error_mv``   that figure's standard error from the probit fit
+``slicer_noise_decisions``  decisions the fit used, a whole count
+``dead_zone_mv``            input on either side of the threshold that the slicer
+                            does not resolve in its evaluation phase, not negative
+``slicer_figures_run``      the run folder whose deck measured the four above
+==========================  ===========================================================
 
 The lane bench's transfer deck makes the transfer tables in one run of about
 11 CPU seconds at tt: four front ends, one a CTLE code, loaded like the pulse
@@ -104,7 +122,12 @@ figure                                      meaning
 ``sample_phase_ps``                         cursor instant after the launch at that code
 ``aggressor_phase_ps``                      aggressor launch after the victim's at that code
 ``jitter_rms_ps``                           sampling jitter assumed
-``aperture_window_ps``                      aperture window assumed
+``slicer_window_ps``                        the slicer's measured 90 to 10 % sampling window
+``aperture_window_ps``                      rectangular window that the noise passes through, ``slicer_window_ps`` / 0.8
+``slicer_noise_mv``                         the slicer's measured noise, rms
+``slicer_noise_error_mv``                   its standard error
+``slicer_noise_decisions``                  decisions behind it
+``dead_zone_mv``                            the slicer's measured dead zone, counted as errors
 ``spacing_mv_slicerN``                      cursor of slicer N, one symbol step
 ``crosstalk_pct_slicerN``                   eye closure by both aggressors in % of the spacing
 ``inner_eye_mv_slicerN``                    deterministic inner eye with crosstalk, no noise
@@ -236,10 +259,11 @@ Noise and jitter
 ----------------
 
 The slicer is taken to average its input over a rectangular window of
-length w / 0.8, where w is the 10 % to 90 % rise of the buffered clock
-(``aperture_width``), because such a window rises from 10 % to 90 % in 0.8 of
-its length. The slicer's own sampling window is not measured, so the clock's
-rise stands for it. Its power gain is sinc^2(f w / 0.8), so each chain contributes
+length w / 0.8, where w is the slicer's measured sampling window
+(``sampling_window``): an input step counts 0.9 of its DC weight when it
+arrives w before the delay at which it counts 0.1, and a rectangular window
+weighs a step from 90 % to 10 % in 0.8 of its length. Its power gain is
+sinc^2(f w / 0.8), so each chain contributes
 
 .. math::
 
@@ -250,7 +274,7 @@ integrated by the trapezoid rule over the frequencies of that table. Each
 main tap's ``.noise`` runs with the main chain at that tap's decision point
 and the sense at the mean, held by the same bench source as in the transfer
 deck, and the dummy's at the mean.
-The slicer's own noise adds in quadrature. Sampling jitter of sigma_t rms
+The slicer's own noise, ``slicer_noise_rms_mv``, adds in quadrature. Sampling jitter of sigma_t rms
 (3 ps) moves the sample by its slope, and with random symbols
 
 .. math::
@@ -270,8 +294,17 @@ where the lower symbol's cloud rises above it with the same probability. The
 noise is convolved with the neighbours' density by the Gaussian's integral
 over each bin, and the contour is interpolated on the logarithm of the tail.
 Training centres the threshold between u and l, so the margin of a slicer is
-(u - l) / 2. With no interference this is p_0 / 2 - 7.03 sigma. The step of
-the trim DACs is left out here, and the power step below includes it. The margin is
+(u - l) / 2. With no interference this is p_0 / 2 - 7.03 sigma.
+
+The slicer does not resolve an input within its dead zone d of the threshold
+before its SR latch's window closes, and the model counts such a sample as
+an error on either side: at a threshold t the upper symbol errs with
+probability P(y < t + d) and the lower with P(y > t - d), the sample within
+d of t added to each side's rate once. Each contour therefore moves d towards
+the other, and every margin falls by d, the margins at trained codes and the
+scan map's rates included. The inner eye is taken without it.
+
+The step of the trim DACs is left out here, and the power step below includes it. The margin is
 the smallest over the six slicers, and ``model_inner_eye_mv`` is the worst
 slicer's eye with no noise and every neighbour and aggressor at its worst.
 Each side's rate is conditional on the adjacent symbol being sent, and the
@@ -313,6 +346,68 @@ and nothing passed above the highest. Its inverse FFT, on a 1 ps grid with a
 period of twice the pulse record, is the impulse response, which is convolved
 with the recorded channel input. The largest difference from the recorded
 output must stay within 2 % of the output's peak, or the model stops.
+
+Slicer figures
+--------------
+
+The lane bench measures the slicer's sampling window, noise and dead zone in
+one ngspice run, ``slicer_figures.sp`` in the run folder, in both the
+``model`` and the ``lane`` role. A clock from 50 ohm with 40 ps edges drives
+one of the lane's clock buffers with its wire and demux load and three
+slicers, as in the lane, and each slicer's inputs sit at ``ref``'s level at
+that point, each pin through 100 ohm, with nominal devices. The bias node is
+held by 30 pF (see the design notes). One transient runs a cycle a clock
+period and stops a tenth of a period before each rising edge to read the
+three decisions and set the next inputs.
+
+==================  ==================================================================================
+figure              how it is measured
+==================  ==================================================================================
+sampling window     Slicers 0 and 1 find the flip point at code 0 together, each cycle testing a
+                    third and two thirds of the interval, in 7 cycles from +-8 mV to 7 uV. Each
+                    then holds its input 5 mV below the flip point and adds a step of 5 mV / s, with
+                    s 0.9 on slicer 0 and 0.1 on slicer 1, and bisects, in 7 cycles over -20 to
+                    400 ps after the source's clock edge, the step's delay at which the decision
+                    flips: there the step counts the share s of its DC weight. The window is the
+                    difference of the two delays, the 90 to 10 % width of the normalised
+                    sensitivity. This width is taken, not an equivalent rectangle, because it is
+                    read from two bisections without differentiating the sensitivity, and the
+                    model's rectangle of the same 90 to 10 % width is then its noise window.
+noise               A ``.noise`` run with the clock held high and slicer 0's integrating nodes held
+                    at their reset levels by noiseless conductances, the start of evaluation, gives
+                    the differential current noise into the NMOS side's nodes (``xn``, ``xp``: input
+                    pair and DAC sinks) and the PMOS side's (``ya``, ``yb``), averaged over 1 to
+                    20 GHz. Each slicer then gets one seeded piecewise-linear noise current a node
+                    pair, a new value every 25 ps from 40 to 340 ps after each clock edge, sized to
+                    that density and injected with opposite signs into the pair's two nodes. The
+                    inputs sit at the flip point plus fixed offsets of 1.5, 2.5 and 2 times a guess
+                    from the ``.noise`` run and the window, with alternating signs, and a probit
+                    fit by maximum likelihood of the decisions against the offsets gives sigma and
+                    its standard error. Slicers 0 and 1 decide 24 times each and slicer 2, after
+                    its own tasks and a cycle to settle at code 0, 16 times: 64 decisions, which
+                    give sigma to 17 % at tt and 18 % at ss. A decision whose latch is still
+                    between its levels at the read is left out and counted.
+dead zone           The resolve time of a cycle is the time from the clock's rising crossing at
+                    the slicers to the first fall of the SR latch's set or reset input through half
+                    the supply, and the window closes at the clock's falling crossing. A cycle
+                    resolves when that input is the one of its input's sign and falls before the
+                    close. At code 0 the points are slicers 0 and 1's search cycles; at full scale
+                    (code 63) slicer 2 bisects its own flip point in 13 cycles from +-100 mV to
+                    24 uV and then takes inputs of +-3, 1, 0.3 and 0.1 mV about it. Over inputs of
+                    0.1 to 5 mV a least-squares line of resolve time against the input's logarithm
+                    gives the input whose time reaches the close, and the dead zone at each code
+                    is that input or the largest input that did not resolve, whichever is larger.
+                    ``dead_zone_mv`` is the larger of the two codes'.
+==================  ==================================================================================
+
+The deck runs 39 cycles, 2,931 time points at tt. Run back to back with the
+timing deck without its aperture scan, which it replaces in the ``model``
+role, it took 22.7 and 30.8 CPU s against that deck's 17.5 and 21.8 CPU s,
+and 34.9 CPU s in a ``model`` bench run at tt beside another run (29.2 CPU s
+at ss). In the ``lane`` role the timing deck with its scan still places the
+clocks, so there the deck adds its whole cost. At
+100 uA the ``model`` role measures the blocks again at 400 uA for the power
+step, and that second directory takes the first run's slicer figures.
 
 Front-end parameters
 --------------------
@@ -440,8 +535,12 @@ Assumptions
   not scaled, and the jitter and crosstalk terms are.
 * ``ref`` is the settled mean, so the mean filter's ripple and the PRBS7
   pattern's mean are not in the eye, and neither is slicer kickback.
-* The pulse is sampled at one instant, and only the noise sees the aperture
-  window.
+* The pulse is sampled at one instant, and only the noise sees the
+  sampling window, as a rectangle with the measured 90 to 10 % width.
+* The slicer's noise, window and dead zone come from one ``model`` bench
+  deck at the corner, with nominal devices, trim code 0 for the window and
+  noise, and ``ref``'s level at that point; the power step's second
+  directory carries the figures of the received power's run.
 * The noise and the crosstalk are simulated at one CTLE code each and used
   at every code. Jitter is Gaussian with the rms slope of random data, and
   the crosstalk's own slope is left out.

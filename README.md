@@ -92,18 +92,19 @@ run at tt on an earlier state of the same design and were written by
 `doc/plots/make_plots.py`.
 
 The `model` bench measures the blocks at the corner (pulse and aggressor
-responses, .noise, the mean path, the clock's rise, chain and slicer
-mismatch, the DAC steps and the slopes at the decision points), runs the
-statistical model on them, and trains the logic around the sampled
-front-end model that the model writes. At 100 and 400 uA it also finds each
-clocked slicer's flip point with nominal devices and the anode at its
-level's threshold (`systematic_offset`). The `lane` bench does the same, then
-runs the transistor lane with the codes that the logic found and places each
-slicer's sampling instant (its clock crossing plus the aperture that its
-timing deck measures) at the phase that the model picks. The margin
-estimates assume 3 ps rms of sampling jitter, the chains' .noise through a
-sampling window taken from the buffered clock's rise, and 0.45 mV rms of
-slicer noise, which is not simulated.
+responses, .noise, the mean path, the slicer's sampling window, noise and
+dead zone, chain and slicer mismatch, the DAC steps and the slopes at the
+decision points), runs the statistical model on them, and trains the logic
+around the sampled front-end model that the model writes. At 100 and 400 uA
+it also finds each clocked slicer's flip point with nominal devices and the
+anode at its level's threshold (`systematic_offset`). The `lane` bench does
+the same, then runs the transistor lane with the codes that the logic found
+and places each slicer's sampling instant (its clock crossing plus the
+aperture that its timing deck measures) at the phase that the model picks.
+The margin estimates assume 3 ps rms of sampling jitter, and take the
+chains' .noise through the slicer's measured sampling window, the slicer's
+own noise from a seeded transient with its standard error, and its dead zone
+counted as errors (`doc/model.rst`, Slicer figures).
 
 ## Simulation cost
 
