@@ -377,11 +377,12 @@ noise               A ``.noise`` run with the clock held high and slicer 0's int
                     at their reset levels by noiseless conductances, the start of evaluation, gives
                     the differential current noise into the NMOS side's nodes (``xn``, ``xp``: input
                     pair and DAC sinks) and the PMOS side's (``ya``, ``yb``), averaged over 1 to
-                    20 GHz. Each slicer then gets one seeded piecewise-linear noise current a node
-                    pair, a new value every 25 ps from 40 to 340 ps after each clock edge, sized to
-                    that density and injected with opposite signs into the pair's two nodes. The
-                    inputs sit at the flip point plus fixed offsets of 1.5, 2.5 and 2 times a guess
-                    from the ``.noise`` run and the window, with alternating signs, and a probit
+                    20 GHz. Each of the four nodes of every slicer then gets its own seeded
+                    piecewise-linear noise current, a new value every 25 ps from 40 to 340 ps after
+                    each clock edge, each pair's two sized to give that pair's density between
+                    them. The inputs sit at the flip point plus fixed offsets of 1.5, 2.5 and 2
+                    times a guess from the ``.noise`` run and the window, with alternating signs,
+                    on slicers 0, 1 and 2, and a probit
                     fit by maximum likelihood of the decisions against the offsets gives sigma and
                     its standard error. Slicers 0 and 1 decide 24 times each and slicer 2, after
                     its own tasks and a cycle to settle at code 0, 16 times: 64 decisions, which

@@ -814,10 +814,10 @@ proc decks::gaussian {} {
 # The noise is a seeded piecewise-linear current into each integrating node
 # of every slicer, sized from the .noise run, and is present only in a window
 # of each noise cycle. The bias node is held by a large capacitor, because
-# under the clocked DACs it charges by 25 mV within 30 ns, which moves the
-# full-scale flip point by about 0.3 mV a cycle. The deck echoes every input
-# it applies; the decisions and the set and reset inputs of the SR latches
-# are read from the waveforms.
+# under the clocked DACs it rises by 25 mV within 30 cycles, and the
+# full-scale flip point moves with it while its search runs. The deck echoes
+# every input it applies; the decisions and the set and reset inputs of the
+# SR latches are read from the waveforms.
 proc decks::slicer_figures_deck {settings common_mode} {
     set ui [dict get $settings ui]
     set vdd [dict get $settings vdd]
