@@ -1055,6 +1055,100 @@ Part-select of a packed array element in Icarus
    an index that must be constant. The scan writes its results into one
    flat vector at ``{slicer, direction, 3'b000} +: 8`` instead.
 
+Receive logic through the stock flow
+------------------------------------
+
+Each note gives the failure, its cause and the fix. Slacks are at the slow
+corner (1.08 V, 125 C) with the 5 % derate. The estimates come from yosys
+and OpenROAD's repair on the netlist, placed or not, which rank paths but
+are no sign-off figures. The flow runs are four hand runs of flow/flow.tcl
+(first to fourth, each on the state of the logic at the time) and the flow
+bench's runs in build/runs/flow, the first of which repeated the fourth
+exactly.
+
+Trainer decision longer than a clock
+   The trainer judged a swept code, closed its runs, picked the next codes and
+   the next stage in one clk250 cycle, through the WINDOW multiply, the count
+   comparison and the run bookkeeping (about 45 gates). Each word has two
+   clk250 cycles and the trainer acts only on the second, so the runs are now
+   closed and the verdicts registered in the first cycle, and the second acts
+   on registers. Counts run as distances from their targets, the tolerance
+   compare moved to the strobe that adds the last word, and the best run is
+   kept by its middle code, which dropped the run start registers. The
+   trainer's worst path went from -2.07 ns to -0.21 ns (estimate, unplaced),
+   and the logic bench gave the same output, case for case.
+
+PRBS checker in one cycle
+   The checker's 32-bit error count and the 32-bit saturating add after it
+   came to -4.48 ns (same estimate). The next word is now checked while the
+   word pack forms it, a clock before the strobe, in two halves, the checker
+   keeps its expected word instead of the generator's state, and the counters
+   select their upper bits plus one by the carry of the low bits.
+
+Windows above 252 words counted nothing
+   The end of a measurement compared an 8-bit word count with 4 + WINDOW - 1,
+   which wraps for WINDOW of 253 to 255, so such a measurement ended on its
+   first word with nothing counted. Found while the counts were rewritten as
+   distances, which need exactly WINDOW words. The compare is 9 bits wide.
+
+Outputs timed against the clock at the port
+   With the register bus and the outputs constrained against clk250 at its
+   port, every path to an output carries the clock's latency to the
+   registers, 0.83 ns at slow after the tree. Placed and repaired without a
+   tree (1.04 ns of latency), the paths from the code registers to read_data
+   still missed by 0.21 ns. They face registers behind a like tree, so their
+   delays now count from the mean clock arrival (at_mean_arrival), and the
+   flow reads the constraints again once the tree is built
+   (SKIP_CTS_REPAIR_TIMING = 1 and POST_CTS_TCL).
+
+Read path from the address
+   The path from the address to read_data has the 2 ns between the input and
+   output delays, and it missed by 11 ps in the second run and by 22 ps in the
+   third. Synthesis merges one "selected code is negative" signal for all 26
+   upper bits of read_data, and its fan-out took about 0.5 ns. Decoding one
+   line per register did not change that (third run). The trainer now keeps an
+   inverted copy of each code's sign, which synthesis cannot merge with the
+   sign, for the upper half of the read-back; the path met with 54 ps in the
+   fourth run. Manual code writes decode one line per code in the register
+   block, in place of a code number that the trainer decoded again.
+
+Read path after the margin scan
+   With the margin scan in, the logic grew from 7,848 to 8,860 cells and the
+   combinational read path missed by 0.399 ns at the slow corner (flow bench,
+   first run with the scan, 39.8 CPU minutes), on address[3] to read_data[20].
+   An a221oi_1 in the OR of the read-back drove 40 fF with 0.82 ns of slew,
+   and the repair left it. The read-back had kept its 17 decoded registers
+   (the margins share the trims' addresses under a view bit), so the path had
+   lost its 54 ps to placement alone. read_data is now a register, so the path
+   from the address ends at a flop and no longer pays the bus's 1.0 ns output
+   delay. The flow bench's run in build/runs/flow then met with 0.152 ns, on
+   the path from the address to a trim register through a manual write
+   (8,932 cells, 36.8 CPU minutes), and the paths to read_data have 2.5 ns.
+
+Detailed routing cost
+   The first run (50 % utilization, placement density 0.65) spent 2,145 CPU
+   seconds in detailed routing and 377 in global routing, 47.8 CPU minutes in
+   all, with 2,906 violations after the first routing pass, most of them
+   shorts and spacing on Metal2 at the pins.
+   Density 0.55 gave 40.0 CPU minutes (second run), and 40 % utilization with
+   density 0.50 gave 33.7 and 31.4 (third and fourth runs) and 29.0 in the
+   flow bench's run, of which 22.8 in detailed routing. A hand run at 30 %
+   utilization and density 0.40 took 28.5 CPU minutes, too little gain for a
+   core a third larger, so the flow stays at 40 %.
+
+Data change times against a power-up edge
+   The first version of the change-window measurement in the demux test took
+   clk250's rise from 0 V at power-up as a clock edge and gave changes 6.6 ns
+   after it. Only clk250 rises after the rst release count now.
+
+Icarus and Verilator
+   Icarus refused a sign extension written as a replication of a bit picked by
+   a loop variable, and a bit of a packed array element picked by a loop
+   variable; they are a signed cast and a compare now. Verilator's lint
+   refused the generator's next-state output once nothing read it; the
+   generator drops it, because the last seven bits of a word are the next
+   state.
+
 Statistical model
 -----------------
 

@@ -276,16 +276,17 @@ Flow
 (``$FLOW_HOME``, platform ``ihp-sg13g2``) with the slang front end. It empties
 ``build/flow``, writes the flow's ``config.mk``, a copy of the constraints and
 the platform scripts it replaces there, runs the flow's own Makefile with
-``WORK_HOME`` in ``build/flow`` on 4 cores up to the final report, and prints
+``WORK_HOME`` in ``build/flow`` on 2 cores up to the final report, and prints
 the figures below from the flow's own reports. It exits non-zero when the flow
 fails, when a report is missing or when a line cannot be read. Run it as the
 ``flow`` bench::
 
    signoff sim signoff/lane.toml flow --out build/runs/flow
 
-or by hand with ``make flow``. A run takes about 37 CPU minutes, most of
-them in detailed routing, and 11 to 22 minutes on 4 cores depending on the
-machine's load.
+or by hand with ``make flow``. A run takes about 37 CPU minutes on 4 cores,
+most of them in detailed routing. It runs on 2 cores, the smallest machine
+that CI must finish on, where the router's threads spend less time waiting
+on each other.
 
 =================== ==================================================================
 setting             value and reason

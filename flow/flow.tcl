@@ -4,7 +4,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build flow]
-set cores 4
+set cores 2
 set seed 1
 
 proc progress {text} {
