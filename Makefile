@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 CELLS := tia ctle taps slicer gray_decoder demux clock_buffer bias
 XSCHEM_FLAGS := -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells layout test unit model demux logic flow signoff lane lane_ready venv clean
+.PHONY: all cells layout test unit model demux logic flow signoff lane lane_ready plots venv clean
 all: cells layout
 
 cells: $(CELLS:%=build/%.spice)
@@ -100,6 +100,15 @@ lane_ready: cells layout logic venv
 # Run the typical transistor lane alone, victim at 100 uA and 2 GBd
 lane: lane_ready
 	signoff sim signoff/lane.toml lane --corner tt --at oma=1e-4 --at baud=2e9
+
+# Write the datasheet's plots from one model bench point, given as RUN
+plots: venv build/logic/logic_bench
+	@test -n "$(RUN)" && test -s "$(RUN)/frontend.params" || \
+	    { echo "give RUN=a model bench point's folder, e.g. build/signoff/lane/spec/model/tt_oma_0.0001"; exit 1; }
+	$(VENV)/bin/python3 -c 'import matplotlib' 2>/dev/null || $(VENV)/bin/pip install -q matplotlib
+	@mkdir -p build/plots
+	build/logic/logic_bench +params=$(RUN)/frontend.params +out=build/plots/trained.txt +trace=build/plots/trace.txt
+	PYTHONPATH=model $(VENV)/bin/python3 doc/plots/make_plots.py $(RUN) build/plots/trace.txt doc/plots --map $(RUN)/command.log
 
 # The demux instantiates its flops
 build/demux.spice: cells/demux_flop.sch cells/demux_shift_flop.sch

@@ -708,6 +708,20 @@ Lane deck too slow
    timing and lane decks) costs about 1,400 CPU s for 340 simulated bits,
    against the plan's 1 CPU s per bit.
 
+Lane deck's time step on the extraction
+   With the TIA and taps extracted a lane point cost 1,028 CPU s at tt and
+   100 uA, 4.0 CPU s per compared bit, and would have put CI about 27 CPU
+   minutes over its budget. The lane deck's cap on the time step went from
+   0.02 to 0.03 UI (10 to 15 ps at 2 GBd). On the same point the lane made
+   the same 0 errors in 254 bits with its six eyes within 0.11 mV of the
+   0.02 UI run (inner eye 25.52 against 25.41 mV, 0.445 against 0.446 UI),
+   and the lane deck took 351 CPU s and the point 664
+   (``/tmp/runs/lane4_tt``, outside the repository, extracted). At 400 uA
+   it made 0 errors with a 41.7 mV inner eye in a point of 669 CPU s. A
+   kick deck with 6 bisection steps in place of 7 saved about 10 % of that
+   deck but left 0.5 mV of resolution against the row's 2 mV, and was not
+   kept.
+
 Duplicate device names in the demux
    Two devices of the demux shared the name ``XMPq0b``, which ngspice
    refused. They were renamed.

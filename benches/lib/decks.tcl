@@ -26,7 +26,7 @@ namespace eval decks {
     variable aggressor_share 4
     variable offset_steps 8
     variable kick_window 16e-3
-    variable kick_bits 6
+    variable kick_bits 7
     variable kick_settle 3
     variable kick_hold 40e-3
     variable kick_swap 1

@@ -87,11 +87,49 @@ def training(trace_path, path):
     plt.close(figure)
 
 
+# Plot the scan's margin map beside the model's, from the model's figures
+def margin_map(log_path, path):
+    figures = {}
+    for line in Path(log_path).read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name.strip()] = value.strip()
+    wanted = [f"{kind}_slicer{slicer}" for slicer in range(6)
+              for kind in ("scan_below_mv", "scan_above_mv", "model_below_mv", "model_above_mv",
+                           "scan_end_below", "scan_end_above")]
+    missing = [name for name in wanted + ["scan_error_ratio"] if name not in figures]
+    if missing:
+        raise SystemExit(f"plots: {log_path} lacks {', '.join(missing)}")
+    slicers = np.arange(6)
+    value = lambda kind: np.array([float(figures[f"{kind}_slicer{slicer}"]) for slicer in slicers])
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.bar(slicers - 0.18, value("scan_above_mv"), 0.34, color="tab:blue", label="scan (logic)")
+    axes.bar(slicers - 0.18, -value("scan_below_mv"), 0.34, color="tab:blue")
+    axes.bar(slicers + 0.18, value("model_above_mv"), 0.34, color="tab:orange", label="model")
+    axes.bar(slicers + 0.18, -value("model_below_mv"), 0.34, color="tab:orange")
+    for slicer in slicers:
+        if int(figures[f"scan_end_above_slicer{slicer}"]):
+            axes.annotate("end", (slicer - 0.18, value("scan_above_mv")[slicer]), ha="center", va="bottom", fontsize=7)
+        if int(figures[f"scan_end_below_slicer{slicer}"]):
+            axes.annotate("end", (slicer - 0.18, -value("scan_below_mv")[slicer]), ha="center", va="top", fontsize=7)
+    axes.axhline(0, color="black", linewidth=0.8)
+    axes.set_xticks(slicers, ["0 bottom", "1 middle", "2 top", "3 bottom", "4 middle", "5 top"], fontsize=7)
+    axes.set_xlabel("slicer (phase 0, then phase 1)")
+    axes.set_ylabel("margin from the trained code (mV)")
+    axes.set_title(f"vertical margin map at an error ratio of {float(figures['scan_error_ratio']):.2g}", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, axis="y", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from a model bench's block results")
     parser.add_argument("blockdir", help="block results of one model or lane bench run")
     parser.add_argument("trace", help="training trace written by the logic bench's +trace")
     parser.add_argument("outdir")
+    parser.add_argument("--map", metavar="LOG", help="command.log of a model bench run whose mismatch training was scanned")
     arguments = parser.parse_args()
     outdir = Path(arguments.outdir)
     outdir.mkdir(parents=True, exist_ok=True)
@@ -105,6 +143,9 @@ def main():
     progress("wrote statistical_eye.png")
     training(arguments.trace, outdir / "training_trace.png")
     progress("wrote training_trace.png")
+    if arguments.map:
+        margin_map(arguments.map, outdir / "margin_map.png")
+        progress("wrote margin_map.png")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,243 @@
+pewter-eye receive lane
+=======================
+
+pewter-eye is the receive slice of one lane of a four-lane parallel optical
+module, on IHP SG13G2 CMOS at 1.2 V. You connect a photodiode to it, give it
+two 1 GHz clock phases and a 20 uA reference, and it delivers the PAM4 symbols
+of a 2 GBd (4 Gb/s) stream as 32-bit words at 125 MHz. It trains its own
+decision thresholds and CTLE code, checks PRBS7 and scans the vertical margin
+of each of its six slicers.
+
+The decision levels are made feed-forward from the received power. A matched
+dummy TIA receives the photodiode's mean current through a filtered mirror,
+and gain-scaled output stages place the three thresholds at 0.6, 1.0 and 1.4
+times the mean, so the thresholds follow the received power with no peak
+detector, reset or coupling capacitor in the data path. A coarse DAC of each
+level and a trim DAC in each slicer remove what the ratios leave, and the
+logic finds their codes, first with the photodiode dark and then against the
+statistics of the received symbols.
+
+The IP is delivered as two parts: the analog lane ``lane`` (``spice/lane.spice``
+and the leaf cells in ``cells/``, with the TIA and its taps drawn in
+``layout/``) and the receive logic ``rx_logic`` (``logic/``, synthesisable
+SystemVerilog, taken through the kit's stock OpenROAD flow).
+
+Block diagram
+-------------
+
+::
+
+   photodiode ─1 nH─ pd_in ─► TIA main, stages 1-3 ─► CTLE ─► taps: stage 4 x1/k ─► stage 5 ─┐ out06 out10 out14
+     cathode ─1 nH─ pd_bias                                                                  │
+        sense PMOS ─ rppd/cmim ─ mirror ─► TIA dummy, stages 1-3 ─► CTLE ─► stage 4 ─► stage 5 ┴ ref (decoupled)
+                                                                                              │
+   clk0 ──► clock_buffer ──► slicers 0-2 (k = 0.6, 1.0, 1.4) ──► gray_decoder ──┐             │
+   clk180 ► clock_buffer ──► slicers 3-5 (k = 0.6, 1.0, 1.4) ──► gray_decoder ──┴► demux ──► data[15:0], clk250
+   iref ──► bias ──► trim DACs of the six slicers                                              │
+   rx_logic: last 2:1, PRBS7 check, training, margin scan, registers ◄─────────────────────────┘
+     ─► word[31:0] at 125 MHz;  trim0-5, tap0-2, ctle, dark_req back to the lane and the module
+
+Each slicer compares a main tap with the dummy's output ``ref``, so the
+k = 1.4 slicer switches where the photocurrent divided by 1.4 equals the mean.
+Slicers 0 to 2 decide on ``clk0`` and slicers 3 to 5 on ``clk180``. The TIA
+(both chains, the sense device, the mean filter and the mirror) and the taps
+(stages 4 and 5 of every output and of the dummy, and the coarse DACs) are
+drawn. The CTLE, slicers, bias, decoders, demux and clock buffers are
+schematics.
+
+Ports
+-----
+
+Analog lane (``.subckt lane``):
+
+========================== ========= =================================================================
+port                       direction function
+========================== ========= =================================================================
+``pd_in``                  in        photodiode anode, TIA input
+``pd_bias``                out       photodiode cathode bias and mean-current sense
+``clk0``, ``clk180``       in        1 GHz sampling clocks, CMOS levels, 50 ohm source and 40 ps edges
+                                     in the benches
+``rst``                    in        divider reset, released through two ``clk0`` flops
+``trim0_6`` to ``trim5_0`` in        slicer trim codes, 7 bits a slicer, two's complement
+``tap0_5`` to ``tap2_0``   in        coarse codes of the levels 0.6, 1.0 and 1.4, 6 bits each
+``ctle1``, ``ctle0``       in        CTLE zero select
+``iref``                   in        20 uA bias reference
+``d15`` to ``d0``          out       Gray-decoded symbols, two phases of four symbols
+``clk250``                 out       demux clock to the logic, 250 MHz
+``vdda``                   supply    front end, 1.2 V
+``vddd``                   supply    slicers, clocks, decoders and demux, 1.2 V
+``vss``                    supply    common ground
+========================== ========= =================================================================
+
+Receive logic (``rx_logic``):
+
+=========================== ========= =====================================================================
+port                        direction function
+=========================== ========= =====================================================================
+``clk250``                  in        demux clock
+``rst_n``                   in        reset, active low, asserted asynchronously
+``data[15:0]``              in        demux word, ``data[15:14]`` the oldest symbol
+``address[4:0]``            in        register word address
+``write_data[31:0]``        in        register write data
+``write``                   in        register write strobe, one ``clk250`` cycle
+``read_data[31:0]``         out       register at ``address`` one ``clk250`` rise earlier
+``word[31:0]``              out       received word, oldest bit in bit 31
+``word_clk``                out       125 MHz word clock, ``word`` changes where it falls
+``word_strobe``             out       high for the first ``clk250`` cycle of each word
+``dark_req``                out       asks the module to keep the photodiode dark
+``trim0`` to ``trim5[6:0]`` out       slicer trim codes, to the lane
+``tap0`` to ``tap2[5:0]``   out       coarse codes, to the lane
+``ctle[1:0]``               out       CTLE zero select, to the lane
+=========================== ========= =====================================================================
+
+A positive trim or coarse code raises that slicer's threshold, so the slicer
+decides 1 less often.
+
+Registers
+---------
+
+Registers are 32 bits wide at word addresses. Fields not listed read zero.
+``read_data`` is registered, so set ``address`` at least one ``clk250`` rise
+before you take it.
+
+======== =========== ================================================================
+address  register    fields
+======== =========== ================================================================
+0        CTRL        bit 0 train (write 1 to start), bit 1 scan (write 1 to start),
+                     bit 2 PRBS check enable (reset 1), bit 3 manual mode (reset 0),
+                     bit 4 margin view (reset 0)
+1        CTLE        bits 1:0 zero select
+2        STATUS      bit 0 done, bit 1 busy, bit 2 time-out, bits 4:3 loop that timed
+                     out (1 dark, 2 CTLE search, 3 light), bit 5 no signal, bit 6 scan
+                     done, bit 7 PRBS lock, bits 13:8 dark search of slicer n ended at
+                     a range end, bit 14 training failed, bit 15 scan running, bits
+                     21:16 light sweep of slicer n reached the end of its range, bits
+                     26:24 coarse search of level L ended at a range end, bits 30:28
+                     level L centred on its coarse code
+3        TIMEOUT     bits 7:0 dark loop, 15:8 CTLE search, 23:16 light loop, in units
+                     of 256 word clocks (reset 16, 47 and 79)
+4        WINDOW      bits 7:0 words counted at each code (reset 16, at least 4)
+5        SETTLE      bits 15:0 wait for the mean filter, in word clocks (reset 512)
+6 to 8   TAP0-TAP2   coarse code, sign-extended
+9 to 14  TRIM0-TRIM5 slicer code, sign-extended; MARGIN0 to MARGIN5 while the margin
+                     view bit is set
+15       ERRORS      PRBS errors, saturating; a write clears ERRORS and BITS
+16       BITS        PRBS bits compared, saturating; a write clears both
+======== =========== ================================================================
+
+MARGIN0 to MARGIN5, one a slicer:
+
+====== ================================================================
+bits   field
+====== ================================================================
+6:0    codes below the trained code that counted no error
+7      the scan reached code -64 with no error
+14:8   codes above the trained code that counted no error
+15     the scan reached code +63 with no error
+====== ================================================================
+
+Training
+--------
+
+Training starts by itself when ``rst_n`` is released, and again whenever you
+write 1 to CTRL bit 0 while neither training nor the scan is running. Start
+the lane as follows:
+
+1. Apply ``vdda``, ``vddd``, ``iref`` and both clocks, and hold ``rst`` high
+   until ``clk0`` runs. The mean filter's capacitor starts at its settled
+   value, so the thresholds are valid from the first symbol.
+2. Release ``rst``, then ``rst_n`` once ``clk250`` runs.
+3. Keep the photodiode dark while ``dark_req`` is high. The dark loop first
+   waits SETTLE word clocks for the mean to decay, then searches the coarse
+   code of each level and the trim of every slicer against its own offset.
+4. When ``dark_req`` falls, send light. The CTLE search sweeps both top
+   slicers at each of the four CTLE codes and keeps the code with the widest
+   run of in-tolerance trim codes. The light loop then centres the middle
+   slicers on half of the symbols, the top slicers on a quarter and the
+   bottom slicers on three quarters.
+5. Poll STATUS until bit 0 (done) is set. Training has succeeded when bits
+   2 (time-out), 5 (no signal) and 14 (training failed) are all clear. Then
+   clear the PRBS counters by writing ERRORS, and read ERRORS and BITS.
+
+Training fails, and says so, in three ways. A loop that runs out of time
+sets the time-out flag and the loop's number. A CTLE search that finds no
+code with eight in-tolerance trim codes sets the no-signal flag and repeats
+until its time-out. A level whose coarse search and the dark search of one
+of its slicers both end at a range end carries an offset that no code
+cancels, and training stops after the dark loop with bit 14 set and the
+range flags that show the level. The sweep-end flags (bits 21:16 and 30:28)
+only inform: at high power the bottom eye is wider than a slicer DAC's span,
+and the threshold then lies inside the eye but off its centre.
+
+With the reset values a single pass takes at most about 20,400 word clocks,
+and on the sampled front-end model it takes {{train_range}} (table below).
+The trims are fixed codes and do not follow the received power. Train again
+after a large change of received power, because thresholds trained at 400 uA
+are not centred at 100 uA.
+
+In manual mode (CTRL bit 3) you can write CTLE, TAP0 to TAP2 and TRIM0 to
+TRIM5 while neither training nor the scan is running.
+
+Margin map
+----------
+
+Write 1 to CTRL bit 1 once training is done and ERRORS stays at zero. The
+scan takes slicers 0 to 5 in turn and steps each trim one code at a time
+away from its trained code, first downward and then upward, counting WINDOW
+words of the PRBS checker at each code. The first word with an error ends
+that direction. Wait for STATUS bit 6, set CTRL bit 4 (margin view), and
+read MARGIN0 to MARGIN5 at addresses 9 to 14. Clear bit 4 to read the trims
+again.
+
+Each count is a distance in slicer LSBs from the trained threshold to the
+edge of the eye at the scan's error ratio, which is about one error in
+``32 x WINDOW`` bits. Multiply by the slicer LSB ({{lsb}}, table below)
+to read millivolts. A slicer with a small count on one side and a large
+count on the other is off its eye's centre. A range-end bit means the eye
+reaches past the trim range there, and its count is only a lower bound.
+Scan with a larger WINDOW for a steeper edge, at the cost of
+about ``(M + 12) (WINDOW + 5)`` word clocks for M codes of margin in all.
+With WINDOW at 128 (one error in about 4,100 bits) the scan's map lies
+within {{scan_err}} of the model's map at the same error ratio.
+
+.. figure:: plots/margin_map.png
+
+   Margin map of the six slicers from the logic's scan on the sampled
+   front-end model at tt and 100 uA, beside the model's map at the same
+   error ratio (``model`` bench, {{map_run}}).
+
+Electrical characteristics
+--------------------------
+
+{{characteristics}}
+
+Plots
+-----
+
+.. figure:: plots/channel_loss.png
+
+   Loss of the channel's bench model (VCSEL and fibre), 5 dB at 1 GHz.
+
+.. figure:: plots/statistical_eye.png
+
+   Error rate of the worst slicer against its threshold, from the model's
+   statistical eye at tt and 100 uA.
+
+.. figure:: plots/training_trace.png
+
+   Codes during training on the sampled front-end model at tt and 100 uA.
+
+.. figure:: plots/tia_layout.png
+
+   Layout of ``tia``.
+
+.. figure:: plots/taps_layout.png
+
+   Layout of ``taps``.
+
+{{plots_source}}
+
+Rows not met
+------------
+
+{{unmet}}
