@@ -715,8 +715,8 @@ Lane deck's time step on the extraction
    0.02 to 0.03 UI (10 to 15 ps at 2 GBd). On the same point the lane made
    the same 0 errors in 254 bits with its six eyes within 0.11 mV of the
    0.02 UI run (inner eye 25.52 against 25.41 mV, 0.445 against 0.446 UI),
-   and the lane deck took 351 CPU s and the point 664
-   (``/tmp/runs/lane4_tt``, outside the repository, extracted). At 400 uA
+   and the lane deck took 351 CPU s and the point 664 (``lane`` bench run
+   by ``signoff sim`` at tt, extracted). At 400 uA
    it made 0 errors with a 41.7 mV inner eye in a point of 669 CPU s. A
    kick deck with 6 bisection steps in place of 7 saved about 10 % of that
    deck but left 0.5 mV of resolution against the row's 2 mV, and was not

@@ -284,7 +284,7 @@ fails, when a report is missing or when a line cannot be read. Run it as the
    signoff sim signoff/lane.toml flow --out build/runs/flow
 
 or by hand with ``make flow``. A run takes 34.0 CPU minutes and 19 minutes on 2
-cores, most of them in detailed routing (``/tmp/runs/flow2``, the same
+cores, most of them in detailed routing (one ``flow`` bench run; the same
 design took 36.8 CPU minutes on 4 cores). It runs on 2 cores because CI
 must also finish on a 2-core machine.
 
