@@ -465,7 +465,7 @@ for {set i -1} {$i <= $n_units} {incr i} {
     via [expr {$ux + 1.0}] [expr {$l0 + 26.65}] 1 2
     hwire metal1 $ux [expr {$ux + 1.0}] $r_top 0.3
     via [expr {$ux + 1.0}] $r_top 1 2
-    vwire metal2 [expr {$ux + 1.0}] $r_top [bus_y d4_$tag] 0.2
+    vwire metal2 [expr {$ux + 1.0}] $r_top [bus_y d4_$tag] 0.2  ;# narrow, for less side wall toward the a4 tracks
     bus_tap d4_$tag [expr {$ux + 1.0}] 2
 
     # Join the drains and the resistor bottom on one metal4 track. On metal2
@@ -499,7 +499,7 @@ hwire metal3 [expr {$load_right - 0.4}] $cell_right [expr {$l0 + 21.7}] 1.0
 
 # Bring each level's DAC output up to its d4 bus on metal5. The risers
 # cross the load row midway between the units' metal4 a4 tracks.
-set riser_x {36.0 58.5 79.2}
+set riser_x {36.0 58.5 79.2}  ;# the third clears the load row
 for {set level 0} {$level < 3} {incr level} {
     set x [expr {[lindex $blocks [expr {$level + 1}]] + 8.7}]
     set rx [lindex $riser_x $level]
