@@ -203,7 +203,7 @@ The scan stops at the first error of its walk, and at a small WINDOW the
 error rate rises over several codes before it reaches one error in a window,
 so the first error comes some codes early (see the design notes). A larger
 WINDOW gives a steeper edge, and the model bench scans with 128 words a
-code.
+code. The model's scan map predicts the walk's median reading.
 
 Timing
 ------

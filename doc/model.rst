@@ -162,7 +162,7 @@ figure                                      meaning
 ``scan_above_mv_slicerN``                   the same above
 ``scan_end_below_slicerN``                  1 where the scan reached the range end below without an error
 ``scan_end_above_slicerN``                  the same above
-``model_below_mv_slicerN``                  distance from the threshold down to where the statistical eye reaches the scan's ratio
+``model_below_mv_slicerN``                  codes below the trained code that the scan's walk passes at its median, times the slicer LSB
 ``model_above_mv_slicerN``                  the same upward
 ``scan_error_mv``                           largest difference between scan and model over slicers and directions
 ==========================================  ========================================================================================
@@ -504,24 +504,44 @@ mean of the slicer's two conditional error rates of
 
    r = \frac{32\,\rho}{8 \cdot 2 \cdot \tfrac14} = 8 \rho = \frac{1}{4 W},
 
-which makes one error the expected count at that code. For each slicer the
-model finds, from the eye's centre outward, the thresholds where the mean
-rate of the statistical eye (the neighbours, both aggressors at their worst
-phase and the Gaussian noise, as for the margin) reaches r, and takes their
-distances from t_N. Where the eye is closed at r, both crossings are its
-centre. The scan's margin in mV is its count of codes times ``slicer_lsb_mv``
-from ``frontend.params``, which is the last code without errors and so reads
-up to one LSB short of a crossing. A direction whose scan reached the range
-end gives only a lower bound, and it differs from the model only by what
-the model's distance falls short of it. ``scan_error_mv`` is the largest
-difference over the six slicers and both directions.
+which makes one error the expected count at that code. At code k of the
+walk, with the mean rate r_k of the statistical eye (the neighbours, both
+aggressors at their worst phase and the Gaussian noise, as for the margin),
+E_k = r_k / r errors are expected, and the walk passes the code without one
+with probability exp(-E_k). The model's map is the median reading of that
+walk, the number of codes passed before the first code where
 
-The scan stops at the first error of its walk, while the model's crossing
-is the code where one error is expected. Codes before the crossing each
-carry a chance of an error, so the scan ends early by an amount that shrinks
-as the rate's edge steepens with W. With W of 16 on the tt front end at
-100 uA the scan read up to 5.1 mV short of the model, and with 128 words
-1.6 mV (see the design notes), so the model bench scans with 128 words.
+.. math::
+
+   \sum_{j \le k} E_j \ge \ln 2 .
+
+A walk that reaches the end of the trim range reads the codes up to it.
+The map therefore predicts what the scan reads, and not where the error
+rate reaches the scan's ratio. With 128 words on the tt front end at 100 uA
+the median reading lies 0.6 to 1.7 mV inside the code where one error is
+expected, because every code before that carries its own chance of an
+error (see the design notes).
+
+The scan runs on PRBS7, whose period holds 31 symbols of level 0 and 32 of
+each other level. The mean filter settles 1.5/127 of a step above the
+middle of the levels, which lowers every slicer input by
+
+.. math::
+
+   \Delta v = -\,g_{\mathrm{ref}} \, \frac{1.5}{127} \, \frac{\mathrm{OMA}}{3},
+
+0.56 mV at tt and 0.66 mV at ff at 100 uA. The training places the
+thresholds on that pattern, so the map takes the eye moved by Delta v, from
+``gain_ref`` and ``oma_ua`` in ``frontend.params``. The mean filter's ripple
+over the pattern (up to 0.4 mV more at tt) is left out.
+
+The scan's margin in mV is its count of codes times ``slicer_lsb_mv`` from
+``frontend.params``, and the map is given in the same steps. A direction
+whose scan reached the range end gives only a lower bound, and it differs
+from the model only by what the model's reading falls short of it.
+``scan_error_mv`` is the largest difference over the six slicers and both
+directions. The reading of one direction spreads by about 1 mV (one
+standard deviation) from one noise seed to the next at tt with 128 words.
 
 Assumptions
 -----------
@@ -535,7 +555,8 @@ Assumptions
   the stages. The main chain's noise is taken at each tap's decision point and
   not scaled, and the jitter and crosstalk terms are.
 * ``ref`` is the settled mean, so the mean filter's ripple and the PRBS7
-  pattern's mean are not in the eye, and neither is slicer kickback.
+  pattern's mean are not in the eye, and neither is slicer kickback. The
+  scan map alone adds the pattern's mean.
 * The pulse is sampled at one instant, and only the noise sees the
   sampling window, as a rectangle with the measured 90 to 10 % width.
 * The slicer's noise, window and dead zone come from one ``model`` bench

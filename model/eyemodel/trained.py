@@ -5,12 +5,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
 from .analysis import SLICERS, slicer_level
 from .blocks import LEVELS
 from .eye import error_rate
 from .params import ParamsError, read_params
+from .pattern import MEAN_SYMBOL, pam4_levels, prbs7
 
 TAP_RANGE = (-32, 31)
 TRIM_RANGE = (-64, 63)
@@ -20,6 +20,7 @@ WORD_BITS = 32
 PHASE_SYMBOLS = 8
 # Each neighbouring symbol of a slicer is sent a quarter of the time
 SIDE_SHARE = 0.25
+PRBS7_PERIOD = 127
 
 CODE_NAMES = ("ctle", "tap0", "tap1", "tap2", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "failed")
 OFFSET_NAMES = tuple(f"chain_mv_{level}" for level in range(len(LEVELS))) + tuple(
@@ -27,7 +28,7 @@ OFFSET_NAMES = tuple(f"chain_mv_{level}" for level in range(len(LEVELS))) + tupl
 SCAN_NAMES = ("scan_window_words",) + tuple(
     f"margin_{field}_{slicer}" for slicer in range(SLICERS)
     for field in ("below", "end_below", "above", "end_above"))
-PARAM_NAMES = ("offset_mv", "coarse_lsb_mv", "slicer_lsb_mv", "slicer_offset_mv")
+PARAM_NAMES = ("offset_mv", "coarse_lsb_mv", "slicer_lsb_mv", "slicer_offset_mv", "oma_ua", "gain_ref")
 
 
 class TrainingError(Exception):
@@ -118,7 +119,7 @@ def front_end(path):
         params = read_params(path)
     except ParamsError as error:
         raise TrainingError(str(error)) from None
-    for name, count in zip(PARAM_NAMES, (len(LEVELS), len(LEVELS), 1, SLICERS)):
+    for name, count in zip(PARAM_NAMES, (len(LEVELS), len(LEVELS), 1, SLICERS, 1, 1)):
         if name not in params:
             raise TrainingError(f"{path}: no {name}")
         if len(params[name]) != count:
@@ -154,33 +155,52 @@ def side_rate(ratio):
     return ratio * WORD_BITS / (PHASE_SYMBOLS * 2 * SIDE_SHARE)
 
 
-def crossing(eye, neighbours, direction, rate):
-    """Threshold beyond the eye's centre, up (+1) or down (-1), where the error rate reaches rate.
+def code_errors(rate, window):
+    """Errors expected at one code from the mean of a slicer's side rates, one at the scan's ratio."""
+    return rate / side_rate(scan_ratio(window))
 
-    Where the centre itself errs more often, the eye is closed at that rate
-    and the crossing is the centre.
+
+def pattern_offset(params):
+    """Move of every slicer input by the mean of the PRBS7 pattern, as the mean filter passes it.
+
+    A PRBS7 period holds 31 symbols of level 0 and 32 of each other level, so
+    the settled mean sits above the middle of the levels and lowers every
+    slicer input by gain_ref times that excess.
     """
-    def excess(threshold):
-        return math.log(max(error_rate(eye, neighbours, threshold), 1e-300)) - math.log(rate)
-
-    centre = eye.centre
-    if excess(centre) >= 0:
-        return centre
-    far = centre + direction * eye.cursor
-    if excess(far) <= 0:
-        raise ValueError(f"the error rate stays below {rate:.3g} a cursor from the eye's centre")
-    return brentq(excess, centre, far, xtol=1e-4) if direction > 0 else brentq(excess, far, centre, xtol=1e-4)
+    levels = pam4_levels(prbs7(1, 2 * PRBS7_PERIOD))
+    excess_ua = (np.mean(levels) - MEAN_SYMBOL) * params["oma_ua"][0] / 3
+    return -params["gain_ref"][0] * excess_ua
 
 
-def scan_map(result, values, window):
-    """Distance from each trained threshold down and up to where the error rate reaches the scan's ratio."""
-    rate = side_rate(scan_ratio(window))
+def scan_reading(eye, neighbours, start, direction, lsb, codes, window, offset=0.0):
+    """Codes that the scan passes without an error, up (+1) or down (-1), at the median of its walk.
+
+    The walk passes code k with probability exp(-E_k), E_k the errors expected
+    there, so it has met its first error with probability one half where the
+    sum of E_k reaches ln 2. A walk that reaches the range end reads codes.
+    """
+    expected = 0.0
+    for code in range(1, codes + 1):
+        threshold = start + direction * code * lsb - offset
+        expected += code_errors(error_rate(eye, neighbours, threshold), window)
+        if expected >= math.log(2):
+            return code - 1
+    return codes
+
+
+def scan_map(result, values, trims, window, lsb, offset=0.0):
+    """Expected scan reading in mV below and above each trained threshold.
+
+    offset moves every slicer input, as the pattern's mean does in the scan.
+    """
     below, above = np.zeros(SLICERS), np.zeros(SLICERS)
     for slicer in range(SLICERS):
         eye = result.eye(slicer)
         neighbours = result.isi[slicer_level(slicer)]
-        above[slicer] = crossing(eye, neighbours, +1, rate) - values[slicer]
-        below[slicer] = values[slicer] - crossing(eye, neighbours, -1, rate)
+        codes_below = int(trims[slicer]) - TRIM_RANGE[0]
+        codes_above = TRIM_RANGE[1] - int(trims[slicer])
+        below[slicer] = lsb * scan_reading(eye, neighbours, values[slicer], -1, lsb, codes_below, window, offset)
+        above[slicer] = lsb * scan_reading(eye, neighbours, values[slicer], +1, lsb, codes_above, window, offset)
     return below, above
 
 
@@ -235,7 +255,8 @@ def trained_margins(analysis, params, training):
     lsb = params["slicer_lsb_mv"][0]
     trained.scan_below = scan.below * lsb
     trained.scan_above = scan.above * lsb
-    trained.model_below, trained.model_above = scan_map(result, values, scan.window)
+    trained.model_below, trained.model_above = scan_map(result, values, training.trims, scan.window, lsb,
+                                                        pattern_offset(params))
     trained.differences = np.array([
         [scan_difference(trained.scan_below[n], trained.model_below[n], scan.end_below[n]),
          scan_difference(trained.scan_above[n], trained.model_above[n], scan.end_above[n])]

@@ -6,12 +6,13 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
-from scipy.special import ndtri
+from scipy.special import ndtr, ndtri
 
 from eyemodel.eye import delta, statistical_eye
 from eyemodel.params import read_params, write_params
-from eyemodel.trained import (Scan, Training, TrainingError, read_training, scan_difference, scan_map,
-                              scan_ratio, side_rate, thresholds, trained_margins, worst_difference)
+from eyemodel.trained import (Scan, Training, TrainingError, code_errors, front_end, pattern_offset, read_training,
+                              scan_difference, scan_map, scan_ratio, scan_reading, side_rate, thresholds,
+                              trained_margins, worst_difference)
 
 from conftest import ROOT, progress
 
@@ -38,7 +39,7 @@ def write_training(path, values):
 
 
 PARAMS = {"offset_mv": [1.5, -1.0, 2.0], "coarse_lsb_mv": [4.0, 3.0, 2.0], "slicer_lsb_mv": [0.5],
-          "slicer_offset_mv": [0.0, 0.0, 0.0, -1.0, 0.25, 0.0]}
+          "slicer_offset_mv": [0.0, 0.0, 0.0, -1.0, 0.25, 0.0], "oma_ua": [100.0], "gain_ref": [1.5]}
 
 
 def test_reads_codes_offsets_and_scan(tmp_path):
@@ -122,6 +123,28 @@ def test_scan_ratio_and_side_rate():
     assert side_rate(scan_ratio(128)) == pytest.approx(1 / 512)
 
 
+def test_code_errors():
+    # One error is expected where the side rate is the scan's, and 1/64 at 128 words gives 8
+    assert code_errors(side_rate(scan_ratio(16)), 16) == pytest.approx(1.0)
+    assert code_errors(1 / 64, 128) == pytest.approx(8.0)
+    assert code_errors(1 / 64, 16) == pytest.approx(1.0)
+
+
+def test_pattern_offset():
+    # PRBS7 holds 31 symbols of level 0 and 32 of the others, a mean 1.5 / 127 of a
+    # step above 1.5, so gain_ref 1.5 mV/uA at 100 uA lowers the inputs by 100 / 254 x 1.5 mV
+    assert pattern_offset(PARAMS) == pytest.approx(-1.5 * 100 / 254)
+    assert pattern_offset({**PARAMS, "gain_ref": [3.0]}) == pytest.approx(-3.0 * 100 / 254)
+    assert pattern_offset({**PARAMS, "oma_ua": [400.0]}) == pytest.approx(-1.5 * 400 / 254)
+
+
+def test_front_end_without_the_mean_gain_fails(tmp_path):
+    params = {name: values for name, values in PARAMS.items() if name != "gain_ref"}
+    write_params(tmp_path / "frontend.params", params)
+    with pytest.raises(TrainingError, match="no gain_ref"):
+        front_end(tmp_path / "frontend.params")
+
+
 def gaussian_result(cursor, sigma, centre_shift=0.0):
     """Six slicers with a noise-only eye; a neighbour offset moves its centre."""
     eye = statistical_eye(cursor, shifted(centre_shift), sigma)
@@ -134,39 +157,75 @@ def shifted(value):
     return distribution
 
 
-def test_scan_map_of_a_gaussian_eye():
-    # With no interference the upper side errs at Q((C/2 - t) / sigma), so
-    # the mean of both sides reaches r where that side alone reaches 2 r
-    cursor, sigma, window = 40.0, 2.0, 16
-    result = gaussian_result(cursor, sigma)
-    rate = side_rate(scan_ratio(window))
-    edge = cursor / 2 + sigma * ndtri(2 * rate)
-    below, above = scan_map(result, np.zeros(6), window)
-    assert above[0] == pytest.approx(edge, abs=2e-3)
-    assert below[0] == pytest.approx(edge, abs=2e-3)
-    assert edge == pytest.approx(20 - 2 * 1.863, abs=0.01)
+ZERO_TRIMS = np.zeros(6, dtype=int)
+
+
+def test_scan_reading_of_a_sharp_eye():
+    # With almost no noise the rate is 1/4 from the cloud's edge at 20 mV, 16 errors
+    # in 16 words, so a walk in 0.5 mV steps passes 39 codes
+    eye = statistical_eye(40.0, shifted(0.0), 0.01)
+    assert scan_reading(eye, shifted(0.0), 0.0, +1, 0.5, 63, 16) == 39
+    assert scan_reading(eye, shifted(0.0), 0.0, -1, 0.5, 64, 16) == 39
+    assert scan_reading(eye, shifted(0.0), 0.0, +1, 1.0, 63, 16) == 19
+
+
+def test_scan_reading_with_the_pattern_offset():
+    # Inputs 1 mV low meet the upper edge 2 codes early and the lower one 2 codes late
+    eye = statistical_eye(40.0, shifted(0.0), 0.01)
+    assert scan_reading(eye, shifted(0.0), 0.0, +1, 0.5, 63, 16, offset=-1.0) == 37
+    assert scan_reading(eye, shifted(0.0), 0.0, -1, 0.5, 64, 16, offset=-1.0) == 41
+
+
+def test_scan_reading_at_the_walk_median():
+    # Each code k is passed with probability exp(-E_k), so the median walk stops
+    # at the first code where the sum of E_k reaches ln 2
+    cursor, sigma, window, lsb = 40.0, 2.0, 16, 0.5
+    eye = statistical_eye(cursor, shifted(0.0), sigma)
+    steps = lsb * np.arange(1, 64)
+    counts = 4 * window * 0.5 * (ndtr((steps - cursor / 2) / sigma) + ndtr((-steps - cursor / 2) / sigma))
+    median = int(np.argmax(np.cumsum(counts) >= np.log(2)))
+    assert scan_reading(eye, shifted(0.0), 0.0, +1, lsb, 63, window) == median
+
+    # The median falls short of the code where one error is expected
+    edge = cursor / 2 + sigma * ndtri(2 * side_rate(scan_ratio(window)))
+    assert 0 < edge - lsb * median < 3 * lsb
+
+
+def test_scan_reading_stops_at_the_range_end():
+    eye = statistical_eye(40.0, shifted(0.0), 2.0)
+    assert scan_reading(eye, shifted(0.0), 0.0, +1, 0.5, 5, 16) == 5
+    assert scan_reading(eye, shifted(0.0), 0.0, -1, 0.5, 0, 16) == 0
 
 
 def test_scan_map_follows_the_threshold():
-    # A threshold 3 mV above the centre has 3 mV more below and 3 mV less above
+    # A threshold 3 mV above the centre has 6 codes more below and 6 fewer above
     result = gaussian_result(40.0, 2.0)
-    centred_below, centred_above = scan_map(result, np.zeros(6), 16)
-    below, above = scan_map(result, np.full(6, 3.0), 16)
-    assert below[1] - centred_below[1] == pytest.approx(3.0, abs=2e-3)
-    assert centred_above[1] - above[1] == pytest.approx(3.0, abs=2e-3)
+    centred_below, centred_above = scan_map(result, np.zeros(6), ZERO_TRIMS, 16, 0.5)
+    below, above = scan_map(result, np.full(6, 3.0), ZERO_TRIMS, 16, 0.5)
+    assert below[1] - centred_below[1] == pytest.approx(3.0)
+    assert centred_above[1] - above[1] == pytest.approx(3.0)
 
 
 def test_scan_map_follows_the_eye_centre():
-    # Neighbours that lift the upper and lower clouds by 2 mV lift the crossings alike
-    below, above = scan_map(gaussian_result(40.0, 2.0, centre_shift=2.0), np.zeros(6), 16)
-    assert above[2] - below[2] == pytest.approx(4.0, abs=5e-3)
+    # Neighbours that lift the upper and lower clouds by 2 mV lift both readings alike
+    below, above = scan_map(gaussian_result(40.0, 2.0, centre_shift=2.0), np.zeros(6), ZERO_TRIMS, 16, 0.5)
+    assert above[2] - below[2] == pytest.approx(4.0)
 
 
-def test_closed_eye_maps_to_its_centre():
-    # Noise of half the cursor closes the eye at 1/64, so both crossings sit at the centre
-    below, above = scan_map(gaussian_result(4.0, 2.0), np.full(6, 1.0), 16)
-    assert above[0] == pytest.approx(-1.0, abs=1e-6)
-    assert below[0] == pytest.approx(1.0, abs=1e-6)
+def test_scan_map_stops_at_the_trim_range():
+    # Trim 60 leaves 3 codes above and trim -62 two below
+    trims = np.array([60, 0, 0, -62, 0, 0])
+    below, above = scan_map(gaussian_result(40.0, 2.0), np.zeros(6), trims, 16, 0.5)
+    assert above[0] == pytest.approx(1.5)
+    assert below[3] == pytest.approx(1.0)
+    assert above[1] > 10.0
+
+
+def test_closed_eye_reads_no_code():
+    # Noise of half the cursor closes the eye at 1/64, so the first code already errs
+    below, above = scan_map(gaussian_result(4.0, 2.0), np.full(6, 1.0), ZERO_TRIMS, 16, 0.5)
+    assert above[0] == 0.0
+    assert below[0] == 0.0
 
 
 def test_difference_of_a_full_scan_direction():
@@ -198,10 +257,14 @@ def test_trained_margins_with_scan():
     assert trained.margins[0] == pytest.approx(eye.upper - values[0])
     assert trained.margin == pytest.approx(min(trained.margins))
     assert trained.scan_below[0] == pytest.approx(5.0)
-    # Slicer 3 sits 30.5 mV up, past the upper crossing, so its model margin
-    # above is negative and its scan's range end gives a 30 mV lower bound above it
-    assert trained.model_above[3] < 0
-    assert trained.differences[3, 1] == pytest.approx(30.0 - trained.model_above[3])
+    # Slicer 3 sits at trim 63 with no code above, so the model reads 0 there and
+    # the scan's range end gives a 30 mV lower bound above it
+    assert trained.model_above[3] == 0.0
+    assert trained.differences[3, 1] == pytest.approx(30.0)
+
+    # The pattern's mean lowers every input, which the walk down meets later
+    below, _ = scan_map(result, values, training.trims, 16, 0.5)
+    assert trained.model_below[0] > below[0]
     assert trained.scan_error == pytest.approx(np.max(trained.differences))
 
 
