@@ -530,10 +530,11 @@ middle of the levels, which lowers every slicer input by
 
    \Delta v = -\,g_{\mathrm{ref}} \, \frac{1.5}{127} \, \frac{\mathrm{OMA}}{3},
 
-0.56 mV at tt and 0.66 mV at ff at 100 uA. The training places the
-thresholds on that pattern, so the map takes the eye moved by Delta v, from
-``gain_ref`` and ``oma_ua`` in ``frontend.params``. The mean filter's ripple
-over the pattern (up to 0.4 mV more at tt) is left out.
+0.56 mV at tt and 0.66 mV at ff at 100 uA (see the design notes). The
+training places the thresholds on that pattern, so the map takes the eye
+moved by Delta v, from ``gain_ref`` and ``oma_ua`` in ``frontend.params``.
+The mean filter's ripple over the pattern (up to 0.4 mV more at tt) is left
+out.
 
 The scan's margin in mV is its count of codes times ``slicer_lsb_mv`` from
 ``frontend.params``, and the map is given in the same steps. A direction
