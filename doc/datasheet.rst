@@ -170,7 +170,7 @@ only inform: at high power the bottom eye is wider than a slicer DAC's span,
 and the threshold then lies inside the eye but off its centre.
 
 With the reset values a single pass takes at most about 20,400 word clocks,
-and on the sampled front-end model it takes {{train_range}} (table below).
+and on the sampled front-end model it takes 12,431 to 19,844 word clocks (table below).
 The trims are fixed codes and do not follow the received power. Train again
 after a large change of received power, because thresholds trained at 400 uA
 are not centred at 100 uA.
@@ -191,7 +191,7 @@ again.
 
 Each count is a distance in slicer LSBs from the trained threshold to the
 edge of the eye at the scan's error ratio, which is about one error in
-``32 x WINDOW`` bits. Multiply by the slicer LSB ({{lsb}}, table below)
+``32 x WINDOW`` bits. Multiply by the slicer LSB (0.48 mV at tt and 100 uA, table below)
 to read millivolts. A slicer with a small count on one side and a large
 count on the other is off its eye's centre. A range-end bit means the eye
 reaches past the trim range there, and its count is only a lower bound.
@@ -209,7 +209,138 @@ within {{scan_err}} of the model's map at the same error ratio.
 Electrical characteristics
 --------------------------
 
-{{characteristics}}
+Supply 1.2 V +-5 %, junction -10 to 95 C. The corners are typical (tt,
+1.20 V, 27 C), slow (ss, wcs passives, 1.14 V, 95 C) and fast (ff, bcs
+passives, 1.26 V, -10 C). Unless a row says otherwise the victim is at
+100 uA OMA with both aggressors at 400 uA, at 2 GBd, with the codes that
+the logic trained on the sampled front-end model of the same corner.
+
+Transistor figures come from the lane bench with the TIA and the taps
+extracted from their layouts and every other block from its schematic, one
+PRBS7 run of 127 symbols (254 bits) a point. Such a run shows the lane
+decoding but proves no low error rate. Model figures are estimates of the
+statistical eye at 1e-12 with 3 ps rms of sampling jitter, the chains'
+.noise through the slicer's measured sampling window (98, 138 and 62 ps at
+tt, ss and ff) and the slicer's measured noise (0.33, 0.53 and 0.37 mV rms),
+with its dead zone counted as errors. Every figure is from {{ci_run}}.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - parameter
+     - limit
+     - tt
+     - ss
+     - ff
+     - source
+   * - Bit errors, 254 bits
+     - 0
+     - 0
+     - 50 (missed)
+     - 0
+     - lane, extracted
+   * - Worst inner eye height at the slicer inputs
+     - at least 12 mV
+     - 25.5 mV
+     - -11.9 mV (missed)
+     - 30.3 mV
+     - lane, extracted
+   * - Worst inner eye width
+     - at least 0.30 UI
+     - 0.445 UI
+     - 0 UI (missed)
+     - 0.62 UI
+     - lane, extracted
+   * - Bit errors at 400 uA, 254 bits
+     - 0
+     - 0, inner eye 41.7 mV
+     -
+     -
+     - lane, extracted
+   * - Bit errors at 2.5 GBd, 254 bits (stretch)
+     - 0
+     - 1, inner eye 7.2 mV
+     -
+     -
+     - lane, extracted
+   * - Energy per bit, clocks included
+     - at most 10 pJ/bit
+     - 6.64 pJ/bit
+     - 4.07 pJ/bit
+     - 11.9 pJ/bit
+     - lane, extracted
+   * - Vertical margin at 1e-12
+     - at least 5 mV
+     - -1.41 mV (missed)
+     - -40.8 mV (missed)
+     - 0.43 mV (missed)
+     - model estimate
+   * - Vertical margin at 1e-12, 50 uA (stretch)
+     - at least 5 mV
+     - -13.5 mV
+     - -42.4 mV
+     - -11.2 mV
+     - model estimate
+   * - Inner eye, model against lane
+     - at most 20 %
+     - 9.3 %
+     - 100 % (missed)
+     - 13.7 %
+     - model and lane
+   * - Level-mismatch ratio at 400 uA
+     - at least 0.90
+     - 0.978
+     - 0.947
+     - 0.923
+     - frontend, extracted
+   * - Threshold error before trim, 100 to 400 uA
+     - at most 15 %
+     - 4.0 %
+     - 5.1 %
+     - 14.8 %
+     - frontend, extracted
+   * - Slicer offset after trim, 12 samples
+     - at most 10 mV
+     - 1.2 mV
+     - 2.1 mV
+     - 3.4 mV
+     - slicer, schematic
+   * - Slicer LSB
+     -
+     - 0.48 mV
+     - 0.88 mV
+     - 0.28 mV
+     - model bench, schematic
+   * - Training time, 100 to 400 uA
+     - at most 65,536 word clocks
+     - 14,951 to 18,416
+     - 12,431 to 13,292; times out at 100 uA (missed)
+     - 18,374 to 19,844
+     - logic on the model
+   * - Trim yield at 100 and 400 uA, 200 draws
+     - at least 99 %
+     - 66 %, 71 % (missed)
+     - 0 %, 0 % (missed)
+     - 37.5 %, 38 % (missed)
+     - logic on the model
+   * - Scan against the model's map
+     - at most 3 mV
+     - {{scan_tt}}
+     - no value (missed)
+     - {{scan_ff}}
+     - logic and model
+   * - Photodiode reverse bias at the 533 uA peak
+     - at least 0 mV
+     - 135 mV
+     - 74 mV
+     - 213 mV
+     - frontend, extracted
+
+The receive logic closes timing in the kit's stock OpenROAD flow at its
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate:
+0 routing violations, setup slack +0.152 ns and hold slack +0.121 ns, 8,932
+cells ({{flow_run}}).
 
 Plots
 -----
@@ -240,4 +371,51 @@ Plots
 Rows not met
 ------------
 
-{{unmet}}
+These rows of the specification and of the project are not met. Each is
+listed in ``signoff/pending`` with its reason, and the design notes record
+the attempts on each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 56
+
+   * - row
+     - limit
+     - best figure and cause
+   * - Error-free at every corner, eye height and width, model agreement,
+       training at ss
+     - 0 errors, 12 mV, 0.30 UI, 20 %, 65,536 word clocks
+     - Met at tt and ff. At ss the extracted taps' wiring on stage 4's
+       outputs and stage 5's inputs closes the eye, training finds no CTLE
+       code and times out, and the lane makes 50 errors in 254 bits at CTLE
+       code 0.
+   * - Vertical margin at 1e-12
+     - at least 5 mV
+     - -1.41 mV at tt, 0.43 mV at ff (model estimate). The bottom slicer's
+       inner eye and the noise of stages 4 and 5 set it. Other noise seeds
+       of the training give -3.8 to -5.8 mV at tt.
+   * - Trim yield
+     - at least 99 %
+     - 71 % at tt and 400 uA. The chains' offset is 1.0 to 1.4 coarse
+       ranges in sigma.
+   * - Chain matching
+     - sigma at most 4 uA
+     - 24.0 uA at ss on the unmerged extraction (32.8 uA merged).
+   * - Slicer resolve time and trim range
+     - 250 ps, 109 mV
+     - 244 ps at ff but 337 ps at tt and 488 ps at ss; 50 mV at ss, 27 mV at ff.
+   * - Systematic offset at 400 uA
+     - at most 2 mV
+     - 4.4 mV at ss. The clock edges kick the undecoupled taps.
+   * - Margin after a power step from 400 to 100 uA
+     - at least 5 mV
+     - -5.8 mV at ff (model estimate).
+   * - Model eye centre against the lane
+     - at most 3 mV
+     - 1.58 mV at ss, 3.37 mV at ff, 3.49 mV at tt.
+   * - Scan against the model's map
+     - at most 3 mV
+     - {{scan_best}}; no value at ss, where training times out.
+   * - Stretch: margin at 50 uA, error-free at 2.5 GBd
+     - 5 mV, 0 errors
+     - -11.2 mV at ff; 1 error in 254 bits at tt.

@@ -36,99 +36,90 @@ output `ref`, so the k = 1.4 slicer switches where the photocurrent divided by
 
 ## Results
 
-The figures below come from the transistor schematics (no layout is drawn
-yet), the statistical model and the logic on the sampled front-end model, in
-the runs named beside them. The lane figures are from one PRBS7 run of 127
-symbols (254 bits) per point, which shows the lane decoding but proves no low
-error rate. `signoff run signoff/lane.toml` judges every row at every corner
-it names, and rows not met yet are listed in `signoff/pending`.
+The lane figures come from the transistor lane with the TIA and the taps
+extracted from their layouts (devices merged, capacitance only) and every
+other block from its schematic. Each point is one PRBS7 run of 127 symbols
+(254 bits) with the victim at 100 uA and both aggressors at 400 uA, which
+shows the lane decoding but proves no low error rate. The margins are
+estimates of the statistical model at 1e-12 with 3 ps rms of sampling jitter,
+the chains' .noise through the slicer's measured sampling window, and the
+slicer's own measured noise and dead zone. All figures are from one `.ci/run`
+on a clean clone of main ({{ci_run}}), and `signoff/pending` lists every row
+still missed with its reason. The datasheet, `doc/datasheet.rst`, gives the
+same figures with the lane's use.
 
-| row | limit | result | run |
-|---|---|---|---|
-| `prbs_typical`, 100 uA, both aggressors at 400 uA | 0 errors | 0 errors in 254 bits at tt | `lane` bench, schematic, codes trained by the logic |
-| `prbs_corners` | 0 errors, extracted TIA | 0 at tt and ff, 6 at ss in 254 bits each (schematic; not met, and the lane does not yet use the drawn TIA) | same |
-| `bits_compared` | at least 254 | 254 at every corner | same |
-| `prbs_400ua` | 0 errors | 0 errors at tt, 62.8 mV inner eye | same |
-| `eye_height`, worst of six slicers | at least 12 mV | 25.6 mV tt, 9.8 mV ss (not met), 31.3 mV ff | same |
-| `eye_width`, worst of six slicers | at least 0.30 UI | 0.56 UI tt, 0.42 UI ss, 0.60 UI ff | same |
-| `energy` | at most 10 pJ/bit | 6.6 pJ/bit at tt | same |
-| `model_agreement` | at most 20 % | 1.5 % tt, 14.8 % ss, 1.0 % ff, 11.9 % at tt and 400 uA | same, model against schematic |
-| `margin` at 1e-12, at the trained CTLE code | at least 5 mV | 3.3 mV tt, -3.0 mV ss, 3.8 mV ff (not met) | `model` bench, model estimate on the schematic's blocks |
-| `training` | at most 65,536 word clocks | 11,633 to 19,886 word clocks at tt, ss and ff at 100, 200 and 400 uA | `model` bench, logic on the sampled front-end model |
-| `logic_bench`, `logic_reset` | 0 failures, 0 unknowns | 0 failures and 2 listed misses in 78 cases, 0 unknown output bits | `logic` bench, Verilator and Icarus |
-| `rlm` at 400 uA | at least 0.90 | 0.978 tt, 0.947 ss, 0.923 ff | `frontend` bench, schematic |
-| `threshold_error` at 100, 200, 400 uA | at most 15 % | worst 3.9 % tt, 5.1 % ss, 14.9 % ff | same |
-| `slicer_offset` after trim, 12 mismatch samples | at most 10 mV | at most 1.2 mV tt, 2.1 mV ss, 3.4 mV ff | `slicer` bench, schematic |
-| `chain_mismatch`, 30 samples (project row) | sigma at most 4 uA | 30 to 40 uA (not met) | `chain` bench, schematic |
-| `pd_reverse_bias` (project row) | at least 0 mV | 74 mV ss, 135 mV tt, 213 mV ff at the 533 uA peak | `frontend` bench, schematic |
-| `mirror_error` (project row) | at most 0.5 % | at most 0.21 % | same |
-| `coarse_range` (project row) | at least 40 uA | 42.9 uA ss, 48.7 uA tt, 51.7 uA ff | same |
-| `systematic_offset` (project row) | at most 2 mV | 0.75 mV at 100 uA at every corner; 6.25 mV tt, 4.4 mV ss, 6.0 mV ff at 400 uA (not met) | `model` bench's kick deck, schematic, nominal devices |
-| `slicer_resolve`, `trim_range` (project rows) | 250 ps, 109 mV | 324 to 488 ps at tt and ss, 27 to 59 mV (not met), see `signoff/pending` | `slicer` bench, schematic |
-| `margin_after_power_step` (project row) | at least 5 mV | -6.0 mV tt, -40.5 mV ss, -7.2 mV ff (not met) | `model` bench, model estimate |
-| `margin_200ua` (project row, tt) | at least 5 mV | 9.77 mV at the trained CTLE code 1; 1.29 mV with the fault `middle_bypass_on_dummy` | `model` bench, TIA and taps extracted, model estimate |
-| `margin_50ua`, `prbs_2g5` (stretch) | | margin -5.7 mV tt, -11.9 mV ss, -5.0 mV ff (model); the 2.5 GBd point stopped in the model's channel check, whose pulse record had a repeated time point | `model` and `lane` benches |
-| `flow_violations`, `flow_setup`, `flow_hold` | 0 violations, slack at least 0 ns | 0 violations, setup 0.054 ns, hold 0.121 ns, worst of slow and fast with a 5 % derate; 7,848 cells, 114,750 um2, 29.0 CPU minutes | `flow` bench, stock OpenROAD flow, `build/runs/flow` |
-| `scan_agreement` | | not built | |
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| `prbs_typical`, `prbs_corners`: errors in 254 bits | 0 | 0 | 50 (missed) | 0 | `lane`, extracted TIA and taps |
+| `eye_height`, worst of six slicers | at least 12 mV | 25.5 mV | -11.9 mV (missed) | 30.3 mV | `lane` |
+| `eye_width`, worst of six slicers | at least 0.30 UI | 0.445 UI | 0 UI (missed) | 0.62 UI | `lane` |
+| `energy` | at most 10 pJ/bit | 6.64 pJ/bit | | | `lane` |
+| `prbs_400ua`: errors in 254 bits at 400 uA | 0 | 0 (inner eye 41.7 mV) | | | `lane` |
+| `model_agreement`, inner eye | at most 20 % | 9.3 % | 100 % (missed) | 13.7 % | `lane`, model against transistors |
+| `model_centre_error` (project row) | at most 3 mV | 3.49 mV (missed) | 1.58 mV | 3.37 mV (missed) | `lane`, model against transistors |
+| `rlm` at 400 uA | at least 0.90 | 0.978 | 0.947 | 0.923 | `frontend`, extracted TIA and taps |
+| `threshold_error`, 100 to 400 uA | at most 15 % | 4.0 % | 5.1 % | 14.8 % | `frontend` |
+| `slicer_offset` after trim, 12 samples | at most 10 mV | 1.2 mV | 2.1 mV | 3.4 mV | `slicer`, schematic |
+| `margin` at 1e-12, 100 uA | at least 5 mV | -1.41 mV (missed) | -40.8 mV (missed) | 0.43 mV (missed) | `model`, estimate |
+| `training`, 100 to 400 uA | at most 65,536 word clocks | 14,951 to 18,416 | 12,431 to 13,292, none at 100 uA (timed out) | 18,374 to 19,844 | `model`, logic on the sampled front end |
+| `training_yield`, 200 draws (project row) | at least 99 % | 66 %, 71 % | 0 %, 0 % | 37.5 %, 38 % | `model`, at 100 and 400 uA |
+| `scan_agreement` | at most 3 mV | {{scan_tt}} | no value (training timed out) | {{scan_ff}} | `model`, scan against the model's map |
+| `margin_200ua` (project row, with the fault `middle_bypass_on_dummy`) | at least 5 mV | 9.12 mV | | | `model`, estimate |
+| `margin_after_power_step` (project row) | at least 5 mV | -11.7 mV | -25.6 mV | -5.8 mV | `model`, estimate (missed) |
+| `systematic_offset` (project row) at 100 and 400 uA | at most 2 mV | 0.38, 6.0 mV | 0.75, 4.4 mV | 0.88, 5.9 mV | `model` kick deck (missed at 400 uA) |
+| `chain_mismatch`, 30 samples (project row) | at most 4 uA sigma | 38.9 uA | 32.8 uA | 51.3 uA | `chain`, merged extraction (missed) |
+| `pd_reverse_bias`, `mirror_error`, `coarse_range` (project rows) | 0 mV, 0.5 %, 40 uA | 135 mV, 0.07 %, 48.8 uA | 74 mV, 0.21 %, 43.0 uA | 213 mV, 0.14 %, 51.8 uA | `frontend` |
+| `slicer_resolve`, `trim_range` (project rows) | 250 ps, 109 mV | 337 ps, 40 mV | 488 ps, 50 mV | 244 ps, 27 mV | `slicer`, schematic (missed) |
+| `logic_bench`, `logic_reset` | 0 | 0 failures, 0 unknowns | | | `logic` |
+| `flow_violations`, `flow_setup`, `flow_hold` | 0, at least 0 ns | 0 violations, setup +0.152 ns, hold +0.121 ns at the slow and fast corners with a 5 % derate; 8,932 cells | | | `flow`, stock OpenROAD flow |
+| `margin_50ua` (stretch) | at least 5 mV | -13.5 mV | -42.4 mV | -11.2 mV | `model`, estimate |
+| `prbs_2g5` (stretch): errors in 254 bits at 2.5 GBd | 0 | 1 (inner eye 7.2 mV) | | | `lane` |
+
+`margin_50ua` and `prbs_2g5` are stretch rows, printed and not gating.
+The `logic` bench (78 cases, 0 failures, 2 listed misses), the Icarus reset
+test (0 unknown outputs) and the three `[[fault]]` entries of the lane
+(a circuit fault that moves `margin_200ua` from 9.1 to 1.3 mV, a circuit
+fault caught by `chain_mismatch`'s bench and a logic fault caught by the
+logic bench) pass.
+
+### Drawn cells
 
 The TIA and the taps are drawn, each by one Magic script in `layout/`, and
 signed off on their own in `signoff/tia.toml` and `signoff/taps.toml` (DRC,
-LVS, capacitance extraction and LEF, with one row and one layout fault each).
-The lane still simulates their schematics. Their pictures in `doc/plots/`
-(`tia_layout.png`, `taps_layout.png`) are rendered from the GDS by
+LVS, capacitance extraction and LEF, with one row and one layout fault
+each). Their pictures in `doc/plots/` are rendered from the GDS by
 `doc/plots/layout_png.py` with the klayout module.
 
-| drawn cell | area | wiring capacitance | own row | run |
-|---|---|---|---|---|
-| `tia` | 13,893 um2 (246.4 by 56.4 um) | 1,216 fF | `mirror_error` 0.074 % tt, 0.214 % ss, 0.143 % ff (at most 0.5 %) | `signoff run signoff/tia.toml`, extracted |
-| `taps` | 26,775 um2 (99.5 by 269.1 um) | 1,104 fF | `ratio_error` 1.44 % tt, 1.87 % ss, 1.88 % ff (at most 2 %) | `signoff run signoff/taps.toml`, extracted |
+| drawn cell | area | MOS devices: schematic, signoff's extraction, merged | extracted capacitance: signoff's, merged | own row | run |
+|---|---|---|---|---|---|
+| `tia` | 13,893 um2 (246.4 by 56.4 um) | 64, 704, 26 | 1,216 fF, 1,204 fF | `mirror_error` {{tia_row}} (at most 0.5 %) | `signoff run signoff/tia.toml`, extracted |
+| `taps` | 29,442 um2 | 203, 716, 203 | 1,083 fF, 1,072 fF | `ratio_error` {{taps_row}} (at most 2 %) | `signoff run signoff/taps.toml`, extracted |
 
-The lane figures come from `.ci/run` on main (schematic, 254 bits a point),
-the model and training figures from the same run's `model` bench, and the
-other figures from the block benches' runs named in the design notes. The
-plots in `doc/plots/` (channel loss, the error rate of the worst slicer
-against its threshold, and the codes during training) come from a `lane`
-run at tt on an earlier state of the same design and were written by
-`doc/plots/make_plots.py`.
-
-The `model` bench measures the blocks at the corner (pulse and aggressor
-responses, .noise, the mean path, the slicer's sampling window, noise and
-dead zone, chain and slicer mismatch, the DAC steps and the slopes at the
-decision points), runs the statistical model on them, and trains the logic
-around the sampled front-end model that the model writes. At 100 and 400 uA
-it also finds each clocked slicer's flip point with nominal devices and the
-anode at its level's threshold (`systematic_offset`). The `lane` bench does
-the same, then runs the transistor lane with the codes that the logic found
-and places each slicer's sampling instant (its clock crossing plus the
-aperture that its timing deck measures) at the phase that the model picks.
-The margin estimates assume 3 ps rms of sampling jitter, and take the
-chains' .noise through the slicer's measured sampling window, the slicer's
-own noise from a seeded transient with its standard error, and its dead zone
-counted as errors (`doc/model.rst`, Slicer figures).
+The lane simulates the merged extraction that the Makefile writes into
+`build/merged/` with Magic's `ext2spice merge`, because signoff's own
+extraction keeps one device a finger. A merged device draws one length and
+width error for all its fingers, so the mismatch figures of the lane
+configuration (`chain_mismatch`, the chain offsets in the `model` bench and
+the trim yield) come from the merged netlist and read high: the chains'
+offset sigma is 38.9, 32.8 and 51.3 uA at tt, ss and ff there against 25.9,
+24.0 and 30.3 uA on signoff's unmerged extraction (`chain` bench, 30
+samples). The drawn cells' own configurations judge the unmerged extraction.
 
 ## Simulation cost
 
-The figures come from one `.ci/run` on a clean clone of main, on an 8-core
-machine. At 176 CPU minutes the whole of CI needs at least 88 minutes on a
-2-core machine; it has not been run on one. The `lane` and `model` benches
-print the CPU time of their ngspice runs (`simulation_cpu_s`); the deck
-benches' figures are elapsed times of one-thread runs.
+The figures come from {{ci_run}}. The `lane` and `model` benches print the
+CPU time of their ngspice runs (`simulation_cpu_s`), and each deck's time is
+kept beside it in the run folder.
 
 | bench or deck | CPU time |
 |---|---|
-| `lane` bench, one point: pulse deck | 41 to 52 s |
-| `lane` bench, one point: timing deck (aperture scan) | 60 to 76 s |
-| `lane` bench, one point: whole-lane deck, 160 symbols | 726 to 743 s |
-| `lane` bench, one point in all | 935 to 959 s for 254 compared bits, 3.7 to 3.8 CPU s per bit (against 1, on the pending list) |
-| `model` bench, one point | 134 to 160 s; 325 to 368 s at 400 uA with the kick deck; 457 to 491 s at 100 uA with the kick deck and the power step |
-| `frontend` bench, one corner and OMA | about 9 s |
-| fault `middle_bypass_on_dummy`: taps rebuilt, one `model` point at 200 uA | about 145 s |
-| `slicer` bench, one mismatch sample (12 at each corner) | about 50 s |
-| `chain` bench, 30 samples at each corner | about 70 s in all |
-| `logic` bench and reset test | about 25 s, plus about 60 s for the Verilator build |
-| demux bit-order test, one corner (two releases) | about 2 minutes |
-| `signoff run signoff/tia.toml`, `signoff/taps.toml` (DRC, LVS, extraction, LEF, own row at three corners, one fault) | about 2 and 4 CPU minutes |
-| `.ci/run`, whole | 1,921 s on 8 cores, 10,540 CPU s (176 CPU minutes), ending in `SIGNOFF OPEN` for the lane and `SIGNOFF PASS` for `tia` and `taps` |
+{{cost_rows}}
+
+A transistor lane point costs 2.6 to 3.0 CPU s per compared bit against the
+plan's 1 (on the pending list as `budget_lane_cost`): half of it is the lane
+deck itself at a 0.03 UI step, the other half the block decks that the model
+needs at the same point.
+
 
 ## Ports
 
@@ -156,25 +147,31 @@ whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything still failing is listed in `signoff/pending`.
 
 Run the typical transistor lane alone, which prints `bits_compared` and
-`bit_errors` among its figures:
+`bit_errors` among its figures (about 12 CPU minutes):
 
     make lane
+
+It exits non-zero after printing every figure when a row at its point is
+missed, as `model_centre_error` is at tt today.
 
 Run the project's own tests and `signoff run` on every configuration in
 `signoff/`:
 
     make test
 
-Both targets netlist the schematics first, and `make test` draws the layouts (`make layout`, into `build/gds/`). `make test` also runs the
-measurement tests, the model's tests (`make model`), the demux bit-order test
-at three corners and the logic build (`make logic`). `.ci/run` installs the
-Debian packages the build uses, makes the virtual environment `.venv` with
-the model's packages, and then runs `make test`.
+Both targets netlist the schematics and draw and extract the layouts first
+(`make layout`, into `build/`). `make test` also runs the measurement tests,
+the model's tests (`make model`), the demux bit-order test at three corners
+and the logic build (`make logic`). `.ci/run` installs the Debian packages
+the build uses, makes the virtual environment `.venv` with the model's
+packages, and then runs `make test`.
 
-The plots in `doc/plots/` are written by `doc/plots/make_plots.py` from the
-block results of one `model` or `lane` run and a training trace from the
-logic bench (`build/logic/logic_bench +params=FILE +out=FILE +trace=FILE`);
-it needs matplotlib in `.venv`.
+Other targets run what CI does not:
+
+| target | what it runs |
+|---|---|
+| `make flow` | the receive logic through the stock OpenROAD flow, as the `flow` bench does (about 34 CPU minutes on 2 cores) |
+{{scan_target}}| `make plots RUN=folder` | the datasheet's plots from one `model` bench point, for example `build/signoff/lane/spec/model/tt_oma_0.0001`; it installs matplotlib into `.venv` |
 
 ## Repository
 
@@ -189,4 +186,5 @@ it needs matplotlib in `.venv`.
 | `benches/bringup/` | behavioural bench models, used only by the bring-up run |
 | `tests/` | tests of the measurement code, the model's tests, the front-end deck tests and the demux bit-order test |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | the design review table, the design notes, the logic and model guides, and the plots with their generator |
+| `flow/` | the flow script and the logic's timing constraints |
+| `doc/` | the datasheet, the design review table, the design notes, the logic and model guides, and the plots with their generators |
