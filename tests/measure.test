@@ -673,4 +673,95 @@ test change-window-garbled {a time that is not a number fails} -body {
     measure::change_window {0 4 x} {1.0}
 } -returnCodes error -match glob -result {*not a number*}
 
+# Margin walk
+
+test walk-edge-down {a walk down from 3 that first errs at -2 passes 4 codes and ends at -1} -body {
+    measure::walk_edge 3 {2 1 0 -1 -2 -3} {0 0 0 0 5 9} -64
+} -result {steps 4 last_free -1 first_failing -2 range_end 0}
+
+test walk-edge-up {a walk up from -3 that first errs at 0 passes 2 codes and ends at -1} -body {
+    measure::walk_edge -3 {-2 -1 0} {0 0 1} 63
+} -result {steps 2 last_free -1 first_failing 0 range_end 0}
+
+test walk-edge-first {an error at the first step passes no code} -body {
+    measure::walk_edge 10 {11 12} {2 0} 63
+} -result {steps 0 last_free 10 first_failing 11 range_end 0}
+
+test walk-edge-range-end {a walk that reaches 63 without error gives no failing code} -body {
+    measure::walk_edge 60 {61 62 63} {0 0 0} 63
+} -result {steps 3 last_free 63 first_failing {} range_end 1}
+
+test walk-edge-at-end {a trained code at the range end walks nowhere} -body {
+    measure::walk_edge -64 {} {} -64
+} -result {steps 0 last_free -64 first_failing {} range_end 1}
+
+test walk-edge-short {a walk that stops short of both an error and the range end fails} -body {
+    measure::walk_edge 0 {-1 -2} {0 0} -64
+} -returnCodes error -match glob -result {*short of the range end*}
+
+test walk-edge-gap {a skipped code fails} -body {
+    measure::walk_edge 0 {1 3} {0 1} 63
+} -returnCodes error -match glob -result {*where 2 comes next*}
+
+test walk-edge-wrong-way {codes that walk away from the range end fail} -body {
+    measure::walk_edge 0 {1 2} {0 1} -64
+} -returnCodes error -match glob -result {*where -1 comes next*}
+
+test walk-edge-garbled {an error count that is not a whole number fails} -body {
+    measure::walk_edge 0 {1 2} {0 x} 63
+} -returnCodes error -match glob -result {*counted 'x' errors*}
+
+test walk-edge-lengths {codes and counts of different lengths fail} -body {
+    measure::walk_edge 0 {1 2} {0} 63
+} -returnCodes error -match glob -result {*2 codes for 1 error counts*}
+
+proc walk_symbols {levels} {
+    set symbols [dict create]
+    set n 0
+    foreach level $levels {
+        dict set symbols $n [measure::level_bits $level]
+        incr n
+    }
+    return $symbols
+}
+
+test segment-errors-known {one wrong LSB in the second segment and a level read two away in the third} -body {
+    set sent [walk_symbols {0 1 2 3 0 1 2 3 0 1 2 3}]
+    set received [dict create]
+    dict for {n bits} $sent {
+        dict set received [expr {$n + 2}] $bits
+    }
+    dict set received [expr {5 + 2}] {0 0}
+    dict set received [expr {10 + 2}] {0 0}
+    measure::segment_errors $received $sent {0 4 8} 4 1 2
+} -result {0 1 2}
+
+test segment-errors-skip {an error in a left-out symbol is not counted} -body {
+    set sent [walk_symbols {0 1 2 3 0 1 2 3}]
+    set received $sent
+    dict set received 4 {1 0}
+    measure::segment_errors $received $sent {0 4} 4 1 0
+} -result {0 0}
+
+test segment-errors-latency {the wrong latency counts errors} -body {
+    set sent [walk_symbols {0 1 2 3 0 1 2 3}]
+    set received [dict create]
+    dict for {n bits} $sent {
+        dict set received [expr {$n + 1}] $bits
+    }
+    dict set received 0 {0 0}
+    dict set received 9 {0 0}
+    measure::segment_errors $received $sent {0 4} 4 0 0
+} -result {3 4}
+
+test segment-errors-missing {a segment past the received words fails} -body {
+    set sent [walk_symbols {0 1 2 3 0 1 2 3}]
+    measure::segment_errors [walk_symbols {0 1 2 3}] $sent {0 4} 4 0 0
+} -returnCodes error -match glob -result {*no latency*}
+
+test segment-errors-none-left {leaving out a whole segment fails} -body {
+    set sent [walk_symbols {0 1 2 3}]
+    measure::segment_errors $sent $sent {0} 4 4 0
+} -returnCodes error -match glob -result {*leaves none*}
+
 cleanupTests

@@ -952,3 +952,66 @@ proc measure::probit {offsets decisions} {
     return [dict create centre [expr {-$b / $a}] sigma $sigma \
         sigma_error [expr {sqrt($s11 / $det) / ($a * $a)}] decisions [llength $decisions]]
 }
+
+# Read where a margin walk first counts errors
+# The walk starts from the trained code and steps one code at a time towards
+# the end of the trim range, with the error count of each code walked. The
+# codes passed before the first code with errors are the margin, as MARGINn
+# counts them. A walk that reaches the range end with no error gives no
+# failing code, and one that stops short of both gives no result.
+proc measure::walk_edge {trained codes errors range_end} {
+    foreach {name value} [list trained $trained "range end" $range_end] {
+        if {![string is integer -strict $value]} {
+            error "margin walk: $name is not a code: '$value'"
+        }
+    }
+    if {$range_end == $trained} {
+        return [dict create steps 0 last_free $trained first_failing {} range_end 1]
+    }
+    if {![llength $codes] || [llength $codes] != [llength $errors]} {
+        error "margin walk: [llength $codes] codes for [llength $errors] error counts"
+    }
+    set direction [expr {$range_end > $trained ? 1 : -1}]
+    set expected $trained
+    set last_free $trained
+    foreach code $codes count $errors {
+        incr expected $direction
+        if {![string is integer -strict $code] || $code != $expected} {
+            error "margin walk: code '$code' where $expected comes next"
+        }
+        if {![string is integer -strict $count] || $count < 0} {
+            error "margin walk: code $code counted '$count' errors"
+        }
+        if {$count > 0} {
+            return [dict create steps [expr {abs($last_free - $trained)}] last_free $last_free \
+                first_failing $code range_end 0]
+        }
+        set last_free $code
+        if {$code == $range_end} {
+            return [dict create steps [expr {abs($code - $trained)}] last_free $code first_failing {} \
+                range_end 1]
+        }
+    }
+    error "margin walk: no error from [lindex $codes 0] to [lindex $codes end], short of the range end $range_end"
+}
+
+# Count bit errors in each segment of a walk at one latency
+# Each segment starts at a symbol of starts and holds length symbols, of
+# which the first skip are left out while the new code settles.
+proc measure::segment_errors {received sent starts length skip latency} {
+    foreach {name value} [list length $length skip $skip latency $latency] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "segment errors: $name is not a count: '$value'"
+        }
+    }
+    if {$skip >= $length} {
+        error "segment errors: $skip of $length symbols left out leaves none"
+    }
+    set counts {}
+    foreach start $starts {
+        set comparison [compare_bits $received $sent [expr {$start + $skip}] [expr {$length - $skip}] \
+            $latency $latency]
+        lappend counts [dict get $comparison bit_errors]
+    }
+    return $counts
+}
