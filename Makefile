@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 CELLS := tia ctle taps slicer gray_decoder demux clock_buffer bias
 XSCHEM_FLAGS := -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells layout test unit model demux logic flow signoff lane lane_ready venv clean
+.PHONY: all cells layout test unit model demux logic flow signoff lane lane_ready lane_scan venv clean
 all: cells layout
 
 cells: $(CELLS:%=build/%.spice)
@@ -100,6 +100,10 @@ lane_ready: cells layout logic venv
 # Run the typical transistor lane alone, victim at 100 uA and 2 GBd
 lane: lane_ready
 	signoff sim signoff/lane.toml lane --corner tt --at oma=1e-4 --at baud=2e9
+
+# Walk the bottom slicer's trim on the typical transistor lane, outside CI
+lane_scan: lane_ready
+	signoff sim benches/lane_scan.toml scan --corner tt --at oma=1e-4 --at baud=2e9 --out build/runs/lane_scan
 
 # The demux instantiates its flops
 build/demux.spice: cells/demux_flop.sch cells/demux_shift_flop.sch

@@ -24,6 +24,17 @@ set mismatch_count 6
 # first error of the walk comes several codes before the code where the
 # model expects one (design notes)
 set scan_window 128
+# The scan role walks the bottom slicer of phase 0, whose eye is the smallest
+# at tt. A segment of 18 symbols a code leaves its first 2 out of the count,
+# one decision a phase: the trim DAC's sinks restart at every evaluation, so
+# a new code acts from the next decision on. Each code is judged on the 32
+# bits that follow.
+set walk_slicer 0
+set walk_segment 18
+set walk_skip 2
+set walk_codes 16
+set walk_decks 3
+set walk_tail 16
 # Trim yield: fixed-seed draws of the sampled front end at these powers only
 set yield_omas {1.0e-4 4.0e-4}
 set yield_draws 200
@@ -39,6 +50,9 @@ proc progress {text} {
 
 proc fail {text} {
     puts stderr "lane: error: $text"
+    if {[array exists ::running_decks]} {
+        stop_decks
+    }
     exit 1
 }
 
@@ -93,6 +107,12 @@ proc run_deck {dir name outputs} {
     set status [catch {exec /usr/bin/time -f "%U %S" -o $name.time ngspice -b $name.sp >& $name.log} \
         result options]
     cd $here
+    check_deck $dir $name $outputs $status $result $options $start
+}
+
+# Refuse a finished deck's failure, count its CPU time
+proc check_deck {dir name outputs status result options start} {
+    set log [file join $dir $name.log]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     if {$status} {
         set code [dict get $options -errorcode]
@@ -1028,6 +1048,24 @@ proc run_lane {settings placement} {
     # Measure the six eyes
     set first $::decks::lead_in
     set last [expr {$::decks::lead_in + $::compared - 1}]
+    set eyes [lane_eyes $table $placement $sent_levels $first $last $ui $vdd]
+
+    # Integrate the supply energy over the compared window
+    set start [expr {$first * $ui + [dict get $placement peak] - $ui / 2}]
+    set stop [expr {$start + $::compared * $ui}]
+    set power [lmap a [measure::column $table vdda#branch] d [measure::column $table vddd#branch] {
+        expr {-$vdd * ($a + $d)}
+    }]
+    set energy [measure::energy_per_bit $times $power $start $stop [expr {2 * [dict get $settings baud]}]]
+    if {$energy <= 0} {
+        fail "supply energy is not positive: $energy J/bit"
+    }
+    return [dict create comparison $comparison eyes $eyes energy $energy]
+}
+
+# Measure the six eyes at the slicer inputs over symbols first to last
+proc lane_eyes {table placement sent_levels first last ui vdd} {
+    set times [measure::column $table time]
     set eyes {}
     set phase 0
     foreach clock {v(xlane.ck0) v(xlane.ck180)} {
@@ -1044,7 +1082,7 @@ proc run_lane {settings placement} {
                 lappend symbol_levels [dict get $sent_levels $n]
             }
         }
-        if {[llength $instants] < ($::compared - 1) / 2} {
+        if {[llength $instants] < ($last - $first) / 2} {
             fail "phase $phase has [llength $instants] sampling instants in the compared window"
         }
         set ref [measure::column $table v(xlane.ref)]
@@ -1055,18 +1093,7 @@ proc run_lane {settings placement} {
         }
         incr phase
     }
-
-    # Integrate the supply energy over the compared window
-    set start [expr {$first * $ui + [dict get $placement peak] - $ui / 2}]
-    set stop [expr {$start + $::compared * $ui}]
-    set power [lmap a [measure::column $table vdda#branch] d [measure::column $table vddd#branch] {
-        expr {-$vdd * ($a + $d)}
-    }]
-    set energy [measure::energy_per_bit $times $power $start $stop [expr {2 * [dict get $settings baud]}]]
-    if {$energy <= 0} {
-        fail "supply energy is not positive: $energy J/bit"
-    }
-    return [dict create comparison $comparison eyes $eyes energy $energy]
+    return $eyes
 }
 
 proc report {blocks placement result model_figures model} {
@@ -1130,6 +1157,302 @@ proc report {blocks placement result model_figures model} {
     print_figures [concat $figures $model_figures]
 }
 
+# Start a deck in the background and copy its output into its log
+proc start_deck {dir name outputs} {
+    foreach output $outputs {
+        file delete -force [file join $dir $output]
+    }
+    file delete -force [file join $dir $name.log] [file join $dir $name.time]
+    progress "starting $name.sp in $dir"
+    set here [pwd]
+    cd $dir
+    set pipe [open |[list /usr/bin/time -f "%U %S" -o $name.time ngspice -b $name.sp 2>@1] r]
+    cd $here
+    fconfigure $pipe -blocking 0
+    set key [list $dir $name]
+    set ::running_decks($key) [dict create pipe $pipe log [open [file join $dir $name.log] w] \
+        start [clock milliseconds] outputs $outputs]
+    fileevent $pipe readable [list deck_output $key]
+    return $key
+}
+
+proc deck_output {key} {
+    set job $::running_decks($key)
+    set pipe [dict get $job pipe]
+    puts -nonewline [dict get $job log] [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fileevent $pipe readable {}
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} result options]
+    close [dict get $job log]
+    set ::finished_decks($key) [list $status $result $options [dict get $job start]]
+    unset ::running_decks($key)
+    set ::deck_event $key
+}
+
+# Wait for the next background deck to end and check it as run_deck does
+proc finish_deck {} {
+    if {![array size ::finished_decks]} {
+        vwait ::deck_event
+    }
+    set key [lindex [array names ::finished_decks] 0]
+    lassign $::finished_decks($key) status result options start
+    unset ::finished_decks($key)
+    lassign $key dir name
+    check_deck $dir $name lane.txt $status $result $options $start
+    return $key
+}
+
+# End the decks still running, by their own process ids
+proc stop_decks {} {
+    foreach key [array names ::running_decks] {
+        foreach id [pid [dict get $::running_decks($key) pipe]] {
+            catch {exec pkill -P $id}
+            catch {exec kill $id}
+        }
+    }
+}
+
+# Send the victim's PRBS after the lead-in, as run_lane does, over symbols in all
+proc victim_pattern {oma symbols} {
+    set bits [measure::prbs7 [expr {$::victim_seed}] [expr {2 * ($symbols - $::decks::lead_in)}]]
+    set currents [lrepeat $::decks::lead_in [expr {5 * $oma / 6}]]
+    set sent [dict create]
+    set sent_levels [dict create]
+    set n $::decks::lead_in
+    foreach level [measure::pam4_levels $bits] {
+        lappend currents [expr {($level + 1) * $oma / 3}]
+        dict set sent $n [measure::level_bits $level]
+        dict set sent_levels $n $level
+        incr n
+    }
+    return [list $currents $sent $sent_levels]
+}
+
+# Write one walk deck: the lead-in and the first code, then a segment a code
+# A segment's code steps at its first symbol, half a symbol before that
+# symbol's sampling instant, and the tail lets the demux deliver the last
+# segment's words.
+proc write_walk_deck {settings placement dir name codes} {
+    set ui [dict get $settings ui]
+    set symbols [expr {$::decks::lead_in + [llength $codes] * $::walk_segment + $::walk_tail}]
+    lassign [victim_pattern [dict get $settings oma] $symbols] currents sent sent_levels
+    set schedule [list [list 0 [lindex $codes 0]]]
+    set starts {}
+    set index 0
+    foreach code $codes {
+        set start [expr {$::decks::lead_in + $index * $::walk_segment}]
+        if {$index > 0} {
+            lappend schedule [list [expr {($start - 0.5) * $ui + [dict get $placement peak]}] $code]
+        }
+        lappend starts $start
+        incr index
+    }
+    set walk [dict create symbols $symbols slicer $::walk_slicer schedule $schedule]
+    decks::write_file [file join $dir $name.sp] [decks::lane_deck $settings [dict get $placement codes] \
+        [dict get $placement sample_delay] $currents $walk]
+    return [dict create codes $codes starts $starts sent $sent sent_levels $sent_levels symbols $symbols]
+}
+
+# Read the received symbols of a finished walk deck, keeping its table apart
+proc read_walk_deck {dir name vdd ui} {
+    set path [file join $dir $name.txt]
+    file rename -force [file join $dir lane.txt] $path
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set data {}
+    foreach port [decks::data_ports] {
+        lappend data [measure::column $table v($port)]
+    }
+    set words [measure::read_words $times [measure::column $table v(clk250)] $data $vdd]
+    return [list $table [measure::received_symbols $words $ui]]
+}
+
+# Walk one slicer's trim away from its trained code on the transistor lane
+# Each direction runs as a chain of decks, each deck stepping the code once a
+# segment through walk_codes codes, and the next deck starts where the last
+# one stopped until a code counts errors or the trim range ends. A deck a
+# code would spend its lead-in and the demux's latency on every code, about
+# a third of its time, and one deck over the whole range would run on long
+# after the first error.
+proc run_walk {settings placement} {
+    set dir [dict get $settings dir]
+    set ui [dict get $settings ui]
+    set vdd [dict get $settings vdd]
+    set slicer $::walk_slicer
+    set trained [dict get $placement codes trim$slicer]
+    set sides [dict create below [dict create step -1 end -64] above [dict create step 1 end 63]]
+    set walks [dict create]
+    set latency {}
+    set eyes {}
+
+    # Start the first deck of each side with the trained code in front
+    foreach side {below above} {
+        set folder [file join $dir walk_$side]
+        prepare_folder $folder
+        dict set walks $side [dict create folder $folder decks 0 codes {} errors {} done 0]
+    }
+    foreach side {below above} {
+        start_walk_deck $settings $placement walks $side $trained 1
+    }
+
+    while {[array size ::running_decks] || [array size ::finished_decks]} {
+        set key [finish_deck]
+        lassign $key folder name
+        set side [expr {[string match *walk_below $folder] ? "below" : "above"}]
+        set deck [dict get $walks $side deck]
+        lassign [read_walk_deck $folder $name $vdd $ui] table received
+        set codes [dict get $deck codes]
+        set starts [dict get $deck starts]
+        set sent [dict get $deck sent]
+
+        # Find the latency on the trained code, which must be error-free
+        if {[dict get $walks $side decks] == 1} {
+            lassign $::latency_range minimum maximum
+            set reference [measure::compare_bits $received $sent [expr {[lindex $starts 0] + $::walk_skip}] \
+                [expr {$::walk_segment - $::walk_skip}] $minimum $maximum]
+            if {[dict get $reference bit_errors]} {
+                error "the lane counted [dict get $reference bit_errors] bit errors at the trained codes\
+                    in $folder, so no walk can start there"
+            }
+            if {$latency ne {} && [dict get $reference latency] != $latency} {
+                error "the walks found latencies of $latency and [dict get $reference latency] symbols"
+            }
+            set latency [dict get $reference latency]
+            progress "$side: trained code $trained error-free in\
+                [expr {2 * ($::walk_segment - $::walk_skip)}] bits, latency $latency symbols"
+            set codes [lrange $codes 1 end]
+            set starts [lrange $starts 1 end]
+
+            # Measure the eyes once, over every symbol of the first deck
+            if {$side eq "below"} {
+                set first $::decks::lead_in
+                set last [expr {[lindex $starts end] + $::walk_segment - 1}]
+                set eyes [lane_eyes $table $placement [dict get $deck sent_levels] $first $last $ui $vdd]
+                dict set walks eye_symbols [expr {$last - $first + 1}]
+            }
+        }
+        set counts [measure::segment_errors $received $sent $starts $::walk_segment $::walk_skip $latency]
+        foreach code $codes count $counts {
+            progress [format "%s: code %+d, %d bit errors in %d bits" $side $code $count \
+                [expr {2 * ($::walk_segment - $::walk_skip)}]]
+        }
+        dict set walks $side codes [concat [dict get $walks $side codes] $codes]
+        dict set walks $side errors [concat [dict get $walks $side errors] $counts]
+        unset table
+
+        # Go on from the last code unless it erred or ended the range
+        set end [dict get $sides $side end]
+        set walked [dict get $walks $side codes]
+        if {![llength $walked] || [tcl::mathfunc::max {*}[dict get $walks $side errors]] > 0
+                || [lindex $walked end] == $end} {
+            dict set walks $side done 1
+        } elseif {[dict get $walks $side decks] >= $::walk_decks} {
+            error "$side: no error from code [lindex $walked 0] to [lindex $walked end] in\
+                $::walk_decks decks of $::walk_codes codes, short of the range end $end"
+        } else {
+            start_walk_deck $settings $placement walks $side [lindex $walked end] 0
+        }
+    }
+
+    set result [dict create latency $latency eyes $eyes eye_symbols [dict get $walks eye_symbols]]
+    foreach side {below above} {
+        dict set result $side [measure::walk_edge $trained [dict get $walks $side codes] \
+            [dict get $walks $side errors] [dict get $sides $side end]]
+        dict set result $side codes [dict get $walks $side codes]
+        dict set result $side errors [dict get $walks $side errors]
+        dict set result $side decks [dict get $walks $side decks]
+    }
+    return $result
+}
+
+# Write and start a side's next deck from the code after from
+proc start_walk_deck {settings placement walks_name side from with_reference} {
+    upvar 1 $walks_name walks
+    set step [expr {$side eq "below" ? -1 : 1}]
+    set end [expr {$side eq "below" ? -64 : 63}]
+    set codes {}
+    if {$with_reference} {
+        lappend codes $from
+    }
+    set code $from
+    for {set n 0} {$n < $::walk_codes && $code != $end} {incr n} {
+        incr code $step
+        lappend codes $code
+    }
+    set number [expr {[dict get $walks $side decks] + 1}]
+    set folder [dict get $walks $side folder]
+    set name lane$number
+    dict set walks $side deck [write_walk_deck $settings $placement $folder $name $codes]
+    dict set walks $side decks $number
+    progress [format "%s: deck %d walks codes %+d to %+d over %d symbols" $side $number [lindex $codes 0] \
+        [lindex $codes end] [dict get $walks $side deck symbols]]
+    start_deck $folder $name lane.txt
+}
+
+# Print the walk's codes and millivolts beside the model's map of the same slicer
+proc scan_report {blocks placement walk trainings models} {
+    set slicer $::walk_slicer
+    set lsb [dict get $blocks slicer_lsb]
+    set figures [list scan_slicer $slicer trained_code [dict get $placement codes trim$slicer] \
+        ctle_code [dict get $placement code] slicer_lsb_mv $lsb \
+        bits_per_code [expr {2 * ($::walk_segment - $::walk_skip)}] latency_symbols [dict get $walk latency]]
+    foreach side {below above} {
+        set edge [dict get $walk $side]
+        lappend figures lane_${side}_last_free_code [dict get $edge last_free] \
+            lane_${side}_range_end [dict get $edge range_end]
+        if {[dict get $edge range_end]} {
+            progress "$side: the walk reached the range end at code [dict get $edge last_free] with no error,\
+                so it gives no margin"
+        } else {
+            lappend figures lane_${side}_first_failing_code [dict get $edge first_failing] \
+                lane_${side}_codes [dict get $edge steps] lane_${side}_mv [expr {[dict get $edge steps] * $lsb}]
+        }
+        lappend figures lane_${side}_codes_walked [llength [dict get $walk $side codes]] \
+            lane_${side}_decks [dict get $walk $side decks]
+    }
+
+    # Take the model's map and the logic's scan on the model at the nominal and mismatch codes
+    foreach training {nominal mismatch} {
+        set codes [dict get $trainings $training]
+        set model [dict get $models $training]
+        set names {}
+        foreach side {below above} {
+            lappend names margin_${side}_$slicer margin_end_${side}_$slicer
+        }
+        require_figures $codes $names "the $training training's scan"
+        require_figures $model [list scan_below_mv_slicer$slicer scan_above_mv_slicer$slicer \
+            model_below_mv_slicer$slicer model_above_mv_slicer$slicer] "the model at the $training codes"
+        lappend figures ${training}_trained_code [dict get $codes trim$slicer]
+        foreach side {below above} {
+            lappend figures ${training}_logic_${side}_codes [dict get $codes margin_${side}_$slicer] \
+                ${training}_logic_${side}_range_end [dict get $codes margin_end_${side}_$slicer] \
+                ${training}_logic_${side}_mv [dict get $model scan_${side}_mv_slicer$slicer] \
+                ${training}_model_${side}_mv [dict get $model model_${side}_mv_slicer$slicer]
+        }
+    }
+
+    # Give the eyes of the first deck, to show which slicer's is the smallest
+    set heights {}
+    set slicer_index 0
+    foreach eye [dict get $walk eyes] {
+        set height [expr {1e3 * [dict get $eye height]}]
+        lappend figures walk_eye_slicer${slicer_index}_mv $height
+        lappend heights $height
+        incr slicer_index
+    }
+    set smallest [lsearch -exact -real $heights [tcl::mathfunc::min {*}$heights]]
+    if {$smallest != $slicer} {
+        progress [format "slicer %d's eye (%.2f mV) is smaller than the walked slicer %d's (%.2f mV)" \
+            $smallest [lindex $heights $smallest] $slicer [lindex $heights $slicer]]
+    }
+    lappend figures walk_eye_symbols [dict get $walk eye_symbols] smallest_eye_slicer $smallest \
+        simulation_cpu_s $::cpu_seconds
+    print_figures $figures
+}
+
 # Write the typical header for the bring-up
 proc bringup_header {dir oma} {
     set models [file join [setting PDK_ROOT] ihp-sg13g2 libs.tech ngspice models]
@@ -1158,7 +1481,7 @@ proc bringup_netlist {dir root} {
 # Choose the role and its settings
 set role [lindex $argv 0]
 switch -- $role {
-    lane - model {
+    lane - model - scan {
         set dir [file normalize [setting SIGNOFF_DIR]]
         set settings [dict create root $root dir $dir \
             header [file normalize [setting SIGNOFF_HEADER]] \
@@ -1182,7 +1505,7 @@ switch -- $role {
         progress "bring-up with bench models at typical, OMA $oma A"
     }
     default {
-        fail "usage: tclsh benches/lane.tcl lane|model|bringup ?oma?"
+        fail "usage: tclsh benches/lane.tcl lane|model|scan|bringup ?oma?"
     }
 }
 dict set settings ui [expr {1.0 / [dict get $settings baud]}]
@@ -1222,6 +1545,21 @@ if {[catch {
     if {$role eq "model"} {
         lappend figures simulation_cpu_s $::cpu_seconds
         print_figures $figures
+    } elseif {$role eq "scan"} {
+        set placement [place_sampling $blocks $model $nominal]
+
+        # Scan the nominal codes on the model too, which must train them alike
+        set scanned [train_logic $settings nominal_scan [list +seed=0 +scan +scan_window=$::scan_window]]
+        foreach name {ctle tap0 tap1 tap2 trim0 trim1 trim2 trim3 trim4 trim5} {
+            if {[dict get $scanned $name] != [dict get $nominal $name]} {
+                fail "the nominal training with the scan gave $name = [dict get $scanned $name],\
+                    not [dict get $nominal $name]"
+            }
+        }
+        set scanned_model [run_trained_model $settings nominal_scan]
+        set walk [run_walk $settings $placement]
+        scan_report $blocks $placement $walk [dict create nominal $scanned mismatch $mismatched] \
+            [dict create nominal $scanned_model mismatch $trained_model]
     } else {
         set placement [place_sampling $blocks $model $nominal]
         set result [run_lane $settings $placement]

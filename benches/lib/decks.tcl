@@ -1087,11 +1087,50 @@ proc decks::slicer_figures_deck {settings common_mode} {
     return [list $text [dict create roles $roles edges $edges reads $reads period $period last $last]]
 }
 
+# Write one slicer's trim bits stepped through a schedule of {time code} pairs
+# Each bit is a B source through 1 kohm, as the fixed codes are, and changes
+# over one clock edge centred on its time.
+proc decks::trim_walk {slicer schedule} {
+    set ports [trim_ports $slicer]
+    set previous [measure::code_bits [lindex $schedule 0 1] 7]
+    set waves [lmap bit $previous {list 0 [expr {$bit ? "{vdd}" : 0}]}]
+    foreach step [lrange $schedule 1 end] {
+        lassign $step time code
+        set bits [measure::code_bits $code 7]
+        set index 0
+        foreach old $previous new $bits {
+            if {$old != $new} {
+                set wave [lindex $waves $index]
+                lappend wave [spice_number [expr {$time - $::decks::clock_edge / 2}]] \
+                    [expr {$old ? "{vdd}" : 0}] \
+                    [spice_number [expr {$time + $::decks::clock_edge / 2}]] [expr {$new ? "{vdd}" : 0}]
+                lset waves $index $wave
+            }
+            incr index
+        }
+        set previous $bits
+    }
+    set text ""
+    foreach port $ports wave $waves {
+        append text [expression_pwl b$port ${port}_source $wave]
+        append text "r$port ${port}_source $port 1k\n"
+    }
+    return $text
+}
+
 # Lane deck: victim, two aggressor TIAs, clocks and the whole lane
-proc decks::lane_deck {settings codes sample_delay victim_currents} {
+# A walk (symbols, slicer and schedule) lengthens the deck and steps that
+# slicer's trim through the schedule in place of its trained code.
+proc decks::lane_deck {settings codes sample_delay victim_currents {walk {}}} {
     set code [dict get $codes ctle]
     set ui [dict get $settings ui]
-    set stop [expr {$::decks::total_symbols * $ui}]
+    set symbols $::decks::total_symbols
+    set walked -1
+    if {[llength $walk]} {
+        set symbols [dict get $walk symbols]
+        set walked [dict get $walk slicer]
+    }
+    set stop [expr {$symbols * $ui}]
     set period [expr {2 * $ui}]
 
     set text "pewter-eye lane\n"
@@ -1111,7 +1150,7 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
     set mean [expr {5 * $::decks::aggressor_oma / 6}]
     foreach seed $::decks::aggressor_seeds {
         set levels [measure::pam4_levels [measure::prbs7 [expr {$seed}] \
-            [expr {2 * ($::decks::total_symbols - $::decks::lead_in)}]]]
+            [expr {2 * ($symbols - $::decks::lead_in)}]]]
         set currents [lrepeat $::decks::lead_in $mean]
         foreach level $levels {
             lappend currents [expr {($level + 1) * $::decks::aggressor_oma / 3}]
@@ -1144,6 +1183,11 @@ proc decks::lane_deck {settings codes sample_delay victim_currents} {
     append text "\n* trained codes, CTLE code $code, bias reference\nvlow low 0 0\nvhigh high 0 {vdd}\n"
     set trims {}
     for {set slicer 0} {$slicer < 6} {incr slicer} {
+        if {$slicer == $walked} {
+            append text [trim_walk $slicer [dict get $walk schedule]]
+            lappend trims {*}[trim_ports $slicer]
+            continue
+        }
         foreach port [trim_ports $slicer] bit [measure::code_bits [dict get $codes trim$slicer] 7] {
             append text "r$port [expr {$bit ? "high" : "low"}] $port 1k\n"
             lappend trims $port
