@@ -28,13 +28,14 @@ set scan_window 128
 # at tt. A segment of 18 symbols a code leaves its first 2 out of the count,
 # one decision a phase: the trim DAC's sinks restart at every evaluation, so
 # a new code acts from the next decision on. Each code is judged on the 32
-# bits that follow.
+# bits that follow. The tail leaves the demux as many symbols after the last
+# counted one as the lane deck leaves it.
 set walk_slicer 0
 set walk_segment 18
 set walk_skip 2
 set walk_codes 16
 set walk_decks 3
-set walk_tail 16
+set walk_tail 24
 # Trim yield: fixed-seed draws of the sampled front end at these powers only
 set yield_omas {1.0e-4 4.0e-4}
 set yield_draws 200
