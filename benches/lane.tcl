@@ -25,14 +25,14 @@ set mismatch_count 6
 # model expects one (design notes)
 set scan_window 128
 # The scan role walks the bottom slicer of phase 0, whose eye is the smallest
-# at tt. A segment of 18 symbols a code leaves its first 2 out of the count,
-# one decision a phase: the trim DAC's sinks restart at every evaluation, so
-# a new code acts from the next decision on. Each code is judged on the 32
-# bits that follow. The tail leaves the demux as many symbols after the last
-# counted one as the lane deck leaves it.
+# at tt. A segment of 20 symbols a code leaves its first 4 out of the count,
+# two decisions a phase, and judges the code on the 32 bits that follow. In
+# the first walk the decision right after a step erred even 14 codes inside
+# the eye. The tail leaves the demux as many symbols after the last counted
+# one as the lane deck leaves it.
 set walk_slicer 0
-set walk_segment 18
-set walk_skip 2
+set walk_segment 20
+set walk_skip 4
 set walk_codes 16
 set walk_decks 3
 set walk_tail 24
@@ -1277,7 +1277,10 @@ proc read_walk_deck {dir name vdd ui} {
 # one stopped until a code counts errors or the trim range ends. A deck a
 # code would spend its lead-in and the demux's latency on every code, about
 # a third of its time, and one deck over the whole range would run on long
-# after the first error.
+# after the first error. Every deck's first segment holds the last code
+# found error-free, the trained code in the first deck, and only the trained
+# code's is counted, because the symbols just after the lead-in erred at a
+# code whose next dozen codes did not.
 proc run_walk {settings placement} {
     set dir [dict get $settings dir]
     set ui [dict get $settings ui]
@@ -1296,7 +1299,7 @@ proc run_walk {settings placement} {
         dict set walks $side [dict create folder $folder decks 0 codes {} errors {} done 0]
     }
     foreach side {below above} {
-        start_walk_deck $settings $placement walks $side $trained 1
+        start_walk_deck $settings $placement walks $side $trained
     }
 
     while {[array size ::running_decks] || [array size ::finished_decks]} {
@@ -1309,7 +1312,8 @@ proc run_walk {settings placement} {
         set starts [dict get $deck starts]
         set sent [dict get $deck sent]
 
-        # Find the latency on the trained code, which must be error-free
+        # Check the first segment: the trained code's must be error-free and gives the latency
+        set settle_code [lindex $codes 0]
         if {[dict get $walks $side decks] == 1} {
             lassign $::latency_range minimum maximum
             set reference [measure::compare_bits $received $sent [expr {[lindex $starts 0] + $::walk_skip}] \
@@ -1324,16 +1328,21 @@ proc run_walk {settings placement} {
             set latency [dict get $reference latency]
             progress "$side: trained code $trained error-free in\
                 [expr {2 * ($::walk_segment - $::walk_skip)}] bits, latency $latency symbols"
-            set codes [lrange $codes 1 end]
-            set starts [lrange $starts 1 end]
+        } else {
+            set settle [measure::segment_errors $received $sent [lrange $starts 0 0] $::walk_segment \
+                $::walk_skip $latency]
+            progress [format "%s: code %+d again as the deck settles, %d bit errors, not counted" $side \
+                $settle_code [lindex $settle 0]]
+        }
+        set codes [lrange $codes 1 end]
+        set starts [lrange $starts 1 end]
 
-            # Measure the eyes once, over every symbol of the first deck
-            if {$side eq "below"} {
-                set first $::decks::lead_in
-                set last [expr {[lindex $starts end] + $::walk_segment - 1}]
-                set eyes [lane_eyes $table $placement [dict get $deck sent_levels] $first $last $ui $vdd]
-                dict set walks eye_symbols [expr {$last - $first + 1}]
-            }
+        # Measure the eyes once, over every symbol of the first deck below
+        if {[dict get $walks $side decks] == 1 && $side eq "below"} {
+            set first $::decks::lead_in
+            set last [expr {[lindex $starts end] + $::walk_segment - 1}]
+            set eyes [lane_eyes $table $placement [dict get $deck sent_levels] $first $last $ui $vdd]
+            dict set walks eye_symbols [expr {$last - $first + 1}]
         }
         set counts [measure::segment_errors $received $sent $starts $::walk_segment $::walk_skip $latency]
         foreach code $codes count $counts {
@@ -1354,7 +1363,7 @@ proc run_walk {settings placement} {
             error "$side: no error from code [lindex $walked 0] to [lindex $walked end] in\
                 $::walk_decks decks of $::walk_codes codes, short of the range end $end"
         } else {
-            start_walk_deck $settings $placement walks $side [lindex $walked end] 0
+            start_walk_deck $settings $placement walks $side [lindex $walked end]
         }
     }
 
@@ -1369,15 +1378,12 @@ proc run_walk {settings placement} {
     return $result
 }
 
-# Write and start a side's next deck from the code after from
-proc start_walk_deck {settings placement walks_name side from with_reference} {
+# Write and start a side's next deck, settling at code from and walking on from it
+proc start_walk_deck {settings placement walks_name side from} {
     upvar 1 $walks_name walks
     set step [expr {$side eq "below" ? -1 : 1}]
     set end [expr {$side eq "below" ? -64 : 63}]
-    set codes {}
-    if {$with_reference} {
-        lappend codes $from
-    }
+    set codes [list $from]
     set code $from
     for {set n 0} {$n < $::walk_codes && $code != $end} {incr n} {
         incr code $step
