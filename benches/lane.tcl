@@ -24,12 +24,12 @@ set mismatch_count 6
 # first error of the walk comes several codes before the code where the
 # model expects one (design notes)
 set scan_window 128
-# The scan role walks the bottom slicer of phase 0, whose eye is the smallest
-# at tt. A segment of 20 symbols a code leaves its first 4 out of the count,
-# two decisions a phase, and judges the code on the 32 bits that follow. In
-# the first walk the decision right after a step erred even 14 codes inside
-# the eye. The tail leaves the demux as many symbols after the last counted
-# one as the lane deck leaves it.
+# The scan role walks the bottom slicer of phase 0, whose eye was the
+# smallest in the lane bench's 127 symbols at tt. A segment of 20 symbols a
+# code leaves its first 4 out of the count, two decisions a phase, while the
+# new code settles, and judges the code on the 32 bits that follow. The tail
+# leaves the demux as many symbols after the last counted one as the lane
+# deck leaves it.
 set walk_slicer 0
 set walk_segment 20
 set walk_skip 4
@@ -1278,9 +1278,10 @@ proc read_walk_deck {dir name vdd ui} {
 # code would spend its lead-in and the demux's latency on every code, about
 # a third of its time, and one deck over the whole range would run on long
 # after the first error. Every deck's first segment holds the last code
-# found error-free, the trained code in the first deck, and only the trained
-# code's is counted, because the symbols just after the lead-in erred at a
-# code whose next dozen codes did not.
+# found error-free, the trained code in the first deck. Its errors count
+# against that code: 8 decisions of the walked slicer seldom hold the worst
+# pattern (a level 0 right after a level 3), so a second window of a code can
+# find an error that its first one missed.
 proc run_walk {settings placement} {
     set dir [dict get $settings dir]
     set ui [dict get $settings ui]
@@ -1331,8 +1332,10 @@ proc run_walk {settings placement} {
         } else {
             set settle [measure::segment_errors $received $sent [lrange $starts 0 0] $::walk_segment \
                 $::walk_skip $latency]
-            progress [format "%s: code %+d again as the deck settles, %d bit errors, not counted" $side \
-                $settle_code [lindex $settle 0]]
+            progress [format "%s: code %+d again as the deck settles, %d bit errors in %d bits" $side \
+                $settle_code [lindex $settle 0] [expr {2 * ($::walk_segment - $::walk_skip)}]]
+            set errors [dict get $walks $side errors]
+            dict set walks $side errors [lreplace $errors end end [expr {[lindex $errors end] + [lindex $settle 0]}]]
         }
         set codes [lrange $codes 1 end]
         set starts [lrange $starts 1 end]
