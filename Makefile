@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 CELLS := tia ctle taps slicer gray_decoder demux clock_buffer bias
 XSCHEM_FLAGS := -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all cells layout test unit model demux logic flow signoff lane lane_ready plots venv clean
+.PHONY: all cells layout test unit model demux logic flow signoff lane lane_ready lane_scan plots venv clean
 all: cells layout
 
 cells: $(CELLS:%=build/%.spice)
@@ -109,6 +109,10 @@ plots: venv build/logic/logic_bench
 	@mkdir -p build/plots
 	build/logic/logic_bench +params=$(RUN)/frontend.params +out=build/plots/trained.txt +trace=build/plots/trace.txt
 	PYTHONPATH=model $(VENV)/bin/python3 doc/plots/make_plots.py $(RUN) build/plots/trace.txt doc/plots --map $(RUN)/command.log
+
+# Walk one bottom slicer's trim on the typical transistor lane, outside CI
+lane_scan: lane_ready
+	signoff sim benches/lane_scan.toml scan --corner tt --at oma=1e-4 --at baud=2e9 --out build/runs/lane_scan
 
 # The demux instantiates its flops
 build/demux.spice: cells/demux_flop.sch cells/demux_shift_flop.sch
