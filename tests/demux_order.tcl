@@ -25,8 +25,9 @@ proc note {message} {
 }
 
 # Read the corner
-if {[llength $argv] != 1} {
-    fail "usage: tclsh tests/demux_order.tcl tt|ss|ff"
+set usage "usage: tclsh tests/demux_order.tcl tt|ss|ff, or NAME MOS_LIB RES_LIB CAP_LIB TEMP VDD"
+if {[llength $argv] != 1 && [llength $argv] != 6} {
+    fail $usage
 }
 set corner [lindex $argv 0]
 array set corners {
@@ -34,10 +35,33 @@ array set corners {
     ss {mos_ss res_wcs cap_wcs 95 1.14}
     ff {mos_ff res_bcs cap_bcs -10 1.26}
 }
-if {![info exists corners($corner)]} {
-    fail "unknown corner '$corner', expected tt, ss or ff"
+if {[llength $argv] == 1} {
+    if {![info exists corners($corner)]} {
+        fail "unknown corner '$corner', expected tt, ss or ff"
+    }
+    lassign $corners($corner) mos_lib res_lib cap_lib temperature vdd
+} else {
+    # Check a corner given by its kit sections
+    lassign [lrange $argv 1 end] mos_lib res_lib cap_lib temperature vdd
+    if {[info exists corners($corner)] || ![regexp {^[a-z][a-z0-9_]*$} $corner]} {
+        fail "corner name '$corner' must be a lower-case word other than tt, ss or ff"
+    }
+    if {![regexp {^mos_(tt|ss|ff|sf|fs)$} $mos_lib]} {
+        fail "unknown transistor section '$mos_lib', expected mos_tt, mos_ss, mos_ff, mos_sf or mos_fs"
+    }
+    if {![regexp {^res_(typ|bcs|wcs)$} $res_lib]} {
+        fail "unknown resistor section '$res_lib', expected res_typ, res_bcs or res_wcs"
+    }
+    if {![regexp {^cap_(typ|bcs|wcs)$} $cap_lib]} {
+        fail "unknown capacitor section '$cap_lib', expected cap_typ, cap_bcs or cap_wcs"
+    }
+    if {![string is double -strict $temperature] || $temperature < -55 || $temperature > 150} {
+        fail "temperature '$temperature' is not a number of degrees from -55 to 150"
+    }
+    if {![string is double -strict $vdd] || $vdd < 0.9 || $vdd > 1.5} {
+        fail "supply '$vdd' is not a number of volts from 0.9 to 1.5"
+    }
 }
-lassign $corners($corner) mos_lib res_lib cap_lib temperature vdd
 
 # Check the inputs
 if {![info exists env(PDK_ROOT)]} {
