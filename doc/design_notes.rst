@@ -1329,6 +1329,16 @@ Detailed routing cost
    flow bench's run, of which 22.8 in detailed routing. A hand run at 30 %
    utilization and density 0.40 took 28.5 CPU minutes, too little gain for a
    core a third larger, so the flow stays at 40 %.
+   With the same 30 % held back on every layer, the router's first pass
+   left 3,387 violations, 2,164 of them shorts and spacing on Metal2, while
+   Metal4 and Metal5 carried 6 % of the wire. Holding back 60 % of Metal2
+   and 50 % of Metal3 moved a fifth of the wire to Metal4 and Metal5, left
+   1,964 violations after the first pass (980 of them on Metal2) and took
+   the flow from 34.0 to 29.9 CPU minutes on 2 cores, with 0 violations,
+   setup slack +0.216 ns and hold +0.121 ns (hand runs of
+   ``flow/flow.tcl``). 50 % on Metal2 and
+   Metal3 with 20 % above left 2,568 and took 34.2 minutes, and was not
+   kept. On 4 cores the first setting took 36.8 CPU minutes.
 
 Data change times against a power-up edge
    The first version of the change-window measurement in the demux test took

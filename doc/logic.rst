@@ -283,9 +283,8 @@ fails, when a report is missing or when a line cannot be read. Run it as the
 
    signoff sim signoff/lane.toml flow --out build/runs/flow
 
-or by hand with ``make flow``. A run takes 34.0 CPU minutes and 19 minutes on 2
-cores, most of them in detailed routing (one ``flow`` bench run; the same
-design took 36.8 CPU minutes on 4 cores). It runs on 2 cores because CI
+or by hand with ``make flow``. A run takes about 30 CPU minutes and 17 minutes on
+2 cores, most of them in detailed routing. It runs on 2 cores because CI
 must also finish on a 2-core machine.
 
 =================== ==================================================================
@@ -299,7 +298,8 @@ clock tree          clusters of 8 and a buffer every 100 um, within the library'
                     fanout limit of 8
 tracks              0.48 um in x and 0.42 um in y on Metal1 to Metal5, on the cells'
                     pins
-global routing      30 % of each layer held back
+global routing      60 % of Metal2, 50 % of Metal3 and 30 % of Metal4 and Metal5
+                    held back, to keep routes off the crowded pin layers
 repair              the constraints are read again once the tree is built, then the
                     timing is repaired with 50 ps of hold margin
 fill                ``sg13g2_fill_1`` and ``sg13g2_fill_2``, no decap cells

@@ -71,9 +71,14 @@ append tracks "make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46
 append tracks "make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0\n"
 write_file [file join $work make_tracks.tcl] $tracks
 
-# Hold 30 % of each routing layer back in global routing
-write_file [file join $work fastroute.tcl] \
-    "set_global_routing_layer_adjustment Metal2-Metal5 0.3\nset_routing_layers -signal Metal2-Metal5\n"
+# Hold Metal2 and Metal3 back in global routing, so that fewer routes crowd
+# the pins there and detailed routing has fewer violations to repair
+write_file [file join $work fastroute.tcl] [join {
+    "set_global_routing_layer_adjustment Metal2 0.6"
+    "set_global_routing_layer_adjustment Metal3 0.5"
+    "set_global_routing_layer_adjustment Metal4-Metal5 0.3"
+    "set_routing_layers -signal Metal2-Metal5"
+} "\n"]\n
 
 # Time the ports from the built tree before the timing repair after it
 write_file [file join $work post_cts.tcl] {set ::clock_tree_built 1
