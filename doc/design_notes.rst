@@ -1333,7 +1333,8 @@ Detailed routing cost
    left 3,387 violations, 2,164 of them shorts and spacing on Metal2, while
    Metal4 and Metal5 carried 6 % of the wire. Holding back 60 % of Metal2
    and 50 % of Metal3 moved a fifth of the wire to Metal4 and Metal5, left
-   1,964 violations after the first pass (980 of them on Metal2) and took
+   1,964 violations after the first pass (980 of them shorts and spacing on
+   Metal2) and took
    the flow from 34.0 to 29.9 CPU minutes on 2 cores, with 0 violations,
    setup slack +0.216 ns and hold +0.121 ns (hand runs of
    ``flow/flow.tcl``). 50 % on Metal2 and
