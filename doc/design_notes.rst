@@ -1332,13 +1332,12 @@ Detailed routing cost
    With the same 30 % held back on every layer, the router's first pass
    left 3,387 violations, 2,164 of them shorts and spacing on Metal2, while
    Metal4 and Metal5 carried 6 % of the wire. Holding back 60 % of Metal2
-   and 50 % of Metal3 moved a fifth of the wire to Metal4 and Metal5, left
-   1,964 violations after the first pass (980 of them shorts and spacing on
-   Metal2) and took
-   the flow from 34.0 to 29.9 CPU minutes on 2 cores, with 0 violations,
-   setup slack +0.216 ns and hold +0.121 ns (hand runs of
-   ``flow/flow.tcl``). 50 % on Metal2 and
-   Metal3 with 20 % above left 2,568 and took 34.2 minutes, and was not
+   and 50 % of Metal3 put 18 % of the wire on Metal4 and Metal5 and left
+   1,964 violations after the first pass, 980 of them shorts and spacing
+   on Metal2. The flow then took 29.9 CPU minutes on 2 cores against 34.0,
+   with 0 violations, setup slack +0.216 ns and hold +0.121 ns (hand runs
+   of ``flow/flow.tcl``). 50 % on Metal2 and Metal3 with 20 % above left
+   2,568 after the first pass and took 34.2 minutes, and was not
    kept. On 4 cores the first setting took 36.8 CPU minutes.
 
 Data change times against a power-up edge
