@@ -1244,6 +1244,22 @@ Trim yield short of 99 % (open)
    trainer, loses most draws. Less offset at its source or
    more coarse range is the fix, and neither is in the design yet.
 
+   The fix was sized on the model. The logic bench's yield sweep was run by
+   hand on the sampled front end of a CI run at tt and 100 uA (200 draws,
+   seeds 1000 to 1199, TIA and taps merged), with its chain offset sigma
+   or its coarse step scaled. It gives 66 % as in CI. With the chains'
+   sigma scaled to signoff's unmerged extraction (0.665 of the merged one)
+   it gives 95.5 %, and with the coarse step doubled, so that the six bits
+   span twice the range, also 95.5 %, with 6 time-outs. Both together give
+   99.5 %, and a third of the merged sigma gives 100 %. A tripled step
+   gives 20 %, because at 9.6 mV a step at the bottom slicer is more than
+   the slicer DAC can take up, so the light loop times out in 158 draws.
+   The range must therefore grow by a bit and not by a larger step: a
+   7-bit coarse DAC with today's step, on an offset as large as the
+   unmerged extraction's, is the smallest change that this sweep shows
+   meeting the row. Neither the seventh bit nor the logic's wider TAP
+   registers are built.
+
 Part-select of a packed array element in Icarus
    Icarus refused ``margin[n][15:8] <= ...`` with the loop variable n, as
    an index that must be constant. The scan writes its results into one
