@@ -1254,11 +1254,11 @@ Trim yield short of 99 % (open)
    99.5 %, and a third of the merged sigma gives 100 %. A tripled step
    gives 20 %, because at 9.6 mV a step at the bottom slicer is more than
    the slicer DAC can take up, so the light loop times out in 158 draws.
-   The range must therefore grow by a bit and not by a larger step: a
-   7-bit coarse DAC with today's step, on an offset as large as the
-   unmerged extraction's, is the smallest change that this sweep shows
-   meeting the row. Neither the seventh bit nor the logic's wider TAP
-   registers are built.
+   The range should therefore grow by a bit and not by a larger step. A
+   7-bit coarse DAC with today's step spans the doubled range with a finer
+   step, so on the unmerged extraction's offset it should do at least as
+   well as the 99.5 % above. That case was not run, and neither the
+   seventh bit nor wider TAP registers in the logic are built.
 
 Part-select of a packed array element in Icarus
    Icarus refused ``margin[n][15:8] <= ...`` with the loop variable n, as
