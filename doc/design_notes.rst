@@ -1213,6 +1213,60 @@ Scan short of the model's map at tt (aggressors open)
    21 mV below its eye and with no flag. Every margin of that scan therefore
    read 0 (see "Flagless training below the bottom eye").
 
+Margin walk of a bottom slicer on the transistor lane
+   ``make lane_scan`` walks one slicer's trim on the transistor lane at tt
+   with the victim at 100 uA OMA and 2 GBd and both aggressors at 400 uA
+   (``scan`` bench, ``build/runs/lane_scan``, TIA and taps extracted, the
+   other cells schematic). The lane starts from the codes that the logic
+   trains on the model's nominal front end (CTLE code 2) and steps the
+   slicer's trim one code at a time down and up until a code counts a bit
+   error. Each code holds 20 symbols of the running PRBS7, of which the
+   last 16 are compared (32 bits, 8 decisions of the walked slicer), and
+   every deck after the first begins with one segment at the last code
+   found error-free. Codes are turned into mV with the 0.480 mV trim step
+   that the bench measured at the corner. The model's figures are for the
+   same slicer at the same codes: the logic's scan on the model at 128
+   words a code, and the model's map of what that scan reads, which
+   assumes 3 ps rms of jitter and the model's noise.
+
+   The recorded run walked ``trim3``, the bottom slicer of phase 1, whose
+   eye was the smallest of the six over the first walk's 340 symbols
+   (23.1 mV). Two decks of 374 symbols ran each way, 3,644 CPU s in all.
+
+   ==========================================  ================  ================
+   figure                                      below             above
+   ==========================================  ================  ================
+   trained code                                +7                +7
+   last error-free code, lane                  -13               +26
+   first failing code, lane                    -14               +27
+   margin, lane, codes and mV                  20, 9.60          19, 9.12
+   margin, logic's scan on the model           23, 11.04         22, 10.56
+   margin, model's map of the scan, mV         9.60              8.64
+   ==========================================  ================  ================
+
+   The lane is noiseless in transient, while the model's map includes the
+   noise at the scan's error ratio of 2.4e-4, so the two agree to 0.5 mV by
+   a coincidence of two errors: the lane sees each code over 8 decisions
+   only, and its edge is where the worst pattern first lands in a segment.
+   Below, codes -14, -15, -16 and -18 each erred once and -17 and -19 to
+   -24 did not. Above, +27 erred once and +28 to +39 did not, so the upper
+   edge is known only as the first code that met the worst pattern. A
+   window that always holds the worst pattern would fix the edge, and is
+   not built.
+
+   The first walks, on ``trim0`` with an earlier form of the counting,
+   failed in two ways. With 18 symbols a code and a deck's first segment
+   counted at its new code, the first errors came at -10 on the first
+   segment of the second deck below and at +36 above (3,175 CPU s). The
+   errors at -10 were taken for the lead-in's effect, so the next run left
+   each deck's first segment out of the count and read -17 and -18 below.
+   In its waveforms that segment's errors at -9 had the same -7.0 mV
+   slicer input as the later errors at -21 and -22, the worst pattern (a
+   level 0 right after a level 3), not the lead-in. Every segment now
+   counts against its code, and 4 symbols are left out after each step.
+   Over the same 340 symbols ``trim0``'s eye was 25.1 mV against
+   ``trim3``'s 24.0 mV, so the walk moved to ``trim3``.
+
 Flagless training below the bottom eye (open)
    Draw 1145 of the tt yield sweep at 100 uA trained with no flag and left
    slicer 0 19.7 mV below its bottom eye, and seed 7 with noise seed 4

@@ -171,7 +171,8 @@ Other targets run what CI does not:
 | target | what it runs |
 |---|---|
 | `make flow` | the receive logic through the stock OpenROAD flow, as the `flow` bench does (about 34 CPU minutes on 2 cores) |
-{{scan_target}}| `make plots RUN=folder` | the datasheet's plots from one `model` bench point, for example `build/signoff/lane/spec/model/tt_oma_0.0001`; it installs matplotlib into `.venv` |
+| `make lane_scan` | a walk of the bottom slicer of phase 1 on the transistor lane at tt, one trim code at a time each way from the trained code, beside the model's map (about 61 CPU minutes, two decks at once; result in the design notes) |
+| `make plots RUN=folder` | the datasheet's plots from one `model` bench point, for example `build/signoff/lane/spec/model/tt_oma_0.0001`; it installs matplotlib into `.venv` |
 
 ## Repository
 
