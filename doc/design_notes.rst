@@ -796,7 +796,7 @@ Slow corner on the extraction (open)
    out). Less wiring on d4 and a4 in the taps' layout was tried next (see
    below), and more current in stages 4 and 5 at low power is still open.
 
-Taps' wiring on d4 and a4 at the slow corner (open)
+Taps' wiring on d4 and a4 at the slow corner (not kept)
    In the merged extraction the bottom level's stage 4 output d4_06 carried
    49.9 fF and its stage 5 input a4_06 31.4 fF. Scratch extractions, each
    with one piece of wiring left out, split d4_06 as follows. The coarse
@@ -872,6 +872,18 @@ Taps' wiring on d4 and a4 at the slow corner (open)
    by length, that saves about 3 fF, and the 32 row taps would remain. The
    next options are to move the DAC beside stage 4 or to put more current
    in stages 4 and 5 at low power.
+
+   In the whole CI run on the new taps (``.ci/run`` on a clean clone, TIA
+   and taps extracted) the lane at ss made 49 errors, while the model bench
+   at tt and 200 uA trained the top level of the fixed-seed mismatch draw
+   onto its coarse code 6.0 mV below the eye centre, after a light run cut
+   by the range end, so ``margin_200ua`` fell from 9.12 to 4.29 mV against
+   5 mV, and the scan read 3.36 mV from the model's map at tt against
+   2.40 mV before. The change bought 2 mV of pulse eye at ss and no
+   decoded symbol there, so the taps went back to the earlier drawing. The
+   coarse centring's 6 mV is the training's own weakness at a cut light
+   run (see Receive logic), and the wiring cut stays the first step toward
+   the slow corner once the training centres a cut run better.
 
 Crossed corners
 ---------------

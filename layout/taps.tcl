@@ -350,9 +350,9 @@ proc dac_level {bx y0 level} {
     via [expr {$bx + 2.9}] [expr {$y0 - 1.0}] 2 3
     via [expr {$bx + 14.5}] [expr {$y0 - 2.0}] 2 3
 
-    # Run d4 on metal3, clear of the metal2 gate tracks beside it. It is
-    # 0.2 um wide to keep its side walls off the gate tracks.
-    vwire metal3 $d4_x [expr {$y0 + 1.0}] [expr {$top - 0.3}] 0.2
+    # Run d4 on metal3, clear of the metal2 gate tracks beside it, then lift it to metal4
+    vwire metal3 $d4_x [expr {$y0 + 1.0}] [expr {$top - 0.3}] 0.3
+    via $d4_x [expr {$top - 0.3}] 3 4
     return $top
 }
 
@@ -432,13 +432,13 @@ set bus_y0 [expr {$l0 + 35.0}]
 set load_buses {a4_06 a4_10 a4_14 a4_d d4_06 d4_10 d4_14 d4_d}
 proc bus_y {net} {
     global load_buses bus_y0
-    return [expr {$bus_y0 + 1.2 * [lsearch $load_buses $net]}]  ;# 0.9 um gaps cut the coupling between levels
+    return [expr {$bus_y0 + 0.8 * [lsearch $load_buses $net]}]  ;# 0.5 um gaps cut the coupling between levels
 }
 
 # Note each bus tap, so that a bus spans its own taps alone
 proc bus_tap {net x layer} {
     global bus_taps
-    via $x [bus_y $net] [expr {min($layer, 3)}] [expr {max($layer, 3)}]
+    via $x [bus_y $net] $layer 3
     lappend bus_taps($net) $x
 }
 
@@ -465,18 +465,16 @@ for {set i -1} {$i <= $n_units} {incr i} {
     via [expr {$ux + 1.0}] [expr {$l0 + 26.65}] 1 2
     hwire metal1 $ux [expr {$ux + 1.0}] $r_top 0.3
     via [expr {$ux + 1.0}] $r_top 1 2
-    vwire metal2 [expr {$ux + 1.0}] $r_top [bus_y d4_$tag] 0.2  ;# narrow, for less side wall toward the a4 tracks
+    vwire metal2 [expr {$ux + 1.0}] $r_top [bus_y d4_$tag] 0.3
     bus_tap d4_$tag [expr {$ux + 1.0}] 2
 
-    # Join the drains and the resistor bottom on one metal4 track. On metal2
-    # it ran beside the d4 track and over the resistor, and that coupling
-    # across the inverting load was the largest part of d4 to a4.
+    # Join the drains and the resistor bottom on one metal2 track
     set drain_x [expr {$ux - 0.255}]
-    via $drain_x [expr {$l0 + 24.4}] 1 4
-    via $drain_x [expr {$l0 + 29.8}] 1 4
-    via $drain_x $r_bottom 1 4
-    vwire metal4 $drain_x $r_bottom [bus_y a4_$tag] 0.2
-    bus_tap a4_$tag $drain_x 4
+    via $drain_x [expr {$l0 + 24.4}] 1 2
+    via $drain_x [expr {$l0 + 29.8}] 1 2
+    via $drain_x $r_bottom 1 2
+    vwire metal2 $drain_x $r_bottom [bus_y a4_$tag] 0.3
+    bus_tap a4_$tag $drain_x 2
 
     # Take the sources to the rails
     vwire metal1 [expr {$ux + 0.255}] [expr {$l0 + 21.7}] [expr {$l0 + 24.4}] 0.26
@@ -497,24 +495,18 @@ hwire metal3 $cell_left [expr {$load_left + 0.4}] [expr {$l0 + 33.3}] 1.0
 via [expr {$load_right - 0.4}] [expr {$l0 + 21.7}] 1 3
 hwire metal3 [expr {$load_right - 0.4}] $cell_right [expr {$l0 + 21.7}] 1.0
 
-# Bring each level's DAC output up to its d4 bus on metal5. The risers
-# cross the load row midway between the units' metal4 a4 tracks.
-set riser_x {36.0 58.5 79.2}  ;# the third clears the load row
+# Bring each level's DAC output up to its d4 bus on metal4
 for {set level 0} {$level < 3} {incr level} {
     set x [expr {[lindex $blocks [expr {$level + 1}]] + 8.7}]
-    set rx [lindex $riser_x $level]
-    set y [expr {$dac_top - 0.3}]
-    via $x $y 3 5
-    hwire metal5 $x $rx $y 0.3
-    vwire metal5 $rx $y [bus_y [lindex $d4_nets $level]] 0.3
-    via $rx [bus_y [lindex $d4_nets $level]] 3 5
-    lappend bus_taps([lindex $d4_nets $level]) $rx
+    vwire metal4 $x [expr {$dac_top - 0.3}] [bus_y [lindex $d4_nets $level]] 0.3
+    via $x [bus_y [lindex $d4_nets $level]] 3 4
+    lappend bus_taps([lindex $d4_nets $level]) $x
 }
 
 # Draw the stage 4 inputs and stage 5 of the four outputs, each slice alike: N
 # devices with their sources on one bar below, P devices with their sources on
 # one bar above, gates meeting in between
-set s0 [expr {$l0 + 44.8}]  ;# above the eight buses at 1.2 um pitch
+set s0 [expr {$l0 + 42.0}]
 set slices {06 16.0  10 32.0  d 48.0  14 64.0}  ;# the dummy inside the row, not at an end
 foreach {tag sx} $slices {
     set x4 [expr {$sx + 2.0}]
@@ -571,20 +563,8 @@ foreach {tag sx} $slices {
     lappend bus_taps(d4_$tag) [expr {$sx + 1.49}]
     via $x5 [expr {$s0 + 11.9}] 1 4
     vwire metal4 $x5 [bus_y a4_$tag] [expr {$s0 + 11.9}] 0.3
-
-    # Land on a load unit's metal4 a4 tap where one is too close for a via of its own
-    set shared ""
-    foreach x $bus_taps(a4_$tag) {
-        if {abs($x - $x5) < 0.6} {
-            set shared $x
-        }
-    }
-    if {$shared ne ""} {
-        hwire metal4 $x5 $shared [bus_y a4_$tag] 0.3
-    } else {
-        via $x5 [bus_y a4_$tag] 3 4
-        lappend bus_taps(a4_$tag) $x5
-    }
+    via $x5 [bus_y a4_$tag] 3 4
+    lappend bus_taps(a4_$tag) $x5
     set out_net [expr {$tag eq "d" ? "ref" : "out$tag"}]
     pin $out_net metal2 [expr {$sx + 9.4}] [expr {$s0 + 11.0}] [expr {$sx + 9.7}] [expr {$s0 + 13.0}]
 
