@@ -1244,6 +1244,9 @@ Margin walk of a bottom slicer on the transistor lane
    The recorded run walked ``trim3``, the bottom slicer of phase 1, whose
    eye was the smallest of the six over the first walk's 340 symbols
    (23.1 mV). Two decks of 374 symbols ran each way, 3,644 CPU s in all.
+   The run used the taps with the wiring cut on d4 and a4 (see Layout),
+   which was taken back after it, and the walk was not repeated on the
+   earlier drawing.
 
    ==========================================  ================  ================
    figure                                      below             above
