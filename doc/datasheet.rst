@@ -170,7 +170,8 @@ only inform: at high power the bottom eye is wider than a slicer DAC's span,
 and the threshold then lies inside the eye but off its centre.
 
 With the reset values a single pass takes at most about 20,400 word clocks,
-and on the sampled front-end model it takes 12,431 to 19,844 word clocks (table below).
+and on the sampled front-end model it takes 12,431 to 19,844 word
+clocks (table below).
 The trims are fixed codes and do not follow the received power. Train again
 after a large change of received power, because thresholds trained at 400 uA
 are not centred at 100 uA.
@@ -191,14 +192,18 @@ again.
 
 Each count is a distance in slicer LSBs from the trained threshold to the
 edge of the eye at the scan's error ratio, which is about one error in
-``32 x WINDOW`` bits. Multiply by the slicer LSB (0.48 mV at tt and 100 uA, table below)
-to read millivolts. A slicer with a small count on one side and a large
-count on the other is off its eye's centre. A range-end bit means the eye
+``32 x WINDOW`` bits. The scan stops at its first error, so it reads a
+little short of the code where one error is expected. Multiply by the
+slicer LSB (0.48 mV at tt and 100 uA, table below) to read millivolts. The
+LSB is measured with a steady input, and in the clocked lane a code can
+move the flip point further, so read the millivolts as an estimate. A
+slicer with a small count on one side and a large count on the other is
+off its eye's centre. A range-end bit means the eye
 reaches past the trim range there, and its count is only a lower bound.
 Scan with a larger WINDOW for a steeper edge, at the cost of
 about ``(M + 12) (WINDOW + 5)`` word clocks for M codes of margin in all.
 With WINDOW at 128 (one error in about 4,100 bits) the scan's map lies
-within {{scan_err}} of the model's map at the same error ratio.
+within {{scan_err}} of the model's prediction of what the scan reads.
 
 .. figure:: plots/margin_map.png
 

@@ -467,6 +467,22 @@ Singular matrices at the first Newton steps
    node to ground with 1 Tohm (``.option rshunt=1e12``), which clears all
    five and draws under a picoampere anywhere in the lane.
 
+Extraction order moved the fast corner's training
+   Two CI runs of the same sources gave the model bench at ff and 100 uA a
+   trained margin of 0.43 and -2.08 mV and a scan 1.42 and 3.99 mV from the
+   model's map, while tt and ss gave the same figures to the last digit.
+   The merged netlists held the same devices and the same capacitors, but
+   Magic wrote the capacitors in a different order in each run, which
+   changes ngspice's node order and so its rounding. The kick deck's
+   bisection then landed one 0.25 mV step apart at one slicer (kick swing
+   1.25 against 1.375 mV), and the mismatch training, fed those offsets,
+   chose CTLE code 1 in one run and 2 in the other. ``layout/extract.tcl``
+   now writes the capacitors sorted by their nets and sums each moved
+   resistor body's parts in sorted order, and three extractions in a row
+   gave identical netlists. The fast corner's training on the fixed-seed
+   draw stays this close to a tie, and its figures are taken from the run
+   named with them.
+
 Merged devices draw one length error
    The kit's mismatch model draws one width and one length error per device
    instance, so a merged device with 40 fingers carries one length error

@@ -133,13 +133,16 @@ proc farads {text} {
 }
 
 # Keep device nets' capacitors, move resistor bodies' to their ends
+# Magic writes the capacitors in a different order from run to run, and the
+# order moves ngspice's results by rounding, so they are written sorted
 set kept {}
+set caps {}
 array set moved {}
 set lost 0.0
 foreach line $joined {
     if {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
         if {[info exists used($a)] && [info exists used($b)]} {
-            lappend kept $line
+            lappend caps [list {*}[lsort [list $a $b]] $value]
             continue
         }
         set farad [farads $value]
@@ -153,10 +156,7 @@ foreach line $joined {
             foreach {q wq} $right {
                 if {$p ne $q} {
                     set key [lsort [list $p $q]]
-                    if {![info exists moved($key)]} {
-                        set moved($key) 0.0
-                    }
-                    set moved($key) [expr {$moved($key) + $wp * $wq * $farad}]
+                    lappend moved($key) [expr {$wp * $wq * $farad}]
                 }
             }
         }
@@ -170,8 +170,17 @@ foreach line $joined {
     }
     if {[string match -nocase .ends* $line]} {
         set index 0
+        foreach cap [lsort -index 0 [lsort -index 1 [lsort -index 2 $caps]]] {
+            lappend kept [format "Cw%d %s %s %s" $index {*}$cap]
+            incr index
+        }
+        set index 0
         foreach key [lsort [array names moved]] {
-            lappend kept [format "Cbody%d %s %s %.5gf" $index {*}$key [expr {1e15 * $moved($key)}]]
+            set sum 0.0
+            foreach part [lsort -real $moved($key)] {
+                set sum [expr {$sum + $part}]
+            }
+            lappend kept [format "Cbody%d %s %s %.5gf" $index {*}$key [expr {1e15 * $sum}]]
             incr index
         }
     }
