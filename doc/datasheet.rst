@@ -203,13 +203,15 @@ reaches past the trim range there, and its count is only a lower bound.
 Scan with a larger WINDOW for a steeper edge, at the cost of
 about ``(M + 12) (WINDOW + 5)`` word clocks for M codes of margin in all.
 With WINDOW at 128 (one error in about 4,100 bits) the scan's map lies
-within {{scan_err}} of the model's prediction of what the scan reads.
+within 2.4 mV at tt and 1.4 mV at ff of the model's prediction of what the scan reads.
 
 .. figure:: plots/margin_map.png
 
    Margin map of the six slicers from the logic's scan on the sampled
    front-end model at tt and 100 uA, beside the model's map at the same
-   error ratio (``model`` bench, {{map_run}}).
+   error ratio (``model`` bench at tt and 100 uA, the mismatch draw's
+   training scanned with 128 words a code, TIA and taps extracted, from
+   the ``.ci/run`` named below).
 
 Electrical characteristics
 --------------------------
@@ -227,7 +229,10 @@ decoding but proves no low error rate. Model figures are estimates of the
 statistical eye at 1e-12 with 3 ps rms of sampling jitter, the chains'
 .noise through the slicer's measured sampling window (98, 138 and 62 ps at
 tt, ss and ff) and the slicer's measured noise (0.33, 0.53 and 0.37 mV rms),
-with its dead zone counted as errors. Every figure is from {{ci_run}}.
+with its dead zone counted as errors. Every figure is from one ``.ci/run``
+on a clean clone of the release (``build/signoff/lane``), which ends
+``SIGNOFF OPEN`` for the lane with every missed row listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -331,9 +336,9 @@ with its dead zone counted as errors. Every figure is from {{ci_run}}.
      - logic on the model
    * - Scan against the model's map
      - at most 3 mV
-     - {{scan_tt}}
+     - 2.40 mV
      - no value (missed)
-     - {{scan_ff}}
+     - 1.42 mV
      - logic and model
    * - Photodiode reverse bias at the 533 uA peak
      - at least 0 mV
@@ -344,8 +349,8 @@ with its dead zone counted as errors. Every figure is from {{ci_run}}.
 
 The receive logic closes timing in the kit's stock OpenROAD flow at its
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate:
-0 routing violations, setup slack +0.152 ns and hold slack +0.121 ns, 8,932
-cells ({{flow_run}}).
+0 routing violations, setup slack +0.216 ns and hold slack +0.121 ns, 8,931
+cells in 134,681 um2 (``flow`` bench of the same run).
 
 Plots
 -----
@@ -371,7 +376,10 @@ Plots
 
    Layout of ``taps``.
 
-{{plots_source}}
+The channel loss, the statistical eye, the training trace and the margin
+map were written by ``make plots`` from the ``model`` bench's point at tt
+and 100 uA of the same run, and the layouts by ``doc/plots/layout_png.py``
+from the GDS that ``make layout`` draws.
 
 Rows not met
 ------------
@@ -417,10 +425,11 @@ the attempts on each.
      - -5.8 mV at ff (model estimate).
    * - Model eye centre against the lane
      - at most 3 mV
-     - 1.58 mV at ss, 3.37 mV at ff, 3.49 mV at tt.
+     - 1.58 mV at ss, 3.14 mV at tt, 3.37 mV at ff.
    * - Scan against the model's map
      - at most 3 mV
-     - {{scan_best}}; no value at ss, where training times out.
+     - 2.40 mV at tt and 1.42 mV at ff; no value at ss, where training
+       times out.
    * - Stretch: margin at 50 uA, error-free at 2.5 GBd
      - 5 mV, 0 errors
      - -11.2 mV at ff; 1 error in 254 bits at tt.

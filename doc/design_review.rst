@@ -277,8 +277,9 @@ the kit's stock flow on the logic.
      - blocker
      - The trim yield is measured: 200 fixed-seed draws of the sampled front
        end at 100 and 400 uA at each corner, in one logic bench process. It
-       is far short (65.5 % at tt and 100 uA), and the row stands on the
-       pending list while the design is changed.
+       is far short (66 % at tt and 100 uA), and the row stands on the
+       pending list. On the model, the unmerged extraction's offset with a
+       doubled coarse range gives 99.5 % (design notes).
      - ``training_yield`` row of the ``model`` bench.
    * - C3
      - The model centred the slow corner's bottom eye about 11.5 mV from the
@@ -292,8 +293,9 @@ the kit's stock flow on the logic.
        on stage 4's output at negative codes, which is mended. At ss the
        model now places every eye centre within 1.5 mV of the lane, and
        the lane's eyes are closed.
-     - ``model_centre_error`` row of the ``lane`` bench (3.46 mV at tt,
-       2.96 mV at ff), ``prbs_corners`` at ss (on the pending list).
+     - ``model_centre_error`` row of the ``lane`` bench (3.14 mV at tt,
+       1.58 mV at ss and 3.37 mV at ff, on the pending list),
+       ``prbs_corners`` at ss (on the pending list).
    * - C4
      - The 2.5 GBd point stopped in the model's channel check on a repeated
        time point.

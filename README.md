@@ -44,7 +44,9 @@ shows the lane decoding but proves no low error rate. The margins are
 estimates of the statistical model at 1e-12 with 3 ps rms of sampling jitter,
 the chains' .noise through the slicer's measured sampling window, and the
 slicer's own measured noise and dead zone. All figures are from one `.ci/run`
-on a clean clone of main ({{ci_run}}), and `signoff/pending` lists every row
+on a clean clone of main (the `.ci/run` that this README's figures were
+taken from ends `SIGNOFF OPEN` for the lane and `SIGNOFF PASS` for `tia`
+and `taps`), and `signoff/pending` lists every row
 still missed with its reason. The datasheet, `doc/datasheet.rst`, gives the
 same figures with the lane's use.
 
@@ -56,14 +58,14 @@ same figures with the lane's use.
 | `energy` | at most 10 pJ/bit | 6.64 pJ/bit | | | `lane` |
 | `prbs_400ua`: errors in 254 bits at 400 uA | 0 | 0 (inner eye 41.7 mV) | | | `lane` |
 | `model_agreement`, inner eye | at most 20 % | 9.3 % | 100 % (missed) | 13.7 % | `lane`, model against transistors |
-| `model_centre_error` (project row) | at most 3 mV | 3.49 mV (missed) | 1.58 mV | 3.37 mV (missed) | `lane`, model against transistors |
+| `model_centre_error` (project row) | at most 3 mV | 3.14 mV (missed) | 1.58 mV | 3.37 mV (missed) | `lane`, model against transistors |
 | `rlm` at 400 uA | at least 0.90 | 0.978 | 0.947 | 0.923 | `frontend`, extracted TIA and taps |
 | `threshold_error`, 100 to 400 uA | at most 15 % | 4.0 % | 5.1 % | 14.8 % | `frontend` |
 | `slicer_offset` after trim, 12 samples | at most 10 mV | 1.2 mV | 2.1 mV | 3.4 mV | `slicer`, schematic |
 | `margin` at 1e-12, 100 uA | at least 5 mV | -1.41 mV (missed) | -40.8 mV (missed) | 0.43 mV (missed) | `model`, estimate |
 | `training`, 100 to 400 uA | at most 65,536 word clocks | 14,951 to 18,416 | 12,431 to 13,292, none at 100 uA (timed out) | 18,374 to 19,844 | `model`, logic on the sampled front end |
 | `training_yield`, 200 draws (project row) | at least 99 % | 66 %, 71 % | 0 %, 0 % | 37.5 %, 38 % | `model`, at 100 and 400 uA |
-| `scan_agreement` | at most 3 mV | {{scan_tt}} | no value (training timed out) | {{scan_ff}} | `model`, scan against the model's map |
+| `scan_agreement` | at most 3 mV | 2.40 mV | no value (training timed out) | 1.42 mV | `model`, scan against the model's map |
 | `margin_200ua` (project row, with the fault `middle_bypass_on_dummy`) | at least 5 mV | 9.12 mV | | | `model`, estimate |
 | `margin_after_power_step` (project row) | at least 5 mV | -11.7 mV | -25.6 mV | -5.8 mV | `model`, estimate (missed) |
 | `systematic_offset` (project row) at 100 and 400 uA | at most 2 mV | 0.38, 6.0 mV | 0.75, 4.4 mV | 0.88, 5.9 mV | `model` kick deck (missed at 400 uA) |
@@ -71,16 +73,19 @@ same figures with the lane's use.
 | `pd_reverse_bias`, `mirror_error`, `coarse_range` (project rows) | 0 mV, 0.5 %, 40 uA | 135 mV, 0.07 %, 48.8 uA | 74 mV, 0.21 %, 43.0 uA | 213 mV, 0.14 %, 51.8 uA | `frontend` |
 | `slicer_resolve`, `trim_range` (project rows) | 250 ps, 109 mV | 337 ps, 40 mV | 488 ps, 50 mV | 244 ps, 27 mV | `slicer`, schematic (missed) |
 | `logic_bench`, `logic_reset` | 0 | 0 failures, 0 unknowns | | | `logic` |
-| `flow_violations`, `flow_setup`, `flow_hold` | 0, at least 0 ns | 0 violations, setup +0.152 ns, hold +0.121 ns at the slow and fast corners with a 5 % derate; 8,932 cells | | | `flow`, stock OpenROAD flow |
+| `flow_violations`, `flow_setup`, `flow_hold` | 0, at least 0 ns | 0 violations, setup +0.216 ns, hold +0.121 ns at the slow and fast corners with a 5 % derate; 8,931 cells, 134,681 um2 | | | `flow`, stock OpenROAD flow |
 | `margin_50ua` (stretch) | at least 5 mV | -13.5 mV | -42.4 mV | -11.2 mV | `model`, estimate |
 | `prbs_2g5` (stretch): errors in 254 bits at 2.5 GBd | 0 | 1 (inner eye 7.2 mV) | | | `lane` |
 
 `margin_50ua` and `prbs_2g5` are stretch rows, printed and not gating.
-The `logic` bench (78 cases, 0 failures, 2 listed misses), the Icarus reset
+The `logic` bench (89 cases, 0 failures, 2 of them listed misses), the Icarus reset
 test (0 unknown outputs) and the three `[[fault]]` entries of the lane
-(a circuit fault that moves `margin_200ua` from 9.1 to 1.3 mV, a circuit
-fault caught by `chain_mismatch`'s bench and a logic fault caught by the
-logic bench) pass.
+are caught: `middle_bypass_on_dummy` (the middle level's stage 4 bypass
+capacitor drawn to the dummy slice) by `margin_200ua`, `dummy_load_fingers`
+(the dummy's stage 3 load drawn with one finger too many) by
+`threshold_error`, and `outer_slicers_unparked` (the dark loop leaves the
+other outer slicer unparked) by the logic bench. Each drawn cell has its
+own layout fault, caught by LVS or its row.
 
 ### Drawn cells
 
@@ -92,8 +97,8 @@ each). Their pictures in `doc/plots/` are rendered from the GDS by
 
 | drawn cell | area | MOS devices: schematic, signoff's extraction, merged | extracted capacitance: signoff's, merged | own row | run |
 |---|---|---|---|---|---|
-| `tia` | 13,893 um2 (246.4 by 56.4 um) | 64, 704, 26 | 1,216 fF, 1,204 fF | `mirror_error` {{tia_row}} (at most 0.5 %) | `signoff run signoff/tia.toml`, extracted |
-| `taps` | 29,442 um2 | 203, 716, 203 | 1,083 fF, 1,072 fF | `ratio_error` {{taps_row}} (at most 2 %) | `signoff run signoff/taps.toml`, extracted |
+| `tia` | 13,893 um2 (246.4 by 56.4 um) | 64, 704, 26 (and 16 resistors and MIM capacitors) | 1,216 fF, 1,204 fF | `mirror_error` 0.074 % tt, 0.214 % ss, 0.143 % ff (at most 0.5 %) | `signoff run signoff/tia.toml`, extracted |
+| `taps` | 29,163 um2 | 203, 716, 203 | 1,109 fF, 1,096 fF | `ratio_error` 1.44 % tt, 1.87 % ss, 1.88 % ff (at most 2 %) | `signoff run signoff/taps.toml`, extracted |
 
 The lane simulates the merged extraction that the Makefile writes into
 `build/merged/` with Magic's `ext2spice merge`, because signoff's own
@@ -107,18 +112,27 @@ samples). The drawn cells' own configurations judge the unmerged extraction.
 
 ## Simulation cost
 
-The figures come from {{ci_run}}. The `lane` and `model` benches print the
+The figures come from the same `.ci/run`, on an 8-core machine. The `lane`
+and `model` benches print the
 CPU time of their ngspice runs (`simulation_cpu_s`), and each deck's time is
 kept beside it in the run folder.
 
 | bench or deck | CPU time |
 |---|---|
-{{cost_rows}}
+| `lane` bench, one point (254 compared bits) | 505 to 588 s, of which the lane deck 294 to 345 s, the kick deck 79 to 106 s, the timing deck 31 to 35 s and the pulse deck 21 to 26 s |
+| `model` bench, one point | 112 to 138 s at 50 and 200 uA, 211 to 241 s at 400 uA with the kick deck and the yield sweep, 301 to 358 s at 100 uA with the power step's blocks as well |
+| `slicer` bench, 12 mismatch samples at each corner | about 25 s a sample, 900 s in all |
+| `chain` bench, 30 samples at each corner | 92 s in all |
+| `frontend` bench, 9 points | 122 s in all |
+| `flow` bench, stock OpenROAD flow on 2 cores | 22.1 CPU minutes |
+| demux bit-order test | about 2 minutes a corner |
+| `signoff run signoff/tia.toml`, `signoff/taps.toml` | about 1 and 2 minutes of elapsed time |
+| `.ci/run`, whole | 9,014 CPU s (150.2 CPU minutes), so at least 75 minutes on a 2-core machine, where it has not been run |
 
-A transistor lane point costs 2.6 to 3.0 CPU s per compared bit against the
-plan's 1 (on the pending list as `budget_lane_cost`): half of it is the lane
-deck itself at a 0.03 UI step, the other half the block decks that the model
-needs at the same point.
+A transistor lane point costs 2.0 to 2.3 CPU s per compared bit against the
+plan's 1 (on the pending list as `budget_lane_cost`): about half of it is
+the lane deck itself at a 0.03 UI step, the rest the block decks that the
+model needs at the same point.
 
 
 ## Ports
