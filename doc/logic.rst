@@ -283,8 +283,8 @@ fails, when a report is missing or when a line cannot be read. Run it as the
 
    signoff sim signoff/lane.toml flow --out build/runs/flow
 
-or by hand with ``make flow``. A run takes about 30 CPU minutes and 17 minutes on
-2 cores, most of them in detailed routing. It runs on 2 cores because CI
+or by hand with ``make flow``. A run takes 22 to 30 CPU minutes on 2 cores,
+depending on the machine's load, most of them in detailed routing. It runs on 2 cores because CI
 must also finish on a 2-core machine.
 
 =================== ==================================================================

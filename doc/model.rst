@@ -187,7 +187,7 @@ invert). For a cursor instant t_c the taps are
 
 for every whole UI inside the record, so the precursors reach back to the
 record's start. The peak-distortion eye of a level is
-p_0 - 3 sum |p_m| over m other than 0, because a symbol spans three steps.
+:math:`p_0 - 3 \sum_{m \ne 0} |p_m|`, because a symbol spans three steps.
 The cursor instant is scanned in 1 ps steps over one UI centred on the peak
 of the smallest pulse, and the instant with the widest eye of the worst level
 is kept. All three levels of a phase sample at the same instant, because they
