@@ -275,7 +275,7 @@ on a clean clone of the release (``build/signoff/lane``), which ends
      -
      - lane, extracted
    * - Energy per bit, clocks included
-     - at most 10 pJ/bit
+     - at most 10 pJ/bit at tt
      - 6.64 pJ/bit
      - 4.07 pJ/bit
      - 11.9 pJ/bit

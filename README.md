@@ -161,7 +161,7 @@ whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything still failing is listed in `signoff/pending`.
 
 Run the typical transistor lane alone, which prints `bits_compared` and
-`bit_errors` among its figures (about 12 CPU minutes):
+`bit_errors` among its figures (about 10 CPU minutes after the build):
 
     make lane
 
