@@ -113,9 +113,9 @@ samples). The drawn cells' own configurations judge the unmerged extraction.
 ## Simulation cost
 
 The figures come from the same `.ci/run`, on an 8-core machine. The `lane`
-and `model` benches print the
-CPU time of their ngspice runs (`simulation_cpu_s`), and each deck's time is
-kept beside it in the run folder.
+and `model` benches print the CPU time of their ngspice runs
+(`simulation_cpu_s`), and each deck's time is kept beside it in the run
+folder. The deck benches' figures are elapsed times of one-thread runs.
 
 | bench or deck | CPU time |
 |---|---|
