@@ -36,6 +36,7 @@ set walk_skip 4
 set walk_codes 16
 set walk_decks 3
 set walk_tail 24
+set walk_sides {below {step -1 end -64} above {step 1 end 63}}
 # Trim yield: fixed-seed draws of the sampled front end at these powers only
 set yield_omas {1.0e-4 4.0e-4}
 set yield_draws 200
@@ -1015,33 +1016,15 @@ proc run_lane {settings placement} {
     set vdd [dict get $settings vdd]
     set oma [dict get $settings oma]
 
-    set bits [measure::prbs7 [expr {$::victim_seed}] [expr {2 * ($::decks::total_symbols - $::decks::lead_in)}]]
-    set levels [measure::pam4_levels $bits]
-    set currents [lrepeat $::decks::lead_in [expr {5 * $oma / 6}]]
-    set sent [dict create]
-    set sent_levels [dict create]
-    set n $::decks::lead_in
-    foreach level $levels {
-        lappend currents [expr {($level + 1) * $oma / 3}]
-        dict set sent $n [measure::level_bits $level]
-        dict set sent_levels $n $level
-        incr n
-    }
-
+    lassign [victim_pattern $oma $::decks::total_symbols] currents sent sent_levels
     decks::write_file [file join $dir lane.sp] [decks::lane_deck $settings [dict get $placement codes] \
         [dict get $placement sample_delay] $currents]
     run_deck $dir lane lane.txt
     progress "reading lane.txt"
-    set table [measure::read_table [file join $dir lane.txt]]
+    lassign [read_received [file join $dir lane.txt] $vdd $ui] table words received
     set times [measure::column $table time]
 
     # Compare the bits
-    set data {}
-    foreach port [decks::data_ports] {
-        lappend data [measure::column $table v($port)]
-    }
-    set words [measure::read_words $times [measure::column $table v(clk250)] $data $vdd]
-    set received [measure::received_symbols $words $ui]
     lassign $::latency_range minimum maximum
     set comparison [measure::compare_bits $received $sent $::decks::lead_in $::compared $minimum $maximum]
     progress "[llength $words] words, latency [dict get $comparison latency] symbols"
@@ -1257,10 +1240,8 @@ proc write_walk_deck {settings placement dir name codes} {
     return [dict create codes $codes starts $starts sent $sent sent_levels $sent_levels symbols $symbols]
 }
 
-# Read the received symbols of a finished walk deck, keeping its table apart
-proc read_walk_deck {dir name vdd ui} {
-    set path [file join $dir $name.txt]
-    file rename -force [file join $dir lane.txt] $path
+# Read a lane deck's table, the demux words in it and the symbols they carry
+proc read_received {path vdd ui} {
     set table [measure::read_table $path]
     set times [measure::column $table time]
     set data {}
@@ -1268,7 +1249,15 @@ proc read_walk_deck {dir name vdd ui} {
         lappend data [measure::column $table v($port)]
     }
     set words [measure::read_words $times [measure::column $table v(clk250)] $data $vdd]
-    return [list $table [measure::received_symbols $words $ui]]
+    return [list $table $words [measure::received_symbols $words $ui]]
+}
+
+# Read the received symbols of a finished walk deck, keeping its table apart
+proc read_walk_deck {dir name vdd ui} {
+    set path [file join $dir $name.txt]
+    file rename -force [file join $dir lane.txt] $path
+    lassign [read_received $path $vdd $ui] table words received
+    return [list $table $received]
 }
 
 # Walk one slicer's trim away from its trained code on the transistor lane
@@ -1288,7 +1277,6 @@ proc run_walk {settings placement} {
     set vdd [dict get $settings vdd]
     set slicer $::walk_slicer
     set trained [dict get $placement codes trim$slicer]
-    set sides [dict create below [dict create step -1 end -64] above [dict create step 1 end 63]]
     set walks [dict create]
     set latency {}
     set eyes {}
@@ -1357,7 +1345,7 @@ proc run_walk {settings placement} {
         unset table
 
         # Go on from the last code unless it erred or ended the range
-        set end [dict get $sides $side end]
+        set end [dict get $::walk_sides $side end]
         set walked [dict get $walks $side codes]
         if {![llength $walked] || [tcl::mathfunc::max {*}[dict get $walks $side errors]] > 0
                 || [lindex $walked end] == $end} {
@@ -1373,7 +1361,7 @@ proc run_walk {settings placement} {
     set result [dict create latency $latency eyes $eyes eye_symbols [dict get $walks eye_symbols]]
     foreach side {below above} {
         dict set result $side [measure::walk_edge $trained [dict get $walks $side codes] \
-            [dict get $walks $side errors] [dict get $sides $side end]]
+            [dict get $walks $side errors] [dict get $::walk_sides $side end]]
         dict set result $side codes [dict get $walks $side codes]
         dict set result $side errors [dict get $walks $side errors]
         dict set result $side decks [dict get $walks $side decks]
@@ -1384,8 +1372,8 @@ proc run_walk {settings placement} {
 # Write and start a side's next deck, settling at code from and walking on from it
 proc start_walk_deck {settings placement walks_name side from} {
     upvar 1 $walks_name walks
-    set step [expr {$side eq "below" ? -1 : 1}]
-    set end [expr {$side eq "below" ? -64 : 63}]
+    set step [dict get $::walk_sides $side step]
+    set end [dict get $::walk_sides $side end]
     set codes [list $from]
     set code $from
     for {set n 0} {$n < $::walk_codes && $code != $end} {incr n} {

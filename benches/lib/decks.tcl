@@ -1226,7 +1226,7 @@ proc decks::lane_deck {settings codes sample_delay victim_currents {walk {}}} {
     }
     set vectors [join $vectors]
     # 0.03 UI (15 ps at 2 GBd): against 0.02 UI the extracted lane read the
-    # same words with its eyes 0.27 mV apart, at a quarter less CPU time
+    # same words with its eyes within 0.11 mV, in half the CPU time
     set tmax [spice_number [expr {$ui * 0.03}]]
     append text [node_shunt]
     append text "\n.control\n[transient_solver]set wr_singlescale\nset wr_vecnames\nsave $vectors\n"
