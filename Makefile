@@ -2,6 +2,15 @@
 
 JOBS ?= 8
 export PDK := ihp-sg13g2
+
+# Give the tools a home inside build/ when HOME is empty or not writable, so
+# that xschem, pip and the rest write nothing outside the clone
+ifeq ($(shell test -n "$$HOME" && test -d "$$HOME" && test -w "$$HOME" && echo yes),yes)
+TOOL_HOME := $(HOME)
+else
+TOOL_HOME := $(CURDIR)/build/home
+endif
+export HOME := $(TOOL_HOME)
 CELLS := tia ctle taps slicer gray_decoder demux clock_buffer bias
 XSCHEM_FLAGS := -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -12,7 +21,7 @@ cells: $(CELLS:%=build/%.spice)
 
 # Netlist a leaf cell and refuse an empty or cut-off result
 build/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
-	@mkdir -p build $(HOME)/.xschem
+	@mkdir -p build $(TOOL_HOME)/.xschem
 	xschem $(XSCHEM_FLAGS) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut off"; rm -f $@; exit 1; }
@@ -97,9 +106,16 @@ lane_ready: cells layout logic venv
 	@test -x build/logic/logic_bench || { echo "no logic bench build in build/logic"; exit 1; }
 	@for cell in tia taps; do test -s build/merged/$$cell.spice || { echo "no merged extraction of $$cell"; exit 1; }; done
 
-# Run the typical transistor lane alone, victim at 100 uA and 2 GBd
+# Run the typical transistor lane alone, victim at 100 uA and 2 GBd, and
+# show the bench's progress from its log while it runs
+LANE_RUN := build/signoff/lane.sim.lane
+LANE_LOG := $(LANE_RUN)/spec/lane/tt_baud_2000000000.0_oma_0.0001/command.log
 lane: lane_ready
-	signoff sim signoff/lane.toml lane --corner tt --at oma=1e-4 --at baud=2e9
+	@rm -rf $(LANE_RUN)
+	@echo "lane bench progress, kept in $(LANE_LOG):"
+	@signoff sim signoff/lane.toml lane --corner tt --at oma=1e-4 --at baud=2e9 & run=$$!; \
+	    tail -F -n +1 --pid=$$run $(LANE_LOG) 2>/dev/null & \
+	    wait $$run
 
 # Write the datasheet's plots from one model bench point, given as RUN
 plots: venv build/logic/logic_bench

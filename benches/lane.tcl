@@ -14,9 +14,10 @@ set training_seed 7
 set power_step_trained 4.0e-4
 set power_step_received 1.0e-4
 # Powers at which the model role runs the kick deck, or all for every point
-# The lane role runs it at every point, because its training needs the offsets.
 # The model role's other powers judge only word clocks and a stretch margin,
-# so they train without the kick offset and save the deck's CPU time.
+# so they train without the kick offset and save the deck's CPU time. The
+# lane and scan roles train without it too: their codes set up the transistor
+# lane, whose own kick is real, and the deck cost a fifth of a lane point.
 set kick_omas {1.0e-4 4.0e-4}
 set mismatch_seed 11
 set mismatch_count 6
@@ -161,8 +162,9 @@ proc slicer_wiring {root} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*xs([0-5])\s+(\S+)\s+(\S+)\s} $line -> slicer positive negative]} {
             set tap [lindex {out06 out10 out14} [expr {$slicer % 3}]]
-            if {[lsort [list $positive $negative]] ne [lsort [list $tap ref]]} {
-                fail "slicer $slicer in lane.spice takes $positive and $negative, not $tap and ref"
+            set ref [string map {out ref} $tap]
+            if {[lsort [list $positive $negative]] ne [lsort [list $tap $ref]]} {
+                fail "slicer $slicer in lane.spice takes $positive and $negative, not $tap and $ref"
             }
             dict set wiring $slicer [list $positive $negative]
         }
@@ -179,6 +181,28 @@ proc slicer_input {table wiring slicer prefix suffix} {
     set plus [measure::column $table v($prefix$positive$suffix)]
     set minus [measure::column $table v($prefix$negative$suffix)]
     return [lmap a $plus b $minus {expr {$a - $b}}]
+}
+
+# Move each tap onto ref's level by its own level's ref, so that ref minus
+# the tap is the slicer's input: each level's slicers take their ref pins
+# from ref through a switch of their own
+proc on_common_ref {table codes} {
+    foreach code $codes {
+        set common [measure::column $table v(ref_$code)]
+        foreach level {06 10 14} {
+            set tap [measure::column $table v(out${level}_$code)]
+            set own [measure::column $table v(ref${level}_$code)]
+            dict set table v(out${level}_$code) [lmap t $tap o $own c $common {expr {$t - $o + $c}}]
+        }
+    }
+    return $table
+}
+
+# Name ref in place of each level's ref, for a table on ref's level
+proc common_ref_wiring {wiring} {
+    dict map {slicer pair} $wiring {
+        lmap node $pair {regsub {^ref\d\d$} $node ref}
+    }
 }
 
 # Write a window of a table, renaming its columns
@@ -279,7 +303,7 @@ proc write_slicer_offsets {settings kick code} {
         set note "# slicer_offset_mv is zero, because the kick deck did not run at this point"
     } else {
         dict for {slicer pair} [dict get $settings wiring] {
-            set sign [expr {[lindex $pair 0] eq "ref" ? 1 : -1}]
+            set sign [expr {[string match ref* [lindex $pair 0]] ? 1 : -1}]
             lset values $slicer [expr {$sign * [dict get $kick systematic_offset_mv_slicer$slicer]}]
         }
         set note "# slicer_offset_mv from the kick deck at CTLE code $code"
@@ -555,7 +579,7 @@ proc measure_blocks {settings {timing {}}} {
         [dict get $loads input_capacitance_n]] text launch aggressor_launch
     decks::write_file [file join $dir pulse.sp] $text
     run_deck $dir pulse pulse_raw.txt
-    set raw [measure::read_table [file join $dir pulse_raw.txt]]
+    set raw [on_common_ref [measure::read_table [file join $dir pulse_raw.txt]] {0 1 2 3}]
     set names {}
     for {set code 0} {$code < 4} {incr code} {
         lappend names v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)
@@ -568,7 +592,7 @@ proc measure_blocks {settings {timing {}}} {
     set delays {}
     set cursors {}
     for {set code 0} {$code < 4} {incr code} {
-        set difference [slicer_input $table $wiring 2 {} _$code]
+        set difference [slicer_input $table [common_ref_wiring $wiring] 2 {} _$code]
         set pulse [measure::pulse_eye $times $difference $launch $ui]
         lappend eyes [dict get $pulse eye]
         lappend delays [dict get $pulse delay]
@@ -956,10 +980,11 @@ proc print_figures {figures} {
 # model's eye are taken at that code, not at the model's own best one
 proc model_figures {model trained_model nominal mismatched} {
     set code [dict get $nominal ctle]
-    require_figures $model [list margin_mv_code$code model_inner_eye_mv_code$code] "the model"
+    require_figures $model [list margin_mv_code$code model_inner_eye_mv_code$code pulse_eye_mv_code$code] "the model"
     set figures [list margin_mv [dict get $trained_model margin_trained_mv] \
         margin_centred_mv [dict get $model margin_mv_code$code] \
         model_inner_eye_mv [dict get $model model_inner_eye_mv_code$code] \
+        pulse_eye_mv [dict get $model pulse_eye_mv_code$code] \
         ctle_code_model [dict get $model ctle_code_model] \
         margin_mv_model_code [dict get $model margin_mv]]
 
@@ -1069,8 +1094,8 @@ proc lane_eyes {table placement sent_levels first last ui vdd} {
         if {[llength $instants] < ($last - $first) / 2} {
             fail "phase $phase has [llength $instants] sampling instants in the compared window"
         }
-        set ref [measure::column $table v(xlane.ref)]
         for {set boundary 1} {$boundary <= 3} {incr boundary} {
+            set ref [measure::column $table v(xlane.[lindex {ref06 ref10 ref14} $boundary-1])]
             set tap [measure::column $table v(xlane.[lindex {out06 out10 out14} $boundary-1])]
             set difference [lmap a $ref b $tap {expr {$a - $b}}]
             lappend eyes [measure::inner_eye $times $difference $instants $symbol_levels $boundary $ui 50]
@@ -1529,7 +1554,7 @@ if {[catch {
     # Measure the kick offsets at the model's CTLE code and train with them
     set oma [dict get $settings oma]
     set kick {}
-    if {$role ne "model" || $::kick_omas eq "all" || [lsearch -exact -real $::kick_omas $oma] >= 0} {
+    if {$role eq "model" && ($::kick_omas eq "all" || [lsearch -exact -real $::kick_omas $oma] >= 0)} {
         set kick [measure_kick $settings [dict get $model ctle_code_model]]
     }
     write_slicer_offsets $settings $kick [dict get $model ctle_code_model]

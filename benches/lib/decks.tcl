@@ -200,7 +200,7 @@ proc decks::trim_ports {slicer} {
 
 proc decks::tap_ports {level} {
     set ports {}
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
         lappend ports tap${level}_$bit
     }
     return $ports
@@ -208,6 +208,11 @@ proc decks::tap_ports {level} {
 
 proc decks::all_tap_ports {} {
     return [concat [tap_ports 0] [tap_ports 1] [tap_ports 2]]
+}
+
+# Outputs of the front end: the three taps, ref, and each level's slicer ref
+proc decks::frontend_outputs {{suffix {}}} {
+    return [lmap net {out06 out10 out14 ref ref06 ref10 ref14} {string cat $net $suffix}]
 }
 
 proc decks::data_ports {} {
@@ -257,8 +262,8 @@ proc decks::pulse_deck {settings positive_load negative_load} {
         set ctle0 [expr {$code & 1 ? "high" : "low"}]
         append text "\n* front end at CTLE code $code\n"
         append text "xpd$code drive pd_in$code pd_bias$code 0 photodiode\n"
-        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 18 low] "
-        append text "out06_$code out10_$code out14_$code ref_$code vdda 0 frontend\n"
+        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 21 low]\n"
+        append text "+ [frontend_outputs _$code] vdda 0 frontend\n"
         foreach net {out06 out10 out14 ref} {
             append text "cw_${net}_$code ${net}_$code 0 15f\n"
         }
@@ -277,7 +282,8 @@ proc decks::pulse_deck {settings positive_load negative_load} {
 
     set vectors {}
     for {set code 0} {$code < 4} {incr code} {
-        lappend vectors v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code)
+        lappend vectors v(out06_$code) v(out10_$code) v(out14_$code) v(ref_$code) \
+            v(ref06_$code) v(ref10_$code) v(ref14_$code)
     }
     set tmax [spice_number [expr {$ui / 50}]]
     append text [node_shunt]
@@ -308,7 +314,7 @@ proc decks::small_signal_deck {settings code purpose} {
     append text "xchannel pattern drive 0 channel\nxpd drive pd_in pd_bias 0 photodiode\n"
     append text "ccoupling pd_in 0 [spice_number [expr {2 * $::decks::coupling}]]\n"
     append text "\n* front end at CTLE code $code with six idle slicers\n"
-    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
+    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 21 low]\n+ [frontend_outputs] vdda 0 frontend\n"
     foreach net {out06 out10 out14 ref} {
         append text "cw_$net $net 0 15f\n"
     }
@@ -374,8 +380,8 @@ proc decks::transfer_deck {settings positive_load negative_load} {
         append text "xpd$code drive pd_in$code pd_bias$code 0 photodiode\n"
         append text "ipoint$code 0 pd_bias$code dc 0\n"
         append text "ccoupling$code pd_in$code 0 [spice_number [expr {2 * $::decks::coupling}]]\n"
-        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 18 low] "
-        append text "out06_$code out10_$code out14_$code ref_$code vdda 0 frontend\n"
+        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 21 low]\n"
+        append text "+ [frontend_outputs _$code] vdda 0 frontend\n"
         foreach net {out06 out10 out14 ref} {
             append text "cw_${net}_$code ${net}_$code 0 15f\n"
         }
@@ -398,8 +404,8 @@ proc decks::transfer_deck {settings positive_load negative_load} {
         set vectors {}
         for {set code 0} {$code < 4} {incr code} {
             foreach tap $taps {
-                append text "let re${tap}_$code = real(v(ref_$code) - v(out${tap}_$code))\n"
-                append text "let im${tap}_$code = imag(v(ref_$code) - v(out${tap}_$code))\n"
+                append text "let re${tap}_$code = real(v(ref${tap}_$code) - v(out${tap}_$code))\n"
+                append text "let im${tap}_$code = imag(v(ref${tap}_$code) - v(out${tap}_$code))\n"
                 lappend vectors re${tap}_$code im${tap}_$code
             }
         }
@@ -471,24 +477,25 @@ proc decks::chain_deck {settings header count nominal} {
         append text "\n* front end $k dark, photodiode capacitance at its input\n"
         append text "cpd$k pd_in$k 0 300f\ncbias$k pd_bias$k 0 1p\n"
         append text "xfe$k pd_in$k pd_bias$k low low [all_tap_ports]\n"
-        append text "+ out06_$k out10_$k out14_$k ref_$k vdda 0 frontend\n"
+        append text "+ [frontend_outputs _$k] vdda 0 frontend\n"
     }
 
     append text [node_shunt]
     append text "\n.control\nop\n"
     for {set k 0} {$k < $count} {incr k} {
         foreach net {out06 out10 out14} {
-            append text "let zero = v(ref_$k) - v(${net}_$k)\necho \"figure zero_${net}_$k = \$&zero\"\n"
+            set ref [string map {out ref} $net]
+            append text "let zero = v(${ref}_$k) - v(${net}_$k)\necho \"figure zero_${net}_$k = \$&zero\"\n"
         }
     }
     if {$nominal} {
-        foreach port [all_tap_ports] bit [concat {*}[lrepeat 3 [measure::code_bits $::decks::coarse_step 6]]] {
+        foreach port [all_tap_ports] bit [concat {*}[lrepeat 3 [measure::code_bits $::decks::coarse_step 7]]] {
             append text "alter v$port dc = [expr {$bit ? [dict get $settings vdd] : 0}]\n"
         }
         append text "op\n"
         for {set k 0} {$k < $count} {incr k} {
             foreach net {out06 out10 out14} {
-                append text "let stepped = v(ref_$k) - v(${net}_$k)\n"
+                append text "let stepped = v([string map {out ref} $net]_$k) - v(${net}_$k)\n"
                 append text "echo \"figure stepped_${net}_$k = \$&stepped\"\n"
             }
         }
@@ -511,11 +518,11 @@ proc decks::gain_deck {settings} {
     append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvlow low 0 0\n"
     append text "\n* mean from the cathode, anode current swept\n"
     append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc 0\ncpd pd_in 0 300f\n"
-    append text "xfe pd_in pd_bias low low [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
+    append text "xfe pd_in pd_bias low low [lrepeat 21 low]\n+ [frontend_outputs] vdda 0 frontend\n"
     append text [node_shunt]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append text "dc ilevel 0 [spice_number [expr {1.6 * $mean}]] [spice_number [expr {$oma / 300}]]\n"
-    append text "let input06 = v(ref) - v(out06)\nlet input10 = v(ref) - v(out10)\nlet input14 = v(ref) - v(out14)\n"
+    append text "let input06 = v(ref06) - v(out06)\nlet input10 = v(ref10) - v(out10)\nlet input14 = v(ref14) - v(out14)\n"
     append text "wrdata gain.txt input06 input10 input14\n.endc\n.end\n"
     return $text
 }
@@ -613,7 +620,7 @@ proc decks::kick_deck {settings code} {
     append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc [spice_number $mean]\n"
     append text "cpd pd_in 0 300f\ncbias pd_bias 0 1p\n"
     append text "\n* front end at CTLE code $code, coarse codes at 0\n"
-    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 18 low]\n+ out06 out10 out14 ref vdda 0 frontend\n"
+    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 21 low]\n+ [frontend_outputs] vdda 0 frontend\n"
 
     # Both searches of a level, each over settling periods and its bits
     set phase_start [list $::decks::kick_settle \
@@ -654,7 +661,7 @@ proc decks::kick_deck {settings code} {
     }
     append text "cw_ck0 ck0 0 20f\ncw_ck180 ck180 0 20f\ncw_nbias nbias 0 30f\n"
 
-    set vectors {v(ref) v(out06) v(out10) v(out14)}
+    set vectors {v(ref) v(ref06) v(ref10) v(ref14) v(out06) v(out10) v(out14)}
     for {set slicer 0} {$slicer < 6} {incr slicer} {
         lappend vectors v(q$slicer)
     }
@@ -673,9 +680,7 @@ proc decks::kick_deck {settings code} {
         append text "let half = [expr {[dict get $settings vdd] / 2.0}]\n"
         foreach slicer [list $level [expr {$level + 3}]] {
             lassign [dict get [dict get $settings wiring] $slicer] positive negative
-            set plus [expr {$positive eq $tap ? $tap : "ref"}]
-            set minus [expr {$negative eq $tap ? $tap : "ref"}]
-            append text "let static$slicer = v($plus)\[0\] - v($minus)\[0\]\n"
+            append text "let static$slicer = v($positive)\[0\] - v($negative)\[0\]\n"
         }
         foreach phase {0 1} held {high low} {
             set searched [expr {$level + 3 * $phase}]
@@ -1194,7 +1199,7 @@ proc decks::lane_deck {settings codes sample_delay victim_currents {walk {}}} {
         }
     }
     for {set level 0} {$level < 3} {incr level} {
-        foreach port [tap_ports $level] bit [measure::code_bits [dict get $codes tap$level] 6] {
+        foreach port [tap_ports $level] bit [measure::code_bits [dict get $codes tap$level] 7] {
             append text "r$port [expr {$bit ? "high" : "low"}] $port 1k\n"
         }
     }
@@ -1218,7 +1223,7 @@ proc decks::lane_deck {settings codes sample_delay victim_currents {walk {}}} {
     append text "cclk250 clk250 0 20f\n"
 
     set vectors {v(xlane.out06) v(xlane.out10) v(xlane.out14) v(xlane.ref)
-        v(xlane.ck0) v(xlane.ck180) v(clk250) vdda#branch vddd#branch
+        v(xlane.ref06) v(xlane.ref10) v(xlane.ref14) v(xlane.ck0) v(xlane.ck180) v(clk250) vdda#branch vddd#branch
         v(xlane.t0) v(xlane.t1) v(xlane.t2) v(xlane.t3) v(xlane.t4) v(xlane.t5)
         v(xlane.e1) v(xlane.e0) v(xlane.o1) v(xlane.o0)}
     foreach port [data_ports] {

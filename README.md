@@ -160,13 +160,25 @@ holding NumPy, SciPy, scikit-rf and pytest, the IHP SG13G2 kit under
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything still failing is listed in `signoff/pending`.
 
-Run the typical transistor lane alone, which prints `bits_compared` and
-`bit_errors` among its figures (about 10 CPU minutes after the build):
+Run the typical transistor lane alone, victim at 100 uA and 2 GBd:
 
     make lane
 
-It exits non-zero after printing every figure when a row at its point is
-missed, as `model_centre_error` is at tt today.
+On a fresh clone this first builds what the lane needs: it netlists the
+schematics, draws and extracts the TIA and the taps, builds the logic bench,
+and makes the virtual environment `.venv` with NumPy, SciPy, scikit-rf and
+pytest from the Python package registry. The bench then runs for about 12
+CPU minutes. Its progress is shown as it is written to
+`build/signoff/lane.sim.lane/spec/lane/tt_baud_2000000000.0_oma_0.0001/command.log`,
+and `signoff sim` prints every figure at the end, `bits_compared` and
+`bit_errors` among them. The command exits 0 when every row is met at this
+point.
+
+`make lane` runs one point, so every row of the `lane` bench is printed at
+100 uA and 2 GBd, including `prbs_400ua` and `prbs_2g5`, whose own points
+are 400 uA and 2.5 GBd. Only `signoff run` (as in `make test`) judges each
+row at its own point. When HOME is empty or not writable, the Makefile gives
+the tools a home in `build/home`, so nothing is written outside the clone.
 
 Run the project's own tests and `signoff run` on every configuration in
 `signoff/`:
