@@ -18,9 +18,9 @@ module rx_logic (
     output logic [6:0]  trim3,
     output logic [6:0]  trim4,
     output logic [6:0]  trim5,
-    output logic [5:0]  tap0,
-    output logic [5:0]  tap1,
-    output logic [5:0]  tap2,
+    output logic [6:0]  tap0,
+    output logic [6:0]  tap1,
+    output logic [6:0]  tap2,
     output logic [1:0]  ctle
 );
 
@@ -57,7 +57,7 @@ module rx_logic (
     logic [5:0][6:0] trained_trim;
     logic [31:0]     errors;
     logic [31:0]     bits;
-    logic [2:0][5:0] tap;
+    logic [2:0][6:0] tap;
     logic [5:0][6:0] trim;
     logic [8:0]      code_nonnegative;
     logic [31:0]     word_next;

@@ -33,7 +33,7 @@ module rx_registers (
     input  logic             scan_done,
     input  logic [5:0][15:0] margin,
     input  logic [1:0]       ctle,
-    input  logic [2:0][5:0]  tap,
+    input  logic [2:0][6:0]  tap,
     input  logic [5:0][6:0]  trim,
     input  logic [8:0]       code_nonnegative,
     input  logic [31:0]      errors,

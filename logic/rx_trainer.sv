@@ -28,7 +28,7 @@ module rx_trainer (
     output logic [2:0]       coarse_centred,
     output logic             dark_req,
     output logic [1:0]       ctle,
-    output logic [2:0][5:0]  tap,
+    output logic [2:0][6:0]  tap,
     output logic [5:0][6:0]  trim,
     output logic [5:0][6:0]  trained_trim,
     output logic [8:0]       code_nonnegative
@@ -61,7 +61,7 @@ module rx_trainer (
     stage_t stage;
 
     // Offset-binary working codes and parking
-    logic [2:0][5:0] tap_u;
+    logic [2:0][6:0] tap_u;
     logic [5:0][6:0] trim_u;
     logic [5:0]      park;
     logic            park_tap_top;
@@ -186,10 +186,6 @@ module rx_trainer (
         return (n % 3 == 2) ? 7'd127 - index : index;
     endfunction
 
-    function automatic logic [5:0] tap_sweep_code(input int n, input logic [6:0] index);
-        return (n % 3 == 2) ? 6'd63 - index[5:0] : index[5:0];
-    endfunction
-
     // Run bookkeeping at the end of one swept code
     logic             any_failed_next;
     logic [5:0]       truncated_next;
@@ -294,15 +290,15 @@ module rx_trainer (
 
     // Coarse codes of a finished sweep
     logic [5:0] coarse_slicers;
-    logic [2:0][5:0] coarse_centre;
+    logic [2:0][6:0] coarse_centre;
 
     always_comb begin
         for (int l = 0; l < 3; l++) begin
-            logic [6:0] both;
+            logic [7:0] both;
             coarse_slicers[l]     = truncated[l] || truncated[l + 3];
             coarse_slicers[l + 3] = truncated[l] || truncated[l + 3];
-            both = 7'(tap_sweep_code(l, best_middle[l])) + 7'(tap_sweep_code(l + 3, best_middle[l + 3]));
-            coarse_centre[l] = both[6:1];
+            both = 8'(sweep_code(l, best_middle[l])) + 8'(sweep_code(l + 3, best_middle[l + 3]));
+            coarse_centre[l] = both[7:1];
         end
     end
 
@@ -343,11 +339,11 @@ module rx_trainer (
             code_nonnegative <= '1;
         end else begin
             for (int l = 0; l < 3; l++) begin
-                tap[l]              <= tap_u[l] ^ 6'h20;
-                code_nonnegative[l] <= tap_u[l] >= 6'h20;
+                tap[l]              <= tap_u[l] ^ 7'h40;
+                code_nonnegative[l] <= tap_u[l] >= 7'h40;
             end
             if (park_tap_top) begin
-                tap[2]              <= 6'h1f;
+                tap[2]              <= 7'h3f;
                 code_nonnegative[2] <= 1'b1;
             end
             for (int n = 0; n < 6; n++) begin
@@ -380,7 +376,7 @@ module rx_trainer (
 
     always_comb begin
         for (int l = 0; l < 3; l++) begin
-            tap_at_end[l] = tap_u[l] == 6'h00 || tap_u[l] == 6'h3f;
+            tap_at_end[l] = tap_u[l] == 7'h00 || tap_u[l] == 7'h7f;
         end
         for (int n = 0; n < 6; n++) begin
             trim_at_end[n] = trim_u[n] == 7'h00 || trim_u[n] == 7'h7f;
@@ -437,7 +433,7 @@ module rx_trainer (
         clear_runs(slicers);
         for (int n = 0; n < 6; n++) begin
             if (slicers[n]) begin
-                tap_u[n % 3] <= tap_sweep_code(n, 7'd0);
+                tap_u[n % 3] <= sweep_code(n, 7'd0);
                 trim_u[n]    <= dark_trim_u[n];
             end
         end
@@ -477,7 +473,7 @@ module rx_trainer (
             finishing       <= 1'b0;
             dark_req        <= 1'b0;
             ctle            <= '0;
-            tap_u           <= {3{6'h20}};
+            tap_u           <= {3{7'h40}};
             trim_u          <= {6{7'h40}};
             park            <= '0;
             park_tap_top    <= 1'b0;
@@ -520,7 +516,7 @@ module rx_trainer (
             end
             for (int l = 0; l < 3; l++) begin
                 if (manual_write[6 + l]) begin
-                    tap_u[l] <= manual_value[5:0] ^ 6'h20;
+                    tap_u[l] <= manual_value ^ 7'h40;
                 end
             end
             if (manual_write[9]) begin
@@ -539,7 +535,7 @@ module rx_trainer (
                 sweep_end      <= '0;
                 coarse_centred <= '0;
                 dark_req       <= 1'b1;
-                tap_u          <= {3{6'h20}};
+                tap_u          <= {3{7'h40}};
                 trim_u         <= {6{7'h40}};
                 park           <= '0;
                 park_tap_top   <= 1'b0;
@@ -606,9 +602,9 @@ module rx_trainer (
                             active       <= 6'b000011;
                             park         <= 6'b000100;
                             park_tap_top <= 1'b1;
-                            sar_bit      <= 3'd5;
-                            tap_u[0]     <= 6'h20;
-                            tap_u[1]     <= 6'h20;
+                            sar_bit      <= 3'd6;
+                            tap_u[0]     <= 7'h40;
+                            tap_u[1]     <= 7'h40;
                             begin_measure();
                         end
                     end
@@ -618,7 +614,7 @@ module rx_trainer (
                         for (int n = 0; n < 6; n++) begin
                             if (active[n]) begin
                                 if (stage == CoarseMiddleBottom || stage == CoarseTop) begin
-                                    tap_u[n % 3] <= 6'(sar_step({1'b0, tap_u[n % 3]}, sar_bit, above_half[n]));
+                                    tap_u[n % 3] <= sar_step(tap_u[n % 3], sar_bit, above_half[n]);
                                 end else begin
                                     trim_u[n] <= sar_step(trim_u[n], sar_bit, above_half[n]);
                                 end
@@ -635,8 +631,8 @@ module rx_trainer (
                                     active       <= 6'b000100;
                                     park         <= 6'b000001;
                                     park_tap_top <= 1'b0;
-                                    sar_bit      <= 3'd5;
-                                    tap_u[2]     <= 6'h20;
+                                    sar_bit      <= 3'd6;
+                                    tap_u[2]     <= 7'h40;
                                     begin_measure();
                                 end
                                 CoarseTop: begin
@@ -704,14 +700,14 @@ module rx_trainer (
                             // its midpoint at once: swept on past its eye it would put bubbles into the
                             // Gray codes that the other slicers of its phase are counted on.
                             sweep_index <= sweep_index + 7'd1;
-                            last_code   <= sweep_index == (coarse ? 7'd62 : 7'd126);
+                            last_code   <= sweep_index == 7'd126;
                             finished    <= finished | (active & slicer_settled);
                             for (int n = 0; n < 6; n++) begin
                                 if (active[n] && coarse) begin
                                     if (slicer_settled[n % 3] && slicer_settled[n % 3 + 3]) begin
                                         tap_u[n % 3] <= coarse_centre[n % 3];
                                     end else begin
-                                        tap_u[n % 3] <= tap_sweep_code(n, sweep_index + 7'd1);
+                                        tap_u[n % 3] <= sweep_code(n, sweep_index + 7'd1);
                                     end
                                 end else if (active[n]) begin
                                     if (slicer_settled[n]) begin

@@ -7,7 +7,7 @@ module frontend_model (
     input  logic        running,
     input  logic        dark_req,
     input  logic [41:0] trims,
-    input  logic [17:0] taps_in,
+    input  logic [20:0] taps_in,
     input  logic [1:0]  ctle,
     output logic [15:0] data
 );
@@ -335,7 +335,7 @@ module frontend_model (
 
     // Threshold of slicer n at the slicer input
     // A positive systematic offset is a flip point above zero, so it raises the threshold.
-    function real threshold_mv(int n, logic signed [6:0] trim, logic signed [5:0] tap);
+    function real threshold_mv(int n, logic signed [6:0] trim, logic signed [6:0] tap);
         int level;
         level = n % 3;
         return offset_mv[level] + chain_mv[level] + slicer_mv[n] + slicer_offset_mv[n] +
@@ -343,7 +343,7 @@ module frontend_model (
     endfunction
 
     // One demux word: eight symbols, even places on phase 0
-    function logic [15:0] next_word(bit dark_in, logic [41:0] trim_codes, logic [17:0] tap_codes, logic [1:0] code);
+    function logic [15:0] next_word(bit dark_in, logic [41:0] trim_codes, logic [20:0] tap_codes, logic [1:0] code);
         int j;
         int level;
         int t;
@@ -366,7 +366,7 @@ module frontend_model (
                     v = v + aggressor[aggressor_at(level, t)] *
                             (aggressor_current[t] + aggressor_current[16 + t] - 2.0 * aggressor_mean);
                 end
-                v = v - threshold_mv(n, trim_codes[7 * n +: 7], tap_codes[6 * level +: 6]);
+                v = v - threshold_mv(n, trim_codes[7 * n +: 7], tap_codes[7 * level +: 7]);
                 v = v + noise_mv[n] * gaussian(0);
                 decision[level] = v > 0.0;
             end

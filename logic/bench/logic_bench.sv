@@ -15,6 +15,9 @@ module logic_bench;
     localparam int  PrbsWords = 2000;
     localparam int  RunLimit = 131072;
 
+    // Coarse codes run from -CoarseEnd to CoarseEnd - 1, trims from -64 to +63
+    localparam int  CoarseEnd = 64;
+
     // Named mismatch seeds
     localparam longint unsigned SeedA = 11;
     localparam longint unsigned SeedB = 23;
@@ -66,7 +69,7 @@ module logic_bench;
     logic        word_strobe;
     logic        dark_req;
     logic [6:0]  trim0, trim1, trim2, trim3, trim4, trim5;
-    logic [5:0]  tap0, tap1, tap2;
+    logic [6:0]  tap0, tap1, tap2;
     logic [1:0]  ctle;
 
     rx_logic dut (.*);
@@ -151,7 +154,7 @@ module logic_bench;
     real mean_at_first_search_mv = 0.0;
     bit  dark_seen = 1'b0;
     logic [5:0][6:0] dark_trim;
-    logic [2:0][5:0] dark_tap;
+    logic [2:0][6:0] dark_tap;
 
     int done_clocks = 0;
 
@@ -251,8 +254,8 @@ module logic_bench;
         return all[n];
     endfunction
 
-    function automatic logic signed [5:0] tap_of(int level);
-        logic [2:0][5:0] all;
+    function automatic logic signed [6:0] tap_of(int level);
+        logic [2:0][6:0] all;
         all = {tap2, tap1, tap0};
         return all[level];
     endfunction
@@ -284,7 +287,7 @@ module logic_bench;
     // Whether an eye, moved inward by the inset, reaches past the two ends of a sweep
     function automatic bit beyond(int n, real low, real high, real inset,
                                   logic signed [6:0] trim_low, logic signed [6:0] trim_high,
-                                  logic signed [5:0] tap_low, logic signed [5:0] tap_high);
+                                  logic signed [6:0] tap_low, logic signed [6:0] tap_high);
         real bottom, top;
         bottom = model.threshold_mv(n, trim_low, tap_low);
         top    = model.threshold_mv(n, trim_high, tap_high);
@@ -359,15 +362,15 @@ module logic_bench;
         for (int n = 0; n < 6; n++) begin
             int level;
             logic signed [6:0] trim_low, trim_high;
-            logic signed [5:0] tap_low, tap_high;
+            logic signed [6:0] tap_low, tap_high;
             level = n % 3;
             if (coarse_any[level] && !status[28 + level]) pass = 1'b0;
             if (coarse_none[level] && status[28 + level]) pass = 1'b0;
             if (status[28 + level]) begin
                 trim_low = dark_trim[n];
                 trim_high = dark_trim[n];
-                tap_low = -6'sd32;
-                tap_high = 6'sd31;
+                tap_low = 7'(-CoarseEnd);
+                tap_high = 7'(CoarseEnd - 1);
             end else begin
                 trim_low = -7'sd64;
                 trim_high = 7'sd63;
@@ -436,7 +439,7 @@ module logic_bench;
     endtask
 
     // Codes from the trained one that keep a threshold strictly inside the edges, and whether a range end stops them
-    function automatic void expected_margin(int n, logic signed [6:0] trained, logic signed [5:0] tap, real low, real high,
+    function automatic void expected_margin(int n, logic signed [6:0] trained, logic signed [6:0] tap, real low, real high,
                                             output int below, output int above, output bit end_below, output bit end_above);
         below = 0;
         while (int'(trained) - below - 1 >= -64 &&
@@ -458,24 +461,58 @@ module logic_bench;
         return text;
     endfunction
 
-    // An offset beyond both the coarse and the slicer range at one level must fail training
-    task automatic beyond_both_ranges_case();
+    // An offset beyond both the coarse and the slicer range at one level must fail training.
+    // The sign sets which end the searches run into.
+    task automatic beyond_both_ranges_case(string name, int level, real sign);
         int clocks;
         logic [31:0] status;
         real offset;
         bit pass;
         model_load(NominalFile);
         model_draw(0);
-        offset = 32.0 * model.coarse_lsb_mv[0] + 64.0 * model.slicer_lsb_mv + 20.0;
-        model.chain_mv[0] = offset;
+        offset = sign * ($itor(CoarseEnd) * model.coarse_lsb_mv[level] + 64.0 * model.slicer_lsb_mv + 20.0);
+        model.chain_mv[level] = offset;
         reset_logic(7);
         train(clocks, status);
-        pass = status[0] && status[FailedBit] && !status[2] && status[24] &&
-               (status[8] || status[11]) && !dark_req && clocks <= dark_end + 64;
-        verdict("offset_beyond_both_ranges", pass,
-                $sformatf("model chain0_offset_mv=%.1f done=%0d failed=%0d timed_out=%0d tap_range=%03b slicer_range=%06b word_clocks=%0d dark=%0d tap0=%0d trim0=%0d trim3=%0d status=%08h",
-                          offset, status[0], status[FailedBit], status[2], status[26:24], status[13:8], clocks,
-                          dark_end, $signed(tap0), $signed(trim0), $signed(trim3), status));
+        pass = status[0] && status[FailedBit] && !status[2] && status[24 + level] &&
+               (status[8 + level] || status[11 + level]) && !dark_req && clocks <= dark_end + 64;
+        verdict(name, pass,
+                $sformatf("model chain%0d_offset_mv=%.1f done=%0d failed=%0d timed_out=%0d tap_range=%03b slicer_range=%06b word_clocks=%0d dark=%0d tap%0d=%0d trim%0d=%0d trim%0d=%0d status=%08h",
+                          level, offset, status[0], status[FailedBit], status[2], status[26:24], status[13:8], clocks,
+                          dark_end, level, tap_of(level), level, trim_of(level), level + 3, trim_of(level + 3), status));
+    endtask
+
+    // Chain offsets that need coarse codes beyond +-32 at levels 0 and 2, with opposite signs,
+    // train as train_100ua does, and the dark loop cancels each to within a coarse code
+    task automatic wide_coarse_case(string name, real oma, real steps_bottom, real steps_top);
+        int clocks;
+        logic [31:0] status, errors, bits;
+        bit locked, pass;
+        string figures, codes;
+        real steps[3];
+        model_load(NominalFile);
+        model.oma_ua = oma;
+        model_draw(0);
+        model.chain_mv[0] = steps_bottom * model.coarse_lsb_mv[0];
+        model.chain_mv[2] = -steps_top * model.coarse_lsb_mv[2];
+        reset_logic(13);
+        train(clocks, status);
+        judge_training(status, clocks, pass, figures);
+
+        // The dark coarse codes against each level's offset; at 400 uA a coarse sweep moves them after
+        codes = "";
+        for (int level = 0; level < 3; level++) begin
+            real wanted;
+            wanted = -(model.offset_mv[level] + model.chain_mv[level]) / model.coarse_lsb_mv[level];
+            if ($itor($signed(dark_tap[level])) - wanted > 1.0 || wanted - $itor($signed(dark_tap[level])) > 1.0) pass = 1'b0;
+            codes = {codes, $sformatf(" tap%0d=%0d/%.1f", level, $signed(dark_tap[level]), wanted)};
+        end
+        if ($signed(dark_tap[0]) > -7'sd33 || $signed(dark_tap[2]) < 7'sd33) pass = 1'b0;
+        prbs_run(PrbsWords, errors, bits, locked);
+        if (!locked || errors != 0 || bits < 32 * (PrbsWords - 2)) pass = 1'b0;
+        verdict(name, pass, $sformatf("model oma_ua=%.0f chain_mv=%.1f,%.1f,%.1f dark_taps/wanted%s %s prbs_locked=%0d errors=%0d bits=%0d",
+                                      model.oma_ua, model.chain_mv[0], model.chain_mv[1], model.chain_mv[2], codes,
+                                      figures, locked, errors, bits));
     endtask
 
     // A coarse search a few steps past its range, with the slicer DAC covering the rest,
@@ -489,7 +526,7 @@ module logic_bench;
         model_load(NominalFile);
         model.oma_ua = 400.0;
         model_draw(0);
-        offset = 35.0 * model.coarse_lsb_mv[0];
+        offset = $itor(CoarseEnd + 3) * model.coarse_lsb_mv[0];
         model.chain_mv[0] = offset;
         reset_logic(9);
         train(clocks, status);
@@ -668,7 +705,7 @@ module logic_bench;
 
         model_load(NominalFile);
         model_draw(0);
-        model.chain_mv[0] = 32.0 * model.coarse_lsb_mv[0] + 64.0 * model.slicer_lsb_mv + 20.0;
+        model.chain_mv[0] = $itor(CoarseEnd) * model.coarse_lsb_mv[0] + 64.0 * model.slicer_lsb_mv + 20.0;
         reset_logic(7);
         train(clocks, status);
         draw_yields(status, failed, figures);
@@ -763,7 +800,7 @@ module logic_bench;
         int clocks;
         logic [31:0] status, errors, bits;
         logic signed [6:0] plain_trim[6];
-        logic signed [5:0] plain_tap[3];
+        logic signed [6:0] plain_tap[3];
         bit locked, pass, moved_right;
         string figures, moves;
         model_load(NominalFile);
@@ -931,15 +968,19 @@ module logic_bench;
         register_write(5'd0, 32'h0000_000c);
         register_write(5'd12, 32'hffff_ffef);
         register_write(5'd7, 32'h0000_0009);
+        register_write(5'd8, 32'hffff_ffce);
         register_write(5'd1, 32'h0000_0003);
         @(negedge clk250);
         @(negedge clk250);
         register_read(5'd12, value);
         if ($signed(value) != -17 || $signed(trim3) != -17) pass = 1'b0;
         register_read(5'd7, value);
-        if (value != 9 || tap1 != 6'd9) pass = 1'b0;
+        if (value != 9 || tap1 != 7'd9) pass = 1'b0;
+        register_read(5'd8, value);
+        if ($signed(value) != -50 || $signed(tap2) != -50) pass = 1'b0;
         if (ctle != 2'd3) pass = 1'b0;
-        verdict("manual_mode", pass, $sformatf("trim3=%0d tap1=%0d ctle=%0d", $signed(trim3), $signed(tap1), ctle));
+        verdict("manual_mode", pass, $sformatf("trim3=%0d tap1=%0d tap2=%0d ctle=%0d", $signed(trim3), $signed(tap1),
+                                               $signed(tap2), ctle));
         register_write(5'd0, 32'h0000_0004);
     endtask
 
@@ -1152,7 +1193,10 @@ module logic_bench;
         training_case("seed_d_100ua", NominalFile, 100.0, SeedD);
         checker_case();
         manual_case();
-        beyond_both_ranges_case();
+        beyond_both_ranges_case("offset_beyond_both_ranges", 0, 1.0);
+        beyond_both_ranges_case("offset_below_both_ranges", 2, -1.0);
+        wide_coarse_case("coarse_beyond_six_bits_100ua", 100.0, 56.0, 45.0);
+        wide_coarse_case("coarse_beyond_six_bits_400ua", 400.0, 40.0, 36.0);
         cut_light_case();
         scan_known_eye_case();
         scan_range_end_case();

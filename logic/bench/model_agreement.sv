@@ -10,7 +10,7 @@ module model_agreement;
     logic        running = 1'b0;
     logic        dark_req = 1'b0;
     logic [41:0] trims = '0;
-    logic [17:0] taps = '0;
+    logic [20:0] taps = '0;
     logic [1:0]  ctle = 2'd0;
     logic [15:0] data;
 

@@ -16,7 +16,7 @@ module reset_test;
     logic        word_strobe;
     logic        dark_req;
     logic [6:0]  trim0, trim1, trim2, trim3, trim4, trim5;
-    logic [5:0]  tap0, tap1, tap2;
+    logic [6:0]  tap0, tap1, tap2;
     logic [1:0]  ctle;
 
     rx_logic dut (.*);
@@ -49,7 +49,7 @@ module reset_test;
         count += unknown_bits({255'd0, word_strobe}, 1);
         count += unknown_bits({255'd0, dark_req}, 1);
         count += unknown_bits({214'd0, trim5, trim4, trim3, trim2, trim1, trim0}, 42);
-        count += unknown_bits({238'd0, tap2, tap1, tap0}, 18);
+        count += unknown_bits({235'd0, tap2, tap1, tap0}, 21);
         count += unknown_bits({254'd0, ctle}, 2);
         $display("reset_test: %0d unknown output bits %s", count, when);
         total += count;

@@ -8,7 +8,7 @@ from .analysis import SLICERS, slicer_level
 from .blocks import LEVELS
 
 MISMATCH_SEED = 1
-TAP_RANGE = (-32, 31)
+TAP_RANGE = (-64, 63)
 TRIM_RANGE = (-64, 63)
 
 

@@ -12,7 +12,7 @@ from .eye import error_rate
 from .params import ParamsError, read_params
 from .pattern import MEAN_SYMBOL, pam4_levels, prbs7
 
-TAP_RANGE = (-32, 31)
+TAP_RANGE = (-64, 63)
 TRIM_RANGE = (-64, 63)
 
 # A word holds 32 bits, 16 symbols, 8 of them on each slicer's phase

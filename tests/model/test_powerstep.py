@@ -48,6 +48,15 @@ def test_chain_residual_scales_with_the_gain():
     assert values == pytest.approx([1.0, 0.0, 0.0, 1.0, 0.0, 0.0])
 
 
+def test_large_chain_offset_is_not_clipped():
+    # 150 mV needs coarse code -50, past the old six-bit end at -32
+    baseline = [10.0, 0.0, -10.0]
+    mismatch = Mismatch(chain=np.array([150.0, 0.0, -150.0]), slicer=np.zeros(6))
+    training = train(make_blocks(baseline), make_result(1.0), mismatch)
+    assert list(training.taps) == [-50, 0, 50]
+    assert list(training.trims) == [0, 0, 0, 0, 0, 0]
+
+
 def test_slicer_offset_does_not_scale():
     baseline = [10.0, 0.0, -10.0]
     mismatch = Mismatch(chain=np.zeros(3), slicer=np.array([0.0, 0.0, 0.0, 0.0, 0.0, 4.0]))

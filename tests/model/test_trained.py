@@ -57,9 +57,14 @@ def test_reads_codes_without_a_scan(tmp_path):
     assert read_training(write_training(tmp_path / "codes.txt", CODES)).scan is None
 
 
+def test_reads_coarse_codes_at_both_range_ends(tmp_path):
+    training = read_training(write_training(tmp_path / "codes.txt", {**CODES, "tap0": -64, "tap2": 63}))
+    assert list(training.taps) == [-64, 0, 63]
+
+
 @pytest.mark.parametrize("change, message", [
     ({"trim0": "x"}, "not a number"),
-    ({"tap2": 32}, "not a whole number from -32 to 31"),
+    ({"tap2": 64}, "not a whole number from -64 to 63"),
     ({"trim1": 2.5}, "not a whole number"),
     ({"failed": 2}, "failed"),
 ])
