@@ -26,7 +26,7 @@ port                        direction function
 ``word_strobe``             out       high for the first ``clk250`` cycle of each word
 ``dark_req``                out       asks the module to keep the photodiode dark
 ``trim0`` to ``trim5[6:0]`` out       slicer trim codes, two's complement
-``tap0`` to ``tap2[5:0]``   out       coarse codes of the levels 0.6, 1.0 and 1.4, two's complement
+``tap0`` to ``tap2[6:0]``   out       coarse codes of the levels 0.6, 1.0 and 1.4, two's complement
 ``ctle[1:0]``               out       CTLE zero select
 =========================== ========= =====================================================================================
 
@@ -59,7 +59,7 @@ address  register    fields
                      below 4 act as 4)
 5        SETTLE      bits 15:0 wait for the mean filter, in word clocks (reset
                      512)
-6 to 8   TAP0-TAP2   coarse code, sign-extended
+6 to 8   TAP0-TAP2   coarse code (-64 to +63), sign-extended
 9 to 14  TRIM0-TRIM5 slicer code, sign-extended; MARGIN0 to MARGIN5 while
                      the margin view bit is set
 15       ERRORS      PRBS errors, saturating; a write clears ERRORS and BITS
@@ -103,8 +103,9 @@ sees the slicers only through the Gray decoder, so the middle slicer is
 judged on the MSB and the outer slicers on the LSB or on Gray codes.
 
 The dark loop raises ``dark_req`` and waits SETTLE word clocks, so that every
-slicer sees only its offset. It then makes binary searches, each bit kept
-while the slicer still decides 1 on more than half of its symbols:
+slicer sees only its offset. It then makes binary searches of seven steps,
+each bit kept while the slicer still decides 1 on more than half of its
+symbols:
 
 1. The coarse codes of levels 1.0 and 0.6 are searched on the phase 0 middle
    slicer (MSB) and bottom slicer (LSB) with their own trims at zero, while
@@ -167,11 +168,17 @@ at 100 uA (see the ``trained_400ua_received_100ua`` case).
 
 Each code costs 21 word clocks with the reset values (four discarded, 16
 counted, one to decide), so a single pass of each loop is bounded by its
-sweeps: the dark loop takes 1,060 word clocks, the CTLE search at most 11,265
-and the light loop at most 8,064. None of them reaches its time-out unless a
-sweep has to be repeated. On the sampled front-end model the CTLE search takes
-about 7,900 to 9,900 and the light loop about 3,700 to 6,700, against
-time-outs of 4,096, 12,032 and 20,224.
+sweeps: the dark loop takes 1,102 word clocks, the CTLE search at most 11,265
+and the light loop at most 10,752 (a trim sweep and a coarse sweep of 128
+codes each for the middle and the outer slicers). None of them reaches its
+time-out unless a sweep has to be repeated. In the testbench's training cases
+(``tclsh benches/logic.tcl``, sampled front-end model) the CTLE search took
+6,688 to 11,266 word clocks and the light loop 3,696 to 9,324, against
+time-outs of 4,096, 12,032 and 20,224, and a whole training 11,549 to 21,692.
+The testbench counts the CTLE search from the fall of ``dark_req`` to the
+start of the light loop, which can exceed the bound by one word clock.
+The longest light loops are at 400 uA, where the coarse sweep starts 64
+codes outside the eye.
 
 Margin scan
 -----------
@@ -319,26 +326,27 @@ figure               from
 ``cpu_minutes``      user and system CPU time of the whole flow, every thread
 ==================== ============================================================
 
-The ``flow`` bench's run in ``build/runs/flow`` gave these results:
+The flow's run of the logic with 7-bit coarse codes (``make flow``, results
+in ``build/flow``) gave these results:
 
 ============================== ==================================== ============================
 figure                         result                               limit
 ============================== ==================================== ============================
 ``route_violations``           0                                    0
-``setup_slack_ns``             0.152 ns (slow), 1.60 ns (fast)      at least 0 at both corners
-``hold_slack_ns``              0.29 ns (slow), 0.121 ns (fast)      at least 0 at both corners
-``cells``                      8,932
-``cell_area_um2``              134,700 um2
-``cpu_minutes``                36.8
+``setup_slack_ns``             0.089 ns (slow), 1.61 ns (fast)      at least 0 at both corners
+``hold_slack_ns``              0.27 ns (slow), 0.113 ns (fast)      at least 0 at both corners
+``cells``                      8,975
+``cell_area_um2``              136,401 um2
+``cpu_minutes``                25.1
 ============================== ==================================== ============================
 
 The worst setup path runs from the register address through the decode of a
-manual trim write to a trim register at the slow corner, and the worst hold
-path ends at the reset synchroniser's second stage at the fast corner. The
-path from the address through the read-back to the ``read_data`` flops
-follows it. The bench prints the worse corner; the figures at each corner
-were read by hand with OpenSTA from the same run's final layout and
-extraction.
+training start to the trainer's flags, which a start clears, at the slow
+corner. The path from the address through the read-back to the ``read_data``
+flops has 0.249 ns. The worst hold path ends at the reset synchroniser's
+second stage at the fast corner. The script prints the worse corner. The
+figures at each corner were read with OpenSTA from the same run's final
+layout and extraction.
 
 Testbench
 ---------
@@ -376,9 +384,13 @@ stdout. The cases are:
    * - ``beyond_trim_range``
      - a 100 mV slicer offset sets that slicer's range flag and no other
    * - ``offset_beyond_both_ranges``
-     - a level 0 chain offset 20 mV beyond the coarse and slicer ranges together stops training at the end of the dark loop with the training-failed flag, the level's coarse range flag and a slicer range flag, and no time-out
+     - a level 0 chain offset 20 mV beyond the coarse and slicer ranges together (352.8 mV) stops training at the end of the dark loop with the training-failed flag, the level's coarse range flag and a slicer range flag, and no time-out
+   * - ``offset_below_both_ranges``
+     - the same with a level 2 chain offset of -352.8 mV, which runs the searches into the upper ends of the ranges. The top slicers can then not be parked, so the level 0 searches are misread as well and their flags are not checked
+   * - ``coarse_beyond_six_bits_100ua``, ``coarse_beyond_six_bits_400ua``
+     - chain offsets of +56 and -45 coarse steps on levels 0 and 2 at 100 uA, and of +40 and -36 steps at 400 uA, train as ``train_100ua`` does, with every dark coarse code within one code of its level's offset and both beyond +-32
    * - ``cut_light_400ua``
-     - at 400 uA a level 0 chain offset of 35 coarse steps ends the coarse search at its range end while the slicer DAC covers the rest, and the light run is cut by a range end: training passes with the range and sweep-end flags only informing, no training-failed flag, every threshold inside its inner eye and no PRBS error
+     - at 400 uA a level 0 chain offset of 67 coarse steps (three past the range end) ends the coarse search at its range end while the slicer DAC covers the rest, and the light run is cut by a range end: training passes with the range and sweep-end flags only informing, no training-failed flag, every threshold inside its inner eye and no PRBS error
    * - ``scan_known_eye``
      - with no noise or crosstalk in the model and one slicer's offset raised by 6 mV after training, every slicer's scan lies within one code of the codes that keep its threshold inside the deterministic eye, range-end bits as expected, the raised slicer's codes below less those above grow by 2 x 6 mV / LSB (within two codes) against a scan without the offset, every trim returns to its trained code, ERRORS stays 0 and the data is error-free afterwards
    * - ``scan_range_end``
@@ -400,7 +412,7 @@ stdout. The cases are:
    * - ``checker_saturates``
      - ERRORS and BITS, preloaded near full scale, stop at all ones
    * - ``manual_mode``
-     - manual writes reach the ports, others do not
+     - manual writes reach the ports and read back sign-extended (TRIM3 at -17, TAP1 at +9 and TAP2 at -50), others do not
    * - ``garbled_params``
      - the model refuses a garbled parameter file
    * - ``single_training``
@@ -454,4 +466,4 @@ verdict, flags, chain offsets and each threshold against its eye, and
 ``yield_timed_out`` and ``yield_no_signal``. The model bench runs 200 draws,
 seeds 1000 to 1199, at 100 and 400 uA at every corner and prints
 ``training_yield_pct``. A sweep costs 16 to 31 CPU s, since a draw that fails
-in the dark loop stops after about 1,060 word clocks.
+in the dark loop stops after about 1,100 word clocks.
