@@ -14,14 +14,14 @@ C {iopin.sym} -400 -160 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
 T {pewter-eye CTLE} -400 -480 0 0 0.4 0.4 {}
 T {Two identical halves with no shared tail, so each chain keeps its absolute level. DC gain is set by the ratio of the load's degenerated gm to the driver's.} -400 -120 0 0 0.2 0.2 {}
-T {Code ctle[1:0] adds bypass capacitance on both source nodes: 00 gives the highest zero, 11 the lowest.} -400 -95 0 0 0.2 0.2 {}
+T {Code ctle[1:0] adds bypass capacitance on both source nodes: 00 gives the highest zero, 11 the lowest. Every device is 1.5 times its first size and every resistor 1/1.5, for bandwidth at the slow corner with the same zeros and gain.} -400 -95 0 0 0.2 0.2 {}
 T {Junction areas come from the kit model (as = 0, pre_layout). Nets inside the cell are under 30 um and carry no wire load.} -400 -70 0 0 0.2 0.2 {}
 T {main half} 0 -80 0 0 0.3 0.3 {}
 T {driver} 0 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=M1P
 l=0.25u
-w=50u
-ng=20
+w=75u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -33,8 +33,8 @@ C {lab_pin.sym} 20 60 2 0 {name=l4 lab=vdda}
 T {L 0.25u keeps it saturated at 533 uA} 110 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M1N
 l=0.25u
-w=50u
-ng=20
+w=75u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -45,7 +45,7 @@ C {lab_pin.sym} -20 180 0 0 {name=l7 lab=in_main}
 C {lab_pin.sym} 20 180 2 0 {name=l8 lab=vss}
 T {Wn = Wp like the TIA} 110 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=RM1P
-w=2u
+w=3u
 l=2.82u
 model=rppd
 body=vss
@@ -55,9 +55,9 @@ m=1
 }
 C {lab_pin.sym} 0 290 2 0 {name=l9 lab=vdda}
 C {lab_pin.sym} 0 350 2 0 {name=l10 lab=sp_m}
-T {400 ohm, boost about 2.5} 110 300 0 0 0.2 0.2 {}
+T {267 ohm, boost about 2.5 at 1.5 times the current} 110 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=RM1N
-w=2u
+w=3u
 l=2.82u
 model=rppd
 body=vss
@@ -67,72 +67,52 @@ m=1
 }
 C {lab_pin.sym} 0 410 2 0 {name=l11 lab=sn_m}
 C {lab_pin.sym} 0 470 2 0 {name=l12 lab=vss}
-T {400 ohm, equal to the PMOS side} 110 420 0 0 0.2 0.2 {}
+T {267 ohm, equal to the PMOS side} 110 420 0 0 0.2 0.2 {}
 T {zero select} 550 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 550 60 0 0 {name=CM0P
-model=cap_cmim
-w=12.4u
-l=12.4u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 550 30 2 0 {name=l13 lab=sp_m}
-C {lab_pin.sym} 550 90 2 0 {name=l14 lab=vdda}
-T {230 fF, zero near 1.7 GHz at code 0} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 550 180 0 0 {name=CM0N
-model=cap_cmim
-w=12.4u
-l=12.4u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 550 150 2 0 {name=l15 lab=sn_m}
-C {lab_pin.sym} 550 210 2 0 {name=l16 lab=vss}
-T {230 fF, zero near 1.7 GHz at code 0} 660 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 300 0 0 {name=CM1P
 model=cap_cmim
-w=13u
-l=13u
+w=15.9u
+l=15.9u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 270 2 0 {name=l17 lab=sp_m}
 C {lab_pin.sym} 550 330 2 0 {name=l18 lab=x1p_m}
-T {250 fF step, the slow corner needs the most} 660 280 0 0 0.2 0.2 {}
+T {375 fF, the lowest zero; no base capacitor, so code 00 boosts least} 660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 420 0 0 {name=CM1N
 model=cap_cmim
-w=13u
-l=13u
+w=15.9u
+l=15.9u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 390 2 0 {name=l19 lab=sn_m}
 C {lab_pin.sym} 550 450 2 0 {name=l20 lab=x1n_m}
-T {250 fF step, the slow corner needs the most} 660 400 0 0 0.2 0.2 {}
+T {375 fF, the lowest zero; no base capacitor, so code 00 boosts least} 660 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 540 0 0 {name=CM2P
 model=cap_cmim
-w=18.4u
-l=18.4u
+w=22.5u
+l=22.5u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 510 2 0 {name=l21 lab=sp_m}
 C {lab_pin.sym} 550 570 2 0 {name=l22 lab=x2p_m}
-T {500 fF, twice the step} 660 520 0 0 0.2 0.2 {}
+T {750 fF, twice the step} 660 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 660 0 0 {name=CM2N
 model=cap_cmim
-w=18.4u
-l=18.4u
+w=22.5u
+l=22.5u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 630 2 0 {name=l23 lab=sn_m}
 C {lab_pin.sym} 550 690 2 0 {name=l24 lab=x2n_m}
-T {500 fF, twice the step} 660 640 0 0 0.2 0.2 {}
+T {750 fF, twice the step} 660 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 330 0 0 {name=MS1P
 l=0.13u
-w=21u
-ng=8
+w=31.5u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -141,11 +121,11 @@ C {lab_pin.sym} 1120 300 2 0 {name=l25 lab=x1p_m}
 C {lab_pin.sym} 1120 360 2 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1080 330 0 0 {name=l27 lab=ctle0}
 C {lab_pin.sym} 1120 330 2 0 {name=l28 lab=vss}
-T {Ron about 31 ohm, a twentieth of 1/wC at 0.9 GHz} 1210 310 0 0 0.2 0.2 {}
+T {Ron about 21 ohm, a twentieth of 1/wC at 0.9 GHz} 1210 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 450 0 0 {name=MS1N
 l=0.13u
-w=21u
-ng=8
+w=31.5u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -157,8 +137,8 @@ C {lab_pin.sym} 1120 450 2 0 {name=l32 lab=vss}
 T {same as the PMOS side switch} 1210 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 570 0 0 {name=MS2P
 l=0.13u
-w=42u
-ng=16
+w=63u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -170,8 +150,8 @@ C {lab_pin.sym} 1120 570 2 0 {name=l36 lab=vss}
 T {twice the width for twice the step} 1210 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 690 0 0 {name=MS2N
 l=0.13u
-w=42u
-ng=16
+w=63u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -182,34 +162,46 @@ C {lab_pin.sym} 1080 690 0 0 {name=l39 lab=ctle1}
 C {lab_pin.sym} 1120 690 2 0 {name=l40 lab=vss}
 T {twice the width for twice the step} 1210 670 0 0 0.2 0.2 {}
 T {diode-connected load} 1650 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1650 560 0 0 {name=RMG
+w=1u
+l=3.85u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1650 530 2 0 {name=l500 lab=out_main}
+C {lab_pin.sym} 1650 590 2 0 {name=l501 lab=out_main_gate}
+T {about 1.06 kohm, the load turns inductive above 1 GHz} 1760 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 60 0 0 {name=M2P
 l=0.13u
-w=30u
-ng=10
+w=45u
+ng=15
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1670 90 2 0 {name=l41 lab=out_main}
 C {lab_pin.sym} 1670 30 2 0 {name=l42 lab=tp_m}
-C {lab_pin.sym} 1630 60 0 0 {name=l43 lab=out_main}
+C {lab_pin.sym} 1630 60 0 0 {name=l43 lab=out_main_gate}
 C {lab_pin.sym} 1670 60 2 0 {name=l44 lab=vdda}
 T {slightly strong, sets the zero level near 0.55 V} 1760 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 180 0 0 {name=M2N
 l=0.13u
-w=25u
-ng=10
+w=37.5u
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1670 150 2 0 {name=l45 lab=out_main}
 C {lab_pin.sym} 1670 210 2 0 {name=l46 lab=tn_m}
-C {lab_pin.sym} 1630 180 0 0 {name=l47 lab=out_main}
+C {lab_pin.sym} 1630 180 0 0 {name=l47 lab=out_main_gate}
 C {lab_pin.sym} 1670 180 2 0 {name=l48 lab=vss}
 T {half the driver width, less output capacitance} 1760 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1650 320 0 0 {name=RM2P
-w=2u
+w=3u
 l=2.12u
 model=rppd
 body=vss
@@ -219,9 +211,9 @@ m=1
 }
 C {lab_pin.sym} 1650 290 2 0 {name=l49 lab=vdda}
 C {lab_pin.sym} 1650 350 2 0 {name=l50 lab=tp_m}
-T {310 ohm, DC gain about 1} 1760 300 0 0 0.2 0.2 {}
+T {207 ohm, DC gain about 1} 1760 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1650 440 0 0 {name=RM2N
-w=2u
+w=3u
 l=2.82u
 model=rppd
 body=vss
@@ -231,13 +223,13 @@ m=1
 }
 C {lab_pin.sym} 1650 410 2 0 {name=l51 lab=tn_m}
 C {lab_pin.sym} 1650 470 2 0 {name=l52 lab=vss}
-T {400 ohm, flattens the gain to 533 uA} 1760 420 0 0 0.2 0.2 {}
+T {267 ohm, flattens the gain to 533 uA} 1760 420 0 0 0.2 0.2 {}
 T {dummy half} 0 1020 0 0 0.3 0.3 {}
 T {driver} 0 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1160 0 0 {name=D1P
 l=0.25u
-w=50u
-ng=20
+w=75u
+ng=30
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -249,8 +241,8 @@ C {lab_pin.sym} 20 1160 2 0 {name=l56 lab=vdda}
 T {L 0.25u keeps it saturated at 533 uA} 110 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=D1N
 l=0.25u
-w=50u
-ng=20
+w=75u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -261,7 +253,7 @@ C {lab_pin.sym} -20 1280 0 0 {name=l59 lab=in_dummy}
 C {lab_pin.sym} 20 1280 2 0 {name=l60 lab=vss}
 T {Wn = Wp like the TIA} 110 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1420 0 0 {name=RD1P
-w=2u
+w=3u
 l=2.82u
 model=rppd
 body=vss
@@ -271,9 +263,9 @@ m=1
 }
 C {lab_pin.sym} 0 1390 2 0 {name=l61 lab=vdda}
 C {lab_pin.sym} 0 1450 2 0 {name=l62 lab=sp_d}
-T {400 ohm, boost about 2.5} 110 1400 0 0 0.2 0.2 {}
+T {267 ohm, boost about 2.5 at 1.5 times the current} 110 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=RD1N
-w=2u
+w=3u
 l=2.82u
 model=rppd
 body=vss
@@ -283,72 +275,52 @@ m=1
 }
 C {lab_pin.sym} 0 1510 2 0 {name=l63 lab=sn_d}
 C {lab_pin.sym} 0 1570 2 0 {name=l64 lab=vss}
-T {400 ohm, equal to the PMOS side} 110 1520 0 0 0.2 0.2 {}
+T {267 ohm, equal to the PMOS side} 110 1520 0 0 0.2 0.2 {}
 T {zero select} 550 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 550 1160 0 0 {name=CD0P
-model=cap_cmim
-w=12.4u
-l=12.4u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 550 1130 2 0 {name=l65 lab=sp_d}
-C {lab_pin.sym} 550 1190 2 0 {name=l66 lab=vdda}
-T {230 fF, zero near 1.7 GHz at code 0} 660 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 550 1280 0 0 {name=CD0N
-model=cap_cmim
-w=12.4u
-l=12.4u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 550 1250 2 0 {name=l67 lab=sn_d}
-C {lab_pin.sym} 550 1310 2 0 {name=l68 lab=vss}
-T {230 fF, zero near 1.7 GHz at code 0} 660 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 1400 0 0 {name=CD1P
 model=cap_cmim
-w=13u
-l=13u
+w=15.9u
+l=15.9u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 1370 2 0 {name=l69 lab=sp_d}
 C {lab_pin.sym} 550 1430 2 0 {name=l70 lab=x1p_d}
-T {250 fF step, the slow corner needs the most} 660 1380 0 0 0.2 0.2 {}
+T {375 fF, the lowest zero; no base capacitor, so code 00 boosts least} 660 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 1520 0 0 {name=CD1N
 model=cap_cmim
-w=13u
-l=13u
+w=15.9u
+l=15.9u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 1490 2 0 {name=l71 lab=sn_d}
 C {lab_pin.sym} 550 1550 2 0 {name=l72 lab=x1n_d}
-T {250 fF step, the slow corner needs the most} 660 1500 0 0 0.2 0.2 {}
+T {375 fF, the lowest zero; no base capacitor, so code 00 boosts least} 660 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 1640 0 0 {name=CD2P
 model=cap_cmim
-w=18.4u
-l=18.4u
+w=22.5u
+l=22.5u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 1610 2 0 {name=l73 lab=sp_d}
 C {lab_pin.sym} 550 1670 2 0 {name=l74 lab=x2p_d}
-T {500 fF, twice the step} 660 1620 0 0 0.2 0.2 {}
+T {750 fF, twice the step} 660 1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 550 1760 0 0 {name=CD2N
 model=cap_cmim
-w=18.4u
-l=18.4u
+w=22.5u
+l=22.5u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 550 1730 2 0 {name=l75 lab=sn_d}
 C {lab_pin.sym} 550 1790 2 0 {name=l76 lab=x2n_d}
-T {500 fF, twice the step} 660 1740 0 0 0.2 0.2 {}
+T {750 fF, twice the step} 660 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1430 0 0 {name=DS1P
 l=0.13u
-w=21u
-ng=8
+w=31.5u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -357,11 +329,11 @@ C {lab_pin.sym} 1120 1400 2 0 {name=l77 lab=x1p_d}
 C {lab_pin.sym} 1120 1460 2 0 {name=l78 lab=vss}
 C {lab_pin.sym} 1080 1430 0 0 {name=l79 lab=ctle0}
 C {lab_pin.sym} 1120 1430 2 0 {name=l80 lab=vss}
-T {Ron about 31 ohm, a twentieth of 1/wC at 0.9 GHz} 1210 1410 0 0 0.2 0.2 {}
+T {Ron about 21 ohm, a twentieth of 1/wC at 0.9 GHz} 1210 1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1550 0 0 {name=DS1N
 l=0.13u
-w=21u
-ng=8
+w=31.5u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -373,8 +345,8 @@ C {lab_pin.sym} 1120 1550 2 0 {name=l84 lab=vss}
 T {same as the PMOS side switch} 1210 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1670 0 0 {name=DS2P
 l=0.13u
-w=42u
-ng=16
+w=63u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -386,8 +358,8 @@ C {lab_pin.sym} 1120 1670 2 0 {name=l88 lab=vss}
 T {twice the width for twice the step} 1210 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1790 0 0 {name=DS2N
 l=0.13u
-w=42u
-ng=16
+w=63u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -398,34 +370,46 @@ C {lab_pin.sym} 1080 1790 0 0 {name=l91 lab=ctle1}
 C {lab_pin.sym} 1120 1790 2 0 {name=l92 lab=vss}
 T {twice the width for twice the step} 1210 1770 0 0 0.2 0.2 {}
 T {diode-connected load} 1650 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1650 1660 0 0 {name=RDG
+w=1u
+l=3.85u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1650 1630 2 0 {name=l502 lab=out_dummy}
+C {lab_pin.sym} 1650 1690 2 0 {name=l503 lab=out_dummy_gate}
+T {same as RMG} 1760 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 1160 0 0 {name=D2P
 l=0.13u
-w=30u
-ng=10
+w=45u
+ng=15
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1670 1190 2 0 {name=l93 lab=out_dummy}
 C {lab_pin.sym} 1670 1130 2 0 {name=l94 lab=tp_d}
-C {lab_pin.sym} 1630 1160 0 0 {name=l95 lab=out_dummy}
+C {lab_pin.sym} 1630 1160 0 0 {name=l95 lab=out_dummy_gate}
 C {lab_pin.sym} 1670 1160 2 0 {name=l96 lab=vdda}
 T {slightly strong, sets the zero level near 0.55 V} 1760 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1280 0 0 {name=D2N
 l=0.13u
-w=25u
-ng=10
+w=37.5u
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1670 1250 2 0 {name=l97 lab=out_dummy}
 C {lab_pin.sym} 1670 1310 2 0 {name=l98 lab=tn_d}
-C {lab_pin.sym} 1630 1280 0 0 {name=l99 lab=out_dummy}
+C {lab_pin.sym} 1630 1280 0 0 {name=l99 lab=out_dummy_gate}
 C {lab_pin.sym} 1670 1280 2 0 {name=l100 lab=vss}
 T {half the driver width, less output capacitance} 1760 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1650 1420 0 0 {name=RD2P
-w=2u
+w=3u
 l=2.12u
 model=rppd
 body=vss
@@ -435,9 +419,9 @@ m=1
 }
 C {lab_pin.sym} 1650 1390 2 0 {name=l101 lab=vdda}
 C {lab_pin.sym} 1650 1450 2 0 {name=l102 lab=tp_d}
-T {310 ohm, DC gain about 1} 1760 1400 0 0 0.2 0.2 {}
+T {207 ohm, DC gain about 1} 1760 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1650 1540 0 0 {name=RD2N
-w=2u
+w=3u
 l=2.82u
 model=rppd
 body=vss
@@ -447,4 +431,4 @@ m=1
 }
 C {lab_pin.sym} 1650 1510 2 0 {name=l103 lab=tn_d}
 C {lab_pin.sym} 1650 1570 2 0 {name=l104 lab=vss}
-T {400 ohm, flattens the gain to 533 uA} 1760 1520 0 0 0.2 0.2 {}
+T {267 ohm, flattens the gain to 533 uA} 1760 1520 0 0 0.2 0.2 {}

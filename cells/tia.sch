@@ -11,7 +11,7 @@ C {opin.sym} -400 -280 0 0 {name=p4 lab=dummy}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
 T {pewter-eye TIA pair} -400 -480 0 0 0.4 0.4 {}
-T {All inverters share one kind, L 0.13u with Wp = Wn, so every zero-current pivot sits at one voltage. Each inverter device is an array of 20 um units of eight 2.5 um fingers (stage 2 load: 22.5 um, nine fingers), each unit its own instance, because the kit draws one length error per instance and a wide single instance would move all its fingers together. Smaller units match better but slow the lane deck, which holds three TIAs.} -400 -165 0 0 0.2 0.2 {}
+T {All inverters share one kind, L 0.13u with Wp = Wn, so every zero-current pivot sits at one voltage. Each inverter device is an array of 20 um units of eight 2.5 um fingers (stage 2 load: 22.5 um, nine fingers; stage 2 driver and stage 3 load: 15 um, six fingers), each unit its own instance, because the kit draws one length error per instance and a wide single instance would move all its fingers together. Smaller units match better but slow the lane deck, which holds three TIAs.} -400 -165 0 0 0.2 0.2 {}
 T {Junction areas come from the kit model (as = 0, pre_layout). Apart from din, nets inside the cell are estimated under 30 um and carry no wire load.} -400 -115 0 0 0.2 0.2 {}
 T {main chain} 0 -80 0 0 0.3 0.3 {}
 T {stage 1, shunt feedback} 0 -40 0 0 0.2 0.2 {}
@@ -54,10 +54,10 @@ C {lab_pin.sym} 0 290 2 0 {name=l9 lab=pd_in}
 C {lab_pin.sym} 0 350 2 0 {name=l10 lab=s1}
 T {about 730 ohm, 0.4k to main} 110 300 0 0 0.2 0.2 {}
 T {stage 2, ratio 4/18} 500 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 60 0 0 {name=M2P
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 60 0 0 {name=M2P[1:0]
 l=0.13u
-w=20u
-ng=8
+w=15u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -66,11 +66,11 @@ C {lab_pin.sym} 520 90 2 0 {name=l11 lab=s2}
 C {lab_pin.sym} 520 30 2 0 {name=l12 lab=vdda}
 C {lab_pin.sym} 480 60 0 0 {name=l13 lab=s1}
 C {lab_pin.sym} 520 60 2 0 {name=l14 lab=vdda}
-T {one unit} 610 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 180 0 0 {name=M2N
+T {two units of 15 um} 610 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 180 0 0 {name=M2N[1:0]
 l=0.13u
-w=20u
-ng=8
+w=15u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -79,8 +79,8 @@ C {lab_pin.sym} 520 150 2 0 {name=l15 lab=s2}
 C {lab_pin.sym} 520 210 2 0 {name=l16 lab=vss}
 C {lab_pin.sym} 480 180 0 0 {name=l17 lab=s1}
 C {lab_pin.sym} 520 180 2 0 {name=l18 lab=vss}
-T {one unit} 610 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 320 0 0 {name=M2LP[3:0]
+T {two units of 15 um} 610 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 320 0 0 {name=M2LP[5:0]
 l=0.13u
 w=22.5u
 ng=9
@@ -92,8 +92,8 @@ C {lab_pin.sym} 520 350 2 0 {name=l19 lab=s2}
 C {lab_pin.sym} 520 290 2 0 {name=l20 lab=vdda}
 C {lab_pin.sym} 480 320 0 0 {name=l21 lab=s2}
 C {lab_pin.sym} 520 320 2 0 {name=l22 lab=vdda}
-T {diode load, 4 units of 22.5 um} 610 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 440 0 0 {name=M2LN[3:0]
+T {diode load, 6 units of 22.5 um} 610 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 440 0 0 {name=M2LN[5:0]
 l=0.13u
 w=22.5u
 ng=9
@@ -105,9 +105,9 @@ C {lab_pin.sym} 520 410 2 0 {name=l23 lab=s2}
 C {lab_pin.sym} 520 470 2 0 {name=l24 lab=vss}
 C {lab_pin.sym} 480 440 0 0 {name=l25 lab=s2}
 C {lab_pin.sym} 520 440 2 0 {name=l26 lab=vss}
-T {diode load, 4 units of 22.5 um} 610 420 0 0 0.2 0.2 {}
+T {diode load, 6 units of 22.5 um} 610 420 0 0 0.2 0.2 {}
 T {stage 3, ratio 16/4} 1000 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 60 0 0 {name=M3P[3:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 60 0 0 {name=M3P[5:0]
 l=0.13u
 w=20u
 ng=8
@@ -119,8 +119,8 @@ C {lab_pin.sym} 1020 90 2 0 {name=l27 lab=main}
 C {lab_pin.sym} 1020 30 2 0 {name=l28 lab=vdda}
 C {lab_pin.sym} 980 60 0 0 {name=l29 lab=s2}
 C {lab_pin.sym} 1020 60 2 0 {name=l30 lab=vdda}
-T {4 units} 1110 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=M3N[3:0]
+T {6 units} 1110 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=M3N[5:0]
 l=0.13u
 w=20u
 ng=8
@@ -132,33 +132,33 @@ C {lab_pin.sym} 1020 150 2 0 {name=l31 lab=main}
 C {lab_pin.sym} 1020 210 2 0 {name=l32 lab=vss}
 C {lab_pin.sym} 980 180 0 0 {name=l33 lab=s2}
 C {lab_pin.sym} 1020 180 2 0 {name=l34 lab=vss}
-T {4 units} 1110 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 320 0 0 {name=M3LP
+T {6 units} 1110 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 320 0 0 {name=M3LP[1:0]
 l=0.13u
-w=20u
-ng=8
+w=15u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 350 2 0 {name=l35 lab=main}
 C {lab_pin.sym} 1020 290 2 0 {name=l36 lab=vdda}
-C {lab_pin.sym} 980 320 0 0 {name=l37 lab=main}
+C {lab_pin.sym} 980 320 0 0 {name=l37 lab=main_gate}
 C {lab_pin.sym} 1020 320 2 0 {name=l38 lab=vdda}
-T {diode load, one unit} 1110 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 440 0 0 {name=M3LN
+T {diode load, two units of 15 um, gates through RM3} 1110 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 440 0 0 {name=M3LN[1:0]
 l=0.13u
-w=20u
-ng=8
+w=15u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 410 2 0 {name=l39 lab=main}
 C {lab_pin.sym} 1020 470 2 0 {name=l40 lab=vss}
-C {lab_pin.sym} 980 440 0 0 {name=l41 lab=main}
+C {lab_pin.sym} 980 440 0 0 {name=l41 lab=main_gate}
 C {lab_pin.sym} 1020 440 2 0 {name=l42 lab=vss}
-T {diode load, one unit} 1110 420 0 0 0.2 0.2 {}
+T {diode load, two units of 15 um, gates through RM3} 1110 420 0 0 0.2 0.2 {}
 T {dummy chain} 0 920 0 0 0.3 0.3 {}
 T {stage 1, shunt feedback} 0 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=D1P[4:0]
@@ -200,10 +200,10 @@ C {lab_pin.sym} 0 1290 2 0 {name=l51 lab=din}
 C {lab_pin.sym} 0 1350 2 0 {name=l52 lab=d1}
 T {same as RM1} 110 1300 0 0 0.2 0.2 {}
 T {stage 2, ratio 4/18} 500 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1060 0 0 {name=D2P
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1060 0 0 {name=D2P[1:0]
 l=0.13u
-w=20u
-ng=8
+w=15u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -212,11 +212,11 @@ C {lab_pin.sym} 520 1090 2 0 {name=l53 lab=d2}
 C {lab_pin.sym} 520 1030 2 0 {name=l54 lab=vdda}
 C {lab_pin.sym} 480 1060 0 0 {name=l55 lab=d1}
 C {lab_pin.sym} 520 1060 2 0 {name=l56 lab=vdda}
-T {one unit} 610 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1180 0 0 {name=D2N
+T {two units of 15 um} 610 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1180 0 0 {name=D2N[1:0]
 l=0.13u
-w=20u
-ng=8
+w=15u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -225,8 +225,8 @@ C {lab_pin.sym} 520 1150 2 0 {name=l57 lab=d2}
 C {lab_pin.sym} 520 1210 2 0 {name=l58 lab=vss}
 C {lab_pin.sym} 480 1180 0 0 {name=l59 lab=d1}
 C {lab_pin.sym} 520 1180 2 0 {name=l60 lab=vss}
-T {one unit} 610 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1320 0 0 {name=D2LP[3:0]
+T {two units of 15 um} 610 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1320 0 0 {name=D2LP[5:0]
 l=0.13u
 w=22.5u
 ng=9
@@ -238,8 +238,8 @@ C {lab_pin.sym} 520 1350 2 0 {name=l61 lab=d2}
 C {lab_pin.sym} 520 1290 2 0 {name=l62 lab=vdda}
 C {lab_pin.sym} 480 1320 0 0 {name=l63 lab=d2}
 C {lab_pin.sym} 520 1320 2 0 {name=l64 lab=vdda}
-T {diode load, 4 units of 22.5 um} 610 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=D2LN[3:0]
+T {diode load, 6 units of 22.5 um} 610 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=D2LN[5:0]
 l=0.13u
 w=22.5u
 ng=9
@@ -251,9 +251,9 @@ C {lab_pin.sym} 520 1410 2 0 {name=l65 lab=d2}
 C {lab_pin.sym} 520 1470 2 0 {name=l66 lab=vss}
 C {lab_pin.sym} 480 1440 0 0 {name=l67 lab=d2}
 C {lab_pin.sym} 520 1440 2 0 {name=l68 lab=vss}
-T {diode load, 4 units of 22.5 um} 610 1420 0 0 0.2 0.2 {}
+T {diode load, 6 units of 22.5 um} 610 1420 0 0 0.2 0.2 {}
 T {stage 3, ratio 16/4} 1000 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1060 0 0 {name=D3P[3:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1060 0 0 {name=D3P[5:0]
 l=0.13u
 w=20u
 ng=8
@@ -265,8 +265,8 @@ C {lab_pin.sym} 1020 1090 2 0 {name=l69 lab=dummy}
 C {lab_pin.sym} 1020 1030 2 0 {name=l70 lab=vdda}
 C {lab_pin.sym} 980 1060 0 0 {name=l71 lab=d2}
 C {lab_pin.sym} 1020 1060 2 0 {name=l72 lab=vdda}
-T {4 units} 1110 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1180 0 0 {name=D3N[3:0]
+T {6 units} 1110 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1180 0 0 {name=D3N[5:0]
 l=0.13u
 w=20u
 ng=8
@@ -278,36 +278,61 @@ C {lab_pin.sym} 1020 1150 2 0 {name=l73 lab=dummy}
 C {lab_pin.sym} 1020 1210 2 0 {name=l74 lab=vss}
 C {lab_pin.sym} 980 1180 0 0 {name=l75 lab=d2}
 C {lab_pin.sym} 1020 1180 2 0 {name=l76 lab=vss}
-T {4 units} 1110 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1320 0 0 {name=D3LP
+T {6 units} 1110 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1320 0 0 {name=D3LP[1:0]
 l=0.13u
-w=20u
-ng=8
+w=15u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 1350 2 0 {name=l77 lab=dummy}
 C {lab_pin.sym} 1020 1290 2 0 {name=l78 lab=vdda}
-C {lab_pin.sym} 980 1320 0 0 {name=l79 lab=dummy}
+C {lab_pin.sym} 980 1320 0 0 {name=l79 lab=dummy_gate}
 C {lab_pin.sym} 1020 1320 2 0 {name=l80 lab=vdda}
-T {diode load, one unit} 1110 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1440 0 0 {name=D3LN
+T {diode load, two units of 15 um, gates through RD3} 1110 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1440 0 0 {name=D3LN[1:0]
 l=0.13u
-w=20u
-ng=8
+w=15u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 1410 2 0 {name=l81 lab=dummy}
 C {lab_pin.sym} 1020 1470 2 0 {name=l82 lab=vss}
-C {lab_pin.sym} 980 1440 0 0 {name=l83 lab=dummy}
+C {lab_pin.sym} 980 1440 0 0 {name=l83 lab=dummy_gate}
 C {lab_pin.sym} 1020 1440 2 0 {name=l84 lab=vss}
-T {diode load, one unit} 1110 1420 0 0 0.2 0.2 {}
-T {Stage 2 scales current down by 4/18 and stage 3 up by 16/4. The driver curve of stage 2 then undoes the diode load curve of stage 3, so main stays linear up to 533 uA.} 0 1480 0 0 0.2 0.2 {}
-T {The product 0.89 sits a little under one, which balances linearity between the slow and fast corners. Stage 1 carries the transimpedance, which keeps Rf large for noise.} 0 1505 0 0 0.2 0.2 {}
-T {Stages 2 and 3 are twice their first width. The node between them sees stage 1 through about 100 ohm, so its noise and offset count most, and the wider stages lower both and raise the bandwidth for about 5 mW.} 0 1530 0 0 0.2 0.2 {}
+T {diode load, two units of 15 um, gates through RD3} 1110 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 580 0 0 {name=RM3
+w=1u
+l=3.85u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 550 2 0 {name=l200 lab=main}
+C {lab_pin.sym} 1000 610 2 0 {name=l201 lab=main_gate}
+T {about 1.06 kohm, the load turns inductive above 1 GHz} 1110 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 1580 0 0 {name=RD3
+w=1u
+l=3.85u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 1550 2 0 {name=l202 lab=dummy}
+C {lab_pin.sym} 1000 1610 2 0 {name=l203 lab=dummy_gate}
+T {same as RM3} 1110 1560 0 0 0.2 0.2 {}
+T {RM3 and RD3 peak stage 3 at the same DC current. Stage 2 has no gate resistor, because its node sees the photocurrent through about 100 ohm and the resistor's own noise would count several times over there.} 0 1715 0 0 0.2 0.2 {}
+T {Stage 2 scales current down by 4/18 and stage 3 up by 16/4. The driver curve of stage 2 then undoes the diode load curve of stage 3, so main stays linear up to 533 uA.} 0 1640 0 0 0.2 0.2 {}
+T {The product 0.89 sits a little under one, which balances linearity between the slow and fast corners. Stage 1 carries the transimpedance, which keeps Rf large for noise.} 0 1665 0 0 0.2 0.2 {}
+T {Stages 2 and 3 are three times their first width. The node between them sees stage 1 through about 100 ohm, so its noise and offset count most. The last 1.5 times is for bandwidth at the slow corner, where the self-biased stages draw half their typical current.} 0 1690 0 0 0.2 0.2 {}
 T {mean current sense and mirror} 1600 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 60 0 0 {name=MS
 l=1u
