@@ -54,6 +54,8 @@ proc mos {kind w l nf} {
     return [magic::gencell_makecell sg13g2::sg13_lv_$kind w $w l $l nf $nf guard 0 \
         topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
 }
+set n6 [mos nmos 2.5 0.13 6]
+set p6 [mos pmos 2.5 0.13 6]
 set n8 [mos nmos 2.5 0.13 8]
 set p8 [mos pmos 2.5 0.13 8]
 set n9 [mos nmos 2.5 0.13 9]
@@ -72,6 +74,7 @@ proc rppd {w l} {
     return $cell
 }
 set rfb [rppd 4 11]
+set rpeak [rppd 1 3.85]
 load tia
 
 # ---------------------------------------------------------------
@@ -84,30 +87,32 @@ set yp 8.0
 set pitch 5.8
 # Lay seven Metal4 tracks, 0.35 um wide at 0.7 um pitch, in the channel: the
 # main chain's below the middle vss shield and the dummy chain's mirrored above.
+# The stage 3 load gates take the outer tracks past the last stage 3 driver.
 # A shield also parts each input from its own stage-1 output, because their
 # coupling sits across stage 1 and its Miller copy loads the input.
 set halfwidth 0.175
 array set track {pd_in 1.9 s2 1.9 shield1 2.6 s1 3.3 main 3.3 shield2 4.0
-    d1 4.7 dummy 4.7 shield3 5.4 din 6.1 d2 6.1}
+    d1 4.7 dummy 4.7 shield3 5.4 din 6.1 d2 6.1 main_gate 1.9 dummy_gate 6.1}
 
 # List the column kinds: fingers, gate net, drain net
 set kinds {
     M1 {8 pd_in s1}  D1 {8 din d1}
-    M2 {8 s1 s2}     D2 {8 d1 d2}
+    M2 {6 s1 s2}     D2 {6 d1 d2}
     M2L {9 s2 s2}    D2L {9 d2 d2}
     M3 {8 s2 main}   D3 {8 d2 dummy}
-    M3L {8 main main} D3L {8 dummy dummy}
+    M3L {6 main_gate main} D3L {6 dummy_gate dummy}
     X {8 {} {}}
 }
 # Order the columns M D D M within each stage, so main and dummy share one
-# centroid (5 + 5 units in stage 1 leave them half a column apart)
+# centroid (5 + 5 units in stage 1 leave them half a column apart). Stage 3's
+# loads sit at the right end, past its drivers, for their gate tracks.
 # Close each row with a unit tied off to its rail (X), so the end columns see
 # the same neighbours as the others
 set order {
     X
     M1 D1 D1 M1 M1 D1 D1 M1 M1 D1
-    M2L D2L D2L M2L M2 D2 M2L D2L D2L M2L
-    M3 D3 D3 M3 M3L D3L M3 D3 D3 M3
+    M2L D2L D2L M2L M2L D2L M2 D2 D2 M2 D2L M2L M2L D2L D2L M2L
+    M3 D3 D3 M3 M3 D3 D3 M3 M3 D3 D3 M3 M3L D3L D3L M3L
     X
 }
 
@@ -173,7 +178,8 @@ set xlast [expr {($column - 1) * $pitch}]
 # Metal1 and Metal2 that run on to the supply straps at the right
 set xa -3.5
 set xb [expr {$xlast + 3.5}]
-set xr 203.0
+set dx 76.0
+set xr [expr {203.0 + $dx}]
 rect psd $xa [expr {$yn - 2.75}] $xb [expr {$yn - 1.95}]
 rect psc [expr {$xa + 0.2}] [expr {$yn - 2.55}] [expr {$xb - 0.2}] [expr {$yn - 2.15}]
 rect m1 $xa [expr {$yn - 5.35}] $xr [expr {$yn - 1.95}]
@@ -189,7 +195,7 @@ rect via1 [expr {$xa + 0.3}] [expr {$yp + 2.9}] [expr {$xr - 0.3}] [expr {$yp + 
 # Ring the columns and the feedback resistors with substrate taps, tied to vss
 # where the ring's bottom side runs under the rail
 set gl -20.5
-set gr 205.0
+set gr [expr {205.0 + $dx}]
 set gb -5.35
 set gt 13.0
 foreach {x1 y1 x2 y2} [list $gl $gb $gr [expr {$gb + 0.8}] $gl $gt $gr [expr {$gt + 0.8}] \
@@ -200,13 +206,16 @@ foreach {x1 y1 x2 y2} [list $gl $gb $gr [expr {$gb + 0.8}] $gl $gt $gr [expr {$g
 }
 
 # Place the feedback resistors side by side in one orientation, centred on the
-# rows so both heads clear the rails. The kit cell carries Via1 on its heads, so
+# rows so both heads clear the rails, and the stage 3 gate resistors the same
+# way past the row's right end. The kit cell carries Via1 on its heads, so
 # Metal2 leaves sideways past the cell's own ring before going up.
 set yf 4.5
-foreach {name x low high} {RM1 -8.0 pd_in s1 RD1 -15.0 din d1} {
-    place $rfb $name $x $yf
+set x3 [expr {$xlast + 10.0}]
+foreach {name cell half x low high} [list RM1 $rfb 5.74 -8.0 pd_in s1 RD1 $rfb 5.74 -15.0 din d1 \
+        RM3 $rpeak 2.165 $x3 main_gate main RD3 $rpeak 2.165 [expr {$x3 + 7.0}] dummy dummy_gate] {
+    place $cell $name $x $yf
     foreach {side net} [list -1 $low 1 $high] {
-        set yt [expr {$yf + $side * 5.74}]
+        set yt [expr {$yf + $side * $half}]
         set xt [expr {$x - $side * 2.6}]
         rect m2 [expr {min($x, $xt) - 0.2}] [expr {$yt - 0.2}] [expr {max($x, $xt) + 0.2}] [expr {$yt + 0.2}]
         stack $xt $yt 2 3
@@ -218,8 +227,8 @@ foreach {name x low high} {RM1 -8.0 pd_in s1 RD1 -15.0 din d1} {
 
 # Extend the tracks to the ports and to the dummy input riser
 tap pd_in -40
-tap main 206
-tap dummy 206
+tap main [expr {206 + $dx}]
+tap dummy [expr {206 + $dx}]
 tap din -19.5
 set foot $track(din)
 
@@ -230,8 +239,8 @@ stack $xs [expr {$yn - 2.6}] 2 3
 foreach shield {shield1 shield2 shield3} {
     stack $xs $track($shield) 3 4
     tap $shield $xs
-    tap $shield 201.5
-    rect via3 201.37 [expr {$track($shield) - 0.13}] 201.63 [expr {$track($shield) + 0.13}]
+    tap $shield [expr {201.5 + $dx}]
+    rect via3 [expr {201.37 + $dx}] [expr {$track($shield) - 0.13}] [expr {201.63 + $dx}] [expr {$track($shield) + 0.13}]
 }
 
 # Draw the front-end tracks
@@ -298,9 +307,9 @@ set xm1 194.6
 rect nwell [expr {$xm0 - 0.35}] [expr {$ym - 5.5}] [expr {$xm1 + 0.35}] [expr {$ym + 7.0}]
 rect nsd $xm0 [expr {$ym + 5.7}] $xm1 [expr {$ym + 6.5}]
 rect nsc [expr {$xm0 + 0.2}] [expr {$ym + 5.9}] [expr {$xm1 - 0.2}] [expr {$ym + 6.3}]
-rect m1 $xm0 [expr {$ym + 5.7}] 199.0 [expr {$ym + 7.7}]
-rect m2 $xm0 [expr {$ym + 5.7}] 199.0 [expr {$ym + 7.7}]
-rect via1 [expr {$xm0 + 0.3}] [expr {$ym + 6.65}] 198.7 [expr {$ym + 7.45}]
+rect m1 $xm0 [expr {$ym + 5.7}] [expr {199.0 + $dx}] [expr {$ym + 7.7}]
+rect m2 $xm0 [expr {$ym + 5.7}] [expr {199.0 + $dx}] [expr {$ym + 7.7}]
+rect via1 [expr {$xm0 + 0.3}] [expr {$ym + 6.65}] [expr {198.7 + $dx}] [expr {$ym + 7.45}]
 
 # Run the dummy input riser from the front-end track to the mirror channel
 rect m3 -19.7 [expr {$foot - 0.2}] -19.3 15.8
@@ -340,8 +349,8 @@ foreach {top bottom y mid xmid} {RVT RVB 38.5 vc 88.0 RVTM RVBM 41.5 vcm 90.0} {
     stack $xmid $track($mid) 3 4
     tap $mid $xmid
     # Run the vss end across to the strap
-    rect m2 [expr {$b1 - 0.2}] [expr {$y - 0.2}] 203.0 [expr {$y + 0.2}]
-    rect via2 200.3 [expr {$y - 0.15}] 202.7 [expr {$y + 0.15}]
+    rect m2 [expr {$b1 - 0.2}] [expr {$y - 0.2}] [expr {203.0 + $dx}] [expr {$y + 0.2}]
+    rect via2 [expr {200.3 + $dx}] [expr {$y - 0.15}] [expr {202.7 + $dx}] [expr {$y + 0.15}]
 }
 
 # Draw the mean filter resistor in the top row
@@ -361,7 +370,7 @@ foreach {xt net} [list $r0 pd_bias $r1 mg] {
 # from any plate (MIM.i); 28.2 um pitch leaves 1.2 um between plates
 set big [magic::gencell_makecell sg13g2::cap_cmim w 25.8 l 25.8]
 set yc 37.5
-rect m5 -0.2 24.0 199.0 51.0
+rect m5 -0.2 24.0 [expr {199.0 + $dx}] 51.0
 
 # Place CDEC (4), CMF (2) and CVCM, each top plate on TopMetal1 down to its track
 set k 0
@@ -398,29 +407,31 @@ rect m5 -38.0 24.0 0.0 25.5
 # ---------------------------------------------------------------
 # Supply straps on Metal3 at the right edge, 3 um wide
 # ---------------------------------------------------------------
-rect m3 196.0 -5.35 199.0 51.0
-rect m3 200.0 -5.35 203.0 51.0
-rect via2 200.3 -5.1 202.7 -2.2
-rect via2 196.3 [expr {$yp + 2.2}] 198.7 [expr {$yp + 3.7}]
-rect via2 196.3 [expr {$ym + 5.95}] 198.7 [expr {$ym + 7.45}]
-rect m4 196.0 25.0 199.0 50.5
+set xs1 [expr {196.0 + $dx}]
+set xs2 [expr {200.0 + $dx}]
+rect m3 $xs1 -5.35 [expr {$xs1 + 3}] 51.0
+rect m3 $xs2 -5.35 [expr {$xs2 + 3}] 51.0
+rect via2 [expr {$xs2 + 0.3}] -5.1 [expr {$xs2 + 2.7}] -2.2
+rect via2 [expr {$xs1 + 0.3}] [expr {$yp + 2.2}] [expr {$xs1 + 2.7}] [expr {$yp + 3.7}]
+rect via2 [expr {$xs1 + 0.3}] [expr {$ym + 5.95}] [expr {$xs1 + 2.7}] [expr {$ym + 7.45}]
+rect m4 $xs1 25.0 [expr {$xs1 + 3}] 50.5
 # Via4 keeps 0.81 um from the last capacitor's plate (MIM.i)
-rect via3 196.6 25.3 198.7 50.2
-rect via4 196.6 25.3 198.7 50.2
+rect via3 [expr {$xs1 + 0.6}] 25.3 [expr {$xs1 + 2.7}] 50.2
+rect via4 [expr {$xs1 + 0.6}] 25.3 [expr {$xs1 + 2.7}] 50.2
 
 # Strap both front-end rails with TopMetal1, 3.4 um wide, tied down every 11.6 um.
 # The rails alone measure about 5 ohm end to end (88 and 110 mohm/sq), so the
 # pair's 8 mA fed from one end would drop about 20 mV at stage 1.
 set yvss [expr {$yn - 3.65}]
 set yvdd [expr {$yp + 2.95}]
-rect metal6 $xa [expr {$yn - 5.35}] 203.0 [expr {$yn - 1.95}]
-rect metal6 $xa [expr {$yp + 1.95}] 203.0 [expr {$yp + 5.35}]
-for {set xv 2.9} {$xv < 190} {set xv [expr {$xv + 2 * $pitch}]} {
+rect metal6 $xa [expr {$yn - 5.35}] $xr [expr {$yn - 1.95}]
+rect metal6 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 5.35}]
+for {set xv 2.9} {$xv < $xs1 - 6} {set xv [expr {$xv + 2 * $pitch}]} {
     stack $xv $yvss 2 6 0.45
     stack $xv $yvdd 2 6 0.45
 }
-stack 201.5 $yvss 3 6 0.45
-stack 197.5 $yvdd 3 6 0.45
+stack [expr {$xs2 + 1.5}] $yvss 3 6 0.45
+stack [expr {$xs1 + 1.5}] $yvdd 3 6 0.45
 
 # Draw the mirror-channel tracks, pd_bias out to its port
 tap pd_bias -40
@@ -437,22 +448,29 @@ proc pin {name layer x1 y1 x2 y2} {
 foreach {name layer x1 y1 x2 y2} [list \
         pd_in m4 -40.175 [expr {$track(pd_in) - 0.175}] -39.5 [expr {$track(pd_in) + 0.175}] \
         pd_bias m4 -40.25 [expr {$track(pd_bias) - 0.25}] -39.5 [expr {$track(pd_bias) + 0.25}] \
-        main m4 205.5 [expr {$track(main) - 0.175}] 206.175 [expr {$track(main) + 0.175}] \
-        dummy m4 205.5 [expr {$track(dummy) - 0.175}] 206.175 [expr {$track(dummy) + 0.175}] \
-        vdda metal6 $xa [expr {$yp + 1.95}] 203.0 [expr {$yp + 5.35}] \
-        vss metal6 $xa [expr {$yn - 5.35}] 203.0 [expr {$yn - 1.95}]] {
+        main m4 [expr {205.5 + $dx}] [expr {$track(main) - 0.175}] [expr {206.175 + $dx}] [expr {$track(main) + 0.175}] \
+        dummy m4 [expr {205.5 + $dx}] [expr {$track(dummy) - 0.175}] [expr {206.175 + $dx}] [expr {$track(dummy) + 0.175}] \
+        vdda metal6 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 5.35}] \
+        vss metal6 $xa [expr {$yn - 5.35}] $xr [expr {$yn - 1.95}]] {
     pin $name $layer $x1 $y1 $x2 $y2
 }
 
 # Check in Magic, then write the GDS and the abstract. Magic counts per cell: the
 # kit's 0.5 um rppd alone has a Metal2 head pad under M2.d (2 in each), which the
-# heads' own Metal2 here covers, so 6 is the clean count
+# heads' own Metal2 here covers, so those are printed apart from the rest
 select top cell
 drc on
 drc check
 drc catchup
 set count [drc listall count total]
-puts "Magic DRC errors: $count"
+set known 0
+foreach pair [drc listall count] {
+    lassign $pair name errors
+    if {[string match rppd_* $name] && $errors == 2} {
+        incr known $errors
+    }
+}
+puts "Magic DRC errors: $count, of which $known are the known M2.d head pads inside the kit's 0.5 um rppd cells, covered here (KLayout's deck is the check)"
 foreach {why boxes} [drc listall why] {
     puts "  $why ([llength $boxes]) near [lrange [lindex $boxes 0] 0 1]"
 }
