@@ -7,18 +7,21 @@ pewter-eye front end DC levels and thresholds
 vdd vdda 0 {vdd}
 vctle1 ctle1 0 0
 vctle0 ctle0 0 0
+vtap0_6 tap0_6 0 0
 vtap0_5 tap0_5 0 0
 vtap0_4 tap0_4 0 0
 vtap0_3 tap0_3 0 0
 vtap0_2 tap0_2 0 0
 vtap0_1 tap0_1 0 0
 vtap0_0 tap0_0 0 0
+vtap1_6 tap1_6 0 0
 vtap1_5 tap1_5 0 0
 vtap1_4 tap1_4 0 0
 vtap1_3 tap1_3 0 0
 vtap1_2 tap1_2 0 0
 vtap1_1 tap1_1 0 0
 vtap1_0 tap1_0 0 0
+vtap2_6 tap2_6 0 0
 vtap2_5 tap2_5 0 0
 vtap2_4 tap2_4 0 0
 vtap2_3 tap2_3 0 0
@@ -26,14 +29,16 @@ vtap2_2 tap2_2 0 0
 vtap2_1 tap2_1 0 0
 vtap2_0 tap2_0 0 0
 xfe pd_in pd_bias ctle1 ctle0
-+ tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
-+ tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
-+ out06 out10 out14 ref vdda 0 frontend
++ tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
++ tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
++ tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ out06 out10 out14 ref ref06 ref10 ref14 vdda 0 frontend
 cl06 out06 0 40f
 cl10 out10 0 40f
 cl14 out14 0 40f
-clref ref 0 40f
+clref06 ref06 0 40f
+clref10 ref10 0 40f
+clref14 ref14 0 40f
 
 * Draw the mean photocurrent from the cathode and sweep the anode current
 ibias pd_bias 0 dc {5*oma/6}
@@ -55,7 +60,7 @@ dc ilevel 0 $&istop $&h
 let oma = v(noma)[0]
 let s = oma/3
 let h = s/200
-let n = length(v(ref))
+let n = length(v(ref06))
 if n < 900
   echo "error: the sweep stopped early"
   quit 1
@@ -78,7 +83,7 @@ let e3 = o14[600]
 let e4 = o14[800]
 
 * Find each threshold where the slicer inputs cross, and check it crosses once
-let d = v(out06) - v(ref)
+let d = v(out06) - v(ref06)
 let side = (d*d[0]) gt 0
 let k = mean(side)*length(side) - 1
 let t06 = -1
@@ -87,7 +92,7 @@ if k >= 0 & k < n - 1
     let t06 = h*(k + d[k]/(d[k] - d[k+1]))
   end
 end
-let d = v(out10) - v(ref)
+let d = v(out10) - v(ref10)
 let side = (d*d[0]) gt 0
 let k = mean(side)*length(side) - 1
 let t10 = -1
@@ -96,7 +101,7 @@ if k >= 0 & k < n - 1
     let t10 = h*(k + d[k]/(d[k] - d[k+1]))
   end
 end
-let d = v(out14) - v(ref)
+let d = v(out14) - v(ref14)
 let side = (d*d[0]) gt 0
 let k = mean(side)*length(side) - 1
 let t14 = -1
@@ -171,14 +176,14 @@ set lsbuv = 0
 set rangev = 1
 set rangeuv = 1
 
-* Sweep again with every level at coarse codes +1, -1, +31 and -32
-foreach code 1 -1 31 -32
+* Sweep again with every level at coarse codes +1, -1, +63 and -64
+foreach code 1 -1 63 -64
   let u = $code
   if u < 0
-    let u = u + 64
+    let u = u + 128
   end
   let vdd = $vddv
-  foreach bit 0 1 2 3 4 5
+  foreach bit 0 1 2 3 4 5 6
     let vb = vdd*(floor(u/2^$bit) - 2*floor(u/2^($bit + 1)))
     alter vtap0_$bit dc = $&vb
     alter vtap1_$bit dc = $&vb
@@ -192,7 +197,7 @@ foreach code 1 -1 31 -32
     let h = $hv
     let istop = $istopv
     let t0 = $zero[$index]
-    let d = v(out$tag) - v(ref)
+    let d = v(out$tag) - v(ref$tag)
     let n = length(d)
     let side = (d*d[0]) gt 0
     let k = mean(side)*length(side) - 1
@@ -249,7 +254,7 @@ echo "coarse_range_mv = $rangev"
 echo "coarse_range_ua = $rangeuv"
 
 * Return every coarse code to 0 before the mirror sweeps
-foreach bit 0 1 2 3 4 5
+foreach bit 0 1 2 3 4 5 6
   alter vtap0_$bit dc = 0
   alter vtap1_$bit dc = 0
   alter vtap2_$bit dc = 0

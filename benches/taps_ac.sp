@@ -2,18 +2,21 @@ pewter-eye small-signal bandwidth of the threshold taps
 
 * Supply the taps with every coarse code at 0
 vdd vdda 0 {vdd}
+vtap0_6 tap0_6 0 0
 vtap0_5 tap0_5 0 0
 vtap0_4 tap0_4 0 0
 vtap0_3 tap0_3 0 0
 vtap0_2 tap0_2 0 0
 vtap0_1 tap0_1 0 0
 vtap0_0 tap0_0 0 0
+vtap1_6 tap1_6 0 0
 vtap1_5 tap1_5 0 0
 vtap1_4 tap1_4 0 0
 vtap1_3 tap1_3 0 0
 vtap1_2 tap1_2 0 0
 vtap1_1 tap1_1 0 0
 vtap1_0 tap1_0 0 0
+vtap2_6 tap2_6 0 0
 vtap2_5 tap2_5 0 0
 vtap2_4 tap2_4 0 0
 vtap2_3 tap2_3 0 0
@@ -25,17 +28,19 @@ vtap2_0 tap2_0 0 0
 vmain main 0 dc 0.6 ac 1
 vdummy dummy 0 dc 0.6 ac 0
 xdut main dummy
-+ tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
-+ tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
-+ out06 out10 out14 ref vdda 0 taps
++ tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
++ tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
++ tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ out06 out10 out14 ref ref06 ref10 ref14 vdda 0 taps
 cl06 out06 0 40f
 cl10 out10 0 40f
 cl14 out14 0 40f
-clref ref 0 40f
+clref06 ref06 0 40f
+clref10 ref10 0 40f
+clref14 ref14 0 40f
 
 .control
-* Find stage 4's input pivot, where the 3-unit and 7-unit loads give the same output
+* Find stage 4's input pivot, where the bottom and top levels give the same output
 dc vmain 0.2 1.0 1m
 let d = v(out06) - v(out14)
 let x = v(main)
@@ -49,7 +54,7 @@ if k >= 0 & k < n - 1
   end
 end
 if vpiv < 0
-  echo "error: the outputs of the 3-unit and 7-unit loads do not cross once"
+  echo "error: the outputs of the bottom and top levels do not cross once"
   quit 1
 end
 

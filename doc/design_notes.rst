@@ -159,13 +159,37 @@ Coarse DAC noise at code 0
    sign switch now sits next to the summing node, so code 0 opens every path
    there, and the DAC's share at code 0 fell to 0.005 mV.
 
-Coarse DAC step at the bottom level (open)
+Coarse DAC step at the bottom level
    The range needs 40 uA of photocurrent at every level (five sigma of the
    4 uA chain budget and 15 % of the 133 uA spacing), so at least 1.29 uA a
    step over 31 steps. At the bottom slicer's 2.38 kohm that is 3.1 mV or
-   more, while four slicer LSBs are 2.2 to 3.0 mV. Six bits cannot meet both
-   lines at the bottom level. The range is met at every corner (at least
-   41 uA) and the bottom step is 3.9 mV at tt and 4.8 mV at ff.
+   more, while four slicer LSBs are 2.2 to 3.0 mV, so six bits could not
+   meet both lines at the bottom level (3.46 mV at tt and 4.25 mV at ff at
+   100 uA, schematic). Each DAC now has seven bits, two's complement, with
+   codes from -64 to +63. Bit 5 is 32 more units with switches scaled as the
+   others, and the sign unit moved to bit 6. Each level's step is set at
+   its own slicer, where the step is largest at 100 uA and ff, to at most
+   2.3 mV. The bottom and middle levels take 0.84 um source units (0.42 um
+   sinks) and the top keeps the 1 um unit. The bottom's 5 unit drivers
+   refer its current to the input at 3/5 of the middle's, so the same unit
+   current gives the bottom 0.6 of the middle's step in photocurrent, which
+   is what its mV limit allows. Without that scaling the bottom range would
+   have fallen to about 31 uA. The ``frontend`` bench gives, on the taps'
+   schematic with the TIA extracted (``build/runs/a2_fe_tt``, ``_ss`` and
+   ``_ff``):
+
+   ======  ==========================  ===============================
+   level   step at its slicer, 100 uA  range at 400 uA (smaller side)
+   ======  ==========================  ===============================
+   bottom  1.78, 1.35, 2.19 mV         49.2, 45.8, 52.5 uA
+   middle  1.80, 1.37, 2.22 mV         84.2, 73.2, 94.3 uA
+   top     1.51, 1.16, 1.86 mV         100.6, 89.5, 117.4 uA
+   ======  ==========================  ===============================
+
+   Figures are at tt, ss and ff. The bottom keeps about the six-bit range and
+   the middle and top gain 1.7 and 2 times. A DC sweep of all 128 codes at
+   tt (nominal devices, schematic, stage 4 output a4) is monotonic at every
+   level, with DNL within -0.013 to +0.011 LSB.
 
 Stages 4 and 5 above their noise and matching lines (open)
    Stages 4 and 5 give 0.99 mV rms at the top slicer at tt, 0.92 at ss and
@@ -209,6 +233,38 @@ Idle coarse DAC units on d4 at negative codes
    multipliers, but the taps hold 203 MOS instances against 161, in the
    schematic and in the merged extraction, and the cell grew from 26,775
    to 29,163 um2.
+
+Bottom stage 4 the slowest of the taps
+   The bottom level took its gain of 1/0.6 from a load of 3 units, which
+   left the coarse DAC, the wiring and stage 5 on the highest resistance
+   (1.40 GHz at ss from the CTLE output to its stage 5 input on the
+   extraction, against 2.15 GHz for the middle level). Every stage 4
+   driver is now built of identical unit drivers, 3 on the dummy, middle
+   and top and 5 on the bottom, and the bottom drives the middle level's
+   5-unit load. The ratio is exact by construction, because the bottom's
+   driver and load are the middle's scaled by 5/3, resistors by width. The
+   unit driver is a third of the old one, but a single 2.17 um PMOS finger
+   moved stage 4's pivot by -2.0 mV at tt and -1.8 mV at ff against the old
+   two 3.25 um fingers, which took the threshold error at ff and 400 uA
+   from 14.9 to 16.95 % (``frontend`` bench, ``build/runs/a1_fe_ff``). A
+   2.24 um finger puts the pivot within 0.4 mV of the old one at every
+   corner, and the ``frontend`` bench gives a threshold error of at most
+   3.55, 4.59 and 14.56 % and rlm of 0.978, 0.947 and 0.923 at tt, ss and
+   ff (``build/runs/a2_fe_*``). The ratio error is 1.44, 1.86 and 1.94 %
+   (``taps_ratio`` deck, schematic, ``build/runs/a2_ratio``). On the taps'
+   schematic at ss and CTLE code 2 the bottom's pulse eye rose from 20.2 to
+   21.0 mV, but the 5 unit drivers' gate load on the CTLE output cost the
+   middle and top levels 2.7 and 2.0 mV (top 13.6 to 11.6 mV, pulse hand
+   decks at 100 uA). The gain is meant for the drawn taps, where the bottom
+   level's wiring made it the slowest.
+
+Boost capacitor scaled with its driver
+   Each unit driver carries its own share of stage 4's bypass capacitor,
+   12.5 um square of cap_cmim, so the middle and top have 0.70 pF and the
+   bottom 1.17 pF. With 0.56, 0.70 and 1.0 pF a 3-unit driver the top
+   slicer's pulse eye at ss and CTLE code 2 was 10.9, 11.6 and 11.5 mV, and
+   at tt 31.3 mV with 0.70 pF against 30.2 mV with 1.0 pF (schematic, pulse
+   hand decks at 100 uA).
 
 Slicer and trim DAC
 -------------------
@@ -361,7 +417,7 @@ Trims in the lane at the slow corner (open)
    under data at ss are not in the model, so the light loop on the model
    cannot place them.
 
-Kick on the undecoupled taps at 400 uA (open)
+Kick on the undecoupled taps at 400 uA
    The lane bench's kick deck holds the anode at each level's threshold and
    the cathode at the lit mean, with all six slicers clocked, and finds each
    slicer's flip point twice, with the other phase's slicer on the same tap
@@ -374,8 +430,28 @@ Kick on the undecoupled taps at 400 uA (open)
    but reversed it at ff (-5.1 mV), and 110 ohm still left -3.25 mV at ff,
    because a resistor does not track stage 5. An 8 um NMOS switch with its
    gate at ``vdda`` in place of the resistor met 2 mV at all six points in
-   hand decks, with 0.1 to 0.4 mV to spare at ff and ss, and is not yet in
-   the design (it changes every deck's slicer wiring and needs a cap_cmim).
+   hand decks, with 0.1 to 0.4 mV to spare at ff and ss. The taps now feed
+   each level's ref pins (``ref06``, ``ref10``, ``ref14``) from ``ref``
+   through their own NMOS switch, gate at ``vdda``, with a 160 fF cap_cmim
+   at the pin, and the lane wires each slicer's positive input to its
+   level's pin. With the kick deck of the lane bench copied by hand onto
+   the taps' schematic (TIA extracted, CTLE code 1, nominal devices), 8 um
+   left -2.5 mV at ff and 400 uA and 12 um left 2.5 mV at tt, so the switch
+   is 10 um:
+
+   =======  ========================  ========================
+   corner   400 uA (bottom, middle,   100 uA (bottom, middle,
+            top), mV                  top), mV
+   =======  ========================  ========================
+   tt       1.25, 1.13, 1.63          -1.00, -1.25, -1.13
+   ss       1.13, 1.00, 1.13          -1.50, -1.50, -1.50
+   ff       -1.13, -0.75, -0.13       -1.13, -1.25, -1.00
+   =======  ========================  ========================
+
+   The search steps by 0.25 mV. The drawn taps change the tap's and the
+   pin's wiring, so the lane bench's own kick deck on the extraction is the
+   figure that counts.
+
    The first version of the deck searched both phases of a level at once
    from the first clock period, and its figures depended on where the other
    phase's search ended; it now lets the taps settle for three periods and

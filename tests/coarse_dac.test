@@ -40,26 +40,26 @@ proc near {a b tolerance} {
     return [expr {abs($a - $b) <= $tolerance}]
 }
 
-# Steps of 3, 2 and 1 mV at gains of 2000, 1400 and 1000 ohm
+# Steps of 1.5, 1 and 0.5 mV at gains of 2000, 1400 and 1000 ohm
 test coarse-worst-bottom {worst step at the bottom level, smallest range at the top} -body {
-    lassign [run_bench bottom {2000 1400 1000} {3e-3 2e-3 1e-3}] status figures
-    list $status [near [dict get $figures coarse_lsb_mv] 3.0 0.03] \
-        [near [dict get $figures coarse_lsb_ua] 1.5 0.02] \
-        [near [dict get $figures coarse_range_mv] 31.0 0.3] \
-        [near [dict get $figures coarse_range_ua] 31.0 0.3]
+    lassign [run_bench bottom {2000 1400 1000} {1.5e-3 1e-3 0.5e-3}] status figures
+    list $status [near [dict get $figures coarse_lsb_mv] 1.5 0.015] \
+        [near [dict get $figures coarse_lsb_ua] 0.75 0.01] \
+        [near [dict get $figures coarse_range_mv] 31.5 0.3] \
+        [near [dict get $figures coarse_range_ua] 31.5 0.3]
 } -result {0 1 1 1 1}
 
 # The same steps in the other order, which also takes the top threshold past the sweep
 test coarse-worst-top {worst step at the top level, smallest range at the bottom} -body {
-    lassign [run_bench top {2000 1400 1000} {1e-3 2e-3 3e-3}] status figures
-    list $status [near [dict get $figures coarse_lsb_mv] 3.0 0.03] \
-        [near [dict get $figures coarse_lsb_ua] 3.0 0.03] \
-        [near [dict get $figures coarse_range_mv] 31.0 0.3] \
-        [near [dict get $figures coarse_range_ua] 15.5 0.2]
+    lassign [run_bench top {2000 1400 1000} {0.5e-3 1e-3 1.5e-3}] status figures
+    list $status [near [dict get $figures coarse_lsb_mv] 1.5 0.015] \
+        [near [dict get $figures coarse_lsb_ua] 1.5 0.015] \
+        [near [dict get $figures coarse_range_mv] 31.5 0.3] \
+        [near [dict get $figures coarse_range_ua] 15.75 0.2]
 } -result {0 1 1 1 1}
 
 test coarse-sign {a positive code that lowers the threshold fails the bench} -body {
-    lassign [run_bench sign {2000 1400 1000} {3e-3 2e-3 1e-3} -1] status figures output
+    lassign [run_bench sign {2000 1400 1000} {1.5e-3 1e-3 0.5e-3} -1] status figures output
     list $status [regexp {moves the threshold of out\d+ the wrong way} $output] [dict size $figures]
 } -result {1 1 0}
 

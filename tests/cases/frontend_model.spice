@@ -2,10 +2,10 @@
 
 * Each test sets mirror_low, mirror_high, slope_sign and offset06 to offset14 as parameters
 .subckt frontend pd_in pd_bias ctle1 ctle0
-+ tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
-+ tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
-+ out06 out10 out14 ref vdda vss
++ tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
++ tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
++ tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ out06 out10 out14 ref ref06 ref10 ref14 vdda vss
 
 * Hold the anode at 0.55 V through 50 ohm and the cathode at 0.7 V through 100 ohm
 vanode anode_ref vss 0.55
@@ -28,11 +28,14 @@ bctle_dummy ctle_dummy vss v = 0.6 + 0.9*(0.6 - v(dummy))
 
 * Read the coarse codes in two's complement
 bcode0 code0 vss v = (v(tap0_0) > 0.6) + 2*(v(tap0_1) > 0.6) + 4*(v(tap0_2) > 0.6)
-+ + 8*(v(tap0_3) > 0.6) + 16*(v(tap0_4) > 0.6) - 32*(v(tap0_5) > 0.6)
++ + 8*(v(tap0_3) > 0.6) + 16*(v(tap0_4) > 0.6)
++ + 32*(v(tap0_5) > 0.6) - 64*(v(tap0_6) > 0.6)
 bcode1 code1 vss v = (v(tap1_0) > 0.6) + 2*(v(tap1_1) > 0.6) + 4*(v(tap1_2) > 0.6)
-+ + 8*(v(tap1_3) > 0.6) + 16*(v(tap1_4) > 0.6) - 32*(v(tap1_5) > 0.6)
++ + 8*(v(tap1_3) > 0.6) + 16*(v(tap1_4) > 0.6)
++ + 32*(v(tap1_5) > 0.6) - 64*(v(tap1_6) > 0.6)
 bcode2 code2 vss v = (v(tap2_0) > 0.6) + 2*(v(tap2_1) > 0.6) + 4*(v(tap2_2) > 0.6)
-+ + 8*(v(tap2_3) > 0.6) + 16*(v(tap2_4) > 0.6) - 32*(v(tap2_5) > 0.6)
++ + 8*(v(tap2_3) > 0.6) + 16*(v(tap2_4) > 0.6)
++ + 32*(v(tap2_5) > 0.6) - 64*(v(tap2_6) > 0.6)
 
 * Scale the main side by 1/k, add each level's offset referred to the photocurrent,
 * and let a positive coarse code raise each tap by 2 mV a step
@@ -40,4 +43,9 @@ bout06 out06 vss v = 0.6 - 2.5*(v(ctle_main) - 0.6 + 0.9*400*offset06)/0.6 + 0.0
 bout10 out10 vss v = 0.6 - 2.5*(v(ctle_main) - 0.6 + 0.9*400*offset10)/1.0 + 0.002*v(code1)
 bout14 out14 vss v = 0.6 - 2.5*(v(ctle_main) - 0.6 + 0.9*400*offset14)/1.4 + 0.002*v(code2)
 bref ref vss v = 0.6 - 2.5*(v(ctle_dummy) - 0.6)
+
+* Follow ref at each level's ref pin, as through its switch
+vref06 ref06 ref 0
+vref10 ref10 ref 0
+vref14 ref14 ref 0
 .ends frontend
