@@ -88,6 +88,113 @@ Chain matching short of the plan (open)
    chains give about 17 uA at the top slicer. The attempts are recorded
    above and in the CTLE and taps section.
 
+Slow corner short of its eye
+   On the merged extraction the top slicer's pulse eye at the slow corner
+   was -3.1 mV at CTLE code 2 against 27.9 mV at tt (hand pulse deck at
+   100 uA, eye at the best common instant of the three levels, taps as
+   drawn), because the self-biased inverters draw half their typical
+   current at ss. Stages 2 and 3 of both chains are now 1.5 times wider, in
+   whole units so that the mismatch model stays per unit: stage 2 has a
+   driver of two 15 um units and a load of six 22.5 um units, stage 3 a
+   driver of six 20 um units and a load of two 15 um units, so the ratios
+   stay 4/18 and 16/4. With the CTLE scaled alike (CTLE and taps section)
+   the front end draws 20.70 mA at tt against 16.71 mA, 4.8 mW more
+   (operating point at the 83 uA mean, hand deck). The sizing alone gave
+   2.3 mV at ss.
+
+   The rest comes from peaking. RM3 and RD3 put 1.06 kohm of rppd
+   (1 by 3.85 um) in series with the gates of stage 3's diode loads, and
+   the CTLE's loads carry the same, so each load turns inductive above about
+   1 GHz at the same DC current, ratios and linearity. The TIA output's
+   -3 dB point at ss rose from 0.95 to 1.41 GHz and the CTLE output's from
+   1.26 to 1.78 GHz at code 2 (AC from the photocurrent through the
+   photodiode model). On the merged extraction of the drawn TIA, with the taps
+   as drawn and 100 uA:
+
+   ======  ====================  ===========  ==========================
+   corner  pulse eye, by code    main noise   simple margin at tt
+           0 / 1 / 2 / 3 (mV)    (mV rms)     (mV)
+   ======  ====================  ===========  ==========================
+   ss      5.5 / 13.0 / 14.0 /   -            -
+           10.6
+   tt      30.8 / 31.5 / 27.1 /  1.40 at      5.1 at code 1 (3.3 before)
+           22.0                  code 1
+   ff      38.8 / 38.6 / 35.4 /  -            -
+           33.7
+   ======  ====================  ===========  ==========================
+
+   The simple margin is eye / 2 - 7.03 sigma at the top slicer, with
+   0.472 mV of dummy, 0.33 mV of slicer and 0.13 mV of jitter noise beside
+   the main chain's, which is integrated through the slicer's aperture. The
+   figures come from hand decks copied from the model bench's pulse and
+   noise decks. The model bench at ss on the TIA schematic gives a pulse
+   eye of 15.05 mV at code 2, trains in 11,486 word clocks at code 2 where
+   it timed out before, and a margin of -10.0 mV set by the bottom slicer
+   (``build/runs/model_sch_ss``). The level-mismatch ratio and the threshold
+   error did not move, because the resistors carry no DC current: 0.978,
+   0.947 and 0.923, and 3.87, 5.04 and 14.87 % at tt, ss and ff
+   (``frontend`` bench, TIA schematic and merged extraction alike).
+
+Gate resistor values
+   A gate resistor's own thermal noise appears at full size at its stage's
+   output below the load's zero, so each was sized against the simple margin
+   at tt and the ss pulse eye together. Hand decks on the merged extraction
+   with its stages scaled to the new sizing and its wiring capacitance raised
+   by 1.3 for the longer row, at each corner's best code, gave:
+
+   ==============================  =========  =============
+   resistors in stage 2, stage 3   ss eye     tt margin
+   and the CTLE                    (mV)       (mV)
+   ==============================  =========  =============
+   none, none, none                2.3        5.5
+   none, 1.06 k, 0.81 k            13.6       5.8
+   none, 1.06 k, 1.06 k            14.1       5.1
+   none, 1.06 k, 1.30 k            14.2       4.5
+   none, 1.30 k, 0.81 k            13.7       5.0
+   none, 1.30 k, 1.06 k            14.0       4.4
+   none, 1.55 k, 1.06 k            14.2       3.6
+   175, 1.06 k, 1.06 k             16.7       1.5
+   273, 1.06 k, 1.06 k             18.1       -0.7
+   ==============================  =========  =============
+
+   The first row has the former CTLE and the extraction's own wiring. The
+   1.06 kohm pair keeps the tt margin within 0.4 mV of the unpeaked sizing
+   and adds 11.8 mV at ss. Stage 2's node sees the photocurrent through
+   about 100 ohm, so even 175 ohm there raised the main chain's noise at the
+   top slicer from 1.40 to 1.81 mV rms. Stage 2 has no gate resistor.
+
+Model margin at tt lower with the peaking (open)
+   The model bench at tt on the merged extraction, with the same seeds,
+   gives a trained margin of -4.15 mV against -1.41 mV with the former
+   cells (``build/runs/model_merged_tt`` and ``build/runs/model_old_tt``,
+   taps as drawn). The top slicer gained, 3.75 against 2.93 mV at the
+   model's code, but the bottom slicer sets the margin and lost 2.1 mV: its
+   main-chain noise rose from 2.18 to 2.50 mV rms and its crosstalk from
+   17.7 to 20.2 % of its spacing, while its inner eye stayed at 22.6 mV,
+   held by the bottom level's slow stage 4. The simple margin at the top
+   slicer, against which the resistors were sized, does not show this. The
+   bottom slicer's eye grows with the taps' faster bottom stage 4, and a
+   smaller CTLE resistor (0.81 kohm) lowers the noise for 0.5 mV of the ss
+   eye in the sweep above; neither has been run on the model yet.
+
+Smaller stage 1 with the peaking (not kept)
+   Stage 1 at 0.75 times, with the 1.06 kohm resistors, gave 14.8 mV at ss
+   against 14.1 mV, but the tt eye fell from 31.6 to 30.0 mV at code 1 with
+   the noise unchanged, so the tt margin fell from 5.1 to 4.2 mV (hand decks
+   as above). The smaller stage 1 raises the input impedance, which with the
+   fixed photodiode and pad capacitance lowers the input pole.
+
+Slow corner eye short of the plan (open)
+   The ss pulse eye of 14.0 mV on the drawn TIA is taken at the instant
+   that suits the bottom level, whose stage 4 is the slowest in the taps.
+   The top level alone reaches 21.0 mV at code 2 at its own best instant
+   (hand deck as above), and no common instant can beat that, so a faster
+   bottom stage 4 can lift the eye to about 21 mV, 1 mV short of the 22 mV
+   that the plan asks. More peaking raised the top level's own eye slowly
+   (21.4 mV with 1.30 kohm in the CTLE) while the tt margin fell, and a
+   273 ohm stage 2 resistor, which took it to 23.4 mV, left the tt margin
+   at -0.7 mV (see above).
+
 CTLE and taps
 -------------
 
@@ -209,6 +316,37 @@ Idle coarse DAC units on d4 at negative codes
    multipliers, but the taps hold 203 MOS instances against 161, in the
    schematic and in the merged extraction, and the cell grew from 26,775
    to 29,163 um2.
+
+CTLE sized for the slow corner
+   Both halves are now 1.5 times their former size: every transistor 1.5
+   times wider, every resistor at 1/1.5 and every capacitor 1.5 times, so
+   the DC gain and the zeros stay where they were. The devices stay single
+   instances, because the CTLE is not drawn. The same scaling was tried
+   before on the former TIA, whose output it slowed to 1.28 GHz (CTLE boost
+   short of the plan). With stage 3 also 1.5 times wider the TIA output is
+   at 1.41 GHz at ss. Each load has a 1.06 kohm gate resistor like stage 3's
+   (TIA section, where the values are chosen).
+
+Codes moved by the peaking
+   With the load peaking the former codes put tt on code 0, the end of the
+   range (32.3 mV at code 0 against 27.9 mV at code 1, with 1.06 kohm in
+   stage 3 and the CTLE, hand deck on the merged extraction with its stages
+   scaled), and the fast corner wants less boost than tt. The base capacitor
+   (230 fF at the former size) was removed, which moves every code by about
+   one step, and the steps are now 375 and 750 fF. On the drawn TIA's
+   merged extraction tt peaks at code 1 (31.5 mV) and ss at code 2
+   (14.0 mV), each with a lower eye on both sides. At ff codes 0 and 1 give
+   38.8 and 38.6 mV and code 2 35.4 mV, so a parabola through them puts the
+   best code near 0.4, inside the range.
+
+Ringing at the fast corner
+   At ff the CTLE output peaks 1.0, 2.4, 4.4 and 5.8 dB over its DC gain at
+   codes 0 to 3, against 0.0 to 2.7 dB before (AC from the photocurrent,
+   drawn TIA's merged extraction). At the top slicer the pulse undershoots
+   by 2.1 mV after a 39.5 mV cursor at code 1 (11.2 mV at code 3), and with
+   the sampling instant held 9 ps off, three times the 3 ps rms jitter, the
+   pulse eye is 36.6 mV at code 1, 24.8 mV at code 2 and 19.3 mV at code 3
+   (hand pulse deck, 100 uA). The codes that ff trains near ring little.
 
 Slicer and trim DAC
 -------------------
@@ -515,6 +653,35 @@ Notches in the coarse DAC's logic rows
    only the 0.2 um wire between them (6). The risers are now as wide as the
    pads and run from the pad to the bar, and the head track moved from
    5.3 to 5.4 um. LVS matched at the first run.
+
+TIA row for the slow corner's sizing
+   The front-end row grew from 32 to 44 columns. Stage 2 takes 16, with its
+   six-finger drivers in the middle and its loads round them, and stage 3
+   takes 16, with its six-finger loads at the row's right end past its
+   drivers, every stage ordered M D D M. The loads' gate nets (main_gate,
+   dummy_gate) take the outer channel tracks where s2 and d2 end, and RM3
+   and RD3 are drawn like the feedback resistors past the row, so no track
+   was added. The supply straps, rail ends, shield ties and ports moved
+   76 um to the right, and the cell grew from 13,893 to 18,178 um2.
+   ``signoff run signoff/tia.toml -j 3`` ended SIGNOFF PASS at the first
+   run (DRC, LVS, extraction, mirror_error and the mirror fault). The merged
+   extraction holds 44 devices against 42.
+
+Magic's known DRC count
+   Magic counts its errors per cell, and the kit's 0.5 um rppd cell has a
+   Metal2 head pad under M2.d, 2 in each of the three such cells, which the
+   heads' own Metal2 covers in the TIA. The build printed
+   ``Magic DRC errors: 6`` with nothing to say that the count was known.
+   The script now also prints how many of the errors sit in those cells, 6
+   of 6, while KLayout's deck, which judges the cell, finds none.
+
+Chain mismatch on the wider stages
+   The ``chain`` bench at tt (30 samples, merged extraction) gives 42.0 uA
+   of sigma with the drawn TIA and the scaled CTLE, against 38.9 uA on the
+   same bench with the former cells (``build/runs/chain_merged_tt`` and
+   ``build/runs/chain_old_tt``). The TIA's own share is 26.8 uA in both,
+   and the standard error of a 30-sample sigma is about 5 uA, so the change
+   lies within it. The unmerged extraction was not run.
 
 Digital blocks
 --------------
