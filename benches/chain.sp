@@ -8,18 +8,21 @@ vdd vdda 0 {vdd}
 vctle1 ctle1 0 0
 vctle0 ctle0 0 0
 * Hold every coarse code at 0
+vtap0_6 tap0_6 0 0
 vtap0_5 tap0_5 0 0
 vtap0_4 tap0_4 0 0
 vtap0_3 tap0_3 0 0
 vtap0_2 tap0_2 0 0
 vtap0_1 tap0_1 0 0
 vtap0_0 tap0_0 0 0
+vtap1_6 tap1_6 0 0
 vtap1_5 tap1_5 0 0
 vtap1_4 tap1_4 0 0
 vtap1_3 tap1_3 0 0
 vtap1_2 tap1_2 0 0
 vtap1_1 tap1_1 0 0
 vtap1_0 tap1_0 0 0
+vtap2_6 tap2_6 0 0
 vtap2_5 tap2_5 0 0
 vtap2_4 tap2_4 0 0
 vtap2_3 tap2_3 0 0
@@ -27,10 +30,10 @@ vtap2_2 tap2_2 0 0
 vtap2_1 tap2_1 0 0
 vtap2_0 tap2_0 0 0
 xfe pd_in pd_bias ctle1 ctle0
-+ tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
-+ tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
-+ out06 out10 out14 ref vdda 0 frontend
++ tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
++ tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
++ tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ out06 out10 out14 ref ref06 ref10 ref14 vdda 0 frontend
 
 * Keep the photodiode dark, so the dummy is fed no mean
 ibias pd_bias 0 dc 0
@@ -55,9 +58,9 @@ if z06 le 0 | z10 le 0 | z14 le 0
   echo "error: a level output does not fall with photocurrent"
   quit 1
 end
-let offset06_ua = 1e6*(v(ref)[0] - v(out06)[0])/z06
-let offset10_ua = 1e6*(v(ref)[0] - v(out10)[0])/z10
-let offset14_ua = 1e6*(v(ref)[0] - v(out14)[0])/z14
+let offset06_ua = 1e6*(v(ref06)[0] - v(out06)[0])/z06
+let offset10_ua = 1e6*(v(ref10)[0] - v(out10)[0])/z10
+let offset14_ua = 1e6*(v(ref14)[0] - v(out14)[0])/z14
 
 * Refer the offsets at the TIA and CTLE outputs the same way, to show where they arise
 let ztia = (v(xfe.main)[0] - v(xfe.main)[2])/(2*step)

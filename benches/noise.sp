@@ -23,18 +23,21 @@ vctle0 ctle0 0 0
 vdrive drive 0 dc 0 ac 1
 xpd drive pd_in pd_bias 0 photodiode
 * Hold every coarse code at 0
+vtap0_6 tap0_6 0 0
 vtap0_5 tap0_5 0 0
 vtap0_4 tap0_4 0 0
 vtap0_3 tap0_3 0 0
 vtap0_2 tap0_2 0 0
 vtap0_1 tap0_1 0 0
 vtap0_0 tap0_0 0 0
+vtap1_6 tap1_6 0 0
 vtap1_5 tap1_5 0 0
 vtap1_4 tap1_4 0 0
 vtap1_3 tap1_3 0 0
 vtap1_2 tap1_2 0 0
 vtap1_1 tap1_1 0 0
 vtap1_0 tap1_0 0 0
+vtap2_6 tap2_6 0 0
 vtap2_5 tap2_5 0 0
 vtap2_4 tap2_4 0 0
 vtap2_3 tap2_3 0 0
@@ -42,10 +45,10 @@ vtap2_2 tap2_2 0 0
 vtap2_1 tap2_1 0 0
 vtap2_0 tap2_0 0 0
 xfe pd_in pd_bias ctle1 ctle0
-+ tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
-+ tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
-+ out06 out10 out14 ref vdda 0 frontend
++ tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
++ tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
++ tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ out06 out10 out14 ref ref06 ref10 ref14 vdda 0 frontend
 cl06 out06 0 40f
 cl10 out10 0 40f
 cl14 out14 0 40f

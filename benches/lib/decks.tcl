@@ -264,7 +264,7 @@ proc decks::pulse_deck {settings positive_load negative_load} {
         append text "xpd$code drive pd_in$code pd_bias$code 0 photodiode\n"
         append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 21 low]\n"
         append text "+ [frontend_outputs _$code] vdda 0 frontend\n"
-        foreach net {out06 out10 out14 ref} {
+        foreach net {out06 out10 out14 ref06 ref10 ref14} {
             append text "cw_${net}_$code ${net}_$code 0 15f\n"
         }
         dict for {slicer pair} [dict get $settings wiring] {
@@ -315,7 +315,7 @@ proc decks::small_signal_deck {settings code purpose} {
     append text "ccoupling pd_in 0 [spice_number [expr {2 * $::decks::coupling}]]\n"
     append text "\n* front end at CTLE code $code with six idle slicers\n"
     append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 21 low]\n+ [frontend_outputs] vdda 0 frontend\n"
-    foreach net {out06 out10 out14 ref} {
+    foreach net {out06 out10 out14 ref06 ref10 ref14} {
         append text "cw_$net $net 0 15f\n"
     }
     dict for {slicer pair} [dict get $settings wiring] {
@@ -337,10 +337,11 @@ proc decks::small_signal_deck {settings code purpose} {
     append text [node_shunt]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     if {$purpose eq "noise"} {
-        foreach net {out06 out10 out14 ref} k {0.6 1.0 1.4 1.0} {
+        # Take the dummy chain's noise where the slicers see it, behind a level's ref switch
+        foreach net {out06 out10 out14 ref} node {out06 out10 out14 ref10} k {0.6 1.0 1.4 1.0} {
             append text "alter vpattern dc = [spice_number [expr {$k * $mean * 1000}]]\n"
             append text "alter ipoint dc = [spice_number [expr {($k - 1) * $mean}]]\n"
-            append text "noise v($net) vpattern dec 20 1meg 20g\n"
+            append text "noise v($node) vpattern dec 20 1meg 20g\n"
             append text "setplot previous\nwrdata noise_$net.txt onoise_spectrum\nsetplot const\n"
         }
     } else {
@@ -382,7 +383,7 @@ proc decks::transfer_deck {settings positive_load negative_load} {
         append text "ccoupling$code pd_in$code 0 [spice_number [expr {2 * $::decks::coupling}]]\n"
         append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 21 low]\n"
         append text "+ [frontend_outputs _$code] vdda 0 frontend\n"
-        foreach net {out06 out10 out14 ref} {
+        foreach net {out06 out10 out14 ref06 ref10 ref14} {
             append text "cw_${net}_$code ${net}_$code 0 15f\n"
         }
         dict for {slicer pair} [dict get $settings wiring] {
@@ -656,7 +657,7 @@ proc decks::kick_deck {settings code} {
         append text "xs$slicer $positive $negative $clock [lrepeat 7 low] nbias q$slicer vddd 0 slicer\n"
     }
     append text "\n* wire loads of the lane\n"
-    foreach net {out06 out10 out14 ref} {
+    foreach net {out06 out10 out14 ref06 ref10 ref14} {
         append text "cw_$net $net 0 15f\n"
     }
     append text "cw_ck0 ck0 0 20f\ncw_ck180 ck180 0 20f\ncw_nbias nbias 0 30f\n"
