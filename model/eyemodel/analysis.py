@@ -9,7 +9,7 @@ from .channel import check_channel
 from .crosstalk import AGGRESSORS, aggressor_taps, eyes_with_crosstalk, phases, worst_phase
 from .eye import crosstalk_distribution, error_rate, isi_distribution, statistical_eye
 from .noise import SlicerNoise, aperture_window, integrated_noise, jitter_noise
-from .pattern import compared_symbols, lane_symbols, pattern_eye_centre, pattern_eye_height
+from .pattern import compared_symbols, lane_symbols, pattern_eye_edges
 from .sampling import SYMBOL_SPAN, pick_phase, pulse_slope, sample_taps
 from .transfer import first_post_cursor
 
@@ -112,6 +112,19 @@ def lane_pattern(blocks):
     return lane_symbols(blocks["pattern_seed"], first, count + precursors), first, count
 
 
+def lane_aggressors(blocks, first, count):
+    """Both aggressors' symbols as the lane sends them."""
+    return [lane_symbols(blocks[f"aggressor_seed_{index}"], first, count) for index in range(AGGRESSORS)]
+
+
+def lane_crosstalk(blocks, level, cursor_time, scale, aggressor_symbols):
+    """Each aggressor's (taps, cursor, symbols) at a level, launched the lane's delay after the victim."""
+    ui = blocks["ui"]
+    taps, cursor = sample_taps(blocks.aggressor_time, blocks.aggressor[level],
+                               cursor_time - blocks["aggressor_delay_ui"] * ui, ui)
+    return [(scale * taps, cursor, sequence) for sequence in aggressor_symbols]
+
+
 def analyse_code(blocks, code):
     ui = blocks["ui"]
     step_ua = 1e6 * blocks["oma"] / 3
@@ -120,7 +133,7 @@ def analyse_code(blocks, code):
 
     # Sample each level at the chosen instant
     taps, noise, isi, scales = [], [], [], []
-    post_cursor_at_mean, post_cursor, centres = [], [], []
+    post_cursor_at_mean, post_cursor = [], []
     for level in range(len(LEVELS)):
         level_taps, cursor = sample_taps(blocks.pulse_time, blocks.pulse[code, level], cursor_time, ui)
         mean_taps, _ = sample_taps(blocks.pulse_time, blocks.pulse_at_mean[code, level], cursor_time, ui)
@@ -143,26 +156,17 @@ def analyse_code(blocks, code):
         isi.append(isi_distribution(level_taps, cursor, level, step))
     cursors = [level_taps[cursor] for level_taps in taps]
 
-    # Centre each slicer's eye on its phase's share of the lane's pattern
+    # Take each slicer's eye and centre over its phase's share of the lane's
+    # symbols, with both aggressors' own symbols at the lane's delay
+    aggressor_symbols = lane_aggressors(blocks, first, len(symbols) - first)
+    centres, pattern_eyes = [], []
     for slicer in range(SLICERS):
         level = slicer_level(slicer)
         compared = compared_symbols(first, count, slicer // len(LEVELS))
-        centres.append(blocks[f"threshold_input_mv_{level}"]
-                       + pattern_eye_centre(taps[level], cursor, level, symbols, compared))
-
-    # Take each slicer's eye over the lane's own symbols, its aggressors at the lane's delay
-    delay = blocks["aggressor_delay_ui"] * ui
-    aggressor_symbols = [lane_symbols(blocks[f"aggressor_seed_{index}"], first, len(symbols) - first)
-                         for index in range(AGGRESSORS)]
-    pattern_eyes = []
-    for slicer in range(SLICERS):
-        level = slicer_level(slicer)
-        compared = compared_symbols(first, count, slicer // len(LEVELS))
-        level_crosstalk, crosstalk_cursor = sample_taps(blocks.aggressor_time, blocks.aggressor[level],
-                                                        cursor_time - delay, ui)
-        pattern_eyes.append(pattern_eye_height(
-            taps[level], cursor, level, symbols, compared,
-            [(scales[level] * level_crosstalk, crosstalk_cursor, sequence) for sequence in aggressor_symbols]))
+        crosstalk = lane_crosstalk(blocks, level, cursor_time, scales[level], aggressor_symbols)
+        lower, upper = pattern_eye_edges(taps[level], cursor, level, symbols, compared, crosstalk)
+        centres.append(blocks[f"threshold_input_mv_{level}"] + (lower + upper) / 2)
+        pattern_eyes.append(upper - lower)
     sigmas = [sources.total for sources in noise]
 
     # Place the aggressors where the victim is worst, each level at its decision-point slope

@@ -113,6 +113,19 @@ def test_aggressor_with_the_victims_symbols_opens_or_closes_the_eye(inverted, he
         == pytest.approx(height, abs=1e-12)
 
 
+@pytest.mark.parametrize("inverted,expected", [(False, [-2.0, 0.0, 2.0]), (True, [2.0, 0.0, -2.0])])
+def test_aggressor_moves_the_outer_centres(inverted, expected):
+    # A 2 mV aggressor tap adds 2 (b - 1.5). With the victim's own symbols
+    # the bottom slicer's edges, symbols 1 and 0, move by -1 and -3 mV, so
+    # its centre moves by -2 mV, the top one's by +2 mV and the middle stays
+    symbols = lane_symbols(SEED, LEAD_IN, COMPARED)
+    aggressor = 3.0 - symbols if inverted else symbols
+    compared = compared_symbols(LEAD_IN, COMPARED)
+    found = [pattern_eye_centre([10.0], 0, level, symbols, compared, [([2.0], 0, aggressor)])
+             for level in range(3)]
+    assert found == pytest.approx(expected, abs=1e-12)
+
+
 def test_post_cursor_closes_the_middle_eye_by_both_neighbours():
     # Every pair occurs, so the middle eye loses 3 h1 with h1 = 4 mV
     symbols = lane_symbols(SEED, LEAD_IN, COMPARED + 2)

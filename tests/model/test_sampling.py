@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from eyemodel.analysis import Analysis, CodeResult, decision_scale
+from eyemodel.analysis import Analysis, CodeResult, decision_scale, lane_aggressors, lane_crosstalk
 from eyemodel.crosstalk import aggressor_taps, worst_phase
 from eyemodel.eye import Eye
 from eyemodel.noise import aperture_window, integrated_noise, jitter_noise
@@ -129,3 +129,28 @@ def test_synthetic_levels_need_no_decision_scale(synthetic_analysis):
     # The synthetic front end is linear, so its pulses already carry the slopes
     for result in synthetic_analysis.codes:
         assert result.decision_scale == pytest.approx([1.0] * 3, abs=0.03)
+
+
+class RampBlocks:
+    """An aggressor response of 1 mV a ps after its launch, half a UI behind the victim."""
+    aggressor_time = 1e-12 * np.arange(3001.0)
+    aggressor = np.array([1e12 * aggressor_time] * 3)
+    scalars = {"ui": 500e-12, "aggressor_delay_ui": 0.5, "aggressor_seed_0": 0x55, "aggressor_seed_1": 0x1C}
+
+    def __getitem__(self, name):
+        return self.scalars[name]
+
+
+def test_lane_crosstalk_samples_the_aggressor_half_a_ui_late():
+    # With the victim's cursor 700 ps after its launch the aggressor's is
+    # 450 ps after its own, and the level's slope scale of 2 doubles it
+    blocks = RampBlocks()
+    symbols = lane_aggressors(blocks, 10, 20)
+    crosstalk = lane_crosstalk(blocks, 1, 700e-12, 2.0, symbols)
+    assert len(crosstalk) == 2
+    for (taps, cursor, sequence), expected in zip(crosstalk, symbols):
+        assert cursor == 0
+        assert taps[:3] == pytest.approx([900.0, 1900.0, 2900.0], abs=1e-6)
+        assert list(sequence) == list(expected)
+    assert list(symbols[0][:10]) == [1.5] * 10
+    assert list(symbols[0][10:]) != list(symbols[1][10:])
