@@ -117,7 +117,7 @@ figure                                      meaning
 ``margin_mv_codeC``                         worst slicer's margin at 1e-12
 ``first_post_cursor_at_mean_codeC_levelL``  first post-cursor over the cursor of level L's pulse about the mean, at code C's instant
 ``first_post_cursor_codeC_levelL``          the same about level L's decision point
-``model_centre_mv_codeC_slicerN``           centre of slicer N's eye over its phase's share of the lane's pattern, ref less tap, coarse code 0
+``model_centre_mv_codeC_slicerN``           centre of slicer N's eye over its phase's share of the lane's symbols, aggressors included, ref less tap, coarse code 0
 ``ctle_code_model``                         code with the largest margin
 ``sample_phase_ps``                         cursor instant after the launch at that code
 ``aggressor_phase_ps``                      aggressor launch after the victim's at that code
@@ -316,26 +316,41 @@ Eye centre
 The lane bench compares each slicer's eye centre with the model's. For every
 code and slicer the model forms the samples of the lane's own victim pattern
 (``lead_in_symbols`` symbols at the mean, then PRBS7 from ``pattern_seed``,
-Gray-mapped as the lane bench does), with the decision-point taps of the
-slicer's level L against its ideal threshold,
+Gray-mapped as the lane bench does) and of both aggressors' patterns (the
+same lead-in, then PRBS7 from ``aggressor_seed_0`` and ``aggressor_seed_1``),
+with the decision-point taps of the slicer's level L against its ideal
+threshold,
 
 .. math::
 
-   y_n = \sum_m p_m \left(a_{n-m} - L - \tfrac12\right),
+   y_n = \sum_m p_m \left(a_{n-m} - L - \tfrac12\right)
+       + \sum_{k=1}^{2} \sum_m x_m \left(b_{k,n-m} - \tfrac32\right),
 
 over the symbols of the slicer's phase among the ``compared_symbols``
 symbols after the lead-in (phase 0 the even ones, phase 1 the odd ones). The
-centre is the midpoint of the lowest y_n of a symbol above the slicer and the
-highest of a symbol at or below it, and ``model_centre_mv_codeC_slicerN``
-adds the slicer input at the ideal threshold, ``threshold_input_mv_L``, so
-that the figure is ``ref`` less the tap, as the lane measures it. Over the
-whole pattern a first post-cursor h_1 moves the centres of levels 0, 1 and 2
-by h_1, 0 and -h_1, since PRBS7 holds every pair of symbols. Each phase sees
-only half of the symbols, whose extremes differ, so with the slow corner's
-bottom taps the two phases' centres differ by about 3 mV. The aggressors, the mean filter's ripple and the slicers'
-kick are not in this centre. The lane bench then subtracts the trained coarse
-code times the level's coarse LSB, because a positive coarse code lowers
-``ref`` less the tap.
+crosstalk taps x_m are those of the level at its decision-point slope,
+sampled at t_c - d + m UI, where d is ``aggressor_delay_ui`` UI, the delay at
+which the lane launches its aggressors after the victim. The centre is the
+midpoint of the lowest y_n of a symbol above the slicer and the highest of a
+symbol at or below it, and ``model_centre_mv_codeC_slicerN`` adds the slicer
+input at the ideal threshold, ``threshold_input_mv_L``, so that the figure is
+``ref`` less the tap, as the lane measures it. The same samples give the
+pattern eye, ``model_pattern_eye_mv_codeC_slicerN``, as the lowest less the
+highest.
+
+Over the whole pattern a first post-cursor h_1 moves the centres of levels
+0, 1 and 2 by h_1, 0 and -h_1, since PRBS7 holds every pair of symbols. Each
+phase sees only half of the symbols, whose extremes differ, so with the slow
+corner's bottom taps the two phases' centres differ by about 3 mV. The
+aggressors move the centres at tt and 100 uA by -1.0 to +1.0 mV, and other
+aggressor seeds move them by as much again. The lane bench then subtracts
+the trained coarse code times the level's coarse LSB, because a positive
+coarse code lowers ``ref`` less the tap.
+
+The mean filter's ripple and the slicers' kick are not in this centre. The
+kick is zero on average, but at the slicers' sampling instants it moves the
+lane's centres by +1.1 to +2.6 mV at tt and 100 uA and by -7.5 to -10.1 mV
+at 400 uA (see the design notes).
 
 Channel check
 -------------
