@@ -343,9 +343,13 @@ Over the whole pattern a first post-cursor h_1 moves the centres of levels
 phase sees only half of the symbols, whose extremes differ, so with the slow
 corner's bottom taps the two phases' centres differ by about 3 mV. The
 aggressors move the centres at tt and 100 uA by -1.0 to +1.0 mV, and other
-aggressor seeds move them by as much again. The lane bench then subtracts
-the trained coarse code times the level's coarse LSB, because a positive
-coarse code lowers ``ref`` less the tap.
+aggressor seeds move them by up to 1.2 mV more. The lane bench then
+subtracts the trained coarse code times the level's coarse LSB, because a
+positive coarse code lowers ``ref`` less the tap. That LSB comes from the
+chain deck at zero photocurrent. At the decision points the trained codes
+move the slicer inputs by 1.09 times as much at 100 uA and 0.57 times at
+400 uA (tt), so at 400 uA the subtraction overstates their shift by 2.5 to
+4.1 mV.
 
 The mean filter's ripple and the slicers' kick are not in this centre. The
 kick is zero on average, but at the slicers' sampling instants it moves the
