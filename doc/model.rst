@@ -348,8 +348,8 @@ subtracts the trained coarse code times the level's coarse LSB, because a
 positive coarse code lowers ``ref`` less the tap. That LSB comes from the
 chain deck at zero photocurrent. At the decision points the trained codes
 move the slicer inputs by 1.09 times as much at 100 uA and 0.57 times at
-400 uA (tt), so at 400 uA the subtraction overstates their shift by 2.5 to
-4.1 mV.
+400 uA (tt), so at 400 uA, with coarse codes of -3, -3 and -6, the
+subtraction overstates their shift by 2.5 to 4.1 mV.
 
 The mean filter's ripple and the slicers' kick are not in this centre. The
 kick is zero on average, but at the slicers' sampling instants it moves the
