@@ -352,8 +352,8 @@ move the slicer inputs by 1.09 times as much at 100 uA and 0.57 times at
 subtraction overstates their shift by 2.5 to 4.1 mV.
 
 The mean filter's ripple and the slicers' kick are not in this centre. The
-kick is zero on average, but the lane's sampling instants fall on its
-steepest part, where it moves the lane's centres by +1.1 to +2.6 mV at tt,
+kick is zero on average, but the lane's sampling instants fall on a
+steep part of it, where it moves the lane's centres by +1.1 to +2.6 mV at tt,
 -1.6 to -3.4 mV at ff (both at 100 uA) and -7.5 to -10.1 mV at tt and
 400 uA. Within 10 ps of the instant that share changes by 0.15 to 0.5 mV a
 picosecond (see the design notes).
