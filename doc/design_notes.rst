@@ -592,6 +592,66 @@ Notches in the coarse DAC's logic rows
    pads and run from the pad to the bar, and the head track moved from
    5.3 to 5.4 um. LVS matched at the first run.
 
+Taps redrawn with each DAC under its stage 4
+   The six-bit DAC gave every unit row its own two switches beside a d4
+   track that ran the DAC's whole height, 98 um of Metal3 and a 40 um Metal4
+   run through the load row to the buses, so a seventh bit would have
+   doubled that run. Each level's DAC is now a column directly under its
+   stage 4 and 5 slice, with the logic rows at the bottom, the unit rows
+   above them and one row of switches for each bit at the top. Only the
+   switch rows touch d4, which leaves the column on the stage 4 drain's own
+   track. Each bit's unit inner nodes and switch gates rise on Metal4 tracks
+   of their own, and the tracks beside d4 belong to the lowest switch rows.
+   The bias mirror sits under the dummy slice, with the three ref switches
+   and their 160 fF capacitors above it. The load buses run between the
+   slices and the load row, which is mirrored so that both ends of each unit
+   face them, at 1.2 um pitch rather than 0.8 um, and the stage 4 source
+   node rises to its bypass capacitors at the slice's edge, clear of d4. The
+   load row holds 22 units, with each level's centroid within 0.1 of a unit
+   pitch of the row's centre. ``signoff run signoff/taps.toml`` passes (DRC,
+   LVS, extraction, LEF, the ``taps_load_unit`` fault and a ratio error of
+   1.44, 1.86 and 1.95 % at tt, ss and ff on signoff's extraction). The cell
+   grew from 29,163 to 41,881 um2.
+
+   The wiring capacitance of each stage 4 output (d4) and stage 5 input
+   (a4), summed over every extracted capacitor on the net, is, in fF:
+
+   ======  ==============  ==============  ==============  ==============
+   net     before, merged  after, merged   before,         after,
+                                           unmerged        unmerged
+   ======  ==============  ==============  ==============  ==============
+   d4_06   49.9            56.5            44.8            48.1
+   d4_10   60.8            53.4            52.2            44.8
+   d4_14   71.4            63.4            59.5            51.4
+   d4_d    38.0            36.4            29.5            27.9
+   a4_06   31.4            46.8            27.1            39.8
+   a4_10   47.2            48.6            40.0            41.4
+   a4_14   60.8            63.8            50.9            53.7
+   a4_d    47.2            48.0            40.1            40.8
+   ======  ==============  ==============  ==============  ==============
+
+   The merged extraction is ``layout/extract.tcl``'s and the unmerged one
+   ``signoff extract``'s. The middle and top levels' d4 fell by 7 to 8 fF.
+   The bottom level's d4 and a4 rose, because its load now has 5 units of
+   wiring where it had 3 and its DAC has twice the units, but the bottom
+   now drives them with 5 unit drivers. Most of each a4 is the load units'
+   Metal2 track from the far end of the 17.72 um feedback resistor to the
+   bus, which the unit's shape sets. On a pulse hand deck on the merged
+   extraction (TIA and taps merged, CTLE schematic, 100 uA, CTLE code 2,
+   slicer loads on each tap and ref pin) the slow corner's peak-distortion
+   eye went from -2.94, 7.86 and 7.24 mV (bottom, middle, top) on the old
+   drawing to 7.00, 5.65 and 5.93 mV, so the worst level rose from -2.94
+   to 5.65 mV. At tt the top level, the worst, gave 28.09 mV before and
+   28.38 mV after. The slow corner's eye is still far from the 22 mV that
+   the plan asks, and the rest is left to the TIA and CTLE. The ``frontend``
+   bench on the merged extraction gives a threshold error of at most 3.67,
+   4.60 and 14.51 %, rlm of 0.978, 0.947 and 0.923, a coarse range of
+   49.24, 45.84 and 52.51 uA and a worst coarse step of 1.80, 1.37 and
+   2.23 mV at tt, ss and ff (``build/runs/b1_fe_*``). The merged netlist
+   holds 309 devices and 2,066 capacitors against 243 and 1,326, and a
+   pulse hand deck of two front ends took 16.3 CPU s at tt against 11.9 s
+   on the old drawing.
+
 Digital blocks
 --------------
 
