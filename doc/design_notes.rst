@@ -448,9 +448,11 @@ Kick on the undecoupled taps at 400 uA
    ff       -1.13, -0.75, -0.13       -1.13, -1.25, -1.00
    =======  ========================  ========================
 
-   The search steps by 0.25 mV. The drawn taps change the tap's and the
-   pin's wiring, so the lane bench's own kick deck on the extraction is the
-   figure that counts.
+   The search steps by 0.25 mV. On the merged extraction of the drawn taps
+   the same hand deck gives 1.25, 1.25 and 1.50 mV at tt, 1.13, 1.00 and
+   1.13 mV at ss and -1.00, -0.63 and 0.00 mV at ff at 400 uA, and -0.75,
+   -0.75 and -1.00 mV, -1.50, -1.50 and -1.38 mV and -1.00, -1.13 and
+   -1.00 mV at 100 uA. The lane bench's own kick deck judges the row.
 
    The first version of the deck searched both phases of a level at once
    from the first clock period, and its figures depended on where the other
@@ -651,6 +653,16 @@ Taps redrawn with each DAC under its stage 4
    holds 309 devices and 2,066 capacitors against 243 and 1,326, and a
    pulse hand deck of two front ends took 16.3 CPU s at tt against 11.9 s
    on the old drawing.
+
+Bottom tap still short of the middle's speed (open)
+   Driven from an ideal source at each level's decision point for a 333 uA
+   mean (the ``taps_ac`` deck read at each stage 5 input, signoff's
+   extraction), the bottom level's stage 5 input reaches 3.99 GHz at tt and
+   2.76 GHz at ss against 3.09 and 2.10 GHz on the old drawing, while the
+   middle level's gives 4.65 and 3.28 GHz (4.84 and 3.43 before). The
+   bottom's load is the middle's and its driver 5/3 of it, so what is left
+   is the drain capacitance of the 5 unit drivers on d4 and 3.3 fF more
+   wiring there (signoff's extraction).
 
 Digital blocks
 --------------
