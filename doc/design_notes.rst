@@ -635,8 +635,8 @@ Taps redrawn with each DAC under its stage 4
    The merged extraction is ``layout/extract.tcl``'s and the unmerged one
    ``signoff extract``'s. The middle and top levels' d4 fell by 7 to 8 fF.
    The bottom level's d4 and a4 rose, because its load now has 5 units of
-   wiring where it had 3 and its DAC has twice the units, but the bottom
-   now drives them with 5 unit drivers. Most of each a4 is the load units'
+   wiring where it had 3 and its driver 5 units where it had 3, which also
+   drive them. Most of each a4 is the load units'
    Metal2 track from the far end of the 17.72 um feedback resistor to the
    bus, which the unit's shape sets. On a pulse hand deck on the merged
    extraction (TIA and taps merged, CTLE schematic, 100 uA, CTLE code 2,
