@@ -161,13 +161,15 @@ proc decks::includes {settings} {
     return $text
 }
 
-# Shunt every node to ground with 1 Tohm
+# Shunt every node to ground with 100 Gohm
 # With the extracted TIA and taps the operating point's first Newton steps
 # met singular matrices at the bias dividers, the slicers' clock inverters and
 # the kick sources before ngspice recovered, and the bench refuses any
-# singular matrix. A teraohm draws under a picoampere at any node of the lane.
+# singular matrix. A teraohm cleared those, but not the slicers' ref pins
+# behind their switches in the lane at ss. 100 Gohm draws at most 12 pA at
+# any node of the lane.
 proc decks::node_shunt {} {
-    return "\n.option rshunt=1e12\n"
+    return "\n.option rshunt=1e11\n"
 }
 
 # Write a clock through 50 ohm, as a B source up to stop if one is given
