@@ -161,15 +161,13 @@ proc decks::includes {settings} {
     return $text
 }
 
-# Shunt every node to ground with 100 Gohm
+# Shunt every node to ground with 1 Tohm
 # With the extracted TIA and taps the operating point's first Newton steps
 # met singular matrices at the bias dividers, the slicers' clock inverters and
 # the kick sources before ngspice recovered, and the bench refuses any
-# singular matrix. A teraohm cleared those, but not the slicers' ref pins
-# behind their switches in the lane at ss. 100 Gohm draws at most 12 pA at
-# any node of the lane.
+# singular matrix. A teraohm draws under a picoampere at any node of the lane.
 proc decks::node_shunt {} {
-    return "\n.option rshunt=1e11\n"
+    return "\n.option rshunt=1e12\n"
 }
 
 # Write a clock through 50 ohm, as a B source up to stop if one is given
@@ -1209,6 +1207,15 @@ proc decks::lane_deck {settings codes sample_delay victim_currents {walk {}}} {
     append text "vctle1 ctle1_source 0 [expr {$code & 2 ? "{vdd}" : 0}]\nrctle1 ctle1_source ctle1 1k\n"
     append text "vctle0 ctle0_source 0 [expr {$code & 1 ? "{vdd}" : 0}]\nrctle0 ctle0_source ctle0 1k\n"
     append text "iiref 0 iref 20u\nriref iref 0 1meg\n"
+
+    # Start the slicers' ref pins at ref's level
+    # Behind their switches they met a singular matrix at the operating
+    # point's first Newton step in the slow lane, which a teraohm shunt did
+    # not clear.
+    if {[dict exists $settings ref_level]} {
+        set level [spice_number [dict get $settings ref_level]]
+        append text "\n.nodeset v(xlane.ref06)=$level v(xlane.ref10)=$level v(xlane.ref14)=$level\n"
+    }
 
     append text "\n* lane under test\n"
     append text "xlane pd_in pd_bias clk0 clk180 rst\n"
