@@ -1216,6 +1216,67 @@ Taps' wiring on d4 and a4 at the slow corner (not kept)
    run (see Receive logic), and the wiring cut stays the first step toward
    the slow corner once the training centres a cut run better.
 
+Aggressors in the eye centre
+   The model took each slicer's eye centre over the lane's victim symbols
+   alone, so other aggressor seeds moved the lane's centres by up to 2.0 mV
+   and the model's not at all. With both clocks held low, so that the lane's
+   slicers sit idle as in the model's decks, holding the aggressors at their
+   mean moved the lane's centres at tt and 100 uA by -0.35, +0.99, -1.05,
+   -0.47, +0.69 and -0.49 mV (slicers 0 to 5, hand lane decks on the merged
+   extraction). The model now adds both aggressors' own PRBS7 symbols at the
+   lane's delay, through the crosstalk taps it already used for the pattern
+   eye, and predicts -0.22, +0.50, -1.00, -0.52, +0.98 and -0.40 mV. With
+   the seeds 0x33 and 0x4b the idle lane and the model differ by at most
+   0.13 mV, and the idle lane's centres lie within 1.06 mV of the model's.
+
+Eye centre and the slicers' kick (open)
+   The rest of the gap between the lane's eye centres and the model's is the
+   slicers' kick at the sampling instant. Clocked against idle, the centres
+   at tt and 100 uA moved by +2.47, +1.81, +1.08, +2.60, +1.20 and +2.03 mV,
+   while the time average of every tap and of ``ref`` moved by under
+   0.02 mV, so the model has no DC shift to carry. Within 100 ps of each
+   clock edge the taps swing by about -10 to +11 mV against ``ref``: the
+   other phase's reset closes the eye just after the crossing, and the
+   slicer's own regeneration opens it from about the aperture on. With only
+   phase 0 clocked, its own kick moved its centres by -1.3 to -1.7 mV, and
+   phase 0's reset seen at phase 1's instants by +2.8 to +4.8 mV. The kick
+   deck's flip points (-0.12 to -0.38 mV at tt) do not predict that
+   waveform shift. Hand lane decks on the merged extraction of the former
+   cells, ``build/runs/base_lane_tt`` and copies of its deck.
+
+   On the slow corner's cells the measured eye is steeper in time. At tt
+   the worst slicer's eye read 14.4, 21.7 and 28.4 mV at 90, 99 and 110 ps
+   after the crossing (aperture 99 ps), about 0.7 mV a picosecond, against
+   0.3 mV on the former cells, and the lane's eye (21.75 mV) sits 30 % under
+   the model's pattern eye (31.0 mV at CTLE code 3), so ``model_agreement``
+   and ``model_centre_error`` are missed at tt as well (``build/runs/
+   b_lane_tt``, extracted). The ref switches are not the cause: the same
+   deck with each switch replaced by a short gave the same worst eye,
+   21.7 mV (hand run). A measure of the eye that the slicer integrates over
+   its sampling window, in place of the waveform at one instant, is the
+   next step, and the model carries no kick.
+
+Eye centre at 400 uA (open)
+   At 400 uA the lane's centres lie 16.6 to 21.3 mV under the model's
+   (``build/runs/centre_base_400``, former cells). The kick gives -7.5 to
+   -10.1 mV of it (clocked against idle). The coarse LSB, measured in the
+   dark, gives -2.5 to -4.1 mV: hand DC sweeps at the decision points with
+   the trained codes (-3, -3, -6) moved the slicer inputs by 0.57 of the
+   dark LSB times the code (1.09 at 100 uA), so at 400 uA the logic also
+   trains its coarse codes on an LSB 1.75 times the real one. The model's
+   linearisation at the decision point gives the rest, -3.1 to -9.5 mV: the
+   DC curve's midpoint between adjacent settled symbols lies 20, 7 and 4 mV
+   under the threshold input at 400 uA (0.2 to 0.4 mV at 100 uA).
+
+Singular matrix at the ref pins behind their switches
+   With each level's slicer ref pins fed through a switch, the lane deck at
+   ss met a singular matrix at ``xlane.ref06`` in the operating point's first
+   Newton step, which the teraohm node shunt did not clear. A 100 Gohm shunt
+   cleared it but moved a singular matrix into the slicer figures deck at ss,
+   at a PSP noise node of a clock inverter, so the shunt stays at 1 Tohm and
+   the lane deck starts the three ref pins at ``ref``'s level with a
+   ``.nodeset``, taken from the pulse deck.
+
 Crossed corners
 ---------------
 
@@ -1657,8 +1718,26 @@ Trim yield short of 99 % (open)
    The range should therefore grow by a bit and not by a larger step. A
    7-bit coarse DAC with today's step spans the doubled range with a finer
    step, so on the unmerged extraction's offset it should do at least as
-   well as the 99.5 % above. That case was not run, and neither the
-   seventh bit nor wider TAP registers in the logic are built.
+   well as the 99.5 % above. That case was not run on the model. The
+   seventh bit is now built in the taps and the logic (see Seven coarse
+   bits), and the yield it gives on the redrawn cells is in the README.
+
+Seven coarse bits
+   The coarse codes are 7 bits wide (-64 to +63) in the trainer, the
+   registers and the sampled front end. Both coarse binary searches take
+   seven steps from the centre code, and a coarse sweep runs all 128 codes,
+   so a 400 uA sweep starts 64 codes outside the eye and the 400 uA cases
+   train up to about 1,600 word clocks longer. Over the logic bench's
+   cases training takes 11,549 to 21,692 word clocks (12,431 to 19,844
+   before). ``noisy_400ua_seed202`` now passes, because its bottom eye fits
+   the wider range (worst centre error 2.99 against 20.15 mV), and the
+   listed miss ``trained_400ua_received_100ua`` reads 25.85 mV against
+   17.85 mV: at 400 uA the bottom level's coarse run is no longer cut by the
+   range end, so it trains nearer the 400 uA centre, two coarse codes
+   further from the 100 uA one. A level 2 offset past the upper range end
+   leaves the top slicers unable to park, so the level 0 searches are
+   misread and STATUS flags level 0 as well; training still fails, as it
+   must, and this was so with six bits too.
 
 Part-select of a packed array element in Icarus
    Icarus refused ``margin[n][15:8] <= ...`` with the loop variable n, as
@@ -1755,6 +1834,15 @@ Detailed routing cost
    of ``flow/flow.tcl``). 50 % on Metal2 and Metal3 with 20 % above left
    2,568 after the first pass and took 34.2 minutes, and was not
    kept. On 4 cores the first setting took 36.8 CPU minutes.
+
+Seven coarse bits through the flow
+   With 7-bit coarse codes the logic synthesised to 8,975 cells
+   (136,401 um2) and routed with 0 violations, setup slack +0.089 ns at the
+   slow corner and hold slack +0.113 ns at the fast one, in 25.1 CPU minutes
+   (``make flow``, ``build/flow``). The worst setup path now runs from
+   ``address`` through the training-start decode to the trainer's flags that
+   a start clears. Registering the training start would add room, but it
+   moves training by one clock, and it was not done.
 
 Data change times against a power-up edge
    The first version of the change-window measurement in the demux test took
