@@ -195,6 +195,72 @@ Slow corner eye short of the plan (open)
    273 ohm stage 2 resistor, which took it to 23.4 mV, left the tt margin
    at -0.7 mV (see above).
 
+Slow corner's eye set by the levels' sampling instants
+   With the taps as drawn, the model bench at ss gives a pulse eye of
+   21.27 mV at CTLE code 2, the code that the logic trains there
+   (``build/runs/b_model_ss``, merged extraction, 100 uA). Each level has
+   its own best instant: 896 ps for the bottom level, 877 ps for the middle
+   and 840 ps for the top. At the common instant of 845 ps the middle level
+   gives 21.35 mV against 27.31 mV at its own instant, and the top 21.27 mV
+   against 21.86 mV. The eye can therefore never pass the top level's own
+   eye, and a gain in the top level alone reaches it only in part, because
+   the middle level's eye falls steeply before its own instant.
+
+   The attempts below were judged on hand copies of the model bench's
+   pulse, transfer and noise decks on the same merged extraction, with
+   their results read by the statistical model. Unchanged, the copies give
+   the bench's figures to the last digit (21.27 mV at ss, a margin of
+   3.21 mV at tt and code 1). Every change but the CTLE's went into both
+   chains. The tt margin is the model's at code 1, and
+   the simple margin is eye / 2 - 7.03 sigma at the top slicer at code 1,
+   with the noise taken at code 2 as the bench takes it.
+
+   ==============================================  =========================  =========  ===========
+   change                                          ss pulse eye by code       tt margin  tt simple
+                                                   0 / 1 / 2 / 3 (mV)         (mV)       margin (mV)
+   ==============================================  =========================  =========  ===========
+   none                                            11.1 / 17.9 / 21.3 / 19.1  3.21       5.38
+   stage 1 at 0.75                                 13.8 / 20.7 / 21.3 / 18.7  -          -
+   1.30 k in stage 3 and the CTLE                  14.4 / 21.0 / 20.8 / 17.8  -          -
+   stage 1 at 0.75, 1.30 k in the CTLE             15.4 / 21.7 / 21.0 / 18.2  1.03       4.64
+   stage 1 at 0.75, 1.30 k in stage 3 and CTLE     17.4 / 22.0 / 20.5 / 17.0  -1.26      4.39
+   main CTLE half at 2 times its former size       13.3 / 20.5 / 21.1 / 18.4  2.77       5.09
+   feedback resistors 1.1 times                    10.9 / 18.2 / 22.7 / 20.5  3.43       6.83
+   ==============================================  =========================  =========  ===========
+
+Stage 1 at 0.75 with larger gate resistors (not kept)
+   The smaller stage 1 and more peaking moved the slow corner's best code
+   from 2 to 1 and reached 22.0 mV there, with the middle and top levels
+   both limiting. At tt the main chain's noise at the top slicer rose from
+   1.46 to 1.55 mV rms and the eye at code 1 fell from 32.9 to 32.1 mV, so
+   the margin at code 1 fell from 3.21 to -1.26 mV. With the CTLE's
+   resistor alone at 1.30 kohm the ss eye stayed under 22 mV.
+
+CTLE main half at twice its former size (not kept)
+   The main half drives 11 unit drivers in the taps where the dummy half
+   drives 3. The main half alone at 2 times its former size (1.33 times
+   today's) lowered the ss eye at code 2 from 21.27 to 21.09 mV, because
+   its larger input loads stage 3, and the tt margin fell to 2.77 mV. Its
+   supply current was not measured.
+
+Feedback resistors raised for gain (not kept)
+   RM1 and RD1 narrowed from 4 to 3.64 um (about 800 ohm) raise the
+   transimpedance by 1.1 at every corner. The ss eye rose to 22.67 mV at
+   code 2, the tt margin to 3.43 mV and the fast corner's eye to 42.5 mV at
+   code 3, with no device or current added and the same noise, because the
+   CTLE makes up the lower input pole. The front end's linearity fails: the
+   ``frontend`` bench on the redrawn TIA gives rlm 0.802 at ss against
+   0.947 and a threshold error of 15.86 % at ff against 14.55 %, and the
+   coarse range at ss falls from 45.85 to 41.03 uA (``build/runs/rf_fe_ss``
+   and ``build/runs/rf_fe_ff``). At 1.05 times the bench's deck gives rlm
+   0.881 at ss and 15.18 % at ff. In a DC sweep of that deck at ss and
+   400 uA the level spacings at the CTLE output went from 55.4, 59.2 and
+   55.1 mV to 61.8, 65.6 and 54.7 mV, so the top spacing (400 to 533 uA)
+   did not grow at all, and stage 3's output already shows part of it
+   (56.8 against 59.3 mV before, 59.4 against 65.5 mV after). Gain ahead of
+   the CTLE is bounded by the linearity at ss and the threshold error at
+   ff, not by the eye.
+
 CTLE and taps
 -------------
 
