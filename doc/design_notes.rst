@@ -211,9 +211,9 @@ Slow corner's eye set by the levels' sampling instants
    their results read by the statistical model. Unchanged, the copies give
    the bench's figures to the last digit (21.27 mV at ss, a margin of
    3.21 mV at tt and code 1). Every change but the CTLE's went into both
-   chains. The tt margin is the model's at code 1, and
-   the simple margin is eye / 2 - 7.03 sigma at the top slicer at code 1,
-   with the noise taken at code 2 as the bench takes it.
+   chains. The tt margin is the model's at code 1, and the simple margin is
+   eye / 2 - 7.03 sigma at the top slicer at code 1, with the noise taken
+   at code 2 as the bench takes it.
 
    ==============================================  =========================  =========  ===========
    change                                          ss pulse eye by code       tt margin  tt simple
