@@ -1570,7 +1570,6 @@ if {[catch {
         print_figures $figures
     } elseif {$role eq "scan"} {
         set placement [place_sampling $blocks $model $nominal]
-        dict set settings ref_level [dict get $blocks common_mode]
 
         # Scan the nominal codes on the model too, which must train them alike
         set scanned [train_logic $settings nominal_scan [list +seed=0 +scan +scan_window=$::scan_window]]
@@ -1586,7 +1585,6 @@ if {[catch {
             [dict create nominal $scanned_model mismatch $trained_model]
     } else {
         set placement [place_sampling $blocks $model $nominal]
-        dict set settings ref_level [dict get $blocks common_mode]
         set result [run_lane $settings $placement]
         report $blocks $placement $result $figures $model
     }

@@ -1334,14 +1334,16 @@ Eye centre at 400 uA (open)
    DC curve's midpoint between adjacent settled symbols lies 20, 7 and 4 mV
    under the threshold input at 400 uA (0.2 to 0.4 mV at 100 uA).
 
-Singular matrix at the ref pins behind their switches
-   With each level's slicer ref pins fed through a switch, the lane deck at
-   ss met a singular matrix at ``xlane.ref06`` in the operating point's first
-   Newton step, which the teraohm node shunt did not clear. A 100 Gohm shunt
-   cleared it but moved a singular matrix into the slicer figures deck at ss,
-   at a PSP noise node of a clock inverter, so the shunt stays at 1 Tohm and
-   the lane deck starts the three ref pins at ``ref``'s level with a
-   ``.nodeset``, taken from the pulse deck.
+Singular matrices in the lane under KLU
+   On the redrawn cells the lane deck's operating point met singular
+   matrices before gmin stepping recovered, at the slicers' ref pins at ss
+   and at ``ck180`` and a coarse code input at ff, and the bench refuses any
+   singular matrix. A 100 Gohm node shunt cleared the first but moved one
+   into the slicer figures deck at ss, and a ``.nodeset`` of the ref pins
+   cleared it but not the fast corner's. The same decks under the default
+   sparse solver meet none at tt, ss, ff and 400 uA, so the lane deck no
+   longer sets KLU. An 8 ns cut of the fast lane deck took 60.5 CPU s
+   against 53.8 s under KLU (hand runs).
 
 Crossed corners
 ---------------

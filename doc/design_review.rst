@@ -8,6 +8,9 @@ were found by reading alone, and each is checked here by the shortest run
 that shows it, or is carried on the pending list until its part exists.
 Cases L1 to L11 came from reading the first transistor lane's netlists,
 notes and logs against the plan.
+Cases D1 to D5 came from hand decks on the extraction of the landed lane,
+which decoded at tt and ff but not at ss, and from a review of the plan's
+slow-corner sizing and gain step against them.
 
 Severity is blocker (the lane cannot meet a binding row), major (a row fails
 at some corner or mode) or minor.
@@ -383,3 +386,50 @@ the kit's stock flow on the logic.
        cycles of each word, and the read-back is registered.
      - ``flow_violations``, ``flow_setup`` and ``flow_hold`` of the ``flow``
        bench.
+   * - D1
+     - At ss and 100 uA the pulse eye on the extraction was -3.9 mV, and the
+       levers measured first (the bottom stage 4 scaled, stages 2 and 3 and
+       the CTLE at 1.5 times, a smaller boost capacitor) reached only
+       10.4 mV against the 22 mV of the eye budget.
+     - blocker
+     - The bottom stage 4 is built of 5 unit drivers on the middle level's
+       load, stages 2 and 3 and the CTLE are sized at ss with a gate
+       resistor in the stage 3 and CTLE loads, and the taps are redrawn
+       with each coarse DAC under its stage 4. The pulse eye at ss is
+       21.27 mV, 0.73 mV short; three further attempts are in the design
+       notes.
+     - ``pulse_eye`` (project row, ``model`` bench), ``prbs_corners``,
+       ``eye_height`` and ``eye_width`` at ss (``lane`` bench), ``margin``.
+   * - D2
+     - A comparator on the mean would turn the gain step on at ss, where
+       the step costs 6.6 mV of eye.
+     - blocker
+     - The logic is to find the step's state by training, and the
+       comparator only forces the step off above its boundary. Not built
+       yet: the gain step, its comparator and the two banks of codes are
+       listed as ``gain_step`` on the pending list.
+     - Not covered yet (``gain_step`` on the pending list).
+   * - D3
+     - Scaling the bottom driver by 5/3 cuts that level's coarse range in
+       photocurrent to 3/5, under the 40 uA of ``coarse_range``.
+     - major
+     - Every coarse DAC has a seventh bit, and the bottom level's unit
+       current is set for its step limit at the slicer. The range at
+       400 uA is at least 45.8 uA at every corner, and the bottom step at
+       its slicer at most 2.23 mV.
+     - ``coarse_range`` (``frontend`` bench) and ``training_yield``.
+   * - D4
+     - A comparator on the dummy chain's level sees the step's own gain and
+       calls for both states within one band of means.
+     - major
+     - The comparator is to sense a leg of the mean mirror ahead of the
+       step. Not built yet (``gain_step`` on the pending list).
+     - Not covered yet.
+   * - D5
+     - Retraining on a comparator change breaks start-up near the boundary
+       and every power change across it.
+     - major
+     - The dark loop is to fill one bank of codes for each state, and the
+       step and its bank switch together. Not built yet (``gain_step`` on
+       the pending list).
+     - Not covered yet.

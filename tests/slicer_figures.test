@@ -80,6 +80,13 @@ test probit-separated {decisions that split cleanly at a threshold fail} -body {
     measure::probit $offsets $decisions
 } -returnCodes error -match glob -result {*separate at a threshold*}
 
+test probit-one-mixed-offset {decisions that mix at one offset alone fail} -body {
+    lassign [two_offsets -0.4 0.4 12 1 12] offsets decisions
+    lappend offsets {*}[lrepeat 12 -0.65] {*}[lrepeat 12 0.65]
+    lappend decisions {*}[lrepeat 12 0] {*}[lrepeat 12 1]
+    measure::probit $offsets $decisions
+} -returnCodes error -match glob -result {*mix only at one offset*}
+
 test probit-few {fewer than ten decisions fail} -body {
     measure::probit {-1 1 -1 1} {0 1 1 0}
 } -returnCodes error -match glob -result {*at least 10*}

@@ -1208,15 +1208,6 @@ proc decks::lane_deck {settings codes sample_delay victim_currents {walk {}}} {
     append text "vctle0 ctle0_source 0 [expr {$code & 1 ? "{vdd}" : 0}]\nrctle0 ctle0_source ctle0 1k\n"
     append text "iiref 0 iref 20u\nriref iref 0 1meg\n"
 
-    # Start the slicers' ref pins at ref's level
-    # Behind their switches they met a singular matrix at the operating
-    # point's first Newton step in the slow lane, which a teraohm shunt did
-    # not clear.
-    if {[dict exists $settings ref_level]} {
-        set level [spice_number [dict get $settings ref_level]]
-        append text "\n.nodeset v(xlane.ref06)=$level v(xlane.ref10)=$level v(xlane.ref14)=$level\n"
-    }
-
     append text "\n* lane under test\n"
     append text "xlane pd_in pd_bias clk0 clk180 rst\n"
     foreach {a b c d e f g} $trims {
@@ -1244,7 +1235,13 @@ proc decks::lane_deck {settings codes sample_delay victim_currents {walk {}}} {
     # same words with its eyes within 0.11 mV, in half the CPU time
     set tmax [spice_number [expr {$ui * 0.03}]]
     append text [node_shunt]
-    append text "\n.control\n[transient_solver]set wr_singlescale\nset wr_vecnames\nsave $vectors\n"
+
+    # Solve the lane with the default sparse solver, not KLU
+    # Under KLU the operating point of the redrawn cells met singular matrices
+    # at the slicers' ref pins (ss), at ck180 and at a coarse code input (ff)
+    # before gmin stepping recovered. The sparse solver meets none and costs
+    # about 12 % more on this deck.
+    append text "\n.control\nset wr_singlescale\nset wr_vecnames\nsave $vectors\n"
     append text "tran $tmax [spice_number $stop] 0 $tmax\n"
     append text "wrdata lane.txt $vectors\n.endc\n.end\n"
     return $text

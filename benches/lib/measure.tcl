@@ -901,6 +901,12 @@ proc measure::probit {offsets decisions} {
         error "the decisions separate at a threshold: the noise is below the offsets' resolution"
     }
 
+    # Refuse decisions that mix at one offset alone, where the likelihood
+    # keeps rising with the slope and the fit has no finite sigma
+    if {$highest_zero == $lowest_one} {
+        error "the decisions mix only at one offset: the noise is below the offsets' resolution"
+    }
+
     # Iteratively reweighted least squares on probability = Phi(a x + b)
     set mean [expr {[tcl::mathop::+ {*}$offsets] / double([llength $offsets])}]
     set spread [expr {sqrt([tcl::mathop::+ {*}[lmap x $offsets {expr {($x - $mean) ** 2}}]] / [llength $offsets])}]
