@@ -1,6 +1,9 @@
 # pewter-eye build
 
-JOBS ?= 8
+# Four simulations at a time: on an 8-core machine a typical lane point took
+# 455 CPU s with five simulations running and 690 to 710 CPU s with nine, so
+# more jobs at once cost CPU minutes and saved little time
+JOBS ?= 4
 export PDK := ihp-sg13g2
 
 # Give the tools a home inside build/ when HOME is empty or not writable, so

@@ -39,6 +39,11 @@ Block diagram
 
 Each slicer compares a main tap with the dummy's output ``ref``, so the
 k = 1.4 slicer switches where the photocurrent divided by 1.4 equals the mean.
+Each level's two slicers take ``ref`` through a switch of their own
+(``ref06``, ``ref10``, ``ref14``), which lets a clock edge's kick reach both
+slicer inputs alike. Every stage 4 driver is built of identical unit
+drivers, so the bottom level's gain of 1/0.6 comes from 5 units on the
+middle level's load and not from a smaller load.
 Slicers 0 to 2 decide on ``clk0`` and slicers 3 to 5 on ``clk180``. The TIA
 (both chains, the sense device, the mean filter and the mirror) and the taps
 (stages 4 and 5 of every output and of the dummy, and the coarse DACs) are
@@ -59,7 +64,7 @@ port                       direction function
                                      in the benches
 ``rst``                    in        divider reset, released through two ``clk0`` flops
 ``trim0_6`` to ``trim5_0`` in        slicer trim codes, 7 bits a slicer, two's complement
-``tap0_5`` to ``tap2_0``   in        coarse codes of the levels 0.6, 1.0 and 1.4, 6 bits each
+``tap0_6`` to ``tap2_0``   in        coarse codes of the levels 0.6, 1.0 and 1.4, 7 bits a level, two's complement
 ``ctle1``, ``ctle0``       in        CTLE zero select
 ``iref``                   in        20 uA bias reference
 ``d15`` to ``d0``          out       Gray-decoded symbols, two phases of four symbols
@@ -86,7 +91,7 @@ port                        direction function
 ``word_strobe``             out       high for the first ``clk250`` cycle of each word
 ``dark_req``                out       asks the module to keep the photodiode dark
 ``trim0`` to ``trim5[6:0]`` out       slicer trim codes, to the lane
-``tap0`` to ``tap2[5:0]``   out       coarse codes, to the lane
+``tap0`` to ``tap2[6:0]``   out       coarse codes, to the lane
 ``ctle[1:0]``               out       CTLE zero select, to the lane
 =========================== ========= =====================================================================
 
@@ -118,7 +123,7 @@ address  register    fields
                      of 256 word clocks (reset 16, 47 and 79)
 4        WINDOW      bits 7:0 words counted at each code (reset 16, at least 4)
 5        SETTLE      bits 15:0 wait for the mean filter, in word clocks (reset 512)
-6 to 8   TAP0-TAP2   coarse code, sign-extended
+6 to 8   TAP0-TAP2   coarse code, -64 to +63, sign-extended
 9 to 14  TRIM0-TRIM5 slicer code, sign-extended; MARGIN0 to MARGIN5 while the margin
                      view bit is set
 15       ERRORS      PRBS errors, saturating; a write clears ERRORS and BITS

@@ -1282,6 +1282,35 @@ Taps' wiring on d4 and a4 at the slow corner (not kept)
    run (see Receive logic), and the wiring cut stays the first step toward
    the slow corner once the training centres a cut run better.
 
+Slow corner after its sizing and the redrawn taps (open)
+   With the TIA's stages 2 and 3 and the CTLE sized at ss with peaking in
+   their loads, the bottom stage 4 of 5 unit drivers and the taps redrawn,
+   the model bench at ss trains in 11,822 word clocks at CTLE code 2, where
+   it timed out before, and the pulse eye there is 21.27 mV against the
+   22 mV of the eye budget (``build/runs/b_model_ss``, TIA and taps
+   extracted). The lane at ss decodes all but one of 254 bits, with a worst
+   inner eye of 12.44 mV and 0.41 UI (``build/runs/b_lane_ss``). The one
+   error is the bottom slicer of phase 0 on symbol 26, a level 0 between two
+   level 3 symbols, whose input read -1.80 mV at its instant and was decided
+   high: the worst pattern of intersymbol interference, on the slicer whose
+   lane centre sits 4.3 mV above the model's. On the taps' schematic the
+   same lane made no error (13.97 mV, ``build/runs/a_lane_ss``).
+
+   Attempts at the last error, beside those on the pulse eye in the TIA
+   section: training the lane on the model with the kick deck's offsets
+   (-1.50, -1.50 and -1.38 mV) made the same one error with a 12.46 mV eye
+   (``build/runs/c_lane_ss_kick``), and the ref switches replaced by shorts
+   gave each slicer's eye 2 to 3 mV more on the taps' schematic at ss
+   (hand run) but are what holds the systematic offset within 2 mV.
+
+Lane trained without the kick deck
+   The lane and scan roles now train on the model without the kick deck's
+   offsets, which saves the deck's 110 to 150 CPU s at every lane point.
+   The model role still runs it at 100 and 400 uA, where
+   ``systematic_offset`` is judged and the margin's training takes the
+   offsets. With the ref switches the offsets are at most 1.5 mV at every
+   corner and power, and the slow lane above made the same error either way.
+
 Aggressors in the eye centre
    The model took each slicer's eye centre over the lane's victim symbols
    alone, so other aggressor seeds moved the lane's centres by up to 2.0 mV

@@ -32,7 +32,9 @@ The TIA, CTLE and taps are inverter stages whose gain is a ratio of
 transconductances, so the main and dummy chains keep their absolute level and
 the mean survives to the taps. Each slicer compares a main tap with the dummy
 output `ref`, so the k = 1.4 slicer switches where the photocurrent divided by
-1.4 equals the mean.
+1.4 equals the mean. Each level's slicers take `ref` through a switch of
+their own (`ref06`, `ref10`, `ref14`), so that a clock edge kicks both
+slicer inputs alike.
 
 ## Results
 
@@ -97,8 +99,8 @@ each). Their pictures in `doc/plots/` are rendered from the GDS by
 
 | drawn cell | area | MOS devices: schematic, signoff's extraction, merged | extracted capacitance: signoff's, merged | own row | run |
 |---|---|---|---|---|---|
-| `tia` | 13,893 um2 (246.4 by 56.4 um) | 64, 704, 26 (and 16 resistors and MIM capacitors) | 1,216 fF, 1,204 fF | `mirror_error` 0.074 % tt, 0.214 % ss, 0.143 % ff (at most 0.5 %) | `signoff run signoff/tia.toml`, extracted |
-| `taps` | 29,163 um2 | 203, 716, 203 | 1,109 fF, 1,096 fF | `ratio_error` 1.44 % tt, 1.87 % ss, 1.88 % ff (at most 2 %) | `signoff run signoff/taps.toml`, extracted |
+| `tia` | 18,178 um2 (322.4 by 56.4 um) | 88, 872, 26 (and 14 resistors and MIM capacitors) | 1,456 fF, 1,444 fF | `mirror_error` 0.074 % tt, 0.214 % ss, 0.143 % ff (at most 0.5 %) | `signoff run signoff/tia.toml`, extracted |
+| `taps` | 41,881 um2 (106.5 by 393.3 um) | 236, 864, 236 | 2,408 fF, 2,393 fF | `ratio_error` 1.44 % tt, 1.86 % ss, 1.95 % ff (at most 2 %) | `signoff run signoff/taps.toml`, extracted |
 
 The lane simulates the merged extraction that the Makefile writes into
 `build/merged/` with Magic's `ext2spice merge`, because signoff's own
@@ -144,7 +146,7 @@ model needs at the same point.
 | `clk0`, `clk180` | in | 1 GHz sampling clocks, CMOS levels |
 | `rst` | in | divider reset, active high, released through two clk0 flops |
 | `trim0` to `trim5` [6:0] | in | slicer trim codes, two's complement; a positive code raises the threshold |
-| `tap0` to `tap2` [5:0] | in | coarse trim codes of the levels 0.6, 1.0 and 1.4, two's complement; a positive code raises the threshold |
+| `tap0` to `tap2` [6:0] | in | coarse trim codes of the levels 0.6, 1.0 and 1.4, two's complement; a positive code raises the threshold |
 | `ctle` [1:0] | in | CTLE zero select |
 | `iref` | in | 20 uA bias reference |
 | `data` [15:0] | out | Gray-decoded symbols, two phases of four symbols; `data[15:14]` is the earliest |
