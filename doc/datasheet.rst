@@ -235,8 +235,9 @@ statistical eye at 1e-12 with 3 ps rms of sampling jitter, the chains'
 .noise through the slicer's measured sampling window (98, 138 and 62 ps at
 tt, ss and ff) and the slicer's measured noise (0.33, 0.53 and 0.37 mV rms),
 with its dead zone counted as errors. Every figure is from one ``.ci/run``
-on a clean clone of the release (``build/signoff/lane``), which ends
-``SIGNOFF OPEN`` for the lane with every missed row listed in
+on a clean clone of the release, whose run folder is ``build/signoff/lane``
+(``make lane`` writes its one point into ``build/signoff/lane.sim.lane``),
+and which ends ``SIGNOFF OPEN`` for the lane with every missed row listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -252,56 +253,62 @@ on a clean clone of the release (``build/signoff/lane``), which ends
    * - Bit errors, 254 bits
      - 0
      - 0
-     - 50 (missed)
+     - 1 (missed)
      - 0
      - lane, extracted
    * - Worst inner eye height at the slicer inputs
      - at least 12 mV
-     - 25.5 mV
-     - -11.9 mV (missed)
-     - 30.3 mV
+     - 20.4 mV
+     - 12.8 mV
+     - 29.7 mV
      - lane, extracted
    * - Worst inner eye width
      - at least 0.30 UI
-     - 0.445 UI
-     - 0 UI (missed)
-     - 0.62 UI
+     - 0.544 UI
+     - 0.414 UI
+     - 0.550 UI
      - lane, extracted
    * - Bit errors at 400 uA, 254 bits
      - 0
-     - 0, inner eye 41.7 mV
-     -
-     -
+     - 0, inner eye 55.9 mV
+     - 
+     - 
      - lane, extracted
    * - Bit errors at 2.5 GBd, 254 bits (stretch)
      - 0
-     - 1, inner eye 7.2 mV
-     -
-     -
+     - 0, inner eye 20.3 mV
+     - 
+     - 
      - lane, extracted
    * - Energy per bit, clocks included
      - at most 10 pJ/bit at tt
-     - 6.64 pJ/bit
-     - 4.07 pJ/bit
-     - 11.9 pJ/bit
+     - 7.92 pJ/bit
+     - 4.77 pJ/bit
+     - 14.4 pJ/bit
      - lane, extracted
+   * - Pulse-deck eye at the trained CTLE code
+     - at least 22 mV
+     - 33.8 mV
+     - 21.3 mV (missed)
+     - 38.5 mV
+     - model bench, extracted
    * - Vertical margin at 1e-12
      - at least 5 mV
-     - -1.41 mV (missed)
-     - -40.8 mV (missed)
-     - 0.43 mV (missed)
+     - -5.67 mV (missed)
+     - -4.88 mV (missed)
+     - -2.65 mV (missed)
      - model estimate
    * - Vertical margin at 1e-12, 50 uA (stretch)
      - at least 5 mV
-     - -13.5 mV
-     - -42.4 mV
-     - -11.2 mV
+     - not measured
+     - -11.5 mV
+     - -6.4 mV
      - model estimate
    * - Inner eye, model against lane
      - at most 20 %
-     - 9.3 %
-     - 100 % (missed)
-     - 13.7 %
+     - 51.9 % (missed)
+     - 70.1 % (missed)
+     - 28.5 % (missed)
      - model and lane
    * - Level-mismatch ratio at 400 uA
      - at least 0.90
@@ -311,9 +318,15 @@ on a clean clone of the release (``build/signoff/lane``), which ends
      - frontend, extracted
    * - Threshold error before trim, 100 to 400 uA
      - at most 15 %
-     - 4.0 %
-     - 5.1 %
-     - 14.8 %
+     - 3.6 %
+     - 4.6 %
+     - 14.6 %
+     - frontend, extracted
+   * - Coarse range at 400 uA
+     - at least 40 uA
+     - 49.3 uA
+     - 45.9 uA
+     - 52.5 uA
      - frontend, extracted
    * - Slicer offset after trim, 12 samples
      - at most 10 mV
@@ -322,28 +335,34 @@ on a clean clone of the release (``build/signoff/lane``), which ends
      - 3.4 mV
      - slicer, schematic
    * - Slicer LSB
-     -
-     - 0.48 mV
-     - 0.88 mV
-     - 0.28 mV
+     - 
+     - 0.49 mV
+     - 0.90 mV
+     - 0.29 mV
      - model bench, schematic
+   * - Systematic offset at 100 and 400 uA
+     - at most 2 mV
+     - 1.0, 1.5 mV
+     - 1.5, 1.1 mV
+     - 1.1, 1.0 mV
+     - model bench kick deck, extracted
    * - Training time, 100 to 400 uA
      - at most 65,536 word clocks
-     - 14,951 to 18,416
-     - 12,431 to 13,292; times out at 100 uA (missed)
-     - 18,374 to 19,844
+     - 16,190 to 21,545
+     - 11,822 to 18,962
+     - 21,062 to 21,692
      - logic on the model
    * - Trim yield at 100 and 400 uA, 200 draws
      - at least 99 %
-     - 66 %, 71 % (missed)
-     - 0 %, 0 % (missed)
-     - 37.5 %, 38 % (missed)
+     - 98.5 % (missed), 100 %
+     - 100 %, 100 %
+     - 97 %, 97 % (missed)
      - logic on the model
    * - Scan against the model's map
      - at most 3 mV
-     - 2.40 mV
-     - no value (missed)
-     - 1.42 mV
+     - 3.42 mV (missed)
+     - 3.61 mV (missed)
+     - 2.93 mV
      - logic and model
    * - Photodiode reverse bias at the 533 uA peak
      - at least 0 mV
@@ -354,8 +373,8 @@ on a clean clone of the release (``build/signoff/lane``), which ends
 
 The receive logic closes timing in the kit's stock OpenROAD flow at its
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate:
-0 routing violations, setup slack +0.216 ns and hold slack +0.121 ns, 8,931
-cells in 134,681 um2 (``flow`` bench of the same run).
+0 routing violations, setup slack +0.089 ns and hold slack +0.113 ns, 8,975
+cells in 136,401 um2 (``flow`` bench of the same run).
 
 Plots
 -----
@@ -400,41 +419,39 @@ the attempts on each.
    * - row
      - limit
      - best figure and cause
-   * - Error-free at every corner, eye height and width, model agreement,
-       training at ss
-     - 0 errors, 12 mV, 0.30 UI, 20 %, 65,536 word clocks
-     - Met at tt and ff. At ss the extracted taps' wiring on stage 4's
-       outputs and stage 5's inputs closes the eye, training finds no CTLE
-       code and times out, and the lane makes 50 errors in 254 bits at CTLE
-       code 0.
+   * - Error-free at every corner
+     - 0 errors in 254 bits
+     - Met at tt and ff. At ss one error in 254 bits: the bottom slicer of
+       phase 0 decides high on a level 0 between two level 3 symbols.
+   * - Pulse-deck eye at ss
+     - at least 22 mV
+     - 21.3 mV at CTLE code 2. The top level's own eye at ss is 21.9 mV at
+       any instant.
    * - Vertical margin at 1e-12
      - at least 5 mV
-     - -1.41 mV at tt, 0.43 mV at ff (model estimate). The bottom slicer's
-       inner eye and the noise of stages 4 and 5 set it. Other noise seeds
-       of the training give -3.8 to -5.8 mV at tt.
+     - -2.65 mV at ff (model estimate). On the mismatch draw the logic's
+       CTLE search takes code 3 at tt and ff, where the model's best code,
+       1, gives 3.21 and 4.01 mV with centred thresholds.
+   * - Inner eye and eye centres, model against lane
+     - 20 %, 3 mV
+     - 28.5 % and 6.30 mV at ff, more at tt and ss. The slicers' kick at
+       the sampling instant, which the model does not carry.
    * - Trim yield
      - at least 99 %
-     - 71 % at tt and 400 uA. The chains' offset is 1.0 to 1.4 coarse
-       ranges in sigma.
+     - 97 % at ff, 98.5 % at tt and 100 uA.
    * - Chain matching
      - sigma at most 4 uA
-     - 24.0 uA at ss on the unmerged extraction (32.8 uA merged).
+     - 33.1 uA at ss on the merged extraction.
    * - Slicer resolve time and trim range
      - 250 ps, 109 mV
      - 244 ps at ff but 337 ps at tt and 488 ps at ss; 50 mV at ss, 27 mV at ff.
-   * - Systematic offset at 400 uA
-     - at most 2 mV
-     - 4.4 mV at ss. The clock edges kick the undecoupled taps.
    * - Margin after a power step from 400 to 100 uA
      - at least 5 mV
-     - -5.8 mV at ff (model estimate).
-   * - Model eye centre against the lane
-     - at most 3 mV
-     - 1.58 mV at ss, 3.14 mV at tt, 3.37 mV at ff.
+     - -3.3 mV at tt (model estimate).
    * - Scan against the model's map
      - at most 3 mV
-     - 2.40 mV at tt and 1.42 mV at ff; no value at ss, where training
-       times out.
-   * - Stretch: margin at 50 uA, error-free at 2.5 GBd
-     - 5 mV, 0 errors
-     - -11.2 mV at ff; 1 error in 254 bits at tt.
+     - 2.93 mV at ff, 3.42 mV at tt and 3.61 mV at ss.
+   * - Stretch: margin at 50 uA
+     - 5 mV
+     - -6.4 mV at ff; not measured at tt, where the slicer's noise fit
+       refuses decisions that mix at one offset alone.

@@ -452,9 +452,9 @@ the slicer input with the photocurrent held at the ideal threshold
 (``threshold_input_mv_L``). ``mean_decay`` is exp(-UI / ``mean_tau``). The aggressor taps carry each
 level's slope scale at the chosen code. ``slicer_offset_mv`` holds each
 slicer's own offset in the lane's conditions, which the model writes as zero
-and the lane bench fills from its kick deck at the model's CTLE code, turned
-into the ``ref`` less tap frame, so that a positive value raises the slicer's
-threshold.
+and the model bench fills from its kick deck at the model's CTLE code at 100
+and 400 uA, turned into the ``ref`` less tap frame, so that a positive value
+raises the slicer's threshold. The lane and scan roles leave it at zero.
 
 An earlier form kept the pulse taps at the mean and put the difference
 between the three levels into a fixed offset. At 200 uA that offset was

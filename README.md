@@ -54,40 +54,46 @@ same figures with the lane's use.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| `prbs_typical`, `prbs_corners`: errors in 254 bits | 0 | 0 | 50 (missed) | 0 | `lane`, extracted TIA and taps |
-| `eye_height`, worst of six slicers | at least 12 mV | 25.5 mV | -11.9 mV (missed) | 30.3 mV | `lane` |
-| `eye_width`, worst of six slicers | at least 0.30 UI | 0.445 UI | 0 UI (missed) | 0.62 UI | `lane` |
-| `energy` | at most 10 pJ/bit | 6.64 pJ/bit | | | `lane` |
-| `prbs_400ua`: errors in 254 bits at 400 uA | 0 | 0 (inner eye 41.7 mV) | | | `lane` |
-| `model_agreement`, inner eye | at most 20 % | 9.3 % | 100 % (missed) | 13.7 % | `lane`, model against transistors |
-| `model_centre_error` (project row) | at most 3 mV | 3.14 mV (missed) | 1.58 mV | 3.37 mV (missed) | `lane`, model against transistors |
+| `prbs_typical`, `prbs_corners`: errors in 254 bits | 0 | 0 | 1 (missed) | 0 | `lane`, extracted TIA and taps |
+| `eye_height`, worst of six slicers | at least 12 mV | 20.4 mV | 12.8 mV | 29.7 mV | `lane` |
+| `eye_width`, worst of six slicers | at least 0.30 UI | 0.544 UI | 0.414 UI | 0.550 UI | `lane` |
+| `energy` | at most 10 pJ/bit | 7.92 pJ/bit | | | `lane` |
+| `prbs_400ua`: errors in 254 bits at 400 uA | 0 | 0 (inner eye 55.9 mV) | | | `lane` |
+| `model_agreement`, inner eye | at most 20 % | 51.9 % (missed) | 70.1 % (missed) | 28.5 % (missed) | `lane`, model against transistors |
+| `model_centre_error` (project row) | at most 3 mV | 4.90 mV (missed) | 4.39 mV (missed) | 6.30 mV (missed) | `lane`, model against transistors |
+| `pulse_eye` at the trained CTLE code (project row) | at least 22 mV | 33.8 mV | 21.3 mV (missed) | 38.5 mV | `model`, pulse deck |
 | `rlm` at 400 uA | at least 0.90 | 0.978 | 0.947 | 0.923 | `frontend`, extracted TIA and taps |
-| `threshold_error`, 100 to 400 uA | at most 15 % | 4.0 % | 5.1 % | 14.8 % | `frontend` |
+| `threshold_error`, 100 to 400 uA | at most 15 % | 3.6 % | 4.6 % | 14.6 % | `frontend` |
 | `slicer_offset` after trim, 12 samples | at most 10 mV | 1.2 mV | 2.1 mV | 3.4 mV | `slicer`, schematic |
-| `margin` at 1e-12, 100 uA | at least 5 mV | -1.41 mV (missed) | -40.8 mV (missed) | 0.43 mV (missed) | `model`, estimate |
-| `training`, 100 to 400 uA | at most 65,536 word clocks | 14,951 to 18,416 | 12,431 to 13,292, none at 100 uA (timed out) | 18,374 to 19,844 | `model`, logic on the sampled front end |
-| `training_yield`, 200 draws (project row) | at least 99 % | 66 %, 71 % | 0 %, 0 % | 37.5 %, 38 % | `model`, at 100 and 400 uA |
-| `scan_agreement` | at most 3 mV | 2.40 mV | no value (training timed out) | 1.42 mV | `model`, scan against the model's map |
-| `margin_200ua` (project row, with the fault `middle_bypass_on_dummy`) | at least 5 mV | 9.12 mV | | | `model`, estimate |
-| `margin_after_power_step` (project row) | at least 5 mV | -11.7 mV | -25.6 mV | -5.8 mV | `model`, estimate (missed) |
-| `systematic_offset` (project row) at 100 and 400 uA | at most 2 mV | 0.38, 6.0 mV | 0.75, 4.4 mV | 0.88, 5.9 mV | `model` kick deck (missed at 400 uA) |
-| `chain_mismatch`, 30 samples (project row) | at most 4 uA sigma | 38.9 uA | 32.8 uA | 51.3 uA | `chain`, merged extraction (missed) |
-| `pd_reverse_bias`, `mirror_error`, `coarse_range` (project rows) | 0 mV, 0.5 %, 40 uA | 135 mV, 0.07 %, 48.8 uA | 74 mV, 0.21 %, 43.0 uA | 213 mV, 0.14 %, 51.8 uA | `frontend` |
+| `margin` at 1e-12, 100 uA | at least 5 mV | -5.67 mV (missed) | -4.88 mV (missed) | -2.65 mV (missed) | `model`, estimate |
+| `training`, 100 to 400 uA | at most 65,536 word clocks | 16,190 to 21,545 | 11,822 to 18,962 | 21,062 to 21,692 | `model`, logic on the sampled front end |
+| `training_yield`, 200 draws (project row) | at least 99 % | 98.5 % (missed), 100 % | 100 %, 100 % | 97 %, 97 % (missed) | `model`, at 100 and 400 uA |
+| `scan_agreement` | at most 3 mV | 3.42 mV (missed) | 3.61 mV (missed) | 2.93 mV | `model`, scan against the model's map |
+| `margin_200ua` (project row, with the fault `middle_bypass_on_dummy`) | at least 5 mV | 14.08 mV | | | `model`, estimate |
+| `margin_after_power_step` (project row) | at least 5 mV | -3.3 mV | -29.0 mV | -11.7 mV | `model`, estimate (missed) |
+| `systematic_offset` (project row) at 100 and 400 uA | at most 2 mV | 1.0, 1.5 mV | 1.5, 1.1 mV | 1.1, 1.0 mV | `model` kick deck |
+| `chain_mismatch`, 30 samples (project row) | at most 4 uA sigma | 39.8 uA | 33.1 uA | 54.3 uA | `chain`, merged extraction (missed) |
+| `pd_reverse_bias`, `mirror_error`, `coarse_range` (project rows) | 0 mV, 0.5 %, 40 uA | 135 mV, 0.06 %, 49.3 uA | 74 mV, 0.21 %, 45.9 uA | 213 mV, 0.14 %, 52.5 uA | `frontend` |
 | `slicer_resolve`, `trim_range` (project rows) | 250 ps, 109 mV | 337 ps, 40 mV | 488 ps, 50 mV | 244 ps, 27 mV | `slicer`, schematic (missed) |
 | `logic_bench`, `logic_reset` | 0 | 0 failures, 0 unknowns | | | `logic` |
-| `flow_violations`, `flow_setup`, `flow_hold` | 0, at least 0 ns | 0 violations, setup +0.216 ns, hold +0.121 ns at the slow and fast corners with a 5 % derate; 8,931 cells, 134,681 um2 | | | `flow`, stock OpenROAD flow |
-| `margin_50ua` (stretch) | at least 5 mV | -13.5 mV | -42.4 mV | -11.2 mV | `model`, estimate |
-| `prbs_2g5` (stretch): errors in 254 bits at 2.5 GBd | 0 | 1 (inner eye 7.2 mV) | | | `lane` |
+| `flow_violations`, `flow_setup`, `flow_hold` | 0, at least 0 ns | 0 violations, setup +0.089 ns, hold +0.113 ns at the slow and fast corners with a 5 % derate; 8,975 cells, 136,401 um2 | | | `flow`, stock OpenROAD flow |
+| `margin_50ua` (stretch) | at least 5 mV | not measured | -11.5 mV | -6.4 mV | `model`, estimate |
+| `prbs_2g5` (stretch): errors in 254 bits at 2.5 GBd | 0 | 0 (inner eye 20.3 mV) | | | `lane` |
 
-`margin_50ua` and `prbs_2g5` are stretch rows, printed and not gating.
-The `logic` bench (89 cases, 0 failures, 2 of them listed misses), the Icarus reset
-test (0 unknown outputs) and the three `[[fault]]` entries of the lane
-are caught: `middle_bypass_on_dummy` (the middle level's stage 4 bypass
-capacitor drawn to the dummy slice) by `margin_200ua`, `dummy_load_fingers`
-(the dummy's stage 3 load drawn with one finger too many) by
-`threshold_error`, and `outer_slicers_unparked` (the dark loop leaves the
-other outer slicer unparked) by the logic bench. Each drawn cell has its
-own layout fault, caught by LVS or its row.
+`margin_50ua` and `prbs_2g5` are stretch rows, printed and not gating. At
+tt and 50 uA the model bench stops in the slicer figures deck, whose noise
+decisions mix at one offset alone there, so the slicer's noise lies below
+the offsets' resolution and `margin_50ua` is not measured at tt (listed as
+`case_slicer_noise_fit_50ua`). The `logic` bench (0 failures, 1 listed
+miss), the Icarus reset test (0 unknown outputs) and two of the three
+`[[fault]]` entries of the lane are caught: `dummy_load_fingers` (the
+dummy's stage 3 load drawn with one finger too many) by `threshold_error`,
+and `outer_slicers_unparked` (the dark loop leaves the other outer slicer
+unparked) by the logic bench. `middle_bypass_on_dummy` (the middle level's
+stage 4 bypass capacitor drawn to the dummy slice) takes `margin_200ua` from
+14.08 to 7.91 mV, above its limit, because the peaking in stage 3 and the
+CTLE now carries the boost; it is listed on the pending list. Each drawn
+cell has its own layout fault, caught by LVS.
 
 ### Drawn cells
 
@@ -169,12 +175,16 @@ Run the typical transistor lane alone, victim at 100 uA and 2 GBd:
 On a fresh clone this first builds what the lane needs: it netlists the
 schematics, draws and extracts the TIA and the taps, builds the logic bench,
 and makes the virtual environment `.venv` with NumPy, SciPy, scikit-rf and
-pytest from the Python package registry. The bench then runs for about 12
-CPU minutes. Its progress is shown as it is written to
+pytest from the Python package registry. The bench then runs for 8 to 12
+CPU minutes (a fresh clone took 15 minutes in all, with the build). Its
+progress is shown as it is written to
 `build/signoff/lane.sim.lane/spec/lane/tt_baud_2000000000.0_oma_0.0001/command.log`,
 and `signoff sim` prints every figure at the end, `bits_compared` and
-`bit_errors` among them. The command exits 0 when every row is met at this
-point.
+`bit_errors` among them. The command exits 0 when the lane decodes, that is
+0 errors in at least 254 bits by the bench's own figures, even where
+`signoff sim` reports other rows missed at this point (today
+`model_agreement` and `model_centre_error`, both on the pending list), and
+non-zero when it does not decode or the bench fails.
 
 `make lane` runs one point, so every row of the `lane` bench is printed at
 100 uA and 2 GBd, including `prbs_400ua` and `prbs_2g5`, whose own points
@@ -198,7 +208,7 @@ Other targets run what CI does not:
 
 | target | what it runs |
 |---|---|
-| `make flow` | the receive logic through the stock OpenROAD flow, as the `flow` bench does (about 34 CPU minutes on 2 cores) |
+| `make flow` | the receive logic through the stock OpenROAD flow, as the `flow` bench does (about 25 CPU minutes on 2 cores) |
 | `make lane_scan` | a walk of the bottom slicer of phase 1 on the transistor lane at tt, one trim code at a time each way from the trained code, beside the model's map (about 61 CPU minutes, two decks at once; result in the design notes) |
 | `make plots RUN=folder` | the datasheet's plots from one `model` bench point, for example `build/signoff/lane/spec/model/tt_oma_0.0001`; it installs matplotlib into `.venv` |
 
