@@ -1311,6 +1311,24 @@ Lane trained without the kick deck
    offsets. With the ref switches the offsets are at most 1.5 mV at every
    corner and power, and the slow lane above made the same error either way.
 
+Lane deck at a larger step (not kept)
+   With the cap on the lane deck's time step at 20 and 25 ps in place of
+   15 ps, the typical lane deck on the former cells took 338 and 316 CPU s
+   against 358 s and 4,582 and 3,921 time points against 5,561, and read
+   the same data, but the slicer inputs at the sampling instants moved by
+   0.3 to 0.5 mV rms and up to 1.7 mV (hand runs of ``build/runs/
+   base_lane_tt``'s deck). Most of the time goes into the Newton iterations
+   at the clock edges, so the step was left at 0.03 UI.
+
+CI cost under load
+   The same typical lane point cost 455 CPU s with five simulations
+   running on the 8-core machine and 690 to 710 s with nine, and the whole
+   ``signoff run signoff/lane.toml`` with seven jobs beside two other runs
+   took 179 CPU minutes. ``make test`` now runs ``signoff run`` with four
+   jobs, and the whole ``.ci/run`` took 8,773 CPU s (146.2 CPU minutes) in
+   44.5 minutes, with the flow at 966 CPU s against 1,536 s under the
+   heavier load.
+
 Aggressors in the eye centre
    The model took each slicer's eye centre over the lane's victim symbols
    alone, so other aggressor seeds moved the lane's centres by up to 2.0 mV

@@ -46,9 +46,8 @@ shows the lane decoding but proves no low error rate. The margins are
 estimates of the statistical model at 1e-12 with 3 ps rms of sampling jitter,
 the chains' .noise through the slicer's measured sampling window, and the
 slicer's own measured noise and dead zone. All figures are from one `.ci/run`
-on a clean clone of main (the `.ci/run` that this README's figures were
-taken from ends `SIGNOFF OPEN` for the lane and `SIGNOFF PASS` for `tia`
-and `taps`), and `signoff/pending` lists every row
+on a clean clone of main, which ended `SIGNOFF OPEN` for the lane and
+`SIGNOFF PASS` for `tia` and `taps`, and `signoff/pending` lists every row
 still missed with its reason. The datasheet, `doc/datasheet.rst`, gives the
 same figures with the lane's use.
 
@@ -120,27 +119,28 @@ samples). The drawn cells' own configurations judge the unmerged extraction.
 
 ## Simulation cost
 
-The figures come from the same `.ci/run`, on an 8-core machine. The `lane`
-and `model` benches print the CPU time of their ngspice runs
+The figures come from the same `.ci/run`, on an 8-core machine, with
+`signoff run` taking four jobs at a time (`JOBS` in the Makefile). The
+`lane` and `model` benches print the CPU time of their ngspice runs
 (`simulation_cpu_s`), and each deck's time is kept beside it in the run
-folder. The deck benches' figures are elapsed times of one-thread runs.
+folder. CPU seconds depend on the load: the typical lane point took 455 s
+with five simulations running and 690 to 710 s with nine (hand runs of the
+same point), and they differ by about two between machines of one kind.
 
 | bench or deck | CPU time |
 |---|---|
-| `lane` bench, one point (254 compared bits) | 505 to 588 s, of which the lane deck 294 to 345 s, the kick deck 79 to 106 s, the timing deck 31 to 35 s and the pulse deck 21 to 26 s |
-| `model` bench, one point | 112 to 138 s at 50 and 200 uA, 211 to 241 s at 400 uA with the kick deck and the yield sweep, 301 to 358 s at 100 uA with the power step's blocks as well |
-| `slicer` bench, 12 mismatch samples at each corner | about 25 s a sample, 900 s in all |
-| `chain` bench, 30 samples at each corner | 92 s in all |
-| `frontend` bench, 9 points | 122 s in all |
-| `flow` bench, stock OpenROAD flow on 2 cores | 22.1 CPU minutes |
-| demux bit-order test | about 2 minutes a corner |
-| `signoff run signoff/tia.toml`, `signoff/taps.toml` | about 1 and 2 minutes of elapsed time |
-| `.ci/run`, whole | 9,014 CPU s (150.2 CPU minutes), so at least 75 minutes on a 2-core machine, where it has not been run |
+| `lane` bench, one point (254 compared bits) | 523 to 647 s, of which the lane deck 341 to 440 s, the timing deck 40 to 45 s and the pulse deck 35 to 39 s |
+| `model` bench, one point | 94 to 111 s at 50 and 200 uA, 162 to 193 s at 400 uA with the kick deck and the yield sweep, 292 to 330 s at 100 uA with the power step's blocks as well |
+| `flow` bench, stock OpenROAD flow on 2 cores | 966 s (16.1 CPU minutes) |
+| the rest: `slicer`, `chain` and `frontend` decks, the faults, `tia` and `taps`, the demux bit-order test, the build and the tests | about 2,780 s |
+| `.ci/run`, whole | 8,773 CPU s (146.2 CPU minutes) in 44.5 minutes, so at least 73 minutes on a 2-core machine, where it has not been run |
 
-A transistor lane point costs 2.0 to 2.3 CPU s per compared bit against the
-plan's 1 (on the pending list as `budget_lane_cost`): about half of it is
-the lane deck itself at a 0.03 UI step, the rest the block decks that the
-model needs at the same point.
+A transistor lane point costs 2.1 to 2.5 CPU s per compared bit against the
+plan's 1 (on the pending list as `budget_lane_cost`): about two thirds of
+it is the lane deck itself at a 0.03 UI step under the sparse solver, the
+rest the block decks that the model needs at the same point. The lane
+bench no longer runs the kick deck, whose offsets only the `model` bench's
+rows judge.
 
 
 ## Ports
