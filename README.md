@@ -113,9 +113,11 @@ extraction keeps one device a finger. A merged device draws one length and
 width error for all its fingers, so the mismatch figures of the lane
 configuration (`chain_mismatch`, the chain offsets in the `model` bench and
 the trim yield) come from the merged netlist and read high: the chains'
-offset sigma is 38.9, 32.8 and 51.3 uA at tt, ss and ff there against 25.9,
-24.0 and 30.3 uA on signoff's unmerged extraction (`chain` bench, 30
-samples). The drawn cells' own configurations judge the unmerged extraction.
+offset sigma is 39.8, 33.1 and 54.3 uA at tt, ss and ff there (`chain`
+bench, 30 samples). On the former cells the same bench gave 38.9, 32.8 and
+51.3 uA merged against 25.9, 24.0 and 30.3 uA on signoff's unmerged
+extraction, which was not run again on the redrawn cells. The drawn cells'
+own configurations judge the unmerged extraction.
 
 ## Simulation cost
 
