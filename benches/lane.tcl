@@ -162,7 +162,7 @@ proc slicer_wiring {root} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*xs([0-5])\s+(\S+)\s+(\S+)\s} $line -> slicer positive negative]} {
             set tap [lindex {out06 out10 out14} [expr {$slicer % 3}]]
-            set ref [string map {out ref} $tap]
+            set ref [decks::level_ref $tap]
             if {[lsort [list $positive $negative]] ne [lsort [list $tap $ref]]} {
                 fail "slicer $slicer in lane.spice takes $positive and $negative, not $tap and $ref"
             }
@@ -189,10 +189,10 @@ proc slicer_input {table wiring slicer prefix suffix} {
 proc on_common_ref {table codes} {
     foreach code $codes {
         set common [measure::column $table v(ref_$code)]
-        foreach level {06 10 14} {
-            set tap [measure::column $table v(out${level}_$code)]
-            set own [measure::column $table v(ref${level}_$code)]
-            dict set table v(out${level}_$code) [lmap t $tap o $own c $common {expr {$t - $o + $c}}]
+        foreach net {out06 out10 out14} {
+            set tap [measure::column $table v(${net}_$code)]
+            set own [measure::column $table v([decks::level_ref $net]_$code)]
+            dict set table v(${net}_$code) [lmap t $tap o $own c $common {expr {$t - $o + $c}}]
         }
     }
     return $table
@@ -1095,8 +1095,9 @@ proc lane_eyes {table placement sent_levels first last ui vdd} {
             fail "phase $phase has [llength $instants] sampling instants in the compared window"
         }
         for {set boundary 1} {$boundary <= 3} {incr boundary} {
-            set ref [measure::column $table v(xlane.[lindex {ref06 ref10 ref14} $boundary-1])]
-            set tap [measure::column $table v(xlane.[lindex {out06 out10 out14} $boundary-1])]
+            set net [lindex {out06 out10 out14} $boundary-1]
+            set ref [measure::column $table v(xlane.[decks::level_ref $net])]
+            set tap [measure::column $table v(xlane.$net)]
             set difference [lmap a $ref b $tap {expr {$a - $b}}]
             lappend eyes [measure::inner_eye $times $difference $instants $symbol_levels $boundary $ui 50]
         }

@@ -215,6 +215,11 @@ proc decks::frontend_outputs {{suffix {}}} {
     return [lmap net {out06 out10 out14 ref ref06 ref10 ref14} {string cat $net $suffix}]
 }
 
+# Name the slicer ref pins of a tap's level, ref06 for out06
+proc decks::level_ref {tap} {
+    return [string map {out ref} $tap]
+}
+
 proc decks::data_ports {} {
     set ports {}
     for {set bit 15} {$bit >= 0} {incr bit -1} {
@@ -262,7 +267,7 @@ proc decks::pulse_deck {settings positive_load negative_load} {
         set ctle0 [expr {$code & 1 ? "high" : "low"}]
         append text "\n* front end at CTLE code $code\n"
         append text "xpd$code drive pd_in$code pd_bias$code 0 photodiode\n"
-        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 21 low]\n"
+        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat [llength [all_tap_ports]] low]\n"
         append text "+ [frontend_outputs _$code] vdda 0 frontend\n"
         foreach net {out06 out10 out14 ref06 ref10 ref14} {
             append text "cw_${net}_$code ${net}_$code 0 15f\n"
@@ -314,7 +319,7 @@ proc decks::small_signal_deck {settings code purpose} {
     append text "xchannel pattern drive 0 channel\nxpd drive pd_in pd_bias 0 photodiode\n"
     append text "ccoupling pd_in 0 [spice_number [expr {2 * $::decks::coupling}]]\n"
     append text "\n* front end at CTLE code $code with six idle slicers\n"
-    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 21 low]\n+ [frontend_outputs] vdda 0 frontend\n"
+    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat [llength [all_tap_ports]] low]\n+ [frontend_outputs] vdda 0 frontend\n"
     foreach net {out06 out10 out14 ref06 ref10 ref14} {
         append text "cw_$net $net 0 15f\n"
     }
@@ -381,7 +386,7 @@ proc decks::transfer_deck {settings positive_load negative_load} {
         append text "xpd$code drive pd_in$code pd_bias$code 0 photodiode\n"
         append text "ipoint$code 0 pd_bias$code dc 0\n"
         append text "ccoupling$code pd_in$code 0 [spice_number [expr {2 * $::decks::coupling}]]\n"
-        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat 21 low]\n"
+        append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat [llength [all_tap_ports]] low]\n"
         append text "+ [frontend_outputs _$code] vdda 0 frontend\n"
         foreach net {out06 out10 out14 ref06 ref10 ref14} {
             append text "cw_${net}_$code ${net}_$code 0 15f\n"
@@ -485,8 +490,7 @@ proc decks::chain_deck {settings header count nominal} {
     append text "\n.control\nop\n"
     for {set k 0} {$k < $count} {incr k} {
         foreach net {out06 out10 out14} {
-            set ref [string map {out ref} $net]
-            append text "let zero = v(${ref}_$k) - v(${net}_$k)\necho \"figure zero_${net}_$k = \$&zero\"\n"
+            append text "let zero = v([level_ref $net]_$k) - v(${net}_$k)\necho \"figure zero_${net}_$k = \$&zero\"\n"
         }
     }
     if {$nominal} {
@@ -496,7 +500,7 @@ proc decks::chain_deck {settings header count nominal} {
         append text "op\n"
         for {set k 0} {$k < $count} {incr k} {
             foreach net {out06 out10 out14} {
-                append text "let stepped = v([string map {out ref} $net]_$k) - v(${net}_$k)\n"
+                append text "let stepped = v([level_ref $net]_$k) - v(${net}_$k)\n"
                 append text "echo \"figure stepped_${net}_$k = \$&stepped\"\n"
             }
         }
@@ -519,7 +523,7 @@ proc decks::gain_deck {settings} {
     append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvlow low 0 0\n"
     append text "\n* mean from the cathode, anode current swept\n"
     append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc 0\ncpd pd_in 0 300f\n"
-    append text "xfe pd_in pd_bias low low [lrepeat 21 low]\n+ [frontend_outputs] vdda 0 frontend\n"
+    append text "xfe pd_in pd_bias low low [lrepeat [llength [all_tap_ports]] low]\n+ [frontend_outputs] vdda 0 frontend\n"
     append text [node_shunt]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append text "dc ilevel 0 [spice_number [expr {1.6 * $mean}]] [spice_number [expr {$oma / 300}]]\n"
@@ -621,7 +625,7 @@ proc decks::kick_deck {settings code} {
     append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc [spice_number $mean]\n"
     append text "cpd pd_in 0 300f\ncbias pd_bias 0 1p\n"
     append text "\n* front end at CTLE code $code, coarse codes at 0\n"
-    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat 21 low]\n+ [frontend_outputs] vdda 0 frontend\n"
+    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat [llength [all_tap_ports]] low]\n+ [frontend_outputs] vdda 0 frontend\n"
 
     # Both searches of a level, each over settling periods and its bits
     set phase_start [list $::decks::kick_settle \

@@ -71,20 +71,9 @@ def eye_edges(samples, symbols, level, compared):
 
 
 def pattern_eye_edges(taps, cursor, level, symbols, compared, crosstalk=()):
-    """Lower and upper edge of that eye with each aggressor's (taps, cursor, symbols) added."""
+    """Lower and upper edge of the deterministic eye of slicer level over the compared symbols,
+    with each aggressor's (taps, cursor, symbols) added."""
     samples = pattern_samples(taps, cursor, level, symbols, compared)
     for aggressor_taps, aggressor_cursor, aggressor_symbols in crosstalk:
         samples = samples + crosstalk_samples(aggressor_taps, aggressor_cursor, aggressor_symbols, compared)
     return eye_edges(samples, symbols, level, compared)
-
-
-def pattern_eye_centre(taps, cursor, level, symbols, compared, crosstalk=()):
-    """Centre of the deterministic eye of slicer level over the compared symbols."""
-    lower, upper = pattern_eye_edges(taps, cursor, level, symbols, compared, crosstalk)
-    return (lower + upper) / 2
-
-
-def pattern_eye_height(taps, cursor, level, symbols, compared, crosstalk=()):
-    """Height of that eye."""
-    lower, upper = pattern_eye_edges(taps, cursor, level, symbols, compared, crosstalk)
-    return upper - lower

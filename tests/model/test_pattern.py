@@ -6,8 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from eyemodel.pattern import (compared_symbols, lane_symbols, pam4_levels, pattern_eye_centre,
-                              pattern_eye_height, prbs7)
+from eyemodel.pattern import compared_symbols, lane_symbols, pam4_levels, pattern_eye_edges, prbs7
 
 from conftest import ROOT, progress
 
@@ -46,6 +45,16 @@ def test_odd_bits_fail(bits, message):
 def test_bad_seed_fails(seed):
     with pytest.raises(ValueError, match="seed"):
         prbs7(seed, 10)
+
+
+def pattern_eye_centre(*arguments):
+    lower, upper = pattern_eye_edges(*arguments)
+    return (lower + upper) / 2
+
+
+def pattern_eye_height(*arguments):
+    lower, upper = pattern_eye_edges(*arguments)
+    return upper - lower
 
 
 def centres(taps, cursor, phase=None):
