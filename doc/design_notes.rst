@@ -1329,6 +1329,26 @@ CI cost under load
    44.5 minutes, with the flow at 966 CPU s against 1,536 s under the
    heavier load.
 
+Model-row fault no longer crosses its row (open)
+   The fault ``middle_bypass_on_dummy`` lifts the middle level's stage 4
+   bypass capacitor to the dummy slice. With the gate resistors' peaking in
+   stage 3 and the CTLE the front end carries most of the boost, so the slip
+   took ``margin_200ua`` only from 14.08 to 7.91 mV at tt, above its 5 mV
+   limit (``.ci/run``). Lifting the top or the bottom level's capacitor in
+   the taps' schematic instead left 7.0 and 6.7 mV (hand model runs at tt and
+   200 uA). The fault stays in and is listed until a slip that takes the row
+   below its limit is chosen.
+
+Slicer noise below the noise deck's resolution at 50 uA
+   At tt and 50 uA the slicer figures deck's noise decisions mixed at one
+   offset alone (11 of 12 low at -0.39 mV, every one high at +0.39 mV). The
+   likelihood then keeps rising with the fit's slope, and the probit stopped
+   on a singular information matrix, a message that named the fit and not
+   the data. The probit now refuses such decisions as noise below the
+   offsets' resolution, and a test holds that case. The model bench still
+   stops there, so ``margin_50ua``, a stretch row, is not measured at tt;
+   offsets set closer to the flip point would resolve it and were not tried.
+
 Aggressors in the eye centre
    The model took each slicer's eye centre over the lane's victim symbols
    alone, so other aggressor seeds moved the lane's centres by up to 2.0 mV

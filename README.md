@@ -134,7 +134,12 @@ same point), and they differ by about two between machines of one kind.
 | `lane` bench, one point (254 compared bits) | 523 to 647 s, of which the lane deck 341 to 440 s, the timing deck 40 to 45 s and the pulse deck 35 to 39 s |
 | `model` bench, one point | 94 to 111 s at 50 and 200 uA, 162 to 193 s at 400 uA with the kick deck and the yield sweep, 292 to 330 s at 100 uA with the power step's blocks as well |
 | `flow` bench, stock OpenROAD flow on 2 cores | 966 s (16.1 CPU minutes) |
-| the rest: `slicer`, `chain` and `frontend` decks, the faults, `tia` and `taps`, the demux bit-order test, the build and the tests | about 2,780 s |
+| `slicer` bench, 12 mismatch samples at each corner | 953 s, 21 to 35 s a sample (elapsed time of one-thread runs) |
+| `chain` bench, 30 samples at each corner | 76 s (elapsed) |
+| `frontend` bench, 9 points | 142 s (elapsed) |
+| the fault `middle_bypass_on_dummy`, one `model` point | 88 s |
+| `signoff run signoff/tia.toml`, `signoff/taps.toml` | about 0.6 and 1.1 minutes of elapsed time |
+| the rest: the other faults, the demux bit-order test, the build and the project's tests | about 1,500 s |
 | `.ci/run`, whole | 8,773 CPU s (146.2 CPU minutes) in 44.5 minutes, so at least 73 minutes on a 2-core machine, where it has not been run |
 
 A transistor lane point costs 2.1 to 2.5 CPU s per compared bit against the
