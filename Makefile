@@ -14,7 +14,7 @@ else
 TOOL_HOME := $(CURDIR)/build/home
 endif
 export HOME := $(TOOL_HOME)
-CELLS := tia ctle taps slicer gray_decoder demux clock_buffer bias
+CELLS := tia ctle taps slicer gray_decoder demux clock_buffer bias well_bias
 XSCHEM_FLAGS := -n -s -q -x --rcfile cells/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all cells layout test unit model demux logic flow signoff lane lane_ready lane_scan plots venv clean
@@ -113,13 +113,15 @@ lane_ready: cells layout logic venv
 # show the bench's progress from its log while it runs
 # signoff sim exits non-zero when any row misses at this point, so the
 # target succeeds when the lane itself decodes: 0 errors in at least 254 bits
-# by the bench's own figures, which a crashed bench never prints.
+# by the bench's own figures, which a crashed bench never prints. The
+# temperature and supply are given too, or the slow and cold rows would add
+# a second point at tt, -10 C and 1.14 V.
 LANE_RUN := build/signoff/lane.sim.lane
-LANE_LOG := $(LANE_RUN)/spec/lane/tt_baud_2000000000.0_oma_0.0001/command.log
+LANE_LOG := $(LANE_RUN)/spec/lane/tt_baud_2000000000.0_oma_0.0001_temp_27.0_vdd_1.2/command.log
 lane: lane_ready
 	@rm -rf $(LANE_RUN)
 	@echo "lane bench progress, kept in $(LANE_LOG):"
-	@signoff sim signoff/lane.toml lane --corner tt --at oma=1e-4 --at baud=2e9 & run=$$!; \
+	@signoff sim signoff/lane.toml lane --corner tt --at oma=1e-4 --at baud=2e9 --at temp=27 --at vdd=1.2 & run=$$!; \
 	    tail -F -n +1 --pid=$$run $(LANE_LOG) 2>/dev/null & \
 	    wait $$run; status=$$?; \
 	    errors=$$(sed -n 's/^bit_errors = //p' $(LANE_LOG) 2>/dev/null | tail -1); \

@@ -3,8 +3,11 @@ pewter-eye chain offset at zero current
 * Include the front end, TIA pair, CTLE and threshold taps
 .include spice/frontend.spice
 
-* Supply the front end at CTLE code 00
+* Supply and bias the front end at CTLE code 00
 vdd vdda 0 {vdd}
+iiref 0 iref 20u
+riref iref 0 1meg
+xbias iref nbias vdda 0 bias
 vctle1 ctle1 0 0
 vctle0 ctle0 0 0
 * Hold every coarse code at 0
@@ -33,7 +36,7 @@ xfe pd_in pd_bias ctle1 ctle0
 + tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
 + tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
 + tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
-+ out06 out10 out14 ref ref06 ref10 ref14 vdda 0 frontend
++ out06 out10 out14 ref ref06 ref10 ref14 nbias vdda 0 frontend
 
 * Keep the photodiode dark, so the dummy is fed no mean
 ibias pd_bias 0 dc 0

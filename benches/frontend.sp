@@ -3,8 +3,11 @@ pewter-eye front end DC levels and thresholds
 * Include the front end, TIA pair, CTLE and threshold taps
 .include spice/frontend.spice
 
-* Supply the front end at CTLE code 00 and coarse codes 0, and load each slicer input
+* Supply and bias the front end at CTLE code 00 and coarse codes 0, and load each slicer input
 vdd vdda 0 {vdd}
+iiref 0 iref 20u
+riref iref 0 1meg
+xbias iref nbias vdda 0 bias
 vctle1 ctle1 0 0
 vctle0 ctle0 0 0
 vtap0_6 tap0_6 0 0
@@ -32,7 +35,7 @@ xfe pd_in pd_bias ctle1 ctle0
 + tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
 + tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
 + tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
-+ out06 out10 out14 ref ref06 ref10 ref14 vdda 0 frontend
++ out06 out10 out14 ref ref06 ref10 ref14 nbias vdda 0 frontend
 cl06 out06 0 40f
 cl10 out10 0 40f
 cl14 out14 0 40f
@@ -50,6 +53,8 @@ voma noma 0 {oma}
 .control
 * Read oma, then sweep the anode current on a grid that holds every level
 op
+let well_forward_bias_mv = 1e3*(v(vdda) - v(xfe.vnw))
+echo "well_forward_bias_mv = $&well_forward_bias_mv"
 let oma = v(noma)
 let s = oma/3
 let h = s/200

@@ -25,6 +25,7 @@ vhigh high 0 {vdd}
 iiref 0 iref 20u
 riref iref 0 1meg
 xbias iref nbias vdda 0 bias
+xwelld nbias vnwd vddd 0 well_bias
 vdrive drive 0 {photo*1e3}
 xpd drive pd_in pd_bias 0 photodiode
 * coarse codes at 0
@@ -53,7 +54,7 @@ xfe pd_in pd_bias high low
 + tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
 + tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
 + tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
-+ out06 out10 out14 ref ref06 ref10 ref14 vdda 0 frontend
++ out06 out10 out14 ref ref06 ref10 ref14 nbias vdda 0 frontend
 
 * clocks through the clock buffers, 2 GBd, clk180 half a period after clk0
 vclk0 clk0_source 0 pulse(0 {vdd} 100p 40p 40p 460p 1n)
@@ -72,17 +73,17 @@ vshift2 out14 in2 0
 vshift3 out06 in3 0
 vshift4 out10 in4 0
 vshift5 out14 in5 0
-xs0 ref06 in0 ck0 low low low low low low low nbias q0 vddd 0 slicer
-xs1 ref10 in1 ck0 low low low low low low low nbias q1 vddd 0 slicer
-xs2 ref14 in2 ck0 low low low low low low low nbias q2 vddd 0 slicer
-xs3 ref06 in3 ck180 low low low low low low low nbias q3 vddd 0 slicer
-xs4 ref10 in4 ck180 low low low low low low low nbias q4 vddd 0 slicer
-xs5 ref14 in5 ck180 low low low low low low low nbias q5 vddd 0 slicer
+xs0 ref06 in0 ck0 low low low low low low low nbias q0 vnwd vddd 0 slicer
+xs1 ref10 in1 ck0 low low low low low low low nbias q1 vnwd vddd 0 slicer
+xs2 ref14 in2 ck0 low low low low low low low nbias q2 vnwd vddd 0 slicer
+xs3 ref06 in3 ck180 low low low low low low low nbias q3 vnwd vddd 0 slicer
+xs4 ref10 in4 ck180 low low low low low low low nbias q4 vnwd vddd 0 slicer
+xs5 ref14 in5 ck180 low low low low low low low nbias q5 vnwd vddd 0 slicer
 
 * the same slicer on ideal sources at ref's DC level, for its offset without the taps
 vplain plain 0 0
 vshift6 plain in6 0
-xs6 plain in6 ck0 low low low low low low low nbias q6 vddd 0 slicer
+xs6 plain in6 ck0 low low low low low low low nbias q6 vnwd vddd 0 slicer
 
 * wire-load estimates of the lane
 cw_out06 out06 0 15f

@@ -1490,7 +1490,7 @@ proc bringup_header {dir oma} {
 
 proc bringup_netlist {dir root} {
     set text "* bench models of the lane's cells\n"
-    foreach cell {tia ctle taps slicer bias gray_decoder demux clock_buffer} {
+    foreach cell {tia ctle taps slicer bias well_bias gray_decoder demux clock_buffer} {
         set path [file join $root benches bringup $cell.spice]
         if {![file isfile $path]} {
             fail "missing $path"

@@ -11,6 +11,7 @@ vdd vdd 0 {vdd}
 iref 0 iref 20u
 rref iref 0 1meg
 xbias iref nbias vdd 0 bias
+xwell nbias vnw vdd 0 well_bias
 
 * clock and inputs through 50 ohm with 35 ps edges
 * vlead holds inp away from its test level for the first cycle of a resolve run, and is 0 V
@@ -37,7 +38,7 @@ vcmhi cmhi 0 {cmhi}
 vcmlo cmlo 0 {cmlo}
 .options noinit
 
-xdut inp inn clk t6 t5 t4 t3 t2 t1 t0 nbias q vdd 0 slicer
+xdut inp inn clk t6 t5 t4 t3 t2 t1 t0 nbias q vnw vdd 0 slicer
 
 .control
 set noaskquit

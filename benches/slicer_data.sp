@@ -9,6 +9,7 @@ vdd vdd 0 {vdd}
 iref 0 iref 20u
 rref iref 0 1meg
 xbias iref nbias vdd 0 bias
+xwell nbias vnw vdd 0 well_bias
 
 * buffered clock, crossing at 200 ps + n ns
 vclk clk 0 pulse(0 {vdd} 180p 40p 40p 460p 1n)
@@ -47,7 +48,7 @@ vt1 t1 0 0
 vt0 t0 0 0
 .options noinit
 
-xdut inp inn clk t6 t5 t4 t3 t2 t1 t0 nbias q vdd 0 slicer
+xdut inp inn clk t6 t5 t4 t3 t2 t1 t0 nbias q vnw vdd 0 slicer
 
 .control
 set noaskquit

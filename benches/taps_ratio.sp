@@ -1,6 +1,7 @@
 pewter-eye stage 4 ratio of the threshold taps
 
-* Supply the taps with every coarse code at 0
+* Supply the taps with every coarse code at 0 and the well at vdda, where the
+* well bias holds it at tt, ss at 95 C and ff at -10 C
 vdd vdda 0 {vdd}
 vtap0_6 tap0_6 0 0
 vtap0_5 tap0_5 0 0
@@ -31,7 +32,7 @@ xdut main dummy
 + tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
 + tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
 + tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
-+ out06 out10 out14 ref ref06 ref10 ref14 vdda 0 taps
++ out06 out10 out14 ref ref06 ref10 ref14 vdda vdda 0 taps
 cl06 out06 0 40f
 cl10 out10 0 40f
 cl14 out14 0 40f

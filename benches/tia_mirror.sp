@@ -1,8 +1,9 @@
 pewter-eye TIA mirror error
 
 * Supply the TIA pair and load both outputs with a CTLE half's input
+* Tie the chains' well to vdda, where the well bias holds it at this configuration's corners
 vdd vdda 0 {vdd}
-xtia pd_in pd_bias main dummy vdda 0 tia
+xtia pd_in pd_bias main dummy vdda vdda 0 tia
 cmain main 0 20f
 cdummy dummy 0 20f
 

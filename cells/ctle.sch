@@ -10,6 +10,7 @@ C {ipin.sym} -400 -320 0 0 {name=p3 lab=ctle1}
 C {ipin.sym} -400 -280 0 0 {name=p4 lab=ctle0}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=out_main}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=out_dummy}
+C {iopin.sym} -600 -160 0 0 {name=p9 lab=vnw}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=vss}
 T {pewter-eye CTLE} -400 -480 0 0 0.4 0.4 {}
@@ -29,7 +30,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 90 2 0 {name=l1 lab=out_main}
 C {lab_pin.sym} 20 30 2 0 {name=l2 lab=sp_m}
 C {lab_pin.sym} -20 60 0 0 {name=l3 lab=in_main}
-C {lab_pin.sym} 20 60 2 0 {name=l4 lab=vdda}
+C {lab_pin.sym} 20 60 2 0 {name=l4 lab=vnw}
 T {L 0.25u keeps it saturated at 533 uA} 110 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M1N
 l=0.25u
@@ -185,7 +186,7 @@ spiceprefix=X
 C {lab_pin.sym} 1670 90 2 0 {name=l41 lab=out_main}
 C {lab_pin.sym} 1670 30 2 0 {name=l42 lab=tp_m}
 C {lab_pin.sym} 1630 60 0 0 {name=l43 lab=out_main_gate}
-C {lab_pin.sym} 1670 60 2 0 {name=l44 lab=vdda}
+C {lab_pin.sym} 1670 60 2 0 {name=l44 lab=vnw}
 T {slightly strong, sets the zero level near 0.55 V} 1760 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 180 0 0 {name=M2N
 l=0.13u
@@ -237,7 +238,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 1190 2 0 {name=l53 lab=out_dummy}
 C {lab_pin.sym} 20 1130 2 0 {name=l54 lab=sp_d}
 C {lab_pin.sym} -20 1160 0 0 {name=l55 lab=in_dummy}
-C {lab_pin.sym} 20 1160 2 0 {name=l56 lab=vdda}
+C {lab_pin.sym} 20 1160 2 0 {name=l56 lab=vnw}
 T {L 0.25u keeps it saturated at 533 uA} 110 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=D1N
 l=0.25u
@@ -393,7 +394,7 @@ spiceprefix=X
 C {lab_pin.sym} 1670 1190 2 0 {name=l93 lab=out_dummy}
 C {lab_pin.sym} 1670 1130 2 0 {name=l94 lab=tp_d}
 C {lab_pin.sym} 1630 1160 0 0 {name=l95 lab=out_dummy_gate}
-C {lab_pin.sym} 1670 1160 2 0 {name=l96 lab=vdda}
+C {lab_pin.sym} 1670 1160 2 0 {name=l96 lab=vnw}
 T {slightly strong, sets the zero level near 0.55 V} 1760 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 1280 0 0 {name=D2N
 l=0.13u

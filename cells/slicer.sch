@@ -17,6 +17,7 @@ C {ipin.sym} -400 320 0 0 {name=l9 lab=trim1}
 C {ipin.sym} -400 360 0 0 {name=l10 lab=trim0}
 C {ipin.sym} -400 400 0 0 {name=l11 lab=nbias}
 C {opin.sym} -400 440 0 0 {name=l12 lab=q}
+C {iopin.sym} -600 480 0 0 {name=lvnw lab=vnw}
 C {iopin.sym} -400 480 0 0 {name=l13 lab=vddd}
 C {iopin.sym} -400 520 0 0 {name=l14 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
@@ -69,7 +70,7 @@ spiceprefix=X
 C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=yb}
 C {lab_pin.sym} 1180 0 0 0 {name=l28 lab=inp}
 C {lab_pin.sym} 1220 -30 0 0 {name=l29 lab=tp}
-C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=vddd}
+C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=vnw}
 T {8/0.13 PMOS pair, 3.1 mV pair sigma, carries the bottom of the range} 1260 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP2
 l=0.13u
@@ -82,7 +83,7 @@ spiceprefix=X
 C {lab_pin.sym} 1620 30 0 0 {name=l31 lab=ya}
 C {lab_pin.sym} 1580 0 0 0 {name=l32 lab=inn}
 C {lab_pin.sym} 1620 -30 0 0 {name=l33 lab=tp}
-C {lab_pin.sym} 1620 0 0 0 {name=l34 lab=vddd}
+C {lab_pin.sym} 1620 0 0 0 {name=l34 lab=vnw}
 T {PMOS pair} 1660 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MTP
 l=0.13u
@@ -95,7 +96,7 @@ spiceprefix=X
 C {lab_pin.sym} 2020 30 0 0 {name=l35 lab=tp}
 C {lab_pin.sym} 1980 0 0 0 {name=l36 lab=clkb}
 C {lab_pin.sym} 2020 -30 0 0 {name=l37 lab=vddd}
-C {lab_pin.sym} 2020 0 0 0 {name=l38 lab=vddd}
+C {lab_pin.sym} 2020 0 0 0 {name=l38 lab=vnw}
 T {16/0.13 PMOS tail, y rises within 100 ps of the clock} 2060 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MY1
 l=0.13u
@@ -134,7 +135,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 330 0 0 {name=l47 lab=ya}
 C {lab_pin.sym} 780 300 0 0 {name=l48 lab=clkb}
 C {lab_pin.sym} 820 270 0 0 {name=l49 lab=vddd}
-C {lab_pin.sym} 820 300 0 0 {name=l50 lab=vddd}
+C {lab_pin.sym} 820 300 0 0 {name=l50 lab=vnw}
 T {1/0.52 y ramp, small so the pair current dominates y, long for matching} 860 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MQ2
 l=0.52u
@@ -147,7 +148,7 @@ spiceprefix=X
 C {lab_pin.sym} 1220 330 0 0 {name=l51 lab=yb}
 C {lab_pin.sym} 1180 300 0 0 {name=l52 lab=clkb}
 C {lab_pin.sym} 1220 270 0 0 {name=l53 lab=vddd}
-C {lab_pin.sym} 1220 300 0 0 {name=l54 lab=vddd}
+C {lab_pin.sym} 1220 300 0 0 {name=l54 lab=vnw}
 T {matched to MQ1} 1260 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MX1
 l=0.26u
@@ -212,7 +213,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 630 0 0 {name=l71 lab=outn}
 C {lab_pin.sym} 780 600 0 0 {name=l72 lab=outp}
 C {lab_pin.sym} 820 570 0 0 {name=l73 lab=vddd}
-C {lab_pin.sym} 820 600 0 0 {name=l74 lab=vddd}
+C {lab_pin.sym} 820 600 0 0 {name=l74 lab=vnw}
 T {3/0.13 latch PMOS, restores the losing side} 860 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=ML4
 l=0.13u
@@ -225,7 +226,7 @@ spiceprefix=X
 C {lab_pin.sym} 1220 630 0 0 {name=l75 lab=outp}
 C {lab_pin.sym} 1180 600 0 0 {name=l76 lab=outn}
 C {lab_pin.sym} 1220 570 0 0 {name=l77 lab=vddd}
-C {lab_pin.sym} 1220 600 0 0 {name=l78 lab=vddd}
+C {lab_pin.sym} 1220 600 0 0 {name=l78 lab=vnw}
 T {latch PMOS} 1260 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MR1
 l=0.13u
@@ -238,7 +239,7 @@ spiceprefix=X
 C {lab_pin.sym} 1620 630 0 0 {name=l79 lab=outn}
 C {lab_pin.sym} 1580 600 0 0 {name=l80 lab=clk}
 C {lab_pin.sym} 1620 570 0 0 {name=l81 lab=vddd}
-C {lab_pin.sym} 1620 600 0 0 {name=l82 lab=vddd}
+C {lab_pin.sym} 1620 600 0 0 {name=l82 lab=vnw}
 T {2/0.13 output reset within the 500 ps low phase} 1660 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MR2
 l=0.13u
@@ -251,7 +252,7 @@ spiceprefix=X
 C {lab_pin.sym} 2020 630 0 0 {name=l83 lab=outp}
 C {lab_pin.sym} 1980 600 0 0 {name=l84 lab=clk}
 C {lab_pin.sym} 2020 570 0 0 {name=l85 lab=vddd}
-C {lab_pin.sym} 2020 600 0 0 {name=l86 lab=vddd}
+C {lab_pin.sym} 2020 600 0 0 {name=l86 lab=vnw}
 T {2/0.13 output reset within the 500 ps low phase} 2060 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MR3
 l=0.13u
@@ -264,7 +265,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 930 0 0 {name=l87 lab=xn}
 C {lab_pin.sym} -20 900 0 0 {name=l88 lab=clk}
 C {lab_pin.sym} 20 870 0 0 {name=l89 lab=vddd}
-C {lab_pin.sym} 20 900 0 0 {name=l90 lab=vddd}
+C {lab_pin.sym} 20 900 0 0 {name=l90 lab=vnw}
 T {3/0.13 resets xn from 0 V within 500 ps} 60 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MR4
 l=0.13u
@@ -277,7 +278,7 @@ spiceprefix=X
 C {lab_pin.sym} 420 930 0 0 {name=l91 lab=xp}
 C {lab_pin.sym} 380 900 0 0 {name=l92 lab=clk}
 C {lab_pin.sym} 420 870 0 0 {name=l93 lab=vddd}
-C {lab_pin.sym} 420 900 0 0 {name=l94 lab=vddd}
+C {lab_pin.sym} 420 900 0 0 {name=l94 lab=vnw}
 T {integrating node reset} 460 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MQ3
 l=0.13u
@@ -290,7 +291,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 930 0 0 {name=l95 lab=outp}
 C {lab_pin.sym} 780 900 0 0 {name=l96 lab=clk}
 C {lab_pin.sym} 820 870 0 0 {name=l97 lab=outn}
-C {lab_pin.sym} 820 900 0 0 {name=l98 lab=vddd}
+C {lab_pin.sym} 820 900 0 0 {name=l98 lab=vnw}
 T {1/0.13 equalizer, clears the last decision} 860 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MQ4
 l=0.13u
@@ -303,7 +304,7 @@ spiceprefix=X
 C {lab_pin.sym} 1220 930 0 0 {name=l99 lab=xp}
 C {lab_pin.sym} 1180 900 0 0 {name=l100 lab=clk}
 C {lab_pin.sym} 1220 870 0 0 {name=l101 lab=xn}
-C {lab_pin.sym} 1220 900 0 0 {name=l102 lab=vddd}
+C {lab_pin.sym} 1220 900 0 0 {name=l102 lab=vnw}
 T {equalizer} 1260 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MCK1
 l=0.13u
@@ -329,7 +330,7 @@ spiceprefix=X
 C {lab_pin.sym} 2020 930 0 0 {name=l107 lab=clkb}
 C {lab_pin.sym} 1980 900 0 0 {name=l108 lab=clk}
 C {lab_pin.sym} 2020 870 0 0 {name=l109 lab=vddd}
-C {lab_pin.sym} 2020 900 0 0 {name=l110 lab=vddd}
+C {lab_pin.sym} 2020 900 0 0 {name=l110 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MO1
 l=0.13u
 w=0.3u
@@ -354,7 +355,7 @@ spiceprefix=X
 C {lab_pin.sym} 420 1230 0 0 {name=l115 lab=setp}
 C {lab_pin.sym} 380 1200 0 0 {name=l116 lab=outn}
 C {lab_pin.sym} 420 1170 0 0 {name=l117 lab=vddd}
-C {lab_pin.sym} 420 1200 0 0 {name=l118 lab=vddd}
+C {lab_pin.sym} 420 1200 0 0 {name=l118 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MO3
 l=0.13u
 w=0.3u
@@ -379,7 +380,7 @@ spiceprefix=X
 C {lab_pin.sym} 1220 1230 0 0 {name=l123 lab=rstp}
 C {lab_pin.sym} 1180 1200 0 0 {name=l124 lab=outp}
 C {lab_pin.sym} 1220 1170 0 0 {name=l125 lab=vddd}
-C {lab_pin.sym} 1220 1200 0 0 {name=l126 lab=vddd}
+C {lab_pin.sym} 1220 1200 0 0 {name=l126 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MO5
 l=0.13u
 w=1.5u
@@ -404,7 +405,7 @@ spiceprefix=X
 C {lab_pin.sym} 2020 1230 0 0 {name=l131 lab=setn}
 C {lab_pin.sym} 1980 1200 0 0 {name=l132 lab=setp}
 C {lab_pin.sym} 2020 1170 0 0 {name=l133 lab=vddd}
-C {lab_pin.sym} 2020 1200 0 0 {name=l134 lab=vddd}
+C {lab_pin.sym} 2020 1200 0 0 {name=l134 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MO7
 l=0.13u
 w=1.5u
@@ -429,7 +430,7 @@ spiceprefix=X
 C {lab_pin.sym} 420 1530 0 0 {name=l139 lab=rstn}
 C {lab_pin.sym} 380 1500 0 0 {name=l140 lab=rstp}
 C {lab_pin.sym} 420 1470 0 0 {name=l141 lab=vddd}
-C {lab_pin.sym} 420 1500 0 0 {name=l142 lab=vddd}
+C {lab_pin.sym} 420 1500 0 0 {name=l142 lab=vnw}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MS1
 l=0.13u
 w=3u
@@ -441,7 +442,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 1530 0 0 {name=l143 lab=q}
 C {lab_pin.sym} 780 1500 0 0 {name=l144 lab=setn}
 C {lab_pin.sym} 820 1470 0 0 {name=l145 lab=vddd}
-C {lab_pin.sym} 820 1500 0 0 {name=l146 lab=vddd}
+C {lab_pin.sym} 820 1500 0 0 {name=l146 lab=vnw}
 T {3/0.13 NAND latch, sets q in one gate delay} 860 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MS2
 l=0.13u
@@ -454,7 +455,7 @@ spiceprefix=X
 C {lab_pin.sym} 1220 1530 0 0 {name=l147 lab=q}
 C {lab_pin.sym} 1180 1500 0 0 {name=l148 lab=qb}
 C {lab_pin.sym} 1220 1470 0 0 {name=l149 lab=vddd}
-C {lab_pin.sym} 1220 1500 0 0 {name=l150 lab=vddd}
+C {lab_pin.sym} 1220 1500 0 0 {name=l150 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MS3
 l=0.13u
 w=2u
@@ -490,7 +491,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 1830 0 0 {name=l159 lab=qb}
 C {lab_pin.sym} -20 1800 0 0 {name=l160 lab=rstn}
 C {lab_pin.sym} 20 1770 0 0 {name=l161 lab=vddd}
-C {lab_pin.sym} 20 1800 0 0 {name=l162 lab=vddd}
+C {lab_pin.sym} 20 1800 0 0 {name=l162 lab=vnw}
 T {mirror of the q gate} 60 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MS6
 l=0.13u
@@ -503,7 +504,7 @@ spiceprefix=X
 C {lab_pin.sym} 420 1830 0 0 {name=l163 lab=qb}
 C {lab_pin.sym} 380 1800 0 0 {name=l164 lab=q}
 C {lab_pin.sym} 420 1770 0 0 {name=l165 lab=vddd}
-C {lab_pin.sym} 420 1800 0 0 {name=l166 lab=vddd}
+C {lab_pin.sym} 420 1800 0 0 {name=l166 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MS7
 l=0.13u
 w=2u
@@ -639,7 +640,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 2430 0 0 {name=l207 lab=trimb0}
 C {lab_pin.sym} -20 2400 0 0 {name=l208 lab=trim0}
 C {lab_pin.sym} 20 2370 0 0 {name=l209 lab=vddd}
-C {lab_pin.sym} 20 2400 0 0 {name=l210 lab=vddd}
+C {lab_pin.sym} 20 2400 0 0 {name=l210 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MD1N
 l=0.4u
 w=0.15u
@@ -735,7 +736,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 2730 0 0 {name=l239 lab=trimb1}
 C {lab_pin.sym} 780 2700 0 0 {name=l240 lab=trim1}
 C {lab_pin.sym} 820 2670 0 0 {name=l241 lab=vddd}
-C {lab_pin.sym} 820 2700 0 0 {name=l242 lab=vddd}
+C {lab_pin.sym} 820 2700 0 0 {name=l242 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2700 0 0 {name=MD2N
 l=0.4u
 w=0.15u
@@ -831,7 +832,7 @@ spiceprefix=X
 C {lab_pin.sym} 1620 3030 0 0 {name=l271 lab=trimb2}
 C {lab_pin.sym} 1580 3000 0 0 {name=l272 lab=trim2}
 C {lab_pin.sym} 1620 2970 0 0 {name=l273 lab=vddd}
-C {lab_pin.sym} 1620 3000 0 0 {name=l274 lab=vddd}
+C {lab_pin.sym} 1620 3000 0 0 {name=l274 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=MD3N
 l=0.4u
 w=0.15u
@@ -927,7 +928,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 3630 0 0 {name=l303 lab=trimb3}
 C {lab_pin.sym} -20 3600 0 0 {name=l304 lab=trim3}
 C {lab_pin.sym} 20 3570 0 0 {name=l305 lab=vddd}
-C {lab_pin.sym} 20 3600 0 0 {name=l306 lab=vddd}
+C {lab_pin.sym} 20 3600 0 0 {name=l306 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 3600 0 0 {name=MD4N
 l=0.4u
 w=0.15u
@@ -1023,7 +1024,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 3930 0 0 {name=l335 lab=trimb4}
 C {lab_pin.sym} 780 3900 0 0 {name=l336 lab=trim4}
 C {lab_pin.sym} 820 3870 0 0 {name=l337 lab=vddd}
-C {lab_pin.sym} 820 3900 0 0 {name=l338 lab=vddd}
+C {lab_pin.sym} 820 3900 0 0 {name=l338 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3900 0 0 {name=MD5N
 l=0.4u
 w=0.15u
@@ -1119,7 +1120,7 @@ spiceprefix=X
 C {lab_pin.sym} 1620 4230 0 0 {name=l367 lab=trimb5}
 C {lab_pin.sym} 1580 4200 0 0 {name=l368 lab=trim5}
 C {lab_pin.sym} 1620 4170 0 0 {name=l369 lab=vddd}
-C {lab_pin.sym} 1620 4200 0 0 {name=l370 lab=vddd}
+C {lab_pin.sym} 1620 4200 0 0 {name=l370 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4200 0 0 {name=MD6N
 l=0.4u
 w=0.15u
@@ -1216,7 +1217,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 4830 0 0 {name=l399 lab=trimb6}
 C {lab_pin.sym} -20 4800 0 0 {name=l400 lab=trim6}
 C {lab_pin.sym} 20 4770 0 0 {name=l401 lab=vddd}
-C {lab_pin.sym} 20 4800 0 0 {name=l402 lab=vddd}
+C {lab_pin.sym} 20 4800 0 0 {name=l402 lab=vnw}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 4800 0 0 {name=MDCP
 l=0.4u
 w=0.15u
@@ -1288,7 +1289,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 5530 0 0 {name=l600 lab=dacs}
 C {lab_pin.sym} -20 5500 0 0 {name=l601 lab=clk}
 C {lab_pin.sym} 20 5470 0 0 {name=l602 lab=vddd}
-C {lab_pin.sym} 20 5500 0 0 {name=l603 lab=vddd}
+C {lab_pin.sym} 20 5500 0 0 {name=l603 lab=vnw}
 T {4/0.13 returns dacs to vddd within the reset at ss, so the first decision from DC starts like every other} 40 5440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 5500 0 0 {name=MG0AP
 l=0.13u
@@ -1301,7 +1302,7 @@ spiceprefix=X
 C {lab_pin.sym} 420 5530 0 0 {name=l604 lab=g0n}
 C {lab_pin.sym} 380 5500 0 0 {name=l605 lab=trimb0}
 C {lab_pin.sym} 420 5470 0 0 {name=l606 lab=nbias}
-C {lab_pin.sym} 420 5500 0 0 {name=l607 lab=vddd}
+C {lab_pin.sym} 420 5500 0 0 {name=l607 lab=vnw}
 T {PMOS half of the gate select, the NMOS alone cannot pass nbias at ss} 440 5440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 5500 0 0 {name=MG0CP
 l=0.13u
@@ -1314,7 +1315,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 5530 0 0 {name=l608 lab=g0p}
 C {lab_pin.sym} 780 5500 0 0 {name=l609 lab=trim0}
 C {lab_pin.sym} 820 5470 0 0 {name=l610 lab=nbias}
-C {lab_pin.sym} 820 5500 0 0 {name=l611 lab=vddd}
+C {lab_pin.sym} 820 5500 0 0 {name=l611 lab=vnw}
 T {PMOS gate select} 840 5440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 5500 0 0 {name=MG1AP
 l=0.13u
@@ -1327,7 +1328,7 @@ spiceprefix=X
 C {lab_pin.sym} 1220 5530 0 0 {name=l612 lab=g1n}
 C {lab_pin.sym} 1180 5500 0 0 {name=l613 lab=trimb1}
 C {lab_pin.sym} 1220 5470 0 0 {name=l614 lab=nbias}
-C {lab_pin.sym} 1220 5500 0 0 {name=l615 lab=vddd}
+C {lab_pin.sym} 1220 5500 0 0 {name=l615 lab=vnw}
 T {PMOS gate select} 1240 5440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 5500 0 0 {name=MG1CP
 l=0.13u
@@ -1340,7 +1341,7 @@ spiceprefix=X
 C {lab_pin.sym} 1620 5530 0 0 {name=l616 lab=g1p}
 C {lab_pin.sym} 1580 5500 0 0 {name=l617 lab=trim1}
 C {lab_pin.sym} 1620 5470 0 0 {name=l618 lab=nbias}
-C {lab_pin.sym} 1620 5500 0 0 {name=l619 lab=vddd}
+C {lab_pin.sym} 1620 5500 0 0 {name=l619 lab=vnw}
 T {PMOS gate select} 1640 5440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5800 0 0 {name=MG2AP
 l=0.13u
@@ -1353,7 +1354,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 5830 0 0 {name=l620 lab=g2n}
 C {lab_pin.sym} -20 5800 0 0 {name=l621 lab=trimb2}
 C {lab_pin.sym} 20 5770 0 0 {name=l622 lab=nbias}
-C {lab_pin.sym} 20 5800 0 0 {name=l623 lab=vddd}
+C {lab_pin.sym} 20 5800 0 0 {name=l623 lab=vnw}
 T {PMOS gate select} 40 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 5800 0 0 {name=MG2CP
 l=0.13u
@@ -1366,7 +1367,7 @@ spiceprefix=X
 C {lab_pin.sym} 420 5830 0 0 {name=l624 lab=g2p}
 C {lab_pin.sym} 380 5800 0 0 {name=l625 lab=trim2}
 C {lab_pin.sym} 420 5770 0 0 {name=l626 lab=nbias}
-C {lab_pin.sym} 420 5800 0 0 {name=l627 lab=vddd}
+C {lab_pin.sym} 420 5800 0 0 {name=l627 lab=vnw}
 T {PMOS gate select} 440 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 5800 0 0 {name=MG3AP
 l=0.13u
@@ -1379,7 +1380,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 5830 0 0 {name=l628 lab=g3n}
 C {lab_pin.sym} 780 5800 0 0 {name=l629 lab=trimb3}
 C {lab_pin.sym} 820 5770 0 0 {name=l630 lab=nbias}
-C {lab_pin.sym} 820 5800 0 0 {name=l631 lab=vddd}
+C {lab_pin.sym} 820 5800 0 0 {name=l631 lab=vnw}
 T {PMOS gate select} 840 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 5800 0 0 {name=MG3CP
 l=0.13u
@@ -1392,7 +1393,7 @@ spiceprefix=X
 C {lab_pin.sym} 1220 5830 0 0 {name=l632 lab=g3p}
 C {lab_pin.sym} 1180 5800 0 0 {name=l633 lab=trim3}
 C {lab_pin.sym} 1220 5770 0 0 {name=l634 lab=nbias}
-C {lab_pin.sym} 1220 5800 0 0 {name=l635 lab=vddd}
+C {lab_pin.sym} 1220 5800 0 0 {name=l635 lab=vnw}
 T {PMOS gate select} 1240 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 5800 0 0 {name=MG4AP
 l=0.13u
@@ -1405,7 +1406,7 @@ spiceprefix=X
 C {lab_pin.sym} 1620 5830 0 0 {name=l636 lab=g4n}
 C {lab_pin.sym} 1580 5800 0 0 {name=l637 lab=trimb4}
 C {lab_pin.sym} 1620 5770 0 0 {name=l638 lab=nbias}
-C {lab_pin.sym} 1620 5800 0 0 {name=l639 lab=vddd}
+C {lab_pin.sym} 1620 5800 0 0 {name=l639 lab=vnw}
 T {PMOS gate select} 1640 5740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 6100 0 0 {name=MG4CP
 l=0.13u
@@ -1418,7 +1419,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 6130 0 0 {name=l640 lab=g4p}
 C {lab_pin.sym} -20 6100 0 0 {name=l641 lab=trim4}
 C {lab_pin.sym} 20 6070 0 0 {name=l642 lab=nbias}
-C {lab_pin.sym} 20 6100 0 0 {name=l643 lab=vddd}
+C {lab_pin.sym} 20 6100 0 0 {name=l643 lab=vnw}
 T {PMOS gate select} 40 6040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 6100 0 0 {name=MG5AP
 l=0.13u
@@ -1431,7 +1432,7 @@ spiceprefix=X
 C {lab_pin.sym} 420 6130 0 0 {name=l644 lab=g5n}
 C {lab_pin.sym} 380 6100 0 0 {name=l645 lab=trimb5}
 C {lab_pin.sym} 420 6070 0 0 {name=l646 lab=nbias}
-C {lab_pin.sym} 420 6100 0 0 {name=l647 lab=vddd}
+C {lab_pin.sym} 420 6100 0 0 {name=l647 lab=vnw}
 T {PMOS gate select} 440 6040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 6100 0 0 {name=MG5CP
 l=0.13u
@@ -1444,7 +1445,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 6130 0 0 {name=l648 lab=g5p}
 C {lab_pin.sym} 780 6100 0 0 {name=l649 lab=trim5}
 C {lab_pin.sym} 820 6070 0 0 {name=l650 lab=nbias}
-C {lab_pin.sym} 820 6100 0 0 {name=l651 lab=vddd}
+C {lab_pin.sym} 820 6100 0 0 {name=l651 lab=vnw}
 T {PMOS gate select} 840 6040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 6100 0 0 {name=MG6AP
 l=0.13u
@@ -1457,7 +1458,7 @@ spiceprefix=X
 C {lab_pin.sym} 1220 6130 0 0 {name=l652 lab=g6p}
 C {lab_pin.sym} 1180 6100 0 0 {name=l653 lab=trimb6}
 C {lab_pin.sym} 1220 6070 0 0 {name=l654 lab=nbias}
-C {lab_pin.sym} 1220 6100 0 0 {name=l655 lab=vddd}
+C {lab_pin.sym} 1220 6100 0 0 {name=l655 lab=vnw}
 T {PMOS gate select} 1240 6040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 6100 0 0 {name=MG6CP
 l=0.13u
@@ -1470,5 +1471,5 @@ spiceprefix=X
 C {lab_pin.sym} 1620 6130 0 0 {name=l656 lab=g6n}
 C {lab_pin.sym} 1580 6100 0 0 {name=l657 lab=trim6}
 C {lab_pin.sym} 1620 6070 0 0 {name=l658 lab=nbias}
-C {lab_pin.sym} 1620 6100 0 0 {name=l659 lab=vddd}
+C {lab_pin.sym} 1620 6100 0 0 {name=l659 lab=vnw}
 T {PMOS gate select} 1640 6040 0 0 0.2 0.2 {}

@@ -8,6 +8,7 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=pd_in}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=pd_bias}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=main}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=dummy}
+C {iopin.sym} -600 -240 0 0 {name=p7 lab=vnw}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdda}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
 T {pewter-eye TIA pair} -400 -480 0 0 0.4 0.4 {}
@@ -26,7 +27,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 90 2 0 {name=l1 lab=s1}
 C {lab_pin.sym} 20 30 2 0 {name=l2 lab=vdda}
 C {lab_pin.sym} -20 60 0 0 {name=l3 lab=pd_in}
-C {lab_pin.sym} 20 60 2 0 {name=l4 lab=vdda}
+C {lab_pin.sym} 20 60 2 0 {name=l4 lab=vnw}
 T {5 units, gm for Zin under 100 ohm} 110 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M1N[4:0]
 l=0.13u
@@ -65,7 +66,7 @@ spiceprefix=X
 C {lab_pin.sym} 520 90 2 0 {name=l11 lab=s2}
 C {lab_pin.sym} 520 30 2 0 {name=l12 lab=vdda}
 C {lab_pin.sym} 480 60 0 0 {name=l13 lab=s1}
-C {lab_pin.sym} 520 60 2 0 {name=l14 lab=vdda}
+C {lab_pin.sym} 520 60 2 0 {name=l14 lab=vnw}
 T {two units of 15 um} 610 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 180 0 0 {name=M2N[1:0]
 l=0.13u
@@ -91,7 +92,7 @@ spiceprefix=X
 C {lab_pin.sym} 520 350 2 0 {name=l19 lab=s2}
 C {lab_pin.sym} 520 290 2 0 {name=l20 lab=vdda}
 C {lab_pin.sym} 480 320 0 0 {name=l21 lab=s2}
-C {lab_pin.sym} 520 320 2 0 {name=l22 lab=vdda}
+C {lab_pin.sym} 520 320 2 0 {name=l22 lab=vnw}
 T {diode load, 6 units of 22.5 um} 610 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 440 0 0 {name=M2LN[5:0]
 l=0.13u
@@ -118,7 +119,7 @@ spiceprefix=X
 C {lab_pin.sym} 1020 90 2 0 {name=l27 lab=main}
 C {lab_pin.sym} 1020 30 2 0 {name=l28 lab=vdda}
 C {lab_pin.sym} 980 60 0 0 {name=l29 lab=s2}
-C {lab_pin.sym} 1020 60 2 0 {name=l30 lab=vdda}
+C {lab_pin.sym} 1020 60 2 0 {name=l30 lab=vnw}
 T {6 units} 1110 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=M3N[5:0]
 l=0.13u
@@ -144,7 +145,7 @@ spiceprefix=X
 C {lab_pin.sym} 1020 350 2 0 {name=l35 lab=main}
 C {lab_pin.sym} 1020 290 2 0 {name=l36 lab=vdda}
 C {lab_pin.sym} 980 320 0 0 {name=l37 lab=main_gate}
-C {lab_pin.sym} 1020 320 2 0 {name=l38 lab=vdda}
+C {lab_pin.sym} 1020 320 2 0 {name=l38 lab=vnw}
 T {diode load, two units of 15 um, gates through RM3} 1110 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 440 0 0 {name=M3LN[1:0]
 l=0.13u
@@ -172,7 +173,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 1090 2 0 {name=l43 lab=d1}
 C {lab_pin.sym} 20 1030 2 0 {name=l44 lab=vdda}
 C {lab_pin.sym} -20 1060 0 0 {name=l45 lab=din}
-C {lab_pin.sym} 20 1060 2 0 {name=l46 lab=vdda}
+C {lab_pin.sym} 20 1060 2 0 {name=l46 lab=vnw}
 T {5 units, gm for Zin under 100 ohm} 110 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1180 0 0 {name=D1N[4:0]
 l=0.13u
@@ -211,7 +212,7 @@ spiceprefix=X
 C {lab_pin.sym} 520 1090 2 0 {name=l53 lab=d2}
 C {lab_pin.sym} 520 1030 2 0 {name=l54 lab=vdda}
 C {lab_pin.sym} 480 1060 0 0 {name=l55 lab=d1}
-C {lab_pin.sym} 520 1060 2 0 {name=l56 lab=vdda}
+C {lab_pin.sym} 520 1060 2 0 {name=l56 lab=vnw}
 T {two units of 15 um} 610 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1180 0 0 {name=D2N[1:0]
 l=0.13u
@@ -237,7 +238,7 @@ spiceprefix=X
 C {lab_pin.sym} 520 1350 2 0 {name=l61 lab=d2}
 C {lab_pin.sym} 520 1290 2 0 {name=l62 lab=vdda}
 C {lab_pin.sym} 480 1320 0 0 {name=l63 lab=d2}
-C {lab_pin.sym} 520 1320 2 0 {name=l64 lab=vdda}
+C {lab_pin.sym} 520 1320 2 0 {name=l64 lab=vnw}
 T {diode load, 6 units of 22.5 um} 610 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1440 0 0 {name=D2LN[5:0]
 l=0.13u
@@ -264,7 +265,7 @@ spiceprefix=X
 C {lab_pin.sym} 1020 1090 2 0 {name=l69 lab=dummy}
 C {lab_pin.sym} 1020 1030 2 0 {name=l70 lab=vdda}
 C {lab_pin.sym} 980 1060 0 0 {name=l71 lab=d2}
-C {lab_pin.sym} 1020 1060 2 0 {name=l72 lab=vdda}
+C {lab_pin.sym} 1020 1060 2 0 {name=l72 lab=vnw}
 T {6 units} 1110 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1180 0 0 {name=D3N[5:0]
 l=0.13u
@@ -290,7 +291,7 @@ spiceprefix=X
 C {lab_pin.sym} 1020 1350 2 0 {name=l77 lab=dummy}
 C {lab_pin.sym} 1020 1290 2 0 {name=l78 lab=vdda}
 C {lab_pin.sym} 980 1320 0 0 {name=l79 lab=dummy_gate}
-C {lab_pin.sym} 1020 1320 2 0 {name=l80 lab=vdda}
+C {lab_pin.sym} 1020 1320 2 0 {name=l80 lab=vnw}
 T {diode load, two units of 15 um, gates through RD3} 1110 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1440 0 0 {name=D3LN[1:0]
 l=0.13u

@@ -33,7 +33,7 @@ Block diagram
                                                                                               │
    clk0 ──► clock_buffer ──► slicers 0-2 (k = 0.6, 1.0, 1.4) ──► gray_decoder ──┐             │
    clk180 ► clock_buffer ──► slicers 3-5 (k = 0.6, 1.0, 1.4) ──► gray_decoder ──┴► demux ──► data[15:0], clk250
-   iref ──► bias ──► trim DACs of the six slicers                                              │
+   iref ──► bias ──► trim DACs of the six slicers, well_bias of the front end and slicers       │
    rx_logic: last 2:1, PRBS7 check, training, margin scan, registers ◄─────────────────────────┘
      ─► word[31:0] at 125 MHz;  trim0-5, tap0-2, ctle, dark_req back to the lane and the module
 
@@ -44,11 +44,17 @@ Each level's two slicers take ``ref`` through a switch of their own
 slicer inputs alike. Every stage 4 driver is built of identical unit
 drivers, so the bottom level's gain of 1/0.6 comes from 5 units on the
 middle level's load and not from a smaller load.
+The PMOS of the front end and of the slicers sit in n-wells biased by a
+``well_bias`` cell on each supply. A replica inverter in the well is held
+at a current set by ``iref``: at slow transistors, low temperature and low
+supply, where the self-biased inverters lose their overdrive, the cell pulls
+the well below the supply by up to about 0.45 V and forward-biases the PMOS.
+At tt, ff and ss at 95 C the wells stay within about 30 mV of the supply.
 Slicers 0 to 2 decide on ``clk0`` and slicers 3 to 5 on ``clk180``. The TIA
 (both chains, the sense device, the mean filter and the mirror) and the taps
 (stages 4 and 5 of every output and of the dummy, and the coarse DACs) are
-drawn. The CTLE, slicers, bias, decoders, demux and clock buffers are
-schematics.
+drawn. The CTLE, slicers, bias, well bias, decoders, demux and clock
+buffers are schematics.
 
 Ports
 -----

@@ -1346,8 +1346,12 @@ Slicer noise below the noise deck's resolution at 50 uA
    on a singular information matrix, a message that named the fit and not
    the data. The probit now refuses such decisions as noise below the
    offsets' resolution, and a test holds that case. The model bench still
-   stops there, so ``margin_50ua``, a stretch row, is not measured at tt;
-   offsets set closer to the flip point would resolve it and were not tried.
+   stops there, so ``margin_50ua``, a stretch row, is not measured at tt.
+   With the well bias the same refusal came at tt and 100 uA (2 of 12 high at
+   -0.45 mV, all high at +0.45 mV, the other four offsets unmixed), which
+   stopped the ``lane`` bench. The noise decisions now sit at 1, 1.5 and
+   0.5 times the guess on slicers 0, 1 and 2, where they mix, in place of
+   1.5, 2.5 and 2 times.
 
 Aggressors in the eye centre
    The model took each slicer's eye centre over the lane's victim symbols
@@ -1411,6 +1415,66 @@ Singular matrices in the lane under KLU
    sparse solver meet none at tt, ss, ff and 400 uA, so the lane deck no
    longer sets KLU. An 8 ns cut of the fast lane deck took 60.5 CPU s
    against 53.8 s under KLU (hand runs).
+
+Slow transistors, cold and low supply
+-------------------------------------
+
+Figures in this section come from single-bench runs of the lane
+configuration at ss, wcs passives, -10 C and 1.14 V, with the TIA and the
+taps extracted and merged and the other cells from their schematics, and
+from hand decks copied from their run folders.
+
+Lane bench stopped at slow and cold
+   With every PMOS body on its supply the ``lane`` bench stopped in its
+   slicer figures deck: of the inputs from 0.1 to 5 mV only two resolved
+   before the SR latch's window closed. The pulse deck's eye was 5.19 mV at
+   the best CTLE code, against 21.27 mV at ss and 95 C
+   (``build/runs/base_sscold``). The self-biased inverters lose their
+   overdrive when the thresholds rise with cooling and the supply stays at
+   1.14 V. A unit inverter of the chains (20 um, input tied to output) draws
+   333 uA at tt, 179 uA at ss and 95 C and 81 uA at ss and -10 C (one-device
+   operating points), and the slicer's latch is made of the same devices.
+   Every stage wider gains nothing here, because the stages load each other
+   and their bandwidth follows the overdrive, not the width.
+
+Forward-biased wells
+   The PMOS of the front end and of the slicers now sit in n-wells that a
+   ``well_bias`` cell biases, one on ``vdda`` for the front end and one on
+   ``vddd`` for the slicers. A replica inverter in the served well is
+   compared with a current made from ``iref``. Where the replica falls
+   short, the cell pulls the well below the supply, at most 10 uA through
+   45 kohm, and the forward body bias lowers every PMOS threshold in it. The
+   mean sense and its mirror keep their own well on ``vdda``, and their
+   ratio does not depend on it. A fixed well in hand pulse decks at slow and
+   cold gave these eyes of the top level at its own instant, best code:
+
+   =====================  ========
+   well below the supply  eye (mV)
+   =====================  ========
+   0                      5.2
+   0.2 V                  14.6
+   0.3 V                  18.9
+   0.4 V                  23.4
+   0.5 V                  27.6
+   =====================  ========
+
+   At -10 C and 1.14 V the cell sets the front end's well 399 mV below
+   ``vdda`` with slow transistors, 0.95 mV with typical and 0.30 mV with fast
+   ones (``frontend`` bench, ``build/runs/fe_cold``). Each cell draws about
+   0.2 mW at tt, so the lane's energy there rose from 7.92 to 8.01 pJ/bit
+   (``lane`` bench at tt, ``build/runs/lane_tt``).
+
+Singular matrix after a .noise run
+   With the well bias in the decks, the slicer figures deck at tt and the
+   timing deck at slow and cold stopped on a singular matrix at a PMOS noise
+   node, in the direct Newton step of an operating point that followed a
+   ``.noise`` run. Gmin stepping then solved the same point, and the same
+   decks with the well tied to the supply met no such step. The cell's
+   resistor first lay over the substrate, beyond the model's voltage range to
+   its body, and is now drawn over an n-well at the supply, which cleared the
+   tt deck only. Every deck the bench writes now starts its operating points
+   with gmin stepping (``.option noopiter``), which gave the same figures to
+   the last digit in both decks.
 
 Crossed corners
 ---------------

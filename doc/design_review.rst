@@ -11,6 +11,7 @@ notes and logs against the plan.
 Cases D1 to D5 came from hand decks on the extraction of the landed lane,
 which decoded at tt and ff but not at ss, and from a review of the plan's
 slow-corner sizing and gain step against them.
+Case E1 came from a lane run at slow transistors, cold and low supply.
 
 Severity is blocker (the lane cannot meet a binding row), major (a row fails
 at some corner or mode) or minor.
@@ -433,3 +434,10 @@ the kit's stock flow on the logic.
        step and its bank switch together. Not built yet (``gain_step`` on
        the pending list).
      - Not covered yet.
+   * - E1
+     - At ss, -10 C and 1.14 V the lane failed: its self-biased inverters draw
+       a quarter of their typical current.
+     - blocker
+     - A replica-held well bias forward-biases the front end's and slicers'
+       PMOS there.
+     - ``prbs_slow_cold``, ``eye_height_slow_cold``, ``eye_width_slow_cold``.

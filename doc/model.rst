@@ -401,7 +401,7 @@ noise               A ``.noise`` run with the clock held high and slicer 0's int
                     20 GHz. Each of the four nodes of every slicer then gets its own seeded
                     piecewise-linear noise current, a new value every 25 ps from 40 to 340 ps after
                     each clock edge, each pair's two sized to give that pair's density between
-                    them. The inputs sit at the flip point plus fixed offsets of 1.5, 2.5 and 2
+                    them. The inputs sit at the flip point plus fixed offsets of 1, 1.5 and 0.5
                     times a guess from the ``.noise`` run and the window, with alternating signs,
                     on slicers 0, 1 and 2, and a probit
                     fit by maximum likelihood of the decisions against the offsets gives sigma and

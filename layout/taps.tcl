@@ -146,7 +146,7 @@ proc mim {name size x y {top_x ""} {top_y ""}} {
 # are steered to d4; their gates also rise on metal4 tracks.
 set row_pitch 2.0     ;# the 4 um gates' poly needs 1.73 um from row to row
 set switch_pitch 3.2  ;# a switch row's gate and source vias clear the rows beside it
-set vdda_edge -1.0
+set vdda_edge -0.55
 set vss_edge 17.4
 
 # Columns of the logic and its metal2 tracks, from the block's left edge
@@ -421,14 +421,18 @@ proc dac_level {bx y0 level wp wn} {
 
 # Draw the well and supply strips of one DAC or bias column, from y0 to top.
 # The bias column's well stops at well_top, leaving room for NMOS above it.
+# The well's tap strip drops to the vnw rail below the column, and the vdda
+# strip beside it rises to the vdda rail above.
 proc dac_supplies {bx y0 top {well_top ""}} {
     if {$well_top eq ""} {
         set well_top $top
     }
     rect nwell [expr {$bx - 2.0}] [expr {$y0 - 0.5}] [expr {$bx + 8.7}] [expr {$well_top + 0.5}]
-    ntap [expr {$bx - 1.6}] $y0 [expr {$bx - 0.4}] $well_top
-    vwire metal1 [expr {$bx - 1.0}] $well_top [expr {$top + 1.7}] 1.2
-    via [expr {$bx - 1.0}] [expr {$top + 1.7}] 1 3
+    ntap [expr {$bx - 1.7}] $y0 [expr {$bx - 1.0}] $well_top
+    vwire metal1 [expr {$bx - 1.35}] [expr {$y0 - 2.6}] $y0 0.7
+    via [expr {$bx - 1.35}] [expr {$y0 - 2.6}] 1 2
+    vwire metal1 [expr {$bx - 0.55}] $y0 [expr {$top + 1.7}] 0.5
+    via [expr {$bx - 0.55}] [expr {$top + 1.7}] 1 3
     ptap [expr {$bx + 17.2}] $y0 [expr {$bx + 18.4}] $top
     vwire metal1 [expr {$bx + 17.8}] [expr {$y0 - 3.5}] $y0 1.2
     via [expr {$bx + 17.8}] [expr {$y0 - 3.5}] 1 3
@@ -437,14 +441,14 @@ proc dac_supplies {bx y0 top {well_top ""}} {
 # Draw the bias mirror in DAC rows with the DAC's own unit cells: the P diode
 # with the N mirror that feeds it, alternating with the N diode
 proc bias_block {bx y0} {
-    global row_pitch
+    global row_pitch vdda_edge
     for {set row 0} {$row < 32} {incr row} {
         set y [expr {$y0 + 1.0 + $row * $row_pitch}]
         set unit [expr {$row / 2}]
         if {$row % 2 == 0} {
             mos bias_p$unit sg13_lv_pmos 1 4 1 [expr {$bx + 2.9}] $y 1
             mos bias_m$unit sg13_lv_nmos 0.5 4 1 [expr {$bx + 14.5}] $y 1
-            hwire metal1 [expr {$bx - 1.0}] [expr {$bx + 0.71}] $y 0.2
+            hwire metal1 [expr {$bx + $vdda_edge}] [expr {$bx + 0.71}] $y 0.2
             hwire metal1 [expr {$bx + 5.09}] [expr {$bx + 12.31}] $y 0.2
             rect metal1 [expr {$bx + 4.83}] [expr {$y + 0.3}] [expr {$bx + 5.22}] [expr {$y + 0.8}]  ;# drain to gate
             via [expr {$bx + 2.9}] [expr {$y + 0.77}] 1 2
@@ -470,6 +474,7 @@ set y0 30.0                                ;# room for the bias capacitors below
 set blocks {06 6.0 10 27.5 d 49.0 14 70.5} ;# the dummy inside the row, not at an end
 set cell_left -3.5
 set cell_right 100.5
+set well_strap [expr {$cell_left + 0.25}]  ;# vnw on metal2, under the vdda strap
 set units {06 5 10 3 d 3 14 3}             ;# unit drivers of each stage 4
 set unit_wp {06 0.84 10 0.84 14 1.0}       ;# DAC unit widths, as in the schematic
 set unit_wn {06 0.42 10 0.42 14 0.5}
@@ -499,6 +504,7 @@ hwire metal3 $cell_left $cell_right [expr {$dac_top + 1.7}] 1.0
 hwire metal3 $cell_left $cell_right [expr {$y0 - 3.5}] 1.0
 hwire metal3 [expr {$first_bx + 2.0}] [expr {$last_bx + 15.0}] [expr {$y0 - 1.0}] 0.4
 hwire metal3 [expr {$first_bx + 2.0}] [expr {$last_bx + 15.0}] [expr {$y0 - 2.0}] 0.4
+hwire metal2 $well_strap [expr {$last_bx - 1.35}] [expr {$y0 - 2.6}] 0.3
 pring 2.2 [expr {$y0 - 5.4}] [expr {$last_bx + 20.2}] [expr {$dac_top + 3.4}] 0.8
 
 # Place each slice so that its stage 4 drain track lies over its DAC's d4 column
@@ -584,7 +590,6 @@ foreach {tag bx} $blocks {
     hwire metal1 [expr {$x5 - 2.04}] [expr {$x5l + 0.51}] $nbar 0.3
     vwire metal1 [expr {$x5 + 1.0}] [expr {$s0 + 6.0}] $nbar 0.3
     hwire metal1 [expr {$x5 - 2.04}] [expr {$x5l + 0.51}] $pbar 0.3
-    vwire metal1 [expr {$x5 + 1.0}] $pbar [expr {$s0 + 19.0}] 0.3
     via $x4 $rn_top 1 2
     via $x4 $nbar 1 2
     vwire metal2 $x4 $rn_top $nbar 0.3
@@ -635,11 +640,13 @@ ptap $slices_left [expr {$s0 + 5.6}] $slices_right [expr {$s0 + 6.4}]
 pring $slices_left $s0 $slices_right [expr {$s0 + 24.8}] 0.8
 rect nwell [expr {$slices_left + 1.3}] [expr {$s0 + 12.9}] [expr {$slices_right - 1.3}] [expr {$s0 + 19.8}]
 ntap [expr {$slices_left + 1.7}] [expr {$s0 + 18.6}] [expr {$slices_right - 1.7}] [expr {$s0 + 19.4}]
+via [expr {$slices_left + 2.1}] [expr {$s0 + 19.0}] 1 2
+hwire metal2 $well_strap [expr {$slices_left + 2.1}] [expr {$s0 + 19.0}] 0.3
 hwire metal3 $cell_left $cell_right [expr {$s0 + 22.8}] 1.0
 foreach {tag bx} $blocks {
     set x [expr {$slice_x($tag) + 12.0}]
-    via $x [expr {$s0 + 19.0}] 1 3
-    vwire metal3 $x [expr {$s0 + 19.0}] [expr {$s0 + 22.8}] 0.3
+    via $x $pbar 1 3
+    vwire metal3 $x $pbar [expr {$s0 + 22.8}] 0.3
 }
 via [expr {$slices_right - 0.4}] [expr {$s0 + 3.0}] 1 3
 hwire metal3 [expr {$slices_right - 0.4}] $cell_right [expr {$s0 + 3.0}] 1.0
@@ -689,7 +696,7 @@ for {set i -1} {$i <= $n_units} {incr i} {
 
     # Take the sources to the rails
     vwire metal1 [expr {$ux + 0.255}] [expr {$yl + 9.8}] [expr {$yl + 12.5}] 0.26
-    vwire metal1 [expr {$ux + 0.255}] [expr {$yl + 0.9}] [expr {$yl + 4.4}] 0.26
+    vwire metal1 [expr {$ux + 0.255}] [expr {$yl + 1.4}] [expr {$yl + 4.4}] 0.26
 }
 
 # Add the load row's rails, well and guard
@@ -700,9 +707,12 @@ ptap $load_left [expr {$yl + 12.0}] $load_right [expr {$yl + 13.0}]
 ptap $load_left [expr {$yl + 12.0}] [expr {$load_left + 0.8}] [expr {$yl + 34.2}]
 ptap [expr {$load_right - 0.8}] [expr {$yl + 12.0}] $load_right [expr {$yl + 34.2}]
 rect nwell [expr {$load_left - 0.4}] $yl [expr {$load_right + 0.4}] [expr {$yl + 7.5}]
-ntap $load_left [expr {$yl + 0.4}] $load_right [expr {$yl + 1.4}]
-via [expr {$load_left + 0.4}] [expr {$yl + 0.9}] 1 3
-hwire metal3 $cell_left [expr {$load_left + 0.4}] [expr {$yl + 0.9}] 1.0
+ntap $load_left [expr {$yl + 0.3}] $load_right [expr {$yl + 1.0}]
+via [expr {$load_left + 0.4}] [expr {$yl + 0.65}] 1 2
+hwire metal2 $well_strap [expr {$load_left + 0.4}] [expr {$yl + 0.65}] 0.3
+hwire metal1 $load_left $load_right [expr {$yl + 1.4}] 0.4
+via [expr {$load_left + 0.4}] [expr {$yl + 1.4}] 1 3
+hwire metal3 $cell_left [expr {$load_left + 0.4}] [expr {$yl + 1.4}] 1.0
 via [expr {$load_right - 0.4}] [expr {$yl + 12.5}] 1 3
 hwire metal3 [expr {$load_right - 0.4}] $cell_right [expr {$yl + 12.5}] 1.0
 
@@ -821,7 +831,7 @@ hwire metal4 46.0 $cell_right 4.0 0.6
 set top [expr {$row_d + 14.0}]
 pin vdda metal4 $cell_left 0.0 -1.0 $top
 pin vss metal4 98.0 0.0 $cell_right $top
-foreach y [list [expr {$dac_top + 1.7}] [expr {$yl + 0.9}] [expr {$s0 + 22.8}]] {
+foreach y [list [expr {$dac_top + 1.7}] [expr {$yl + 1.4}] [expr {$s0 + 22.8}]] {
     foreach x {-3.0 -2.25 -1.5} {
         via $x $y 3 4
     }
@@ -832,8 +842,11 @@ foreach y [list [expr {$y0 - 3.5}] [expr {$yl + 12.5}] [expr {$s0 + 3.0}]] {
     }
 }
 
+# Join the well rails of the DAC, the slices and the load row on the vnw strap
+pin vnw metal2 $cell_left [expr {$y0 - 2.75}] [expr {$cell_left + 0.5}] [expr {$yl + 0.8}]
+
 # Mark the supplies, then write the GDS and the LEF abstract with all but the pins hidden
-foreach {net use} {vdda power vss ground} {
+foreach {net use} {vdda power vnw power vss ground} {
     port $net use $use
     port $net class bidirectional
 }

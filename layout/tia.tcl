@@ -174,8 +174,8 @@ foreach kind $order {
 }
 set xlast [expr {($column - 1) * $pitch}]
 
-# Draw the rails: substrate taps under vss, well taps over vdda, each 2 um of
-# Metal1 and Metal2 that run on to the supply straps at the right
+# Draw the rails of Metal1 and Metal2 that run on to the supply straps at the
+# right: vss over the substrate taps, vdda 1.4 um wide over the PMOS sources
 set xa -3.5
 set xb [expr {$xlast + 3.5}]
 set dx 76.0
@@ -185,12 +185,20 @@ rect psc [expr {$xa + 0.2}] [expr {$yn - 2.55}] [expr {$xb - 0.2}] [expr {$yn - 
 rect m1 $xa [expr {$yn - 5.35}] $xr [expr {$yn - 1.95}]
 rect m2 -40 [expr {$yn - 5.35}] $xr [expr {$yn - 1.95}]
 rect via1 [expr {$xa + 0.3}] [expr {$yn - 5.1}] [expr {$xr - 0.3}] [expr {$yn - 2.9}]
-rect nwell [expr {$xa - 0.35}] [expr {$yp - 2.1}] [expr {$xb + 0.35}] [expr {$yp + 3.2}]
-rect nsd $xa [expr {$yp + 1.95}] $xb [expr {$yp + 2.75}]
-rect nsc [expr {$xa + 0.2}] [expr {$yp + 2.15}] [expr {$xb - 0.2}] [expr {$yp + 2.55}]
-rect m1 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 3.95}]
-rect m2 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 3.95}]
-rect via1 [expr {$xa + 0.3}] [expr {$yp + 2.9}] [expr {$xr - 0.3}] [expr {$yp + 3.7}]
+rect m1 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 3.35}]
+rect m2 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 3.35}]
+rect via1 [expr {$xa + 0.3}] [expr {$yp + 2.25}] [expr {$xr - 0.3}] [expr {$yp + 3.05}]
+
+# Tie the row well to vnw on its own tap strip above the vdda rail
+# The well bias lifts vnw off vdda at slow and cold, so the taps stay off the
+# rail. Via1 waits for the strip's end past the row, clear of its contacts, to
+# take it up to the vnw pin on Metal2.
+rect nwell [expr {$xa - 0.35}] [expr {$yp - 2.1}] [expr {$xb + 0.35}] [expr {$yp + 4.7}]
+rect nsd $xa [expr {$yp + 3.65}] $xb [expr {$yp + 4.45}]
+rect nsc [expr {$xa + 0.2}] [expr {$yp + 3.85}] [expr {$xb - 0.2}] [expr {$yp + 4.25}]
+rect m1 $xa [expr {$yp + 3.65}] $xr [expr {$yp + 4.45}]
+rect m2 [expr {$xb + 0.5}] [expr {$yp + 3.65}] $xr [expr {$yp + 4.45}]
+rect via1 [expr {$xb + 0.8}] [expr {$yp + 3.85}] [expr {$xr - 0.3}] [expr {$yp + 4.25}]
 
 # Ring the columns and the feedback resistors with substrate taps, tied to vss
 # where the ring's bottom side runs under the rail
@@ -412,7 +420,7 @@ set xs2 [expr {200.0 + $dx}]
 rect m3 $xs1 -5.35 [expr {$xs1 + 3}] 51.0
 rect m3 $xs2 -5.35 [expr {$xs2 + 3}] 51.0
 rect via2 [expr {$xs2 + 0.3}] -5.1 [expr {$xs2 + 2.7}] -2.2
-rect via2 [expr {$xs1 + 0.3}] [expr {$yp + 2.2}] [expr {$xs1 + 2.7}] [expr {$yp + 3.7}]
+rect via2 [expr {$xs1 + 0.3}] [expr {$yp + 2.2}] [expr {$xs1 + 2.7}] [expr {$yp + 3.1}]
 rect via2 [expr {$xs1 + 0.3}] [expr {$ym + 5.95}] [expr {$xs1 + 2.7}] [expr {$ym + 7.45}]
 rect m4 $xs1 25.0 [expr {$xs1 + 3}] 50.5
 # Via4 keeps 0.81 um from the last capacitor's plate (MIM.i)
@@ -420,10 +428,10 @@ rect via3 [expr {$xs1 + 0.6}] 25.3 [expr {$xs1 + 2.7}] 50.2
 rect via4 [expr {$xs1 + 0.6}] 25.3 [expr {$xs1 + 2.7}] 50.2
 
 # Strap both front-end rails with TopMetal1, 3.4 um wide, tied down every 11.6 um.
-# The rails alone measure about 5 ohm end to end (88 and 110 mohm/sq), so the
-# pair's 8 mA fed from one end would drop about 20 mV at stage 1.
+# The rails alone come to about 4 ohm (vss) and 10 ohm (vdda) end to end (88 and
+# 110 mohm/sq), so the pair's 8 mA fed from one end would drop tens of mV at stage 1.
 set yvss [expr {$yn - 3.65}]
-set yvdd [expr {$yp + 2.95}]
+set yvdd [expr {$yp + 2.75}]
 rect metal6 $xa [expr {$yn - 5.35}] $xr [expr {$yn - 1.95}]
 rect metal6 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 5.35}]
 for {set xv 2.9} {$xv < $xs1 - 6} {set xv [expr {$xv + 2 * $pitch}]} {
@@ -450,6 +458,7 @@ foreach {name layer x1 y1 x2 y2} [list \
         pd_bias m4 -40.25 [expr {$track(pd_bias) - 0.25}] -39.5 [expr {$track(pd_bias) + 0.25}] \
         main m4 [expr {205.5 + $dx}] [expr {$track(main) - 0.175}] [expr {206.175 + $dx}] [expr {$track(main) + 0.175}] \
         dummy m4 [expr {205.5 + $dx}] [expr {$track(dummy) - 0.175}] [expr {206.175 + $dx}] [expr {$track(dummy) + 0.175}] \
+        vnw m2 [expr {$xb + 0.5}] [expr {$yp + 3.65}] $xr [expr {$yp + 4.45}] \
         vdda metal6 $xa [expr {$yp + 1.95}] $xr [expr {$yp + 5.35}] \
         vss metal6 $xa [expr {$yn - 5.35}] $xr [expr {$yn - 1.95}]] {
     pin $name $layer $x1 $y1 $x2 $y2

@@ -27,7 +27,7 @@ proc kick_figures {offset} {
         puts $channel ".param slicer_offset = @OFFSET"
         close $channel
         set cells ""
-        foreach cell {tia ctle taps bias gray_decoder demux clock_buffer} {
+        foreach cell {tia ctle taps bias well_bias gray_decoder demux clock_buffer} {
             set channel [open [file join @ROOT benches bringup $cell.spice] r]
             append cells [read $channel]
             close $channel

@@ -20,7 +20,7 @@ proc run_deck {parameters {model {}}} {
     dict for {name value} $values {
         append params ".param $name = $value\n"
     }
-    if {![string match "*\nxtia pd_in pd_bias main dummy vdda 0 tia\n*" $text]} {
+    if {![string match "*\nxtia pd_in pd_bias main dummy vdda vdda 0 tia\n*" $text]} {
         error "tia_mirror.sp does not instantiate the TIA pair"
     }
     set text [string map [list "\n.control\n" "\n.include $model\n$params.control\n"] $text]

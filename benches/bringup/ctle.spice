@@ -1,6 +1,6 @@
 * CTLE bench model
 
-.subckt ctle in_main in_dummy ctle1 ctle0 out_main out_dummy vdda vss
+.subckt ctle in_main in_dummy ctle1 ctle0 out_main out_dummy vnw vdda vss
 
 * input about the pivot
 bin_sig in_sig vss v = v(in_main) - v(vdda) / 2

@@ -4,7 +4,7 @@
 + tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
 + tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
 + tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
-+ out06 out10 out14 ref ref06 ref10 ref14 vdda vss
++ out06 out10 out14 ref ref06 ref10 ref14 vnw vdda vss
 
 * gain 3.5 / k from the CTLE, inverted and compressed alike on every output
 bs06 s06 vss v = v(vdda) / 2 - 0.5 * tanh((v(main) - v(vdda) / 2) * 3.5 / 0.6 / 0.5)

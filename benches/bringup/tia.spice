@@ -1,6 +1,6 @@
 * TIA bench model
 
-.subckt tia pd_in pd_bias main dummy vdda vss
+.subckt tia pd_in pd_bias main dummy vnw vdda vss
 
 * input held near mid-supply through the input resistance
 bin_ref in_ref vss v = v(vdda) / 2

@@ -49,7 +49,7 @@ namespace eval decks {
     variable dead_zone_inputs {3e-3 1e-3 0.3e-3 0.1e-3}
     variable noise_spacing 25e-12
     variable noise_span {40e-12 340e-12}
-    variable noise_offsets {1.5 2.5 2.0}
+    variable noise_offsets {1.0 1.5 0.5}
     variable noise_decisions 64
     variable noise_seed 23
     variable noise_band {1e9 20e9}
@@ -148,9 +148,18 @@ cpole drive vss @C
 }]
 }
 
+# Start every operating point with gmin stepping
+# With the well bias in the decks, the direct Newton step of the operating
+# point after a .noise run met a singular matrix at a PMOS noise node, which
+# gmin stepping then solved to the same point.
+proc decks::operating_point_options {} {
+    return ".option noopiter\n"
+}
+
+# Include the corner's header, the cells and the levels above them
 proc decks::includes {settings} {
     set root [dict get $settings root]
-    set text ""
+    set text [operating_point_options]
     foreach path [list [dict get $settings header] [dict get $settings netlist] \
             [file join $root spice frontend.spice] [file join $root spice lane.spice]] {
         if {![file isfile $path]} {
@@ -159,6 +168,21 @@ proc decks::includes {settings} {
         append text ".include $path\n"
     }
     return $text
+}
+
+# Bias reference of the lane, whose nbias also sets the wells' targets
+proc decks::bias_source {} {
+    return "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+}
+
+# Well bias of the slicers' PMOS from vddd, as in the lane
+proc decks::slicer_well {} {
+    return "xwelld nbias vnwd vddd 0 well_bias\n"
+}
+
+# Bias and well of the bench aggressors' TIAs, which stand for lanes of their own
+proc decks::aggressor_well {} {
+    return "iaggressor_ref 0 aggressor_ref 20u\nxaggressor_bias aggressor_ref aggressor_nbias aggressor_supply 0 bias\nxaggressor_well aggressor_nbias aggressor_well aggressor_supply 0 well_bias\n"
 }
 
 # Shunt every node to ground with 1 Tohm
@@ -261,6 +285,7 @@ proc decks::pulse_deck {settings positive_load negative_load} {
     append text [pattern_source vaggressor_pattern aggressor_pattern $aggressor_currents $ui $::decks::pattern_edge 0]
     append text "xaggressor_channel aggressor_pattern aggressor_drive 0 channel\n"
     append text "\n* bench levels\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+    append text [bias_source]
 
     for {set code 0} {$code < 4} {incr code} {
         set ctle1 [expr {$code & 2 ? "high" : "low"}]
@@ -268,7 +293,7 @@ proc decks::pulse_deck {settings positive_load negative_load} {
         append text "\n* front end at CTLE code $code\n"
         append text "xpd$code drive pd_in$code pd_bias$code 0 photodiode\n"
         append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat [llength [all_tap_ports]] low]\n"
-        append text "+ [frontend_outputs _$code] vdda 0 frontend\n"
+        append text "+ [frontend_outputs _$code] nbias vdda 0 frontend\n"
         foreach net {out06 out10 out14 ref06 ref10 ref14} {
             append text "cw_${net}_$code ${net}_$code 0 15f\n"
         }
@@ -280,9 +305,10 @@ proc decks::pulse_deck {settings positive_load negative_load} {
         append text "caggressor_coupling$code aggressor_in pd_in$code [spice_number [expr {$::decks::coupling / $::decks::aggressor_share}]]\n"
         append text "ccoupling_rest$code pd_in$code 0 [spice_number [expr {2 * $::decks::coupling - $::decks::coupling / $::decks::aggressor_share}]]\n"
     }
-    append text "\n* the aggressor, a real TIA\n"
+    append text "\n* the aggressor, a real TIA with its own bias and well\n"
+    append text [aggressor_well]
     append text "xaggressor_pd aggressor_drive aggressor_in aggressor_bias 0 photodiode\n"
-    append text "xaggressor aggressor_in aggressor_bias aggressor_main aggressor_dummy aggressor_supply 0 tia\n"
+    append text "xaggressor aggressor_in aggressor_bias aggressor_main aggressor_dummy aggressor_well aggressor_supply 0 tia\n"
     append text "caggressor_main aggressor_main 0 20f\ncaggressor_dummy aggressor_dummy 0 20f\n"
 
     set vectors {}
@@ -313,25 +339,25 @@ proc decks::small_signal_deck {settings code purpose} {
     append text [includes $settings]
     append text [bench_subckts]
     append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvlow low 0 0\nvhigh high 0 {vdd}\n"
-    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text [bias_source][slicer_well]
     append text "\n* victim at its mean, 1 V per mA, through the channel\n"
     append text "vpattern pattern 0 dc [spice_number [expr {$mean * 1000}]] ac 1\n"
     append text "xchannel pattern drive 0 channel\nxpd drive pd_in pd_bias 0 photodiode\n"
     append text "ccoupling pd_in 0 [spice_number [expr {2 * $::decks::coupling}]]\n"
     append text "\n* front end at CTLE code $code with six idle slicers\n"
-    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat [llength [all_tap_ports]] low]\n+ [frontend_outputs] vdda 0 frontend\n"
+    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat [llength [all_tap_ports]] low]\n+ [frontend_outputs] nbias vdda 0 frontend\n"
     foreach net {out06 out10 out14 ref06 ref10 ref14} {
         append text "cw_$net $net 0 15f\n"
     }
     dict for {slicer pair} [dict get $settings wiring] {
         lassign $pair positive negative
-        append text "xidle$slicer $positive $negative low [lrepeat 7 low] nbias idle_q$slicer vddd 0 slicer\n"
+        append text "xidle$slicer $positive $negative low [lrepeat 7 low] nbias idle_q$slicer vnwd vddd 0 slicer\n"
     }
 
     if {$purpose eq "loads"} {
         append text "\n* a probe slicer at ref's level\n"
         append text "vprobe_p probe_p 0 dc 0 ac 0\nvprobe_n probe_n 0 dc 0 ac 0\n"
-        append text "xprobe probe_p probe_n low [lrepeat 7 low] nbias probe_q vddd 0 slicer\n"
+        append text "xprobe probe_p probe_n low [lrepeat 7 low] nbias probe_q vnwd vddd 0 slicer\n"
     }
 
     # Hold the sense at the mean while the anode moves to an outer decision point
@@ -375,6 +401,7 @@ proc decks::transfer_deck {settings positive_load negative_load} {
     append text [includes $settings]
     append text [bench_subckts]
     append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvlow low 0 0\nvhigh high 0 {vdd}\n"
+    append text [bias_source]
     append text "\n* victim at its mean, 1 V per mA, through the channel\n"
     append text "vpattern pattern 0 dc [spice_number [expr {$mean * 1000}]] ac 1\n"
     append text "xchannel pattern drive 0 channel\n"
@@ -387,7 +414,7 @@ proc decks::transfer_deck {settings positive_load negative_load} {
         append text "ipoint$code 0 pd_bias$code dc 0\n"
         append text "ccoupling$code pd_in$code 0 [spice_number [expr {2 * $::decks::coupling}]]\n"
         append text "xfe$code pd_in$code pd_bias$code $ctle1 $ctle0 [lrepeat [llength [all_tap_ports]] low]\n"
-        append text "+ [frontend_outputs _$code] vdda 0 frontend\n"
+        append text "+ [frontend_outputs _$code] nbias vdda 0 frontend\n"
         foreach net {out06 out10 out14 ref06 ref10 ref14} {
             append text "cw_${net}_$code ${net}_$code 0 15f\n"
         }
@@ -473,17 +500,19 @@ proc decks::mismatch_header {dir path seed} {
 proc decks::chain_deck {settings header count nominal} {
     set root [dict get $settings root]
     set text "pewter-eye chain offsets at zero current\n"
+    append text [operating_point_options]
     append text ".include $header\n.include [dict get $settings netlist]\n"
     append text ".include [file join $root spice frontend.spice]\n"
     append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvlow low 0 0\n"
     foreach port [all_tap_ports] {
         append text "v$port $port 0 0\n"
     }
+    append text [bias_source]
     for {set k 0} {$k < $count} {incr k} {
         append text "\n* front end $k dark, photodiode capacitance at its input\n"
         append text "cpd$k pd_in$k 0 300f\ncbias$k pd_bias$k 0 1p\n"
         append text "xfe$k pd_in$k pd_bias$k low low [all_tap_ports]\n"
-        append text "+ [frontend_outputs _$k] vdda 0 frontend\n"
+        append text "+ [frontend_outputs _$k] nbias vdda 0 frontend\n"
     }
 
     append text [node_shunt]
@@ -518,12 +547,14 @@ proc decks::gain_deck {settings} {
     set mean [expr {5 * $oma / 6}]
     set root [dict get $settings root]
     set text "pewter-eye slicer input slopes at the decision points\n"
+    append text [operating_point_options]
     append text ".include [dict get $settings header]\n.include [dict get $settings netlist]\n"
     append text ".include [file join $root spice frontend.spice]\n"
     append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvlow low 0 0\n"
+    append text [bias_source]
     append text "\n* mean from the cathode, anode current swept\n"
     append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc 0\ncpd pd_in 0 300f\n"
-    append text "xfe pd_in pd_bias low low [lrepeat [llength [all_tap_ports]] low]\n+ [frontend_outputs] vdda 0 frontend\n"
+    append text "xfe pd_in pd_bias low low [lrepeat [llength [all_tap_ports]] low]\n+ [frontend_outputs] nbias vdda 0 frontend\n"
     append text [node_shunt]
     append text "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append text "dc ilevel 0 [spice_number [expr {1.6 * $mean}]] [spice_number [expr {$oma / 300}]]\n"
@@ -536,9 +567,10 @@ proc decks::gain_deck {settings} {
 # at trim codes 0 and +16, so the same run gives offsets and the LSB.
 proc decks::slicer_deck {settings header count common_mode} {
     set text "pewter-eye slicer offsets and trim step\n"
+    append text [operating_point_options]
     append text ".include $header\n.include [dict get $settings netlist]\n"
     append text "\n* supplies, bias and clock through 50 ohm\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\n"
-    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text [bias_source][slicer_well]
     append text "vclk clk_source 0 pulse(0 {vdd} 50p 35p 35p 465p 1n)\nrclk clk_source clk 50\n"
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         append text "vtrim$bit trim$bit 0 0\n"
@@ -546,7 +578,7 @@ proc decks::slicer_deck {settings header count common_mode} {
     for {set k 0} {$k < $count} {incr k} {
         append text "\n* slicer $k\n"
         append text "vinp$k inp$k 0 [spice_number $common_mode]\nvinn$k inn$k 0 [spice_number $common_mode]\n"
-        append text "xs$k inp$k inn$k clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 nbias q$k vddd 0 slicer\n"
+        append text "xs$k inp$k inn$k clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 nbias q$k vnwd vddd 0 slicer\n"
     }
 
     append text [node_shunt]
@@ -620,12 +652,12 @@ proc decks::kick_deck {settings code} {
     set text "pewter-eye slicer offsets from the kick on the shared taps\n"
     append text [includes $settings]
     append text "\n* supplies, bench levels and bias\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvlow low 0 0\nvhigh high 0 {vdd}\n"
-    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text [bias_source][slicer_well]
     append text "\n* mean from the cathode, anode current at a level's threshold\n"
     append text "ibias pd_bias 0 dc [spice_number $mean]\nilevel vdda pd_in dc [spice_number $mean]\n"
     append text "cpd pd_in 0 300f\ncbias pd_bias 0 1p\n"
     append text "\n* front end at CTLE code $code, coarse codes at 0\n"
-    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat [llength [all_tap_ports]] low]\n+ [frontend_outputs] vdda 0 frontend\n"
+    append text "xfe pd_in pd_bias $ctle1 $ctle0 [lrepeat [llength [all_tap_ports]] low]\n+ [frontend_outputs] nbias vdda 0 frontend\n"
 
     # Both searches of a level, each over settling periods and its bits
     set phase_start [list $::decks::kick_settle \
@@ -658,7 +690,7 @@ proc decks::kick_deck {settings code} {
             dict set signs $slicer 1
         }
         append text "vshift$slicer $tap pin$slicer 0\n"
-        append text "xs$slicer $positive $negative $clock [lrepeat 7 low] nbias q$slicer vddd 0 slicer\n"
+        append text "xs$slicer $positive $negative $clock [lrepeat 7 low] nbias q$slicer vnwd vddd 0 slicer\n"
     }
     append text "\n* wire loads of the lane\n"
     foreach net {out06 out10 out14 ref06 ref10 ref14} {
@@ -740,7 +772,7 @@ proc decks::timing_deck {settings common_mode amplitude cycles} {
     append text [includes $settings]
     append text "\n* supplies and bench levels\nvdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvlow low 0 0\n"
     append text "vslice_n slice_n_source 0 [spice_number $common_mode]\nrslice_n slice_n_source slice_n 100\n"
-    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text [bias_source][slicer_well]
     append text "cw_nbias nbias 0 30f\n"
     append text "\n* clocks and reset\n"
     append text [clock_source clk0 clk0 [expr {2 * $ui}] $ui]
@@ -778,7 +810,7 @@ proc decks::timing_deck {settings common_mode amplitude cycles} {
     append text "cw_ck0 ck0 0 20f\ncw_ck180 ck180 0 20f\n"
     for {set slicer 0} {$slicer < 6} {incr slicer} {
         set clock [expr {$slicer < 3 ? "ck0" : "ck180"}]
-        append text "xs$slicer step$slicer slice_n $clock [lrepeat 7 low] nbias t$slicer vddd 0 slicer\n"
+        append text "xs$slicer step$slicer slice_n $clock [lrepeat 7 low] nbias t$slicer vnwd vddd 0 slicer\n"
     }
     append text "xg0 t0 t1 t2 e1 e0 vddd 0 gray_decoder\nxg1 t3 t4 t5 o1 o0 vddd 0 gray_decoder\n"
     append text "xdmx e1 e0 o1 o0 ck0 ck180 rst [data_ports] clk250 vddd 0 demux\n"
@@ -883,7 +915,7 @@ proc decks::slicer_figures_deck {settings common_mode} {
     append text [includes $settings]
     append text "\n* supplies, bench levels and bias, held at its operating point\n"
     append text "vdda vdda 0 {vdd}\nvddd vddd 0 {vdd}\nvlow low 0 0\nvhigh high 0 {vdd}\n"
-    append text "iiref 0 iref 20u\nriref iref 0 1meg\nxbias iref nbias vdda 0 bias\n"
+    append text [bias_source][slicer_well]
     append text "cw_nbias nbias 0 30f\nchold_nbias nbias 0 [spice_number $::decks::bias_hold]\n"
 
     append text "\n* clock through 50 ohm and the lane's buffer and loads, high for the .noise run\n"
@@ -910,14 +942,14 @@ proc decks::slicer_figures_deck {settings common_mode} {
 
     append text "\n* slicers 0 and 1 at code 0, slicer 2 at code $::decks::full_scale_code from its own sources\n"
     foreach slicer {0 1} {
-        append text "xs$slicer plus$slicer minus$slicer ck0 [lrepeat 7 low] nbias q$slicer vddd 0 slicer\n"
+        append text "xs$slicer plus$slicer minus$slicer ck0 [lrepeat 7 low] nbias q$slicer vnwd vddd 0 slicer\n"
     }
     set trims {}
     foreach bit {6 5 4 3 2 1 0} value [measure::code_bits $::decks::full_scale_code 7] {
         append text "vtrim_$bit trim_$bit 0 [expr {$value ? $vdd : 0}]\n"
         lappend trims trim_$bit
     }
-    append text "xs2 plus2 minus2 ck0 $trims nbias q2 vddd 0 slicer\n"
+    append text "xs2 plus2 minus2 ck0 $trims nbias q2 vnwd vddd 0 slicer\n"
 
     append text "\n* noiseless conductances that hold slicer 0's integrating nodes for the .noise run\n"
     append text "vforce force 0 dc 0\n"
@@ -1156,6 +1188,8 @@ proc decks::lane_deck {settings codes sample_delay victim_currents {walk {}}} {
     append text [pattern_source bpattern pattern $victim_currents $ui $::decks::pattern_edge 0]
     append text "xchannel pattern drive 0 channel\nxpd drive pd_in pd_bias 0 photodiode\n"
 
+    append text "\n* the aggressors' bias and well\n"
+    append text [aggressor_well]
     set index 1
     set mean [expr {5 * $::decks::aggressor_oma / 6}]
     foreach seed $::decks::aggressor_seeds {
@@ -1171,7 +1205,7 @@ proc decks::lane_deck {settings codes sample_delay victim_currents {walk {}}} {
             $::decks::pattern_edge [expr {$::decks::aggressor_delay * $ui}]]
         append text "x${name}_channel ${name}_pattern ${name}_drive 0 channel\n"
         append text "x${name}_pd ${name}_drive ${name}_in ${name}_bias 0 photodiode\n"
-        append text "x$name ${name}_in ${name}_bias ${name}_main ${name}_dummy aggressor_supply 0 tia\n"
+        append text "x$name ${name}_in ${name}_bias ${name}_main ${name}_dummy aggressor_well aggressor_supply 0 tia\n"
         append text "c${name}_main ${name}_main 0 20f\nc${name}_dummy ${name}_dummy 0 20f\n"
         append text "c${name}_coupling ${name}_in pd_in 15f\n"
         incr index

@@ -5,7 +5,7 @@
 + tap0_6 tap0_5 tap0_4 tap0_3 tap0_2 tap0_1 tap0_0
 + tap1_6 tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0
 + tap2_6 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
-+ out06 out10 out14 ref ref06 ref10 ref14 vdda vss
++ out06 out10 out14 ref ref06 ref10 ref14 nbias vdda vss
 
 * Hold the anode at 0.55 V through 50 ohm and the cathode at 0.7 V through 100 ohm
 vanode anode_ref vss 0.55
@@ -48,4 +48,13 @@ bref ref vss v = 0.6 - 2.5*(v(ctle_dummy) - 0.6)
 vref06 ref06 ref 0
 vref10 ref10 ref 0
 vref14 ref14 ref 0
+
+* well at the supply, for the bench's well reading
+rwell vdda vnw 1
 .ends frontend
+
+* Bias with no mirror, so that the deck under test has its nbias
+.subckt bias iref nbias vdda vss
+rin iref nbias 1k
+rload nbias vss 25k
+.ends bias

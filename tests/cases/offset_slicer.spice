@@ -1,6 +1,6 @@
 * Slicer bench model with a fixed input offset
 
-.subckt slicer inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 nbias q vddd vss
+.subckt slicer inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 nbias q vnw vddd vss
 cinp inp vss 5f
 cinn inn vss 5f
 

@@ -3,7 +3,7 @@
 * Both chains give 0.6 V less 400 ohm times their input current. The dummy
 * receives the sensed current times 1 + e, where e in percent runs linearly
 * from mirror_low at 83 uA to mirror_high at 333 uA.
-.subckt tia pd_in pd_bias main dummy vdda vss
+.subckt tia pd_in pd_bias main dummy vnw vdda vss
 
 * sense the anode and cathode currents
 vanode pd_in vss 0

@@ -23,7 +23,7 @@ symbol statistics.
                                                                                              │
  clk0 ─50 Ω─► clock_buffer ─► slicers 0-2 (k = 0.6, 1.0, 1.4) ─► gray_decoder ─┐            │
  clk180 ─50 Ω─► clock_buffer ─► slicers 3-5 (k = 0.6, 1.0, 1.4) ─► gray_decoder ┴► demux ─► data[15:0], clk250
- iref ─► bias ─► trim DACs of the six slicers                                                    │
+ iref ─► bias ─► trim DACs of the six slicers, well_bias of the front end and of the slicers      │
  rx_logic (SystemVerilog): last 2:1, PRBS7 check, training, registers ◄──────────────────────────┘
    ─► word[31:0] at 125 MHz; trim0-5, tap0-2, ctle, dark_req back to the lane
 ```
@@ -35,6 +35,15 @@ output `ref`, so the k = 1.4 slicer switches where the photocurrent divided by
 1.4 equals the mean. Each level's slicers take `ref` through a switch of
 their own (`ref06`, `ref10`, `ref14`), so that a clock edge kicks both
 slicer inputs alike.
+
+The self-biased inverters lose most of their current at slow transistors,
+-10 C and 1.14 V, where their thresholds rise while the supply does not.
+The PMOS of the front end and of the slicers therefore sit in n-wells that a
+`well_bias` cell on each supply biases: a replica inverter in the well is
+compared with a current made from `iref`, and where it falls short the well
+is pulled below the supply by at most about 0.45 V, which forward-biases
+every PMOS in it. At tt, ff and ss at 95 C the wells stay within about 30 mV
+of the supply.
 
 ## Results
 
@@ -185,7 +194,7 @@ and makes the virtual environment `.venv` with NumPy, SciPy, scikit-rf and
 pytest from the Python package registry. The bench then runs for 8 to 12
 CPU minutes (a fresh clone took 15 minutes in all, with the build). Its
 progress is shown as it is written to
-`build/signoff/lane.sim.lane/spec/lane/tt_baud_2000000000.0_oma_0.0001/command.log`,
+`build/signoff/lane.sim.lane/spec/lane/tt_baud_2000000000.0_oma_0.0001_temp_27.0_vdd_1.2/command.log`,
 and `signoff sim` prints every figure at the end, `bits_compared` and
 `bit_errors` among them. The command exits 0 when the lane decodes, that is
 0 errors in at least 254 bits by the bench's own figures, even where
