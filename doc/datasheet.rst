@@ -49,7 +49,7 @@ The PMOS of the front end and of the slicers sit in n-wells biased by a
 at a current set by ``iref``: at slow transistors, low temperature and low
 supply, where the self-biased inverters lose their overdrive, the cell pulls
 the well below the supply by up to about 0.45 V and forward-biases the PMOS.
-At tt, ff and ss at 95 C the wells stay within about 30 mV of the supply.
+At tt, ff and ss at 95 C the wells stay within 25 mV of the supply.
 Slicers 0 to 2 decide on ``clk0`` and slicers 3 to 5 on ``clk180``. The TIA
 (both chains, the sense device, the mean filter and the mirror) and the taps
 (stages 4 and 5 of every output and of the dummy, and the coarse DACs) are
@@ -180,9 +180,9 @@ range flags that show the level. The sweep-end flags (bits 21:16 and 30:28)
 only inform: at high power the bottom eye is wider than a slicer DAC's span,
 and the threshold then lies inside the eye but off its centre.
 
-With the reset values a single pass takes at most about 20,400 word clocks,
-and on the sampled front-end model it takes 12,431 to 19,844 word
-clocks (table below).
+With the reset values training on the sampled front-end model takes 11,969
+to 21,713 word clocks at 100 to 400 uA over the three corners (table
+below).
 The trims are fixed codes and do not follow the received power. Train again
 after a large change of received power, because thresholds trained at 400 uA
 are not centred at 100 uA.
@@ -205,7 +205,7 @@ Each count is a distance in slicer LSBs from the trained threshold to the
 edge of the eye at the scan's error ratio, which is about one error in
 ``32 x WINDOW`` bits. The scan stops at its first error, so it reads a
 little short of the code where one error is expected. Multiply by the
-slicer LSB (0.48 mV at tt and 100 uA, table below) to read millivolts. The
+slicer LSB (0.49 mV at tt and 100 uA, table below) to read millivolts. The
 LSB is measured with a steady input, and in the clocked lane a code can
 move the flip point further, so read the millivolts as an estimate. A
 slicer with a small count on one side and a large count on the other is
@@ -214,7 +214,8 @@ reaches past the trim range there, and its count is only a lower bound.
 Scan with a larger WINDOW for a steeper edge, at the cost of
 about ``(M + 12) (WINDOW + 5)`` word clocks for M codes of margin in all.
 With WINDOW at 128 (one error in about 4,100 bits) the scan's map lies
-within 2.4 mV at tt and 1.4 mV at ff of the model's prediction of what the scan reads.
+within 4.9 mV at tt, 3.4 mV at ss and 1.7 mV at ff of the model's prediction
+of what the scan reads, against 3 mV.
 
 .. figure:: plots/margin_map.png
 
@@ -229,7 +230,9 @@ Electrical characteristics
 
 Supply 1.2 V +-5 %, junction -10 to 95 C. The corners are typical (tt,
 1.20 V, 27 C), slow (ss, wcs passives, 1.14 V, 95 C) and fast (ff, bcs
-passives, 1.26 V, -10 C). Unless a row says otherwise the victim is at
+passives, 1.26 V, -10 C). Rows marked slow and cold take the slow corner to
+-10 C, a crossing of the supply and temperature ranges that the three
+corners do not hold. Unless a row says otherwise the victim is at
 100 uA OMA with both aggressors at 400 uA, at 2 GBd, with the codes that
 the logic trained on the sampled front-end model of the same corner.
 
@@ -238,8 +241,8 @@ extracted from their layouts and every other block from its schematic, one
 PRBS7 run of 127 symbols (254 bits) a point. Such a run shows the lane
 decoding but proves no low error rate. Model figures are estimates of the
 statistical eye at 1e-12 with 3 ps rms of sampling jitter, the chains'
-.noise through the slicer's measured sampling window (98, 138 and 62 ps at
-tt, ss and ff) and the slicer's measured noise (0.33, 0.53 and 0.37 mV rms),
+.noise through the slicer's measured sampling window (92, 135 and 69 ps at
+tt, ss and ff) and the slicer's measured noise (0.33, 0.61 and 0.29 mV rms),
 with its dead zone counted as errors. Every figure is from one ``.ci/run``
 on a clean clone of the release, whose run folder is ``build/signoff/lane``
 (``make lane`` writes its one point into ``build/signoff/lane.sim.lane``),
@@ -264,87 +267,99 @@ and which ends ``SIGNOFF OPEN`` for the lane with every missed row listed in
      - lane, extracted
    * - Worst inner eye height at the slicer inputs
      - at least 12 mV
-     - 20.4 mV
-     - 12.8 mV
-     - 29.7 mV
+     - 21.6 mV
+     - 13.2 mV
+     - 28.7 mV
      - lane, extracted
    * - Worst inner eye width
      - at least 0.30 UI
-     - 0.544 UI
-     - 0.414 UI
-     - 0.550 UI
+     - 0.546 UI
+     - 0.419 UI
+     - 0.711 UI
+     - lane, extracted
+   * - Bit errors, 254 bits, slow and cold
+     - 0
+     - 
+     - 0
+     - 
+     - lane, extracted
+   * - Worst inner eye height and width, slow and cold
+     - at least 12 mV, 0.30 UI
+     - 
+     - 12.7 mV, 0.398 UI
+     - 
      - lane, extracted
    * - Bit errors at 400 uA, 254 bits
      - 0
-     - 0, inner eye 55.9 mV
+     - 0, inner eye 55.6 mV
      - 
      - 
      - lane, extracted
    * - Bit errors at 2.5 GBd, 254 bits (stretch)
      - 0
-     - 0, inner eye 20.3 mV
+     - 0, inner eye 19.8 mV
      - 
      - 
      - lane, extracted
    * - Energy per bit, clocks included
      - at most 10 pJ/bit at tt
-     - 7.92 pJ/bit
-     - 4.77 pJ/bit
-     - 14.4 pJ/bit
+     - 8.01 pJ/bit
+     - 4.90 pJ/bit; 4.08 pJ/bit slow and cold
+     - 14.6 pJ/bit
      - lane, extracted
    * - Pulse-deck eye at the trained CTLE code
      - at least 22 mV
      - 33.8 mV
-     - 21.3 mV (missed)
-     - 38.5 mV
+     - 21.8 mV (missed); 22.1 mV slow and cold
+     - 37.9 mV
      - model bench, extracted
    * - Vertical margin at 1e-12
      - at least 5 mV
-     - -5.67 mV (missed)
-     - -4.88 mV (missed)
-     - -2.65 mV (missed)
+     - -5.59 mV (missed)
+     - -4.97 mV (missed)
+     - 3.37 mV (missed)
      - model estimate
    * - Vertical margin at 1e-12, 50 uA (stretch)
      - at least 5 mV
-     - not measured
-     - -11.5 mV
-     - -6.4 mV
+     - -14.9 mV
+     - -11.1 mV
+     - -9.7 mV
      - model estimate
    * - Inner eye, model against lane
      - at most 20 %
-     - 51.9 % (missed)
-     - 70.1 % (missed)
-     - 28.5 % (missed)
+     - 43.9 % (missed)
+     - 68.5 % (missed)
+     - 22.0 % (missed)
      - model and lane
    * - Level-mismatch ratio at 400 uA
      - at least 0.90
-     - 0.978
-     - 0.947
+     - 0.979
+     - 0.944
      - 0.923
      - frontend, extracted
    * - Threshold error before trim, 100 to 400 uA
      - at most 15 %
-     - 3.6 %
-     - 4.6 %
+     - 3.5 %
+     - 3.8 %
      - 14.6 %
      - frontend, extracted
    * - Coarse range at 400 uA
      - at least 40 uA
-     - 49.3 uA
-     - 45.9 uA
+     - 49.2 uA
+     - 45.7 uA
      - 52.5 uA
      - frontend, extracted
    * - Slicer offset after trim, 12 samples
      - at most 10 mV
      - 1.2 mV
-     - 2.1 mV
-     - 3.4 mV
+     - 2.6 mV
+     - 0.5 mV
      - slicer, schematic
    * - Slicer LSB
      - 
      - 0.49 mV
-     - 0.90 mV
-     - 0.29 mV
+     - 0.85 mV
+     - 0.28 mV
      - model bench, schematic
    * - Systematic offset at 100 and 400 uA
      - at most 2 mV
@@ -354,26 +369,26 @@ and which ends ``SIGNOFF OPEN`` for the lane with every missed row listed in
      - model bench kick deck, extracted
    * - Training time, 100 to 400 uA
      - at most 65,536 word clocks
-     - 16,190 to 21,545
-     - 11,822 to 18,962
-     - 21,062 to 21,692
+     - 16,085 to 21,419
+     - 11,969 to 18,920
+     - 21,125 to 21,713
      - logic on the model
    * - Trim yield at 100 and 400 uA, 200 draws
      - at least 99 %
-     - 98.5 % (missed), 100 %
+     - 97 % (missed), 99.5 %
      - 100 %, 100 %
-     - 97 %, 97 % (missed)
+     - 83 %, 84.5 % (missed)
      - logic on the model
    * - Scan against the model's map
      - at most 3 mV
-     - 3.42 mV (missed)
-     - 3.61 mV (missed)
-     - 2.93 mV
+     - 4.88 mV (missed)
+     - 3.39 mV (missed)
+     - 1.71 mV
      - logic and model
    * - Photodiode reverse bias at the 533 uA peak
      - at least 0 mV
      - 135 mV
-     - 74 mV
+     - 73 mV
      - 213 mV
      - frontend, extracted
 
@@ -427,37 +442,38 @@ the attempts on each.
      - best figure and cause
    * - Error-free at every corner
      - 0 errors in 254 bits
-     - Met at tt and ff. At ss one error in 254 bits: the bottom slicer of
-       phase 0 decides high on a level 0 between two level 3 symbols.
+     - Met at tt, at ff and at slow transistors, -10 C and 1.14 V. At ss
+       and 95 C one error in 254 bits: the bottom slicer of one phase
+       decides high on a level 0 between two level 3 symbols.
    * - Pulse-deck eye at ss
      - at least 22 mV
-     - 21.3 mV at CTLE code 2. The top level's own eye at ss is 21.9 mV at
-       any instant.
+     - 21.8 mV at CTLE code 2 (22.1 mV at slow transistors, -10 C and
+       1.14 V).
    * - Vertical margin at 1e-12
      - at least 5 mV
-     - -2.65 mV at ff (model estimate). On the mismatch draw the logic's
-       CTLE search takes code 3 at tt and ff, where the model's best code,
-       1, gives 3.21 and 4.01 mV with centred thresholds.
+     - 3.37 mV at ff (model estimate), -5.59 mV at tt. On the mismatch draw
+       the logic's CTLE search takes code 3 at tt, where the model's best
+       code, 1, gives 3.14 mV with centred thresholds.
    * - Inner eye and eye centres, model against lane
      - 20 %, 3 mV
-     - 28.5 % and 6.30 mV at ff, more at tt and ss. The slicers' kick at
-       the sampling instant, which the model does not carry.
+     - 22.0 % at ff and 4.19 mV at ss, more elsewhere. The slicers' kick
+       at the sampling instant, which the model does not carry.
    * - Trim yield
      - at least 99 %
-     - 97 % at ff, 98.5 % at tt and 100 uA.
+     - 83 % at ff and 97 % at tt at 100 uA. The chains' offset that the
+       yield draws from comes from six mismatch samples.
    * - Chain matching
      - sigma at most 4 uA
-     - 33.1 uA at ss on the merged extraction.
+     - 34.9 uA at ss on the merged extraction.
    * - Slicer resolve time and trim range
      - 250 ps, 109 mV
-     - 244 ps at ff but 337 ps at tt and 488 ps at ss; 50 mV at ss, 27 mV at ff.
+     - 242 ps at ff but 334 ps at tt and 476 ps at ss; 51 mV at ss, 28 mV at ff.
    * - Margin after a power step from 400 to 100 uA
      - at least 5 mV
-     - -3.3 mV at tt (model estimate).
+     - -0.28 mV at tt (model estimate).
    * - Scan against the model's map
      - at most 3 mV
-     - 2.93 mV at ff, 3.42 mV at tt and 3.61 mV at ss.
+     - 1.71 mV at ff, 3.39 mV at ss and 4.88 mV at tt.
    * - Stretch: margin at 50 uA
      - 5 mV
-     - -6.4 mV at ff; not measured at tt, where the slicer's noise fit
-       refuses decisions that mix at one offset alone.
+     - -9.7 mV at ff (model estimate).

@@ -1327,14 +1327,17 @@ CI cost under load
    took 179 CPU minutes. ``make test`` now runs ``signoff run`` with four
    jobs, and the whole ``.ci/run`` took 8,773 CPU s (146.2 CPU minutes) in
    44.5 minutes, with the flow at 966 CPU s against 1,536 s under the
-   heavier load.
+   heavier load. With the well bias, and a lane point more, it took 7,953
+   CPU s (132.5 CPU minutes) in 38.3 minutes, the lane points 381 to 441
+   CPU s of ngspice against 523 to 647 s and the flow 1,058 s; only one
+   hand deck of 7 CPU s shared the machine then.
 
 Model-row fault no longer crosses its row (open)
    The fault ``middle_bypass_on_dummy`` lifts the middle level's stage 4
    bypass capacitor to the dummy slice. With the gate resistors' peaking in
    stage 3 and the CTLE the front end carries most of the boost, so the slip
    took ``margin_200ua`` only from 14.08 to 7.91 mV at tt, above its 5 mV
-   limit (``.ci/run``). Lifting the top or the bottom level's capacitor in
+   limit (``.ci/run``), and from 14.29 to 8.20 mV with the well bias. Lifting the top or the bottom level's capacitor in
    the taps' schematic instead left 7.0 and 6.7 mV (hand model runs at tt and
    200 uA). The fault stays in and is listed until a slip that takes the row
    below its limit is chosen.
@@ -1345,13 +1348,15 @@ Slicer noise below the noise deck's resolution at 50 uA
    likelihood then keeps rising with the fit's slope, and the probit stopped
    on a singular information matrix, a message that named the fit and not
    the data. The probit now refuses such decisions as noise below the
-   offsets' resolution, and a test holds that case. The model bench still
-   stops there, so ``margin_50ua``, a stretch row, is not measured at tt.
+   offsets' resolution, and a test holds that case. The model bench then
+   stopped there, so ``margin_50ua``, a stretch row, was not measured at tt.
    With the well bias the same refusal came at tt and 100 uA (2 of 12 high at
    -0.45 mV, all high at +0.45 mV, the other four offsets unmixed), which
    stopped the ``lane`` bench. The noise decisions now sit at 1, 1.5 and
    0.5 times the guess on slicers 0, 1 and 2, where they mix, in place of
-   1.5, 2.5 and 2 times.
+   1.5, 2.5 and 2 times. Every point of the lane configuration then fitted
+   its noise in ``.ci/run``, tt at 50 uA among them (0.258 mV rms, standard
+   error 0.050 mV), and ``margin_50ua`` reads -14.94 mV there.
 
 Aggressors in the eye centre
    The model took each slicer's eye centre over the lane's victim symbols
@@ -1463,6 +1468,33 @@ Forward-biased wells
    ones (``frontend`` bench, ``build/runs/fe_cold``). Each cell draws about
    0.2 mW at tt, so the lane's energy there rose from 7.92 to 8.01 pJ/bit
    (``lane`` bench at tt, ``build/runs/lane_tt``).
+
+   In ``.ci/run`` the ``frontend`` bench sets the well 0.68 mV below
+   ``vdda`` at tt, 24.6 mV at ss and 95 C and 0.14 mV at ff. At ss, -10 C
+   and 1.14 V the ``lane`` bench decoded 254 bits with 0 errors, with a worst
+   inner eye of 12.73 mV and 0.398 UI (the middle slicer of phase 0), a
+   pulse eye of 22.12 mV at CTLE code 2 and 4.08 pJ/bit. At ss and 95 C it
+   still makes the one error it made before (symbol 26, a level 0 between two
+   level 3 symbols, read as a level 1), with a worst eye of 13.18 mV against
+   12.8 mV before. Every row that was met before at tt, ss and ff is met
+   again.
+
+Trim yield at ff moved with the mismatch draws
+   In the same ``.ci/run`` the trim yield at ff fell from 97 % to 83 and
+   84.5 % at 100 and 400 uA, and at tt and 100 uA from 98.5 to 97 %; ss
+   stays at 100 % and tt at 400 uA at 99.5 %. The draws lost at ff (34 and
+   31 of 200) all fail in the dark loop with a level beyond its coarse and
+   trim ranges. The sweep draws each chain's offset from the model bench's
+   sigma, which comes from six fixed-seed mismatch samples: 98.9, 77.5 and
+   53.7 mV at ff against 53.9, 42.6 and 28.7 mV at tt, a ratio of 1.8, while
+   the ``chain`` bench's 30 samples give 53.7 against 41.2 uA, a ratio of
+   1.3, and barely moved with the well bias (54.3 and 39.8 uA before). The
+   well bias cell adds devices to every front end, and so changes which
+   draw each device takes. A hand copy of the ff point's deck with each
+   front end's well tied to ``vdda`` and no well bias cell gave 109.7, 83.6
+   and 84.4 mV. Six samples therefore leave the yield at ff to the order of
+   the draws; more samples in the model bench would settle it and were not
+   run here.
 
 Singular matrix after a .noise run
    With the well bias in the decks, the slicer figures deck at tt and the

@@ -407,8 +407,9 @@ noise               A ``.noise`` run with the clock held high and slicer 0's int
                     fit by maximum likelihood of the decisions against the offsets gives sigma and
                     its standard error. Slicers 0 and 1 decide 24 times each and slicer 2, after
                     its own tasks and a cycle to settle at code 0, 16 times: 64 decisions, which
-                    give sigma to 17 % at tt and 18 % at ss. A decision whose latch is still
-                    between its levels at the read is left out and counted.
+                    gave sigma to 20 % at tt and ff and 27 % at ss at 100 uA in ``.ci/run``. A
+                    decision whose latch is still between its levels at the read is left out and
+                    counted.
 dead zone           The resolve time of a cycle is the time from the clock's rising crossing at
                     the slicers to the first fall of the SR latch's set or reset input through half
                     the supply, and the window closes at the clock's falling crossing. A cycle

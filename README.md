@@ -42,8 +42,8 @@ The PMOS of the front end and of the slicers therefore sit in n-wells that a
 `well_bias` cell on each supply biases: a replica inverter in the well is
 compared with a current made from `iref`, and where it falls short the well
 is pulled below the supply by at most about 0.45 V, which forward-biases
-every PMOS in it. At tt, ff and ss at 95 C the wells stay within about 30 mV
-of the supply.
+every PMOS in it. At tt, ff and ss at 95 C the wells stay within 25 mV of
+the supply.
 
 ## Results
 
@@ -63,43 +63,44 @@ same figures with the lane's use.
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | `prbs_typical`, `prbs_corners`: errors in 254 bits | 0 | 0 | 1 (missed) | 0 | `lane`, extracted TIA and taps |
-| `eye_height`, worst of six slicers | at least 12 mV | 20.4 mV | 12.8 mV | 29.7 mV | `lane` |
-| `eye_width`, worst of six slicers | at least 0.30 UI | 0.544 UI | 0.414 UI | 0.550 UI | `lane` |
-| `energy` | at most 10 pJ/bit | 7.92 pJ/bit | | | `lane` |
-| `prbs_400ua`: errors in 254 bits at 400 uA | 0 | 0 (inner eye 55.9 mV) | | | `lane` |
-| `model_agreement`, inner eye | at most 20 % | 51.9 % (missed) | 70.1 % (missed) | 28.5 % (missed) | `lane`, model against transistors |
-| `model_centre_error` (project row) | at most 3 mV | 4.90 mV (missed) | 4.39 mV (missed) | 6.30 mV (missed) | `lane`, model against transistors |
-| `pulse_eye` at the trained CTLE code (project row) | at least 22 mV | 33.8 mV | 21.3 mV (missed) | 38.5 mV | `model`, pulse deck |
-| `rlm` at 400 uA | at least 0.90 | 0.978 | 0.947 | 0.923 | `frontend`, extracted TIA and taps |
-| `threshold_error`, 100 to 400 uA | at most 15 % | 3.6 % | 4.6 % | 14.6 % | `frontend` |
-| `slicer_offset` after trim, 12 samples | at most 10 mV | 1.2 mV | 2.1 mV | 3.4 mV | `slicer`, schematic |
-| `margin` at 1e-12, 100 uA | at least 5 mV | -5.67 mV (missed) | -4.88 mV (missed) | -2.65 mV (missed) | `model`, estimate |
-| `training`, 100 to 400 uA | at most 65,536 word clocks | 16,190 to 21,545 | 11,822 to 18,962 | 21,062 to 21,692 | `model`, logic on the sampled front end |
-| `training_yield`, 200 draws (project row) | at least 99 % | 98.5 % (missed), 100 % | 100 %, 100 % | 97 %, 97 % (missed) | `model`, at 100 and 400 uA |
-| `scan_agreement` | at most 3 mV | 3.42 mV (missed) | 3.61 mV (missed) | 2.93 mV | `model`, scan against the model's map |
-| `margin_200ua` (project row, with the fault `middle_bypass_on_dummy`) | at least 5 mV | 14.08 mV | | | `model`, estimate |
-| `margin_after_power_step` (project row) | at least 5 mV | -3.3 mV | -29.0 mV | -11.7 mV | `model`, estimate (missed) |
+| `eye_height`, worst of six slicers | at least 12 mV | 21.6 mV | 13.2 mV | 28.7 mV | `lane` |
+| `eye_width`, worst of six slicers | at least 0.30 UI | 0.546 UI | 0.419 UI | 0.711 UI | `lane` |
+| `prbs_slow_cold`, `eye_height_slow_cold`, `eye_width_slow_cold` (project rows) at ss, -10 C and 1.14 V | 0, 12 mV, 0.30 UI | | 0 errors, 12.7 mV, 0.398 UI | | `lane` |
+| `energy` | at most 10 pJ/bit | 8.01 pJ/bit | | | `lane` |
+| `prbs_400ua`: errors in 254 bits at 400 uA | 0 | 0 (inner eye 55.6 mV) | | | `lane` |
+| `model_agreement`, inner eye | at most 20 % | 43.9 % (missed) | 68.5 % (missed) | 22.0 % (missed) | `lane`, model against transistors |
+| `model_centre_error` (project row) | at most 3 mV | 5.05 mV (missed) | 4.19 mV (missed) | 5.43 mV (missed) | `lane`, model against transistors |
+| `pulse_eye` at the trained CTLE code (project row) | at least 22 mV | 33.8 mV | 21.8 mV (missed) | 37.9 mV | `model`, pulse deck |
+| `rlm` at 400 uA | at least 0.90 | 0.979 | 0.944 | 0.923 | `frontend`, extracted TIA and taps |
+| `threshold_error`, 100 to 400 uA | at most 15 % | 3.5 % | 3.8 % | 14.6 % | `frontend` |
+| `slicer_offset` after trim, 12 samples | at most 10 mV | 1.2 mV | 2.6 mV | 0.5 mV | `slicer`, schematic |
+| `margin` at 1e-12, 100 uA | at least 5 mV | -5.59 mV (missed) | -4.97 mV (missed) | 3.37 mV (missed) | `model`, estimate |
+| `training`, 100 to 400 uA | at most 65,536 word clocks | 16,085 to 21,419 | 11,969 to 18,920 | 21,125 to 21,713 | `model`, logic on the sampled front end |
+| `training_yield`, 200 draws (project row) | at least 99 % | 97 % (missed), 99.5 % | 100 %, 100 % | 83 %, 84.5 % (missed) | `model`, at 100 and 400 uA |
+| `scan_agreement` | at most 3 mV | 4.88 mV (missed) | 3.39 mV (missed) | 1.71 mV | `model`, scan against the model's map |
+| `margin_200ua` (project row, with the fault `middle_bypass_on_dummy`) | at least 5 mV | 14.29 mV | | | `model`, estimate |
+| `margin_after_power_step` (project row) | at least 5 mV | -0.28 mV | -27.7 mV | -4.38 mV | `model`, estimate (missed) |
 | `systematic_offset` (project row) at 100 and 400 uA | at most 2 mV | 1.0, 1.5 mV | 1.5, 1.1 mV | 1.1, 1.0 mV | `model` kick deck |
-| `chain_mismatch`, 30 samples (project row) | at most 4 uA sigma | 39.8 uA | 33.1 uA | 54.3 uA | `chain`, merged extraction (missed) |
-| `pd_reverse_bias`, `mirror_error`, `coarse_range` (project rows) | 0 mV, 0.5 %, 40 uA | 135 mV, 0.06 %, 49.3 uA | 74 mV, 0.21 %, 45.9 uA | 213 mV, 0.14 %, 52.5 uA | `frontend` |
-| `slicer_resolve`, `trim_range` (project rows) | 250 ps, 109 mV | 337 ps, 40 mV | 488 ps, 50 mV | 244 ps, 27 mV | `slicer`, schematic (missed) |
+| `chain_mismatch`, 30 samples (project row) | at most 4 uA sigma | 41.2 uA | 34.9 uA | 53.7 uA | `chain`, merged extraction (missed) |
+| `pd_reverse_bias`, `mirror_error`, `coarse_range` (project rows) | 0 mV, 0.5 %, 40 uA | 135 mV, 0.06 %, 49.2 uA | 73 mV, 0.21 %, 45.7 uA | 213 mV, 0.14 %, 52.5 uA | `frontend` |
+| `slicer_resolve`, `trim_range` (project rows) | 250 ps, 109 mV | 334 ps, 41 mV | 476 ps, 51 mV | 242 ps, 28 mV | `slicer`, schematic (missed) |
 | `logic_bench`, `logic_reset` | 0 | 0 failures, 0 unknowns | | | `logic` |
 | `flow_violations`, `flow_setup`, `flow_hold` | 0, at least 0 ns | 0 violations, setup +0.089 ns, hold +0.113 ns at the slow and fast corners with a 5 % derate; 8,975 cells, 136,401 um2 | | | `flow`, stock OpenROAD flow |
-| `margin_50ua` (stretch) | at least 5 mV | not measured | -11.5 mV | -6.4 mV | `model`, estimate |
-| `prbs_2g5` (stretch): errors in 254 bits at 2.5 GBd | 0 | 0 (inner eye 20.3 mV) | | | `lane` |
+| `margin_50ua` (stretch) | at least 5 mV | -14.9 mV | -11.1 mV | -9.7 mV | `model`, estimate |
+| `prbs_2g5` (stretch): errors in 254 bits at 2.5 GBd | 0 | 0 (inner eye 19.8 mV) | | | `lane` |
 
-`margin_50ua` and `prbs_2g5` are stretch rows, printed and not gating. At
-tt and 50 uA the model bench stops in the slicer figures deck, whose noise
-decisions mix at one offset alone there, so the slicer's noise lies below
-the offsets' resolution and `margin_50ua` is not measured at tt (listed as
-`case_slicer_noise_fit_50ua`). The `logic` bench (0 failures, 1 listed
+`margin_50ua` and `prbs_2g5` are stretch rows, printed and not gating. The
+three slow and cold rows are the lane at slow transistors, wcs passives,
+-10 C and 1.14 V, a crossing of the specification's supply and temperature
+ranges that none of the three corners holds; the lane there draws 4.08
+pJ/bit. The `logic` bench (0 failures, 1 listed
 miss), the Icarus reset test (0 unknown outputs) and two of the three
 `[[fault]]` entries of the lane are caught: `dummy_load_fingers` (the
 dummy's stage 3 load drawn with one finger too many) by `threshold_error`,
 and `outer_slicers_unparked` (the dark loop leaves the other outer slicer
 unparked) by the logic bench. `middle_bypass_on_dummy` (the middle level's
 stage 4 bypass capacitor drawn to the dummy slice) takes `margin_200ua` from
-14.08 to 7.91 mV, above its limit, because the peaking in stage 3 and the
+14.29 to 8.20 mV, above its limit, because the peaking in stage 3 and the
 CTLE now carries the boost; it is listed on the pending list. Each drawn
 cell has its own layout fault, caught by LVS.
 
@@ -122,7 +123,7 @@ extraction keeps one device a finger. A merged device draws one length and
 width error for all its fingers, so the mismatch figures of the lane
 configuration (`chain_mismatch`, the chain offsets in the `model` bench and
 the trim yield) come from the merged netlist and read high: the chains'
-offset sigma is 39.8, 33.1 and 54.3 uA at tt, ss and ff there (`chain`
+offset sigma is 41.2, 34.9 and 53.7 uA at tt, ss and ff there (`chain`
 bench, 30 samples). On the former cells the same bench gave 38.9, 32.8 and
 51.3 uA merged against 25.9, 24.0 and 30.3 uA on signoff's unmerged
 extraction, which was not run again on the redrawn cells. The drawn cells'
@@ -137,24 +138,25 @@ The figures come from the same `.ci/run`, on an 8-core machine, with
 folder. CPU seconds depend on the load: the typical lane point took 455 s
 with five simulations running and 690 to 710 s with nine (hand runs of the
 same point), and they differ by about two between machines of one kind.
+Elapsed times below are read from the run folders' file times.
 
 | bench or deck | CPU time |
 |---|---|
-| `lane` bench, one point (254 compared bits) | 523 to 647 s, of which the lane deck 341 to 440 s, the timing deck 40 to 45 s and the pulse deck 35 to 39 s |
-| `model` bench, one point | 94 to 111 s at 50 and 200 uA, 162 to 193 s at 400 uA with the kick deck and the yield sweep, 292 to 330 s at 100 uA with the power step's blocks as well |
-| `flow` bench, stock OpenROAD flow on 2 cores | 966 s (16.1 CPU minutes) |
-| `slicer` bench, 12 mismatch samples at each corner | 953 s, 21 to 35 s a sample (elapsed time of one-thread runs) |
-| `chain` bench, 30 samples at each corner | 76 s (elapsed) |
-| `frontend` bench, 9 points | 142 s (elapsed) |
-| the fault `middle_bypass_on_dummy`, one `model` point | 88 s |
+| `lane` bench, one point (254 compared bits), six points | 381 to 441 s, of which the lane deck 251 to 295 s, the timing deck 32 to 35 s and the pulse deck 23 to 27 s |
+| `model` bench, one point | 93 to 120 s at 50 and 200 uA, 164 to 205 s at 400 uA with the kick deck and the yield sweep, 260 to 313 s at 100 uA with the power step's blocks as well |
+| `flow` bench, stock OpenROAD flow on 2 cores | 1,058 s (17.6 CPU minutes) |
+| `slicer` bench, 12 mismatch samples at each corner | 924 s, 21 to 40 s a sample (elapsed time of one-thread runs) |
+| `chain` bench, 30 samples at each corner | 88 s (elapsed) |
+| `frontend` bench, 9 points | 151 s (elapsed) |
+| the fault `middle_bypass_on_dummy`, one `model` point | 103 s |
 | `signoff run signoff/tia.toml`, `signoff/taps.toml` | about 0.6 and 1.1 minutes of elapsed time |
-| the rest: the other faults, the demux bit-order test, the build and the project's tests | about 1,500 s |
-| `.ci/run`, whole | 8,773 CPU s (146.2 CPU minutes) in 44.5 minutes, so at least 73 minutes on a 2-core machine, where it has not been run |
+| the rest: the other faults, the demux bit-order test, the build, the benches' own scripts and the project's tests | about 1,000 s, the whole less the rows above |
+| `.ci/run`, whole | 7,953 CPU s (132.5 CPU minutes) in 38.3 minutes, so at least 67 minutes on a 2-core machine, where it has not been run |
 
-A transistor lane point costs 2.1 to 2.5 CPU s per compared bit against the
-plan's 1 (on the pending list as `budget_lane_cost`): about two thirds of
-it is the lane deck itself at a 0.03 UI step under the sparse solver, the
-rest the block decks that the model needs at the same point. The lane
+A transistor lane point costs 1.50 to 1.73 CPU s per compared bit against
+the plan's 1 (on the pending list as `budget_lane_cost`): about two thirds
+of it is the lane deck itself at a 0.03 UI step under the sparse solver,
+the rest the block decks that the model needs at the same point. The lane
 bench no longer runs the kick deck, whose offsets only the `model` bench's
 rows judge.
 
