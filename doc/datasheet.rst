@@ -155,8 +155,9 @@ write 1 to CTRL bit 0 while neither training nor the scan is running. Start
 the lane as follows:
 
 1. Apply ``vdda``, ``vddd``, ``iref`` and both clocks, and hold ``rst`` high
-   until ``clk0`` runs. The mean filter's capacitor starts at its settled
-   value, so the thresholds are valid from the first symbol.
+   until ``clk0`` runs. Nothing presets the mean filter's capacitor, so the
+   thresholds follow the light only once the filter has settled. Training
+   waits SETTLE word clocks for this, in the dark and again with light.
 2. Release ``rst``, then ``rst_n`` once ``clk250`` runs.
 3. Keep the photodiode dark while ``dark_req`` is high. The dark loop first
    waits SETTLE word clocks for the mean to decay, then searches the coarse
