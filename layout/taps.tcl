@@ -424,6 +424,7 @@ proc dac_level {bx y0 level wp wn} {
 # The well's tap strip drops to the vnw rail below the column, and the vdda
 # strip beside it rises to the vdda rail above.
 proc dac_supplies {bx y0 top {well_top ""}} {
+    global vdda_edge
     if {$well_top eq ""} {
         set well_top $top
     }
@@ -431,8 +432,8 @@ proc dac_supplies {bx y0 top {well_top ""}} {
     ntap [expr {$bx - 1.7}] $y0 [expr {$bx - 1.0}] $well_top
     vwire metal1 [expr {$bx - 1.35}] [expr {$y0 - 2.6}] $y0 0.7
     via [expr {$bx - 1.35}] [expr {$y0 - 2.6}] 1 2
-    vwire metal1 [expr {$bx - 0.55}] $y0 [expr {$top + 1.7}] 0.5
-    via [expr {$bx - 0.55}] [expr {$top + 1.7}] 1 3
+    vwire metal1 [expr {$bx + $vdda_edge}] $y0 [expr {$top + 1.7}] 0.44  ;# 0.23 um from the tap's 0.7 um metal: beside a line over 0.3 um wide metal1 keeps 0.22 um
+    via [expr {$bx + $vdda_edge}] [expr {$top + 1.7}] 1 3
     ptap [expr {$bx + 17.2}] $y0 [expr {$bx + 18.4}] $top
     vwire metal1 [expr {$bx + 17.8}] [expr {$y0 - 3.5}] $y0 1.2
     via [expr {$bx + 17.8}] [expr {$y0 - 3.5}] 1 3
@@ -661,6 +662,7 @@ set load_pitch 2.5  ;# 1 um resistors 1.5 um apart, with room for two tracks a u
 set n_units [llength $load_order]
 set load_x0 [expr {($slices_left + $slices_right) / 2.0 - ($n_units - 1) / 2.0 * $load_pitch}]
 set yl [expr {$bus_y0 + 9.8}]
+set load_vdda [expr {$yl + 1.45}]  ;# 0.25 um above the well tap's 0.7 um metal, which needs 0.22 um
 for {set i -1} {$i <= $n_units} {incr i} {
     set ux [expr {$load_x0 + $i * $load_pitch}]
 
@@ -696,7 +698,7 @@ for {set i -1} {$i <= $n_units} {incr i} {
 
     # Take the sources to the rails
     vwire metal1 [expr {$ux + 0.255}] [expr {$yl + 9.8}] [expr {$yl + 12.5}] 0.26
-    vwire metal1 [expr {$ux + 0.255}] [expr {$yl + 1.4}] [expr {$yl + 4.4}] 0.26
+    vwire metal1 [expr {$ux + 0.255}] $load_vdda [expr {$yl + 4.4}] 0.26
 }
 
 # Add the load row's rails, well and guard
@@ -710,9 +712,9 @@ rect nwell [expr {$load_left - 0.4}] $yl [expr {$load_right + 0.4}] [expr {$yl +
 ntap $load_left [expr {$yl + 0.3}] $load_right [expr {$yl + 1.0}]
 via [expr {$load_left + 0.4}] [expr {$yl + 0.65}] 1 2
 hwire metal2 $well_strap [expr {$load_left + 0.4}] [expr {$yl + 0.65}] 0.3
-hwire metal1 $load_left $load_right [expr {$yl + 1.4}] 0.4
-via [expr {$load_left + 0.4}] [expr {$yl + 1.4}] 1 3
-hwire metal3 $cell_left [expr {$load_left + 0.4}] [expr {$yl + 1.4}] 1.0
+hwire metal1 $load_left $load_right $load_vdda 0.4
+via [expr {$load_left + 0.4}] $load_vdda 1 3
+hwire metal3 $cell_left [expr {$load_left + 0.4}] $load_vdda 1.0
 via [expr {$load_right - 0.4}] [expr {$yl + 12.5}] 1 3
 hwire metal3 [expr {$load_right - 0.4}] $cell_right [expr {$yl + 12.5}] 1.0
 
@@ -831,7 +833,7 @@ hwire metal4 46.0 $cell_right 4.0 0.6
 set top [expr {$row_d + 14.0}]
 pin vdda metal4 $cell_left 0.0 -1.0 $top
 pin vss metal4 98.0 0.0 $cell_right $top
-foreach y [list [expr {$dac_top + 1.7}] [expr {$yl + 1.4}] [expr {$s0 + 22.8}]] {
+foreach y [list [expr {$dac_top + 1.7}] $load_vdda [expr {$s0 + 22.8}]] {
     foreach x {-3.0 -2.25 -1.5} {
         via $x $y 3 4
     }

@@ -114,8 +114,8 @@ each). Their pictures in `doc/plots/` are rendered from the GDS by
 
 | drawn cell | area | MOS devices: schematic, signoff's extraction, merged | extracted capacitance: signoff's, merged | own row | run |
 |---|---|---|---|---|---|
-| `tia` | 18,178 um2 (322.4 by 56.4 um) | 88, 872, 26 (and 14 resistors and MIM capacitors) | 1,456 fF, 1,444 fF | `mirror_error` 0.074 % tt, 0.214 % ss, 0.143 % ff (at most 0.5 %) | `signoff run signoff/tia.toml`, extracted |
-| `taps` | 41,881 um2 (106.5 by 393.3 um) | 236, 864, 236 | 2,408 fF, 2,393 fF | `ratio_error` 1.44 % tt, 1.86 % ss, 1.95 % ff (at most 2 %) | `signoff run signoff/taps.toml`, extracted |
+| `tia` | 18,178 um2 (322.4 by 56.4 um) | 88, 872, 26 (and 14 resistors and MIM capacitors) | 1,538 fF, 1,526 fF | `mirror_error` 0.074 % tt, 0.214 % ss, 0.143 % ff (at most 0.5 %) | `signoff run signoff/tia.toml`, extracted |
+| `taps` | 41,881 um2 (106.5 by 393.3 um) | 236, 864, 236 | 2,628 fF, 2,614 fF | `ratio_error` 1.44 % tt, 1.86 % ss, 1.95 % ff (at most 2 %) | `signoff run signoff/taps.toml`, extracted |
 
 The lane simulates the merged extraction that the Makefile writes into
 `build/merged/` with Magic's `ext2spice merge`, because signoff's own
