@@ -268,7 +268,7 @@ and which ends ``SIGNOFF OPEN`` for the lane with every missed row listed in
      - lane, extracted
    * - Worst inner eye height at the slicer inputs
      - at least 12 mV
-     - 21.6 mV
+     - 21.5 mV
      - 13.2 mV
      - 28.7 mV
      - lane, extracted
@@ -276,7 +276,7 @@ and which ends ``SIGNOFF OPEN`` for the lane with every missed row listed in
      - at least 0.30 UI
      - 0.546 UI
      - 0.419 UI
-     - 0.711 UI
+     - 0.709 UI
      - lane, extracted
    * - Bit errors, 254 bits, slow and cold
      - 0
@@ -328,9 +328,9 @@ and which ends ``SIGNOFF OPEN`` for the lane with every missed row listed in
      - model estimate
    * - Inner eye, model against lane
      - at most 20 %
-     - 43.9 % (missed)
-     - 68.5 % (missed)
-     - 22.0 % (missed)
+     - 44.6 % (missed)
+     - 68.4 % (missed)
+     - 21.9 % (missed)
      - model and lane
    * - Level-mismatch ratio at 400 uA
      - at least 0.90
@@ -457,7 +457,7 @@ the attempts on each.
        code, 1, gives 3.14 mV with centred thresholds.
    * - Inner eye and eye centres, model against lane
      - 20 %, 3 mV
-     - 22.0 % at ff and 4.19 mV at ss, more elsewhere. The slicers' kick
+     - 21.9 % at ff and 4.19 mV at ss, more elsewhere. The slicers' kick
        at the sampling instant, which the model does not carry.
    * - Trim yield
      - at least 99 %

@@ -1330,7 +1330,12 @@ CI cost under load
    heavier load. With the well bias, and a lane point more, it took 7,953
    CPU s (132.5 CPU minutes) in 38.3 minutes, the lane points 381 to 441
    CPU s of ngspice against 523 to 647 s and the flow 1,058 s; only one
-   hand deck of 7 CPU s shared the machine then.
+   hand deck of 7 CPU s shared the machine then. On another 8-core machine,
+   with only the taps' metal1 spacing changed and nothing else simulating, it
+   took 10,421 CPU s (173.7 CPU minutes) in 50.6 minutes: the lane points
+   515 to 605 s and the flow 1,488 s, 1.2 to 1.4 times the same work on the
+   first machine; on two cores of its speed that is at least 87 minutes,
+   inside the plan's 100 minutes and about 200 CPU minutes.
 
 Model-row fault no longer crosses its row (open)
    The fault ``middle_bypass_on_dummy`` lifts the middle level's stage 4

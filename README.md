@@ -63,13 +63,13 @@ same figures with the lane's use.
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | `prbs_typical`, `prbs_corners`: errors in 254 bits | 0 | 0 | 1 (missed) | 0 | `lane`, extracted TIA and taps |
-| `eye_height`, worst of six slicers | at least 12 mV | 21.6 mV | 13.2 mV | 28.7 mV | `lane` |
-| `eye_width`, worst of six slicers | at least 0.30 UI | 0.546 UI | 0.419 UI | 0.711 UI | `lane` |
+| `eye_height`, worst of six slicers | at least 12 mV | 21.5 mV | 13.2 mV | 28.7 mV | `lane` |
+| `eye_width`, worst of six slicers | at least 0.30 UI | 0.546 UI | 0.419 UI | 0.709 UI | `lane` |
 | `prbs_slow_cold`, `eye_height_slow_cold`, `eye_width_slow_cold` (project rows) at ss, -10 C and 1.14 V | 0, 12 mV, 0.30 UI | | 0 errors, 12.7 mV, 0.398 UI | | `lane` |
 | `energy` | at most 10 pJ/bit | 8.01 pJ/bit | | | `lane` |
 | `prbs_400ua`: errors in 254 bits at 400 uA | 0 | 0 (inner eye 55.6 mV) | | | `lane` |
-| `model_agreement`, inner eye | at most 20 % | 43.9 % (missed) | 68.5 % (missed) | 22.0 % (missed) | `lane`, model against transistors |
-| `model_centre_error` (project row) | at most 3 mV | 5.05 mV (missed) | 4.19 mV (missed) | 5.43 mV (missed) | `lane`, model against transistors |
+| `model_agreement`, inner eye | at most 20 % | 44.6 % (missed) | 68.4 % (missed) | 21.9 % (missed) | `lane`, model against transistors |
+| `model_centre_error` (project row) | at most 3 mV | 5.07 mV (missed) | 4.19 mV (missed) | 5.39 mV (missed) | `lane`, model against transistors |
 | `pulse_eye` at the trained CTLE code (project row) | at least 22 mV | 33.8 mV | 21.8 mV (missed) | 37.9 mV | `model`, pulse deck |
 | `rlm` at 400 uA | at least 0.90 | 0.979 | 0.944 | 0.923 | `frontend`, extracted TIA and taps |
 | `threshold_error`, 100 to 400 uA | at most 15 % | 3.5 % | 3.8 % | 14.6 % | `frontend` |
@@ -131,8 +131,15 @@ own configurations judge the unmerged extraction.
 
 ## Simulation cost
 
-The figures come from the same `.ci/run`, on an 8-core machine, with
-`signoff run` taking four jobs at a time (`JOBS` in the Makefile). The
+The table's figures come from the `.ci/run` before the one of the results
+above, on an 8-core machine, with `signoff run` taking four jobs at a time
+(`JOBS` in the Makefile); the decks differed only in the taps' metal1
+spacing. The `.ci/run` of the results, on another 8-core machine with
+nothing else simulating, took 10,421 CPU s (173.7 CPU minutes) in 50.6
+minutes: lane points 515 to 605 CPU s, model points 126 to 368 s and the
+flow 1,488 s (24.8 CPU minutes) against 17.6, so that machine ran the same
+work 1.2 to 1.4 times slower, and a 2-core machine of its speed would need
+at least 87 minutes. The
 `lane` and `model` benches print the CPU time of their ngspice runs
 (`simulation_cpu_s`), and each deck's time is kept beside it in the run
 folder. CPU seconds depend on the load: the typical lane point took 455 s
@@ -153,9 +160,9 @@ Elapsed times below are read from the run folders' file times.
 | the rest: the other faults, the demux bit-order test, the build, the benches' own scripts and the project's tests | about 1,000 s, the whole less the rows above |
 | `.ci/run`, whole | 7,953 CPU s (132.5 CPU minutes) in 38.3 minutes, so at least 67 minutes on a 2-core machine, where it has not been run |
 
-A transistor lane point costs 1.50 to 1.73 CPU s per compared bit against
-the plan's 1 (on the pending list as `budget_lane_cost`): about two thirds
-of it is the lane deck itself at a 0.03 UI step under the sparse solver,
+A transistor lane point costs 1.50 to 1.73 CPU s per compared bit (2.03 to
+2.38 on the slower machine) against the plan's 1 (on the pending list as
+`budget_lane_cost`): about two thirds of it is the lane deck itself at a 0.03 UI step under the sparse solver,
 the rest the block decks that the model needs at the same point. The lane
 bench no longer runs the kick deck, whose offsets only the `model` bench's
 rows judge.
