@@ -798,6 +798,21 @@ Notches in the coarse DAC's logic rows
    pads and run from the pad to the bar, and the head track moved from
    5.3 to 5.4 um. LVS matched at the first run.
 
+Metal1 space beside the taps' well-tap strips
+   M1.e asks 0.22 um between Metal1 lines where one is wider than 0.3 um
+   over a parallel run of more than 1 um. The 0.7 um Metal1 over each
+   n-well tap stood 0.2 um from the vdda strip beside it: in the four DAC
+   and bias columns (0.5 um strips, 65 to 190 um runs) and under the load
+   row's 0.4 um vdda rail, five places in all. The kit's deck, as
+   ``signoff`` runs it, reports none of them: its M1.e measures Metal1
+   against Metal1 sized down and up, which passes these pairs. A flat
+   KLayout space check on the GDS (0.22 um, projection over 1 um) found all
+   five. The columns' vdda strip is now 0.44 um wide on the same centre
+   (0.23 um from the tap) and the load row's rail sits 0.05 um higher
+   (0.25 um). The same check finds none in the taps or the TIA on Metal1 to
+   Metal5, and ``signoff run signoff/taps.toml`` passes with the same area
+   and ratio errors.
+
 TIA row for the slow corner's sizing
    The front-end row grew from 32 to 44 columns. Stage 2 takes 16, with its
    six-finger drivers in the middle and its loads round them, and stage 3

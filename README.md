@@ -131,39 +131,35 @@ own configurations judge the unmerged extraction.
 
 ## Simulation cost
 
-The table's figures come from the `.ci/run` before the one of the results
-above, on an 8-core machine, with `signoff run` taking four jobs at a time
-(`JOBS` in the Makefile); the decks differed only in the taps' metal1
-spacing. The `.ci/run` of the results, on another 8-core machine with
-nothing else simulating, took 10,421 CPU s (173.7 CPU minutes) in 50.6
-minutes: lane points 515 to 605 CPU s, model points 126 to 368 s and the
-flow 1,488 s (24.8 CPU minutes) against 17.6, so that machine ran the same
-work 1.2 to 1.4 times slower, and a 2-core machine of its speed would need
-at least 87 minutes. The
-`lane` and `model` benches print the CPU time of their ngspice runs
-(`simulation_cpu_s`), and each deck's time is kept beside it in the run
-folder. CPU seconds depend on the load: the typical lane point took 455 s
-with five simulations running and 690 to 710 s with nine (hand runs of the
-same point), and they differ by about two between machines of one kind.
-Elapsed times below are read from the run folders' file times.
+The figures come from the same `.ci/run`, on an 8-core machine with
+nothing else simulating, with `signoff run` taking four jobs at a time
+(`JOBS` in the Makefile). The `lane` and `model` benches print the CPU time
+of their ngspice runs (`simulation_cpu_s`), and each deck's time is kept
+beside it in the run folder. CPU seconds depend on the load: the typical
+lane point took 455 s with five simulations running and 690 to 710 s with
+nine (hand runs of the same point), and they differ between machines: the
+run before, on another 8-core machine, with only the taps' metal1 spacing
+different, took 7,953 CPU s (132.5 CPU minutes) in 38.3 minutes, its lane
+points 381 to 441 s and its flow 1,058 s, 1.2 to 1.4 times less for the
+same work. Elapsed times below are read from the run folders' file times.
 
 | bench or deck | CPU time |
 |---|---|
-| `lane` bench, one point (254 compared bits), six points | 381 to 441 s, of which the lane deck 251 to 295 s, the timing deck 32 to 35 s and the pulse deck 23 to 27 s |
-| `model` bench, one point | 93 to 120 s at 50 and 200 uA, 164 to 205 s at 400 uA with the kick deck and the yield sweep, 260 to 313 s at 100 uA with the power step's blocks as well |
-| `flow` bench, stock OpenROAD flow on 2 cores | 1,058 s (17.6 CPU minutes) |
-| `slicer` bench, 12 mismatch samples at each corner | 924 s, 21 to 40 s a sample (elapsed time of one-thread runs) |
-| `chain` bench, 30 samples at each corner | 88 s (elapsed) |
-| `frontend` bench, 9 points | 151 s (elapsed) |
-| the fault `middle_bypass_on_dummy`, one `model` point | 103 s |
-| `signoff run signoff/tia.toml`, `signoff/taps.toml` | about 0.6 and 1.1 minutes of elapsed time |
-| the rest: the other faults, the demux bit-order test, the build, the benches' own scripts and the project's tests | about 1,000 s, the whole less the rows above |
-| `.ci/run`, whole | 7,953 CPU s (132.5 CPU minutes) in 38.3 minutes, so at least 67 minutes on a 2-core machine, where it has not been run |
+| `lane` bench, one point (254 compared bits), six points | 515 to 605 s, of which the lane deck 331 to 404 s, the timing deck 35 to 50 s and the pulse deck 28 to 38 s |
+| `model` bench, one point | 126 to 158 s at 50 and 200 uA, 243 to 287 s at 400 uA with the kick deck and the yield sweep, 315 to 368 s at 100 uA with the power step's blocks as well |
+| `flow` bench, stock OpenROAD flow on 2 cores | 1,488 s (24.8 CPU minutes) |
+| `slicer` bench, 12 mismatch samples at each corner | 1,008 s, 24 to 35 s a sample (elapsed time of one-thread runs) |
+| `chain` bench, 30 samples at each corner | 120 s (elapsed, summed over the samples) |
+| `frontend` bench, 9 points | 186 s (elapsed, summed over the points) |
+| the fault `middle_bypass_on_dummy`, one `model` point | 157 s |
+| `signoff run signoff/tia.toml`, `signoff/taps.toml` | about 0.8 and 1.6 minutes of elapsed time |
+| the rest: the other faults, the demux bit-order test, the build, the benches' own scripts and the project's tests | about 1,300 s, the whole less the rows above |
+| `.ci/run`, whole | 10,421 CPU s (173.7 CPU minutes) in 50.6 minutes, so at least 87 minutes on a 2-core machine of the same speed, where it has not been run |
 
-A transistor lane point costs 1.50 to 1.73 CPU s per compared bit (2.03 to
-2.38 on the slower machine) against the plan's 1 (on the pending list as
-`budget_lane_cost`): about two thirds of it is the lane deck itself at a 0.03 UI step under the sparse solver,
-the rest the block decks that the model needs at the same point. The lane
+A transistor lane point costs 2.03 to 2.38 CPU s per compared bit (1.50 to
+1.73 on the faster machine of the run before) against the plan's 1 (on the
+pending list as `budget_lane_cost`): about two thirds of it is the lane deck
+itself at a 0.03 UI step under the sparse solver, the rest the block decks that the model needs at the same point. The lane
 bench no longer runs the kick deck, whose offsets only the `model` bench's
 rows judge.
 
