@@ -802,8 +802,8 @@ Metal1 space beside the taps' well-tap strips
    M1.e asks 0.22 um between Metal1 lines where one is wider than 0.3 um
    over a parallel run of more than 1 um. The 0.7 um Metal1 over each
    n-well tap stood 0.2 um from the vdda strip beside it: in the four DAC
-   and bias columns (0.5 um strips, 65 to 190 um runs) and under the load
-   row's 0.4 um vdda rail, five places in all. The kit's deck, as
+   and bias columns (0.5 um strips, 65 to 190 um runs) and from the load
+   row's 0.4 um vdda rail above its tap, five places in all. The kit's deck, as
    ``signoff`` runs it, reports none of them: its M1.e measures Metal1
    against Metal1 sized down and up, which passes these pairs. A flat
    KLayout space check on the GDS (0.22 um, projection over 1 um) found all

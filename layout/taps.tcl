@@ -432,7 +432,7 @@ proc dac_supplies {bx y0 top {well_top ""}} {
     ntap [expr {$bx - 1.7}] $y0 [expr {$bx - 1.0}] $well_top
     vwire metal1 [expr {$bx - 1.35}] [expr {$y0 - 2.6}] $y0 0.7
     via [expr {$bx - 1.35}] [expr {$y0 - 2.6}] 1 2
-    vwire metal1 [expr {$bx + $vdda_edge}] $y0 [expr {$top + 1.7}] 0.44  ;# 0.23 um from the tap's 0.7 um metal: beside a line over 0.3 um wide metal1 keeps 0.22 um
+    vwire metal1 [expr {$bx + $vdda_edge}] $y0 [expr {$top + 1.7}] 0.44  ;# 0.23 um from the tap's 0.7 um Metal1 (M1.e: 0.22 um)
     via [expr {$bx + $vdda_edge}] [expr {$top + 1.7}] 1 3
     ptap [expr {$bx + 17.2}] $y0 [expr {$bx + 18.4}] $top
     vwire metal1 [expr {$bx + 17.8}] [expr {$y0 - 3.5}] $y0 1.2
@@ -662,7 +662,7 @@ set load_pitch 2.5  ;# 1 um resistors 1.5 um apart, with room for two tracks a u
 set n_units [llength $load_order]
 set load_x0 [expr {($slices_left + $slices_right) / 2.0 - ($n_units - 1) / 2.0 * $load_pitch}]
 set yl [expr {$bus_y0 + 9.8}]
-set load_vdda [expr {$yl + 1.45}]  ;# 0.25 um above the well tap's 0.7 um metal, which needs 0.22 um
+set load_vdda [expr {$yl + 1.45}]  ;# 0.25 um above the well tap's 0.7 um Metal1 (M1.e: 0.22 um)
 for {set i -1} {$i <= $n_units} {incr i} {
     set ux [expr {$load_x0 + $i * $load_pitch}]
 
